@@ -1,0 +1,89 @@
+* Charge pump
+.subckt cp UP DN ICP1 ICP0 FORCE VMID OUT DUMMY IREF VDD VSS
+
+* reference, wide-swing cascode
+xnrm nrm IREF VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; 25 uA unit from IREF, 2 um for matching
+xnrc IREF ncas nrm VSS sg13_lv_nmos w=32u l=1u as=10.9p ad=10.9p ps=64.7u pd=64.7u  ; cascode unit, 1 um for output resistance
+
+* code current, 3 units plus ICP0 plus 2 ICP1
+xnam nam IREF VSS VSS sg13_lv_nmos w=24u l=2u ng=3 as=5.76p ad=5.76p ps=33.4u pd=33.4u  ; three units, always on
+xnac nac ncas nam VSS sg13_lv_nmos w=96u l=1u ng=3 as=23p ad=23p ps=129u pd=129u  ; cascodes of the three units
+xnas pg VDD nac VSS sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u  ; on switch copies the coded legs' drop
+xnbm nbm IREF VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; one unit for ICP0
+xnbc nbc ncas nbm VSS sg13_lv_nmos w=32u l=1u as=10.9p ad=10.9p ps=64.7u pd=64.7u  ; its cascode
+xnbs pg ICP0 nbc VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; ICP0 leg switch, 20 mV drop
+xncm ncm IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; two units for ICP1
+xncc ncc ncas ncm VSS sg13_lv_nmos w=64u l=1u ng=2 as=21.8p ad=12.2p ps=129u pd=64.8u  ; their cascodes
+xncs pg ICP1 ncc VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; ICP1 leg switch, 20 mV drop
+
+* PMOS mirror
+* Keep the mirror at 4 um. A longer or wider source loads the up node, which then
+* settles too slowly at the slow corner for the long up pulse to match the sink.
+xppd pg pg VDD VDD sg13_lv_pmos w=320u l=4u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u  ; code current diode, 0.17 V overdrive at 100 uA, 4 um for output resistance
+xppu pu pg VDD VDD sg13_lv_pmos w=320u l=4u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u  ; up source, copies the diode and stays within 2% of it down to 0.27 V at fast
+xppn ndn pg VDD VDD sg13_lv_pmos w=310.4u l=4u ng=16 as=64.8p ad=58.98p ps=355.9u pd=316.5u  ; feeds the down reference, 3% narrow for its higher drain voltage, centres the match over the window
+xppc ncas pg VDD VDD sg13_lv_pmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u  ; quarter current for the cascode bias
+
+* cascode bias
+xncb ncas ncas VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; low cascode bias, the mains sit at the edge of saturation so the sink runs down to 0.3 V
+
+* down reference and sink
+xndc ndn ncas ndm VSS sg13_lv_nmos w=128u l=1u ng=4 as=33.9p ad=24.3p ps=194u pd=130u  ; four cascode units
+xndm ndm ndn VSS VSS sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u  ; four units in twelve fingers, W/L 48 halves the overdrive to 0.11 V and flattens the sink at 0.3 V
+xnsc nd ncas nsm VSS sg13_lv_nmos w=128u l=1u ng=4 as=33.9p ad=24.3p ps=194u pd=130u  ; sink cascode, as the reference
+xnsm nsm ndn VSS VSS sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u  ; sink main, as the reference
+
+* force inverter
+xpfi forceb FORCE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; slow control, minimum size
+xnfi forceb FORCE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; slow control, minimum size
+
+* up enable, UP and not FORCE
+xpui upin UP VDD VDD sg13_lv_pmos w=1.7u l=0.13u as=0.578p ad=0.578p ps=4.08u pd=4.08u  ; weak rise stretches the up hand-over to match the down switches
+xnui upin UP VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; fast fall starts the up pulse early
+xpua ua upin VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; NOR series pull-up, 4u against the 1u pull-down
+xpub upon FORCE ua VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; NOR series pull-up
+xnua upon upin VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NOR pull-down
+xnub upon FORCE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NOR pull-down
+xpuc upoff upon VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; inverter for the latch's other input
+xnuc upoff upon VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter for the latch's other input
+
+* Drive the PMOS switches from cross-coupled NORs. Their gates are never both high, so the
+* switches hand over while both conduct and each edge that ends a transfer is a NOR rise.
+xpba ba upon VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-up, 4u for a 30 ps rise into the switch
+xpbb upb upt ba VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-up
+xnba upb upon VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-down
+xnbb upb upt VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-down
+xpta ta upoff VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same NOR as upb, the two rises set the pulse
+xptb upt upb ta VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-up
+xnta upt upoff VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-down
+xntb upt upb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-down
+
+* down enable, DN and not FORCE
+xpda dnoff DN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NAND pull-up
+xpdb dnoff forceb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NAND pull-up
+xnda dnoff DN dx VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NAND series pull-down
+xndb dx forceb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NAND series pull-down
+xpde dnon dnoff VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; inverter for the latch's other input
+xnde dnon dnoff VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter for the latch's other input
+
+* Drive the NMOS switches from cross-coupled NANDs, never both low, for the same reason
+xpna dnt dnoff VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-up
+xpnb dnt dnb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-up
+xnna dnt dnoff na VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-down, 4u for a 30 ps fall into the switch
+xnnb na dnb VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-down
+xpma dnb dnon VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-up
+xpmb dnb dnt VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-up
+xnma dnb dnon ma VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same NAND as dnt, the two falls set the pulse
+xnmb ma dnt VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-down
+
+* steering switches
+xpso OUT upb pu VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; 8u keeps the up node within 0.15 V of OUT
+xpsd DUMMY upt pu VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; same as the output switch
+xnso OUT dnt nd VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; 20 mV drop leaves the sink cascode in saturation at 0.3 V
+xnsd DUMMY dnb nd VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; same as the output switch
+
+* force switch
+xnf OUT FORCE VMID VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; both halves, VMID sits mid-rail
+xpf OUT forceb VMID VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; twice the NMOS for the PMOS mobility
+
+.ends cp

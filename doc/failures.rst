@@ -1,0 +1,166 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures come from schematic runs at the corner named.
+
+bias
+----
+
+Shunt resistor for temperature compensation
+   An rppd across the beta multiplier's diode was tried to flatten the current over temperature. It gave a second
+   operating point near 0.3 V on the NMOS gate line, and several sizings stayed on the start-up kick in DC sweeps.
+   The shunt was dropped, and each output now adds a VDD/R share to a small core share.
+
+Plain beta multiplier outside its range
+   The bare beta multiplier moved by +26% at slow and from 0.61 to 1.66 times nominal at the crossings, so it could
+   not hold every block's 40 to 60 uA alone. Each output is now 9 uA from the core plus 41 uA from the VDD/R
+   generator, whose spread runs the other way.
+
+VMID and the pump reference on one string
+   With 10 pF on VMID, the shared divider dragged the IREF reference, so IREF and every IB settled with VMID over
+   500 ns, and the force switch would have moved the pump current. VMID and the reference now have strings of their
+   own.
+
+Leakage while disabled
+   With EN low the amplifier leaked 2.7 uA through its reference-side input pair into the NMOS load. An NMOS footer
+   switched by EN now cuts the load.
+
+Divider tap miscount
+   The first VMID came out at 0.9 V because the taps of the string were miscounted. The first DC run showed it, and
+   the taps were corrected.
+
+Oscillator
+----------
+
+No oscillation within 8 ns of EN
+   The 3 pF gate of the tail source is charged by the 50 uA bias current alone, so the tank took 85 ns to reach
+   0.5 V differential after an EN edge (tt). The vco bench now holds EN as a static level through 1 kohm and starts
+   each band with a 2 fC kick, because ngspice has no noise to start it. The 85 ns start from EN is kept as a
+   separate figure.
+
+Weak start in band 0
+   With the gate bias at 0.8 vdd the tail sat in triode (common source at 0.17 V), and band 0 built up slowly with
+   a weak swing. The gate bias is now 0.95 vdd and the pair is wider.
+
+Bands 0 to 3 dead at slow
+   At ss, 125 C and 1.14 V with every bank switch on, the loop gain was too low and bands 0 to 3 had not started by
+   10 ns, which voided the bench. The pair went from 48 to 72 um, the coupling capacitors from 350 to 500 fF and the
+   tail ratio from 110 to 130. This cost about 1 mW at tt.
+
+Last control-voltage window past the end of the run
+   At slow the last frequency window ran past the end of the transient, and a measure was missing. The transient is
+   longer now, each crossing is checked to fall inside its window, and a missing one makes the post script fail.
+
+Kvco of 527 MHz/V with a flat low end
+   A single 40 um varactor of 0.3 um length gave 527 MHz/V at VMID and almost no tuning below 0.45 V. Mixed fingers
+   of 0.13 and 0.3 um with more tank swing give 372 MHz/V at tt. The reach from VMID is still about one step.
+
+Tuning curves read 40 MHz high
+   The vco bench fed VCTRL through 1 kohm with no capacitance, so the varactors' current at twice the carrier put
+   150 mV of ripple on VCTRL. Every band read about 40 MHz high, the tuning curve bent, and moving the varactor bias
+   showed no effect. The bench now feeds VCTRL through 100 ohm onto a stand-in for the filter's 0.34 pF MIM
+   capacitor, and a sense source keeps that capacitor out of the load figure.
+
+Reach of one band step
+   With the varactor gates on the tank, their C-V transition sat near VCTRL = 0.75 V, and the tuning curve was flat
+   below 0.45 V (reach 0.99 step at tt, 0.86 at slow). The gates now reach the tank through 4.5 pF cap_cmim and are
+   biased at 0.88 vdd over 10 kohm, which centres the transition at VMID (reach 1.33 step at tt, 1.23 at slow).
+
+Split varactor
+   Two varactor halves biased 0.1 to 0.14 V apart raised Kvco to 450 MHz/V with no gain in reach, because the tank
+   swing already spreads each half's C-V curve. A single varactor a side was kept.
+
+Zero-length resistor crash
+   A sizing script wrote a zero-length rppd when two bias taps coincided, and ngspice crashed on it. Equal taps are
+   merged into one.
+
+Short varactor
+   A 0.2 um varactor kept the swing up at slow but gave only 265 to 279 MHz/V, because its capacitance ratio is poor.
+   The 0.3 um length was kept.
+
+Dividers
+--------
+
+Divider latched in a symmetric state
+   The first cml_div2 had a tail device under DC-coupled clock switches. With a 0.95 V clock common mode and a
+   body-affected threshold near 0.5 V, the switch or the tail had no drain voltage left, and the latch settled at
+   about 50 mV of swing. The clock is now AC-coupled onto switches that sit on VSS and act as the tail, mirrored
+   from IB.
+
+Latch gain below one
+   With 300 and 420 ohm loads the latch gain was 0.7 to 1.4, so the divider worked only near its self-resonance and
+   died at slow below 3 GHz. Loads of 555 ohm restored it down to 3 GHz.
+
+No operating point at slow and cold
+   At ss, -40 C and 1.14 V the chain had no DC solution (gmin and source stepping failed), because the self-biased
+   converter parks the first TSPC clock at mid-supply. Benches set initial conditions on the TSPC nodes, and the
+   chain then converges. The circuit is unchanged.
+
+Lost cycles after start
+   If the clock is not at its crossing at t = 0, the operating point charges the coupling capacitors with an
+   offset, and with 10 kohm bias resistors the first toggle came after 0.75 ns (about five lost input cycles).
+   2.6 kohm brings it to 0.34 ns. Loop runs start with a near-zero clock differential.
+
+Initial conditions ignored
+   With ``uic`` ngspice ignored ``.ic`` on the divider nodes, so state tests run without ``uic``. A
+   ``.meas ... when v(a)=v(b) rise=N`` also failed on later edges, so edges are found from ``wrdata`` output.
+
+Detector and pump
+-----------------
+
+PFD never reset
+   ngspice names are case-blind, so the internal node ``fb`` was the FB port. DN never reset and UP stayed high for
+   half a period. The internal nodes were renamed.
+
+Buffer offset of -86 mV
+   Two five-transistor amplifiers in parallel had triode loads and low NMOS gain, and the dummy branch sat 86 mV off
+   VCTRL at 0.9 V. A two-stage buffer with a cascoded mirror and 2 um input pairs brought the offset under 3 mV at tt.
+
+Static phase error of 50 to 58 ps
+   One inverter drove each switch pair, so both gates crossed at mid-rail and both switches were off at every edge.
+   Even with equal UP and DN pulses the pump gave -8.7 fC a cycle. Cross-coupled NOR and NAND drivers now make each
+   pair hand over while both conduct, and one trim device centres the error.
+
+Pump currents read 30 uA low
+   The source that held VCTRL also carried the buffer's input displacement current. The bench now reads the pump
+   through a sense source in series with its output alone.
+
+Sink starved at slow
+   At slow and 0.3 V the sink cascode was squeezed and the mismatch reached 6.3%. Wider NMOS switches and a lower
+   cascode bias brought it to 3.0%. The detector's operating point also settled with both outputs half high, so the
+   bench starts it idle with ``.ic``.
+
+Up source short of headroom at fast
+   At fast and vdd - 0.3 V the up source lost current through its output conductance at 0.27 V of drain voltage,
+   and the sink mirrors sat in triode, so up and down differed by 4.25%. Longer PMOS mirrors (4 um) and sink mirrors
+   of half the overdrive bring the worst mismatch to 1.6% at fast.
+
+Larger mirror too slow at slow
+   A 480/6 um PMOS mirror matched well in DC at every corner but read 7.4% mismatch on the transient bench at slow,
+   because its larger node capacitance settles too slowly during the pump pulses. 320/4 um was kept, and the cell
+   warns against going larger. Candidates are judged on the transient bench, because DC sweeps differ from it by up
+   to 4% at slow.
+
+Closed loop
+-----------
+
+Tank kick too large
+   A 0.1 V initial difference on TP and TN stopped the run after about 10 ps with "timestep too small", because
+   holding the tank apart against the coil's 1.7 ohm sets about 60 mA of coil current. A 20 mV kick gives full
+   swing at once.
+
+No kick is too slow
+   From the balanced operating point the oscillator takes about 8 ns to grow, and a kick on the pair's gates is as
+   slow. The kick is placed on the tank nodes.
+
+DN on from the start
+   With FB high at t = 0 the detector left the operating point with DN on. At slow VCTRL fell from 0.67 V to 0.18 V
+   before the first REF edge, and the phase step was -710 ps instead of -427 ps. The dividers now start with FB low,
+   each stage set to agree with the level of its clock.
+
+Staircase tuning points
+   Stepping VCTRL within one run left C1, behind 18 kohm, about 190 ns behind each step. Each tuning point is now
+   a run of its own, started from the operating point.
+
+VCTRL read 30 mV high
+   Sampling VCTRL at the REF edges caught the pump ripple. The loop bench keeps the mean over each reference cycle.
