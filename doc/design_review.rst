@@ -23,9 +23,10 @@ Plan review
      - high
      - Varactor sized for three steps over the window at tt (1.2 steps of reach at slow), Kvco 370 to 420 MHz/V,
        Icp 100 uA and R 18 kohm.
-     - vco bench prints ``reach_steps``. Open: the schematic reaches 0.99 step at tt and 0.86 at slow (see README
-       results), short of 1.5 and 1.2, because the varactor's C-V transition sits near the top of the window. The
-       model sweep over 16 references and the logic case are not built yet.
+     - vco bench prints ``reach_steps``. The first cut reached 0.99 step at tt and 0.86 at slow, because the
+       varactor's C-V transition sat near the top of the window. With the varactors AC-coupled and biased apart the
+       schematic reaches 1.33 step at tt (still short of 1.5) and 1.23 at slow (met). Open: tt reach, the model
+       sweep over 16 references and the logic case, which wait for the model and the logic.
    * - R2
      - End bands judged at VMID, and band 0 never counted, raise CAL_FAIL at fast for a 225 MHz reference.
      - high
@@ -55,8 +56,8 @@ Plan review
      - The varactors load VCTRL beside C2, so C1/C2 falls and the phase margin drops below 55 deg.
      - medium
      - vco bench measures dQ/dVCTRL at both window ends; the MIM part of C2 is sized so that C2 is 0.67 pF in all.
-     - vco bench prints ``vctrl_load_ff``. The measured load is larger than planned (see README results), so the
-       MIM part of C2 is smaller. The phase_margin rows wait for the model.
+     - vco bench prints ``vctrl_load_ff``. The measured load is 0.19 to 0.44 pF over the window and the corners,
+       larger than planned, so the MIM part of C2 is 0.34 pF. Open: the phase_margin rows wait for the model.
    * - R7
      - The CPU budget left out the model stage of each loop run, so a corner would take 52 minutes.
      - medium
@@ -80,10 +81,12 @@ Second review
      - At slow, a loop calibrated at -40 C with its lock point far from VMID warms to 125 C, the oscillator drifts
        down, VCTRL leaves the window and lock is lost, because every row calibrates and measures at one temperature.
      - high
-     - None yet. A schematic run at slow (band 10 held, VCTRL at 0.3 V, VMID and vdd - 0.3 V, -40, 25 and 125 C)
-       gives a drift of -0.26 MHz/C at VMID, or 43 MHz (about 0.56 step) over the whole range, six times less than
-       the case assumed. A lock point near VMID stays in the window, but one left 0.9 step from VMID by the band
-       search does not, because the reach is short (R1).
+     - None yet. A hand run of the vco bench on the first-cut oscillator at slow (band 10 held, VCTRL at 0.3 V,
+       VMID and vdd - 0.3 V, at -40, 25 and 125 C, schematic) gives a drift of -0.26 MHz/C at VMID, or 43 MHz
+       (about 0.56 step) over the whole range, six times less than the case assumed. A lock point near VMID stays
+       in the window. One left 0.9 step from VMID by the band search does not, because the reach at slow (1.23
+       steps with the present varactor) leaves only 0.33 step. The run was not repeated on the present
+       oscillator.
      - Still open and listed in signoff/pending, with a row that fixes the band at each temperature extreme and
        sweeps to the other still to be added with the fix.
    * - S2

@@ -23,7 +23,42 @@ bias (beta multiplier and VDD/R reference) feeds vco_core, vco_buf, cml_div2, cm
 Figures come from the schematic (no block is drawn yet). They were made by `signoff run signoff/txpll.toml`, the
 whole sign-off, in a clean clone on 8 cores; each row names its bench. The transistor loop runs at 234.375 MHz.
 
-RESULTS_TABLE
+| Row or figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| range_low, lowest frequency of band 0 (GHz) | at most 7.2 | 6.652 | 6.395 | 6.872 | vco |
+| range_high, highest frequency of band 15 (GHz) | at least 7.5 | 8.110 | 7.914 | 8.295 | vco |
+| band_overlap, least overlap of adjacent bands (% of a step) | at least 20 | 166 | 155 | 177 | vco |
+| reach_steps, least reach from VMID to a window edge (steps) | plan: 1.5 tt, 1.2 slow | 1.33 | 1.23 | 1.33 | vco |
+| kvco_mhz_per_v, band nearest 7.35 GHz at VMID | plan: 370 to 420 | 419 | 523 | 368 | vco |
+| vctrl_load, varactors on VCTRL at 0.3 V / vdd - 0.3 V (fF) | | 436 / 236 | 433 / 193 | 443 / 277 | vco |
+| Oscillator core plus buffer power (mW) | | 13.7 | 11.2 | 16.5 | vco |
+| static_phase_error_corners, spe_ps (ps) | at most 25 | 7.03 | 8.78 | 8.61 | pump |
+| static_phase_error, worst of 30 mismatch samples (ps) | at most 25 | 15.33 | | | pump |
+| PFD overlap pulse (ps) | plan: at most 250 at slow | 127 | 176 | 93 | pump |
+| Up/down mismatch over the window (%) | plan: at most 4 | 1.30 | 2.25 | 1.61 | pump |
+| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 3.32 | 6.89 | 1.99 | loop |
+| power, supply power in lock (mW) | at most 36 at tt | 18.2 | 14.8 | 22.5 | loop |
+| Band and VCTRL of the transistor loop | | 10, 0.644 V | 12, 0.646 V | 8, 0.595 V | loop |
+| CPU time of the 1.0 us transistor run (s) | | 545 | 529 | 554 | loop |
+| Wall time of the whole loop bench, one thread (s) | | 567 | 551 | 579 | loop |
+
+The rows of the behavioural model (loop_bandwidth, phase_margin, lock_time, jitter, reference_spur), the model's
+agreement with the transistors, and the logic's bench, reset test and flow are not built yet, so they are not
+measured and stand in `signoff/pending`. No corner's transistor loop takes more than 30 minutes: each one is a
+single 1.0 us run of about 9 CPU minutes. The whole spec check took 669 s of wall time on 8 cores.
+
+The tuning curves and the lock transient at tt are in `doc/plots/tuning_tt.png` and `doc/plots/lock_tt.png`,
+made by `make plots` from schematic runs. In the lock transient the -434 ps step settles inside ±25 ps within
+about 250 ns, with an overshoot of 74 ps.
+
+This first cut has known weaknesses, none of them a locked row:
+
+- The reach at tt is 1.33 steps against the 1.5 planned.
+- Kvco is 523 MHz/V at slow, which raises the loop bandwidth there. The model will show by how much.
+- In hand transient runs of the oscillator while designing (band 15, VCTRL at vdd - 0.3 V, schematic), the tank
+  nodes peak at 1.78 V at tt and 1.90 V at fast on 1.2 V devices. Device stress is not checked.
+- In a 30-sample pump run at slow while designing (`signoff sim signoff/txpll.toml pump --corner slow`), one
+  sample's up/down mismatch reached 4.4% against the 4% planned. The sign-off draws its samples at tt only.
 
 ## Getting started
 
