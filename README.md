@@ -21,7 +21,7 @@ bias (beta multiplier and VDD/R reference) feeds vco_core, vco_buf, cml_div2, cm
 ## Results
 
 Figures come from the schematic (no block is drawn yet). They were made by `signoff run signoff/txpll.toml`, the
-whole sign-off, in a clean clone on 8 cores; each row names its bench. The transistor loop runs at 234.375 MHz.
+whole sign-off, run by `.ci/run` in a clean clone on 8 cores, which ended SIGNOFF OPEN. Each row names its bench. The transistor loop runs at 234.375 MHz.
 
 | Row or figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -39,13 +39,14 @@ whole sign-off, in a clean clone on 8 cores; each row names its bench. The trans
 | lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 3.32 | 6.89 | 1.99 | loop |
 | power, supply power in lock (mW) | at most 36 at tt | 18.2 | 14.8 | 22.5 | loop |
 | Band and VCTRL of the transistor loop | | 10, 0.644 V | 12, 0.646 V | 8, 0.595 V | loop |
-| CPU time of the 1.0 us transistor run (s) | | 545 | 529 | 554 | loop |
-| Wall time of the whole loop bench, one thread (s) | | 567 | 551 | 579 | loop |
+| CPU time of the 1.0 us transistor run (s) | | 544 | 571 | 568 | loop |
+| Wall time of the whole loop bench, one thread (s) | | 575 | 600 | 598 | loop |
 
 The rows of the behavioural model (loop_bandwidth, phase_margin, lock_time, jitter, reference_spur), the model's
 agreement with the transistors, and the logic's bench, reset test and flow are not built yet, so they are not
 measured and stand in `signoff/pending`. No corner's transistor loop takes more than 30 minutes: each one is a
-single 1.0 us run of about 9 CPU minutes. The whole spec check took 669 s of wall time on 8 cores.
+single 1.0 us run of about 9.5 CPU minutes, and the whole loop bench takes about 10 minutes. The whole spec
+check took 695 s of wall time on 8 cores.
 
 The tuning curves and the lock transient at tt are in `doc/plots/tuning_tt.png` and `doc/plots/lock_tt.png`,
 made by `make plots` from schematic runs. In the lock transient the -434 ps step settles inside ±25 ps within
