@@ -21,7 +21,8 @@ bias (beta multiplier and VDD/R reference) feeds vco_core, vco_buf, cml_div2, cm
 ## Results
 
 Figures come from the schematic (no block is drawn yet). They were made by `signoff run signoff/txpll.toml`, the
-whole sign-off, run by `.ci/run` in a clean clone on 8 cores, which ended SIGNOFF OPEN. Each row names its bench. The transistor loop runs at 234.375 MHz.
+whole sign-off, run by `.ci/run` in a clean clone on 8 cores, which ended SIGNOFF OPEN. Each row names its
+bench. The transistor loop runs at 234.375 MHz.
 
 | Row or figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
