@@ -63,7 +63,9 @@ Plan review
      - medium
      - Transistor loop rows at 234.375 MHz only, a 1.0 us run, the loop bench measures only what it needs, minutes
        = 45 for the loop bench.
-     - The CPU time of each loop run at every corner is recorded in the README's results.
+     - The 1.0 us transistor run took 544 CPU s on one machine and 2,590 s on another, where the bench ran past
+       its time-out. Two shorter runs now stand in its place (see the review of the two-run loop bench below). The
+       CPU time of each run at every corner is recorded in the README's results.
 
 Second review
 -------------
@@ -111,3 +113,125 @@ Second review
      - The loop bench builds and extracts cml_div2 first and runs the transistor loop with the extracted netlist at
        every corner; the loop figures say that they contain it.
      - Not built yet: the layout. Listed in signoff/pending with the rule.
+
+Review of the revised plan
+--------------------------
+
+The plan changed after the first transistor loop (the second review above). One more reading of the specification,
+the revised plan, the locked limits and the first-cut results found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - T1
+     - The temperature-tracking figure cannot fail. At slow and 225 MHz the search leaves the lock point 0.9 step
+       below VMID, and cooling to -40 C adds 0.56 step against 1.23 steps of reach, but a model that clamps VCTRL to
+       the window reads a margin of 0 mV and meets the limit while the loop slips cycles.
+     - high
+     - The figure is signed: the VCTRL that the locked band needs at the far temperature, read from that band's
+       tuning curve there without a clamp, less the nearer window edge. The drift run also reports a failing value
+       if LOCK falls or the sticky flag sets.
+     - temperature_tracking rows at every corner and both references, and a unit test in which a drift beyond the
+       reach reads negative. Not built yet: the model and the logic. Listed in signoff/pending.
+   * - T2
+     - A loop that never locks is never searched again. Held 0.5% or 0.1% off, it never passes the phase condition,
+       so LOCK is never set, loss of lock is never flagged and AUTO_RECAL never starts.
+     - medium
+     - An acquisition time-out sets the sticky flag when LOCK is not set within a fixed number of windows after pump
+       enable or a centring move. AUTO_RECAL then restarts the search, and CAL_FAIL is raised after a set number
+       of tries.
+     - Logic bench cases held 0.1%, 0.3% and 0.5% off from pump enable and after lock (loss of lock within 63
+       windows). Not built yet: the logic. Listed in signoff/pending.
+   * - T3
+     - The bring-up's failing case locks. The first-cut bank reaches 7.68 GHz at every corner, so a 240 MHz
+       reference calibrates.
+     - low
+     - The failing case uses 190 MHz (6.08 GHz, 4.9% below band 0 at slow).
+     - The logic bench's calibration-failure case and the C bring-up's failing run, both at 190 MHz. Not built yet.
+       Listed in signoff/pending.
+   * - T4
+     - A stopped oscillator does not stop FB. The CML divider then runs on its own at 4.04 to 4.47 GHz, so FB runs
+       near 270 MHz, and a bench that only stops FB never shows the case.
+     - low
+     - None in the logic, whose counts still raise loss of lock and CAL_FAIL. The bench gains the case.
+     - A logic bench case with the oscillator stopped, while locked and during the search. Not built yet. Listed in
+       signoff/pending.
+
+Review of the two-run loop bench
+--------------------------------
+
+The 1.0 us transistor loop runs past CI's time on a machine five times slower, so two runs now stand in its place.
+The ten-cycle transistor run comes first, from the lock point and the phase step of the old run. It counts the
+oscillator cycles in each FB period and checks the sign of the correction. The settling run then runs 1.0 us with
+the transistor reference buffer, detector, pump, dummy buffer, filter and bias around a behavioural oscillator and
+divider. Its tuning curve, varactor load, FB edge and division are fitted to the transistor runs of that corner.
+The plan for these runs was read against the specification and the architecture, and the cases below were worked
+through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - L1
+     - The model_agreement row gets no figure from either run.
+     - high
+     - None in this bench. The row compares the behavioural model, which is not built yet, with the transistors.
+     - Listed in signoff/pending until the model runs the same step.
+   * - L2
+     - A loop with a fifth of the fitted gain, or a dead pump with a small frequency offset, still shrinks the error
+       over ten cycles and passes a sign check alone.
+     - medium
+     - The settling run must follow the transistor run within 20% of the step over the ten cycles, or the bench
+       gives no lock error.
+     - ``early_difference_pct`` in every loop run (5.1 to 5.8% at the three corners in the sign-off run named in
+       the README).
+   * - L3
+     - The load and frequency are read while the varactor bias still drifts after start-up, so a linear drift in
+       the VCTRL current enters the load figure.
+     - medium
+     - Up, down and up ramps weighted 1, -2 and 1 cancel a linear drift. The frequency drift of the varactor bias
+       over the first 50 ns is not modelled and shows in ``early_difference_pct``.
+     - Unit test of the ramp figure with a drifting leak. The load reads 287 fF at tt with either weighting.
+   * - L4
+     - A sense source in series with the filter capacitor's stand-in alone would read that capacitor, not the
+       varactors.
+     - medium
+     - No fault. The figure is the driver's current less the stand-in's, which is the varactors' current.
+     - The load at the lock point (287 fF at 0.64 V, tt) lies between the vco bench's 436 fF at 0.3 V and 236 fF
+       at 0.9 V.
+   * - L5
+     - Three corners of about 17 minutes each on a machine five times slower would exceed one 30-minute time-out.
+     - medium
+     - The time-out holds for each corner's run on its own, and the corners run side by side. The loop bench sets
+       minutes = 45.
+     - The CPU time of each run and the wall time of the whole sign-off are recorded in the README's results.
+   * - L6
+     - The power figure leaves out the logic, about 1 mW.
+     - low
+     - None yet. The logic is not built, and the README says that the figure leaves it out.
+     - Listed under logic in signoff/pending.
+   * - L7
+     - A lock error taken over missing FB edges could read as 0.
+     - low
+     - No fault. A reference edge of the last 50 cycles with no FB edge within half a period leaves the lock error
+       unset, and the row fails.
+     - Unit tests of the lock error with missing feedback and of a settling run that slips.
+   * - L8
+     - A transistor divider that does not divide by 32 still locks in a settling run whose model divides by 32.
+     - high
+     - The model's division is the count that the transistor run measures in each FB period.
+     - The planted fault ``tests/cases/fault_divider_tap.patch`` (FB divided by 16), which the sign-off's faults
+       check must see fail the lock rows. In a faults-only run at tt the settling run read 1,096 ps and left the
+       transistor run by 44% of the step, and no lock figure was given.
+

@@ -164,3 +164,17 @@ Staircase tuning points
 
 VCTRL read 30 mV high
    Sampling VCTRL at the REF edges caught the pump ripple. The loop bench keeps the mean over each reference cycle.
+
+Loop bench past its time-out on a slower machine
+   The whole transistor loop for 1.0 us took 544 CPU s on one machine and 1,370 s on another (tt). On a third
+   machine of the same kind it took 2,590 s, and the loop bench ran past its 45-minute time-out, so CI failed.
+   Device evaluation of some 200 PSP devices at 2.7 ps steps sets the time, so no solver option recovers a factor
+   of five. The sign-off now runs two shorter runs in its place, a settling run with the transistor detector, pump,
+   filter and bias around a behavioural oscillator and divider fitted at that corner, and ten reference cycles of
+   the whole transistor loop. The 1.0 us transistor loop is kept as ``make loop-full``.
+
+Settling run rang at 100 ps steps
+   With a 100 ps maximum step the settling run rang on VCTRL by about 3 mV with a 33 ns period for some 600 ns
+   after the step, and its lock error read 2.78 ps (tt). At 20 ps steps the same deck settles cleanly and reads
+   1.82 ps, so the ringing was numerical. The settling run now takes 200 steps a reference cycle.
+

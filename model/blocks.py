@@ -12,9 +12,11 @@ import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "txpll.spice")
+OSCILLATOR_MODEL = os.path.join(ROOT, "model", "txpll_osc.va")
 DIVISION = 32
 BANDS = 16
 STEPS_PER_CYCLE = 50
+REFINE_SHARE = 1e-3
 
 # Kick the oscillator off its balanced operating point.  The tank nodes are
 # held apart during the operating point and let go at t = 0, so the tank
@@ -31,6 +33,14 @@ KICK_VOLTS = 0.02
 TSPC_STAGES = ["xt1", "xt2", "xt3", "xt4"]
 TSPC_START = [1, 1, 1, 0]
 CML_SWING = 0.48
+
+
+# Varactor load ramps, 0.1 V in 2 ns, up, down and up after 3 ns of start-up
+LOAD_SPAN = 0.1
+LOAD_START = 3e-9
+LOAD_RAMP = 2e-9
+LOAD_SETTLE = 0.2e-9
+LOAD_CYCLES = 10
 
 
 class SimulationError(RuntimeError):
@@ -72,7 +82,7 @@ class Setup:
         return 1.0 / (STEPS_PER_CYCLE * self.target)
 
 
-def write_spiceinit(directory):
+def write_spiceinit(directory, osdi=()):
     """Copy the kit's model libraries into a .spiceinit of one thread."""
     kit = os.environ.get("PDK_ROOT", "/opt/pdk")
     source = os.path.join(kit, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
@@ -84,14 +94,15 @@ def write_spiceinit(directory):
                 lines.append(line.strip())
     if not any(line.startswith("osdi") for line in lines):
         raise SimulationError(f"no osdi lines in {source}")
+    lines += [f"osdi '{path}'" for path in osdi]
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
-def run_ngspice(setup, name, deck):
+def run_ngspice(setup, name, deck, osdi=()):
     """Run one deck in batch mode and return its CPU time in seconds."""
     os.makedirs(setup.directory, exist_ok=True)
-    write_spiceinit(setup.directory)
+    write_spiceinit(setup.directory, osdi)
     deck_path = os.path.join(setup.directory, name + ".sp")
     log_path = os.path.join(setup.directory, name + ".log")
     with open(deck_path, "w") as handle:
@@ -116,6 +127,17 @@ def run_ngspice(setup, name, deck):
     return cpu
 
 
+def compile_oscillator(setup):
+    """Build the behavioural oscillator with OpenVAF in the run's folder."""
+    os.makedirs(setup.directory, exist_ok=True)
+    target = os.path.join(setup.directory, "txpll_osc.osdi")
+    result = subprocess.run(["openvaf", OSCILLATOR_MODEL, "-o", target], capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(target):
+        detail = (result.stderr or result.stdout).strip().splitlines()
+        raise SimulationError("openvaf: " + (detail[-1] if detail else f"exit status {result.returncode}"))
+    return target
+
+
 def band_bits(band):
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} outside 0 to {BANDS - 1}")
@@ -123,10 +145,15 @@ def band_bits(band):
 
 
 def control_sources(setup, band, extra=()):
-    """Static logic levels through 1 kohm, as the logic drives them."""
+    """Band code, enable and any other control levels."""
     levels = dict(zip(["b3", "b2", "b1", "b0"], band_bits(band)))
     levels["en"] = 1
     levels.update(extra)
+    return logic_sources(setup, levels)
+
+
+def logic_sources(setup, levels):
+    """Static logic levels through 1 kohm, as the logic drives them."""
     lines = []
     for net, level in levels.items():
         lines.append(f"V{net} {net}_s 0 {level * setup.vdd:g}")
@@ -168,15 +195,16 @@ def reference_source(setup, delay):
             "RREF ref_s ref 50"]
 
 
-def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None):
+def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=None, probes=""):
     """Oscillator and divider of the top level, VCTRL held on the loop filter.
 
     With a reference delay the deck also carries the reference buffer and the
     detector, so that REFCK and FBCK see the loads that they see in the loop.
+    Other control lines replace the source and filter on VCTRL.
     """
     lines = preamble(setup, f"txpll oscillator tuning, band {band}, VCTRL {vctrl:.4g} V")
     lines += control_sources(setup, band)
-    probes = "vout v(fbck) v(vctrl)"
+    probes = " ".join(["vout v(fbck) v(vctrl)", probes]).strip()
     if reference_delay is not None:
         lines += reference_source(setup, reference_delay)
         lines += ["XREF ref refck vdd 0 ref_buf",
@@ -184,11 +212,13 @@ def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None):
                   "CREF refck 0 10f",
                   "XPFD refck fbck up dn vdd 0 pfd"]
         probes += " v(refck) v(up) v(dn)"
-    lines += [f"VC vctrl_s 0 {vctrl:.6g}",
-              "RC vctrl_s vctrl 1k",
-              "XLPF vctrl 0 lpf",
-              "XW1 vctrl 0 cparasitic c=5f",
-              "XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias",
+    if control is None:
+        control = [f"VC vctrl_s 0 {vctrl:.6g}",
+                   "RC vctrl_s vctrl 1k",
+                   "XLPF vctrl 0 lpf",
+                   "XW1 vctrl 0 cparasitic c=5f"]
+    lines += control
+    lines += ["XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias",
               "XOSC vctrl b3 b2 b1 b0 en ckp ckn ibvco ibbuf vdd 0 txpll_vco",
               "XDIV ckp ckn fbck ibdiv ibc2c vdd 0 txpll_div",
               "CLP ckp 0 100f",
@@ -255,9 +285,10 @@ def start_run(setup, band, vctrl, stop=14e-9, window=4e-9):
     """Open-loop start from the loop's initial state.
 
     Returns the frequency over the last window, the mean VCTRL there, the
-    first FB rising edge and the delay of the reference buffer.  Until the
-    first detector event the closed loop follows this run closely, so the
-    first FB edge places the reference for the wanted phase error.
+    first FB rising edge, the delay of the reference buffer and the 20 to 80%
+    rise time of FB at the detector.  Until the first detector event the
+    closed loop follows this run closely, so the first FB edge places the
+    reference for the wanted phase error.
     """
     name = "start"
     reference_delay = 1e-9
@@ -277,9 +308,42 @@ def start_run(setup, band, vctrl, stop=14e-9, window=4e-9):
     if len(feedback) < 1 or len(reference) < 1:
         raise SimulationError("start: no FB or REFCK edge")
     buffer_delay = reference[0] - (reference_delay + 50e-12)
+    rise = measure.rise_time(time, table["v(fbck)"], 0.2 * setup.vdd, 0.8 * setup.vdd)
     log(f"  start  VCTRL {mean:.4f} V  {frequency / 1e9:.4f} GHz  first FB edge {feedback[0] * 1e9:.3f} ns"
-        f"  ref_buf delay {buffer_delay * 1e12:.1f} ps")
-    return frequency, mean, feedback[0], buffer_delay
+        f"  ref_buf delay {buffer_delay * 1e12:.1f} ps  FB rise {rise * 1e12:.1f} ps")
+    return frequency, mean, feedback[0], buffer_delay, rise
+
+
+def load_run(setup, band, vctrl):
+    """Varactor load on VCTRL at the lock point, dQ/dVCTRL.
+
+    VCTRL is driven stiffly through 100 ohm and ramped 0.1 V up, down and up
+    again.  Weighting the mean currents of the three ramps cancels leakage and
+    the drift of the varactor bias after start-up, and windows of whole cycles
+    cancel the varactors' current at twice the carrier.  The sense source
+    keeps the filter capacitor's stand-in out of the figure.
+    """
+    name = "load"
+    low, high = vctrl - LOAD_SPAN / 2, vctrl + LOAD_SPAN / 2
+    turns = [LOAD_START + index * LOAD_RAMP for index in range(4)]
+    levels = [low, high, low, high]
+    corners = " ".join(f"{time:.6g} {level:.6g}" for time, level in zip(turns, levels))
+    control = [f"VC vctrl_s 0 pwl(0 {low:.6g} {corners})",
+               "RC vctrl_s vctrl 100",
+               "VS vctrl c2 0",
+               "XC2 c2 0 cap_cmim w=15u l=15u"]
+    run_ngspice(setup, name, tuning_deck(setup, name, band, vctrl, turns[-1], control=control,
+                                         probes="i(vc) i(vs)"))
+    table = measure.read_table(os.path.join(setup.directory, name + ".txt"), ["vout", "i(vc)", "i(vs)"])
+    time = table["time"]
+    into_varactors = -(table["i(vc)"] + table["i(vs)"])
+    crossings = measure.edges(time, table["vout"], 0.0, "rise")
+    windows = [measure.cycle_window(crossings, start + LOAD_SETTLE, LOAD_CYCLES) for start in turns[:3]]
+    if any(window[1] > end for window, end in zip(windows, turns[1:])):
+        raise SimulationError(f"{name}: {LOAD_CYCLES} cycles do not fit in a ramp")
+    capacitance = measure.ramp_capacitance(time, into_varactors, *windows, LOAD_SPAN / LOAD_RAMP)
+    log(f"  load   VCTRL {low:.3f} to {high:.3f} V  {capacitance * 1e15:.0f} fF")
+    return capacitance
 
 
 def lock_point(setup):
@@ -295,3 +359,66 @@ def lock_point(setup):
     frequency = np.array([value for value, _ in points])
     vctrl = measure.interpolate_crossing(voltage, frequency, setup.target)
     return band, vctrl, voltage, frequency
+
+
+class OscillatorFit:
+    """Behavioural oscillator and dividers, fitted to the transistor runs of one corner.
+
+    The tuning curve is the parabola through the band's three window points,
+    moved to pass through the open-loop start point, where the loop starts.
+    The division is the count of the transistor dividers.  FB starts low, 0.4
+    of its period before its first rising edge.
+    """
+
+    phase_start = -0.4
+
+    def __init__(self, band, voltage, frequency, vfit, freq_fit, cload, rise):
+        voltage = np.asarray(voltage, dtype=float)
+        frequency = np.asarray(frequency, dtype=float)
+        if len(voltage) != 3 or len(np.unique(np.round(voltage, 6))) != 3:
+            raise measure.MeasureError("the tuning fit needs three distinct control voltages")
+        curve, slope, _ = np.polyfit(voltage, frequency, 2)
+        self.band = band
+        self.vfit = float(vfit)
+        self.freq_fit = float(freq_fit)
+        self.gain = float(2 * curve * vfit + slope)
+        self.curve = float(curve)
+        self.cload = float(cload)
+        self.rise = float(rise)
+        self.division = DIVISION
+        if self.cload < 0 or self.rise <= 0:
+            raise measure.MeasureError("varactor load or FB rise time out of range")
+
+    @property
+    def first_edge(self):
+        return -self.phase_start * self.division / self.freq_fit
+
+    def model_card(self, name):
+        return (f".model {name} txpll_osc freq_fit={self.freq_fit:.9g} vfit={self.vfit:.6g} gain={self.gain:.6g}"
+                f" curve={self.curve:.6g} division={self.division} cload={self.cload:.6g} rise={self.rise:.6g}")
+
+
+def fit_oscillator(setup, band, vctrl, voltage, frequency):
+    """Start the band at its lock point and fit the behavioural oscillator there.
+
+    Returns the fit, the lock VCTRL, the first FB edge of the transistor start
+    and the reference buffer's delay.
+    """
+    log(f"band {band}, VCTRL {vctrl:.4f} V by interpolation")
+
+    # Check the start and correct VCTRL once along the measured slope
+    log("open-loop start at the lock point")
+    measured, _, first_edge, buffer_delay, rise = start_run(setup, band, vctrl)
+    error = measured / setup.target - 1
+    if abs(error) > REFINE_SHARE:
+        slope = np.polyfit(voltage, frequency, 1)[0]
+        vctrl += (setup.target - measured) / slope
+        log(f"off by {error * 100:.2f}%, VCTRL moved to {vctrl:.4f} V")
+        measured, _, first_edge, buffer_delay, rise = start_run(setup, band, vctrl)
+
+    log("varactor load at the lock point")
+    cload = load_run(setup, band, vctrl)
+    fit = OscillatorFit(band, voltage, frequency, vctrl, measured, cload, rise)
+    log(f"  fit    {fit.freq_fit / 1e9:.4f} GHz at {fit.vfit:.4f} V  {fit.gain / 1e6:.0f} MHz/V"
+        f"  {fit.curve / 1e6:.0f} MHz/V2  load {fit.cload * 1e15:.0f} fF  FB rise {fit.rise * 1e12:.1f} ps")
+    return fit, vctrl, first_edge, buffer_delay

@@ -15,10 +15,21 @@ from blocks import SimulationError, log  # noqa: E402
 STOP = 1.0e-6
 STEP_SHARE = 0.10
 LAST_CYCLES = 50
-REFINE_SHARE = 1e-3
+
+# Ten reference cycles on transistors, started in lock
+TRANSISTOR_CYCLES = 10
+
+# The settling run follows the transistors over those cycles within the
+# specification's 20% agreement bar, or its lock error stands for nothing.
+FOLLOW_SHARE = 0.20
+
+# The settling run's FB comes from a phase state, so its step is set by the
+# detector and pump.  200 steps a reference cycle keep trap integration from
+# ringing on VCTRL.
+SETTLING_STEPS_PER_CYCLE = 200
 
 
-def loop_deck(setup, band, vctrl, reference_delay):
+def loop_deck(setup, band, vctrl, reference_delay, stop, probes=""):
     """Whole transistor loop, started near lock with a phase error."""
     lines = blocks.preamble(setup, f"txpll closed loop, band {band}")
     lines += blocks.reference_source(setup, reference_delay)
@@ -28,95 +39,252 @@ def loop_deck(setup, band, vctrl, reference_delay):
               "CLN ckn 0 100f",
               "CREF refck 0 10f",
               "CFB fbck 0 5f",
-              f".ic v(xdut.vctrl)={vctrl:.6g} v(xdut.up)=0 v(xdut.dn)=0"]
+              f".ic v(xdut.vctrl)={vctrl:.6g} v(xdut.xpump.up)=0 v(xdut.xpump.dn)=0"]
     lines += blocks.initial_state(setup, "xdut.")
     lines += [".options method=trap",
-              f".tran {setup.max_step:.4g} {STOP:.4g} 0 {setup.max_step:.4g}",
+              f".tran {setup.max_step:.4g} {stop:.4g} 0 {setup.max_step:.4g}",
               ".control",
               "run",
+              "let vout = v(ckp) - v(ckn)",
               "set wr_singlescale",
               "set wr_vecnames",
-              "wrdata loop.txt v(refck) v(fbck) v(xdut.vctrl) v(vdd) i(vdd)",
+              f"wrdata loop.txt v(refck) v(fbck) v(xdut.vctrl) v(vdd) i(vdd) {probes}".rstrip(),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start_point(setup):
-    """Band, VCTRL and reference delay for the transistor run."""
-    band, vctrl, voltage, frequency = blocks.lock_point(setup)
-    log(f"band {band}, VCTRL {vctrl:.4f} V by interpolation")
+def settling_deck(setup, fit, reference_delay):
+    """Transistor reference path, detector, pump, filter and bias around the fitted oscillator."""
+    step = 1 / (SETTLING_STEPS_PER_CYCLE * setup.fref)
+    lines = blocks.preamble(setup, f"txpll settling run, band {fit.band}, behavioural oscillator and dividers")
+    lines += blocks.reference_source(setup, reference_delay)
+    lines += blocks.logic_sources(setup, {"en": 1, "icp1": 0, "icp0": 1, "force": 0})
+    lines += ["XPUMP ref en icp1 icp0 force fbck refck vctrl ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump",
+              "",
+              "* Mirror inputs of vco_core, vco_buf, cml_div2 and cml2cmos on the bias outputs",
+              "XLVCO ibvco ibvco 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u",
+              "XLBUF ibbuf ibbuf 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u",
+              "XLDIV ibdiv ibdiv 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u",
+              "XLC2C ibc2c ibc2c 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+              "",
+              "* Oscillator and dividers, fitted at this corner",
+              fit.model_card("oscillator"),
+              "NOSC vctrl fbck fbphase vdd 0 oscillator",
+              "XW1 fbck 0 cparasitic c=10f",
+              "CREF refck 0 10f",
+              "CFB fbck 0 5f",
+              f".ic v(vctrl)={fit.vfit:.6g} v(fbphase)={fit.phase_start:.9g} v(xpump.up)=0 v(xpump.dn)=0",
+              ".options method=trap",
+              f".tran {step:.4g} {STOP:.4g} 0 {step:.4g}",
+              ".control",
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata settle.txt v(refck) v(fbck) v(vctrl)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
 
-    # Check the start and correct VCTRL once along the measured slope
-    log("open-loop start at the lock point")
-    measured, _, first_edge, buffer_delay = blocks.start_run(setup, band, vctrl)
-    error = measured / setup.target - 1
-    if abs(error) > REFINE_SHARE:
-        slope = np.polyfit(voltage, frequency, 1)[0]
-        vctrl += (setup.target - measured) / slope
-        log(f"off by {error * 100:.2f}%, VCTRL moved to {vctrl:.4f} V")
-        measured, _, first_edge, buffer_delay = blocks.start_run(setup, band, vctrl)
 
-    # Put the reference a tenth of a period after the first FB edge
-    period = 1.0 / setup.fref
-    reference_delay = first_edge + STEP_SHARE * period - 50e-12 - buffer_delay
-    if reference_delay <= 0:
-        raise SimulationError(f"first FB edge at {first_edge * 1e12:.0f} ps leaves no room for the reference")
-    return band, vctrl, reference_delay
-
-
-def lock_figures(setup, path):
-    """Lock error, power and phase-error trajectory of the closed-loop run."""
-    table = measure.read_table(path, ["v(refck)", "v(fbck)", "v(xdut.vctrl)", "v(vdd)", "i(vdd)"])
-    time = table["time"]
-    if time[-1] < 0.999 * STOP:
-        raise SimulationError(f"loop run stopped at {time[-1] * 1e9:.1f} ns")
+def trajectory(setup, table, name, vctrl_name):
+    """Reference and FB edges, phase error and VCTRL of each cycle, kept for plots."""
     threshold = setup.vdd / 2
+    time = table["time"]
     reference = measure.edges(time, table["v(refck)"], threshold, "rise")
     feedback = measure.edges(time, table["v(fbck)"], threshold, "rise")
-    lock_error = measure.lock_error(reference, feedback, LAST_CYCLES)
-
-    start, stop = reference[-(LAST_CYCLES + 1)], reference[-1]
-    power = -measure.average_power(time, table["v(vdd)"], table["i(vdd)"], start, stop)
-
-    # Keep the phase error and the VCTRL of each cycle for plots and the model
     edge_times, error = measure.phase_error(reference, feedback)
-    vctrl = measure.cycle_average(time, table["v(xdut.vctrl)"], edge_times)
-    np.savetxt(os.path.join(setup.directory, "phase.txt"),
+    vctrl = measure.cycle_average(time, table[vctrl_name], edge_times)
+    np.savetxt(os.path.join(setup.directory, name + "_phase.txt"),
                np.column_stack([edge_times[:-1], error[:-1], vctrl]),
                header="time phase_error vctrl", fmt="%.9e")
-    return lock_error, power, error
+    return reference, feedback, error, vctrl
+
+
+def check_length(table, stop, name):
+    if table["time"][-1] < 0.999 * stop:
+        raise SimulationError(f"{name} run stopped at {table['time'][-1] * 1e9:.1f} ns")
+
+
+def settling_figures(setup, path):
+    """Lock error over the last cycles and the phase-error trajectory of the settling run.
+
+    The lock error is None when FB has slipped, so that a reference edge of
+    the last cycles has no FB edge within half a period.
+    """
+    table = measure.read_table(path, ["v(refck)", "v(fbck)", "v(vctrl)"])
+    check_length(table, STOP, "settling")
+    reference, feedback, error, _ = trajectory(setup, table, "settle", "v(vctrl)")
+    if len(reference) < LAST_CYCLES + 1:
+        raise SimulationError(f"settling run holds {len(reference)} reference edges")
+    paired, _ = measure.phase_error(reference[-(LAST_CYCLES + 1):], feedback)
+    if len(paired) < LAST_CYCLES + 1:
+        return None, error
+    return measure.lock_error(reference, feedback, LAST_CYCLES), error
+
+
+def transistor_figures(setup, path, stop):
+    """Cycle counts, correction and power of the short transistor run.
+
+    counts holds the oscillator cycles in each whole FB period up to the last
+    reference edge, and missing the reference edges with no FB edge within
+    half a period.  The correction has the right sign when VCTRL moves the way
+    that cuts the phase error and the error is smaller after the last cycle
+    than at the first edge.
+    """
+    table = measure.read_table(path, ["v(refck)", "v(fbck)", "v(xdut.vctrl)", "v(vdd)", "i(vdd)", "vout"])
+    check_length(table, stop, "transistor")
+    time = table["time"]
+    reference, feedback, error, vctrl = trajectory(setup, table, "transistor", "v(xdut.vctrl)")
+    if len(reference) < TRANSISTOR_CYCLES + 1 or len(vctrl) < TRANSISTOR_CYCLES:
+        raise SimulationError(f"transistor run holds {len(reference)} reference edges")
+    reference = reference[:TRANSISTOR_CYCLES + 1]
+    paired, error = measure.phase_error(reference, feedback)
+
+    # Count oscillator cycles in each whole FB period
+    oscillator = measure.edges(time, table["vout"], 0.0, "rise")
+    counts = measure.counts_between(oscillator, feedback[feedback <= reference[-1]])
+
+    power = -measure.average_power(time, table["v(vdd)"], table["i(vdd)"], reference[0], reference[-1])
+    vctrl_change = vctrl[TRANSISTOR_CYCLES - 1] - vctrl[0]
+    right_sign = np.sign(vctrl_change) == np.sign(error[0]) and abs(error[-1]) < abs(error[0])
+    return {"counts": counts, "missing": len(reference) - len(paired), "power": power, "error": error,
+            "vctrl_change": vctrl_change, "right_sign": bool(right_sign)}
+
+
+def divider_ratio(counts):
+    """The oscillator cycles that most FB periods hold."""
+    counts = np.asarray(counts, dtype=int)
+    if counts.size == 0 or np.any(counts < 1):
+        raise measure.MeasureError("no whole FB period to count")
+    return int(np.bincount(counts).argmax())
+
+
+def start_point(setup):
+    """Lock point of the transistors and the behavioural oscillator fitted there."""
+    band, vctrl, voltage, frequency = blocks.lock_point(setup)
+    fit, vctrl, first_edge, buffer_delay = blocks.fit_oscillator(setup, band, vctrl, voltage, frequency)
+    return fit, vctrl, first_edge, buffer_delay
+
+
+def reference_delay_for(setup, first_edge, buffer_delay):
+    """Source delay that puts REFCK a tenth of a period after the first FB edge."""
+    delay = first_edge + STEP_SHARE / setup.fref - 50e-12 - buffer_delay
+    if delay <= 0:
+        raise SimulationError(f"first FB edge at {first_edge * 1e12:.0f} ps leaves no room for the reference")
+    return delay
 
 
 def bench_loop():
+    """Ten cycles on transistors, then the settling run with the fitted oscillator and dividers."""
     setup = blocks.Setup.from_environment()
     os.makedirs(setup.directory, exist_ok=True)
     log(f"loop bench at {setup.corner}, fref {setup.fref / 1e6:.3f} MHz, vdd {setup.vdd:g} V")
+    osdi = blocks.compile_oscillator(setup)
+    fit, vctrl, first_edge, buffer_delay = start_point(setup)
 
-    band, vctrl, reference_delay = start_point(setup)
+    # Run the phase step on transistors alone for ten reference cycles
+    reference_delay = reference_delay_for(setup, first_edge, buffer_delay)
+    stop = reference_delay + (TRANSISTOR_CYCLES + 0.5) / setup.fref
+    log(f"transistor run, {TRANSISTOR_CYCLES} reference cycles, {stop * 1e9:.1f} ns")
+    deck = loop_deck(setup, fit.band, vctrl, reference_delay, stop, probes="vout")
+    transistor_cpu = blocks.run_ngspice(setup, "loop", deck)
+    short = transistor_figures(setup, os.path.join(setup.directory, "loop.txt"), stop)
+    error, counts = short["error"], short["counts"]
+    fit.division = divider_ratio(counts)
+    log(f"  CPU {transistor_cpu:.0f} s, step {error[0] * 1e12:.0f} ps, after {TRANSISTOR_CYCLES} cycles"
+        f" {error[-1] * 1e12:.0f} ps, VCTRL moved {short['vctrl_change'] * 1e3:.1f} mV,"
+        f" FB periods of {' '.join(str(count) for count in counts)} cycles")
 
-    # Run the whole transistor loop
+    # Settle from the same step with the fitted oscillator and dividers
+    log(f"settling run, behavioural oscillator and dividers, {STOP * 1e6:.1f} us")
+    deck = settling_deck(setup, fit, reference_delay_for(setup, fit.first_edge, buffer_delay))
+    settle_cpu = blocks.run_ngspice(setup, "settle", deck, osdi=[osdi])
+    lock_error, settle_error = settling_figures(setup, os.path.join(setup.directory, "settle.txt"))
+    log(f"  CPU {settle_cpu:.0f} s, step {settle_error[0] * 1e12:.0f} ps, lock error "
+        + (f"{lock_error * 1e12:.2f} ps" if lock_error is not None else "none, FB slips cycles"))
+
+    # Check that the two runs tell the same story
+    difference = measure.trajectory_difference(error, settle_error, TRANSISTOR_CYCLES + 1)
+    problems = []
+    if np.any(counts != fit.division) or short["missing"]:
+        problems.append("the transistor divider does not hold one ratio")
+    if not short["right_sign"]:
+        problems.append("the transistor run corrects with the wrong sign")
+    if difference > FOLLOW_SHARE:
+        problems.append(f"the settling run leaves the transistor run by {100 * difference:.1f}% of the step")
+
+    # Print the figures, each from its run
+    if lock_error is not None and not problems:
+        print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+    print(f"power_mw = {short['power'] * 1e3:.3f}")
+    print(f"band = {fit.band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {fit.gain / 1e6:.1f}")
+    print(f"vctrl_load_ff = {fit.cload * 1e15:.1f}")
+    print(f"fb_rise_ps = {fit.rise * 1e12:.1f}")
+    print(f"division = {fit.division}")
+    print(f"step_ps = {error[0] * 1e12:.1f}")
+    print(f"count_errors = {int(np.sum(counts != blocks.DIVISION)) + short['missing']}")
+    print(f"correction_pct = {100 * (1 - error[-1] / error[0]):.1f}")
+    print(f"vctrl_change_mv = {short['vctrl_change'] * 1e3:.2f}")
+    print(f"early_difference_pct = {100 * difference:.1f}")
+    print(f"settle_cpu_s = {settle_cpu:.1f}")
+    print(f"transistor_cpu_s = {transistor_cpu:.1f}")
+    if problems:
+        log("lock_error_ps is not given: " + "; ".join(problems))
+
+
+def bench_full():
+    """The whole transistor loop for 1.0 us, outside CI."""
+    setup = blocks.Setup.from_environment()
+    os.makedirs(setup.directory, exist_ok=True)
+    log(f"full transistor loop at {setup.corner}, fref {setup.fref / 1e6:.3f} MHz, vdd {setup.vdd:g} V")
+    fit, vctrl, first_edge, buffer_delay = start_point(setup)
+
     log(f"closed loop on transistors for {STOP * 1e6:.1f} us")
-    cpu = blocks.run_ngspice(setup, "loop", loop_deck(setup, band, vctrl, reference_delay))
-    log(f"  CPU {cpu:.0f} s")
+    deck = loop_deck(setup, fit.band, vctrl, reference_delay_for(setup, first_edge, buffer_delay), STOP)
+    cpu = blocks.run_ngspice(setup, "loop", deck)
     lock_error, power, error = lock_figures(setup, os.path.join(setup.directory, "loop.txt"))
-
-    # Print the figures for signoff
-    log(f"  initial phase error {error[0] * 1e12:.0f} ps, last {error[-1] * 1e12:.1f} ps")
+    log(f"  CPU {cpu:.0f} s, initial phase error {error[0] * 1e12:.0f} ps, last {error[-1] * 1e12:.1f} ps")
 
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"band = {band}")
+    print(f"band = {fit.band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"cpu_s = {cpu:.1f}")
 
 
+def lock_figures(setup, path):
+    """Lock error, power and phase-error trajectory of the whole transistor loop."""
+    table = measure.read_table(path, ["v(refck)", "v(fbck)", "v(xdut.vctrl)", "v(vdd)", "i(vdd)"])
+    check_length(table, STOP, "loop")
+    reference, feedback, error, _ = trajectory(setup, table, "full", "v(xdut.vctrl)")
+    lock_error = measure.lock_error(reference, feedback, LAST_CYCLES)
+    start, stop = reference[-(LAST_CYCLES + 1)], reference[-1]
+    power = -measure.average_power(table["time"], table["v(vdd)"], table["i(vdd)"], start, stop)
+    return lock_error, power, error
+
+
+USAGE = """usage: loop.py loop [--run split|full]
+  split  settling run with the fitted oscillator, then ten cycles on transistors (sign-off)
+  full   the whole transistor loop for 1.0 us"""
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop",):
-        print("usage: loop.py loop", file=sys.stderr)
+    arguments = argv[1:]
+    run = "split"
+    if arguments[1:2] == ["--run"] and len(arguments) == 3:
+        run = arguments[2]
+        arguments = arguments[:1]
+    if arguments != ["loop"] or run not in ("split", "full"):
+        print(USAGE, file=sys.stderr)
         return 2
     try:
-        bench_loop()
+        if run == "full":
+            bench_full()
+        else:
+            bench_loop()
     except (SimulationError, measure.MeasureError, OSError) as error:
         log(f"error: {error}")
         return 1

@@ -176,3 +176,67 @@ def interpolate_crossing(x, y, target):
         raise MeasureError(f"target {target:g} lies outside {y[0]:g} to {y[-1]:g}")
     return float(np.interp(target, y, x))
 
+
+
+def rise_time(time, value, low, high):
+    """Mean time from the low to the high threshold over every complete rising edge."""
+    if not low < high:
+        raise MeasureError("the low threshold must lie below the high one")
+    starts = edges(time, value, low, "rise")
+    ends = edges(time, value, high, "rise")
+    durations = []
+    for index, start in enumerate(starts):
+        following = starts[index + 1] if index + 1 < len(starts) else np.inf
+        inside = ends[(ends > start) & (ends < following)]
+        if len(inside):
+            durations.append(inside[0] - start)
+    if not durations:
+        raise MeasureError("no complete rising edge")
+    return float(np.mean(durations))
+
+
+def cycle_window(crossings, start, cycles):
+    """From the first crossing at or after start to the crossing a whole number of cycles later."""
+    crossings = np.asarray(crossings, dtype=float)
+    if cycles < 1:
+        raise MeasureError("a window needs at least one cycle")
+    later = crossings[crossings >= start]
+    if len(later) < cycles + 1:
+        raise MeasureError(f"fewer than {cycles} cycles after {start:g}")
+    return float(later[0]), float(later[cycles])
+
+
+def ramp_capacitance(time, current, first_rise, fall, second_rise, slope):
+    """dQ/dV from the mean current into a load over rising, falling and rising ramps of equal slope.
+
+    Weighting the middle ramp twice cancels a constant and a linearly drifting
+    current.
+    """
+    if slope <= 0:
+        raise MeasureError("the ramp slope must be positive")
+    first = average(time, current, *first_rise)
+    middle = average(time, current, *fall)
+    last = average(time, current, *second_rise)
+    return (first - 2 * middle + last) / (4 * slope)
+
+
+def counts_between(events, marks):
+    """Number of events in each interval [marks[k], marks[k + 1])."""
+    events = np.asarray(events, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if len(marks) < 2:
+        raise MeasureError("counting needs two marks or more")
+    if np.any(np.diff(marks) <= 0) or np.any(np.diff(events) <= 0):
+        raise MeasureError("events and marks must be in time order")
+    return np.diff(np.searchsorted(events, marks, side="left"))
+
+
+def trajectory_difference(reference_run, other_run, cycles):
+    """Largest difference of two phase-error trajectories over their first cycles, as a share of the first's step."""
+    reference_run = np.asarray(reference_run, dtype=float)
+    other_run = np.asarray(other_run, dtype=float)
+    if cycles < 1 or len(reference_run) < cycles or len(other_run) < cycles:
+        raise MeasureError(f"comparison needs {cycles} cycles of each run")
+    if reference_run[0] == 0:
+        raise MeasureError("the reference run has no step")
+    return float(np.max(np.abs(other_run[:cycles] - reference_run[:cycles])) / abs(reference_run[0]))

@@ -28,20 +28,26 @@ def figures(log_text):
 
 
 def lock_plot(pyplot, values):
-    data = np.loadtxt(os.path.join(RUN, "phase.txt"))
-    time, error, vctrl = data[:, 0], data[:, 1], data[:, 2]
+    settle = np.loadtxt(os.path.join(RUN, "settle_phase.txt"))
+    transistor = np.loadtxt(os.path.join(RUN, "transistor_phase.txt"))
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(7, 5), sharex=True)
-    top.plot(time * 1e6, error * 1e12, ".-", markersize=2, linewidth=0.7)
+
+    # Align both runs on the reference edge of the step
+    for data, label, style in ((settle, "settling run, fitted oscillator and dividers", ".-"),
+                               (transistor, "transistor run, every block", "o")):
+        time = (data[:, 0] - data[0, 0]) * 1e6
+        top.plot(time, data[:, 1] * 1e12, style, markersize=2.5, linewidth=0.7, label=label)
+        bottom.plot(time, data[:, 2], style, markersize=2.5, linewidth=0.8, label=label)
     top.axhspan(-25, 25, color="0.9")
     top.set_ylabel("FB - REF (ps)")
     top.grid(alpha=0.3)
-    bottom.plot(time * 1e6, vctrl, linewidth=0.8)
+    top.legend(fontsize=7)
     bottom.set_ylabel("VCTRL, cycle mean (V)")
-    bottom.set_xlabel("time (us)")
+    bottom.set_xlabel("time from the step (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"txpll closed loop, schematic at tt, 234.375 MHz, band {values.get('band', '?')}: "
-                    f"lock error {values.get('lock_error_ps', '?')} ps, {values.get('power_mw', '?')} mW",
-                    fontsize=9)
+    figure.suptitle(f"txpll loop, schematic at tt, 234.375 MHz, band {values.get('band', '?')}\nlock error "
+                    f"{values.get('lock_error_ps', '?')} ps (settling run), {values.get('power_mw', '?')} mW "
+                    f"(transistor run)", fontsize=9)
     figure.text(0.01, 0.01, "run: " + " ".join(COMMAND), fontsize=7, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(OUT, "lock_tt.png"), dpi=90)
@@ -84,7 +90,8 @@ def main():
     if os.path.exists(log_path):
         with open(log_path) as handle:
             values = figures(handle.read())
-    if "lock_error_ps" not in values or not os.path.exists(os.path.join(RUN, "phase.txt")):
+    needed = [os.path.join(RUN, name) for name in ("settle_phase.txt", "transistor_phase.txt")]
+    if "lock_error_ps" not in values or not all(os.path.exists(path) for path in needed):
         log("the loop run gave no lock figures")
         return 1
     lock_plot(pyplot, values)

@@ -67,7 +67,7 @@ def test_lock_figures_known_answer(tmp_path):
     assert lock_error == pytest.approx(14e-12, abs=0.2e-12)
     assert power == pytest.approx(24e-3, rel=1e-3)
     assert trajectory[0] == pytest.approx(400e-12 * np.exp(-2e-9 / 100e-9) + 3e-12, abs=0.5e-12)
-    assert os.path.exists(tmp_path / "phase.txt")
+    assert os.path.exists(tmp_path / "full_phase.txt")
 
 
 def test_lock_figures_sign_of_power_and_late_error(tmp_path):
@@ -95,11 +95,12 @@ def test_lock_figures_reject_missing_column(tmp_path):
 # Decks
 
 def test_loop_deck_starts_near_lock(tmp_path):
-    deck = loop.loop_deck(setup_in(tmp_path), 10, 0.6255, 4.9e-9)
+    deck = loop.loop_deck(setup_in(tmp_path), 10, 0.6255, 4.9e-9, 1e-6)
     assert "XDUT ref en b3 b2 b1 b0 icp1 icp0 force ckp ckn refck fbck vdd 0 txpll" in deck
     assert "RREF ref_s ref 50" in deck
     assert "pulse(0 1.2 4.9e-09 100p 100p" in deck
     assert "v(xdut.vctrl)=0.6255" in deck
+    assert "v(xdut.xpump.up)=0 v(xdut.xpump.dn)=0" in deck
     assert "v(xdut.xdiv.xt4.qb)=1.2" in deck
     assert "v(xdut.xdiv.xt1.qb)=0" in deck
     assert "method=trap" in deck
@@ -140,4 +141,192 @@ def test_bench_fails_without_environment(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_FREF_MHZ"):
         monkeypatch.delenv(name, raising=False)
     assert loop.main(["loop.py", "loop"]) == 1
+    assert loop.main(["loop.py", "loop", "--run", "full"]) == 1
     assert loop.main(["loop.py", "model"]) == 2
+    assert loop.main(["loop.py", "loop", "--run", "half"]) == 2
+
+
+# Fitted oscillator
+
+def parabola_points(gain=400e6, curve=100e6):
+    voltage = np.array([0.3, 0.6, 0.9])
+    return voltage, 7.4e9 + gain * (voltage - 0.6) + curve * (voltage - 0.6) ** 2
+
+
+def test_fit_takes_slope_at_the_start_point():
+    print("parabola 400 MHz/V at 0.6 V, curvature 100 MHz/V2, fitted at 0.65 V")
+    voltage, frequency = parabola_points()
+    fit = blocks.OscillatorFit(10, voltage, frequency, 0.65, 7.5e9, 300e-15, 30e-12)
+    assert fit.gain == pytest.approx(410e6, rel=1e-9)
+    assert fit.curve == pytest.approx(100e6, rel=1e-9)
+    words = fit.model_card("oscillator").split()
+    assert words[:3] == [".model", "oscillator", "txpll_osc"]
+    values = {name: float(value) for name, value in (word.split("=") for word in words[3:])}
+    assert values == pytest.approx({"freq_fit": 7.5e9, "vfit": 0.65, "gain": 410e6, "curve": 100e6,
+                                    "division": 32, "cload": 300e-15, "rise": 30e-12})
+
+
+def test_fit_keeps_a_falling_curve():
+    voltage, frequency = parabola_points()
+    fit = blocks.OscillatorFit(10, voltage, frequency[::-1], 0.6, 7.4e9, 0, 30e-12)
+    assert fit.gain == pytest.approx(-400e6)
+
+
+def test_fit_order_of_points_does_not_matter():
+    voltage, frequency = parabola_points()
+    forward = blocks.OscillatorFit(10, voltage, frequency, 0.5, 7.3e9, 0, 30e-12)
+    backward = blocks.OscillatorFit(10, voltage[::-1], frequency[::-1], 0.5, 7.3e9, 0, 30e-12)
+    assert forward.gain == pytest.approx(backward.gain) == pytest.approx(380e6)
+
+
+def test_fit_rejects_bad_points():
+    voltage, frequency = parabola_points()
+    with pytest.raises(measure.MeasureError):
+        blocks.OscillatorFit(10, [0.3, 0.3, 0.9], frequency, 0.6, 7.4e9, 0, 30e-12)
+    with pytest.raises(measure.MeasureError):
+        blocks.OscillatorFit(10, voltage[:2], frequency[:2], 0.6, 7.4e9, 0, 30e-12)
+    with pytest.raises(measure.MeasureError):
+        blocks.OscillatorFit(10, voltage, frequency, 0.6, 7.4e9, -1e-15, 30e-12)
+
+
+def test_settling_deck_starts_fb_low_before_its_first_edge(tmp_path):
+    voltage, frequency = parabola_points()
+    fit = blocks.OscillatorFit(10, voltage, frequency, 0.62, 7.5e9, 300e-15, 30e-12)
+    deck = loop.settling_deck(setup_in(tmp_path), fit, 1.2e-9)
+    assert "XPUMP ref en icp1 icp0 force fbck refck vctrl ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump" in deck
+    assert "NOSC vctrl fbck fbphase vdd 0 oscillator" in deck
+    assert fit.model_card("oscillator") in deck
+    phase = float(deck.split("v(fbphase)=")[1].split()[0])
+    assert -0.5 < phase < 0
+    assert -phase * 32 / 7.5e9 == pytest.approx(fit.first_edge)
+    fit.division = 16
+    assert "division=16" in loop.settling_deck(setup_in(tmp_path), fit, 1.2e-9)
+    assert fit.first_edge == pytest.approx(-phase * 16 / 7.5e9)
+    assert "v(vctrl)=0.62" in deck and "v(xpump.up)=0" in deck
+    assert "pulse(0 1.2 1.2e-09 100p 100p" in deck
+    step = float(deck.split(".tran ")[1].split()[0])
+    assert step == pytest.approx(1 / (200 * FREF), rel=1e-3)
+    assert " m=" not in deck
+
+
+def test_reference_delay_puts_step_a_tenth_late(tmp_path):
+    setup = setup_in(tmp_path)
+    delay = loop.reference_delay_for(setup, 5e-9, 90e-12)
+    assert delay + 50e-12 + 90e-12 - 5e-9 == pytest.approx(0.1 / FREF)
+    with pytest.raises(blocks.SimulationError):
+        loop.reference_delay_for(setup, 0.0, 500e-12)
+
+
+# Short transistor run
+
+def write_transistor_table(path, step=-430e-12, settle=0.05, slip=None, vctrl_slope=-1e6, cycles=10):
+    """A loop.txt of a loop correcting its step, with 32 oscillator cycles in every FB period.
+
+    slip drops one oscillator cycle from that FB period.
+    """
+    period = 1 / FREF
+    first = 6e-9
+    reference = first + np.arange(cycles + 1) * period
+    error = step * (1 - settle) ** np.arange(cycles + 1)
+    feedback = np.concatenate(([reference[0] + error[0] - period], reference + error))
+    stop = reference[-1] + 0.5 * period
+    time = np.linspace(0, stop, 60001)
+
+    # Oscillator phase runs 32 cycles an FB period, less one in the slipped period
+    counts = np.full(len(feedback) - 1, 32.0)
+    if slip is not None:
+        counts[slip] = 31.0
+    marks = np.concatenate(([0.0], np.cumsum(counts)))
+    start = feedback[0] - period
+    phase = np.interp(time, np.concatenate(([start], feedback, [feedback[-1] + period])),
+                      np.concatenate(([-32.0], marks, [marks[-1] + 32.0])))
+    vout = 0.3 * np.sin(2 * np.pi * (phase - 0.25))
+
+    ref = np.interp(time, *zip(*clock_points(reference, period)))
+    fb = np.interp(time, *zip(*clock_points(feedback, period)))
+    vctrl = 0.62 + vctrl_slope * np.clip(time - first, 0, None)
+    with open(path, "w") as handle:
+        handle.write(" time v(refck) v(fbck) v(xdut.vctrl) v(vdd) i(vdd) vout\n")
+        for row in zip(time, ref, fb, vctrl, np.full_like(time, VDD), np.full_like(time, -15e-3), vout):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return stop
+
+
+def test_transistor_run_counts_and_corrects(tmp_path):
+    print("FB leading by 430 ps, 5% less each cycle, VCTRL falling")
+    path = tmp_path / "loop.txt"
+    stop = write_transistor_table(path)
+    short = loop.transistor_figures(setup_in(tmp_path), str(path), stop)
+    assert list(short["counts"]) == [32] * 11
+    assert short["missing"] == 0
+    assert loop.divider_ratio(short["counts"]) == 32
+    assert short["right_sign"]
+    assert short["error"][0] == pytest.approx(-430e-12, abs=0.5e-12)
+    assert short["error"][-1] == pytest.approx(-430e-12 * 0.95 ** 10, abs=0.5e-12)
+    assert short["power"] == pytest.approx(18e-3, rel=1e-3)
+    assert short["vctrl_change"] == pytest.approx(-9 / FREF * 1e6, rel=1e-3)
+
+
+def test_transistor_run_finds_a_lost_cycle(tmp_path):
+    path = tmp_path / "loop.txt"
+    stop = write_transistor_table(path, slip=4)
+    counts = loop.transistor_figures(setup_in(tmp_path), str(path), stop)["counts"]
+    assert list(counts) == [32] * 4 + [31] + [32] * 6
+    assert loop.divider_ratio(counts) == 32
+
+
+def test_divider_ratio_is_the_common_count():
+    assert loop.divider_ratio([16, 16, 16, 17]) == 16
+    assert loop.divider_ratio([33, 32, 32]) == 32
+    with pytest.raises(measure.MeasureError):
+        loop.divider_ratio([])
+    with pytest.raises(measure.MeasureError):
+        loop.divider_ratio([32, 0])
+
+
+def test_transistor_run_wrong_sign(tmp_path):
+    print("VCTRL rising while FB leads, then the error growing")
+    path = tmp_path / "loop.txt"
+    stop = write_transistor_table(path, vctrl_slope=1e6)
+    assert not loop.transistor_figures(setup_in(tmp_path), str(path), stop)["right_sign"]
+    stop = write_transistor_table(path, settle=-0.05)
+    assert not loop.transistor_figures(setup_in(tmp_path), str(path), stop)["right_sign"]
+    stop = write_transistor_table(path, step=430e-12, vctrl_slope=1e6)
+    assert loop.transistor_figures(setup_in(tmp_path), str(path), stop)["right_sign"]
+
+
+def test_transistor_run_too_short(tmp_path):
+    path = tmp_path / "loop.txt"
+    stop = write_transistor_table(path, cycles=8)
+    with pytest.raises(blocks.SimulationError):
+        loop.transistor_figures(setup_in(tmp_path), str(path), stop)
+    with pytest.raises(blocks.SimulationError):
+        loop.transistor_figures(setup_in(tmp_path), str(path), stop + 5e-9)
+
+
+# Settling run
+
+def test_settling_figures_lock_error_and_slip(tmp_path):
+    print("settling run 7 ps off at the end, then one that slips")
+    path = tmp_path / "settle.txt"
+    write_loop_table(path, lambda times: -430e-12 * np.exp(-times / 50e-9) + 7e-12)
+    text = path.read_text().replace("v(xdut.vctrl)", "v(vctrl)")
+    path.write_text(text)
+    lock_error, trajectory = loop.settling_figures(setup_in(tmp_path), str(path))
+    assert lock_error == pytest.approx(7e-12, abs=0.2e-12)
+    assert trajectory[0] == pytest.approx(-430e-12 * np.exp(-2e-9 / 50e-9) + 7e-12, abs=0.5e-12)
+    assert os.path.exists(tmp_path / "settle_phase.txt")
+
+    # Slow FB leaves reference edges with no FB edge near them
+    period = 1 / FREF
+    reference = np.arange(2e-9, loop.STOP - period, period)
+    feedback = np.arange(2.1e-9, loop.STOP - period, 1.3 * period)
+    time = np.linspace(0, loop.STOP, 200001)
+    ref = np.interp(time, *zip(*clock_points(reference, period)))
+    fb = np.interp(time, *zip(*clock_points(feedback, 1.3 * period)))
+    with open(path, "w") as handle:
+        handle.write(" time v(refck) v(fbck) v(vctrl)\n")
+        for row in zip(time, ref, fb, np.full_like(time, 0.3)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    lock_error, _ = loop.settling_figures(setup_in(tmp_path), str(path))
+    assert lock_error is None

@@ -229,3 +229,98 @@ def test_read_table_failures(tmp_path):
         measure.read_table(write(tmp_path / "back.txt", header + "0 1\n2e-12 1\n1e-12 1\n"))
     with pytest.raises(MeasureError):
         measure.read_table(write(tmp_path / "ok.txt", header + "0 1\n1e-12 1\n"), ["v(b)"])
+
+
+# Rise time
+
+def test_rise_time_of_trapezoid():
+    print("30 ps full edges, 20 to 80% is 18 ps")
+    period = 1e-9
+    time = np.linspace(0, 5e-9, 50001)
+    value = square(time, period, 0.5e-9, rise=30e-12)
+    assert measure.rise_time(time, value, 0.24, 0.96) == pytest.approx(18e-12, rel=1e-3)
+    slow = square(time, period, 0.5e-9, rise=60e-12)
+    assert measure.rise_time(time, slow, 0.24, 0.96) == pytest.approx(36e-12, rel=1e-3)
+
+
+def test_rise_time_ignores_falling_edges_and_averages():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 7.0, 8.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0, 0.0, 0.0, 1.0, 1.0])
+    assert measure.rise_time(time, value, 0.2, 0.8) == pytest.approx((0.6 + 1.2) / 2)
+
+
+def test_rise_time_fails_without_edge():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, np.zeros_like(time), 0.2, 0.8)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, time, 0.8, 0.2)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, 0.5 * np.ones_like(time) + 0.1 * time, 0.2, 0.8)
+
+
+# Windows of whole cycles
+
+def test_cycle_window_of_crossings():
+    crossings = np.arange(20) * 0.1 + 0.05
+    start, stop = measure.cycle_window(crossings, 0.5, 10)
+    assert start == pytest.approx(0.55)
+    assert stop == pytest.approx(1.55)
+    with pytest.raises(MeasureError):
+        measure.cycle_window(crossings, 1.5, 10)
+    with pytest.raises(MeasureError):
+        measure.cycle_window(crossings, 0.0, 0)
+
+
+# Capacitance from ramps
+
+def test_ramp_capacitance_known_load():
+    print("300 fF ramped at 50 mV/ns, with drifting leakage and carrier ripple")
+    capacitance, slope, carrier = 300e-15, 5e7, 7.5e9
+    time = np.linspace(0, 6e-9, 60001)
+    falling = (time >= 2e-9) & (time < 4e-9)
+    current = np.where(falling, -capacitance * slope, capacitance * slope)
+    current = current + 2e-6 + 1e-6 * time / 1e-9 + 1e-3 * np.sin(2 * np.pi * 2 * carrier * time)
+    windows = [(start, start + 10 / carrier) for start in (0.2e-9, 2.2e-9, 4.2e-9)]
+    assert measure.ramp_capacitance(time, current, *windows, slope) == pytest.approx(capacitance, rel=1e-3)
+    swapped = [windows[1], windows[0], windows[1]]
+    assert measure.ramp_capacitance(time, current, *swapped, slope) < 0
+    with pytest.raises(MeasureError):
+        measure.ramp_capacitance(time, current, *windows, 0.0)
+    with pytest.raises(MeasureError):
+        measure.ramp_capacitance(time, current, windows[0], windows[1], (5.9e-9, 6.5e-9), slope)
+
+
+# Counting events
+
+def test_counts_between_marks():
+    events = np.arange(100) + 0.5
+    assert list(measure.counts_between(events, [0, 32, 64, 95])) == [32, 32, 31]
+    assert list(measure.counts_between(events, [95, 96.6])) == [2]
+    with pytest.raises(MeasureError):
+        measure.counts_between(events, [0])
+    with pytest.raises(MeasureError):
+        measure.counts_between(events, [32, 0])
+    with pytest.raises(MeasureError):
+        measure.counts_between(events[::-1], [0, 32])
+
+
+# Trajectories
+
+def test_trajectory_difference_share_of_step():
+    print("runs 430 ps and 400 ps at the step, 21.5 ps apart at most afterwards")
+    transistors = np.array([-430, -300, -200, -100, -50]) * 1e-12
+    settling = np.array([-400, -310, -178.5, -100, -60]) * 1e-12
+    assert measure.trajectory_difference(transistors, settling, 5) == pytest.approx(30 / 430)
+    assert measure.trajectory_difference(transistors, settling, 1) == pytest.approx(30 / 430)
+    assert measure.trajectory_difference(transistors[1:], settling[1:], 4) == pytest.approx(21.5 / 300)
+    assert measure.trajectory_difference(settling, transistors, 5) == pytest.approx(30 / 400)
+
+
+def test_trajectory_difference_needs_cycles():
+    with pytest.raises(MeasureError):
+        measure.trajectory_difference([1e-12, 2e-12], [1e-12], 2)
+    with pytest.raises(MeasureError):
+        measure.trajectory_difference([0.0, 2e-12], [1e-12, 1e-12], 2)
+    with pytest.raises(MeasureError):
+        measure.trajectory_difference([1e-12], [1e-12], 0)
