@@ -41,12 +41,12 @@ SIGNOFF OPEN. Each row names its bench, and each loop figure its run. The loop r
 | Up/down mismatch over the window (%) | plan: at most 4 | 1.30 | 2.25 | 1.61 | pump |
 | lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 1.84 | 5.83 | 1.68 | loop, settling run |
 | power, supply power over the ten cycles (mW) | at most 36 at tt | 18.1 | 14.6 | 22.4 | loop, transistor run |
-| FB periods of exactly 32 oscillator cycles | every one | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
+| FB periods of exactly 32 oscillator cycles | bench: every one | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
 | Phase step, and its share removed in ten cycles (ps, %) | | -434, 75 | -439, 82 | -429, 69 | loop, transistor run |
-| Settling run against the transistor run, ten cycles (% of the step) | at most 20 | 5.8 | 5.5 | 5.1 | loop, both runs |
+| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 5.8 | 5.5 | 5.1 | loop, both runs |
 | Band, lock VCTRL, fitted Kvco, varactor load at the lock point | | 10, 0.644 V, 413 MHz/V, 287 fF | 12, 0.646 V, 476 MHz/V, 263 fF | 8, 0.595 V, 347 MHz/V, 349 fF | loop, block runs |
-| CPU time of the settling run and of the transistor run (s) | | 103, 69 | 101, 74 | 106, 70 | loop |
-| Wall time of the loop bench, one thread (s) | | 229 | 228 | 234 | loop |
+| CPU time of the settling run and of the transistor run (s) | | 106, 73 | 104, 76 | 108, 70 | loop |
+| Wall time of the loop bench, one thread (s) | | 232 | 230 | 233 | loop |
 | lock_error_ps of the whole transistor loop, 1.0 us (ps) | | 3.32 | 6.89 | 1.99 | `make loop-full`, outside CI |
 | Power of the whole transistor loop, last 50 cycles (mW) | | 18.2 | 14.8 | 22.5 | `make loop-full`, outside CI |
 | CPU time of the whole transistor loop, 1.0 us (s) | | 1370 | 1349 | 1445 | `make loop-full`, outside CI |
@@ -55,6 +55,13 @@ The rows of the behavioural model (loop_bandwidth, phase_margin, lock_time, jitt
 temperature_tracking), the model's agreement with the transistors, and the logic's bench, reset test and flow are not
 built yet, so they are not measured and stand in `signoff/pending`. The power row covers the analog blocks alone,
 because the logic is not built yet.
+
+The whole `.ci/run` took 11 min 35 s of wall time and 40 CPU minutes on 8 cores. The spec check took 404 s, because
+signoff starts the three loop runs (about 232 s each) after the vco runs and the 33 pump runs. The faults check then
+took 283 s, one more loop run at tt. At five times these times every run would stay within its time-out (a loop
+run within 45 minutes, the others within 30), but the whole of CI would take about 58 minutes there, against the
+30 minutes aimed at. Listing the loop bench first in `signoff/txpll.toml` did not change the order of the runs.
+This stands in `signoff/pending` as ci_time.
 
 The tuning curves at tt are in `doc/plots/tuning_tt.png`. The lock transient at tt is in `doc/plots/lock_tt.png`,
 with the settling run and the ten cycles of the transistor run on one time axis. Both plots are made by
@@ -93,8 +100,8 @@ The lock figure is withheld, and the lock rows fail, when the transistor divider
 transistor run corrects the step with the wrong sign, or when the settling run leaves the transistor run by more than
 20% of the step over the ten cycles. Because the division is measured, a divider that does not divide by 32 also
 keeps the settling run from locking. The model's tuning gain is read within 14 ns of start-up, while the varactor
-bias still drifts, and is some 6% below the gain that the loop sees later. This shows in the difference of the
-two runs.
+bias still drifts. The notes in `cells/vco_core.spice` put such a reading about 6% below the gain that the loop sees,
+and this is part of the difference of the two runs.
 
 `make loop-full CORNER=slow` runs the whole transistor loop for 1.0 us at one corner outside CI. It takes about
 25 CPU minutes here. Its lock error reads 0.3 to 1.5 ps above the settling run's at the three corners, and its power
