@@ -267,7 +267,7 @@ def lock_figures(setup, path):
 
 
 USAGE = """usage: loop.py loop [--run split|full]
-  split  settling run with the fitted oscillator, then ten cycles on transistors (sign-off)
+  split  ten cycles on transistors, then the settling run with the fitted oscillator (sign-off)
   full   the whole transistor loop for 1.0 us"""
 
 
