@@ -231,7 +231,7 @@ through it.
      - A transistor divider that does not divide by 32 still locks in a settling run whose model divides by 32.
      - high
      - The model's division is the count that the transistor run measures in each FB period.
-     - The planted fault ``tests/cases/fault_divider_tap.patch`` (FB divided by 16), which the sign-off's faults
+     - The planted fault ``tests/faults/fault_divider_tap.patch`` (FB divided by 16), which the sign-off's faults
        check must see fail the lock rows. In a faults-only run at tt the settling run read 1,096 ps and left the
        transistor run by 44% of the step, and no lock figure was given.
 

@@ -130,7 +130,7 @@ that everything that failed stands in `signoff/pending`, which lists every row n
 yet, with its reason. `signoff/cmldiv.limits.toml` holds the drawn divider's locked row, which waits for its layout
 and its own configuration.
 
-The sign-off also plants one fault in a copy of the project, `tests/cases/fault_divider_tap.patch`, which clocks
+The sign-off also plants one fault in a copy of the project, `tests/faults/fault_divider_tap.patch`, which clocks
 the last divider stage from the wrong tap so that FB is the oscillator divided by 16. The lock rows must fail with
 it.
 
