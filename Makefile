@@ -3,14 +3,33 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-all: loop
+all: model-typical
 
-# Closed loop at typical, the two runs of the sign-off
+# Behavioural model from reset at typical, from model/typical.inc (about a minute)
+model-typical:
+	$(PYTHON) model/behaviour.py typical
+
+# Model bench at one corner, both references, block runs included
+model-bench:
+	mkdir -p build
+	signoff sim signoff/txpll.toml model --corner $(CORNER) | tee build/model_$(CORNER).log
+
+# Parameter include of the typical model for the logic bench, from a fresh model bench at tt
+model-include:
+	signoff sim signoff/txpll.toml model --corner tt || true
+	$(PYTHON) model/behaviour.py idle-include build/signoff/txpll.sim.model/spec/model/tt_fref_mhz_234.375/txpll_model.inc model/typical.inc "make model-include" "signoff sim signoff/txpll.toml model --corner tt, folder tt_fref_mhz_234.375, schematic blocks"
+
+# Control logic bench around the typical model, with the Icarus reset test
+logic:
+	mkdir -p build
+	signoff sim signoff/txpll.toml logic --corner tt | tee build/logic.log
+
+# Closed loop at typical, the two runs of the sign-off and the model's step
 # signoff sim exits non-zero while a row of the bench is unmeasured, so the lock rows are read from its output.
 loop:
 	mkdir -p build
 	signoff sim signoff/txpll.toml loop --corner tt | tee build/loop_tt.log
-	grep -E "^row (lock_typical|power)," build/loop_tt.log
+	grep -E "^row (lock_typical|power|model_agreement)," build/loop_tt.log
 
 # Whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes)
 loop-full:
@@ -18,10 +37,11 @@ loop-full:
 	signoff sim signoff/txpll.toml loop --corner $(CORNER) -D loop_run=full | tee build/loop_full_$(CORNER).log
 	grep -E "^row (lock_typical|lock_corners|power)," build/loop_full_$(CORNER).log
 
-# Tuning and lock plots from fresh runs
+# Tuning, lock, model and phase noise plots from fresh runs
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) model/plots.py
+	$(PYTHON) model/model_plots.py
 
 # Unit tests, then the whole sign-off
 test:
@@ -29,4 +49,4 @@ test:
 	status=0; signoff run signoff/txpll.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-.PHONY: all loop loop-full plots test
+.PHONY: all model-typical model-bench model-include logic loop loop-full plots test

@@ -64,6 +64,16 @@ xdiv ckp ckn d2p d2n ibdiv vdda 0 cml_div2
 .control
 echo "vdd $&vdd_now" > vco_table.txt
 
+* Devices whose terminals see the tank swing, every bulk on VSS
+set groups = ( pair pair varactor varactor switch switch switch switch buffer buffer )
+set gates = ( xcore.gp xcore.gn xcore.vgp xcore.vgn xcore.s0 xcore.s1 xcore.s2 xcore.s3 tp tn )
+set drains = ( tp tn vctrl vctrl xcore.xp0 xcore.xp1 xcore.xp2 xcore.xp3 ckn ckp )
+set sources = ( xcore.cs xcore.cs vctrl vctrl xcore.xn0 xcore.xn1 xcore.xn2 xcore.xn3 xbuf.cs xbuf.cs )
+
+* Terminal pairs, in the order vgs vgd vds vgb vdb vsb of the stress lines
+set plus = ( g g d g d s )
+set minus = ( s d s b b b )
+
 * Sweep every band, five control points each
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit3 = floor($band/8)
@@ -93,6 +103,24 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let freq = 4/(tb - ta)
     end
     echo "freq $band $&vpoint $&freq $&amp" >> vco_table.txt
+  end
+
+  * Peak terminal voltages over the five control points
+  * Each vector is deleted before it is formed again, so that a bad node name leaves its peak at -1 and the post
+  * script fails, instead of measuring the previous device again.
+  foreach device 1 2 3 4 5 6 7 8 9 10
+    let g = v($gates[$device])
+    let d = v($drains[$device])
+    let s = v($sources[$device])
+    let b = 0*g
+    foreach quantity 1 2 3 4 5 6
+      unlet swing
+      let swing = abs($plus[$quantity] - $minus[$quantity])
+      let peak$quantity = -1
+      meas tran peak$quantity max swing from=5e-9
+    end
+    echo "stress $band $groups[$device] $&peak1 $&peak2 $&peak3 $&peak4 $&peak5 $&peak6" >> vco_table.txt
+    unlet g d s b
   end
   destroy all
 end

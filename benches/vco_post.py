@@ -8,6 +8,8 @@ import sys
 BANDS = 16
 TARGET_HZ = 7.35e9
 TOLERANCE_V = 1e-3
+STRESS_GROUPS = ("pair", "varactor", "switch", "buffer")
+STRESS_TERMINALS = ("vgs", "vgd", "vds", "vgb", "vdb", "vsb")
 
 
 class TableError(Exception):
@@ -29,15 +31,19 @@ def read_table(path):
     curves = {}
     loads = []
     power = None
+    stress = []
     with open(path) as table:
         for line_number, line in enumerate(table, 1):
             fields = line.split()
             if not fields or fields[0].startswith("#"):
                 continue
             kind, values = fields[0], fields[1:]
-            expected = {"vdd": 1, "freq": 4, "load": 2, "power": 2}
+            expected = {"vdd": 1, "freq": 4, "load": 2, "power": 2, "stress": 8}
             if kind not in expected or len(values) != expected[kind]:
                 raise TableError(f"line {line_number}: cannot read '{line.strip()}'")
+            if kind == "stress":
+                stress.append(stress_line(values, line_number))
+                continue
             values = [number(text, line_number) for text in values]
             if kind == "vdd":
                 vdd = values[0]
@@ -52,7 +58,40 @@ def read_table(path):
                 loads.append(tuple(values))
             else:
                 power = values
-    return vdd, curves, loads, power
+    return vdd, curves, loads, power, stress
+
+
+def stress_line(values, line_number):
+    band = number(values[0], line_number)
+    group = values[1]
+    if band != int(band) or not 0 <= band < BANDS:
+        raise TableError(f"line {line_number}: no band {values[0]}")
+    if group not in STRESS_GROUPS:
+        raise TableError(f"line {line_number}: no device group '{group}'")
+    peaks = [number(text, line_number) for text in values[2:]]
+
+    # A failed measure is preset to -1
+    if min(peaks) < 0:
+        raise TableError(f"line {line_number}: failed stress measurement in band {int(band)}")
+    return int(band), group, dict(zip(STRESS_TERMINALS, peaks))
+
+
+def stress_figures(stress):
+    """Peak terminal voltages of each device group over every band."""
+    seen = {(band, group) for band, group, _ in stress}
+    missing = [f"{group} in band {band}" for band in range(BANDS) for group in STRESS_GROUPS
+               if (band, group) not in seen]
+    if missing:
+        raise TableError("no stress line for " + ", ".join(missing[:4]) + (" ..." if len(missing) > 4 else ""))
+    result = {}
+    for group in STRESS_GROUPS:
+        peaks = [values for _, name, values in stress if name == group]
+        for terminal in ("vgs", "vgd", "vds", "vgb"):
+            result[f"stress_{group}_{terminal}_v"] = max(values[terminal] for values in peaks)
+
+        # Either diffusion to the bulk, because the switch and the varactor run both ways
+        result[f"stress_{group}_vdb_v"] = max(max(values["vdb"], values["vsb"]) for values in peaks)
+    return result
 
 
 def point_index(points, vctrl):
@@ -70,7 +109,7 @@ def slope_at(points, index):
             + y2 * (x1 - x0) / ((x2 - x0) * (x2 - x1)))
 
 
-def figures(vdd, curves, loads, power):
+def figures(vdd, curves, loads, power, stress):
     if vdd is None:
         raise TableError("no vdd line")
     missing = [band for band in range(BANDS) if band not in curves]
@@ -155,6 +194,8 @@ def figures(vdd, curves, loads, power):
         result["power_core_mw"] = power[0] * 1e3
         result["power_buf_mw"] = power[1] * 1e3
         result["power_mw"] = sum(power) * 1e3
+
+    result.update(stress_figures(stress))
     return result
 
 

@@ -25,26 +25,36 @@ Plan review
        Icp 100 uA and R 18 kohm.
      - vco bench prints ``reach_steps``. The first cut reached 0.99 step at tt and 0.86 at slow, because the
        varactor's C-V transition sat near the top of the window. With the varactors AC-coupled and biased apart the
-       schematic reaches 1.33 step at tt (still short of 1.5) and 1.23 at slow (met). Open: tt reach, the model
-       sweep over 16 references and the logic case, which wait for the model and the logic.
+       schematic reaches 1.33 step at tt (still short of 1.5) and 1.23 at slow (met). The model bench locks every
+       corner at both references with VCTRL inside the window (0.572 to 0.719 V), and the logic bench's count_tie
+       case (counts of 255 and 257, the far band taken) centres one band and locks. Open: the model sweep over 16
+       references, listed in signoff/pending.
    * - R2
      - End bands judged at VMID, and band 0 never counted, raise CAL_FAIL at fast for a 225 MHz reference.
      - high
      - Band 0 at or below 6.80 GHz and band 15 at or above 7.95 GHz at VMID at tt; a fifth window counts band 0;
        CAL_FAIL only on the chosen band's count error.
-     - Band ends are printed by the vco bench (band 0 and 15 at VMID). Open: the model's lock_time rows and the
-       logic cases wait for the model and the logic.
+     - Band ends are printed by the vco bench (band 0 and 15 at VMID). The model's lock_time rows are met at fast
+       with 225 MHz (12.1 us, band 3) and at slow with 234.375 MHz (11.6 us). Logic bench cases band0_inside (band
+       0 at 257.6 counts locks, no CAL_FAIL), band0_beyond (262 counts, CAL_FAIL with the loop open) and
+       fifth_window_centring (band 0 counted in a fifth window, one centring move, LOCK at 16.9 us) pass.
    * - R3
      - Restarting 32-cycle windows cannot see a loop that slips cycles, and a stopped feedback clock keeps LOCK.
      - high
      - Free-running Gray-coded FB/2 counter through a two-stage synchroniser, accumulated difference from pump
        enable, lock within +-1 for four windows, loss of lock on a move of two.
-     - Open: the logic is not built yet.
+     - Built in the logic. Logic bench cases: the loop held 0.1, 0.3 and 0.5% off after lock loses LOCK within 64,
+       22 and 14 windows; FB stopped while locked drops LOCK within two windows; FB stopped during the second trial
+       ends in CAL_FAIL; a locked run of 100 us raises no flag; AUTO_RECAL relocks after loss of lock. All pass.
+       The stopped-reference case waits for the C bring-up, listed in signoff/pending.
    * - R4
      - A pump current table keyed on the band code puts the crossover outside 2.5 to 5 MHz at fast and slow.
      - medium
      - One ICP code for every band; bandwidth defined as the open-loop unity-gain frequency.
-     - Open: the model's loop_bandwidth rows wait for the model. The pump has one code for every band.
+     - The model takes ICP from the logic's output at lock (code 1 in every run, bands 3 to 12) and Icp from the
+       transistor pump at the lock VCTRL. loop_bandwidth reads 3.15 MHz at fast with 225 MHz and 3.84 MHz at slow
+       with 234.375 MHz, inside 2.5 to 5 MHz. Icp follows VDD/R (83 uA at slow, 118 to 120 uA at fast), so Kvco's
+       500 MHz/V at slow does not carry the bandwidth past 5 MHz.
    * - R5
      - A 10% pump mismatch with a 250 ps overlap pulse uses the whole 25 ps static phase error.
      - medium
@@ -57,7 +67,9 @@ Plan review
      - medium
      - vco bench measures dQ/dVCTRL at both window ends; the MIM part of C2 is sized so that C2 is 0.67 pF in all.
      - vco bench prints ``vctrl_load_ff``. The measured load is 0.19 to 0.44 pF over the window and the corners,
-       larger than planned, so the MIM part of C2 is 0.34 pF. Open: the phase_margin rows wait for the model.
+       larger than planned, so the MIM part of C2 is 0.34 pF. The model carries the load measured at the lock point
+       (268 to 360 fF) beside the MIM C2 and the wire, 609 to 676 fF in all, and phase_margin reads 59.8 to 62.7
+       deg at every corner and both references. model_agreement reads 13.5, 18.4 and 9.1% at tt, slow and fast.
    * - R7
      - The CPU budget left out the model stage of each loop run, so a corner would take 52 minutes.
      - medium
@@ -81,23 +93,26 @@ Second review
      - Covered by, status
    * - S1
      - At slow, a loop calibrated at -40 C with its lock point far from VMID warms to 125 C, the oscillator drifts
-       down, VCTRL leaves the window and lock is lost, because every row calibrates and measures at one temperature.
+       down, VCTRL leaves the window and lock is lost, because every row calibrates and measures at one
+       temperature.
      - high
-     - None yet. A hand run of the vco bench on the first-cut oscillator at slow (band 10 held, VCTRL at 0.3 V,
-       VMID and vdd - 0.3 V, at -40, 25 and 125 C, schematic) gives a drift of -0.26 MHz/C at VMID, or 43 MHz
-       (about 0.56 step) over the whole range, six times less than the case assumed. A lock point near VMID stays
-       in the window. One left 0.9 step from VMID by the band search does not, because the reach at slow (1.23
-       steps with the present varactor) leaves only 0.33 step. The run was not repeated on the present
-       oscillator.
-     - Still open and listed in signoff/pending, with a row that fixes the band at each temperature extreme and
-       sweeps to the other still to be added with the fix.
+     - A centring step. A comparator block, vctrl_mon, flags VCTRL beyond VMID +- 0.075 VDD, which splits best the
+       half band steps of 80 to 93 mV measured at slow over the bands that cover 7.2 to 7.5 GHz. After acquisition
+       and before LOCK the logic then moves one band toward VMID once, and the loop acquires again, so the lock
+       point ends at most about 0.55 step from VMID at slow.
+     - vctrl_mon bench at every corner (thresholds +87 / -88 mV about VMID at slow, 6.6 fF and 1.5 pA on VCTRL at
+       tt). temperature_tracking rows at every corner and both references, 75 to 267 mV of margin. The logic
+       bench's count_tie and fifth_window_centring cases take the centring move. In the sign-off's model runs the
+       search left the lock point within the monitor's thresholds, so the move was not taken there.
    * - S2
      - LOCK is asserted on a loop up to 0.8% off frequency, because an error below 1/128 grows less than one count
        over the 128-cycle qualification.
      - high
      - LOCK also needs a phase condition: every FB edge within a fixed short window around its REF edge throughout
        the 128 cycles. The logic's bench holds the loop 0.3% off and expects no LOCK.
-     - Not built yet: the logic. Listed in signoff/pending with the rule.
+     - Built in the logic, with a 0.4 ns window on the pump pulses (one kit delay cell for each in synthesis).
+       Logic bench cases held 0.1, 0.3 and 0.5% off from pump enable never set LOCK, and the planted fault
+       ``tests/faults/fault_logic_phase_window.patch``, which drops the condition, fails those three cases.
    * - S3
      - The reference spur is taken from a pump of ideal gates and currents, which has no switch feedthrough, charge
        sharing, skew or leakage, so 15 mV of ripple on VCTRL (-37.5 dBc) would pass unseen.
@@ -105,7 +120,9 @@ Second review
      - The model takes the spur from the steady-state VCTRL ripple of the transistor PFD, pump and filter at the
        phase of zero net charge, with the varactor load connected: its component at the reference frequency times
        the measured Kvco.
-     - Not built yet: the model. Listed in signoff/pending with the rule.
+     - reference_spur rows at every corner and both references, -72.7 dBc (slow) to -83.5 dBc (fast), from the
+       ripple at the reference frequency of the transistor detector, pump and filter with a MIM stand-in for the
+       varactor load, at the skew of zero net charge, times the settled Kvco.
    * - S4
      - The drawn divider is judged alone, while the loop keeps the schematic divider, so added wiring capacitance
        that starves the divider at 7.5 GHz and slow is never seen by the lock rows.
@@ -131,37 +148,40 @@ the revised plan, the locked limits and the first-cut results found the cases be
      - Covered by, status
    * - T1
      - The temperature-tracking figure cannot fail. At slow and 225 MHz the search leaves the lock point 0.9 step
-       below VMID, and cooling to -40 C adds 0.56 step against 1.23 steps of reach, but a model that clamps VCTRL to
-       the window reads a margin of 0 mV and meets the limit while the loop slips cycles.
+       below VMID, and cooling to -40 C adds 0.56 step against 1.23 steps of reach, but a model that clamps VCTRL
+       to the window reads a margin of 0 mV and meets the limit while the loop slips cycles.
      - high
      - The figure is signed: the VCTRL that the locked band needs at the far temperature, read from that band's
        tuning curve there without a clamp, less the nearer window edge. The drift run also reports a failing value
        if LOCK falls or the sticky flag sets.
-     - temperature_tracking rows at every corner and both references, and a unit test in which a drift beyond the
-       reach reads negative. Not built yet: the model and the logic. Listed in signoff/pending.
+     - temperature_tracking rows at every corner and both references, 75.3 mV (fast, 225 MHz) to 267.1 mV (slow,
+       234.375 MHz). The model run then drifts the oscillator to the far curve and gives a failing value if LOCK
+       falls, the flag sets, the phase error leaves a quarter period or VCTRL leaves the window. A unit test with a
+       drift beyond the reach reads -50 mV.
    * - T2
      - A loop that never locks is never searched again. Held 0.5% or 0.1% off, it never passes the phase condition,
        so LOCK is never set, loss of lock is never flagged and AUTO_RECAL never starts.
      - medium
-     - An acquisition time-out sets the sticky flag when LOCK is not set within a fixed number of windows after pump
-       enable or a centring move. AUTO_RECAL then restarts the search, and CAL_FAIL is raised after a set number
-       of tries.
-     - Logic bench cases held 0.1%, 0.3% and 0.5% off from pump enable and after lock (loss of lock within 63
-       windows). Not built yet: the logic. Listed in signoff/pending.
+     - An acquisition time-out sets the sticky flag when LOCK is not set within a fixed number of windows after
+       pump enable or a centring move. AUTO_RECAL then restarts the search, and CAL_FAIL is raised after a set
+       number of tries.
+     - 20-window time-out and two tries (LOCK_CFG 0x54). Logic bench cases held 0.1, 0.3 and 0.5% off from pump
+       enable set the flag at the time-out, search again and end in CAL_FAIL after two tries, and held 0.1% off
+       after lock lose LOCK within 64 windows (63 plus the synchroniser). All pass.
    * - T3
      - The bring-up's failing case locks. The first-cut bank reaches 7.68 GHz at every corner, so a 240 MHz
        reference calibrates.
      - low
      - The failing case uses 190 MHz (6.08 GHz, 4.9% below band 0 at slow).
-     - The logic bench's calibration-failure case and the C bring-up's failing run, both at 190 MHz. Not built yet.
-       Listed in signoff/pending.
+     - The logic bench's cal_fail_190 case ends in CAL_FAIL with the loop forced and LOCK low. The C bring-up's
+       failing run is not built yet and is listed in signoff/pending.
    * - T4
      - A stopped oscillator does not stop FB. The CML divider then runs on its own at 4.04 to 4.47 GHz, so FB runs
        near 270 MHz, and a bench that only stops FB never shows the case.
      - low
      - None in the logic, whose counts still raise loss of lock and CAL_FAIL. The bench gains the case.
-     - A logic bench case with the oscillator stopped, while locked and during the search. Not built yet. Listed in
-       signoff/pending.
+     - Logic bench cases with the oscillator stopped and FB near 270 MHz: LOCK falls while locked, and the search
+       ends in CAL_FAIL. Both pass.
 
 Review of the two-run loop bench
 --------------------------------
@@ -187,7 +207,9 @@ through it.
      - The model_agreement row gets no figure from either run.
      - high
      - None in this bench. The row compares the behavioural model, which is not built yet, with the transistors.
-     - Listed in signoff/pending until the model runs the same step.
+     - The loop bench runs the model over the same step from the same band and VCTRL, and prints agreement_pct, the
+       worse of its difference from the transistor run over ten cycles and from the settling run over 0.5 us: 13.5,
+       18.4 and 9.1% at tt, slow and fast.
    * - L2
      - A loop with a fifth of the fitted gain, or a dead pump with a small frequency offset, still shrinks the error
        over ten cycles and passes a sign check alone.
@@ -219,8 +241,9 @@ through it.
    * - L6
      - The power figure leaves out the logic, about 1 mW.
      - low
-     - None yet. The logic is not built, and the README says that the figure leaves it out.
-     - Listed under logic in signoff/pending.
+     - None yet. The logic's power comes from its flow, which is not built, and the README says that the figure
+       leaves it out.
+     - Listed under flow in signoff/pending.
    * - L7
      - A lock error taken over missing FB edges could read as 0.
      - low

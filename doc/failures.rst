@@ -178,3 +178,68 @@ Settling run rang at 100 ps steps
    after the step, and its lock error read 2.78 ps (tt). At 20 ps steps the same deck settles cleanly and reads
    1.82 ps, so the ringing was numerical. The settling run now takes 200 steps a reference cycle.
 
+
+VCTRL monitor
+-------------
+
+Hysteresis read from a fast ramp
+   With 20 us ramps the vctrl_mon bench read 15 to 21 mV of hysteresis, most of it comparator delay. The bench now
+   ramps at 0.5 mV/us, which leaves about 0.3 mV of the figure to delay.
+
+Both taps parked
+   Pulling both ladder taps while disabled drove 13 uA through the middle of the string. Only the upper tap is
+   pulled now, and the disabled current is a few nA at tt.
+
+Latch without headroom when hot
+   With 4 um loads the latch nodes sat at 0.11 V at fast, 125 C and 1.14 V, the hysteresis fell to 0.3 mV and both
+   thresholds moved 4 mV down. Loads of 1/8 um hold the nodes at 0.27 V or more.
+
+Runs stopped at output flips
+   Mismatch samples stopped with a time step too small where an output flipped. Holding the load flip-flops'
+   clock high and allowing 100 Newton iterations a time point left 1 of 30 samples at tt that still stops.
+
+Control logic and model
+-----------------------
+
+Logic idle after reset in d_cosim
+   The Verilator model starts with every flop at 0, and an input event at t = 0 never reaches it, so a reset held
+   low from t = 0 resets nothing and the register block read 0 (CAL_MARGIN 0 turned every count other than 256 into
+   CAL_FAIL). The library is built with ``--x-initial-edge``, which turns the start into a reset edge, and the
+   model's bus holds rst_n high for four reference periods before its reset pulse.
+
+Phase window never fired in the model
+   vlnggen's C++ shim frees the Verilator context when setup returns, and the model keeps a pointer into it. With a
+   d_source on the bus the freed memory was reused, every Verilog delay vanished, and LOCK was declared on the count
+   alone, so a loop held 0.5% off locked at 12.98 us. The build forces in a four-line header that keeps the context
+   alive (written by ``model/logic_bench.py``), and the same case now times out and searches again.
+
+Model corrected faster than the transistors
+   With ideal switched currents the model left the settling run by 28% of the step. Within about 20 ps of zero skew
+   the transistor detector and pump move 0.5 to 0.8 fC per ps of skew, against 0.1 fC/ps from Icp, because the order
+   of the up and down edges changes the switches' charge. The model adds a charge packet in the direction of the
+   leading pulse, fitted to the pump's charge against skew at each corner (about 560 uA for 27 ps at tt), and
+   agrees within 9 to 18% at the three corners.
+
+Tuning gain read 6% low
+   Tuning points read 3 to 5 ns after start-up showed about 6% less gain than 80 ns runs, because the amplitude,
+   the tail bias and the varactor gates settle over tens of ns. An .ic on the varactor gates alone left the gain 4%
+   low. Each settled point now runs 8 ns and fits an exponential to the frequency in 1 ns windows, within 0.5% of
+   the long runs at tt.
+
+Far-temperature point still settling
+   At slow, 225 MHz, band 9 at -40 C and 0.84 V was still settling after 8 ns, and the fit failed, so the model gave
+   no figure there. A point whose fit fails now runs once more for 16 ns.
+
+Planted faults
+--------------
+
+Bias reference fault hidden by the oscillator gain
+   Drawing the bias block's supply reference resistor at half the filter's width was planted to halve Icp and fail
+   loop_bandwidth. It halves the supply share of every bias output, so the oscillator's tail current falls too and
+   Kvco rises (587 against 416 MHz/V at tt, 225 MHz, and 623 against 502 MHz/V at slow). The bandwidth read 2.70
+   and 2.81 MHz at tt, 2.62 and 2.78 MHz at fast and 2.67 MHz at slow with 225 MHz, inside the row, so the fault is
+   not caught. It stays in the sign-off as a listed miss in ``signoff/pending``. At slow its divider gave the first
+   FB edge only after 12.5 ns, and the bench then stopped with an error, so a settled point that shows no FB edge now
+   runs once more at twice the length, and a divider that gives no FB at all leaves the model bench without
+   figures, so its rows fail. A second fault, the pump's reference device drawn two units wide, halves Icp alone,
+   reads 2.10 and 2.22 MHz at tt and is caught.

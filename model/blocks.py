@@ -31,6 +31,10 @@ KICK_VOLTS = 0.02
 # stage holds its state on FIRST, SECOND and QB in a form that depends on
 # the level of its clock.
 TSPC_STAGES = ["xt1", "xt2", "xt3", "xt4"]
+
+# Divider stages from the oscillator to FB, saved in every tuning run
+DIVIDER_NODES = ["xdiv.d2", "xdiv.d4", "xdiv.d8", "xdiv.d16", "fbck"]
+DIVIDER_PROBES = "v(xdiv.d2p) v(xdiv.d2n) v(xdiv.d2) v(xdiv.d4) v(xdiv.d8) v(xdiv.d16)"
 TSPC_START = [1, 1, 1, 0]
 CML_SWING = 0.48
 
@@ -44,6 +48,10 @@ LOAD_CYCLES = 10
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class NoFeedback(SimulationError):
     pass
 
 
@@ -195,16 +203,19 @@ def reference_source(setup, delay):
             "RREF ref_s ref 50"]
 
 
-def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=None, probes=""):
+def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=None, probes="", temperature=None):
     """Oscillator and divider of the top level, VCTRL held on the loop filter.
 
     With a reference delay the deck also carries the reference buffer and the
     detector, so that REFCK and FBCK see the loads that they see in the loop.
-    Other control lines replace the source and filter on VCTRL.
+    Other control lines replace the source and filter on VCTRL.  A temperature
+    replaces the corner's own, because the last .temp line of a deck wins.
     """
     lines = preamble(setup, f"txpll oscillator tuning, band {band}, VCTRL {vctrl:.4g} V")
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
     lines += control_sources(setup, band)
-    probes = " ".join(["vout v(fbck) v(vctrl)", probes]).strip()
+    probes = " ".join(["vout v(fbck) v(vctrl)", DIVIDER_PROBES, probes]).strip()
     if reference_delay is not None:
         lines += reference_source(setup, reference_delay)
         lines += ["XREF ref refck vdd 0 ref_buf",
@@ -241,7 +252,7 @@ def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=No
 def oscillator_point(setup, band, vctrl, settle=3e-9, window=2e-9):
     """Frequency and mean VCTRL of one band at one control voltage."""
     name = f"tune_b{band}_v{round(vctrl * 1000)}"
-    run_ngspice(setup, name, tuning_deck(setup, name, band, vctrl, settle + window))
+    cpu = run_ngspice(setup, name, tuning_deck(setup, name, band, vctrl, settle + window))
     table = measure.read_table(os.path.join(setup.directory, name + ".txt"), ["vout", "v(vctrl)"])
     crossings = measure.edges(table["time"], table["vout"], 0.0, "rise")
     crossings = crossings[crossings >= settle]
@@ -249,18 +260,18 @@ def oscillator_point(setup, band, vctrl, settle=3e-9, window=2e-9):
         raise SimulationError(f"{name}: the oscillator did not run ({len(crossings)} cycles in the window)")
     frequency = measure.frequency(crossings)
     mean = measure.average(table["time"], table["v(vctrl)"], crossings[0], crossings[-1])
-    log(f"  band {band:2d}  VCTRL {mean:.4f} V  {frequency / 1e9:.4f} GHz")
+    log(f"  band {band:2d}  VCTRL {mean:.4f} V  {frequency / 1e9:.4f} GHz  CPU {cpu:.1f} s")
     return frequency, mean
 
 
-def select_band(setup):
+def select_band(setup, window=2e-9):
     """The band whose frequency at VMID lies nearest the target, searched MSB first."""
     vmid = setup.vdd / 2
     at_vmid = {}
 
     def frequency_at(band):
         if band not in at_vmid:
-            at_vmid[band] = oscillator_point(setup, band, vmid)
+            at_vmid[band] = oscillator_point(setup, band, vmid, window=window)
         return at_vmid[band][0]
 
     # Search MSB first as the logic does, then take the nearer neighbour
@@ -422,3 +433,506 @@ def fit_oscillator(setup, band, vctrl, voltage, frequency):
     log(f"  fit    {fit.freq_fit / 1e9:.4f} GHz at {fit.vfit:.4f} V  {fit.gain / 1e6:.0f} MHz/V"
         f"  {fit.curve / 1e6:.0f} MHz/V2  load {fit.cload * 1e15:.0f} fF  FB rise {fit.rise * 1e12:.1f} ps")
     return fit, vctrl, first_edge, buffer_delay
+
+
+# Detector and pump
+# VCTRL is held by a source and the pump current is sensed apart from the
+# filter's.  A first cycle at zero skew sets the detector's state; then come
+# cycles at 0 and +-20 ps, and DN-only and UP-only pulses of two widths.  The
+# charge difference of a long and a short pulse is the current times their
+# width difference, free of the switching charge at the edges.  FB keeps the
+# divider's half-period high time, because the detector resets differently
+# when FB is already low.
+# Near zero skew the net charge moves five to seven times faster than the
+# pump current would move it, so zero charge is interpolated from the cycles
+# at 0 and +-20 ps.  A DN pulse leaves the dummy branch off its level for
+# some nanoseconds (cp_amp sinks less than the up current), so no DN pulse
+# follows another.
+PUMP_NEAR = 20e-12
+PUMP_SHORT = 0.5e-9
+PUMP_LONG = 1.2e-9
+PUMP_SKEWS = [0.0, 0.0, -PUMP_NEAR, PUMP_NEAR, -PUMP_SHORT, PUMP_SHORT, -PUMP_LONG, PUMP_LONG]
+CURRENT_SKEWS = [0.0, -PUMP_SHORT, PUMP_SHORT, -PUMP_LONG, PUMP_LONG]
+PUMP_START = 2.5e-9
+PUMP_FLAT = 0.3e-9
+PUMP_EDGE = 100e-12
+PUMP_STEP = 10e-12
+
+# Each cycle's charge is counted from this long before its reference edge, so
+# that the early FB edge and the tail of the late UP pulse fall in one window
+PUMP_LEAD = 1.6e-9
+
+# Mirror inputs of vco_core, vco_buf, cml_div2 and cml2cmos on the bias outputs
+BIAS_LOADS = ["XLVCO ibvco ibvco 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u",
+              "XLBUF ibbuf ibbuf 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u",
+              "XLDIV ibdiv ibdiv 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u",
+              "XLC2C ibc2c ibc2c 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"]
+
+
+def clear_outputs(setup, *names):
+    """Remove a run's old tables, so that a run that writes none cannot pass on stale data."""
+    for name in names:
+        path = os.path.join(setup.directory, name)
+        if os.path.exists(path):
+            os.remove(path)
+
+
+def icp_bits(code):
+    if code not in (0, 1, 2, 3):
+        raise ValueError(f"ICP code {code} outside 0 to 3")
+    return {"icp1": code >> 1, "icp0": code & 1}
+
+
+def window_points(setup):
+    return [0.3, setup.vdd / 2, setup.vdd - 0.3]
+
+
+def clock_pwl(rising, high, stop, vdd, edge=PUMP_EDGE):
+    """PWL of a clock whose source crosses vdd/2 at the given rising times."""
+    points = [(0.0, 0.0)]
+    for time in rising:
+        start = time - edge / 2
+        points += [(start, 0.0), (start + edge, vdd), (start + high, vdd), (start + high + edge, 0.0)]
+    points.append((stop, 0.0))
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times[1:-1], times[2:-1])) or times[1] <= 0:
+        raise ValueError("clock pulses overlap")
+    return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + ")"
+
+
+def detector_front(setup, reference, feedback, stop):
+    """Reference and FB through 50 ohm sources and ref_buf cells into the detector."""
+    return [f"VREF ref_s 0 {clock_pwl(reference, 0.5 / setup.fref, stop, setup.vdd)}",
+            "RREF ref_s ref 50",
+            f"VFB fb_s 0 {clock_pwl(feedback, 0.5 / setup.fref, stop, setup.vdd)}",
+            "RFB fb_s fb 50",
+            "XREF ref refck vdd 0 ref_buf",
+            "XFB fb fbck vdd 0 ref_buf",
+            "XW1 refck 0 cparasitic c=10f",
+            "XW4 fbck 0 cparasitic c=10f",
+            "XPFD refck fbck up dn vdd 0 pfd"]
+
+
+def pump_deck(setup, name, code, points, skews):
+    period = 1 / setup.fref
+    reference = [PUMP_START + index * period for index in range(len(skews))]
+    feedback = [time + skew for time, skew in zip(reference, skews)]
+    stop = reference[-1] + period - PUMP_LEAD + 0.1e-9
+    lines = preamble(setup, f"txpll pump current, ICP code {code}")
+    lines += logic_sources(setup, {"en": 1, "force": 0, **icp_bits(code)})
+    lines += ["XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias"] + BIAS_LOADS
+    lines += detector_front(setup, reference, feedback, stop)
+    lines += ["XCP up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp",
+              "VSENSE pump vctrl 0",
+              f"VHOLD vctrl 0 {points[0]:.6g}",
+              "XAMP vctrl dummy ibamp vdd 0 cp_amp",
+              "XLPF vctrl 0 lpf",
+              "XW2 vctrl 0 cparasitic c=5f",
+              ".ic v(up)=0 v(dn)=0",
+              ".options method=trap",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames"]
+    for index, vctrl in enumerate(points):
+        lines += [f"alter vhold dc={vctrl:.6g}",
+                  f"tran {PUMP_STEP:.3g} {stop:.6g} 0 {PUMP_STEP:.3g}",
+                  f"wrdata {name}_{index}.txt v(refck) v(fbck) v(up) v(dn) i(vsense)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", reference
+
+
+def pump_table(setup, code=1, points=None, detector=True):
+    """Pump currents over the control window, and the detector's pulses.
+
+    Returns a dict of lists over the control voltages: vctrl, up and down
+    currents from the pulse charges and on the flat top of the long pulses
+    (A, both positive), and with the detector cycles the net charge of each
+    cycle against FB skew, the skew of zero net charge and the charge's slope
+    there (C/s), and from the point nearest VMID the overlap pulse and the
+    delays from REFCK to UP and from FBCK to DN (s).  Without them the run is
+    about a third shorter.
+    """
+    points = list(points or window_points(setup))
+    skews = PUMP_SKEWS if detector else CURRENT_SKEWS
+    name = f"pump_icp{code}"
+    deck, reference = pump_deck(setup, name, code, points, skews)
+    clear_outputs(setup, *[f"{name}_{index}.txt" for index in range(len(points))])
+    cpu = run_ngspice(setup, name, deck)
+    period = 1 / setup.fref
+    threshold = setup.vdd / 2
+    table = {"vctrl": points, "up": [], "down": [], "up_flat": [], "down_flat": [], "cpu": cpu}
+    if detector:
+        table.update({"zero_skew": [], "zero_gain": [], "skews": [], "charges": []})
+    pulses = []
+    for index, vctrl in enumerate(points):
+        path = os.path.join(setup.directory, f"{name}_{index}.txt")
+        data = measure.read_table(path, ["v(refck)", "v(fbck)", "v(up)", "v(dn)", "i(vsense)"])
+        time = data["time"]
+        ref_edges = measure.edges(time, data["v(refck)"], threshold, "rise")
+        fb_edges = measure.edges(time, data["v(fbck)"], threshold, "rise")
+        if len(ref_edges) != len(skews) or len(fb_edges) != len(skews):
+            raise SimulationError(f"{name}: {len(ref_edges)} REFCK and {len(fb_edges)} FBCK edges,"
+                                  f" {len(skews)} expected")
+        measured = fb_edges - ref_edges
+        current = data["i(vsense)"]
+        charges = [measure.integral(time, current, start - PUMP_LEAD, start + period - PUMP_LEAD)
+                   for start in reference]
+
+        # Currents from the long and short pulses, the last four cycles
+        down = measure.charge_slope(-charges[-4], -charges[-2], -measured[-4], -measured[-2])
+        up = measure.charge_slope(charges[-3], charges[-1], measured[-3], measured[-1])
+        table["up"].append(up)
+        table["down"].append(down)
+
+        # Flat top of each long pulse, just before the later edge
+        down_end, up_end = ref_edges[-2], fb_edges[-1]
+        table["up_flat"].append(measure.average(time, current, up_end - PUMP_FLAT, up_end))
+        table["down_flat"].append(-measure.average(time, current, down_end - PUMP_FLAT, down_end))
+        text = (f"  pump   ICP {code}  VCTRL {vctrl:.3f} V  up {up * 1e6:.2f} uA  down {down * 1e6:.2f} uA"
+                f"  flat {table['up_flat'][-1] * 1e6:.2f} and {table['down_flat'][-1] * 1e6:.2f} uA")
+
+        # Net charge near zero skew, the cycles after the first
+        if detector:
+            table["skews"].append(list(measured[1:]))
+            table["charges"].append(charges[1:])
+            table["zero_skew"].append(measure.zero_crossing(measured[1:4], charges[1:4]))
+            table["zero_gain"].append((charges[3] - charges[2]) / (measured[3] - measured[2]))
+            pulses.append(measure.detector_pulses(time, data["v(refck)"], data["v(fbck)"], data["v(up)"],
+                                                  data["v(dn)"], threshold, reference[1] - PUMP_LEAD,
+                                                  reference[1] + period - PUMP_LEAD))
+            text += f"  zero charge at {table['zero_skew'][-1] * 1e12:.2f} ps"
+        log(text)
+
+    if detector:
+        middle = int(np.argmin(np.abs(np.array(points) - setup.vdd / 2)))
+        table.update(pulses[middle])
+        log(f"  pfd    overlap {table['overlap'] * 1e12:.1f} ps  REFCK to UP {table['ref_delay'] * 1e12:.1f} ps"
+            f"  FBCK to DN {table['fb_delay'] * 1e12:.1f} ps")
+    log(f"  pump   CPU {cpu:.1f} s")
+    return table
+
+
+def charge_scan(setup, vctrl, skews, code=1):
+    """Net charge into VCTRL of one cycle at each FB skew, VCTRL held at vctrl.
+
+    A first cycle at zero skew sets the detector's state.  Returns the skews
+    measured at the detector inputs and the charges (C), in the order given.
+    """
+    name = f"scan_v{round(vctrl * 1000)}"
+    cycles = [0.0] + list(skews)
+    deck, reference = pump_deck(setup, name, code, [vctrl], cycles)
+    clear_outputs(setup, name + "_0.txt")
+    cpu = run_ngspice(setup, name, deck)
+    data = measure.read_table(os.path.join(setup.directory, name + "_0.txt"), ["v(refck)", "v(fbck)", "i(vsense)"])
+    time = data["time"]
+    ref_edges = measure.edges(time, data["v(refck)"], setup.vdd / 2, "rise")
+    fb_edges = measure.edges(time, data["v(fbck)"], setup.vdd / 2, "rise")
+    if len(ref_edges) != len(cycles) or len(fb_edges) != len(cycles):
+        raise SimulationError(f"{name}: {len(ref_edges)} REFCK and {len(fb_edges)} FBCK edges, {len(cycles)} expected")
+    period = 1 / setup.fref
+    charges = [measure.integral(time, data["i(vsense)"], start - PUMP_LEAD, start + period - PUMP_LEAD)
+               for start in reference[1:]]
+    return (fb_edges - ref_edges)[1:], np.array(charges), cpu
+
+
+# Loop filter, read over two decades about the loop bandwidth
+FILTER_START = 0.3e6
+FILTER_STOP = 30e6
+MIM_SIDES = [10e-6, 20e-6]
+
+
+def filter_values(setup, vctrl=None):
+    """R, C1 and C2 of lpf and the wire load on VCTRL, from an AC run at the corner.
+
+    Returns a dict with r, c1, c2 and wire (the pump's wire load on VCTRL),
+    each the median over the AC points, the spread of each over the points as
+    a share of it, and the CPU time.  C2 is the MIM part alone; the
+    varactors' load and the wire stand beside it.  Two square cap_cmim of 10
+    and 20 um give the corner's MIM capacitance per area and per perimeter
+    (mim_area, mim_perimeter), which size a stand-in for the varactors.
+    """
+    vctrl = setup.vdd / 2 if vctrl is None else vctrl
+    name = "filter"
+    lines = preamble(setup, "txpll loop filter impedance")
+    lines += [f"VAC vctrl 0 dc {vctrl:.6g} ac 1",
+              "XLPF vctrl 0 lpf",
+              f"VWIRE wire 0 dc {vctrl:.6g} ac 1",
+              "XW2 wire 0 cparasitic c=5f",
+              f"VSMALL small 0 dc {vctrl:.6g} ac 1",
+              f"XSMALL small 0 cap_cmim w={MIM_SIDES[0] * 1e6:g}u l={MIM_SIDES[0] * 1e6:g}u",
+              f"VLARGE large 0 dc {vctrl:.6g} ac 1",
+              f"XLARGE large 0 cap_cmim w={MIM_SIDES[1] * 1e6:g}u l={MIM_SIDES[1] * 1e6:g}u",
+              ".control",
+              f"ac dec 10 {FILTER_START:.6g} {FILTER_STOP:.6g}",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "let current_real = -real(i(vac))",
+              "let current_imag = -imag(i(vac))",
+              "let zero_real = real(v(xlpf.nz))",
+              "let zero_imag = imag(v(xlpf.nz))",
+              "let wire_imag = -imag(i(vwire))",
+              "let small_imag = -imag(i(vsmall))",
+              "let large_imag = -imag(i(vlarge))",
+              f"wrdata {name}.txt current_real current_imag zero_real zero_imag wire_imag small_imag large_imag",
+              ".endc",
+              ".end"]
+    clear_outputs(setup, name + ".txt")
+    cpu = run_ngspice(setup, name, "\n".join(lines) + "\n")
+    table = measure.read_table(os.path.join(setup.directory, name + ".txt"),
+                               ["current_real", "current_imag", "zero_real", "zero_imag", "wire_imag",
+                                "small_imag", "large_imag"], scale="frequency")
+    if len(table["frequency"]) < 10:
+        raise SimulationError(f"{name}: {len(table['frequency'])} AC points")
+    values = {"r": [], "c1": [], "c2": [], "wire": [], "mim_area": [], "mim_perimeter": []}
+    for index, frequency in enumerate(table["frequency"]):
+        omega = 2 * np.pi * frequency
+        area, perimeter = measure.mim_density(MIM_SIDES, [table["small_imag"][index] / omega,
+                                                          table["large_imag"][index] / omega])
+        values["mim_area"].append(area)
+        values["mim_perimeter"].append(perimeter)
+        current = complex(table["current_real"][index], table["current_imag"][index])
+        zero_node = complex(table["zero_real"][index], table["zero_imag"][index])
+        resistance, c1, c2 = measure.filter_elements(frequency, current, zero_node)
+        values["r"].append(resistance)
+        values["c1"].append(c1)
+        values["c2"].append(c2)
+        values["wire"].append(table["wire_imag"][index] / (2 * np.pi * frequency))
+    result = {"cpu": cpu}
+    for key, series in values.items():
+        series = np.array(series)
+        result[key] = float(np.median(series))
+        result[key + "_spread"] = float((series.max() - series.min()) / abs(result[key]))
+    log(f"  lpf    R {result['r'] / 1e3:.2f} kohm  C1 {result['c1'] * 1e12:.3f} pF  C2 {result['c2'] * 1e15:.1f} fF"
+        f"  wire {result['wire'] * 1e15:.2f} fF  spread {100 * max(result[key + '_spread'] for key in values):.2f}%"
+        f"  CPU {cpu:.1f} s")
+    return result
+
+
+# Divider delay
+def divider_delay(setup, path, start=0.0):
+    """Delay from the oscillator to each FB rising edge after start, in a tuning run's table.
+
+    The chain is traced back through the four TSPC stages (each toggles on
+    its clock's rising edge), cml2cmos (which follows D2P - D2N) and
+    cml_div2 (whose outputs change as CKN rises, so at a falling crossing
+    of v(ckp) - v(ckn)).  Returns the mean delay from that falling crossing
+    to FB rising at vdd/2, and the mean delay of each stage from the
+    oscillator up (cml_div2, cml2cmos, four TSPC stages).
+    """
+    names = ["vout", "v(xdiv.d2p)", "v(xdiv.d2n)"] + [f"v({node})" for node in DIVIDER_NODES]
+    table = measure.read_table(path, names)
+    time = table["time"]
+    threshold = setup.vdd / 2
+    chain = [measure.edges(time, table["vout"], 0.0, "fall"),
+             measure.edges(time, table["v(xdiv.d2p)"] - table["v(xdiv.d2n)"], 0.0, "rise")]
+    chain += [measure.edges(time, table[f"v({node})"], threshold, "rise") for node in DIVIDER_NODES]
+    chain[-1] = chain[-1][chain[-1] >= start]
+    if len(chain[-1]) == 0:
+        raise SimulationError(f"{os.path.basename(path)}: no FB rising edge after {start * 1e9:.1f} ns")
+    delays = measure.stage_delays(chain)
+    total = float(np.mean(np.sum(delays, axis=1)))
+    stages = [float(value) for value in np.mean(delays, axis=0)]
+    log(f"  div    {total * 1e12:.1f} ps over {len(delays)} FB edges, stages "
+        + " ".join(f"{value * 1e12:.1f}" for value in stages) + " ps")
+    return total, stages
+
+
+# Settled tuning
+# The oscillator's amplitude and the tail and varactor biases settle for some
+# tens of nanoseconds after start-up, mostly with a time constant near 5 ns,
+# which moves the frequency at the top of the window far more than at the
+# bottom.  A run of 8 ns is read in windows of 1 ns and the frequency fitted
+# to an exponential and taken at its end.  At tt this gives the gain of an
+# 80 ns run within 0.5%, where the window at 3 to 5 ns reads 6% low.
+SETTLED_STOP = 8e-9
+SETTLED_FROM = 3e-9
+
+# At slow cml2cmos starts switching some 6 ns after start-up, and the first FB
+# rising edge comes near 11 ns, so the run that gives the divider delay is longer
+DELAY_STOP = 12.5e-9
+SETTLED_WINDOW = 1e-9
+SETTLED_HOP = 0.5e-9
+EARLY_STOP = 5e-9
+
+
+def settled_point(setup, band, vctrl, temperature=None, stop=SETTLED_STOP):
+    """Settled frequency of one band at one control voltage, and the early reading.
+
+    Returns a dict: frequency (settled), early (3 to 5 ns, as oscillator_point
+    reads it), last (the last window), vctrl (mean over the run after 3 ns),
+    tau, divider delay and stage delays from the run's FB edges (None when FB
+    has not risen), the table's path and the CPU time.
+    """
+    name = f"settle_b{band}_v{round(vctrl * 1000)}"
+    if temperature is not None:
+        name += f"_t{round(temperature)}"
+    try:
+        return settled_run(setup, name, band, vctrl, temperature, stop)
+    except measure.SettlingError as error:
+        # Run once more at twice the length, because a slow point (cold, at
+        # the window's top) can still be settling when the first run ends
+        log(f"  band {band:2d}  VCTRL {vctrl:.4f} V  {error}, run again for {2 * stop * 1e9:.0f} ns")
+        return settled_run(setup, name + "_long", band, vctrl, temperature, 2 * stop)
+
+
+def settled_run(setup, name, band, vctrl, temperature, stop):
+    clear_outputs(setup, name + ".txt")
+    cpu = run_ngspice(setup, name, tuning_deck(setup, name, band, vctrl, stop, temperature=temperature))
+    path = os.path.join(setup.directory, name + ".txt")
+    table = measure.read_table(path, ["vout", "v(vctrl)", "v(fbck)"])
+    time = table["time"]
+    crossings = measure.edges(time, table["vout"], 0.0, "rise")
+    middles, frequencies = [], []
+    for start in np.arange(SETTLED_FROM, stop - SETTLED_WINDOW + 1e-12, SETTLED_HOP):
+        window = crossings[(crossings >= start) & (crossings < start + SETTLED_WINDOW)]
+        if len(window) < 4:
+            raise SimulationError(f"{name}: the oscillator did not run ({len(window)} cycles at {start * 1e9:.1f} ns)")
+        middles.append(0.5 * (window[0] + window[-1]))
+        frequencies.append(measure.frequency(window))
+    final, _, tau = measure.settling_fit(middles, frequencies)
+    early = measure.frequency(crossings[(crossings >= SETTLED_FROM) & (crossings < EARLY_STOP)])
+    late = crossings[crossings >= SETTLED_FROM]
+    mean = measure.average(time, table["v(vctrl)"], late[0], late[-1])
+    if len(measure.edges(time, table["v(fbck)"], setup.vdd / 2, "rise")):
+        delay, stages = divider_delay(setup, path)
+    else:
+        delay, stages = None, None
+    log(f"  band {band:2d}  VCTRL {mean:.4f} V  settled {final / 1e9:.4f} GHz  early {early / 1e9:.4f} GHz"
+        f"  tau {tau * 1e9:.1f} ns" + (f"  at {temperature:g} C" if temperature is not None else "")
+        + f"  CPU {cpu:.1f} s")
+    return {"frequency": final, "early": early, "last": frequencies[-1], "vctrl": mean, "tau": tau,
+            "divider_delay": delay, "stage_delays": stages, "path": path, "cpu": cpu}
+
+
+def settled_curve(setup, band, points=None, temperature=None, delay=True):
+    """Settled tuning curve of one band, at the corner's temperature or another.
+
+    Returns a dict: vctrl, frequency (settled) and early over the points
+    (default 0.3 V, VMID and vdd - 0.3 V), gain and early_gain (the slope at
+    VMID of the parabola through the points, or of the line through two),
+    with delay the divider delay and stage delays from the run nearest VMID,
+    which then runs to DELAY_STOP, and the CPU time.
+    """
+    points = list(points or window_points(setup))
+    nearest = int(np.argmin(np.abs(np.array(points) - setup.vdd / 2)))
+    runs = [settled_point(setup, band, vctrl, temperature,
+                          DELAY_STOP if delay and index == nearest else SETTLED_STOP)
+            for index, vctrl in enumerate(points)]
+    if delay and runs[nearest]["divider_delay"] is None:
+        # Run the point once more at twice the length, because a slow start
+        # (slow corner, weak bias) can put the first FB edge past the run
+        log(f"  band {band:2d}  FB did not rise within {DELAY_STOP * 1e9:.1f} ns, run again for"
+            f" {2 * DELAY_STOP * 1e9:.0f} ns")
+        runs[nearest] = settled_point(setup, band, points[nearest], temperature, 2 * DELAY_STOP)
+        if runs[nearest]["divider_delay"] is None:
+            raise NoFeedback(f"band {band}: FB did not rise within {2 * DELAY_STOP * 1e9:.1f} ns")
+    voltage = np.array([run["vctrl"] for run in runs])
+    settled = np.array([run["frequency"] for run in runs])
+    early = np.array([run["early"] for run in runs])
+    vmid = setup.vdd / 2
+    result = {"band": band, "temperature": temperature, "vctrl": voltage, "frequency": settled, "early": early,
+              "gain": measure.slope_at(voltage, settled, vmid), "early_gain": measure.slope_at(voltage, early, vmid),
+              "divider_delay": runs[nearest]["divider_delay"], "stage_delays": runs[nearest]["stage_delays"],
+              "cpu": sum(run["cpu"] for run in runs)}
+    log(f"  band {band:2d}  gain at VMID {result['gain'] / 1e6:.1f} MHz/V settled,"
+        f" {result['early_gain'] / 1e6:.1f} MHz/V early, CPU {result['cpu']:.1f} s")
+    return result
+
+
+# Reference spur
+# The detector, pump and filter run free on VCTRL with the varactors' load
+# as a MIM capacitor, FB near the skew of zero net charge.  The ripple decays
+# with R C1 C2 / (C1 + C2), near 11 ns, so three cycles settle it and four
+# more are read.  A net charge of 0.1 fC a cycle adds tens of microvolts at
+# fref, while a picosecond of skew moves it by about 0.8 fC, so no run sits
+# close enough to zero charge.  The ripple is linear in the net charge, so
+# two runs near zero, each with its net charge measured on a sense source,
+# give the ripple at zero charge on the line through them.
+SPUR_SETTLE = 3
+SPUR_CYCLES = 4
+SPUR_STEP = 1e-12
+
+# Two runs that both miss zero by more than this leave the ripple a small
+# difference of large ones, so a third run is made where their line crosses zero
+SPUR_NEAR = 0.5e-15
+
+
+def reference_spur(setup, vctrl, load, skew, gain, filter_result=None, code=1):
+    """Ripple on VCTRL at the reference frequency, in steady state at zero net charge.
+
+    vctrl is the lock point, load the varactors' capacitance on VCTRL there
+    (F), skew the FB skew of zero net charge at the detector inputs (s,
+    positive = FB late) and gain the net charge's slope against skew there
+    (C/s), both from pump_table.  The second run is placed by the first's net
+    charge and gain, at least SPUR_STEP from it, and a third where their line
+    crosses zero when both miss it by more than SPUR_NEAR; the two runs
+    nearest zero charge are used.  filter_result (from
+    filter_values) gives the corner's MIM density; without it an AC run is
+    made.  Returns a dict: amplitude (V peak at fref, at zero net charge),
+    runs (skew, net charge a cycle, amplitude and drift of each), side (m, of
+    the stand-in capacitor) and cpu.
+    """
+    if gain <= 0:
+        raise measure.MeasureError("the net charge must grow as FB comes later")
+    values = filter_result or filter_values(setup, vctrl)
+    first = spur_run(setup, vctrl, load, skew, values, code)
+    move = -first["net_charge"] / gain
+    if abs(move) < SPUR_STEP:
+        move = SPUR_STEP if move >= 0 else -SPUR_STEP
+    runs = [first, spur_run(setup, vctrl, load, skew + move, values, code)]
+    if min(abs(run["net_charge"]) for run in runs) > SPUR_NEAR:
+        crossing = measure.zero_crossing([run["skew"] for run in runs], [run["net_charge"] for run in runs])
+        runs.append(spur_run(setup, vctrl, load, crossing, values, code))
+    nearest = sorted(runs, key=lambda run: abs(run["net_charge"]))[:2]
+    phasor = measure.at_zero([run["net_charge"] for run in nearest], [run["phasor"] for run in nearest])
+    cpu = sum(run["cpu"] for run in runs)
+    log(f"  spur   {abs(phasor) * 1e6:.2f} uV at fref at zero net charge, CPU {cpu:.1f} s")
+    return {"amplitude": abs(phasor), "side": first["side"], "cpu": cpu,
+            "runs": [{key: run[key] for key in ("skew", "net_charge", "amplitude", "drift")} for run in runs]}
+
+
+def spur_run(setup, vctrl, load, skew, values, code):
+    """One steady-state run of the spur deck with FB at the given skew."""
+    side = measure.mim_side(load, values["mim_area"], values["mim_perimeter"])
+    period = 1 / setup.fref
+    cycles = SPUR_SETTLE + SPUR_CYCLES
+    reference = [PUMP_START + index * period for index in range(cycles + 1)]
+    feedback = [time + skew for time in reference]
+    stop = reference[-1]
+    name = "spur"
+    lines = preamble(setup, "txpll reference spur, detector, pump and filter free on VCTRL")
+    lines += logic_sources(setup, {"en": 1, "force": 0, **icp_bits(code)})
+    lines += ["XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias"] + BIAS_LOADS
+    lines += detector_front(setup, reference, feedback, stop)
+    lines += ["XCP up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp",
+              "VSENSE pump vctrl 0",
+              "XAMP vctrl dummy ibamp vdd 0 cp_amp",
+              "XLPF vctrl 0 lpf",
+              "XW2 vctrl 0 cparasitic c=5f",
+              f"XVAR vctrl 0 cap_cmim w={side * 1e6:.4g}u l={side * 1e6:.4g}u",
+              f".ic v(vctrl)={vctrl:.6g} v(xlpf.nz)={vctrl:.6g} v(up)=0 v(dn)=0",
+              ".options method=trap",
+              f".tran {PUMP_STEP:.3g} {stop:.6g} 0 {PUMP_STEP:.3g}",
+              ".control",
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {name}.txt v(vctrl) v(refck) i(vsense)",
+              ".endc",
+              ".end"]
+    clear_outputs(setup, name + ".txt")
+    cpu = run_ngspice(setup, name, "\n".join(lines) + "\n")
+    table = measure.read_table(os.path.join(setup.directory, name + ".txt"), ["v(vctrl)", "v(refck)", "i(vsense)"])
+    time = table["time"]
+    edges = measure.edges(time, table["v(refck)"], setup.vdd / 2, "rise")
+    if len(edges) < cycles:
+        raise SimulationError(f"{name}: {len(edges)} reference edges, {cycles} expected")
+
+    # Read whole cycles from just before a reference edge
+    start = edges[SPUR_SETTLE] - PUMP_LEAD
+    phasor, drift = measure.tone_phasor(time, table["v(vctrl)"], setup.fref, start, SPUR_CYCLES)
+    net_charge = measure.integral(time, table["i(vsense)"], start, start + SPUR_CYCLES * period) / SPUR_CYCLES
+    log(f"  spur   VCTRL {vctrl:.4f} V  load {load * 1e15:.0f} fF ({side * 1e6:.2f} um)  FB skew {skew * 1e12:.2f} ps"
+        f"  {abs(phasor) * 1e6:.2f} uV at fref  {net_charge * 1e15:.3f} fC a cycle  CPU {cpu:.1f} s")
+    return {"phasor": phasor, "amplitude": abs(phasor), "drift": drift, "net_charge": net_charge, "skew": skew,
+            "side": side, "cpu": cpu}

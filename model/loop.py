@@ -8,11 +8,15 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import behaviour  # noqa: E402
 import blocks  # noqa: E402
 import measure  # noqa: E402
 from blocks import SimulationError, log  # noqa: E402
 
-STOP = 1.0e-6
+# The settling run and the model's step run last 0.5 us: the step settles inside
+# +-25 ps within about 0.12 us at every corner, and the last 50 cycles take 0.21 us.
+STOP = 0.5e-6
+FULL_STOP = 1.0e-6
 STEP_SHARE = 0.10
 LAST_CYCLES = 50
 
@@ -34,7 +38,7 @@ def loop_deck(setup, band, vctrl, reference_delay, stop, probes=""):
     lines = blocks.preamble(setup, f"txpll closed loop, band {band}")
     lines += blocks.reference_source(setup, reference_delay)
     lines += blocks.control_sources(setup, band, {"icp1": 0, "icp0": 1, "force": 0})
-    lines += ["XDUT ref en b3 b2 b1 b0 icp1 icp0 force ckp ckn refck fbck vdd 0 txpll",
+    lines += ["XDUT ref en b3 b2 b1 b0 icp1 icp0 force ckp ckn refck fbck vhigh vlow vdd 0 txpll",
               "CLP ckp 0 100f",
               "CLN ckn 0 100f",
               "CREF refck 0 10f",
@@ -60,7 +64,7 @@ def settling_deck(setup, fit, reference_delay):
     lines = blocks.preamble(setup, f"txpll settling run, band {fit.band}, behavioural oscillator and dividers")
     lines += blocks.reference_source(setup, reference_delay)
     lines += blocks.logic_sources(setup, {"en": 1, "icp1": 0, "icp0": 1, "force": 0})
-    lines += ["XPUMP ref en icp1 icp0 force fbck refck vctrl ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump",
+    lines += ["XPUMP ref en icp1 icp0 force fbck refck vctrl vhigh vlow ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump",
               "",
               "* Mirror inputs of vco_core, vco_buf, cml_div2 and cml2cmos on the bias outputs",
               "XLVCO ibvco ibvco 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u",
@@ -152,6 +156,16 @@ def transistor_figures(setup, path, stop):
             "vctrl_change": vctrl_change, "right_sign": bool(right_sign)}
 
 
+def model_agreement(transistor_error, settle_error, model_error, settle_cycles):
+    """Largest difference of the model's phase-error trajectory, as a share of the initial step.
+
+    The model is compared with the transistor run over its ten cycles and with
+    the settling run over its 0.5 us, and the worse of the two counts.
+    """
+    return max(measure.trajectory_difference(transistor_error, model_error, TRANSISTOR_CYCLES + 1),
+               measure.trajectory_difference(settle_error, model_error, settle_cycles))
+
+
 def divider_ratio(counts):
     """The oscillator cycles that most FB periods hold."""
     counts = np.asarray(counts, dtype=int)
@@ -204,6 +218,19 @@ def bench_loop():
     log(f"  CPU {settle_cpu:.0f} s, step {settle_error[0] * 1e12:.0f} ps, lock error "
         + (f"{lock_error * 1e12:.2f} ps" if lock_error is not None else "none, FB slips cycles"))
 
+    # Run the same step on the model, from the same band and VCTRL, with the
+    # pump, detector and filter measured here
+    log("model run of the same step, pump and filter on transistors")
+    points = list(np.linspace(0.3, setup.vdd - 0.3, behaviour.PUMP_POINTS))
+    pump = blocks.pump_table(setup, behaviour.ICP_DEFAULT, points)
+    filter_values = blocks.filter_values(setup)
+    behaviour.compile_oscillator(setup.directory)
+    parameters = behaviour.step_parameters(setup, fit, vctrl, error[0], pump, filter_values, STOP)
+    _, model_error, model_cpu = behaviour.step_run(setup.directory, parameters)
+    log(f"  CPU {model_cpu:.0f} s, step {model_error[0] * 1e12:.0f} ps")
+
+    agreement = model_agreement(error, settle_error, model_error, int(STOP * setup.fref) - 1)
+
     # Check that the two runs tell the same story
     difference = measure.trajectory_difference(error, settle_error, TRANSISTOR_CYCLES + 1)
     problems = []
@@ -229,6 +256,9 @@ def bench_loop():
     print(f"correction_pct = {100 * (1 - error[-1] / error[0]):.1f}")
     print(f"vctrl_change_mv = {short['vctrl_change'] * 1e3:.2f}")
     print(f"early_difference_pct = {100 * difference:.1f}")
+    print(f"agreement_pct = {100 * agreement:.1f}")
+    print(f"model_cpu_s = {model_cpu:.1f}")
+    print(f"pump_cpu_s = {pump['cpu']:.1f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
     print(f"transistor_cpu_s = {transistor_cpu:.1f}")
     if problems:
@@ -242,8 +272,8 @@ def bench_full():
     log(f"full transistor loop at {setup.corner}, fref {setup.fref / 1e6:.3f} MHz, vdd {setup.vdd:g} V")
     fit, vctrl, first_edge, buffer_delay = start_point(setup)
 
-    log(f"closed loop on transistors for {STOP * 1e6:.1f} us")
-    deck = loop_deck(setup, fit.band, vctrl, reference_delay_for(setup, first_edge, buffer_delay), STOP)
+    log(f"closed loop on transistors for {FULL_STOP * 1e6:.1f} us")
+    deck = loop_deck(setup, fit.band, vctrl, reference_delay_for(setup, first_edge, buffer_delay), FULL_STOP)
     cpu = blocks.run_ngspice(setup, "loop", deck)
     lock_error, power, error = lock_figures(setup, os.path.join(setup.directory, "loop.txt"))
     log(f"  CPU {cpu:.0f} s, initial phase error {error[0] * 1e12:.0f} ps, last {error[-1] * 1e12:.1f} ps")
@@ -258,7 +288,7 @@ def bench_full():
 def lock_figures(setup, path):
     """Lock error, power and phase-error trajectory of the whole transistor loop."""
     table = measure.read_table(path, ["v(refck)", "v(fbck)", "v(xdut.vctrl)", "v(vdd)", "i(vdd)"])
-    check_length(table, STOP, "loop")
+    check_length(table, FULL_STOP, "loop")
     reference, feedback, error, _ = trajectory(setup, table, "full", "v(xdut.vctrl)")
     lock_error = measure.lock_error(reference, feedback, LAST_CYCLES)
     start, stop = reference[-(LAST_CYCLES + 1)], reference[-1]
@@ -266,13 +296,21 @@ def lock_figures(setup, path):
     return lock_error, power, error
 
 
-USAGE = """usage: loop.py loop [--run split|full]
+USAGE = """usage: loop.py model | loop [--run split|full]
+  model  block runs, then the behavioural model from reset to lock and through the temperature drift
   split  ten cycles on transistors, then the settling run with the fitted oscillator (sign-off)
   full   the whole transistor loop for 1.0 us"""
 
 
 def main(argv):
     arguments = argv[1:]
+    if arguments == ["model"]:
+        try:
+            behaviour.bench_model()
+        except (RuntimeError, measure.MeasureError, OSError) as error:
+            log(f"error: {error}")
+            return 1
+        return 0
     run = "split"
     if arguments[1:2] == ["--run"] and len(arguments) == 3:
         run = arguments[2]

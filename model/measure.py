@@ -7,7 +7,11 @@ class MeasureError(ValueError):
     pass
 
 
-def read_table(path, names=None):
+class SettlingError(MeasureError):
+    pass
+
+
+def read_table(path, names=None, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -18,8 +22,8 @@ def read_table(path, names=None):
         raise MeasureError(f"{path}: fewer than two rows of data")
 
     header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: first column is {header[0]!r}, not time")
+    if header[0] != scale:
+        raise MeasureError(f"{path}: first column is {header[0]!r}, not {scale}")
     try:
         data = np.array([[float(word) for word in row] for row in lines[1:]])
     except ValueError as error:
@@ -32,7 +36,7 @@ def read_table(path, names=None):
     # Drop repeated time points, which ngspice writes at breakpoints
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time goes backwards")
+        raise MeasureError(f"{path}: {scale} goes backwards")
     keep = np.concatenate(([True], np.diff(time) > 0))
     table = {name: data[keep, column] for column, name in enumerate(header)}
 
@@ -240,3 +244,239 @@ def trajectory_difference(reference_run, other_run, cycles):
     if reference_run[0] == 0:
         raise MeasureError("the reference run has no step")
     return float(np.max(np.abs(other_run[:cycles] - reference_run[:cycles])) / abs(reference_run[0]))
+
+
+def integral(time, value, start, stop):
+    """Integral of a piecewise-linear signal over [start, stop]."""
+    return average(time, value, start, stop) * (stop - start)
+
+
+def charge_slope(short_charge, long_charge, short_skew, long_skew):
+    """Current from the charges of two pulses of one sign and different widths."""
+    width = long_skew - short_skew
+    if abs(width) < 1e-12:
+        raise MeasureError("the two pulses have the same width")
+    current = (long_charge - short_charge) / width
+    if current <= 0:
+        raise MeasureError(f"pulse charge does not grow with its width ({current:g} A)")
+    return float(current)
+
+
+def zero_crossing(x, y):
+    """The x at which y(x) crosses zero, between the bracketing points or beyond the nearest two."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 2 or x.shape != y.shape:
+        raise MeasureError("a zero crossing needs two matching points or more")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("points share one x")
+    if not (np.all(np.diff(y) > 0) or np.all(np.diff(y) < 0)):
+        raise MeasureError("y is not monotonic in x")
+    index = int(np.clip(np.searchsorted(np.sign(np.diff(y[:2]))[0] * y, 0.0), 1, len(x) - 1))
+    x0, x1, y0, y1 = x[index - 1], x[index], y[index - 1], y[index]
+    return float(x0 - y0 * (x1 - x0) / (y1 - y0))
+
+
+def detector_pulses(time, reference, feedback, up, down, threshold, start, stop):
+    """Overlap of UP and DN and the delays from each input to its output, for one cycle at zero skew."""
+    names = ["REFCK", "FBCK", "UP", "DN"]
+    signals = [reference, feedback, up, down]
+    rises, falls = [], []
+    for name, signal in zip(names, signals):
+        rise = edges(time, signal, threshold, "rise")
+        fall = edges(time, signal, threshold, "fall")
+        rise = rise[(rise >= start) & (rise < stop)]
+        fall = fall[(fall >= start) & (fall < stop)]
+        if len(rise) != 1:
+            raise MeasureError(f"{name} rises {len(rise)} times in the cycle")
+        rises.append(rise[0])
+        falls.append(fall)
+    for name, rise, fall in zip(names[2:], rises[2:], falls[2:]):
+        if not np.any(fall > rise):
+            raise MeasureError(f"{name} does not fall after it rises")
+    up_fall = falls[2][falls[2] > rises[2]][0]
+    down_fall = falls[3][falls[3] > rises[3]][0]
+    overlap = min(up_fall, down_fall) - max(rises[2], rises[3])
+    if overlap <= 0:
+        raise MeasureError("UP and DN are never high together")
+    return {"overlap": float(overlap), "ref_delay": float(rises[2] - rises[0]),
+            "fb_delay": float(rises[3] - rises[1]), "skew": float(rises[1] - rises[0])}
+
+
+def filter_elements(frequency, current, zero_node):
+    """R, C1 and C2 of the loop filter from one AC point.
+
+    The filter is driven with 1 V at VCTRL.  current is the complex current
+    into VCTRL and zero_node the complex voltage at the node between R and
+    C1.  C1 carries the resistor's current, so its real part gives C1, the
+    rest of the imaginary current gives C2, and the drop across R gives R.
+    """
+    omega = 2 * np.pi * float(frequency)
+    current = complex(current)
+    zero_node = complex(zero_node)
+    if omega <= 0 or zero_node.imag >= 0:
+        raise MeasureError("the zero node must lag the drive at a positive frequency")
+    c1 = -current.real / (omega * zero_node.imag)
+    c2 = current.imag / omega - c1 * zero_node.real
+    resistance = ((1 - zero_node) / (1j * omega * c1 * zero_node)).real
+    if c1 <= 0 or c2 <= 0 or resistance <= 0:
+        raise MeasureError(f"filter elements not positive (R {resistance:g}, C1 {c1:g}, C2 {c2:g})")
+    return float(resistance), float(c1), float(c2)
+
+
+def latest_before(edge_times, marks):
+    """For each mark, the latest edge strictly before it."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if np.any(np.diff(edge_times) <= 0):
+        raise MeasureError("edges are not in time order")
+    index = np.searchsorted(edge_times, marks, side="left") - 1
+    if len(marks) and (len(edge_times) == 0 or np.any(index < 0)):
+        raise MeasureError("a mark has no edge before it")
+    return edge_times[index]
+
+
+def stage_delays(chain):
+    """Delays along a chain of stages, walked back from each edge of the last.
+
+    chain lists the edge times of the input first and of the output last,
+    each in the direction that triggers the next stage.  Each output edge is
+    traced to the latest edge before it at every earlier stage.  Returns an
+    array with one row for each output edge and one column for each stage.
+    A stage slower than 0.9 of its input period cannot be traced and fails.
+    """
+    if len(chain) < 2:
+        raise MeasureError("a chain needs an input and an output")
+    marks = np.asarray(chain[-1], dtype=float)
+    if len(marks) == 0:
+        raise MeasureError("the chain's output has no edge")
+    delays = []
+    for stage in range(len(chain) - 2, -1, -1):
+        edge_times = np.asarray(chain[stage], dtype=float)
+        before = latest_before(edge_times, marks)
+        if len(edge_times) >= 2:
+            period = np.median(np.diff(edge_times))
+            if np.any(marks - before > 0.9 * period):
+                raise MeasureError(f"stage {stage + 1} takes more than 0.9 of its input period")
+        delays.append(marks - before)
+        marks = before
+    return np.column_stack(delays[::-1])
+
+
+def settling_fit(times, values, taus=None):
+    """Final value of values(t) = final + amplitude exp(-t / tau), fitted by least squares.
+
+    tau is searched over a grid and final and amplitude are solved for each.
+    Returns final, amplitude and tau.  The fit fails when tau reaches the
+    top of the grid and more than 5e-4 of the final value is still to come,
+    because the run then shows too little of a slow settling to place its end.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(times) < 4 or times.shape != values.shape:
+        raise MeasureError("a settling fit needs four matching points or more")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times are not increasing")
+    taus = np.geomspace(0.5e-9, 10e-9, 300) if taus is None else np.asarray(taus, dtype=float)
+
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(times), np.exp(-(times - times[0]) / tau)])
+        coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+        return float(np.sum((basis @ coefficients - values) ** 2)), float(tau), coefficients
+
+    # Search the grid, then refine about its best point
+    best = min((fit(tau) for tau in taus), key=lambda result: result[0])
+    index = int(np.argmin(np.abs(taus - best[1])))
+    fine = np.linspace(taus[max(index - 1, 0)], taus[min(index + 1, len(taus) - 1)], 101)
+    best = min([best] + [fit(tau) for tau in fine], key=lambda result: result[0])
+    _, tau, (final, amplitude) = best
+    remaining = abs(final - values[-1])
+    if tau >= taus[-1] and remaining > 5e-4 * abs(final):
+        raise SettlingError(f"the run shows too little of its settling ({remaining:g} still to come)")
+    return float(final), float(amplitude * np.exp(times[0] / tau)), tau
+
+
+def slope_at(x, y, point):
+    """Slope at point of the parabola through three samples, or of the line through two."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or len(x) not in (2, 3) or len(np.unique(x)) != len(x):
+        raise MeasureError("a slope needs two or three samples at distinct points")
+    if len(x) == 2:
+        return float((y[1] - y[0]) / (x[1] - x[0]))
+    curve, slope, _ = np.polyfit(x, y, 2)
+    return float(2 * curve * point + slope)
+
+
+def mim_density(sides, capacitances):
+    """Capacitance per area and per perimeter from two square capacitors."""
+    sides = np.asarray(sides, dtype=float)
+    capacitances = np.asarray(capacitances, dtype=float)
+    if sides.shape != (2,) or capacitances.shape != (2,) or sides[0] == sides[1] or np.any(sides <= 0):
+        raise MeasureError("two squares of different sides are needed")
+    matrix = np.column_stack([sides ** 2, 4 * sides])
+    area, perimeter = np.linalg.solve(matrix, capacitances)
+    if area <= 0:
+        raise MeasureError("MIM capacitance per area is not positive")
+    return float(area), float(perimeter)
+
+
+def mim_side(capacitance, area, perimeter):
+    """Side of the square MIM capacitor of the given capacitance."""
+    if capacitance <= 0 or area <= 0:
+        raise MeasureError("capacitance and area density must be positive")
+    return float((-4 * perimeter + np.sqrt(16 * perimeter ** 2 + 4 * area * capacitance)) / (2 * area))
+
+
+def _trapezoid(value, time):
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)))
+
+
+def tone_phasor(time, value, frequency, start, cycles):
+    """Complex amplitude of the component at frequency over whole cycles from start, with a linear drift removed.
+
+    Returns the phasor (its magnitude is the peak amplitude) and the drift
+    (per second), which moves each cycle's mean by the drift times a period.
+    """
+    time, value = _check_signal(time, value)
+    if frequency <= 0 or cycles < 1:
+        raise MeasureError("a tone needs a positive frequency and one cycle or more")
+    period = 1 / frequency
+    stop = start + cycles * period
+    if not (time[0] <= start and stop <= time[-1] * (1 + 1e-12)):
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the signal")
+    stop = min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+
+    # Remove the drift, then the mean
+    if cycles >= 2:
+        means = [average(t, v, start + index * period, start + (index + 1) * period) for index in range(cycles)]
+        drift = float(np.polyfit(np.arange(cycles) * period, means, 1)[0])
+    else:
+        drift = float((v[-1] - v[0]) / period)
+    v = v - drift * (t - start)
+    v = v - _trapezoid(v, t) / (stop - start)
+
+    phase = 2 * np.pi * frequency * (t - start)
+    phasor = 2 * complex(_trapezoid(v * np.cos(phase), t), -_trapezoid(v * np.sin(phase), t)) / (stop - start)
+    return phasor, drift
+
+
+def at_zero(charges, phasors):
+    """The phasor at zero net charge, on the line through two runs."""
+    (first, second), (one, other) = charges, phasors
+    if first == second:
+        raise MeasureError("two runs of the same net charge cannot be interpolated")
+    return complex(one + (other - one) * (0 - first) / (second - first))
+
+
+def spur_dbc(kvco, amplitude, fref):
+    """Reference sideband below the carrier from a ripple amplitude at fref (small modulation index)."""
+    if kvco <= 0 or amplitude <= 0 or fref <= 0:
+        raise MeasureError("Kvco, amplitude and fref must be positive")
+    beta = kvco * amplitude / fref
+    return float(20 * np.log10(beta / 2))

@@ -54,7 +54,7 @@ def write_loop_table(path, error, current=-20e-3, stop=loop.STOP):
 def test_lock_figures_known_answer(tmp_path):
     print("settling error with a 14 ps spike in the last 50 cycles")
     period = 1 / FREF
-    spike = loop.STOP - 20 * period
+    spike = loop.FULL_STOP - 20 * period
 
     def error(times):
         value = 400e-12 * np.exp(-times / 100e-9) + 3e-12
@@ -62,7 +62,7 @@ def test_lock_figures_known_answer(tmp_path):
         return value
 
     path = tmp_path / "loop.txt"
-    write_loop_table(path, error)
+    write_loop_table(path, error, stop=loop.FULL_STOP)
     lock_error, power, trajectory = loop.lock_figures(setup_in(tmp_path), str(path))
     assert lock_error == pytest.approx(14e-12, abs=0.2e-12)
     assert power == pytest.approx(24e-3, rel=1e-3)
@@ -72,7 +72,7 @@ def test_lock_figures_known_answer(tmp_path):
 
 def test_lock_figures_sign_of_power_and_late_error(tmp_path):
     path = tmp_path / "loop.txt"
-    write_loop_table(path, lambda times: np.where(times > 0.9e-6, 30e-12, 0.0), current=-10e-3)
+    write_loop_table(path, lambda times: np.where(times > 0.9e-6, 30e-12, 0.0), current=-10e-3, stop=loop.FULL_STOP)
     lock_error, power, _ = loop.lock_figures(setup_in(tmp_path), str(path))
     assert lock_error == pytest.approx(30e-12, abs=0.2e-12)
     assert power == pytest.approx(12e-3, rel=1e-3)
@@ -96,7 +96,7 @@ def test_lock_figures_reject_missing_column(tmp_path):
 
 def test_loop_deck_starts_near_lock(tmp_path):
     deck = loop.loop_deck(setup_in(tmp_path), 10, 0.6255, 4.9e-9, 1e-6)
-    assert "XDUT ref en b3 b2 b1 b0 icp1 icp0 force ckp ckn refck fbck vdd 0 txpll" in deck
+    assert "XDUT ref en b3 b2 b1 b0 icp1 icp0 force ckp ckn refck fbck vhigh vlow vdd 0 txpll" in deck
     assert "RREF ref_s ref 50" in deck
     assert "pulse(0 1.2 4.9e-09 100p 100p" in deck
     assert "v(xdut.vctrl)=0.6255" in deck
@@ -142,7 +142,8 @@ def test_bench_fails_without_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert loop.main(["loop.py", "loop"]) == 1
     assert loop.main(["loop.py", "loop", "--run", "full"]) == 1
-    assert loop.main(["loop.py", "model"]) == 2
+    assert loop.main(["loop.py", "model"]) == 1
+    assert loop.main(["loop.py", "model", "--run", "full"]) == 2
     assert loop.main(["loop.py", "loop", "--run", "half"]) == 2
 
 
@@ -193,7 +194,7 @@ def test_settling_deck_starts_fb_low_before_its_first_edge(tmp_path):
     voltage, frequency = parabola_points()
     fit = blocks.OscillatorFit(10, voltage, frequency, 0.62, 7.5e9, 300e-15, 30e-12)
     deck = loop.settling_deck(setup_in(tmp_path), fit, 1.2e-9)
-    assert "XPUMP ref en icp1 icp0 force fbck refck vctrl ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump" in deck
+    assert "XPUMP ref en icp1 icp0 force fbck refck vctrl vhigh vlow ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump" in deck
     assert "NOSC vctrl fbck fbphase vdd 0 oscillator" in deck
     assert fit.model_card("oscillator") in deck
     phase = float(deck.split("v(fbphase)=")[1].split()[0])
@@ -330,3 +331,36 @@ def test_settling_figures_lock_error_and_slip(tmp_path):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     lock_error, _ = loop.settling_figures(setup_in(tmp_path), str(path))
     assert lock_error is None
+
+
+# Agreement of the model with the two runs
+
+def step_response(cycles, scale=1.0, late=0.0):
+    index = np.arange(cycles)
+    return -430e-12 * np.exp(-index / (15 * scale)) * np.cos(index / 12) + late * (index > 20)
+
+
+def test_model_agreement_takes_the_worse_comparison():
+    print("model 10% of the step off the settling run after cycle 20, equal to the transistor run")
+    settle = step_response(234)
+    model = step_response(234, late=43e-12)
+    transistor = step_response(11)
+    assert loop.model_agreement(transistor, settle, model, 233) == pytest.approx(0.10, abs=1e-6)
+
+    print("and the other way round: 12% off the transistor run in its ten cycles")
+    transistor = step_response(11) + np.where(np.arange(11) == 5, 0.12 * 430e-12, 0.0)
+    assert loop.model_agreement(transistor, settle, step_response(234), 233) == pytest.approx(0.12, rel=0.01)
+
+
+def test_model_agreement_of_a_slower_model():
+    settle = step_response(234)
+    slower = step_response(234, scale=2.0)
+    assert loop.model_agreement(settle[:11], settle, slower, 233) > 0.2
+
+
+def test_model_agreement_needs_every_cycle():
+    settle = step_response(234)
+    with pytest.raises(measure.MeasureError):
+        loop.model_agreement(settle[:11], settle, settle[:100], 233)
+    with pytest.raises(measure.MeasureError):
+        loop.model_agreement(settle[:8], settle, settle, 233)

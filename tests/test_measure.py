@@ -324,3 +324,198 @@ def test_trajectory_difference_needs_cycles():
         measure.trajectory_difference([0.0, 2e-12], [1e-12, 1e-12], 2)
     with pytest.raises(MeasureError):
         measure.trajectory_difference([1e-12], [1e-12], 0)
+
+
+# Pump charge and detector pulses
+
+def test_integral_of_ramp():
+    time = np.array([0.0, 1e-9, 2e-9])
+    current = np.array([0.0, 100e-6, 100e-6])
+    assert measure.integral(time, current, 0.0, 2e-9) == pytest.approx(150e-15)
+    assert measure.integral(time, current, 1e-9, 2e-9) == pytest.approx(100e-15)
+
+
+def test_charge_slope_gives_current():
+    print("100 uA pulses of 0.5 and 1.2 ns over a 7 fC edge charge")
+    short, long = 7e-15 + 100e-6 * 0.5e-9, 7e-15 + 100e-6 * 1.2e-9
+    assert measure.charge_slope(short, long, 0.5e-9, 1.2e-9) == pytest.approx(100e-6)
+    assert measure.charge_slope(long, short, 1.2e-9, 0.5e-9) == pytest.approx(100e-6)
+    with pytest.raises(MeasureError):
+        measure.charge_slope(short, long, 0.5e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.charge_slope(long, short, 0.5e-9, 1.2e-9)
+
+
+def test_zero_crossing_interpolates_and_extrapolates():
+    print("net charge against skew, both slopes")
+    assert measure.zero_crossing([-20e-12, 0.0, 20e-12], [-15e-15, -5e-15, 10e-15]) == pytest.approx(20e-12 / 3)
+    assert measure.zero_crossing([20e-12, 0.0, -20e-12], [-10e-15, 5e-15, 15e-15]) == pytest.approx(20e-12 / 3)
+    assert measure.zero_crossing([-20e-12, 0.0, 20e-12], [-30e-15, -20e-15, -10e-15]) == pytest.approx(40e-12)
+    assert measure.zero_crossing([-20e-12, 0.0, 20e-12], [10e-15, 20e-15, 30e-15]) == pytest.approx(-40e-12)
+    with pytest.raises(MeasureError):
+        measure.zero_crossing([-20e-12, 0.0, 20e-12], [-1e-15, 2e-15, 1e-15])
+    with pytest.raises(MeasureError):
+        measure.zero_crossing([0.0, 0.0], [-1e-15, 1e-15])
+
+
+def pulse(time, rise, fall, edge=20e-12, vdd=1.2):
+    """A trapezoid crossing vdd/2 at rise and fall."""
+    return vdd * np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((fall - time) / edge + 0.5, 0, 1)
+
+
+def test_detector_pulses_known_overlap():
+    time = np.linspace(0, 4e-9, 40001)
+    for up_rise, down_rise in [(1.08e-9, 1.10e-9), (1.10e-9, 1.08e-9)]:
+        print(f"UP at {up_rise * 1e12:.0f} ps, DN at {down_rise * 1e12:.0f} ps, both reset at 1230 ps")
+        reference = pulse(time, 1.0e-9, 3.0e-9)
+        feedback = pulse(time, 1.01e-9, 3.0e-9)
+        up = pulse(time, up_rise, 1.23e-9)
+        down = pulse(time, down_rise, 1.23e-9)
+        result = measure.detector_pulses(time, reference, feedback, up, down, 0.6, 0.5e-9, 3.5e-9)
+        assert result["overlap"] == pytest.approx(1.23e-9 - max(up_rise, down_rise), abs=1e-13)
+        assert result["ref_delay"] == pytest.approx(up_rise - 1.0e-9, abs=1e-13)
+        assert result["fb_delay"] == pytest.approx(down_rise - 1.01e-9, abs=1e-13)
+        assert result["skew"] == pytest.approx(10e-12, abs=1e-13)
+
+
+def test_detector_pulses_fail_without_reset():
+    time = np.linspace(0, 4e-9, 4001)
+    clock = pulse(time, 1.0e-9, 3.0e-9)
+    stuck = pulse(time, 1.1e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.detector_pulses(time, clock, clock, stuck, clock, 0.6, 0.5e-9, 3.5e-9)
+    with pytest.raises(MeasureError):
+        measure.detector_pulses(time, clock, np.zeros_like(time), clock, clock, 0.6, 0.5e-9, 3.5e-9)
+
+
+# Loop filter and MIM capacitors
+
+def filter_point(frequency, resistance=18e3, c1=10e-12, c2=0.67e-12):
+    omega = 2 * np.pi * frequency
+    branch = resistance + 1 / (1j * omega * c1)
+    zero_node = (1 / (1j * omega * c1)) / branch
+    return 1j * omega * c2 + 1 / branch, zero_node
+
+
+def test_filter_elements_from_ac_point():
+    for frequency in (0.3e6, 3e6, 30e6):
+        print(f"18 kohm, 10 pF, 0.67 pF at {frequency / 1e6:g} MHz")
+        current, zero_node = filter_point(frequency)
+        resistance, c1, c2 = measure.filter_elements(frequency, current, zero_node)
+        assert resistance == pytest.approx(18e3, rel=1e-9)
+        assert c1 == pytest.approx(10e-12, rel=1e-9)
+        assert c2 == pytest.approx(0.67e-12, rel=1e-9)
+
+
+def test_filter_elements_reject_bad_point():
+    current, zero_node = filter_point(1e6)
+    with pytest.raises(MeasureError):
+        measure.filter_elements(1e6, current, zero_node.conjugate())
+    with pytest.raises(MeasureError):
+        measure.filter_elements(0.0, current, zero_node)
+    with pytest.raises(MeasureError):
+        measure.filter_elements(1e6, -current, zero_node)
+
+
+def test_mim_density_and_side():
+    area, perimeter = 1.5e-3, 4e-11
+    sides = [10e-6, 20e-6]
+    capacitances = [area * side ** 2 + 4 * perimeter * side for side in sides]
+    assert measure.mim_density(sides, capacitances) == pytest.approx((area, perimeter))
+    assert measure.mim_density(sides[::-1], capacitances[::-1]) == pytest.approx((area, perimeter))
+    side = measure.mim_side(area * 15e-6 ** 2 + 4 * perimeter * 15e-6, area, perimeter)
+    assert side == pytest.approx(15e-6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.mim_density([10e-6, 10e-6], capacitances)
+    with pytest.raises(MeasureError):
+        measure.mim_side(-1e-15, area, perimeter)
+
+
+# Divider chain
+
+def test_stage_delays_of_known_chain():
+    print("three stages of 40, 180 and 70 ps, each halving")
+    clock = np.arange(0, 20e-9, 136e-12)
+    first = clock[::2] + 40e-12
+    second = first[::2] + 180e-12
+    third = second[::2] + 70e-12
+    delays = measure.stage_delays([clock, first, second, third])
+    assert delays.shape == (len(third), 3)
+    assert np.allclose(delays, [40e-12, 180e-12, 70e-12], atol=1e-15)
+
+
+def test_stage_delays_fail_on_slow_stage_or_missing_edge():
+    clock = np.arange(0, 10e-9, 100e-12)
+    slow = clock[5:] + 95e-12
+    with pytest.raises(MeasureError):
+        measure.stage_delays([clock, slow])
+    with pytest.raises(MeasureError):
+        measure.stage_delays([clock[50:], clock[:10] + 10e-12])
+    with pytest.raises(MeasureError):
+        measure.stage_delays([clock, np.array([])])
+
+
+# Settling, slopes and tones
+
+def test_settling_fit_finds_final_value():
+    print("7.62 GHz approached with 5 ns from 14 MHz below")
+    times = np.arange(3.5e-9, 8e-9, 0.5e-9)
+    values = 7.62e9 - 14e6 * np.exp(-times / 5e-9) / np.exp(-3e-9 / 5e-9)
+    final, amplitude, tau = measure.settling_fit(times, values)
+    assert final == pytest.approx(7.62e9, abs=1e4)
+    assert tau == pytest.approx(5e-9, rel=0.02)
+    assert amplitude < 0
+
+
+def test_settling_fit_fails_when_little_is_seen():
+    times = np.arange(3.5e-9, 8e-9, 0.5e-9)
+    values = 7.62e9 - 200e6 * np.exp(-times / 15e-9)
+    with pytest.raises(MeasureError):
+        measure.settling_fit(times, values)
+    with pytest.raises(MeasureError):
+        measure.settling_fit(times[:3], values[:3])
+
+
+def test_slope_at_parabola_and_line():
+    x = [0.3, 0.6, 0.9]
+    y = [7.2e9 + 400e6 * (v - 0.6) + 50e6 * (v - 0.6) ** 2 for v in x]
+    assert measure.slope_at(x, y, 0.6) == pytest.approx(400e6)
+    assert measure.slope_at(x, y, 0.7) == pytest.approx(410e6)
+    assert measure.slope_at([0.9, 0.3], [7.5e9, 7.2e9], 0.6) == pytest.approx(500e6)
+    with pytest.raises(MeasureError):
+        measure.slope_at([0.3, 0.3], [7.2e9, 7.3e9], 0.3)
+
+
+def test_tone_phasor_removes_drift_and_harmonics():
+    print("100 uV at fref, 300 uV at 2 fref, 1 mV/us drift")
+    fref = 234.375e6
+    time = np.linspace(0, 6 / fref, 60001)
+    value = (0.6 + 1e3 * time + 100e-6 * np.sin(2 * np.pi * fref * time + 0.4)
+             + 300e-6 * np.cos(4 * np.pi * fref * time))
+    phasor, drift = measure.tone_phasor(time, value, fref, 1 / fref, 4)
+    assert abs(phasor) == pytest.approx(100e-6, rel=2e-3)
+    assert drift == pytest.approx(1e3, rel=2e-3)
+    with pytest.raises(MeasureError):
+        measure.tone_phasor(time, value, fref, 3 / fref, 4)
+
+
+def test_spur_dbc_of_known_ripple():
+    print("100 uV at 234.375 MHz through 400 MHz/V")
+    beta = 400e6 * 100e-6 / 234.375e6
+    assert measure.spur_dbc(400e6, 100e-6, 234.375e6) == pytest.approx(20 * np.log10(beta / 2))
+    assert measure.spur_dbc(400e6, 200e-6, 234.375e6) - measure.spur_dbc(400e6, 100e-6, 234.375e6) \
+        == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(400e6, 0.0, 234.375e6)
+
+
+def test_tone_phasor_and_zero_charge_line():
+    fref = 234.375e6
+    time = np.linspace(0, 4 / fref, 40001)
+    phasor, drift = measure.tone_phasor(time, 0.6 + 80e-6 * np.cos(2 * np.pi * fref * time + 0.5), fref, 0.0, 4)
+    assert phasor == pytest.approx(80e-6 * np.exp(0.5j), rel=1e-4)
+    assert drift == pytest.approx(0.0, abs=1e-3)
+    assert measure.at_zero([0.5e-15, -0.3e-15], [50e-6, 130e-6]) == pytest.approx(100e-6)
+    assert measure.at_zero([-0.3e-15, 0.5e-15], [130e-6, 50e-6]) == pytest.approx(100e-6)
+    with pytest.raises(MeasureError):
+        measure.at_zero([0.1e-15, 0.1e-15], [50e-6, 130e-6])

@@ -10,20 +10,34 @@ import pytest
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "vco_post.py")
 VOLTAGES = (0.3, 0.45, 0.6, 0.75, 0.9)
 
+# vgs vgd vds vgb vdb vsb of each device group
+STRESS = {"pair": (1.1, 1.2, 1.3, 1.6, 1.8, 0.6), "varactor": (1.2, 1.2, 0.0, 1.7, 0.9, 0.9),
+          "switch": (1.7, 1.8, 1.1, 0.1, 1.75, 1.7), "buffer": (1.4, 1.1, 0.8, 1.8, 1.2, 0.4)}
+
 
 def linear_band(band, vctrl, gain=400e6):
     return 6.8e9 + 80e6 * band + gain * (vctrl - 0.6)
 
 
-def table_lines(curve=linear_band, loads=(100e-15, 150e-15), power=(6e-3, 5e-3)):
+def steady_stress(band, group):
+    return STRESS[group]
+
+
+def table_lines(curve=linear_band, loads=(100e-15, 150e-15), power=(6e-3, 5e-3), stress=steady_stress):
     lines = ["vdd 1.2"]
     for band in range(16):
         for vctrl in VOLTAGES:
             lines.append(f"freq {band} {vctrl} {curve(band, vctrl):.9e} 0.9")
+        for group in STRESS:
+            lines.append(f"stress {band} {group} " + " ".join(f"{value:g}" for value in stress(band, group)))
     lines.append(f"power {power[0]} {power[1]}")
     lines.append(f"load 0.3 {loads[0]}")
     lines.append(f"load 0.9 {loads[1]}")
     return lines
+
+
+def point_line(lines, band, vctrl):
+    return next(index for index, line in enumerate(lines) if line.startswith(f"freq {band} {vctrl} "))
 
 
 def run(tmp_path, lines):
@@ -48,6 +62,45 @@ def test_linear_curves(tmp_path):
     assert values["kvco_mhz_per_v"] == pytest.approx(400, abs=0.5)
     assert values["monotonic"] == 1
     assert values["power_mw"] == pytest.approx(11, abs=1e-3)
+
+
+def test_stress_peaks(tmp_path):
+    code, values = run(tmp_path, table_lines())
+    assert code == 0
+    assert values["stress_pair_vgs_v"] == pytest.approx(1.1)
+    assert values["stress_pair_vgd_v"] == pytest.approx(1.2)
+    assert values["stress_pair_vds_v"] == pytest.approx(1.3)
+    assert values["stress_pair_vgb_v"] == pytest.approx(1.6)
+    assert values["stress_pair_vdb_v"] == pytest.approx(1.8)
+    assert values["stress_varactor_vds_v"] == 0
+    assert values["stress_switch_vgd_v"] == pytest.approx(1.8)
+    assert values["stress_buffer_vgs_v"] == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("worst", [2, 12])
+def test_stress_peak_from_any_band(tmp_path, worst):
+    # Raise one band's pair above the rest, and another band's a little less
+    def stress(band, group):
+        values = list(STRESS[group])
+        if group == "pair" and band in (worst, 14 - worst):
+            values[2] = 1.9 if band == worst else 1.5
+        return values
+    code, values = run(tmp_path, table_lines(stress=stress))
+    assert code == 0
+    assert values["stress_pair_vds_v"] == pytest.approx(1.9)
+    assert values["stress_switch_vds_v"] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("diffusions", [(1.75, 1.95), (1.95, 1.75)])
+def test_stress_either_diffusion(tmp_path, diffusions):
+    def stress(band, group):
+        values = list(STRESS[group])
+        if group == "switch":
+            values[4:6] = diffusions
+        return values
+    code, values = run(tmp_path, table_lines(stress=stress))
+    assert code == 0
+    assert values["stress_switch_vdb_v"] == pytest.approx(1.95)
 
 
 def test_line_order_does_not_matter(tmp_path):
@@ -116,7 +169,7 @@ def test_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("bad", ["freq 3 0.45 7.0e9", "freq 3 0.45 seven 0.9", "load 0.3 nan", "clock 3"])
 def test_garbled_line_fails(tmp_path, bad):
     lines = table_lines()
-    lines[20] = bad
+    lines[point_line(lines, 3, 0.45)] = bad
     code, values = run(tmp_path, lines)
     assert code != 0
     assert values == {}
@@ -130,7 +183,7 @@ def test_missing_band_fails(tmp_path):
 
 def test_failed_measurement_fails(tmp_path):
     lines = table_lines()
-    lines[12] = "freq 2 0.45 -4.0e9 0.01"
+    lines[point_line(lines, 2, 0.45)] = "freq 2 0.45 -4.0e9 0.01"
     code, _ = run(tmp_path, lines)
     assert code != 0
 
@@ -138,3 +191,22 @@ def test_failed_measurement_fails(tmp_path):
 def test_negative_load_fails(tmp_path):
     code, _ = run(tmp_path, table_lines(loads=(-100e-15, 150e-15)))
     assert code != 0
+
+
+def test_missing_stress_group_fails(tmp_path):
+    lines = [line for line in table_lines() if line != "stress 9 switch 1.7 1.8 1.1 0.1 1.75 1.7"]
+    assert len(lines) == len(table_lines()) - 1
+    code, values = run(tmp_path, lines)
+    assert code != 0
+    assert values == {}
+
+
+@pytest.mark.parametrize("bad", ["stress 4 pair 1.1 1.2 -1 1.6 1.8 0.6", "stress 4 pair 1.1 1.2 1.3 1.6 1.8",
+                                 "stress 4 tail 1.1 1.2 1.3 1.6 1.8 0.6", "stress 16 pair 1.1 1.2 1.3 1.6 1.8 0.6",
+                                 "stress 4 pair 1.1 1.2 x 1.6 1.8 0.6"])
+def test_bad_stress_line_fails(tmp_path, bad):
+    lines = table_lines()
+    lines.append(bad)
+    code, values = run(tmp_path, lines)
+    assert code != 0
+    assert values == {}

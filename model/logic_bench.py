@@ -1,0 +1,768 @@
+#!/usr/bin/env python3
+# Logic bench around the loop model
+
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "model", "txpll_model.sp")
+OSCILLATOR = os.path.join(ROOT, "model", "vco.va")
+INCLUDE = os.path.join(ROOT, "model", "typical.inc")
+WRAPPER = os.path.join(ROOT, "model", "ctrl_cosim.sv")
+RESET_TEST = os.path.join(ROOT, "tb", "txpll_ctrl_reset_tb.sv")
+RTL = os.path.join(ROOT, "rtl")
+LIBRARY = "txpll_ctrl_cosim"
+
+WORKERS = 4
+DIVISION = 32
+
+# Logic sequence in control cycles, as rtl/txpll_ctrl.sv runs it
+START_CYCLES = 112
+TRIAL_CYCLES = 16 + 256
+SETTLE_CYCLES = 16
+WINDOW_CYCLES = 32
+TIMEOUT_WINDOWS = 20
+TRIES = 2
+TARGET = 256
+
+# Register map
+CTRL, STATUS, BAND, ICP, COUNT_LO = 0x0, 0x1, 0x2, 0x3, 0x5
+ENABLE, MANUAL_BAND, MANUAL_ICP, AUTO_RECAL, RESTART = 0x01, 0x02, 0x04, 0x08, 0x10
+
+# Bus timing. rst_n rises at RESET_RELEASE, and the release reaches the
+# control clock two REFCK edges later.
+RESET_RELEASE = 10e-9
+WRITE_PERIODS = 2
+
+# Output grid of the model for this bench: the logic is read, not the phase
+OUT_STEP = 2e-9
+
+LOCK_LIMIT = 20e-6
+OSCILLATOR_STOPPED_GHZ = 8.64
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# Parameter include
+
+def read_include(path):
+    """Parameters of a .param include, in file order."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    parameters = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", line, re.IGNORECASE)
+        if not match:
+            raise BenchError(f"{path}:{number}: not a .param line: {line!r}")
+        try:
+            parameters[match.group(1).lower()] = float(match.group(2))
+        except ValueError as error:
+            raise BenchError(f"{path}:{number}: garbled value {match.group(2)!r}") from error
+    for name in ["fref", "vdd", "division", "ref_delay"] + [f"f{band}" for band in range(16)]:
+        if name not in parameters:
+            raise BenchError(f"{path}: no parameter {name}")
+    if parameters["division"] != DIVISION:
+        raise BenchError(f"{path}: division {parameters['division']:g}, the logic counts for {DIVISION}")
+    return parameters
+
+
+def write_include(path, parameters):
+    with open(path, "w") as handle:
+        for name, value in parameters.items():
+            handle.write(f".param {name}={value:.12g}\n")
+
+
+# Sequence times
+
+class Sequence:
+    """When the logic takes each step at one reference, from the reset release."""
+
+    def __init__(self, fref, ref_delay=0.0):
+        self.fref = fref
+        self.ref_period = 1.0 / fref
+        self.cycle = 2.0 / fref
+        # Two REF edges of reset release, then the first control edge
+        first_edge = ref_delay + math.ceil((RESET_RELEASE - ref_delay) * fref) / fref
+        self.clock_start = first_edge + 2 * self.ref_period
+        self.search = self.clock_start + START_CYCLES * self.cycle
+        self.window = WINDOW_CYCLES * self.cycle
+
+    def trial(self, index):
+        """Start and end of the count window of trial index (0 to 4)."""
+        start = self.search + (index * TRIAL_CYCLES + SETTLE_CYCLES) * self.cycle
+        return start, start + 256 * self.cycle
+
+    def pump_enable(self, windows=4):
+        return self.search + (windows * TRIAL_CYCLES + 1) * self.cycle
+
+
+def band_counts(parameters, fref):
+    """Count each band would give over a search window at VMID."""
+    target = DIVISION * fref
+    return [TARGET * parameters[f"f{band}"] / target for band in range(16)]
+
+
+def binary_search(counts):
+    """Band the logic should pick from true counts, and the trials it runs."""
+    result, trials = 0, []
+    for bit in (8, 4, 2, 1):
+        trial = result | bit
+        trials.append(trial)
+        if counts[trial] <= TARGET:
+            result = trial
+    return result, trials
+
+
+# Register bus
+
+def bus_vectors(writes, fref, ref_delay, stop_time, reads=()):
+    """d_source lines for rst_n and the bus, and the spans in which STATUS is not on it.
+
+    Each write is (time, address, data) and each read (start, end, address).
+    The bus rests on STATUS.
+    """
+    period = 1.0 / fref
+
+    def state(rst_n, write, address, data):
+        bits = [rst_n, write] + [(address >> bit) & 1 for bit in (3, 2, 1, 0)]
+        bits += [(data >> bit) & 1 for bit in range(7, -1, -1)]
+        return " ".join(f"{bit}s" for bit in bits)
+
+    def after_edge(when):
+        # A quarter period after a REF rising edge, away from the control edge
+        return ref_delay + math.ceil((when - ref_delay) / period) * period + period / 4
+
+    spans = [(after_edge(when), after_edge(when) + WRITE_PERIODS * period, address, data, 1)
+             for when, address, data in writes]
+    spans += [(after_edge(start), after_edge(end), address, 0, 0) for start, end, address in reads]
+    spans.sort()
+
+    lines = [f"0 {state(0, 0, STATUS, 0)}", f"{RESET_RELEASE:.9e} {state(1, 0, STATUS, 0)}"]
+    last = RESET_RELEASE
+    for start, end, address, data, write in spans:
+        if start <= last + period:
+            raise BenchError(f"bus access at {start:.3e} s overlaps the one before")
+        if end >= stop_time:
+            raise BenchError(f"bus access at {start:.3e} s ends after the run")
+        lines.append(f"{start:.9e} {state(1, write, address, data)}")
+        lines.append(f"{end:.9e} {state(1, 0, STATUS, 0)}")
+        last = end
+    return "\n".join(lines) + "\n", [(start, end) for start, end, *_ in spans]
+
+
+# Reading a run
+
+class Run:
+    """Logic outputs of one model run."""
+
+    def __init__(self, table, vdd, other_spans=()):
+        self.time = table["time"]
+        self.lock = table["v(lock)"] > 0.5
+        self.force = table["v(force)"] > 0.5
+        self.icp = 2 * (table["v(icp1)"] > 0.5) + (table["v(icp0)"] > 0.5)
+        self.band = sum((table[f"v(b{bit})"] > vdd / 2).astype(int) << bit for bit in range(4))
+        self.rdata = sum((table[f"v(rd{bit})"] > 0.5).astype(int) << bit for bit in range(8))
+        self.vctrl = table["v(vctrl)"]
+
+        # STATUS is on the bus except while an access drives another address
+        self.status_valid = np.ones_like(self.time, dtype=bool)
+        for start, end in other_spans:
+            self.status_valid &= ~((self.time >= start) & (self.time <= end + 20e-9))
+
+    @classmethod
+    def read(cls, path, vdd, other_spans=()):
+        names = ["time", "v(lock)", "v(force)", "v(icp1)", "v(icp0)", "v(vctrl)"]
+        names += [f"v(b{bit})" for bit in range(4)] + [f"v(rd{bit})" for bit in range(8)]
+        return cls(measure.read_table(path, names), vdd, other_spans)
+
+    def status(self, bit):
+        """STATUS bit over time, False where the bus shows another register."""
+        return self.status_valid & (((self.rdata >> bit) & 1) == 1)
+
+    def first(self, signal, after=0.0):
+        """First time at or after 'after' at which signal is set, or None."""
+        index = np.flatnonzero(signal & (self.time >= after))
+        return float(self.time[index[0]]) if len(index) else None
+
+    def at(self, signal, when):
+        index = np.searchsorted(self.time, when)
+        if index >= len(self.time):
+            raise MeasureError(f"no sample at {when:.3e} s")
+        return signal[index]
+
+    def falls(self, signal, after=0.0):
+        changes = np.flatnonzero(np.diff(signal.astype(int)) == -1) + 1
+        return [float(self.time[i]) for i in changes if self.time[i] >= after]
+
+
+def parse_figure(text, name):
+    """Value of a 'name = number' line, or an error when there is none or several."""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"{len(values)} lines of {name} in the output")
+    try:
+        return float(values[0])
+    except ValueError as error:
+        raise BenchError(f"{name}: garbled value {values[0]!r}") from error
+
+
+# Case checks
+
+class Checks:
+    """Collects the failed checks of one case."""
+
+    def __init__(self, name):
+        self.name = name
+        self.failed = []
+        self.notes = []
+
+    def expect(self, condition, message):
+        if not condition:
+            self.failed.append(message)
+        return condition
+
+    def note(self, message):
+        self.notes.append(message)
+
+
+def us(value):
+    return "never" if value is None else f"{value * 1e6:.2f} us"
+
+
+def check_locks(run, checks, before):
+    """LOCK set before 'before' and held, no flag and no CAL_FAIL; return the lock time."""
+    locked = run.first(run.lock)
+    checks.note(f"LOCK at {us(locked)}")
+    checks.expect(locked is not None and locked < before, f"LOCK at {us(locked)}, wanted before {us(before)}")
+    if locked is not None:
+        fell = run.falls(run.lock, locked)
+        checks.expect(not fell, f"LOCK fell at {us(fell[0] if fell else None)}")
+    flagged = run.first(run.status(1))
+    checks.expect(flagged is None, f"loss-of-lock flag at {us(flagged)}")
+    failed = run.first(run.status(3))
+    checks.expect(failed is None, f"CAL_FAIL at {us(failed)}")
+    return locked
+
+
+def check_cal_fail(run, checks):
+    """CAL_FAIL set, loop left open (force high) from then on, LOCK never set."""
+    failed = run.first(run.status(3))
+    checks.note(f"CAL_FAIL at {us(failed)}")
+    checks.expect(failed is not None, "no CAL_FAIL")
+    if failed is not None:
+        checks.expect(bool(np.all(run.force[run.time >= failed])), "force released after CAL_FAIL")
+    locked = run.first(run.lock)
+    checks.expect(locked is None, f"LOCK at {us(locked)}")
+    return failed
+
+
+def check_loss(run, checks, start, deadline):
+    """Locked at 'start', then LOCK falls and the flag sets by 'deadline'."""
+    checks.expect(bool(run.at(run.lock, start)), f"not locked at {us(start)} when the disturbance starts")
+    fell = run.falls(run.lock, start)
+    fell = fell[0] if fell else None
+    flagged = run.first(run.status(1), start)
+    checks.note(f"LOCK fell at {us(fell)}, flag at {us(flagged)}, deadline {us(deadline)}")
+    checks.expect(fell is not None and fell <= deadline, f"LOCK fell at {us(fell)}, wanted by {us(deadline)}")
+    checks.expect(flagged is not None and flagged <= deadline, f"flag at {us(flagged)}, wanted by {us(deadline)}")
+    return fell
+
+
+# Cases
+
+class Case:
+    def __init__(self, name, fref, stop_time, check, writes=(), reads=(), stimulus=None, about=""):
+        self.name = name
+        self.fref = fref
+        self.stop_time = stop_time
+        self.check = check
+        self.writes = list(writes)
+        self.reads = list(reads)
+        self.stimulus = stimulus or {}
+        self.about = about
+
+
+def build_cases(parameters):
+    delay = parameters["ref_delay"]
+
+    def timing(fref):
+        return Sequence(fref, delay)
+
+    cases = []
+    typical = 225e6
+    sequence = timing(typical)
+    latency = 4 * sequence.cycle
+    auto_recal = [(sequence.clock_start + 4 * sequence.cycle, CTRL, ENABLE | AUTO_RECAL)]
+
+    # Lock at both ends of the reference range
+    for fref in (225e6, 234.375e6):
+        cases.append(Case(f"lock_{fref / 1e6:g}", fref, 24e-6, lambda run, checks: check_locks(run, checks, LOCK_LIMIT),
+                          about="reset to lock within 20 us"))
+
+    # No band reaches 32 x 190 MHz
+    cases.append(Case("cal_fail_190", 190e6, 19e-6, lambda run, checks: check_cal_fail(run, checks),
+                      about="CAL_FAIL, loop open"))
+
+    # Band 0 just inside the margin, and beyond its reach by more than a count
+    inside = parameters["f0"] / DIVISION / (257.6 / TARGET)
+    beyond = parameters["f0"] / DIVISION / (262.0 / TARGET)
+
+    def check_inside(run, checks):
+        locked = check_locks(run, checks, LOCK_LIMIT)
+        if locked is not None:
+            band = run.at(run.band, locked)
+            checks.expect(band == 0, f"locked on band {band}, wanted 0")
+    cases.append(Case("band0_inside", inside, 24e-6, check_inside, about="band 0 reads 257.6 counts, locks"))
+    cases.append(Case("band0_beyond", beyond, 19e-6, lambda run, checks: check_cal_fail(run, checks),
+                      about="band 0 reads 262 counts, CAL_FAIL"))
+
+    # Disturbances after lock start here
+    after_lock = 18e-6
+
+    # Feedback stopped while locked
+    cases.append(Case("fb_stopped_locked", typical, after_lock + 3e-6,
+                      lambda run, checks: check_loss(run, checks, after_lock, after_lock + 2 * sequence.window + latency),
+                      stimulus={"stop_start": after_lock, "stop_stop": 1.0}, about="LOCK falls within 2 windows"))
+
+    # Feedback stopped through most of the second trial's count, where the
+    # search would clear the trial bit. The short count keeps it instead.
+    fb_fref = 234.375e6
+    fb_timing = timing(fb_fref)
+    fb_counts = band_counts(parameters, fb_fref)
+    _, fb_trials = binary_search(fb_counts)
+    second_start, second_end = fb_timing.trial(1)
+
+    def check_fb_stopped_search(run, checks):
+        checks.expect(fb_counts[fb_trials[1]] > TARGET,
+                      f"set-up: the second trial (band {fb_trials[1]}) keeps its bit with FB running")
+        check_cal_fail(run, checks)
+    cases.append(Case("fb_stopped_search", fb_fref, 17e-6, check_fb_stopped_search,
+                      stimulus={"stop_start": second_start + 20 * fb_timing.cycle, "stop_stop": second_end},
+                      about="CAL_FAIL"))
+
+    # Oscillator stopped with the CML divider running free
+    cases.append(Case("osc_stopped_locked", typical, after_lock + 3e-6,
+                      lambda run, checks: check_loss(run, checks, after_lock, after_lock + 2 * sequence.window + latency),
+                      stimulus={"hold_ghz": OSCILLATOR_STOPPED_GHZ, "hold_start": after_lock, "hold_stop": 1.0},
+                      about="FB near 270 MHz, LOCK falls"))
+    cases.append(Case("osc_stopped_search", typical, 16e-6, lambda run, checks: check_cal_fail(run, checks),
+                      stimulus={"hold_ghz": OSCILLATOR_STOPPED_GHZ, "hold_start": sequence.search - 50e-9,
+                                "hold_stop": 1.0},
+                      about="FB near 270 MHz from the search, CAL_FAIL"))
+
+    # Loop held off frequency from pump enable, with AUTO_RECAL
+    pump = sequence.pump_enable()
+    timeout = pump + TIMEOUT_WINDOWS * sequence.window
+    for share in (0.001, 0.003, 0.005):
+        def check_held(run, checks):
+            locked = run.first(run.lock)
+            checks.expect(locked is None, f"LOCK at {us(locked)}")
+            released = run.first(~run.force, pump - 10 * sequence.cycle)
+            checks.expect(released is not None and abs(released - pump) < 4 * sequence.cycle,
+                          f"pump enabled at {us(released)}, due at {us(pump)}")
+            flagged = run.first(run.status(1))
+            checks.note(f"flag at {us(flagged)}, time-out due at {us(timeout)}")
+            checks.expect(flagged is not None and abs(flagged - timeout) < sequence.window,
+                          f"flag at {us(flagged)}, time-out due at {us(timeout)}")
+            searched = run.first(run.force, timeout - sequence.window)
+            checks.note(f"new search at {us(searched)}")
+            checks.expect(searched is not None and searched < timeout + sequence.window,
+                          f"new search at {us(searched)}, wanted at the time-out")
+            check_cal_fail(run, checks)
+            tries = len(run.falls(run.force))
+            checks.expect(tries == TRIES, f"{tries} tries before CAL_FAIL, wanted {TRIES}")
+        held = DIVISION * typical * (1 + share) / 1e9
+        cases.append(Case(f"held_{share:.1%}_pump".replace("%", ""), typical, 36e-6, check_held, writes=auto_recal,
+                          stimulus={"hold_ghz": held, "hold_start": pump + 2 * sequence.cycle, "hold_stop": 1.0},
+                          about=f"held {share:.1%} off from pump enable, AUTO_RECAL"))
+
+    # Loop held off frequency after lock. Two counts of slip, the window in
+    # which they complete, and the synchroniser's latency.
+    for share in (0.001, 0.003, 0.005):
+        windows = math.ceil(2 / (WINDOW_CYCLES * share)) + 1
+        deadline = after_lock + windows * sequence.window + latency
+        held = DIVISION * typical * (1 + share) / 1e9
+        cases.append(Case(f"held_{share:.1%}_locked".replace("%", ""), typical, deadline + 1e-6,
+                          lambda run, checks, deadline=deadline: check_loss(run, checks, after_lock, deadline),
+                          stimulus={"hold_ghz": held, "hold_start": after_lock, "hold_stop": 1.0},
+                          about=f"held {share:.1%} off after lock, loss within {windows} windows"))
+
+    # AUTO_RECAL relocks after a loss of lock. FB stops for 150 ns, which is
+    # over before the new search counts.
+    def check_relock(run, checks):
+        check_loss(run, checks, after_lock, after_lock + 2 * sequence.window + latency)
+        searched = run.first(run.force, after_lock)
+        again = run.first(run.lock, after_lock + 2 * sequence.window)
+        checks.note(f"new search at {us(searched)}, LOCK again at {us(again)}")
+        checks.expect(searched is not None, "no new search")
+        checks.expect(again is not None and again - after_lock < LOCK_LIMIT, f"LOCK again at {us(again)}")
+        failed = run.first(run.status(3))
+        checks.expect(failed is None, f"CAL_FAIL at {us(failed)}")
+    cases.append(Case("auto_recal_relock", typical, after_lock + 18e-6, check_relock, writes=auto_recal,
+                      stimulus={"stop_start": after_lock, "stop_stop": after_lock + 150e-9},
+                      about="FB stopped 150 ns after lock, relocks"))
+
+    # Long locked run
+    cases.append(Case("locked_100us", typical, 100e-6, lambda run, checks: check_locks(run, checks, LOCK_LIMIT),
+                      about="no flag over 100 us"))
+
+    # Manual band and ICP, written during the start-up wait. The values
+    # must not act until CTRL selects them.
+    counts = band_counts(parameters, typical)
+    manual = min(range(16), key=lambda band: abs(counts[band] - TARGET))
+    written = sequence.clock_start + 40 * sequence.cycle
+    selected = sequence.clock_start + 70 * sequence.cycle
+
+    def check_manual(run, checks):
+        before = (run.time > written + 20e-9) & (run.time < selected)
+        checks.expect(bool(np.all(run.icp[before] == 1)), "ICP changed before CTRL selected it")
+        checks.expect(bool(np.all(run.band[before] == 0)), "band changed before CTRL selected it")
+        after = run.time > selected + 20e-9
+        checks.expect(bool(np.all(run.icp[after] == 3)), "ICP not 3 while selected")
+        checks.expect(bool(np.all(run.band[after] == manual)), f"band not {manual} while selected")
+        released = run.first(~run.force)
+        checks.expect(released is not None and released < sequence.search + 4 * sequence.cycle,
+                      f"pump enabled at {us(released)}, after a search")
+        check_locks(run, checks, LOCK_LIMIT)
+    cases.append(Case("manual_band_icp", typical, 12e-6, check_manual,
+                      writes=[(written, BAND, manual), (written + 8 * sequence.cycle, ICP, 3),
+                              (selected, CTRL, ENABLE | MANUAL_BAND | MANUAL_ICP)],
+                      about=f"band {manual} and ICP 3 by hand"))
+
+    # Restart after lock
+    def check_restart(run, checks):
+        checks.expect(bool(run.at(run.lock, after_lock)), f"not locked at {us(after_lock)}")
+        fell = run.falls(run.lock, after_lock)
+        checks.expect(bool(fell) and fell[0] < after_lock + 10 * sequence.cycle, "LOCK held after restart")
+        searched = run.first(run.band == 8, after_lock)
+        again = run.first(run.lock, after_lock + 10 * sequence.cycle)
+        checks.note(f"search from {us(searched)}, LOCK again at {us(again)}")
+        checks.expect(searched is not None, "no new search after restart")
+        checks.expect(again is not None and again - after_lock < LOCK_LIMIT, f"LOCK again at {us(again)}")
+        flagged = run.first(run.status(1))
+        checks.expect(flagged is None, f"loss-of-lock flag at {us(flagged)} on a restart")
+    cases.append(Case("restart", typical, after_lock + 18e-6, check_restart,
+                      writes=[(after_lock, CTRL, ENABLE | RESTART)], about="restart relocks"))
+
+    # Count tie between neighbours. The target sits 58% of a step above band
+    # R, so R is the farther band. The drift input trims the oscillator during
+    # the two count windows so that they read exactly 255 and 257, a tie that
+    # the logic settles on the lower and farther band.
+    tie = tie_setup(parameters)
+    tie_timing = timing(tie["fref"])
+
+    def window_counts(run, timing, trials):
+        """Counts read from COUNT_LO after each trial, as band: count."""
+        counts = {}
+        for index, band in enumerate(trials):
+            low = int(run.at(run.rdata, timing.trial(index)[1] + 4 * timing.cycle))
+            counts[band] = low if low >= 128 else 256 + low
+        return counts, ", ".join(f"band {band}: {count}" for band, count in counts.items())
+
+    def check_centring(run, checks, pump, picked):
+        """One band move toward VMID after pump enable at 'pump', before LOCK."""
+        locked = run.first(run.lock)
+        span = (run.time > pump + 50e-9) & (run.time < (locked or run.time[-1]))
+        moves = [int(band) for band in run.band[span][np.flatnonzero(np.diff(run.band[span])) + 1]]
+        checks.note(f"bands after pump enable {moves}")
+        checks.expect(moves == [picked + 1], f"band moves {moves} before LOCK, wanted one move to {picked + 1}")
+
+    def check_tie(run, checks):
+        counts, note = window_counts(run, tie_timing, tie["trials"])
+        checks.note("trial counts " + note)
+        lower, upper = tie["band"], tie["band"] + 1
+        checks.expect(counts.get(lower) == 255 and counts.get(upper) == 257,
+                      f"set-up: bands {lower} and {upper} read {counts.get(lower)} and {counts.get(upper)}, "
+                      "not the tie 255 and 257")
+        picked = int(run.at(run.band, tie_timing.pump_enable() + 4 * tie_timing.cycle))
+        checks.note(f"band {picked} taken, band {lower} is the farther neighbour")
+        checks.expect(picked == lower, f"band {picked} taken on the tie, wanted {lower}")
+        check_centring(run, checks, tie_timing.pump_enable(), lower)
+        check_locks(run, checks, LOCK_LIMIT)
+    cases.append(Case("count_tie", tie["fref"], 24e-6, check_tie,
+                      reads=[(tie_timing.search, tie_timing.pump_enable() + 8 * tie_timing.cycle, COUNT_LO)],
+                      stimulus=tie["stimulus"],
+                      about=f"tie of bands {tie['band']} and {tie['band'] + 1}, then a centring move"))
+
+    # Longest sequence: every trial clears, band 0 is counted in a fifth
+    # window and then needs a centring move. The target sits 58% of a step
+    # above band 0, and the drift input trims band 0's count to exactly 255.
+    # Below 225 MHz every window is longer than at 225 MHz.
+    target = parameters["f0"] + 0.58 * (parameters["f1"] - parameters["f0"])
+    fifth_fref = target / DIVISION
+    fifth_timing = timing(fifth_fref)
+    fifth_counts = band_counts(parameters, fifth_fref)
+    start, end = fifth_timing.trial(4)
+    fifth_stimulus = {"drift_t1": start - 12 * fifth_timing.cycle, "drift_t2": start - 4 * fifth_timing.cycle,
+                      "drift_t3": end + fifth_timing.cycle, "drift_t4": end + 2 * fifth_timing.cycle,
+                      "drift_t5": end + 3 * fifth_timing.cycle, "drift_1": 255.0 / fifth_counts[0] - 1,
+                      "drift_2": 0.0}
+
+    def check_fifth(run, checks):
+        counts, note = window_counts(run, fifth_timing, [8, 4, 2, 1, 0])
+        checks.note("trial counts " + note)
+        checks.expect(counts[0] == 255 and all(counts[band] > TARGET for band in (8, 4, 2, 1)),
+                      "set-up: not every trial cleared, or band 0 did not read 255")
+        picked = int(run.at(run.band, fifth_timing.pump_enable(5) + 4 * fifth_timing.cycle))
+        checks.expect(picked == 0, f"band {picked} taken, wanted 0")
+        check_centring(run, checks, fifth_timing.pump_enable(5), 0)
+        check_locks(run, checks, LOCK_LIMIT)
+    cases.append(Case("fifth_window_centring", fifth_fref, 24e-6, check_fifth,
+                      reads=[(fifth_timing.search, fifth_timing.pump_enable(5) + 8 * fifth_timing.cycle, COUNT_LO)],
+                      stimulus=fifth_stimulus, about="five windows and a centring move within 20 us"))
+
+    return cases
+
+
+def tie_setup(parameters):
+    """Reference, band and drift stimulus for the count tie."""
+    delay = parameters["ref_delay"]
+    choices = []
+    for band in range(1, 14):
+        target = parameters[f"f{band}"] + 0.58 * (parameters[f"f{band + 1}"] - parameters[f"f{band}"])
+        fref = target / DIVISION
+        if 225e6 <= fref <= 234.375e6:
+            choices.append((abs(fref - 229.7e6), band, fref))
+    if not choices:
+        raise BenchError("no band pair for the count tie inside the reference range")
+    _, band, fref = min(choices)
+
+    counts = band_counts(parameters, fref)
+    result, trials = binary_search(counts)
+    if result != band or band + 1 not in trials:
+        raise BenchError(f"count tie: the search would end on band {result}, not {band}")
+    sequence = Sequence(fref, delay)
+
+    # Trim each count window to a whole count, which reads the same whatever
+    # the phase of FB at the window's start
+    wanted = {band: 255.0, band + 1: 257.0}
+    windows = sorted((trials.index(code), wanted[code] / counts[code] - 1) for code in wanted)
+    (first, first_drift), (second, second_drift) = windows
+    first_start, first_end = sequence.trial(first)
+    second_start, second_end = sequence.trial(second)
+    lead = 4 * sequence.cycle
+    stimulus = {"drift_t1": first_start - 12 * sequence.cycle, "drift_t2": first_start - lead,
+                "drift_t3": first_end + sequence.cycle, "drift_t4": second_start - lead,
+                "drift_t5": second_end + sequence.cycle, "drift_1": first_drift, "drift_2": second_drift}
+    return {"fref": fref, "band": band, "trials": trials, "stimulus": stimulus}
+
+
+# Builds
+
+def run_logged(command, directory, name):
+    """Run a command, its output in name.log; return the output."""
+    started = clock.time()
+    result = subprocess.run(command, cwd=directory, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(os.path.join(directory, name + ".log"), "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"{name} exited with {result.returncode}, see {name}.log")
+    log(f"{name}: done in {clock.time() - started:.1f} s")
+    return result.stdout
+
+
+def reset_test(directory):
+    """Icarus reset test; the count of outputs unknown after reset."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise BenchError(f"{tool} not found")
+    sources = [RESET_TEST] + rtl_sources()
+    run_logged(["iverilog", "-g2012", "-o", "reset.vvp"] + sources, directory, "reset_build")
+    output = run_logged(["vvp", "-n", "reset.vvp"], directory, "reset_test")
+    return int(parse_figure(output, "reset_unknowns"))
+
+
+def rtl_sources():
+    sources = sorted(os.path.join(RTL, name) for name in os.listdir(RTL) if name.endswith(".sv"))
+    if not sources:
+        raise BenchError(f"no SystemVerilog in {RTL}")
+    return sources
+
+
+# vlnggen's shim frees the VerilatedContext when Cosim_setup returns, and the
+# model keeps a dangling pointer to it. Once that memory is reused (the deck's
+# d_source does it), Verilator loses its time and every delayed assignment,
+# so the phase window never closes. This header, forced into every C++ file
+# of the build, makes the context's deleter do nothing.
+KEEP_CONTEXT = """#include <memory>
+class VerilatedContext;
+template <> struct std::default_delete<VerilatedContext> {
+    void operator()(VerilatedContext *) const {}
+};
+"""
+
+
+def build_logic(directory):
+    """Verilator library for d_cosim, named after the wrapper."""
+    if not shutil.which("verilator"):
+        raise BenchError("verilator not found")
+    if os.path.exists(os.path.join(directory, "inputs.h")):
+        raise BenchError("inputs.h in the run folder would spoil the build")
+    header = os.path.join(directory, "keep_context.h")
+    with open(header, "w") as handle:
+        handle.write(KEEP_CONTEXT)
+
+    # vlnggen names the library after its first .v argument. The Verilator
+    # model starts with every flop at 0, and --x-initial-edge turns that start
+    # into the falling edge of the internal reset.
+    shutil.copy(WRAPPER, os.path.join(directory, LIBRARY + ".v"))
+    command = ["ngspice", "--", "vlnggen", "--timing", "--x-initial-edge", "-CFLAGS", "-include", "-CFLAGS", header,
+               "--top-module", LIBRARY, LIBRARY + ".v"] + rtl_sources()
+    output = run_logged(command, directory, "logic_build")
+    library = os.path.join(directory, LIBRARY + ".so")
+    # vlnggen exits 0 even when Verilator fails
+    if "%Error" in output or not os.path.exists(library):
+        raise BenchError("Verilator build failed, see logic_build.log")
+    return library
+
+
+def build_oscillator(directory):
+    if not shutil.which("openvaf"):
+        raise BenchError("openvaf not found")
+    run_logged(["openvaf", OSCILLATOR, "-o", "vco.osdi"], directory, "oscillator_build")
+    return os.path.join(directory, "vco.osdi")
+
+
+# One case
+
+def run_case(case, parameters, directory, library, oscillator):
+    folder = os.path.join(directory, case.name)
+    os.makedirs(folder, exist_ok=True)
+    for name in ("model.txt", "model.log"):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+
+    values = dict(parameters)
+    values.update({"fref": case.fref, "logic": 1, "stop_time": case.stop_time, "out_step": OUT_STEP,
+                   "hold_ghz": 0, "hold_start": 0, "hold_stop": 0, "stop_start": 0, "stop_stop": 0})
+    values.update(case.stimulus)
+    write_include(os.path.join(folder, "txpll_model.inc"), values)
+    vectors, spans = bus_vectors(case.writes, case.fref, values["ref_delay"], case.stop_time, case.reads)
+    with open(os.path.join(folder, "bus.vec"), "w") as handle:
+        handle.write(vectors)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi '{oscillator}'\n")
+    link = os.path.join(folder, LIBRARY + ".so")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(library, link)
+
+    log(f"{case.name}: running, {case.fref / 1e6:.3f} MHz, {case.stop_time * 1e6:.0f} us ({case.about})")
+    started = clock.time()
+    # ngspice reads .spiceinit from SPICE_USERINIT_DIR when it is set, as under signoff
+    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    with open(os.path.join(folder, "model.log"), "w") as handle:
+        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                env=environment)
+    wall = clock.time() - started
+    checks = Checks(case.name)
+    if result.returncode != 0:
+        checks.failed.append(f"ngspice exited with {result.returncode}, see {case.name}/model.log")
+        return checks, wall, False
+    try:
+        run = Run.read(os.path.join(folder, "model.txt"), values["vdd"], spans)
+        if run.time[-1] < 0.99 * case.stop_time:
+            raise MeasureError(f"run ended at {us(run.time[-1])}")
+        case.check(run, checks)
+    except (MeasureError, BenchError) as error:
+        checks.failed.append(f"cannot read the run: {error}")
+        return checks, wall, False
+    return checks, wall, True
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Self-checking logic bench around the typical loop model")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic")))
+    parser.add_argument("--include", default=INCLUDE)
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--case", action="append", help="run only the named case (repeatable)")
+    arguments = parser.parse_args()
+
+    directory = os.path.abspath(arguments.dir)
+    os.makedirs(directory, exist_ok=True)
+    started = clock.time()
+    broken = []
+
+    # Reset test first, so its figure stands even if the model cannot run
+    log("reset test: Icarus")
+    try:
+        unknowns = reset_test(directory)
+        print(f"reset_unknowns = {unknowns}", flush=True)
+    except BenchError as error:
+        log(f"reset test: cannot run: {error}")
+        broken.append("reset test")
+
+    log("building the logic and the oscillator")
+    parameters = read_include(arguments.include)
+    library = build_logic(directory)
+    oscillator = build_oscillator(directory)
+
+    cases = build_cases(parameters)
+    if arguments.case:
+        unknown = set(arguments.case) - {case.name for case in cases}
+        if unknown:
+            raise BenchError(f"no case {', '.join(sorted(unknown))}")
+        cases = [case for case in cases if case.name in arguments.case]
+    log(f"{len(cases)} cases in {arguments.workers} workers")
+
+    # Longest runs first, so that the pool ends together
+    cases.sort(key=lambda case: -case.stop_time)
+    failures = []
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        jobs = [(case, pool.submit(run_case, case, parameters, directory, library, oscillator)) for case in cases]
+        for case, job in jobs:
+            checks, wall, ran = job.result()
+            for note in checks.notes:
+                log(f"{case.name}: {note}")
+            if checks.failed:
+                failures.append(case.name)
+                for message in checks.failed:
+                    log(f"{case.name}: FAIL: {message}")
+            else:
+                log(f"{case.name}: pass ({wall:.0f} s)")
+            if not ran:
+                broken.append(case.name)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"failed cases: {', '.join(failures) if failures else 'none'}")
+    log(f"wall {clock.time() - started:.0f} s, CPU of child processes {cpu.ru_utime + cpu.ru_stime:.0f} s")
+    print(f"failures = {len(failures)}", flush=True)
+    if broken:
+        log(f"could not run: {', '.join(broken)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, OSError) as error:
+        log(f"logic bench: {error}")
+        sys.exit(1)

@@ -1,0 +1,372 @@
+# Behavioural model tests
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+
+import behaviour  # noqa: E402
+import measure  # noqa: E402
+
+FREF = 234.375e6
+VDD = 1.2
+
+
+# Loop equations
+
+def test_crossover_matches_the_asymptote_of_a_wide_filter():
+    print("crossover of a filter with its zero and pole three decades apart")
+    icp, r, c1, c2, kvco = 100e-6, 18e3, 100e-12, 0.1e-12, 400e6
+    frequency, margin = behaviour.crossover(icp, r, c1, c2, kvco, 32)
+    assert frequency == pytest.approx(icp * r * kvco / (2 * np.pi * 32), rel=0.01)
+    expected = np.degrees(np.arctan(2 * np.pi * frequency * r * c1)
+                          - np.arctan(2 * np.pi * frequency * r * c1 * c2 / (c1 + c2)))
+    assert margin == pytest.approx(expected, abs=0.01)
+    assert 85 < margin < 88
+
+
+def test_crossover_of_the_design_centre():
+    print("crossover and margin of 100 uA, 18 kohm, 10 pF, 0.67 pF, 400 MHz/V")
+    frequency, margin = behaviour.crossover(100e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+    gain = behaviour.open_loop(frequency, 100e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+    assert abs(gain) == pytest.approx(1, rel=1e-6)
+    assert 3.0e6 < frequency < 3.8e6
+    assert 55 < margin < 65
+
+
+def test_crossover_follows_the_pump_current():
+    low, _ = behaviour.crossover(50e-6, 18e3, 100e-12, 0.1e-12, 400e6, 32)
+    high, _ = behaviour.crossover(100e-6, 18e3, 100e-12, 0.1e-12, 400e6, 32)
+    assert high / low == pytest.approx(2, rel=0.02)
+
+
+def test_margin_falls_as_c2_grows():
+    _, small = behaviour.crossover(100e-6, 18e3, 10e-12, 0.4e-12, 400e6, 32)
+    _, large = behaviour.crossover(100e-6, 18e3, 10e-12, 0.8e-12, 400e6, 32)
+    assert small > large
+
+
+@pytest.mark.parametrize("name", ["icp", "r", "c1", "c2", "kvco"])
+def test_crossover_rejects_a_missing_parameter(name):
+    values = {"icp": 100e-6, "r": 18e3, "c1": 10e-12, "c2": 0.67e-12, "kvco": 400e6}
+    values[name] = 0.0
+    with pytest.raises(measure.MeasureError):
+        behaviour.crossover(values["icp"], values["r"], values["c1"], values["c2"], values["kvco"], 32)
+    values[name] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        behaviour.crossover(values["icp"], values["r"], values["c1"], values["c2"], values["kvco"], 32)
+
+
+# Tuning curves and temperature tracking
+
+def linear_curve(fmid=7.5e9, gain=400e6, curve=0.0):
+    voltage = np.array([0.3, 0.45, 0.6, 0.75, 0.9])
+    offset = voltage - 0.6
+    return behaviour.TuningCurve(voltage, fmid + gain * offset + curve * offset ** 2, 0.6)
+
+
+def test_curve_fit_returns_its_own_parabola():
+    fitted = linear_curve(7.4e9, 410e6, -60e6)
+    assert fitted.fmid == pytest.approx(7.4e9, rel=1e-9)
+    assert fitted.gain == pytest.approx(410e6, rel=1e-6)
+    assert fitted.curve == pytest.approx(-60e6, rel=1e-6)
+    assert fitted.slope(0.7) == pytest.approx(410e6 - 2 * 60e6 * 0.1, rel=1e-6)
+
+
+def test_curve_voltage_for_a_target_with_curvature():
+    fitted = linear_curve(7.4e9, 410e6, -60e6)
+    vctrl = fitted.voltage_for(7.45e9)
+    assert fitted.frequency(vctrl) == pytest.approx(7.45e9, rel=1e-12)
+    assert 0.6 < vctrl < 0.8
+
+
+def test_curve_rejects_too_few_points():
+    with pytest.raises(measure.MeasureError):
+        behaviour.TuningCurve([0.3, 0.3, 0.9], [7.3e9, 7.3e9, 7.6e9], 0.6)
+    with pytest.raises(measure.MeasureError):
+        behaviour.TuningCurve([0.3, 0.6], [7.3e9, 7.4e9], 0.6)
+
+
+def test_track_margin_inside_the_window_is_positive():
+    print("the far curve needs 0.85 V: 50 mV inside the top edge")
+    margin, vctrl = behaviour.track_margin(linear_curve(), 7.5e9 + 400e6 * 0.25, 0.3, 0.9)
+    assert vctrl == pytest.approx(0.85, abs=1e-9)
+    assert margin == pytest.approx(0.05, abs=1e-9)
+
+
+def test_track_margin_beyond_the_reach_is_negative():
+    print("a drift that needs 0.95 V, beyond the top edge, reads -50 mV; 0.25 V reads -50 mV at the bottom")
+    margin, vctrl = behaviour.track_margin(linear_curve(), 7.5e9 + 400e6 * 0.35, 0.3, 0.9)
+    assert vctrl == pytest.approx(0.95, abs=1e-9)
+    assert margin == pytest.approx(-0.05, abs=1e-9)
+    margin, vctrl = behaviour.track_margin(linear_curve(), 7.5e9 - 400e6 * 0.35, 0.3, 0.9)
+    assert vctrl == pytest.approx(0.25, abs=1e-9)
+    assert margin == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_track_margin_takes_the_nearer_edge():
+    low, _ = behaviour.track_margin(linear_curve(), 7.5e9 - 400e6 * 0.2, 0.3, 0.9)
+    high, _ = behaviour.track_margin(linear_curve(), 7.5e9 + 400e6 * 0.1, 0.3, 0.9)
+    assert low == pytest.approx(0.1, abs=1e-9)
+    assert high == pytest.approx(0.2, abs=1e-9)
+
+
+def test_far_temperatures():
+    assert behaviour.far_temperatures(25) == [125, -40]
+    assert behaviour.far_temperatures(125) == [-40]
+    assert behaviour.far_temperatures(-40) == [125]
+
+
+# Band table and search
+
+def bank(codes):
+    low, high = 6.7e9, 7.95e9
+    step = (low ** -2 - high ** -2) / 15
+    return {code: (low ** -2 - step * code) ** -0.5 for code in codes}
+
+
+def test_band_table_fills_an_ideal_bank():
+    exact = bank(range(16))
+    table = behaviour.band_frequencies(bank([6, 7, 8, 12]))
+    assert table == pytest.approx([exact[code] for code in range(16)], rel=1e-9)
+
+
+def test_band_table_keeps_measured_bands():
+    measured = bank([4, 6, 7, 8])
+    measured[6] *= 1.001
+    table = behaviour.band_frequencies(measured)
+    assert table[6] == measured[6]
+
+
+def test_band_table_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        behaviour.band_frequencies({8: 7.3e9})
+    with pytest.raises(measure.MeasureError):
+        behaviour.band_frequencies({8: 7.3e9, 12: 7.2e9})
+
+
+def test_predicted_band_takes_the_nearer_neighbour():
+    table = [7.0e9 + 0.08e9 * code for code in range(16)]
+    assert behaviour.predicted_band(table, 7.5e9) == 6
+    assert behaviour.predicted_band(table, 7.53e9) == 7
+    assert behaviour.predicted_band(table, 6.9e9) == 0
+    assert behaviour.predicted_band(table, 8.5e9) == 15
+
+
+def test_centring_moves_one_band_toward_vmid():
+    table = [7.0e9 + 0.08e9 * code for code in range(16)]
+    curve = behaviour.TuningCurve([0.3, 0.6, 0.9], [7.4e9 - 0.12e9, 7.4e9, 7.4e9 + 0.12e9], 0.6)
+    assert behaviour.centred_band(5, curve, table, 7.45e9, 0.5, 0.7) == 6
+    assert behaviour.centred_band(6, curve, table, 7.38e9, 0.5, 0.7) == 5
+    assert behaviour.centred_band(6, curve, table, 7.49e9, 0.5, 0.7) == 6
+
+
+# Phase error from the phase state
+
+def test_phase_errors_of_a_lagging_feedback():
+    print("FB 0.1 cycle behind the reference reads +427 ps; ahead reads -427 ps")
+    ref_delay = 1e-9
+    time = np.linspace(0, 100e-9, 20001)
+    first = ref_delay + behaviour.REFERENCE_EDGE / 2
+    for share in (0.1, -0.1):
+        phase = (time - first) * FREF - share
+        edges, error = behaviour.phase_errors(time, phase, FREF, ref_delay, 0.0)
+        assert edges[0] == pytest.approx(first)
+        assert np.allclose(error, share / FREF, atol=1e-15)
+
+
+def test_phase_errors_count_the_divider_delay():
+    ref_delay = 1e-9
+    time = np.linspace(0, 50e-9, 10001)
+    phase = (time - ref_delay - behaviour.REFERENCE_EDGE / 2) * FREF
+    _, error = behaviour.phase_errors(time, phase, FREF, ref_delay, 200e-12)
+    assert np.allclose(error, 200e-12, atol=1e-15)
+
+
+def test_phase_errors_wrap_to_half_a_period():
+    time = np.linspace(0, 50e-9, 10001)
+    phase = (time - 1e-9 - behaviour.REFERENCE_EDGE / 2) * FREF - 0.7
+    _, error = behaviour.phase_errors(time, phase, FREF, 1e-9, 0.0)
+    assert np.allclose(error, -0.3 / FREF, atol=1e-15)
+
+
+def test_phase_errors_reject_a_garbled_signal():
+    with pytest.raises(measure.MeasureError):
+        behaviour.phase_errors([0, 1e-9, 0.5e-9], [0, 1, 2], FREF, 0.1e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        behaviour.phase_errors([0, 1e-9], [0, float("nan")], FREF, 0.1e-9, 0.0)
+
+
+# Lock time
+
+def lock_case(lock_at, settle_at):
+    time = np.linspace(0, 20e-6, 20001)
+    lock = (time >= lock_at).astype(float)
+    edges = np.arange(1e-9, 20e-6, 1 / FREF)
+    error = np.where(edges < settle_at, 100e-12, 5e-12)
+    error[10] = 0.0
+    return time, lock, edges, error
+
+
+def test_lock_time_takes_the_later_of_lock_and_settling():
+    print("LOCK at 12 us, phase inside 25 ps from 13 us, and the other way round")
+    time, lock, edges, error = lock_case(12e-6, 13e-6)
+    entry = edges[np.searchsorted(edges, 13e-6)]
+    assert behaviour.lock_time(time, lock, edges, error, 20e-9) == pytest.approx(entry - 20e-9, abs=1e-12)
+    time, lock, edges, error = lock_case(13e-6, 12e-6)
+    assert behaviour.lock_time(time, lock, edges, error, 20e-9) == pytest.approx(13e-6 - 20e-9, abs=2e-9)
+
+
+def test_lock_time_is_none_without_lock_or_settling():
+    time, lock, edges, error = lock_case(12e-6, 13e-6)
+    assert behaviour.lock_time(time, np.zeros_like(lock), edges, error, 20e-9) is None
+    error[-1] = 30e-12
+    assert behaviour.lock_time(time, lock, edges, error, 20e-9) is None
+
+
+def test_lock_time_uses_the_last_rise_of_lock():
+    time, lock, edges, error = lock_case(12e-6, 5e-6)
+    lock[(time > 14e-6) & (time < 15e-6)] = 0
+    assert behaviour.lock_time(time, lock, edges, error, 0.0) == pytest.approx(15e-6, abs=2e-9)
+
+
+# Include and bus
+
+def test_include_rejects_a_value_that_is_not_finite(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        behaviour.write_include(tmp_path / "model.inc", {"vdd": 1.2, "kvco": float("nan")})
+
+
+def test_pump_table_scales_the_other_codes():
+    points = np.array([0.3, 0.6, 0.9])
+    up = np.full(3, 100e-6)
+    down = np.array([98e-6, 100e-6, 102e-6])
+    parameters = behaviour.pump_parameters(points, up, down)
+    assert parameters["up1_0"] == pytest.approx(100.0)
+    assert parameters["up3_1"] == pytest.approx(150.0)
+    assert parameters["up0_2"] == pytest.approx(75.0)
+    assert parameters["dn1_0"] == pytest.approx(98.0)
+    assert parameters["dn1_2"] == pytest.approx(102.0)
+    with pytest.raises(measure.MeasureError):
+        behaviour.pump_parameters(points[::-1], up, down)
+    with pytest.raises(measure.MeasureError):
+        behaviour.pump_parameters(points[:2], up[:2], down[:2])
+
+
+def test_bus_vectors_reset_pulse_and_ctrl_write(tmp_path):
+    path = tmp_path / "bus.vec"
+    behaviour.bus_vectors(path, FREF, 1e-9, [(0x0, 0x09)])
+    rows = [line.split() for line in path.read_text().splitlines()]
+    times = [float(row[0]) for row in rows]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert [row[1] for row in rows[:4]] == ["0s", "1s", "0s", "1s"]
+    write = rows[4]
+    assert write[2] == "1s"
+    assert write[3:7] == ["0s"] * 4
+    assert write[7:] == ["0s", "0s", "0s", "0s", "1s", "0s", "0s", "1s"]
+    idle = rows[5]
+    assert idle[2] == "0s" and idle[3:7] == ["0s", "0s", "0s", "1s"]
+    assert float(idle[0]) - float(write[0]) == pytest.approx(2 / FREF)
+
+
+def test_drift_schedule_holds_each_step():
+    schedule, windows = behaviour.drift_schedule([0.004, -0.003])
+    assert schedule["drift_1"] == 0.004 and schedule["drift_2"] == -0.003
+    times = [schedule[f"drift_t{index}"] for index in range(1, 6)]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert windows == [(times[1], times[2]), (times[3], times[4])]
+    schedule, windows = behaviour.drift_schedule([0.004])
+    assert schedule["drift_2"] == 0.004 and len(windows) == 1
+
+
+def test_read_model_rejects_a_missing_column(tmp_path):
+    path = tmp_path / "model.txt"
+    path.write_text(" time v(refck) v(phase)\n 0 0 0\n 1e-9 1 0.2\n")
+    with pytest.raises(measure.MeasureError):
+        behaviour.read_model(str(path))
+    with pytest.raises(measure.MeasureError):
+        behaviour.read_model(str(tmp_path / "absent.txt"))
+
+
+def test_include_round_trip_and_garbled_line(tmp_path):
+    path = tmp_path / "model.inc"
+    behaviour.write_include(path, {"vdd": 1.2, "kvco": 413.5e6}, ["a comment"])
+    assert behaviour.read_include(path) == {"vdd": 1.2, "kvco": 413.5e6}
+    path.write_text(".param vdd=1.2\n.param kvco=4x\n")
+    with pytest.raises(measure.MeasureError):
+        behaviour.read_include(path)
+    path.write_text(".param vdd=1.2\nR1 a b 1k\n")
+    with pytest.raises(measure.MeasureError):
+        behaviour.read_include(path)
+
+
+# Edge-order charge of the pump
+
+def pump_with_packet(packet, extra, up=100e-6, down=98e-6, flip=False):
+    """Charges of the seven skews for a pump whose switches add extra current for packet / extra."""
+    skews = np.array([0.0, -20e-12, 20e-12, -0.5e-9, 0.5e-9, -1.2e-9, 1.2e-9])
+    window = packet / extra if extra > 0 else 0.0
+    kick = np.sign(skews) * extra * np.minimum(np.abs(skews), window)
+    charges = np.where(skews > 0, up * skews, down * skews) + (-kick if flip else kick)
+    return {"vctrl": [0.3, 0.6, 0.9], "up": [up] * 3, "down": [down] * 3,
+            "skews": [skews.tolist()] * 3, "charges": [charges.tolist()] * 3}
+
+
+def test_edge_charge_of_a_known_packet():
+    print("15 fC carried by 560 uA beyond the pump current")
+    current, time = behaviour.edge_charge(pump_with_packet(15e-15, 560e-6), 0.6)
+    assert current == pytest.approx(560e-6, rel=0.01)
+    assert time * current == pytest.approx(15e-15, rel=0.01)
+
+
+def test_edge_charge_of_a_plain_pump_is_none():
+    current, time = behaviour.edge_charge(pump_with_packet(0.0, 0.0), 0.6)
+    assert current == 0.0
+    current, _ = behaviour.edge_charge(pump_with_packet(15e-15, 560e-6, flip=True), 0.6)
+    assert current == 0.0
+
+
+def test_edge_charge_rejects_a_garbled_table():
+    pump = pump_with_packet(15e-15, 560e-6)
+    pump["skews"] = [list(reversed(row)) for row in pump["skews"]]
+    with pytest.raises(measure.MeasureError):
+        behaviour.edge_charge(pump, 0.6)
+    pump = pump_with_packet(15e-15, 560e-6)
+    pump["charges"] = [row[:5] for row in pump["charges"]]
+    with pytest.raises(measure.MeasureError):
+        behaviour.edge_charge(pump, 0.6)
+
+
+# Drift run
+
+def drift_case(lock_drop=False, sticky=False, vctrl_top=0.7, slip=False):
+    bench = behaviour.ModelBench.__new__(behaviour.ModelBench)
+    bench.setup = type("Setup", (), {"fref": FREF})()
+    bench.low, bench.high = 0.3, 0.9
+    schedule, bench.hold_windows = behaviour.drift_schedule([-0.004])
+    time = np.linspace(0, schedule["drift_t5"], 30001)
+    table = {"time": time, "v(lock)": np.ones_like(time), "v(rd1)": np.zeros_like(time),
+             "v(vctrl)": np.where(time > schedule["drift_t2"], vctrl_top, 0.6)}
+    if lock_drop:
+        table["v(lock)"][time > 23e-6] = 0.0
+    if sticky:
+        table["v(rd1)"][time > 23e-6] = 1.0
+    edges = np.arange(1e-9, time[-1], 1 / FREF)
+    error = np.where((edges > 22e-6) & slip, 0.3 / FREF, 2e-12)
+    return bench.drift_failures(table, edges, error)
+
+
+def test_drift_run_that_holds_lock_has_no_failure():
+    assert drift_case() == []
+
+
+def test_drift_run_failures_are_each_seen():
+    print("LOCK falling, the sticky flag, a slip and VCTRL beyond the window each fail the drift run")
+    assert drift_case(lock_drop=True) == ["LOCK fell"]
+    assert drift_case(sticky=True) == ["the sticky flag set"]
+    assert drift_case(slip=True) == ["the phase error left a quarter period"]
+    assert drift_case(vctrl_top=0.91) == ["VCTRL ran out of the window"]
+    assert drift_case(vctrl_top=0.9) == []

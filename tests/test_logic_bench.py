@@ -1,0 +1,247 @@
+# Logic bench measurement tests
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+
+import logic_bench as bench  # noqa: E402
+from logic_bench import BenchError  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.2
+
+
+def table(time, lock=None, force=None, band=0, icp=1, rdata=None):
+    """Model output columns as the deck writes them."""
+    zeros = np.zeros_like(time)
+
+    def level(value):
+        return zeros + value if np.isscalar(value) else np.asarray(value, dtype=float)
+
+    band = level(band).astype(int)
+    rdata = level(0 if rdata is None else rdata).astype(int)
+    columns = {"time": time, "v(vctrl)": zeros + 0.6,
+               "v(lock)": level(0 if lock is None else lock), "v(force)": level(0 if force is None else force),
+               "v(icp1)": zeros + (icp >> 1 & 1), "v(icp0)": zeros + (icp & 1)}
+    for bit in range(4):
+        columns[f"v(b{bit})"] = VDD * ((band >> bit) & 1)
+    for bit in range(8):
+        columns[f"v(rd{bit})"] = 1.0 * ((rdata >> bit) & 1)
+    return columns
+
+
+def step(time, at):
+    return (time >= at).astype(float)
+
+
+# Parameter include
+
+def test_include_round_trip(tmp_path):
+    print("include written and read back")
+    values = {"vdd": 1.2, "fref": 225e6, "division": 32, "ref_delay": 1e-9}
+    values.update({f"f{band}": 7e9 + band * 75e6 for band in range(16)})
+    path = tmp_path / "a.inc"
+    bench.write_include(path, values)
+    assert bench.read_include(path) == pytest.approx(values, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (".param vdd=1.2\n", "no parameter"),
+    (".param vdd=1.2x\n", "garbled"),
+    ("vdd 1.2\n", "not a .param"),
+])
+def test_include_faults_fail(tmp_path, text, reason):
+    print("bad include:", reason)
+    path = tmp_path / "bad.inc"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=reason):
+        bench.read_include(path)
+
+
+def test_include_missing_fails(tmp_path):
+    print("missing include")
+    with pytest.raises(BenchError):
+        bench.read_include(tmp_path / "none.inc")
+
+
+def test_include_wrong_division_fails(tmp_path):
+    print("division other than 32")
+    values = {"vdd": 1.2, "fref": 225e6, "division": 16, "ref_delay": 0}
+    values.update({f"f{band}": 7e9 for band in range(16)})
+    path = tmp_path / "a.inc"
+    bench.write_include(path, values)
+    with pytest.raises(BenchError, match="division"):
+        bench.read_include(path)
+
+
+# Figures
+
+def test_parse_figure():
+    print("figure lines")
+    assert bench.parse_figure("x\nreset_unknowns = 3\n", "reset_unknowns") == 3
+    for text in ("nothing here\n", "reset_unknowns = 1\nreset_unknowns = 2\n"):
+        with pytest.raises(BenchError):
+            bench.parse_figure(text, "reset_unknowns")
+    with pytest.raises(BenchError, match="garbled"):
+        bench.parse_figure("reset_unknowns = x1\n", "reset_unknowns")
+
+
+# Search arithmetic
+
+def test_band_counts_known_answer():
+    print("count of a band at the target")
+    parameters = {f"f{band}": 32 * 225e6 * (1 + 0.01 * (band - 5)) for band in range(16)}
+    counts = bench.band_counts(parameters, 225e6)
+    assert counts[5] == pytest.approx(256)
+    assert counts[6] == pytest.approx(258.56)
+
+
+def test_binary_search_trials():
+    print("binary search from known counts")
+    counts = [250 + 1.5 * band for band in range(16)]
+    assert bench.binary_search(counts) == (4, [8, 4, 6, 5])
+    assert bench.binary_search([300] * 16) == (0, [8, 4, 2, 1])
+    assert bench.binary_search([200] * 16) == (15, [8, 12, 14, 15])
+
+
+def test_sequence_times():
+    print("sequence times at 225 MHz")
+    sequence = bench.Sequence(225e6, 1e-9)
+    cycle = 2 / 225e6
+    assert sequence.cycle == pytest.approx(cycle)
+    assert sequence.window == pytest.approx(32 * cycle)
+    assert sequence.trial(1)[0] - sequence.trial(0)[0] == pytest.approx(272 * cycle)
+    assert sequence.trial(0)[1] - sequence.trial(0)[0] == pytest.approx(256 * cycle)
+    assert sequence.pump_enable() - sequence.search == pytest.approx((4 * 272 + 1) * cycle)
+    # First REF edge after the reset release, two edges of synchroniser, then
+    # the first control edge
+    assert sequence.clock_start == pytest.approx(1e-9 + 5 / 225e6)
+    assert sequence.search - sequence.clock_start == pytest.approx(112 * cycle)
+
+
+# Register bus
+
+def test_bus_vectors_write_timing_and_bits():
+    print("one write to COUNT_LO")
+    period = 1 / 225e6
+    text, spans = bench.bus_vectors([(100e-9, 0x5, 0xA3)], 225e6, 1e-9, 1e-6)
+    lines = [line.split() for line in text.splitlines()]
+    assert lines[0][1:] == ["0s", "0s", "0s", "0s", "0s", "1s"] + ["0s"] * 8
+    start, end = float(lines[2][0]), float(lines[3][0])
+    phase = (start - 1e-9) / period
+    assert phase - math.floor(phase) == pytest.approx(0.25, abs=1e-5)
+    assert end - start == pytest.approx(2 * period, rel=1e-6)
+    assert lines[2][1:] == ["1s", "1s", "0s", "1s", "0s", "1s", "1s", "0s", "1s", "0s", "0s", "0s", "1s", "1s"]
+    assert spans == [pytest.approx((start, end))]
+
+
+def test_bus_vectors_overlap_fails():
+    print("writes too close")
+    with pytest.raises(BenchError, match="overlaps"):
+        bench.bus_vectors([(100e-9, 0, 1), (105e-9, 0, 1)], 225e6, 0, 1e-6)
+    with pytest.raises(BenchError, match="after the run"):
+        bench.bus_vectors([(990e-9, 0, 1)], 225e6, 0, 1e-6)
+
+
+# Reading a run
+
+def test_run_decodes_band_icp_and_status():
+    print("band 1 against band 8, ICP 2, STATUS bits")
+    time = np.linspace(0, 1e-6, 101)
+    run = bench.Run(table(time, band=1, icp=2, rdata=0b1010), VDD)
+    assert np.all(run.band == 1)
+    assert np.all(run.icp == 2)
+    assert np.all(run.status(1)) and np.all(run.status(3))
+    assert not np.any(run.status(0)) and not np.any(run.status(2))
+
+
+def test_run_masks_other_registers():
+    print("STATUS read only where the bus rests on it")
+    time = np.linspace(0, 1e-6, 101)
+    run = bench.Run(table(time, rdata=0b10), VDD, [(0.2e-6, 0.4e-6)])
+    assert not run.status(1)[30]
+    assert run.status(1)[60]
+    assert run.first(run.status(1)) == pytest.approx(0.0)
+    assert run.first(run.status(1), 0.3e-6) == pytest.approx(0.43e-6)
+
+
+def test_run_edges_in_order():
+    print("first and falls")
+    time = np.linspace(0, 10e-6, 1001)
+    lock = step(time, 3e-6) - step(time, 7e-6)
+    run = bench.Run(table(time, lock=lock), VDD)
+    assert run.first(run.lock) == pytest.approx(3e-6)
+    assert run.falls(run.lock) == [pytest.approx(7e-6)]
+    assert run.first(run.lock, 8e-6) is None
+    with pytest.raises(MeasureError):
+        run.at(run.lock, 11e-6)
+
+
+def test_run_read_fails_on_missing_and_garbled(tmp_path):
+    print("missing and garbled model output")
+    with pytest.raises(MeasureError):
+        bench.Run.read(tmp_path / "none.txt", VDD)
+    path = tmp_path / "model.txt"
+    path.write_text("time v(lock)\n0 0\n1e-9 zz\n2e-9 1\n")
+    with pytest.raises(MeasureError):
+        bench.Run.read(path, VDD)
+
+
+# Case checks
+
+def test_check_locks_passes_and_fails():
+    print("lock at 12 us against 20 us, and at 21 us")
+    time = np.linspace(0, 24e-6, 2401)
+    checks = bench.Checks("a")
+    locked = bench.check_locks(bench.Run(table(time, lock=step(time, 12e-6)), VDD), checks, 20e-6)
+    assert locked == pytest.approx(12e-6) and not checks.failed
+
+    checks = bench.Checks("b")
+    bench.check_locks(bench.Run(table(time, lock=step(time, 21e-6)), VDD), checks, 20e-6)
+    assert checks.failed
+
+    checks = bench.Checks("c")
+    lock = step(time, 12e-6) - step(time, 15e-6)
+    bench.check_locks(bench.Run(table(time, lock=lock), VDD), checks, 20e-6)
+    assert any("fell" in message for message in checks.failed)
+
+    checks = bench.Checks("d")
+    bench.check_locks(bench.Run(table(time, lock=step(time, 12e-6), rdata=0b10), VDD), checks, 20e-6)
+    assert any("flag" in message for message in checks.failed)
+
+
+def test_check_cal_fail_needs_open_loop():
+    print("CAL_FAIL with force held, then with force released")
+    time = np.linspace(0, 20e-6, 2001)
+    failed = (step(time, 15e-6) * 8).astype(int)
+    checks = bench.Checks("a")
+    assert bench.check_cal_fail(bench.Run(table(time, force=1, rdata=failed), VDD), checks) == pytest.approx(15e-6)
+    assert not checks.failed
+
+    checks = bench.Checks("b")
+    bench.check_cal_fail(bench.Run(table(time, force=1 - step(time, 17e-6), rdata=failed), VDD), checks)
+    assert any("force" in message for message in checks.failed)
+
+    checks = bench.Checks("c")
+    bench.check_cal_fail(bench.Run(table(time, force=1), VDD), checks)
+    assert checks.failed
+
+
+def test_check_loss_deadline_both_sides():
+    print("loss of lock before and after its deadline")
+    time = np.linspace(0, 30e-6, 3001)
+    for fall, late in ((20e-6, False), (23e-6, True)):
+        lock = step(time, 12e-6) - step(time, fall)
+        flag = (step(time, fall) * 2).astype(int)
+        checks = bench.Checks("x")
+        bench.check_loss(bench.Run(table(time, lock=lock, rdata=flag), VDD), checks, 18e-6, 21e-6)
+        assert bool(checks.failed) == late
+
+    checks = bench.Checks("y")
+    bench.check_loss(bench.Run(table(time, lock=step(time, 19e-6)), VDD), checks, 18e-6, 21e-6)
+    assert any("not locked" in message for message in checks.failed)

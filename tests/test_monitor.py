@@ -1,0 +1,80 @@
+# VCTRL monitor parsing tests
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import monitor  # noqa: E402
+
+# Lines as ngspice prints them, with the meas results above the figures
+OUTPUT = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+vhigh_set           =  6.868960e-01
+vlow_set            =  5.123540e-01
+isup_high           =  -4.394088e-06 from=  1.203000e-03 to=  1.204000e-03
+vhigh_v = 0.686896
+vlow_v = 0.512354
+hysteresis_high_mv = 3.8924
+"""
+
+
+def test_thresholds_read():
+    vhigh, vlow = monitor.parse_thresholds(OUTPUT, 1.2)
+    assert vhigh == pytest.approx(0.686896)
+    assert vlow == pytest.approx(0.512354)
+
+
+def test_threshold_order_in_output_does_not_matter():
+    lines = OUTPUT.splitlines()
+    lines.reverse()
+    assert monitor.parse_thresholds("\n".join(lines), 1.2) == pytest.approx((0.686896, 0.512354))
+
+
+def test_meas_lines_are_not_figures():
+    figures = monitor.read_figures(OUTPUT)
+    assert "vhigh_set" not in figures
+    assert figures["hysteresis_high_mv"] == pytest.approx(3.8924)
+
+
+@pytest.mark.parametrize("name", ["vhigh_v", "vlow_v"])
+def test_missing_threshold_fails(name):
+    text = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith(name))
+    with pytest.raises(measure.MeasureError):
+        monitor.parse_thresholds(text, 1.2)
+
+
+@pytest.mark.parametrize("value", ["0.68o", "nan", "inf"])
+def test_garbled_threshold_fails(value):
+    with pytest.raises(measure.MeasureError):
+        monitor.parse_thresholds(OUTPUT.replace("vhigh_v = 0.686896", f"vhigh_v = {value}"), 1.2)
+
+
+def test_swapped_thresholds_fail():
+    with pytest.raises(measure.MeasureError):
+        monitor.parse_thresholds("vhigh_v = 0.512354\nvlow_v = 0.686896\n", 1.2)
+
+
+def test_thresholds_judged_at_the_run_supply():
+    # At 1.4 V, VMID is 0.7 V, so both thresholds read below it
+    with pytest.raises(measure.MeasureError):
+        monitor.parse_thresholds(OUTPUT, 1.4)
+
+
+def test_netlist_without_monitor_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt lpf VCTRL VSS\n.ends lpf\n")
+    setup = blocks.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 234.375e6)
+    with pytest.raises(blocks.SimulationError):
+        monitor.monitor_deck(setup)
+
+
+def test_deck_uses_run_files(tmp_path):
+    (tmp_path / "cells.spice").write_text(".SUBCKT vctrl_mon VCTRL EN VHIGH VLOW VDD VSS\n.ends\n")
+    setup = blocks.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 234.375e6)
+    deck = monitor.monitor_deck(setup).splitlines()
+    assert deck[1] == f".include {tmp_path / 'header.spice'}"
+    assert deck[2] == f".include {tmp_path / 'cells.spice'}"
+    assert any(line.startswith("xmon vctrl en vhigh vlow") for line in deck)

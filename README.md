@@ -8,8 +8,9 @@ varactor only has to cover about three band steps and the oscillator gain stays 
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `cells/`. The top
 level `cells/txpll.spice` wires them and carries estimated wire loads. It is split into the oscillator
-(`txpll_vco`), the feedback divider (`txpll_div`) and the reference path with detector, pump, filter and bias
-(`txpll_pump`).
+(`txpll_vco`), the feedback divider (`txpll_div`) and the reference path with detector, pump, filter, bias and the
+VCTRL monitor (`txpll_pump`). The control logic is synthesisable SystemVerilog in `rtl/`, and the behavioural loop
+model, fitted to the transistor blocks at each corner, is the ngspice deck `model/txpll_model.sp`.
 
 ```
 REF ─ ref_buf ─┬──────────────────── pfd ── cp ──┬── VCTRL ── vco_core ═ coil (tank) ─ vco_buf ═╤═ CKP/CKN
@@ -18,13 +19,17 @@ REF ─ ref_buf ─┬───────────────────�
                │                     FB ── tspc_div2 x4 ── cml2cmos ── cml_div2 ════════════════╛
                └─ REFCK                 (234 MHz)        (3.75 GHz CMOS)  (3.75 GHz CML)
 bias (beta multiplier and VDD/R reference) feeds vco_core, vco_buf, cml_div2, cml2cmos, cp_amp and the pump.
+vctrl_mon compares VCTRL with VMID ± 0.075 VDD for the logic's centring step.
 ```
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet). Unless a row says otherwise, they were made by
-`signoff run signoff/txpll.toml`, the whole sign-off, run by `.ci/run` in a clean clone on 8 cores, which ended
-SIGNOFF OPEN. Each row names its bench, and each loop figure its run. The loop runs at 234.375 MHz.
+Unless a row says otherwise, every figure was made by `signoff run signoff/txpll.toml`, the whole sign-off, run by
+`.ci/run` in a clean clone on 8 cores, which ended SIGNOFF OPEN. Each row names its bench and run and whether its
+figure comes from the schematic or from the behavioural model fitted to the schematic blocks. No block is drawn
+yet, so no figure comes from an extracted layout. The transistor loop runs at 234.375 MHz.
+
+### Transistor benches (schematic)
 
 | Row or figure | Limit | tt | slow | fast | Bench, run |
 |---|---|---|---|---|---|
@@ -33,49 +38,69 @@ SIGNOFF OPEN. Each row names its bench, and each loop figure its run. The loop r
 | band_overlap, least overlap of adjacent bands (% of a step) | at least 20 | 166 | 155 | 177 | vco |
 | reach_steps, least reach from VMID to a window edge (steps) | plan: 1.5 tt, 1.2 slow | 1.33 | 1.23 | 1.33 | vco |
 | kvco_mhz_per_v, band nearest 7.35 GHz at VMID | plan: 370 to 420 | 419 | 523 | 368 | vco |
-| vctrl_load, varactors on VCTRL at 0.3 V / vdd - 0.3 V (fF) | | 436 / 236 | 433 / 193 | 443 / 277 | vco |
-| Oscillator core plus buffer power (mW) | | 13.7 | 11.2 | 16.5 | vco |
 | static_phase_error_corners, spe_ps (ps) | at most 25 | 7.03 | 8.78 | 8.61 | pump |
 | static_phase_error, worst of 30 mismatch samples (ps) | at most 25 | 15.33 | | | pump |
 | PFD overlap pulse (ps) | plan: at most 250 at slow | 127 | 176 | 93 | pump |
-| Up/down mismatch over the window (%) | plan: at most 4 | 1.30 | 2.25 | 1.61 | pump |
-| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 1.84 | 5.83 | 1.68 | loop, settling run |
-| power, supply power over the ten cycles (mW) | at most 36 at tt | 18.1 | 14.6 | 22.4 | loop, transistor run |
+| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 1.307 | 5.924 | 1.355 | loop, settling run |
+| power, supply power over the ten cycles (mW) | at most 36 at tt | 18.13 | 14.64 | 22.43 | loop, transistor run |
 | FB periods of exactly 32 oscillator cycles | bench: every one | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
 | Phase step, and its share removed in ten cycles (ps, %) | | -434, 75 | -439, 82 | -429, 69 | loop, transistor run |
-| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 5.8 | 5.5 | 5.1 | loop, both runs |
-| Band, lock VCTRL, fitted Kvco, varactor load at the lock point | | 10, 0.644 V, 413 MHz/V, 287 fF | 12, 0.646 V, 476 MHz/V, 263 fF | 8, 0.595 V, 347 MHz/V, 349 fF | loop, block runs |
-| CPU time of the settling run and of the transistor run (s) | | 106, 73 | 104, 76 | 108, 70 | loop |
-| Wall time of the loop bench, one thread (s) | | 232 | 230 | 233 | loop |
-| lock_error_ps of the whole transistor loop, 1.0 us (ps) | | 3.32 | 6.89 | 1.99 | `make loop-full`, outside CI |
-| Power of the whole transistor loop, last 50 cycles (mW) | | 18.2 | 14.8 | 22.5 | `make loop-full`, outside CI |
-| CPU time of the whole transistor loop, 1.0 us (s) | | 1370 | 1349 | 1445 | `make loop-full`, outside CI |
+| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 5.7 | 5.5 | 5.1 | loop, both runs |
+| lock_error_ps of the whole transistor loop, 1.0 us (ps) | | 3.32 | 6.89 | 1.99 | `make loop-full`, outside CI, before the VCTRL monitor was added |
 
-The rows of the behavioural model (loop_bandwidth, phase_margin, lock_time, jitter, reference_spur,
-temperature_tracking), the model's agreement with the transistors, and the logic's bench, reset test and flow are not
-built yet, so they are not measured and stand in `signoff/pending`. The power row covers the analog blocks alone,
-because the logic is not built yet.
+The power row covers the analog blocks alone. The logic's power comes from its flow, which is not built yet.
 
-The whole `.ci/run` took 11 min 35 s of wall time and 40 CPU minutes on 8 cores. The spec check took 404 s, because
-signoff starts the three loop runs (about 232 s each) after the vco runs and the 33 pump runs. The faults check then
-took 283 s, one more loop run at tt. At five times these times every run would stay within its time-out (a loop
-run within 45 minutes, the others within 30), but the whole of CI would take about 58 minutes there, against the
-30 minutes aimed at. Listing the loop bench first in `signoff/txpll.toml` did not change the order of the runs.
-This stands in `signoff/pending` as ci_time.
+### Behavioural model (fitted to the schematic blocks at each corner)
 
-The tuning curves at tt are in `doc/plots/tuning_tt.png`. The lock transient at tt is in `doc/plots/lock_tt.png`,
-with the settling run and the ten cycles of the transistor run on one time axis. Both plots are made by
-`make plots` from schematic runs. In the settling run at tt the -426 ps step settles inside ±25 ps within about
-100 ns, with an overshoot of 62 ps.
+Every figure below comes from the model bench, `python3 model/loop.py model`, at the corner and reference named.
+Jitter is an estimate from simulated sensitivities and device noise, with the reference's own noise and the supply's
+noise left out. The spur comes from the transistor detector, pump and filter, times the measured Kvco.
 
-This first cut has known weaknesses, none of them a locked row:
+| Row | Limit | tt 225 | tt 234.375 | slow 225 | slow 234.375 | fast 225 | fast 234.375 |
+|---|---|---|---|---|---|---|---|
+| loop_bandwidth, open-loop unity gain (MHz) | 2.5 to 5 | 3.488 | 3.669 | 3.858 | 3.838 | 3.151 | 3.322 |
+| phase_margin (deg) | at least 55 | 62.68 | 62.38 | 62.19 | 62.74 | 60.50 | 59.80 |
+| lock_time, reset to lock (us) | at most 20 | 12.39 | 11.62 | 12.11 | 11.62 | 12.11 | 12.99 |
+| reference_spur (dBc) | at most -40 (stretch -45) | -78.76 | -77.69 | -72.67 | -73.47 | -83.47 | -82.32 |
+| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.336 | 0.338 | | | | |
+| temperature_tracking, signed margin (mV) | at least 0 | 145.6 | 200.4 | 203.1 | 267.1 | 75.3 | 255.0 |
+| Band, lock VCTRL (V) | | 6, 0.667 | 10, 0.623 | 9, 0.577 | 12, 0.632 | 3, 0.719 | 8, 0.572 |
+| Kvco at the lock point (MHz/V), Icp (uA) | | 416, 99.0 | 438, 99.9 | 502, 83.6 | 501, 83.0 | 342, 118.1 | 362, 120.0 |
+| C2 in total, with the varactors' load (fF) | | 628 | 644 | 676 | 653 | 609 | 676 |
 
-- The reach at tt is 1.33 steps against the 1.5 planned.
-- Kvco is 523 MHz/V at slow, which raises the loop bandwidth there. The model will show by how much.
-- In hand transient runs of the oscillator while designing (band 15, VCTRL at vdd - 0.3 V, schematic), the tank
-  nodes peak at 1.78 V at tt and 1.90 V at fast on 1.2 V devices. Device stress is not checked.
-- In a 30-sample pump run at slow while designing (`signoff sim signoff/txpll.toml pump --corner slow`), one
-  sample's up/down mismatch reached 4.4% against the 4% planned. The sign-off draws its samples at tt only.
+| Row | Limit | tt | slow | fast | Bench, run |
+|---|---|---|---|---|---|
+| model_agreement, phase-step response (% of the step) | at most 20 | 13.5 | 18.4 | 9.1 | loop, model against both transistor-side runs |
+
+The jitter budget at tt and 234.375 MHz (model bench, estimate) is 0.338 ps in all: the detector and pump, the
+filter resistor through Kvco, the dividers and reference buffer, the bias into Kvco (mostly the tail current's noise
+through its pushing of 21 MHz/mA), and the oscillator high-passed by the loop. The phase noise by source is in
+`doc/plots/phase_noise_tt.png`, and the free-running oscillator reads about -116 dBc/Hz at 1 MHz.
+
+### Control logic
+
+| Row | Limit | Result | Bench, run |
+|---|---|---|---|
+| logic_bench, failed cases of 21 | 0 | 0 | logic |
+| logic_reset, outputs unknown after reset in Icarus | 0 | 0 | logic |
+| logic_route, logic_setup/hold_slow/fast | | not built | flow, listed in `signoff/pending` |
+
+### Run times
+
+Each run is one thread. The sign-off runs up to eight at a time on 8 cores, so each run had about one core to
+itself and its wall time stands close to its CPU time. The figures come from the runs' own CPU counts where the
+bench prints them, and otherwise from the run folder's times.
+
+| Bench | Runs | tt | slow | fast |
+|---|---|---|---|---|
+| vco, wall time of the run (s) | 3 | 160 | 172 | 171 |
+| pump, wall time of a run (s) | 33 | 31 to 47 | 33 | 33 |
+| model at 225 / 234.375 MHz, CPU (s) | 6 | 312 / 306 | 201 / 191 | 198 / 199 |
+| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 114, 83, 26, 1 | 123, 85, 30, 1 | 109, 90, 30, 1 |
+| loop, wall time of the run (s) | 3 | 289 | 313 | 297 |
+| logic, 21 cases in 4 workers (CPU s, wall s) | 1 | 714, 196 | | |
+
+SIGNOFF_SPEC_TIME
 
 ## The loop bench
 
@@ -91,21 +116,122 @@ specification allows, and both must agree before the lock rows get a figure.
    gives the power.
 3. The settling run replaces the oscillator, buffer, coils and dividers by a Verilog-A model
    (`model/txpll_osc.va`, built by OpenVAF in the run's folder) and keeps the reference buffer, detector, pump,
-   dummy buffer, filter and bias on transistors. The model's phase is a state, its tuning curve is the parabola
-   through the band's three points moved through the start point, and its load, FB edge and division are those
-   measured at that corner. It runs the same step for 1.0 us at 200 steps a reference cycle. The lock error is
-   the largest |REF - FB| over the last 50 reference cycles.
+   dummy buffer, filter, bias and VCTRL monitor on transistors. The model's phase is a state, its tuning curve is
+   the parabola through the band's three points moved through the start point, and its load, FB edge and division
+   are those measured at that corner. It runs the same step for 0.5 us at 200 steps a reference cycle. The step
+   settles inside ±25 ps within about 0.12 us at every corner, and the lock error is the largest |REF - FB| over
+   the last 50 reference cycles.
+4. The behavioural model runs the same step from the same band and VCTRL, with the pump's up and down currents
+   and charge against skew taken from a transistor pump run at this corner. Its largest difference from the
+   transistor run over ten cycles and from the settling run over 0.5 us, as a share of the step, is
+   agreement_pct.
 
 The lock figure is withheld, and the lock rows fail, when the transistor divider does not hold one ratio, when the
 transistor run corrects the step with the wrong sign, or when the settling run leaves the transistor run by more than
-20% of the step over the ten cycles. Because the division is measured, a divider that does not divide by 32 also
-keeps the settling run from locking. The model's tuning gain is read within 14 ns of start-up, while the varactor
-bias still drifts. The notes in `cells/vco_core.spice` put such a reading about 6% below the gain that the loop sees,
-and this is part of the difference of the two runs.
+20% of the step over the ten cycles. `make loop-full CORNER=slow` runs the whole transistor loop for 1.0 us at one
+corner outside CI, in about 25 CPU minutes here.
 
-`make loop-full CORNER=slow` runs the whole transistor loop for 1.0 us at one corner outside CI. It takes about
-25 CPU minutes here. Its lock error reads 0.3 to 1.5 ps above the settling run's at the three corners, and its power
-within 0.9% of the transistor run's. The results table gives both.
+## The behavioural model
+
+The model (`model/txpll_model.sp`) is a plain ngspice deck. The oscillator and divider are a Verilog-A module
+(`model/vco.va`, built by OpenVAF) whose phase is a state: 16 band frequencies at VMID, the measured tuning curve
+about VMID scaled to each band, the varactors' load, the division and the divider delay. The detector is a pair of
+XSPICE flip-flops whose reset gives the measured overlap pulse, and the pump is a pair of switched current tables
+over the control window for each ICP code. Within about 20 ps of zero skew the transistor pump moves several times
+more charge per ps than Icp alone, because the order of its up and down edges changes its switches' charge, so the
+model adds a charge packet fitted to the pump's charge against skew. The filter, the force switch to VMID, the
+VCTRL monitor's thresholds and the logic (through d_cosim with Verilator) complete the loop. The model's pump gives
+no current beyond the window over which it was measured, so a lock point outside the window fails in the model.
+
+The model bench measures at its corner and reference, on transistors: the band frequencies that the search visits,
+the chosen band's tuning curve after the oscillator has settled (each point fitted to its settling), the varactors'
+load, the pump currents and the detector's overlap, the divider delay, the filter at the corner, the monitor's
+thresholds, the spur and, for temperature tracking, the locked band's settled curve at the far end of -40 to 125 C
+(both ends from tt). It writes these into a parameter include in its run folder, runs the model for 21 us from
+reset with CTRL set to enable and auto-recal, and then drifts the oscillator to the far curve. Bandwidth and phase
+margin come from the loop's equations with Icp, the filter at the corner and C2 with the varactors' load. The lock
+time runs from the reset release to the later of LOCK and the phase error's last entry into ±25 ps. The
+temperature-tracking margin is the VCTRL that the locked band needs at the far temperature, read without a clamp
+from its curve there, less the nearer window edge. A drift run that drops LOCK, sets the flag or leaves the window
+gives a failing value instead.
+
+`make` runs the model from reset at typical from the committed `model/typical.inc`, which `make model-include`
+regenerates from a model bench at tt. `doc/plots/model_lock_tt.png` shows the band search, VCTRL and LOCK of the
+model bench at tt and 234.375 MHz.
+
+## Control logic
+
+The logic (`rtl/txpll_ctrl.sv` and its parts) runs on REFCK divided by 2 and gives that clock to the host as
+CTRL_CLK. After reset it enables the bias and oscillator, waits 112 control cycles, and searches the band MSB first
+with VCTRL forced to VMID, counting FB/2 over 256 control cycles after 16 cycles of settling against a target of
+256. Both neighbours of the result are counted (band 0 in a fifth window when every trial clears), and the one with
+the smaller count error is taken. An error above CAL_MARGIN ends the search with CAL_FAIL and the loop open.
+Otherwise the force is released and the pump enabled. The logic then accumulates the FB count less the reference
+count from a free-running Gray-coded counter through a two-stage synchroniser, and asserts LOCK after four windows of
+32 control cycles within ±1 in which no up or down pulse was longer than 0.4 ns. Before LOCK it moves the band one
+code toward VMID once if vctrl_mon flags VCTRL beyond its thresholds. A move of two counts from the value at lock,
+or no LOCK within the time-out after pump enable or a centring move, sets the sticky flag, and with AUTO_RECAL starts
+a new search. After the set number of failed tries CAL_FAIL is raised.
+
+Reset asserts asynchronously and releases on the second REFCK edge. A write to an unused address changes nothing,
+and an unused address reads 0. A manual band or ICP value takes effect only while its CTRL bit is set.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x0 | CTRL | [0] enable, [1] manual band, [2] manual ICP, [3] auto-recal, [4] restart (self-clearing) | 0x01 |
+| 0x1 | STATUS | [0] lock, [1] loss of lock or time-out (sticky, write 1 to clear), [2] cal done, [3] cal fail, [4] busy | 0x00 |
+| 0x2 | BAND | [3:0] manual band, [7:4] search result (read only) | 0x00 |
+| 0x3 | ICP | [1:0] manual pump code (0 to 3 give x0.75, x1, x1.25, x1.5) | 0x01 |
+| 0x4 | CAL_MARGIN | count error allowed for the chosen band | 0x02 |
+| 0x5, 0x6 | COUNT_LO, COUNT_HI | last window's count (read only) | 0x00 |
+| 0x7 | LOCK_CFG | [4:0] time-out in windows of 32 control cycles, [7:5] tries before CAL_FAIL | 0x54 |
+| 0xF | ID | 0xA7 (read only) | 0xA7 |
+
+The phase window is a Verilog delay in simulation and one kit delay cell (sg13g2_dlygate4sd3_1) for each pump pulse
+in synthesis, 0.35 to 0.42 ns at typical, 0.54 to 0.66 ns at slow and 0.24 to 0.29 ns at fast from the kit's
+Liberty. The logic bench (`model/logic_bench.py`) closes the loop around the model with the typical include and
+checks 21 cases itself: lock at 225 and 234.375 MHz, CAL_FAIL at 190 MHz, targets just inside and beyond band 0's
+reach, FB stopped while locked and during the second trial, the oscillator stopped with FB near 270 MHz while locked
+and during the search, the loop held 0.1, 0.3 and 0.5% off from pump enable and after lock, relock with AUTO_RECAL,
+100 us locked without a flag, manual band and ICP, restart, a count tie and a fifth window with a centring move. It
+also runs an Icarus reset test that counts every output still unknown after reset.
+
+## Device stress
+
+The vco bench prints the largest terminal voltages that the tank swing puts on the pair, the varactors, the bank
+switches and the buffer's input pair over every band and control point (schematic, `signoff sim signoff/txpll.toml
+vco` at each corner). Vdb is the larger of drain and source to bulk.
+
+| Device: Vgs / Vgd / Vds ; Vgb / Vdb (V) | tt | slow | fast |
+|---|---|---|---|
+| Pair | 1.11 / 1.17 / 1.31 ; 1.61 / 1.79 | 1.06 / 1.05 / 1.21 ; 1.51 / 1.66 | 1.17 / 1.27 / 1.41 ; 1.69 / 1.91 |
+| Varactor (drain and source both on VCTRL) | 1.20 / 1.20 / 0 ; 1.64 / 0.95 | 1.08 / 1.08 / 0 ; 1.52 / 0.88 | 1.29 / 1.29 / 0 ; 1.75 / 1.02 |
+| Bank switch (worst when off, band 15) | 1.72 / 1.72 / 1.05 ; 1.30 / 1.72 | 1.60 / 1.60 / 0.94 ; 1.22 / 1.60 | 1.83 / 1.83 / 1.14 ; 1.35 / 1.82 |
+| Buffer input pair | 1.41 / 1.13 / 0.84 ; 1.79 / 1.17 | 1.38 / 0.99 / 0.83 ; 1.66 / 1.09 | 1.48 / 1.24 / 0.86 ; 1.91 / 1.24 |
+
+The kit's limits for the 1.2 V devices (sg13_lv_nmos and sg13_lv_pmos) are:
+
+| Limit | Source |
+|---|---|
+| 1.6 V for each of Vgs, Vgd, Vgb, Vds, Vdb and Vsb | the safe-operating-area parameters of the kit's PSP model cards for the 1.2 V devices (SG13G2 device library, MOS parameter file); the kit's models run with this check switched off |
+| Vgs at most 1.65 V at 125 C | SG13G2 Process Specification, section 2.1 (NMOS) and 2.2 (PMOS), table headings |
+| Drain-source breakdown at least 2.0 V (NMOS, 0.13 um) | SG13G2 Process Specification, section 2.1 |
+
+The bank switches exceed both gate limits while off, at tt (1.72 V) and fast (1.83 V), and several devices exceed
+the model cards' 1.6 V against the bulk. Every Vds stays within the breakdown. No row holds these figures, and the
+oscillator is not mended yet, so the finding stands in `signoff/pending` as device_stress.
+
+## Known weaknesses
+
+- The reach at tt is 1.33 steps against the 1.5 planned.
+- Within about 20 ps of zero skew the transistor detector and pump move 0.5 to 0.8 fC per ps, against 0.1 fC/ps
+  from Icp, so the loop's small-signal gain near lock is several times the designed one. The bandwidth and phase
+  margin rows use Icp.
+- The up and down currents taken from the charge of short pulses differ by 9 to 15% at the window's ends, against
+  the 4% planned, because cp_amp's 60 uA sink cannot hold the dummy branch after a down pulse. The flat-top
+  currents match within 3.5%.
+- In a 30-sample run of the vctrl_mon bench at tt, one sample stops with a time step too small at an output flip.
+- The tail current's noise is the largest single term of the jitter estimate. Filtering the tail gate would cut it.
 
 ## Getting started
 
@@ -113,13 +239,17 @@ You need the tools listed below on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp
 
 | Command | What it does |
 |---|---|
-| `make` | runs the loop bench at typical and prints its lock and power rows (about 4 CPU minutes) |
+| `make` | runs the behavioural model from reset at typical from `model/typical.inc` and prints its lock time, band, bandwidth and phase margin (about a minute) |
+| `make model-bench CORNER=slow` | runs the model bench at one corner and both references, block runs included (3 to 5 CPU minutes a reference) |
+| `make logic` | runs the logic bench and the reset test (about 12 CPU minutes in 4 workers) |
+| `make loop` | runs the loop bench at typical and prints its lock, power and agreement rows (about 5 CPU minutes) |
 | `make loop-full CORNER=tt` | runs the whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes) |
+| `make model-include` | regenerates `model/typical.inc` from a model bench at tt |
 | `make test` | runs every unit test, then the whole sign-off `signoff run signoff/txpll.toml`, then prints `signoff/pending` |
-| `make plots` | makes `doc/plots/tuning_tt.png` and `doc/plots/lock_tt.png` from fresh runs |
+| `make plots` | makes the tuning, lock, model lock and phase noise plots in `doc/plots/` from fresh runs |
 
-`.ci/run` installs the Python packages (pytest, NumPy, SciPy, Matplotlib) and the Debian packages it needs, and
-then calls `make test`.
+`.ci/run` installs the Python packages (pytest, NumPy, SciPy, Matplotlib) and the Debian packages it needs, checks
+that ngspice, OpenVAF, Verilator, Icarus Verilog and signoff are on PATH, and then calls `make test`.
 
 ## Sign-off
 
@@ -130,30 +260,47 @@ that everything that failed stands in `signoff/pending`, which lists every row n
 yet, with its reason. `signoff/cmldiv.limits.toml` holds the drawn divider's locked row, which waits for its layout
 and its own configuration.
 
-The sign-off also plants one fault in a copy of the project, `tests/faults/fault_divider_tap.patch`, which clocks
-the last divider stage from the wrong tap so that FB is the oscillator divided by 16. The lock rows must fail with
-it.
+The sign-off also plants four faults, each in a copy of the project, and each must fail its row. One of them,
+the bias reference fault, is not caught and stands in `signoff/pending` as a listed miss.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| `tests/faults/fault_pump_mirror.patch` | the pump's reference device drawn two units wide, so Icp is about half (bandwidth 2.10 to 2.22 MHz at tt) | loop_bandwidth (model) |
+| `tests/faults/fault_pump_reference.patch` | the bias block's supply reference resistor drawn at half the filter's strip width, so every bias output loses half its supply share; not caught, because Kvco rises as Icp falls and the bandwidth stays at 2.6 to 2.8 MHz | loop_bandwidth (model) |
+| `tests/faults/fault_divider_tap.patch` | the last TSPC stage clocked from the wrong tap, so FB is the oscillator divided by 16 | lock_typical (loop) |
+| `tests/faults/fault_logic_phase_window.patch` | the pulse-width check ANDs up and dn, so LOCK no longer needs the phase condition | logic_bench (logic) |
 
 The benches are:
 
 | Bench | What it contains | Figures |
 |---|---|---|
-| vco (`benches/vco.sp`) | vco_core with its coils, vco_buf, cml_div2 as the divider load, 100 fF a side of output load, bias; every band at five control voltages | fmin_ghz, fmax_ghz, overlap_pct, reach_steps, kvco_mhz_per_v, vctrl_load_ff |
+| vco (`benches/vco.sp`) | vco_core with its coils, vco_buf, cml_div2 as the divider load, 100 fF a side of output load, bias; every band at five control voltages | fmin_ghz, fmax_ghz, overlap_pct, reach_steps, kvco_mhz_per_v, vctrl_load_ff, stress_*_v |
 | pump (`benches/pump.sp`) | pfd, cp, cp_amp, lpf and bias, clocks through inverters | spe_ps (worst of 0.3 V, vdd/2, vdd - 0.3 V), overlap_ps, mismatch_pct |
-| loop (`model/loop.py loop`) | block runs, ten cycles of the whole transistor loop, and the 1.0 us settling run with the fitted oscillator and dividers | lock_error_ps, power_mw, division, count_errors, correction_pct, early_difference_pct, band, vctrl_v, kvco_mhz_per_v, vctrl_load_ff, CPU times |
+| vctrl_mon (`benches/vctrl_mon.sp`) | vctrl_mon with VCTRL ramped over the window and back through 18 kohm and the filter's MIM capacitor, outputs into the logic's synchroniser flip-flops; no row uses it, so the sign-off does not run it | vhigh_v, vlow_v, hysteresis, supply and VCTRL loading |
+| model (`model/loop.py model`) | block runs at the corner, the behavioural model from reset to lock, the temperature drift, and the noise budget at tt | bw_mhz, pm_deg, lock_us, spur_dbc, jitter_ps, track_margin_mv and the fitted values |
+| logic (`model/logic_bench.py`) | the RTL in d_cosim around the typical model, 21 cases, and the Icarus reset test | failures, reset_unknowns |
+| loop (`model/loop.py loop`) | block runs, ten cycles of the whole transistor loop, the 0.5 us settling run with the fitted oscillator and dividers, and the model's run of the same step | lock_error_ps, power_mw, agreement_pct, division, count_errors, correction_pct, early_difference_pct, CPU times |
+
+The vctrl_mon thresholds, from `signoff sim signoff/txpll.toml vctrl_mon` at each corner (schematic), are VMID
++92.7 / -93.3 mV at tt, +87.4 / -88.0 mV at slow and +97.1 / -97.4 mV at fast, with 5 to 6.5 mV of hysteresis,
+3.2 uA of supply at tt and 6.6 fF and 1.5 pA on VCTRL.
 
 ## Tools
 
-ngspice 45, OpenVAF, Python 3 with NumPy, SciPy, Matplotlib and pytest, GNU make, patch, and signoff. The kit's
-ngspice models are loaded from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice`.
+ngspice 45 with its XSPICE code models and vlnggen, OpenVAF, Verilator, Icarus Verilog, Python 3 with NumPy,
+SciPy, Matplotlib and pytest, GNU make, patch, and signoff. The kit's ngspice models are loaded from
+`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice`. vlnggen's shim frees the Verilator context after setup, so the logic's
+build forces in a small header that keeps it, and builds with `--x-initial-edge` so that the logic resets at t = 0.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level |
-| benches/ | ngspice decks of the vco and pump benches, and the vco bench's post script |
-| model/ | the loop bench, the Verilog-A oscillator and divider, block measurements, measurement code and plots |
-| tests/ | unit tests of the measurement code, and in tests/cases/ the planted fault |
+| benches/ | ngspice decks of the vco, pump and vctrl_mon benches, and the vco bench's post script |
+| rtl/ | the control logic, one module a file |
+| tb/ | the Icarus reset test and an RTL testbench of the logic |
+| model/ | the loop and model benches, the model deck and its Verilog-A oscillator, the logic bench and its d_cosim wrapper, the noise budget, block measurements, measurement code and plots |
+| tests/ | unit tests, and in tests/faults/ the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures and plots |
