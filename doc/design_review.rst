@@ -101,7 +101,7 @@ Second review
        and before LOCK the logic then moves one band toward VMID once, and the loop acquires again, so the lock
        point ends at most about 0.55 step from VMID at slow.
      - vctrl_mon bench at every corner (thresholds +87 / -88 mV about VMID at slow, 6.6 fF and 1.5 pA on VCTRL at
-       tt). temperature_tracking rows at every corner and both references, 75 to 267 mV of margin. The logic
+       tt). temperature_tracking rows at every corner and both references, 76 to 268 mV of margin. The logic
        bench's count_tie and fifth_window_centring cases take the centring move. In the sign-off's model runs the
        search left the lock point within the monitor's thresholds, so the move was not taken there.
    * - S2
@@ -154,7 +154,7 @@ the revised plan, the locked limits and the first-cut results found the cases be
      - The figure is signed: the VCTRL that the locked band needs at the far temperature, read from that band's
        tuning curve there without a clamp, less the nearer window edge. The drift run also reports a failing value
        if LOCK falls or the sticky flag sets.
-     - temperature_tracking rows at every corner and both references, 75.3 mV (fast, 225 MHz) to 267.1 mV (slow,
+     - temperature_tracking rows at every corner and both references, 76.0 mV (fast, 225 MHz) to 267.5 mV (slow,
        234.375 MHz). The model run then drifts the oscillator to the far curve and gives a failing value if LOCK
        falls, the flag sets, the phase error leaves a quarter period or VCTRL leaves the window. A unit test with a
        drift beyond the reach reads -50 mV.

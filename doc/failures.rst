@@ -236,10 +236,9 @@ Planted faults
 Bias reference fault hidden by the oscillator gain
    Drawing the bias block's supply reference resistor at half the filter's width was planted to halve Icp and fail
    loop_bandwidth. It halves the supply share of every bias output, so the oscillator's tail current falls too and
-   Kvco rises (587 against 416 MHz/V at tt, 225 MHz, and 623 against 502 MHz/V at slow). The bandwidth read 2.70
-   and 2.81 MHz at tt, 2.62 and 2.78 MHz at fast and 2.67 MHz at slow with 225 MHz, inside the row, so the fault is
-   not caught. It stays in the sign-off as a listed miss in ``signoff/pending``. At slow its divider gave the first
+   Kvco rises (587 against 416 MHz/V at tt, 225 MHz, and 623 against 502 MHz/V at slow). The bandwidth read 2.62 to
+   2.81 MHz at the three corners and both references, inside the row, so the fault is not caught. It stays in the sign-off as a listed miss in ``signoff/pending``. At slow its divider gave the first
    FB edge only after 12.5 ns, and the bench then stopped with an error, so a settled point that shows no FB edge now
    runs once more at twice the length, and a divider that gives no FB at all leaves the model bench without
    figures, so its rows fail. A second fault, the pump's reference device drawn two units wide, halves Icp alone,
-   reads 2.10 and 2.22 MHz at tt and is caught.
+   reads 1.93 to 2.35 MHz and is caught.

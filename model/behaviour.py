@@ -429,12 +429,7 @@ def bus_vectors(path, fref, ref_delay, writes, read_address=STATUS):
 # Builds and runs
 
 def compile_oscillator(directory):
-    target = os.path.join(directory, "vco.osdi")
-    result = subprocess.run(["openvaf", OSCILLATOR, "-o", target], capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.exists(target):
-        detail = (result.stderr or result.stdout).strip().splitlines()
-        raise SimulationError("openvaf: " + (detail[-1] if detail else f"exit status {result.returncode}"))
-    return target
+    return blocks.build_verilog_a(OSCILLATOR, directory, "vco.osdi")
 
 
 def build_logic(directory):

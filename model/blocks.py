@@ -135,15 +135,20 @@ def run_ngspice(setup, name, deck, osdi=()):
     return cpu
 
 
-def compile_oscillator(setup):
-    """Build the behavioural oscillator with OpenVAF in the run's folder."""
-    os.makedirs(setup.directory, exist_ok=True)
-    target = os.path.join(setup.directory, "txpll_osc.osdi")
-    result = subprocess.run(["openvaf", OSCILLATOR_MODEL, "-o", target], capture_output=True, text=True)
+def build_verilog_a(source, directory, name):
+    """Build a Verilog-A model with OpenVAF in the run's folder."""
+    os.makedirs(directory, exist_ok=True)
+    target = os.path.join(directory, name)
+    result = subprocess.run(["openvaf", source, "-o", target], capture_output=True, text=True)
     if result.returncode != 0 or not os.path.exists(target):
         detail = (result.stderr or result.stdout).strip().splitlines()
         raise SimulationError("openvaf: " + (detail[-1] if detail else f"exit status {result.returncode}"))
     return target
+
+
+def compile_oscillator(setup):
+    """Build the settling run's oscillator in the run's folder."""
+    return build_verilog_a(OSCILLATOR_MODEL, setup.directory, "txpll_osc.osdi")
 
 
 def band_bits(band):

@@ -292,3 +292,23 @@ def test_settled_point_extrapolates_the_settling(tmp_path, monkeypatch):
     early = final - step * tau / 2e-9 * (np.exp(-3e-9 / tau) - np.exp(-5e-9 / tau))
     assert result["early"] == pytest.approx(early, abs=0.3e6)
     assert result["divider_delay"] is None and result["vctrl"] == pytest.approx(0.9)
+
+
+def test_settled_curve_without_feedback_runs_again_then_fails(tmp_path, monkeypatch):
+    print("FB never rises: the point nearest VMID runs again at twice the length, then NoFeedback")
+    stops = []
+
+    def fake_run(setup, name, deck):
+        stop = float(deck.split(".tran ")[1].split()[1])
+        stops.append(stop)
+        time = np.arange(0, stop, 1e-12)
+        write_columns(os.path.join(setup.directory, name + ".txt"),
+                      {"time": time, "vout": 0.4 * np.sin(2 * np.pi * 7.5e9 * time),
+                       "v(vctrl)": np.full_like(time, 0.6), "v(fbck)": np.zeros_like(time)})
+        return 1.0
+
+    monkeypatch.setattr(blocks, "run_ngspice", fake_run)
+    with pytest.raises(blocks.NoFeedback):
+        blocks.settled_curve(setup_in(tmp_path), 10)
+    assert stops.count(blocks.DELAY_STOP) == 1 and stops.count(2 * blocks.DELAY_STOP) == 1
+    assert stops.count(blocks.SETTLED_STOP) == 2

@@ -63,7 +63,7 @@ noise left out. The spur comes from the transistor detector, pump and filter, ti
 | lock_time, reset to lock (us) | at most 20 | 12.39 | 11.62 | 12.11 | 11.62 | 12.11 | 12.99 |
 | reference_spur (dBc) | at most -40 (stretch -45) | -78.76 | -77.69 | -72.67 | -73.47 | -83.47 | -82.32 |
 | jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.336 | 0.338 | | | | |
-| temperature_tracking, signed margin (mV) | at least 0 | 145.6 | 200.4 | 203.1 | 267.1 | 75.3 | 255.0 |
+| temperature_tracking, signed margin (mV) | at least 0 | 145.6 | 201.5 | 202.3 | 267.5 | 76.0 | 255.3 |
 | Band, lock VCTRL (V) | | 6, 0.667 | 10, 0.623 | 9, 0.577 | 12, 0.632 | 3, 0.719 | 8, 0.572 |
 | Kvco at the lock point (MHz/V), Icp (uA) | | 416, 99.0 | 438, 99.9 | 502, 83.6 | 501, 83.0 | 342, 118.1 | 362, 120.0 |
 | C2 in total, with the varactors' load (fF) | | 628 | 644 | 676 | 653 | 609 | 676 |
@@ -72,9 +72,10 @@ noise left out. The spur comes from the transistor detector, pump and filter, ti
 |---|---|---|---|---|---|
 | model_agreement, phase-step response (% of the step) | at most 20 | 13.5 | 18.4 | 9.1 | loop, model against both transistor-side runs |
 
-The jitter budget at tt and 234.375 MHz (model bench, estimate) is 0.338 ps in all: the detector and pump, the
-filter resistor through Kvco, the dividers and reference buffer, the bias into Kvco (mostly the tail current's noise
-through its pushing of 21 MHz/mA), and the oscillator high-passed by the loop. The phase noise by source is in
+The jitter budget at tt and 234.375 MHz (model bench, estimate) is 0.338 ps rms in all, the root sum of squares of
+the bias and supply into Kvco (231 fs, mostly the tail current's noise through its pushing of about 21 MHz/mA), the
+detector and pump (206 fs), the filter resistor through Kvco (101 fs), the dividers and reference buffer (83 fs) and
+the oscillator high-passed by the loop (36 fs). The phase noise by source is in
 `doc/plots/phase_noise_tt.png`, and the free-running oscillator reads about -116 dBc/Hz at 1 MHz.
 
 ### Control logic
@@ -88,19 +89,25 @@ through its pushing of 21 MHz/mA), and the oscillator high-passed by the loop. T
 ### Run times
 
 Each run is one thread. The sign-off runs up to eight at a time on 8 cores, so each run had about one core to
-itself and its wall time stands close to its CPU time. The figures come from the runs' own CPU counts where the
-bench prints them, and otherwise from the run folder's times.
+itself and its wall time stands close to its CPU time. CPU figures are the runs' own counts where the bench prints
+them, and the other figures are wall times from the run folders.
 
 | Bench | Runs | tt | slow | fast |
 |---|---|---|---|---|
-| vco, wall time of the run (s) | 3 | 160 | 172 | 171 |
-| pump, wall time of a run (s) | 33 | 31 to 47 | 33 | 33 |
-| model at 225 / 234.375 MHz, CPU (s) | 6 | 312 / 306 | 201 / 191 | 198 / 199 |
-| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 114, 83, 26, 1 | 123, 85, 30, 1 | 109, 90, 30, 1 |
-| loop, wall time of the run (s) | 3 | 289 | 313 | 297 |
-| logic, 21 cases in 4 workers (CPU s, wall s) | 1 | 714, 196 | | |
+| vco, wall time of the run (s) | 3 | 196 | 186 | 185 |
+| pump, wall time of a run (s) | 33 | 36 to 56 (30 samples), 40 | 43 | 41 |
+| model at 225 / 234.375 MHz, CPU (s) | 6 | 344 / 334 | 242 / 219 | 224 / 242 |
+| model at 225 / 234.375 MHz, of which block runs and noise budget (CPU s) | 6 | 201 / 195 | 194 / 163 | 176 / 184 |
+| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 114, 86, 24, 1 | 105, 79, 28, 1 | 101, 87, 26, 1 |
+| loop, wall time of the run (s) | 3 | 294 | 276 | 283 |
+| logic, 21 cases in 4 workers (CPU s, wall s) | 1 | 723, 203 | | |
 
-SIGNOFF_SPEC_TIME
+The whole `.ci/run` took 24 min 7 s of wall time: 15 s of unit tests, 731 s for the spec check and 697 s for the
+faults check, which reruns the model bench six times for each of the two faults aimed at a model row, the loop
+bench at tt and the logic bench. That is twice the 12 minutes aimed at here, and on a machine five times slower it
+would take about two hours, although every run would stay within its time-out (40 minutes for a model or logic run,
+45 for a loop run, 30 for the rest). The sign-off schedules its runs in the order of the rows in the locked limits,
+so the loop runs start last. This stands in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`.
 
 ## The loop bench
 
@@ -265,8 +272,8 @@ the bias reference fault, is not caught and stands in `signoff/pending` as a lis
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
-| `tests/faults/fault_pump_mirror.patch` | the pump's reference device drawn two units wide, so Icp is about half (bandwidth 2.10 to 2.22 MHz at tt) | loop_bandwidth (model) |
-| `tests/faults/fault_pump_reference.patch` | the bias block's supply reference resistor drawn at half the filter's strip width, so every bias output loses half its supply share; not caught, because Kvco rises as Icp falls and the bandwidth stays at 2.6 to 2.8 MHz | loop_bandwidth (model) |
+| `tests/faults/fault_pump_mirror.patch` | the pump's reference device drawn two units wide, so Icp is about half (bandwidth 1.93 to 2.35 MHz) | loop_bandwidth (model) |
+| `tests/faults/fault_pump_reference.patch` | the bias block's supply reference resistor drawn at half the filter's strip width, so every bias output loses half its supply share; not caught, because Kvco rises as Icp falls and the bandwidth stays at 2.62 to 2.81 MHz | loop_bandwidth (model) |
 | `tests/faults/fault_divider_tap.patch` | the last TSPC stage clocked from the wrong tap, so FB is the oscillator divided by 16 | lock_typical (loop) |
 | `tests/faults/fault_logic_phase_window.patch` | the pulse-width check ANDs up and dn, so LOCK no longer needs the phase condition | logic_bench (logic) |
 
