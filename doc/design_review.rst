@@ -166,8 +166,10 @@ the revised plan, the locked limits and the first-cut results found the cases be
        pump enable or a centring move. AUTO_RECAL then restarts the search, and CAL_FAIL is raised after a set
        number of tries.
      - 20-window time-out and two tries (LOCK_CFG 0x54). Logic bench cases held 0.1, 0.3 and 0.5% off from pump
-       enable set the flag at the time-out, search again and end in CAL_FAIL after two tries, and held 0.1% off
-       after lock lose LOCK within 64 windows (63 plus the synchroniser). All pass.
+       enable set the flag at the time-out, search again and end in CAL_FAIL after two tries. Held 0.1% off after
+       lock, the loop loses LOCK 63.4 windows after the hold begins, inside the bench's bound of 64 windows (62.5
+       windows of slip for two counts, rounded up, and one for the hold's place in its window) plus four control
+       cycles of synchroniser latency. All pass.
    * - T3
      - The bring-up's failing case locks. The first-cut bank reaches 7.68 GHz at every corner, so a 240 MHz
        reference calibrates.
