@@ -25,6 +25,7 @@ OSCILLATOR = os.path.join(ROOT, "model", "vco.va")
 INCLUDE = os.path.join(ROOT, "model", "typical.inc")
 WRAPPER = os.path.join(ROOT, "model", "ctrl_cosim.sv")
 RESET_TEST = os.path.join(ROOT, "tb", "txpll_ctrl_reset_tb.sv")
+REGISTER_TEST = os.path.join(ROOT, "tb", "txpll_ctrl_register_tb.sv")
 RTL = os.path.join(ROOT, "rtl")
 LIBRARY = "txpll_ctrl_cosim"
 
@@ -588,15 +589,23 @@ def run_logged(command, directory, name):
     return result.stdout
 
 
-def reset_test(directory):
-    """Icarus reset test; the count of outputs unknown after reset."""
+def icarus_test(directory, testbench, name, figure):
+    """Run one Icarus testbench of the logic and read its figure."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise BenchError(f"{tool} not found")
-    sources = [RESET_TEST] + rtl_sources()
-    run_logged(["iverilog", "-g2012", "-o", "reset.vvp"] + sources, directory, "reset_build")
-    output = run_logged(["vvp", "-n", "reset.vvp"], directory, "reset_test")
-    return int(parse_figure(output, "reset_unknowns"))
+    sources = [testbench] + rtl_sources()
+    run_logged(["iverilog", "-g2012", "-o", name + ".vvp"] + sources, directory, name + "_build")
+    output = run_logged(["vvp", "-n", name + ".vvp"], directory, name + "_test")
+    for line in output.splitlines():
+        if line.startswith("FAIL"):
+            log(f"{name}: {line}")
+    return int(parse_figure(output, figure))
+
+
+def reset_test(directory):
+    """Icarus reset test; the count of outputs unknown after reset."""
+    return icarus_test(directory, RESET_TEST, "reset", "reset_unknowns")
 
 
 def rtl_sources():
@@ -719,6 +728,11 @@ def main():
         log(f"reset test: cannot run: {error}")
         broken.append("reset test")
 
+    # Register block in Icarus: reset values, unused addresses, manual values
+    log("register test: Icarus")
+    register_errors = icarus_test(directory, REGISTER_TEST, "register", "register_errors")
+    log(f"register test: {register_errors} errors")
+
     log("building the logic and the oscillator")
     parameters = read_include(arguments.include)
     library = build_logic(directory)
@@ -734,7 +748,7 @@ def main():
 
     # Longest runs first, so that the pool ends together
     cases.sort(key=lambda case: -case.stop_time)
-    failures = []
+    failures = ["registers"] if register_errors else []
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         jobs = [(case, pool.submit(run_case, case, parameters, directory, library, oscillator)) for case in cases]
         for case, job in jobs:

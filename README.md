@@ -82,7 +82,7 @@ the oscillator high-passed by the loop (36 fs). The phase noise by source is in
 
 | Row | Limit | Result | Bench, run |
 |---|---|---|---|
-| logic_bench, failed cases of 21 | 0 | 0 | logic |
+| logic_bench, failed cases of 22 (21 around the model, one register test) | 0 | 0 | logic |
 | logic_reset, outputs unknown after reset in Icarus | 0 | 0 | logic |
 | logic_route, logic_setup/hold_slow/fast | | not built | flow, listed in `signoff/pending` |
 
@@ -144,7 +144,8 @@ The model (`model/txpll_model.sp`) is a plain ngspice deck. The oscillator and d
 (`model/vco.va`, built by OpenVAF) whose phase is a state: 16 band frequencies at VMID, the measured tuning curve
 about VMID scaled to each band, the varactors' load, the division and the divider delay. The detector is a pair of
 XSPICE flip-flops whose reset gives the measured overlap pulse, and the pump is a pair of switched current tables
-over the control window for each ICP code. Within about 20 ps of zero skew the transistor pump moves several times
+over the control window for each ICP code (code 1 is measured, and the other codes scale it by the register's
+ratios). Within about 20 ps of zero skew the transistor pump moves several times
 more charge per ps than Icp alone, because the order of its up and down edges changes its switches' charge, so the
 model adds a charge packet fitted to the pump's charge against skew. The filter, the force switch to VMID, the
 VCTRL monitor's thresholds and the logic (through d_cosim with Verilator) complete the loop. The model's pump gives
@@ -201,7 +202,9 @@ checks 21 cases itself: lock at 225 and 234.375 MHz, CAL_FAIL at 190 MHz, target
 reach, FB stopped while locked and during the second trial, the oscillator stopped with FB near 270 MHz while locked
 and during the search, the loop held 0.1, 0.3 and 0.5% off from pump enable and after lock, relock with AUTO_RECAL,
 100 us locked without a flag, manual band and ICP, restart, a count tie and a fifth window with a centring move. It
-also runs an Icarus reset test that counts every output still unknown after reset.
+also runs two Icarus tests: a register test (reset values, unused addresses that read 0 and ignore writes, manual
+values that act only while selected), which counts as one more case, and a reset test that counts every output still
+unknown after reset.
 
 ## Device stress
 
@@ -285,7 +288,7 @@ The benches are:
 | pump (`benches/pump.sp`) | pfd, cp, cp_amp, lpf and bias, clocks through inverters | spe_ps (worst of 0.3 V, vdd/2, vdd - 0.3 V), overlap_ps, mismatch_pct |
 | vctrl_mon (`benches/vctrl_mon.sp`) | vctrl_mon with VCTRL ramped over the window and back through 18 kohm and the filter's MIM capacitor, outputs into the logic's synchroniser flip-flops; no row uses it, so the sign-off does not run it | vhigh_v, vlow_v, hysteresis, supply and VCTRL loading |
 | model (`model/loop.py model`) | block runs at the corner, the behavioural model from reset to lock, the temperature drift, and the noise budget at tt | bw_mhz, pm_deg, lock_us, spur_dbc, jitter_ps, track_margin_mv and the fitted values |
-| logic (`model/logic_bench.py`) | the RTL in d_cosim around the typical model, 21 cases, and the Icarus reset test | failures, reset_unknowns |
+| logic (`model/logic_bench.py`) | the RTL in d_cosim around the typical model, 21 cases, and the Icarus register and reset tests | failures, reset_unknowns |
 | loop (`model/loop.py loop`) | block runs, ten cycles of the whole transistor loop, the 0.5 us settling run with the fitted oscillator and dividers, and the model's run of the same step | lock_error_ps, power_mw, agreement_pct, division, count_errors, correction_pct, early_difference_pct, CPU times |
 
 The vctrl_mon thresholds, from `signoff sim signoff/txpll.toml vctrl_mon` at each corner (schematic), are VMID
@@ -306,7 +309,7 @@ build forces in a small header that keeps it, and builds with `--x-initial-edge`
 | cells/ | one SPICE subcircuit a block, and the top level |
 | benches/ | ngspice decks of the vco, pump and vctrl_mon benches, and the vco bench's post script |
 | rtl/ | the control logic, one module a file |
-| tb/ | the Icarus reset test and an RTL testbench of the logic |
+| tb/ | the Icarus register and reset tests and an RTL testbench of the logic |
 | model/ | the loop and model benches, the model deck and its Verilog-A oscillator, the logic bench and its d_cosim wrapper, the noise budget, block measurements, measurement code and plots |
 | tests/ | unit tests, and in tests/faults/ the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
