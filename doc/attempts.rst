@@ -33,9 +33,9 @@ The specification aims CI at 30 minutes, and the whole ``.ci/run`` should take a
        minutes of the 100 or so that the sign-off takes. Not taken.
      - ``python3 model/behaviour.py typical`` in a scratch copy, before and after
 
-The clean-clone ``.ci/run`` of the change that added the model and the logic took 24 min 7 s (spec check 731 s,
-faults check 697 s). Its runs add up to about 9,400 CPU s: 33 pump runs of about 42 s, eighteen model runs of 220
-to 345 s (six for the rows and six for each of the two faults aimed at a model row), four loop runs of about 285 s,
-three vco runs of about 190 s, and two logic benches of about 720 s. On 8 cores that is at least 19 minutes of wall
-time even if no core ever waited, so the 12-minute aim cannot be met without dropping runs that the rows and
-faults need. The item stays in ``signoff/pending`` as ci_time.
+The last clean-clone ``.ci/run`` took 23 min 17 s (spec check 690 s, faults check 696 s). Its runs add up to about
+9,000 CPU s: 33 pump runs of about 40 s, eighteen model runs of 185 to 295 s (six for the rows and six for each of
+the two faults aimed at a model row), four loop runs of about 290 s, three vco runs of about 165 s, and two logic
+benches of about 710 s. On 8 cores that is at least 19 minutes of wall time even if no core ever waited, so the
+12-minute aim cannot be met without dropping runs that the rows and faults need. The item stays in
+``signoff/pending`` as ci_time.

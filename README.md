@@ -94,20 +94,21 @@ them, and the other figures are wall times from the run folders.
 
 | Bench | Runs | tt | slow | fast |
 |---|---|---|---|---|
-| vco, wall time of the run (s) | 3 | 196 | 186 | 185 |
-| pump, wall time of a run (s) | 33 | 36 to 56 (30 samples), 40 | 43 | 41 |
-| model at 225 / 234.375 MHz, CPU (s) | 6 | 344 / 334 | 242 / 219 | 224 / 242 |
-| model at 225 / 234.375 MHz, of which block runs and noise budget (CPU s) | 6 | 201 / 195 | 194 / 163 | 176 / 184 |
-| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 114, 86, 24, 1 | 105, 79, 28, 1 | 101, 87, 26, 1 |
-| loop, wall time of the run (s) | 3 | 294 | 276 | 283 |
-| logic, 21 cases in 4 workers (CPU s, wall s) | 1 | 723, 203 | | |
+| vco, wall time of the run (s) | 3 | 161 | 165 | 168 |
+| pump, wall time of a run (s) | 33 | 31 to 57 (30 samples), 37 | 45 | 35 |
+| model at 225 / 234.375 MHz, CPU in all (s) | 6 | 293 / 292 | 206 / 183 | 186 / 220 |
+| model at 225 / 234.375 MHz, block runs and model runs (CPU s) | 6 | 156, 38 / 165, 37 | 146, 44 / 130, 38 | 135, 35 / 173, 33 |
+| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 107, 85, 27, 1 | 106, 87, 27, 1 | 112, 89, 20, 1 |
+| loop, wall time of the run (s) | 3 | 288 | 291 | 301 |
+| logic, 21 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 706, 198 | | |
 
-The whole `.ci/run` took 24 min 7 s of wall time: 15 s of unit tests, 731 s for the spec check and 697 s for the
-faults check, which reruns the model bench six times for each of the two faults aimed at a model row, the loop
-bench at tt and the logic bench. That is twice the 12 minutes aimed at here, and on a machine five times slower it
-would take about two hours, although every run would stay within its time-out (40 minutes for a model or logic run,
-45 for a loop run, 30 for the rest). The sign-off schedules its runs in the order of the rows in the locked limits,
-so the loop runs start last. This stands in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`.
+At tt the rest of a model run's CPU time is the noise budget (about 95 s). The whole `.ci/run` took 23 min 17 s of
+wall time: 8 s of unit tests, 690 s for the spec check and 696 s for the faults check, which reruns the model bench
+six times for each of the two faults aimed at a model row, the loop bench at tt and the logic bench. That is about
+twice the 12 minutes aimed at here, and on a machine five times slower it would take about two hours, although every
+run would stay within its time-out (40 minutes for a model or logic run, 45 for a loop run, 30 for the rest). The
+sign-off schedules its runs in the order of the rows in the locked limits, so the loop runs start last. This stands
+in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`.
 
 ## The loop bench
 
@@ -209,8 +210,8 @@ unknown after reset.
 ## Device stress
 
 The vco bench prints the largest terminal voltages that the tank swing puts on the pair, the varactors, the bank
-switches and the buffer's input pair over every band and control point (schematic, `signoff sim signoff/txpll.toml
-vco` at each corner). Vdb is the larger of drain and source to bulk.
+switches and the buffer's input pair over every band and control point (schematic, vco bench of the clean-clone
+sign-off at each corner). Vdb is the larger of drain and source to bulk.
 
 | Device: Vgs / Vgd / Vds ; Vgb / Vdb (V) | tt | slow | fast |
 |---|---|---|---|
