@@ -595,7 +595,8 @@ def icarus_test(directory, testbench, name, figure):
         if not shutil.which(tool):
             raise BenchError(f"{tool} not found")
     sources = [testbench] + rtl_sources()
-    run_logged(["iverilog", "-g2012", "-o", name + ".vvp"] + sources, directory, name + "_build")
+    run_logged(["iverilog", "-g2012", "-I", os.path.dirname(testbench), "-o", name + ".vvp"] + sources, directory,
+               name + "_build")
     output = run_logged(["vvp", "-n", name + ".vvp"], directory, name + "_test")
     for line in output.splitlines():
         if line.startswith("FAIL"):

@@ -4,29 +4,7 @@
 
 module txpll_ctrl_loop_tb;
 
-    logic       rst_n = 1'b1;
-    logic       refck = 1'b0;
-    logic       fbck = 1'b0;
-    logic       up = 1'b0;
-    logic       dn = 1'b0;
-    logic       vctrl_high = 1'b0;
-    logic       vctrl_low = 1'b0;
-    logic       bus_write = 1'b0;
-    logic [3:0] bus_addr = 4'h1;
-    logic [7:0] bus_wdata = 8'd0;
-    logic       ctrl_clk;
-    logic [7:0] bus_rdata;
-    logic       en;
-    logic [3:0] band;
-    logic [1:0] icp;
-    logic       force_vctrl;
-    logic       lock;
-
-    txpll_ctrl dut (
-        .rst_n, .refck, .fbck, .up, .dn, .vctrl_high, .vctrl_low,
-        .bus_write, .bus_addr, .bus_wdata, .ctrl_clk, .bus_rdata, .en, .band, .icp,
-        .\force (force_vctrl), .lock
-    );
+    `include "txpll_ctrl_harness.svh"
 
     // Reference at 225 MHz, band 0 at 212.5 MHz of FB and 1.05% a band
     real ref_period = 4.4444;
@@ -62,6 +40,8 @@ module txpll_ctrl_loop_tb;
     end
 
     initial begin
+        rst_n = 1'b1;
+        bus_addr = 4'h1;
         #1 rst_n = 1'b0;
         #20 rst_n = 1'b1;
         #20000;

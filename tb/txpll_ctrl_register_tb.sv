@@ -4,33 +4,11 @@
 
 module txpll_ctrl_register_tb;
 
-    logic       rst_n = 1'b0;
-    logic       refck = 1'b0;
-    logic       fbck = 1'b0;
-    logic       up = 1'b0;
-    logic       dn = 1'b0;
-    logic       vctrl_high = 1'b0;
-    logic       vctrl_low = 1'b0;
-    logic       bus_write = 1'b0;
-    logic [3:0] bus_addr = 4'd0;
-    logic [7:0] bus_wdata = 8'd0;
-    logic       ctrl_clk;
-    logic [7:0] bus_rdata;
-    logic       en;
-    logic [3:0] band;
-    logic [1:0] icp;
-    logic       force_vctrl;
-    logic       lock;
+    `include "txpll_ctrl_harness.svh"
 
     int errors = 0;
     logic [7:0] at_reset [16];
     logic [7:0] readback [16];
-
-    txpll_ctrl dut (
-        .rst_n, .refck, .fbck, .up, .dn, .vctrl_high, .vctrl_low,
-        .bus_write, .bus_addr, .bus_wdata, .ctrl_clk, .bus_rdata, .en, .band, .icp,
-        .\force (force_vctrl), .lock
-    );
 
     always #2.222 refck = ~refck;
     always #2.3 fbck = ~fbck;
@@ -62,6 +40,8 @@ module txpll_ctrl_register_tb;
 
     initial begin
         // Reset, then stop the sequencer so that no register moves on its own
+        rst_n = 1'b0;
+        bus_addr = 4'd0;
         #30 rst_n = 1'b1;
         #40 write(4'h0, 8'h00);
         repeat (4) @(negedge ctrl_clk);
