@@ -33,9 +33,9 @@ The specification aims CI at 30 minutes, and the whole ``.ci/run`` should take a
        minutes of the 100 or so that the sign-off takes. Not taken.
      - ``python3 model/behaviour.py typical`` in a scratch copy, before and after
 
-The last clean-clone ``.ci/run`` took 23 min 17 s (spec check 690 s, faults check 696 s). Its runs add up to about
-9,000 CPU s: 33 pump runs of about 40 s, eighteen model runs of 185 to 295 s (six for the rows and six for each of
-the two faults aimed at a model row), four loop runs of about 290 s, three vco runs of about 165 s, and two logic
-benches of about 710 s. On 8 cores that is at least 19 minutes of wall time even if no core ever waited, so the
+The last clean-clone ``.ci/run`` took 21 min 18 s (spec check 620 s, faults check 646 s). Its runs add up to about
+8,000 CPU s: 33 pump runs of about 35 s, eighteen model runs of 170 to 280 s (six for the rows and six for each of
+the two faults aimed at a model row), four loop runs of about 255 s, three vco runs of about 150 s, and two logic
+benches of about 650 s. On 8 cores that is at least 17 minutes of wall time even if no core ever waited, so the
 12-minute aim cannot be met without dropping runs that the rows and faults need. The item stays in
 ``signoff/pending`` as ci_time.

@@ -213,6 +213,16 @@ Phase window never fired in the model
    alone, so a loop held 0.5% off locked at 12.98 us. The build forces in a four-line header that keeps the context
    alive (written by ``model/logic_bench.py``), and the same case now times out and searches again.
 
+Relock case stopped FB into the new search
+   The logic bench's relock case first stopped FB for 1 us after lock. The stop outlasted the loss of lock and ran
+   into the new search's first count, so the logic raised CAL_FAIL, which is its defined answer to a stopped FB
+   during the search. The case now stops FB for 150 ns, which still drops LOCK and is over before the search counts.
+
+Count tie read 256
+   The count-tie case first trimmed its two bands to 255.02 and 257.02 counts, and in one run the lower band read
+   256, because a count of a fractional frequency depends on FB's phase at the window's start. The bands are now
+   trimmed to whole counts, which read the same at any phase.
+
 Model corrected faster than the transistors
    With ideal switched currents the model left the settling run by 28% of the step. Within about 20 ps of zero skew
    the transistor detector and pump move 0.5 to 0.8 fC per ps of skew, against 0.1 fC/ps from Icp, because the order
@@ -242,3 +252,17 @@ Bias reference fault hidden by the oscillator gain
    runs once more at twice the length, and a divider that gives no FB at all leaves the model bench without
    figures, so its rows fail. A second fault, the pump's reference device drawn two units wide, halves Icp alone,
    reads 1.93 to 2.35 MHz and is caught.
+
+Measurements
+------------
+
+Spur read off zero charge
+   The ripple at the reference frequency moves by about 230 uV per fC of net charge a cycle, so a single spur run at
+   the pump table's zero-charge skew was not near enough to zero charge. The spur now comes from two or three runs
+   and is read where the line through the two nearest runs crosses zero charge (139 uV at tt, against 134 uV from a
+   third run at 0.015 fC).
+
+Kick phase read during its overshoot
+   A charge kick into the tank moves the phase by about 19% more than its final step for some 1.3 ns while the
+   amplitude recovers. Read at once, the impulse sensitivity came out high, so each kick is read from 10 cycles
+   after it and the kicks are 13 cycles apart.

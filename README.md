@@ -94,21 +94,21 @@ them, and the other figures are wall times from the run folders.
 
 | Bench | Runs | tt | slow | fast |
 |---|---|---|---|---|
-| vco, wall time of the run (s) | 3 | 161 | 165 | 168 |
-| pump, wall time of a run (s) | 33 | 31 to 57 (30 samples), 37 | 45 | 35 |
-| model at 225 / 234.375 MHz, CPU in all (s) | 6 | 293 / 292 | 206 / 183 | 186 / 220 |
-| model at 225 / 234.375 MHz, block runs and model runs (CPU s) | 6 | 156, 38 / 165, 37 | 146, 44 / 130, 38 | 135, 35 / 173, 33 |
-| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 107, 85, 27, 1 | 106, 87, 27, 1 | 112, 89, 20, 1 |
-| loop, wall time of the run (s) | 3 | 288 | 291 | 301 |
-| logic, 21 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 706, 198 | | |
+| vco, wall time of the run (s) | 3 | 151 | 149 | 150 |
+| pump, wall time of a run (s) | 33 | 31 to 42 (30 samples), 34 | 34 | 32 |
+| model at 225 / 234.375 MHz, CPU in all (s) | 6 | 275 / 279 | 185 / 172 | 188 / 182 |
+| model at 225 / 234.375 MHz, block runs and model runs (CPU s) | 6 | 157, 30 / 156, 29 | 146, 28 / 130, 30 | 148, 28 / 143, 28 |
+| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 100, 74, 25, 1 | 99, 73, 24, 1 | 94, 87, 21, 1 |
+| loop, wall time of the run (s) | 3 | 258 | 249 | 262 |
+| logic, 21 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 645, 180 | | |
 
-At tt the rest of a model run's CPU time is the noise budget (about 95 s). The whole `.ci/run` took 23 min 17 s of
-wall time: 8 s of unit tests, 690 s for the spec check and 696 s for the faults check, which reruns the model bench
-six times for each of the two faults aimed at a model row, the loop bench at tt and the logic bench. That is about
-twice the 12 minutes aimed at here, and on a machine five times slower it would take about two hours, although every
-run would stay within its time-out (40 minutes for a model or logic run, 45 for a loop run, 30 for the rest). The
-sign-off schedules its runs in the order of the rows in the locked limits, so the loop runs start last. This stands
-in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`.
+At tt the rest of a model run's CPU time is the noise budget (about 90 s). The whole `.ci/run` took 21 min 18 s of
+wall time: 9 s of unit tests, 620 s for the spec check and 646 s for the faults check, which reruns the model bench
+six times for each of the two faults aimed at a model row, the loop bench at tt and the logic bench. That is nearly
+twice the 12 minutes aimed at here, and on a machine five times slower it would take about 1 h 45 min, although
+every run would stay within its time-out (40 minutes for a model or logic run, 45 for a loop run, 30 for the rest).
+The sign-off schedules its runs in the order of the rows in the locked limits, so the loop runs start last. This
+stands in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`.
 
 ## The loop bench
 
@@ -252,7 +252,7 @@ You need the tools listed below on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp
 |---|---|
 | `make` | runs the behavioural model from reset at typical from `model/typical.inc` and prints its lock time, band, bandwidth and phase margin (about a minute) |
 | `make model-bench CORNER=slow` | runs the model bench at one corner and both references, block runs included (3 to 5 CPU minutes a reference) |
-| `make logic` | runs the logic bench and the reset test (about 12 CPU minutes in 4 workers) |
+| `make logic` | runs the logic bench with its register and reset tests (about 11 CPU minutes in 4 workers) |
 | `make loop` | runs the loop bench at typical and prints its lock, power and agreement rows (about 5 CPU minutes) |
 | `make loop-full CORNER=tt` | runs the whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes) |
 | `make model-include` | regenerates `model/typical.inc` from a model bench at tt |
