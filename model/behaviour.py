@@ -156,12 +156,17 @@ def track_margin(curve, target, low, high):
 
 # Loop equations
 
-def open_loop(frequency, icp, r, c1, c2, kvco, division):
-    """Icp/2pi * Z(s) * 2pi Kvco/s / N, with Z the filter R + C1 in parallel with C2."""
+def filter_impedance(frequency, r, c1, c2):
+    """Z(s) of the filter, R in series with C1, and C2 across."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     series = c1 * c2 / (c1 + c2)
-    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
-    return icp * impedance * kvco / (division * s)
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
+
+
+def open_loop(frequency, icp, r, c1, c2, kvco, division):
+    """Icp/2pi * Z(s) * 2pi Kvco/s / N."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return icp * filter_impedance(frequency, r, c1, c2) * kvco / (division * s)
 
 
 def crossover(icp, r, c1, c2, kvco, division):

@@ -17,6 +17,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
+from blocks import log  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -59,10 +60,6 @@ OSCILLATOR_STOPPED_GHZ = 8.64
 
 class BenchError(RuntimeError):
     pass
-
-
-def log(message):
-    print(message, file=sys.stderr, flush=True)
 
 
 # Parameter include

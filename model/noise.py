@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import behaviour  # noqa: E402
 import blocks  # noqa: E402
 import measure  # noqa: E402
 from blocks import log  # noqa: E402
@@ -116,16 +117,9 @@ def architecture_loop(fref, band, vctrl):
 
 # Loop transfer functions
 
-def filter_impedance(loop, frequency):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    ratio = loop.c1 * loop.c2 / (loop.c1 + loop.c2)
-    return (1 + s * loop.r * loop.c1) / (s * (loop.c1 + loop.c2) * (1 + s * loop.r * ratio))
-
-
 def open_loop(loop, frequency):
-    """G = Kpd Z Kvco / (s N), with Kpd = Icp / 2 pi and Kvco in rad/s/V."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return loop.icp / (2 * np.pi) * filter_impedance(loop, frequency) * 2 * np.pi * loop.kvco / (s * loop.n)
+    """The model's open loop, G = Kpd Z Kvco / (s N)."""
+    return behaviour.open_loop(frequency, loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n)
 
 
 def shaping(loop, frequency):
@@ -137,17 +131,8 @@ def shaping(loop, frequency):
 
 
 def crossover(loop):
-    """Open-loop unity-gain frequency, by bisection on a log scale."""
-    low, high = 1e3, 1e10
-    if not abs(open_loop(loop, low)) > 1 > abs(open_loop(loop, high)):
-        raise NoiseError("the open-loop gain does not cross unity between 1 kHz and 10 GHz")
-    for _ in range(200):
-        middle = np.sqrt(low * high)
-        if abs(open_loop(loop, middle)) > 1:
-            low = middle
-        else:
-            high = middle
-    return float(np.sqrt(low * high))
+    """Open-loop unity-gain frequency, as the model bench finds it."""
+    return behaviour.crossover(loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n)[0]
 
 
 def offset_grid(points=GRID_POINTS):
