@@ -94,18 +94,18 @@ them, and the other figures are wall times from the run folders.
 
 | Bench | Runs | tt | slow | fast |
 |---|---|---|---|---|
-| vco, wall time of the run (s) | 3 | 151 | 149 | 150 |
-| pump, wall time of a run (s) | 33 | 31 to 42 (30 samples), 34 | 34 | 32 |
-| model at 225 / 234.375 MHz, CPU in all (s) | 6 | 275 / 279 | 185 / 172 | 188 / 182 |
-| model at 225 / 234.375 MHz, block runs and model runs (CPU s) | 6 | 157, 30 / 156, 29 | 146, 28 / 130, 30 | 148, 28 / 143, 28 |
-| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 100, 74, 25, 1 | 99, 73, 24, 1 | 94, 87, 21, 1 |
-| loop, wall time of the run (s) | 3 | 258 | 249 | 262 |
-| logic, 21 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 645, 180 | | |
+| vco, wall time of the run (s) | 3 | 149 | 152 | 154 |
+| pump, wall time of a run (s) | 33 | 28 to 44 (30 samples), 31 | 32 | 31 |
+| model at 225 / 234.375 MHz, CPU in all (s) | 6 | 263 / 262 | 176 / 171 | 173 / 172 |
+| model at 225 / 234.375 MHz, block runs and model runs (CPU s) | 6 | 151, 27 / 153, 28 | 138, 26 / 133, 27 | 136, 25 / 135, 26 |
+| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 109, 120, 28, 1 | 106, 95, 23, 1 | 115, 102, 27, 1 |
+| loop, wall time of the run (s) | 3 | 315 | 281 | 302 |
+| logic, 21 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 724, 197 | | |
 
-At tt the rest of a model run's CPU time is the noise budget (about 90 s). The whole `.ci/run` took 21 min 18 s of
-wall time: 9 s of unit tests, 620 s for the spec check and 646 s for the faults check, which reruns the model bench
+At tt the rest of a model run's CPU time is the noise budget (about 85 s). The whole `.ci/run` took 22 min 53 s of
+wall time: 10 s of unit tests, 645 s for the spec check and 715 s for the faults check, which reruns the model bench
 six times for each of the two faults aimed at a model row, the loop bench at tt and the logic bench. That is nearly
-twice the 12 minutes aimed at here, and on a machine five times slower it would take about 1 h 45 min, although
+twice the 12 minutes aimed at here, and on a machine five times slower it would take about 1 h 55 min, although
 every run would stay within its time-out (40 minutes for a model or logic run, 45 for a loop run, 30 for the rest).
 The sign-off schedules its runs in the order of the rows in the locked limits, so the loop runs start last. This
 stands in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`.
