@@ -43,10 +43,21 @@ plots:
 	$(PYTHON) model/plots.py
 	$(PYTHON) model/model_plots.py
 
-# Unit tests, then the whole sign-off
+# Divider layout from the kit's PCells, and its picture
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cml_div2.py
+
+layout-plot: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py
+
+# Unit tests, then the divider's and the whole sign-off
+# The layout is drawn first, because both configurations simulate the extracted divider.
 test:
 	$(PYTHON) -m pytest -v tests
-	status=0; signoff run signoff/txpll.toml || status=$$?; \
+	$(MAKE) layout
+	status=0; signoff run signoff/cmldiv.toml || status=$$?; \
+	signoff run signoff/txpll.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-.PHONY: all model-typical model-bench model-include logic loop loop-full plots test
+.PHONY: all model-typical model-bench model-include logic loop loop-full plots layout layout-plot test

@@ -19,8 +19,8 @@ xrmp VDD MP VSS rppd w=2u l=4u b=0 ; 555 ohm, hold gain above 1 at slow down to 
 xrmn VDD MN VSS rppd w=2u l=4u b=0 ; matches xrmp
 xmdp MN QN MTRACK VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; unit 2 um fingers, switches fully with 300 mV
 xmdn MP QP MTRACK VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; matches xmdp
-xmxp MP MN MHOLD VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; same as the data pair for one layout pitch
-xmxn MN MP MHOLD VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; matches xmxp
+xmxp MP MN MHOLD VSS sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.2u pd=11.5u ; 2.5 um fingers, 5/8 of the data pair, lighter latch nodes with hold kept down to 1 GHz at slow
+xmxn MN MP MHOLD VSS sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.2u pd=11.5u ; matches xmxp
 xmct MTRACK GATEP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; mirror of xbias, peaks near 1.2 mA with the clock
 xmch MHOLD GATEN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; matches xmct
 
@@ -29,8 +29,8 @@ xrsp VDD QP VSS rppd w=2u l=4u b=0 ; matches xrmp
 xrsn VDD QN VSS rppd w=2u l=4u b=0 ; matches xrmp
 xsdp QN MP STRACK VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; as xmdp
 xsdn QP MN STRACK VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; as xmdp
-xsxp QP QN SHOLD VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; as xmxp
-xsxn QN QP SHOLD VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; as xmxp
+xsxp QP QN SHOLD VSS sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.2u pd=11.5u ; as xmxp
+xsxn QN QP SHOLD VSS sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.2u pd=11.5u ; as xmxp
 xsct STRACK GATEN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; as xmct
 xsch SHOLD GATEP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; as xmct
 

@@ -11,15 +11,14 @@ XLT TS VSS coil l={ltail}
 XW1 TP VSS cparasitic c=10f ; tank to buffer and coil
 XW2 TN VSS cparasitic c=10f
 XBUF TP TN CKP CKN IBBUF VDD VSS vco_buf
-XW3 CKP VSS cparasitic c=15f ; output run plus divider tap
+XW3 CKP VSS cparasitic c=15f ; output run to the divider and the serialiser
 XW4 CKN VSS cparasitic c=15f
 .ends txpll_vco
 
 * Feedback divider, 32 in all
 .subckt txpll_div CKP CKN FBCK IBDIV IBC2C VDD VSS
+* The drawn divider's own output routes reach the converter's inputs.
 XD2 CKP CKN D2P D2N IBDIV VDD VSS cml_div2
-XW1 D2P VSS cparasitic c=5f
-XW2 D2N VSS cparasitic c=5f
 XC2C D2P D2N D2 IBC2C VDD VSS cml2cmos
 XW3 D2 VSS cparasitic c=3f
 XT1 D2 D4 VDD VSS tspc_div2

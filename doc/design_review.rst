@@ -127,9 +127,13 @@ Second review
      - The drawn divider is judged alone, while the loop keeps the schematic divider, so added wiring capacitance
        that starves the divider at 7.5 GHz and slow is never seen by the lock rows.
      - medium
-     - The loop bench builds and extracts cml_div2 first and runs the transistor loop with the extracted netlist at
-       every corner; the loop figures say that they contain it.
-     - Not built yet: the layout. Listed in signoff/pending with the rule.
+     - The layout script draws cml_div2 before either sign-off runs, and signoff/txpll.toml gives the divider its
+       layout, so the vco, model and loop benches simulate the extracted divider at every corner. The estimated
+       loads on the divider's outputs were taken out of the top level.
+     - Covered. The extracted divider divides by exactly 2 up to 10.94 GHz at slow and over the whole sweep to
+       12 GHz at tt and fast (div bench of signoff/cmldiv.toml). The loop bench at tt with the extracted divider
+       locks to 1.261 ps with 13.4% agreement, and the whole sign-off reruns it at every corner. The first layout
+       stopped at 8.69 GHz at slow, which this check found, and the divider was mended.
 
 Review of the revised plan
 --------------------------

@@ -105,6 +105,49 @@ Initial conditions ignored
    With ``uic`` ngspice ignored ``.ic`` on the divider nodes, so state tests run without ``uic``. A
    ``.meas ... when v(a)=v(b) rise=N`` also failed on later edges, so edges are found from ``wrdata`` output.
 
+Divider too slow on its layout
+   With 16 um cross-coupled pairs, the first layout added about 19 fF of wiring to each latch node, and the
+   extracted divider stopped dividing at 8.69 GHz at slow (div bench), under the 8.8 GHz row. A tighter layout (a
+   poly head on each gate finger instead of a shared poly bar, 0.2 um tracks, the Metal4 tracks between the latches
+   moved over the data rows, tracks cut to their vias) brought the load to 15.7 fF and fmax to 9.06 GHz, only 3%
+   of margin. The cross pairs only need enough gain to hold the state, so they are now 10 um (4 fingers of
+   2.5 um), and the extracted divider reaches 10.94 GHz at slow.
+
+Hold lost with a small cross pair
+   An 8 um cross pair was faster still, but the held state decayed and the schematic divider stopped below
+   2.69 GHz at slow. 10 um holds down to 1 GHz.
+
+Slow pull-in near the upper edge
+   From its start state the divider needed about 20 input cycles to settle near fmax (slow, 11 GHz). After 8
+   settling cycles fmax read 10.875 instead of 11.375 GHz, so the div bench settles for 16 cycles.
+
+Bench time on the extracted divider
+   Every extracted finger and dummy is its own PSP instance (121 against 13 in the schematic). A 0.25 GHz grid took
+   223 CPU s at tt. A 0.5 GHz grid refined at each edge, 16 measured cycles and one dummy finger at each row end
+   instead of two bring the div bench to about 95 s a corner.
+
+A measure read as a figure
+   A ``.meas`` of the divider's supply current printed ``idiv = ...``, which the sign-off read as a figure. The
+   power is now summed in the control block.
+
+Layout
+------
+
+Silent PCell failures
+   A kit PCell that cannot be made comes back as an empty cell (``via_stack`` did so when given string
+   parameters), and an rppd under 0.5 um wide prints a warning and draws a 0.5 um body. Neither raises an error, so
+   the layout script checks each drawn body against the size it asked for and stops on a mismatch.
+
+Rules met while drawing
+   pSD.b (0.31 um) between the substrate ring and the rppd loads, EXTB.c (0.31 um) between an rppd and a tap, V1.b1
+   (arrays above 3 by 3 need 0.29 um spacing), M3.b (a notch where two via pads stick out of a narrower wire), and
+   the minimum areas of Metal1 and Metal2 (0.09 and 0.144 um2) under a lone via pad.
+
+Unequal loads on the two sides
+   With the ABBAABBA order the two gate straps and drain tracks had different lengths, and an output track beside
+   the hold tail's track added 0.9 fF to one side only. Full-length straps, mirrored track positions and VSS
+   shields on Metal4 bring the two sides within 0.1 fF in the extracted netlist.
+
 Detector and pump
 -----------------
 
