@@ -33,9 +33,10 @@ The specification aims CI at 30 minutes, and the whole ``.ci/run`` should take a
        minutes of the 100 or so that the sign-off takes. Not taken.
      - ``python3 model/behaviour.py typical`` in a scratch copy, before and after
 
-The last clean-clone ``.ci/run`` took 22 min 53 s (spec check 645 s, faults check 715 s). Its runs add up to about
-8,000 CPU s: 33 pump runs of about 35 s, eighteen model runs of 170 to 280 s (six for the rows and six for each of
-the two faults aimed at a model row), four loop runs of about 255 s, three vco runs of about 150 s, and two logic
-benches of about 650 s. On 8 cores that is at least 17 minutes of wall time even if no core ever waited, so the
+The last clean-clone ``.ci/run`` took 28 min 1 s (divider sign-off about 2 minutes, spec check 755 s, faults
+check 808 s), after the extracted divider went into every bench. Its runs add up to about 9,500 CPU s: 33 pump runs
+of about 32 s, eighteen model runs of 180 to 350 s (six for the rows and six for each of the two faults aimed at a
+model row), four loop runs of about 310 s, three vco runs of about 280 s, three div runs of about 90 s and two logic
+benches of about 650 s. On 8 cores that is at least 20 minutes of wall time even if no core ever waited, so the
 12-minute aim cannot be met without dropping runs that the rows and faults need. The item stays in
 ``signoff/pending`` as ci_time.

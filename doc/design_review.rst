@@ -130,10 +130,11 @@ Second review
      - The layout script draws cml_div2 before either sign-off runs, and signoff/txpll.toml gives the divider its
        layout, so the vco, model and loop benches simulate the extracted divider at every corner. The estimated
        loads on the divider's outputs were taken out of the top level.
-     - Covered. The extracted divider divides by exactly 2 up to 10.94 GHz at slow and over the whole sweep to
-       12 GHz at tt and fast (div bench of signoff/cmldiv.toml). The loop bench at tt with the extracted divider
-       locks to 1.261 ps with 13.4% agreement, and the whole sign-off reruns it at every corner. The first layout
-       stopped at 8.69 GHz at slow, which this check found, and the divider was mended.
+     - Covered. In the clean-clone sign-off the extracted divider divides by exactly 2 up to 10.94 GHz at slow and
+       over the whole sweep to 12 GHz at tt and fast (div bench of signoff/cmldiv.toml), and the loop bench with the
+       extracted divider locks to 1.261, 5.909 and 1.309 ps at tt, slow and fast with 13.4, 18.3 and 9.1%
+       agreement. The first layout stopped at 8.69 GHz at slow, which this check found, and the divider was mended.
+       The bias reference fault now starves the extracted divider at slow, and the model bench catches it.
 
 Review of the revised plan
 --------------------------

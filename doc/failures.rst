@@ -289,12 +289,14 @@ Planted faults
 Bias reference fault hidden by the oscillator gain
    Drawing the bias block's supply reference resistor at half the filter's width was planted to halve Icp and fail
    loop_bandwidth. It halves the supply share of every bias output, so the oscillator's tail current falls too and
-   Kvco rises (587 against 416 MHz/V at tt, 225 MHz, and 623 against 502 MHz/V at slow). The bandwidth read 2.62 to
-   2.81 MHz at the three corners and both references, inside the row, so the fault is not caught. It stays in the sign-off as a listed miss in ``signoff/pending``. At slow its divider gave the first
-   FB edge only after 12.5 ns, and the bench then stopped with an error, so a settled point that shows no FB edge now
-   runs once more at twice the length, and a divider that gives no FB at all leaves the model bench without
-   figures, so its rows fail. A second fault, the pump's reference device drawn two units wide, halves Icp alone,
-   reads 1.93 to 2.35 MHz and is caught.
+   Kvco rises (587 against 416 MHz/V at tt, 225 MHz, and 623 against 502 MHz/V at slow). With the schematic divider
+   the bandwidth read 2.62 to 2.81 MHz at the three corners and both references, inside the row, so the fault was
+   not caught. At slow its divider gave the first FB edge only after 12.5 ns, and the bench then stopped with an
+   error, so a settled point that shows no FB edge now runs once more at twice the length, and a divider that gives
+   no FB at all leaves the model bench without figures, so its rows fail. With the extracted divider's wiring the
+   starved divider at slow gives no FB within 25 ns at either reference, so loop_bandwidth gets no figure there and
+   the fault is caught (faults check of the clean-clone sign-off). A second fault, the pump's reference device drawn
+   two units wide, halves Icp alone, reads 1.92 to 2.32 MHz and is caught.
 
 Measurements
 ------------

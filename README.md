@@ -7,7 +7,8 @@ varactor only has to cover about three band steps and the oscillator gain stays 
 1.2 V ±5% and the junction runs from -40 to 125 C.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `cells/`. The top
-level `cells/txpll.spice` wires them and carries estimated wire loads. It is split into the oscillator
+level `cells/txpll.spice` wires them and carries estimated wire loads. The CML divider, `cml_div2`, is also drawn
+by the script `layout/cml_div2.py`, and every bench simulates its extracted layout. It is split into the oscillator
 (`txpll_vco`), the feedback divider (`txpll_div`) and the reference path with detector, pump, filter, bias and the
 VCTRL monitor (`txpll_pump`). The control logic is synthesisable SystemVerilog in `rtl/`, and the behavioural loop
 model, fitted to the transistor blocks at each corner, is the ngspice deck `model/txpll_model.sp`.
@@ -26,10 +27,12 @@ vctrl_mon compares VCTRL with VMID ± 0.075 VDD for the logic's centring step.
 
 Unless a row says otherwise, every figure was made by `signoff run signoff/txpll.toml`, the whole sign-off, run by
 `.ci/run` in a clean clone on 8 cores, which ended SIGNOFF OPEN. Each row names its bench and run and whether its
-figure comes from the schematic or from the behavioural model fitted to the schematic blocks. No block is drawn
-yet, so no figure comes from an extracted layout. The transistor loop runs at 234.375 MHz.
+figure comes from the schematic or from the behavioural model fitted to the schematic blocks. The divider cml_div2
+is the one drawn block, and every bench of `signoff/txpll.toml` simulates its extracted layout (capacitance only)
+beside the schematics of the other blocks, so "schematic" below means the schematic with the extracted divider. The
+transistor loop runs at 234.375 MHz.
 
-### Transistor benches (schematic)
+### Transistor benches (schematic, extracted divider)
 
 | Row or figure | Limit | tt | slow | fast | Bench, run |
 |---|---|---|---|---|---|
@@ -41,16 +44,16 @@ yet, so no figure comes from an extracted layout. The transistor loop runs at 23
 | static_phase_error_corners, spe_ps (ps) | at most 25 | 7.03 | 8.78 | 8.61 | pump |
 | static_phase_error, worst of 30 mismatch samples (ps) | at most 25 | 15.33 | | | pump |
 | PFD overlap pulse (ps) | plan: at most 250 at slow | 127 | 176 | 93 | pump |
-| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 1.307 | 5.924 | 1.355 | loop, settling run |
-| power, supply power over the ten cycles (mW) | at most 36 at tt | 18.13 | 14.64 | 22.43 | loop, transistor run |
+| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 1.261 | 5.909 | 1.309 | loop, settling run |
+| power, supply power over the ten cycles (mW) | at most 36 at tt | 17.99 | 14.54 | 22.25 | loop, transistor run |
 | FB periods of exactly 32 oscillator cycles | bench: every one | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
 | Phase step, and its share removed in ten cycles (ps, %) | | -434, 75 | -439, 82 | -429, 69 | loop, transistor run |
-| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 5.7 | 5.5 | 5.1 | loop, both runs |
-| lock_error_ps of the whole transistor loop, 1.0 us (ps) | | 3.32 | 6.89 | 1.99 | `make loop-full`, outside CI, before the VCTRL monitor was added |
+| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 5.6 | 5.6 | 5.0 | loop, both runs |
+| lock_error_ps of the whole transistor loop, 1.0 us (ps) | | 3.32 | 6.89 | 1.99 | `make loop-full`, outside CI, with the schematic divider before the VCTRL monitor was added |
 
 The power row covers the analog blocks alone. The logic's power comes from its flow, which is not built yet.
 
-### Behavioural model (fitted to the schematic blocks at each corner)
+### Behavioural model (fitted to the schematic blocks and the extracted divider at each corner)
 
 Every figure below comes from the model bench, `python3 model/loop.py model`, at the corner and reference named.
 Jitter is an estimate from simulated sensitivities and device noise, with the reference's own noise and the supply's
@@ -58,23 +61,23 @@ noise left out. The spur comes from the transistor detector, pump and filter, ti
 
 | Row | Limit | tt 225 | tt 234.375 | slow 225 | slow 234.375 | fast 225 | fast 234.375 |
 |---|---|---|---|---|---|---|---|
-| loop_bandwidth, open-loop unity gain (MHz) | 2.5 to 5 | 3.488 | 3.669 | 3.858 | 3.838 | 3.151 | 3.322 |
-| phase_margin (deg) | at least 55 | 62.68 | 62.38 | 62.19 | 62.74 | 60.50 | 59.80 |
-| lock_time, reset to lock (us) | at most 20 | 12.39 | 11.62 | 12.11 | 11.62 | 12.11 | 12.99 |
-| reference_spur (dBc) | at most -40 (stretch -45) | -78.76 | -77.69 | -72.67 | -73.47 | -83.47 | -82.32 |
-| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.336 | 0.338 | | | | |
-| temperature_tracking, signed margin (mV) | at least 0 | 145.6 | 201.5 | 202.3 | 267.5 | 76.0 | 255.3 |
-| Band, lock VCTRL (V) | | 6, 0.667 | 10, 0.623 | 9, 0.577 | 12, 0.632 | 3, 0.719 | 8, 0.572 |
-| Kvco at the lock point (MHz/V), Icp (uA) | | 416, 99.0 | 438, 99.9 | 502, 83.6 | 501, 83.0 | 342, 118.1 | 362, 120.0 |
-| C2 in total, with the varactors' load (fF) | | 628 | 644 | 676 | 653 | 609 | 676 |
+| loop_bandwidth, open-loop unity gain (MHz) | 2.5 to 5 | 3.496 | 3.679 | 3.821 | 3.832 | 3.138 | 3.328 |
+| phase_margin (deg) | at least 55 | 62.66 | 62.38 | 62.25 | 62.74 | 60.46 | 59.83 |
+| lock_time, reset to lock (us) | at most 20 | 11.82 | 11.62 | 12.11 | 11.62 | 12.39 | 11.90 |
+| reference_spur (dBc) | at most -40 (stretch -45) | -78.72 | -77.64 | -72.75 | -73.48 | -83.53 | -82.29 |
+| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.335 | 0.337 | | | | |
+| temperature_tracking, signed margin (mV) | at least 0 | 147.1 | 202.4 | 201.6 | 266.7 | 77.5 | 257.0 |
+| Band, lock VCTRL (V) | | 6, 0.665 | 10, 0.622 | 9, 0.577 | 12, 0.632 | 3, 0.717 | 8, 0.571 |
+| Kvco at the lock point (MHz/V), Icp (uA) | | 417, 99.0 | 439, 100.0 | 497, 83.6 | 500, 83.0 | 341, 118.1 | 362, 120.0 |
+| C2 in total, with the varactors' load (fF) | | 629 | 644 | 676 | 653 | 609 | 674 |
 
 | Row | Limit | tt | slow | fast | Bench, run |
 |---|---|---|---|---|---|
-| model_agreement, phase-step response (% of the step) | at most 20 | 13.5 | 18.4 | 9.1 | loop, model against both transistor-side runs |
+| model_agreement, phase-step response (% of the step) | at most 20 | 13.4 | 18.3 | 9.1 | loop, model against both transistor-side runs |
 
-The jitter budget at tt and 234.375 MHz (model bench, estimate) is 0.338 ps rms in all, the root sum of squares of
-the bias and supply into Kvco (231 fs, mostly the tail current's noise through its pushing of about 21 MHz/mA), the
-detector and pump (206 fs), the filter resistor through Kvco (101 fs), the dividers and reference buffer (83 fs) and
+The jitter budget at tt and 234.375 MHz (model bench, estimate) is 0.337 ps rms in all, the root sum of squares of
+the bias and supply into Kvco (229 fs, mostly the tail current's noise through its pushing of about 21 MHz/mA), the
+detector and pump (207 fs), the filter resistor through Kvco (101 fs), the dividers and reference buffer (84 fs) and
 the oscillator high-passed by the loop (36 fs). The phase noise by source is in
 `doc/plots/phase_noise_tt.png`, and the free-running oscillator reads about -116 dBc/Hz at 1 MHz.
 
@@ -86,6 +89,20 @@ the oscillator high-passed by the loop (36 fs). The phase noise by source is in
 | logic_reset, outputs unknown after reset in Icarus | 0 | 0 | logic |
 | logic_route, logic_setup/hold_slow/fast | | not built | flow, listed in `signoff/pending` |
 
+### Drawn divider
+
+The extracted figures come from `signoff run signoff/cmldiv.toml` in the clean-clone CI run, which ended SIGNOFF
+PASS. The schematic figures come from `signoff sim signoff/cmldiv.toml div --corner C --schematic` with the same
+deck and divider. A figure of 12 GHz or 2 GHz is the end of the bench's sweep, where the divider still divided.
+
+| Row or figure | Limit | tt sch. | tt ext. | slow sch. | slow ext. | fast sch. | fast ext. |
+|---|---|---|---|---|---|---|---|
+| divider_range, fmax_ghz, highest input divided by exactly 2 (GHz) | at least 8.8 | 12 | 12 | 12 | 10.94 | 12 | 12 |
+| fmin_ghz, lowest input divided by exactly 2 (GHz) | | 2 | 2 | 2 | 2 | 2 | 2 |
+| power_mw, divider supply at 7.35 GHz (mW) | budget 4 | 3.021 | 2.914 | 2.213 | 2.139 | 3.956 | 3.847 |
+| Area of the layout (um2) | | | 1,121 | | | | |
+| Wiring capacitance in all, extracted (fF) | | 0 | 99.1 | | | | |
+
 ### Run times
 
 Each run is one thread. The sign-off runs up to eight at a time on 8 cores, so each run had about one core to
@@ -94,21 +111,26 @@ them, and the other figures are wall times from the run folders.
 
 | Bench | Runs | tt | slow | fast |
 |---|---|---|---|---|
-| vco, wall time of the run (s) | 3 | 149 | 152 | 154 |
-| pump, wall time of a run (s) | 33 | 28 to 44 (30 samples), 31 | 32 | 31 |
-| model at 225 / 234.375 MHz, CPU in all (s) | 6 | 263 / 262 | 176 / 171 | 173 / 172 |
-| model at 225 / 234.375 MHz, block runs and model runs (CPU s) | 6 | 151, 27 / 153, 28 | 138, 26 / 133, 27 | 136, 25 / 135, 26 |
-| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 109, 120, 28, 1 | 106, 95, 23, 1 | 115, 102, 27, 1 |
-| loop, wall time of the run (s) | 3 | 315 | 281 | 302 |
-| logic, 21 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 724, 197 | | |
+| div, wall time of the run (s) | 3 | 88 | 93 | 85 |
+| vco, wall time of the run (s) | 3 | 282 | 267 | 289 |
+| pump, wall time of a run (s) | 33 | 28 to 44 (30 samples), 33 | 31 | 30 |
+| model at 225 / 234.375 MHz, CPU in all (s) | 6 | 334 / 344 | 272 / 224 | 239 / 217 |
+| model at 225 / 234.375 MHz, block runs and model runs (CPU s) | 6 | 225, 29 / 235, 30 | 236, 25 / 184, 29 | 183, 43 / 175, 29 |
+| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 135, 79, 26, 1 | 128, 81, 25, 1 | 133, 81, 24, 1 |
+| loop, wall time of the run (s) | 3 | 317 | 307 | 317 |
+| logic, 21 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 656, 181 | | |
 
-At tt the rest of a model run's CPU time is the noise budget (about 85 s). The whole `.ci/run` took 22 min 53 s of
-wall time: 10 s of unit tests, 645 s for the spec check and 715 s for the faults check, which reruns the model bench
-six times for each of the two faults aimed at a model row, the loop bench at tt and the logic bench. That is nearly
-twice the 12 minutes aimed at here, and on a machine five times slower it would take about 1 h 55 min, although
-every run would stay within its time-out (40 minutes for a model or logic run, 45 for a loop run, 30 for the rest).
-The sign-off schedules its runs in the order of the rows in the locked limits, so the loop runs start last. This
-stands in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`.
+The extracted divider made the benches that contain it slower: every extracted finger and dummy is its own PSP
+instance (121 against 13 in the schematic). The vco bench went from about 150 s to 280 s and the loop's transistor
+run from about 110 to 135 CPU s. At tt the rest of a model run's CPU time is the noise budget (about 85 s). The
+whole `.ci/run` took 28 min 1 s of wall time: 14 s of unit tests, about 2 minutes for the divider's sign-off (its
+div bench 94 s), 755 s for the spec check and 808 s for the faults check, which reruns the model bench six times
+for each of the two faults aimed at a model row, the loop bench at tt and the logic bench. That is more than twice
+the 12 minutes aimed at here, and on a machine five times slower it would take about 2 h 20 min, although every run
+would stay within its time-out (40 minutes for a vco, model or logic run, 45 for a loop run, 30 for the rest;
+the vco bench's longest run would take about 24 minutes there). The sign-off schedules its runs in the order of
+the rows in the locked limits, so the loop runs start last. This stands in `signoff/pending` as ci_time, with the
+attempts in `doc/attempts.rst`.
 
 ## The loop bench
 
@@ -207,6 +229,36 @@ also runs two Icarus tests: a register test (reset values, unused addresses that
 values that act only while selected), which counts as one more case, and a reset test that counts every output still
 unknown after reset.
 
+## The drawn divider
+
+`layout/cml_div2.py` draws cml_div2 from the kit's PCells (nmos, rppd, cmim, ptap1) and its own wires, and writes
+`build/layout/cml_div2.gds`, which is never committed. `make layout` runs it, and `make layout-plot` draws
+`doc/plots/cml_div2_layout.png` from the GDS.
+
+![cml_div2 layout](doc/plots/cml_div2_layout.png)
+
+The master latch is on the left and the slave, mirrored, on the right. Each latch has three rows: clock switches,
+data pair and cross pair. The two devices of each row are interdigitated in units of two fingers around a shared
+drain (ABBABAAB for eight units, ABBA for the cross pair), with one dummy finger tied to VSS at each end. A
+substrate ring and tie rows surround every pair, and 2 um VDD and VSS straps run along the top and bottom. The
+coupling capacitors and the bias device sit below, with the clock ports on the capacitors' top plates. The P and N
+routes are mirrored and of equal length, and the extracted capacitances of each pair of nets agree within 0.1 fF.
+QP and QN run on Metal4 to the right edge. Every port is labelled on metal in the top cell, and so are MP and MN,
+which the loop benches set with `.ic`.
+
+In the extracted netlist (`signoff extract signoff/cmldiv.toml cml_div2`), the layout adds 13.6 to 13.8 fF to each latch output (QP, QN, MP, MN), 8 to 10 fF to each tail, 12.3 fF to each
+clock switch gate and 2.3 fF to each clock port. The top level's estimated 5 fF a side on the divider's outputs
+(D2P and D2N in `txpll_div`) was taken out, because the divider's own output routes now carry that load. The
+15 fF a side on CKP and CKN stays, for the buffer's run to the divider and the serialiser outside the cell.
+
+`signoff/cmldiv.toml` signs the divider off on its own: zero DRC errors in the kit's KLayout deck, an LVS match
+with `cells/cml_div2.spice`, the extracted netlist, and the row divider_range from the div bench at every corner.
+The div bench (`benches/div.sp`) drives vco_buf from two sines about VDD, 1.0 V differential peak through 200 ohm a
+side (below the top band's tank swing at every corner, and the tank's loss resistance), loads the divider with
+cml2cmos, and biases all three from the bias block. It sweeps the input from 2 to 12 GHz on a 0.5 GHz grid and
+refines each edge to 1/16 GHz. A point divides by exactly 2 when every output period of 16 measured cycles, after
+16 cycles of settling, lies within 1% of two input periods.
+
 ## Device stress
 
 The vco bench prints the largest terminal voltages that the tank swing puts on the pair, the varactors, the bank
@@ -256,11 +308,14 @@ You need the tools listed below on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp
 | `make loop` | runs the loop bench at typical and prints its lock, power and agreement rows (about 5 CPU minutes) |
 | `make loop-full CORNER=tt` | runs the whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes) |
 | `make model-include` | regenerates `model/typical.inc` from a model bench at tt |
-| `make test` | runs every unit test, then the whole sign-off `signoff run signoff/txpll.toml`, then prints `signoff/pending` |
+| `make layout` | draws the divider's layout into `build/layout/cml_div2.gds` (seconds) |
+| `make layout-plot` | draws the layout and its picture `doc/plots/cml_div2_layout.png` |
+| `make test` | runs every unit test, draws the layout, then runs the divider's sign-off `signoff run signoff/cmldiv.toml` and the whole sign-off `signoff run signoff/txpll.toml`, then prints `signoff/pending` |
 | `make plots` | makes the tuning, lock, model lock and phase noise plots in `doc/plots/` from fresh runs |
 
 `.ci/run` installs the Python packages (pytest, NumPy, SciPy, Matplotlib) and the Debian packages it needs, checks
-that ngspice, OpenVAF, Verilator, Icarus Verilog and signoff are on PATH, and then calls `make test`.
+that ngspice, OpenVAF, Verilator, Icarus Verilog, KLayout, Magic, Netgen and signoff are on PATH, and then calls
+`make test`.
 
 ## Sign-off
 
@@ -268,23 +323,25 @@ that ngspice, OpenVAF, Verilator, Icarus Verilog and signoff are on PATH, and th
 mismatch run for the static phase error, and holds each figure to the specification's locked limits in
 `signoff/txpll.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built
-yet, with its reason. `signoff/cmldiv.limits.toml` holds the drawn divider's locked row, which waits for its layout
-and its own configuration.
+yet, with its reason. `signoff/cmldiv.toml` signs off the drawn divider on its own, with its locked row in
+`signoff/cmldiv.limits.toml`.
 
-The sign-off also plants four faults, each in a copy of the project, and each must fail its row. One of them,
-the bias reference fault, is not caught and stands in `signoff/pending` as a listed miss.
+The sign-offs also plant five faults, each in a copy of the project, and each must fail its row or check. All
+five were caught in the clean-clone CI run.
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
-| `tests/faults/fault_pump_mirror.patch` | the pump's reference device drawn two units wide, so Icp is about half (bandwidth 1.93 to 2.35 MHz) | loop_bandwidth (model) |
-| `tests/faults/fault_pump_reference.patch` | the bias block's supply reference resistor drawn at half the filter's strip width, so every bias output loses half its supply share; not caught, because Kvco rises as Icp falls and the bandwidth stays at 2.62 to 2.81 MHz | loop_bandwidth (model) |
+| `tests/faults/fault_pump_mirror.patch` | the pump's reference device drawn two units wide, so Icp is about half (bandwidth 1.92 to 2.32 MHz) | loop_bandwidth (model) |
+| `tests/faults/fault_pump_reference.patch` | the bias block's supply reference resistor drawn at half the filter's strip width, so every bias output loses half its supply share; Kvco rises as Icp falls, so the bandwidth alone stays inside its row, but the starved extracted divider gives no FB at slow and the model bench there gives no figure | loop_bandwidth (model) |
 | `tests/faults/fault_divider_tap.patch` | the last TSPC stage clocked from the wrong tap, so FB is the oscillator divided by 16 | lock_typical (loop) |
 | `tests/faults/fault_logic_phase_window.patch` | the pulse-width check ANDs up and dn, so LOCK no longer needs the phase condition | logic_bench (logic) |
+| `tests/faults/fault_layout_cross_via.patch` | the layout script leaves out the via stack from a cross pair's upper gate strap to its output column, so the gates of xmxp and xsxp float on a strap of their own | lvs of `signoff/cmldiv.toml` |
 
 The benches are:
 
 | Bench | What it contains | Figures |
 |---|---|---|
+| div (`benches/div.sp`, in `signoff/cmldiv.toml`) | cml_div2 driven by vco_buf from a sine source at the tank's swing, loaded by cml2cmos, biased by the bias block, 2 to 12 GHz | fmax_ghz, fmin_ghz, power_mw |
 | vco (`benches/vco.sp`) | vco_core with its coils, vco_buf, cml_div2 as the divider load, 100 fF a side of output load, bias; every band at five control voltages | fmin_ghz, fmax_ghz, overlap_pct, reach_steps, kvco_mhz_per_v, vctrl_load_ff, stress_*_v |
 | pump (`benches/pump.sp`) | pfd, cp, cp_amp, lpf and bias, clocks through inverters | spe_ps (worst of 0.3 V, vdd/2, vdd - 0.3 V), overlap_ps, mismatch_pct |
 | vctrl_mon (`benches/vctrl_mon.sp`) | vctrl_mon with VCTRL ramped over the window and back through 18 kohm and the filter's MIM capacitor, outputs into the logic's synchroniser flip-flops; no row uses it, so the sign-off does not run it | vhigh_v, vlow_v, hysteresis, supply and VCTRL loading |
@@ -298,8 +355,9 @@ The vctrl_mon thresholds, from `signoff sim signoff/txpll.toml vctrl_mon` at eac
 
 ## Tools
 
-ngspice 45 with its XSPICE code models and vlnggen, OpenVAF, Verilator, Icarus Verilog, Python 3 with NumPy,
-SciPy, Matplotlib and pytest, GNU make, patch, and signoff. The kit's ngspice models are loaded from
+ngspice 45 with its XSPICE code models and vlnggen, OpenVAF, Verilator, Icarus Verilog, KLayout with the kit's
+PCells (the layout, and the kit's DRC deck), Magic and Netgen (extraction and LVS, run by signoff), Python 3 with
+NumPy, SciPy, Matplotlib and pytest, GNU make, patch, and signoff. The kit's ngspice models are loaded from
 `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice`. vlnggen's shim frees the Verilator context after setup, so the logic's
 build forces in a small header that keeps it, and builds with `--x-initial-edge` so that the logic resets at t = 0.
 
@@ -308,10 +366,11 @@ build forces in a small header that keeps it, and builds with `--x-initial-edge`
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level |
-| benches/ | ngspice decks of the vco, pump and vctrl_mon benches, and the vco bench's post script |
+| benches/ | ngspice decks of the vco, pump, vctrl_mon and div benches, and the vco bench's post script |
+| layout/ | the divider's layout script and its plot script |
 | rtl/ | the control logic, one module a file |
 | tb/ | the Icarus register and reset tests and an RTL testbench of the logic |
 | model/ | the loop and model benches, the model deck and its Verilog-A oscillator, the logic bench and its d_cosim wrapper, the noise budget, block measurements, measurement code and plots |
 | tests/ | unit tests, and in tests/faults/ the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | doc/ | design review, design failures and plots |
