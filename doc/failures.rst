@@ -266,6 +266,23 @@ Count tie read 256
    256, because a count of a fractional frequency depends on FB's phase at the window's start. The bands are now
    trimmed to whole counts, which read the same at any phase.
 
+Four windows passed a loop held 0.05% off
+   With the longest slow phase window (0.664 ns) the logic bench's case held_0.05_slow_window, on a manual band at
+   234.375 MHz, set LOCK at 3.98 us with four windows of qualification. A loop held off frequency carries its FB
+   edges across the window once from one side to the other, which at 0.05% off and a 127 ps overlap takes 251
+   control cycles, against the 128 of four windows. A run with the qualification lengthened to six windows (192
+   cycles), sized from the down pulses alone that a fast FB gives once it has slipped a cycle, locked at 4.53 us,
+   because the first pass after pump enable runs from up pulses through zero into down pulses. The qualification is
+   now nine windows (288 cycles). Eight rejected too, but with 10 cycles to spare. Each run was
+   ``python3 model/logic_bench.py --case held_0.05_slow_window`` on a copy of the tree with the window count changed.
+
+Slow window case held from the search
+   The first slow window case held the loop 0.05% off from the pump enable that follows the band search. There FB
+   started early, the detector gave down pulses alone, and the pass through the window lasted about 146 control
+   cycles, so four windows refused LOCK only because of where the window edges fell (with the hold 20 cycles later
+   they locked at 20.10 us). The case now runs on a manual band, where FB starts late, and checks that VCTRL runs
+   from the top of the control window to its bottom, so that the pass is the long one.
+
 Model corrected faster than the transistors
    With ideal switched currents the model left the settling run by 28% of the step. Within about 20 ps of zero skew
    the transistor detector and pump move 0.5 to 0.8 fC per ps of skew, against 0.1 fC/ps from Icp, because the order

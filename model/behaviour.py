@@ -437,10 +437,14 @@ def compile_oscillator(directory):
     return blocks.build_verilog_a(OSCILLATOR, directory, "vco.osdi")
 
 
-def build_logic(directory):
-    """Verilator library of the logic for d_cosim, built as the logic bench builds it."""
+def build_logic(directory, corner):
+    """Verilator library of the logic for d_cosim, built as the logic bench builds it.
+
+    The phase window is the shortest delay of the kit's cell at the corner,
+    because the model must show the lock time there.
+    """
     import logic_bench
-    logic_bench.build_logic(directory)
+    logic_bench.build_logic(directory, logic_bench.phase_window_ps(corner))
 
 
 def child_cpu():
@@ -670,7 +674,7 @@ def report(bench, drifts, ripple, start, blocks_cpu):
     """Run the model, again with the drift of the band it chose if that differs, and print its figures."""
     setup = bench.setup
     compile_oscillator(setup.directory)
-    build_logic(setup.directory)
+    build_logic(setup.directory, setup.corner)
     table, model_cpu = bench.run(drifts)
     result = bench.figures(table)
     if result["band"] != bench.band:
@@ -797,7 +801,7 @@ def run_typical(include=TYPICAL_INCLUDE, directory=TYPICAL_RUN):
     os.makedirs(directory, exist_ok=True)
     log(f"model from reset with {os.path.relpath(include, ROOT)}, {parameters['stop_time'] * 1e6:.0f} us")
     compile_oscillator(directory)
-    build_logic(directory)
+    build_logic(directory, "tt")
     table, cpu = run_model(directory, parameters, [f"copy of {os.path.relpath(include, ROOT)}"],
                            [(CTRL, CTRL_ENABLE | CTRL_AUTO_RECAL)])
     result = model_figures(parameters, table, parameters["stop_time"])

@@ -2,12 +2,14 @@
 
 `timescale 1ns / 1ps
 
-module txpll_ctrl_cosim (
+module txpll_ctrl_cosim #(
+    parameter int WINDOW_PS = 345
+) (
     input  logic [19:0] din,
     output logic [17:0] dout
 );
 
-    txpll_ctrl ctrl (
+    txpll_ctrl #(.WINDOW_PS(WINDOW_PS)) ctrl (
         .rst_n     (din[0]),
         .refck     (din[1]),
         .fbck      (din[2]),

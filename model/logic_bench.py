@@ -57,9 +57,32 @@ OUT_STEP = 2e-9
 LOCK_LIMIT = 20e-6
 OSCILLATOR_STOPPED_GHZ = 8.64
 
+# Phase window of the logic in ps, the rise delay (A to X) of the kit's delay
+# cell sg13g2_dlygate4sd3_1 by the IHP SG13G2 standard cell libraries
+# sg13g2_stdcell_typ_1p20V_25C, sg13g2_stdcell_slow_1p08V_125C and
+# sg13g2_stdcell_fast_1p32V_m40C (revision 0.1.3), at the fastest input edge
+# (18.6 ps) and loads of 1.0 and 23.4 fF: 0.345051 to 0.422955 ns typical,
+# 0.538184 to 0.66318 ns slow and 0.240402 to 0.290725 ns fast. The shortest
+# is rounded down and the longest up to the Verilog model's 1 ps.
+PHASE_WINDOW_PS = {"tt": (345, 423), "slow": (538, 664), "fast": (240, 291)}
+
 
 class BenchError(RuntimeError):
     pass
+
+
+def phase_window_ps(corner, longest=False):
+    """Phase window at a corner in ps, the shortest unless longest is set."""
+    if corner not in PHASE_WINDOW_PS:
+        raise BenchError(f"no phase window for corner {corner!r}")
+    shortest, longest_window = PHASE_WINDOW_PS[corner]
+    return longest_window if longest else shortest
+
+
+# Cases that must lock take the shortest window of their corner, and cases
+# that must not lock the longest. Most cases here must lock, and the typical
+# cases that must not lock are held 0.1% off or more, far outside either end.
+TYPICAL_WINDOW_PS = phase_window_ps("tt")
 
 
 # Parameter include
@@ -188,6 +211,7 @@ class Run:
         self.band = sum((table[f"v(b{bit})"] > vdd / 2).astype(int) << bit for bit in range(4))
         self.rdata = sum((table[f"v(rd{bit})"] > 0.5).astype(int) << bit for bit in range(8))
         self.vctrl = table["v(vctrl)"]
+        self.phase = table["v(phase)"]
 
         # STATUS is on the bus except while an access drives another address
         self.status_valid = np.ones_like(self.time, dtype=bool)
@@ -196,7 +220,7 @@ class Run:
 
     @classmethod
     def read(cls, path, vdd, other_spans=()):
-        names = ["time", "v(lock)", "v(force)", "v(icp1)", "v(icp0)", "v(vctrl)"]
+        names = ["time", "v(lock)", "v(force)", "v(icp1)", "v(icp0)", "v(vctrl)", "v(phase)"]
         names += [f"v(b{bit})" for bit in range(4)] + [f"v(rd{bit})" for bit in range(8)]
         return cls(measure.read_table(path, names), vdd, other_spans)
 
@@ -214,6 +238,13 @@ class Run:
         if index >= len(self.time):
             raise MeasureError(f"no sample at {when:.3e} s")
         return signal[index]
+
+    def slip(self, fref, start):
+        """FB cycles gained on REF from 'start' to the end of the run."""
+        if start >= self.time[-1]:
+            raise MeasureError(f"no samples after {start:.3e} s")
+        phase = np.interp([start, self.time[-1]], self.time, self.phase)
+        return float(phase[1] - phase[0] - fref * (self.time[-1] - start))
 
     def falls(self, signal, after=0.0):
         changes = np.flatnonzero(np.diff(signal.astype(int)) == -1) + 1
@@ -296,8 +327,10 @@ def check_loss(run, checks, start, deadline):
 # Cases
 
 class Case:
-    def __init__(self, name, fref, stop_time, check, writes=(), reads=(), stimulus=None, about=""):
+    def __init__(self, name, fref, stop_time, check, writes=(), reads=(), stimulus=None, about="",
+                 window=TYPICAL_WINDOW_PS):
         self.name = name
+        self.window = window
         self.fref = fref
         self.stop_time = stop_time
         self.check = check
@@ -313,6 +346,14 @@ def build_cases(parameters):
     def timing(fref):
         return Sequence(fref, delay)
 
+    def lock_stop(fref):
+        """End of a run that must lock within the limit, two windows after it."""
+        return LOCK_LIMIT + 2 * timing(fref).window
+
+    def search_stop(fref):
+        """End of a run that must end its first search in CAL_FAIL, four windows after a search of five trials."""
+        return timing(fref).pump_enable(5) + 4 * timing(fref).window
+
     cases = []
     typical = 225e6
     sequence = timing(typical)
@@ -321,11 +362,16 @@ def build_cases(parameters):
 
     # Lock at both ends of the reference range
     for fref in (225e6, 234.375e6):
-        cases.append(Case(f"lock_{fref / 1e6:g}", fref, 24e-6, lambda run, checks: check_locks(run, checks, LOCK_LIMIT),
-                          about="reset to lock within 20 us"))
+        cases.append(Case(f"lock_{fref / 1e6:g}", fref, lock_stop(fref),
+                          lambda run, checks: check_locks(run, checks, LOCK_LIMIT), about="reset to lock within 20 us"))
+
+    # Lock with the shortest fast window
+    cases.append(Case("lock_fast_window", typical, lock_stop(typical),
+                      lambda run, checks: check_locks(run, checks, LOCK_LIMIT), window=phase_window_ps("fast"),
+                      about="reset to lock within 20 us with the fast window"))
 
     # No band reaches 32 x 190 MHz
-    cases.append(Case("cal_fail_190", 190e6, 19e-6, lambda run, checks: check_cal_fail(run, checks),
+    cases.append(Case("cal_fail_190", 190e6, search_stop(190e6), lambda run, checks: check_cal_fail(run, checks),
                       about="CAL_FAIL, loop open"))
 
     # Band 0 just inside the margin, and beyond its reach by more than a count
@@ -337,12 +383,14 @@ def build_cases(parameters):
         if locked is not None:
             band = run.at(run.band, locked)
             checks.expect(band == 0, f"locked on band {band}, wanted 0")
-    cases.append(Case("band0_inside", inside, 24e-6, check_inside, about="band 0 reads 257.6 counts, locks"))
-    cases.append(Case("band0_beyond", beyond, 19e-6, lambda run, checks: check_cal_fail(run, checks),
+    cases.append(Case("band0_inside", inside, lock_stop(inside), check_inside,
+                      about="band 0 reads 257.6 counts, locks"))
+    cases.append(Case("band0_beyond", beyond, search_stop(beyond), lambda run, checks: check_cal_fail(run, checks),
                       about="band 0 reads 262 counts, CAL_FAIL"))
 
-    # Disturbances after lock start here
-    after_lock = 18e-6
+    # Disturbances start here, once the loop has had 16 windows from pump
+    # enable to acquire and qualify
+    after_lock = sequence.pump_enable() + 16 * sequence.window
 
     # Feedback stopped while locked
     cases.append(Case("fb_stopped_locked", typical, after_lock + 3e-6,
@@ -361,7 +409,7 @@ def build_cases(parameters):
         checks.expect(fb_counts[fb_trials[1]] > TARGET,
                       f"set-up: the second trial (band {fb_trials[1]}) keeps its bit with FB running")
         check_cal_fail(run, checks)
-    cases.append(Case("fb_stopped_search", fb_fref, 17e-6, check_fb_stopped_search,
+    cases.append(Case("fb_stopped_search", fb_fref, search_stop(fb_fref), check_fb_stopped_search,
                       stimulus={"stop_start": second_start + 20 * fb_timing.cycle, "stop_stop": second_end},
                       about="CAL_FAIL"))
 
@@ -370,14 +418,18 @@ def build_cases(parameters):
                       lambda run, checks: check_loss(run, checks, after_lock, after_lock + 2 * sequence.window + latency),
                       stimulus={"hold_ghz": OSCILLATOR_STOPPED_GHZ, "hold_start": after_lock, "hold_stop": 1.0},
                       about="FB near 270 MHz, LOCK falls"))
-    cases.append(Case("osc_stopped_search", typical, 16e-6, lambda run, checks: check_cal_fail(run, checks),
+    cases.append(Case("osc_stopped_search", typical, search_stop(typical),
+                      lambda run, checks: check_cal_fail(run, checks),
                       stimulus={"hold_ghz": OSCILLATOR_STOPPED_GHZ, "hold_start": sequence.search - 50e-9,
                                 "hold_stop": 1.0},
                       about="FB near 270 MHz from the search, CAL_FAIL"))
 
-    # Loop held off frequency from pump enable, with AUTO_RECAL
+    # Loop held off frequency from pump enable, with AUTO_RECAL. The run ends
+    # two windows after the second try's time-out, which comes at the latest
+    # after a search of five trials.
     pump = sequence.pump_enable()
     timeout = pump + TIMEOUT_WINDOWS * sequence.window
+    held_stop = timeout + (5 * TRIAL_CYCLES + 1) * sequence.cycle + (TIMEOUT_WINDOWS + 2) * sequence.window
     for share in (0.001, 0.003, 0.005):
         def check_held(run, checks):
             locked = run.first(run.lock)
@@ -397,9 +449,60 @@ def build_cases(parameters):
             tries = len(run.falls(run.force))
             checks.expect(tries == TRIES, f"{tries} tries before CAL_FAIL, wanted {TRIES}")
         held = DIVISION * typical * (1 + share) / 1e9
-        cases.append(Case(f"held_{share:.1%}_pump".replace("%", ""), typical, 36e-6, check_held, writes=auto_recal,
+        cases.append(Case(f"held_{share:.1%}_pump".replace("%", ""), typical, held_stop, check_held, writes=auto_recal,
                           stimulus={"hold_ghz": held, "hold_start": pump + 2 * sequence.cycle, "hold_stop": 1.0},
                           about=f"held {share:.1%} off from pump enable, AUTO_RECAL"))
+
+    # Loop held 0.05% off from pump enable with the longest slow window, on a
+    # manual band so that no search or centring move comes first. The count
+    # stays within a count through the qualification, so only the phase
+    # condition can refuse LOCK. FB starts late and the hold makes it fast, so
+    # the detector's up pulses shrink through zero into down pulses, the
+    # longest pass through the window that a held loop makes (later passes
+    # give down pulses alone). The run lasts until FB has gained one cycle and
+    # two windows on REF.
+    slow_fref = 234.375e6
+    vdd = parameters["vdd"]
+    slow_timing = timing(slow_fref)
+    slow_window = phase_window_ps("slow", longest=True)
+    slow_share = 0.0005
+    slow_counts = band_counts(parameters, slow_fref)
+    slow_band = min(range(16), key=lambda band: abs(slow_counts[band] - TARGET))
+    slow_pump = slow_timing.search
+    slow_hold = slow_pump + 2 * slow_timing.cycle
+    slow_timeout = slow_pump + TIMEOUT_WINDOWS * slow_timing.window
+    slip_wanted = 1 + 2 * slow_window * 1e-12 * slow_fref
+    slow_stop = slow_hold + slip_wanted / (slow_share * slow_fref) + 2 * slow_timing.window
+
+    def check_slow_window(run, checks):
+        slip = run.slip(slow_fref, slow_hold)
+        checks.note(f"FB gained {slip:.3f} cycles on REF under the hold, {slip_wanted:.3f} wanted")
+        checks.expect(slip >= slip_wanted, f"set-up: FB gained {slip:.3f} cycles, not a whole pass")
+        held = run.time >= slow_hold
+        high = run.first(held & (run.vctrl > vdd - 0.35))
+        low = run.first(held & (run.vctrl < 0.35), high or 0.0)
+        checks.note(f"VCTRL at the top at {us(high)}, at the bottom at {us(low)}")
+        checks.expect(high is not None and low is not None,
+                      "set-up: VCTRL did not run from the top of the window to its bottom, so the detector did not"
+                      " pass from up to down pulses")
+        locked = run.first(run.lock)
+        checks.expect(locked is None, f"LOCK at {us(locked)}")
+        released = run.first(~run.force, slow_pump - 10 * slow_timing.cycle)
+        checks.expect(released is not None and abs(released - slow_pump) < 4 * slow_timing.cycle,
+                      f"pump enabled at {us(released)}, due at {us(slow_pump)}")
+        if released is not None:
+            checks.expect(not np.any(run.force[run.time > released + 20e-9]), "loop opened again")
+        flagged = run.first(run.status(1))
+        checks.note(f"flag at {us(flagged)}, time-out due at {us(slow_timeout)}")
+        checks.expect(flagged is not None and abs(flagged - slow_timeout) < slow_timing.window,
+                      f"flag at {us(flagged)}, time-out due at {us(slow_timeout)}")
+    slow_written = slow_timing.clock_start + 40 * slow_timing.cycle
+    cases.append(Case("held_0.05_slow_window", slow_fref, slow_stop, check_slow_window,
+                      writes=[(slow_written, BAND, slow_band),
+                              (slow_written + 30 * slow_timing.cycle, CTRL, ENABLE | MANUAL_BAND)],
+                      stimulus={"hold_ghz": DIVISION * slow_fref * (1 + slow_share) / 1e9, "hold_start": slow_hold,
+                                "hold_stop": 1.0},
+                      window=slow_window, about="held 0.05% off on a manual band with the slow window, no LOCK"))
 
     # Loop held off frequency after lock. Two counts of slip, the window in
     # which they complete, and the synchroniser's latency.
@@ -504,7 +607,7 @@ def build_cases(parameters):
         checks.expect(picked == lower, f"band {picked} taken on the tie, wanted {lower}")
         check_centring(run, checks, tie_timing.pump_enable(), lower)
         check_locks(run, checks, LOCK_LIMIT)
-    cases.append(Case("count_tie", tie["fref"], 24e-6, check_tie,
+    cases.append(Case("count_tie", tie["fref"], lock_stop(tie["fref"]), check_tie,
                       reads=[(tie_timing.search, tie_timing.pump_enable() + 8 * tie_timing.cycle, COUNT_LO)],
                       stimulus=tie["stimulus"],
                       about=f"tie of bands {tie['band']} and {tie['band'] + 1}, then a centring move"))
@@ -532,7 +635,7 @@ def build_cases(parameters):
         checks.expect(picked == 0, f"band {picked} taken, wanted 0")
         check_centring(run, checks, fifth_timing.pump_enable(5), 0)
         check_locks(run, checks, LOCK_LIMIT)
-    cases.append(Case("fifth_window_centring", fifth_fref, 24e-6, check_fifth,
+    cases.append(Case("fifth_window_centring", fifth_fref, lock_stop(fifth_fref), check_fifth,
                       reads=[(fifth_timing.search, fifth_timing.pump_enable(5) + 8 * fifth_timing.cycle, COUNT_LO)],
                       stimulus=fifth_stimulus, about="five windows and a centring move within 20 us"))
 
@@ -626,24 +729,30 @@ template <> struct std::default_delete<VerilatedContext> {
 """
 
 
-def build_logic(directory):
-    """Verilator library for d_cosim, named after the wrapper."""
+def build_logic(directory, window_ps):
+    """Verilator library for d_cosim with a phase window in ps, named after the wrapper."""
     if not shutil.which("verilator"):
         raise BenchError("verilator not found")
+    if not (isinstance(window_ps, int) and 100 <= window_ps <= 2000):
+        raise BenchError(f"phase window {window_ps!r} ps is not a whole number from 100 to 2000")
+    os.makedirs(directory, exist_ok=True)
     if os.path.exists(os.path.join(directory, "inputs.h")):
         raise BenchError("inputs.h in the run folder would spoil the build")
     header = os.path.join(directory, "keep_context.h")
     with open(header, "w") as handle:
         handle.write(KEEP_CONTEXT)
+    library = os.path.join(directory, LIBRARY + ".so")
+    if os.path.exists(library):
+        os.remove(library)
 
     # vlnggen names the library after its first .v argument. The Verilator
     # model starts with every flop at 0, and --x-initial-edge turns that start
     # into the falling edge of the internal reset.
     shutil.copy(WRAPPER, os.path.join(directory, LIBRARY + ".v"))
     command = ["ngspice", "--", "vlnggen", "--timing", "--x-initial-edge", "-CFLAGS", "-include", "-CFLAGS", header,
-               "--top-module", LIBRARY, LIBRARY + ".v"] + rtl_sources()
+               f"-GWINDOW_PS={window_ps}", "--top-module", LIBRARY, LIBRARY + ".v"] + rtl_sources()
+    log(f"logic: building with a {window_ps} ps phase window")
     output = run_logged(command, directory, "logic_build")
-    library = os.path.join(directory, LIBRARY + ".so")
     # vlnggen exits 0 even when Verilator fails
     if "%Error" in output or not os.path.exists(library):
         raise BenchError("Verilator build failed, see logic_build.log")
@@ -681,7 +790,8 @@ def run_case(case, parameters, directory, library, oscillator):
         os.remove(link)
     os.symlink(library, link)
 
-    log(f"{case.name}: running, {case.fref / 1e6:.3f} MHz, {case.stop_time * 1e6:.0f} us ({case.about})")
+    log(f"{case.name}: running, {case.fref / 1e6:.3f} MHz, {case.stop_time * 1e6:.1f} us, {case.window} ps window"
+        f" ({case.about})")
     started = clock.time()
     # ngspice reads .spiceinit from SPICE_USERINIT_DIR when it is set, as under signoff
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
@@ -731,24 +841,29 @@ def main():
     register_errors = icarus_test(directory, REGISTER_TEST, "register", "register_errors")
     log(f"register test: {register_errors} errors")
 
-    log("building the logic and the oscillator")
     parameters = read_include(arguments.include)
-    library = build_logic(directory)
-    oscillator = build_oscillator(directory)
-
     cases = build_cases(parameters)
     if arguments.case:
         unknown = set(arguments.case) - {case.name for case in cases}
         if unknown:
             raise BenchError(f"no case {', '.join(sorted(unknown))}")
         cases = [case for case in cases if case.name in arguments.case]
+
+    # Build the logic once for each phase window in use
+    log("building the logic and the oscillator")
+    oscillator = build_oscillator(directory)
+    windows = sorted({case.window for case in cases})
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        builds = [pool.submit(build_logic, os.path.join(directory, f"logic_{window}ps"), window) for window in windows]
+        libraries = {window: build.result() for window, build in zip(windows, builds)}
     log(f"{len(cases)} cases in {arguments.workers} workers")
 
     # Longest runs first, so that the pool ends together
     cases.sort(key=lambda case: -case.stop_time)
     failures = ["registers"] if register_errors else []
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-        jobs = [(case, pool.submit(run_case, case, parameters, directory, library, oscillator)) for case in cases]
+        jobs = [(case, pool.submit(run_case, case, parameters, directory, libraries[case.window], oscillator))
+                for case in cases]
         for case, job in jobs:
             checks, wall, ran = job.result()
             for note in checks.notes:

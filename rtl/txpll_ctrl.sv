@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module txpll_ctrl (
+module txpll_ctrl #(
+    parameter int WINDOW_PS = 345
+) (
     input  logic       rst_n,
     input  logic       refck,
     input  logic       fbck,
@@ -23,12 +25,19 @@ module txpll_ctrl (
 );
 
     // Sequence timing in control cycles
-    localparam int START_CYCLES  = 112;   // 1.0 us at 112.5 MHz for bias and oscillator
-    localparam int SETTLE_CYCLES = 16;
-    localparam int SEARCH_CYCLES = 256;
-    localparam int TARGET        = 256;   // FB/2 edges in a search window, N = 32
-    localparam int WINDOW_CYCLES = 32;
-    localparam int LOCK_WINDOWS  = 4;
+    localparam int START_CYCLES   = 112;   // 1.0 us at 112.5 MHz for bias and oscillator
+    localparam int SETTLE_CYCLES  = 16;
+    localparam int SEARCH_CYCLES  = 256;
+    localparam int TARGET         = 256;   // FB/2 edges in a search window, N = 32
+    localparam int WINDOW_CYCLES  = 32;
+
+    // Lock qualification in windows. The centring move is decided after the
+    // first four. A loop held off frequency can carry its FB edges across the
+    // phase window from one side to the other once. At 0.05% off, 234.375 MHz
+    // and the longest slow window (0.66 ns less a 127 ps overlap) that takes
+    // 251 control cycles, so nine windows (288) are needed to refuse LOCK.
+    localparam int CENTRE_WINDOWS = 4;
+    localparam int LOCK_WINDOWS   = 9;
 
     localparam int COUNT_BITS = 10;
     localparam int ACC_BITS   = 12;
@@ -51,7 +60,7 @@ module txpll_ctrl (
     localparam logic [7:0] MARGIN_DEFAULT = 8'd2;
 
     // LOCK_CFG reset value, 20 windows of time-out and 2 tries. Acquisition
-    // from VMID and qualification take about 11 windows at 225 MHz.
+    // from VMID takes up to 7 windows at 225 MHz, and qualification 9.
     localparam logic [4:0] TIMEOUT_DEFAULT = 5'd20;
     localparam logic [2:0] TRIES_DEFAULT   = 3'd2;
 
@@ -116,7 +125,7 @@ module txpll_ctrl (
     logic       vctrl_above;
     logic       vctrl_below;
 
-    txpll_phase_check phase_check (
+    txpll_phase_check #(.WINDOW_PS(WINDOW_PS)) phase_check (
         .clk  (clk),
         .rst_n(reset_n),
         .up   (up),
@@ -206,7 +215,7 @@ module txpll_ctrl (
     logic [COUNT_BITS-1:0]       count_cleared;
     logic signed [ACC_BITS-1:0]  difference;
     logic signed [ACC_BITS-1:0]  anchor;
-    logic [2:0]                  streak;
+    logic [3:0]                  streak;
     logic                        phase_missed;
     logic                        centred;
     logic [4:0]                  windows_waited;
@@ -247,6 +256,13 @@ module txpll_ctrl (
     assign drift       = difference_next - anchor;
     assign window_end  = (cycle == 9'(WINDOW_CYCLES - 1));
     assign window_good = (drift >= -1) && (drift <= 1) && !phase_missed && !late;
+
+    // One band toward VMID, once, when the loop first qualifies away from it
+    logic centre_up;
+    logic centre_down;
+
+    assign centre_up   = !manual_band && !centred && vctrl_above && band_auto != 4'd15;
+    assign centre_down = !manual_band && !centred && vctrl_below && band_auto != 4'd0;
 
     // Sequencer
     always_ff @(posedge clk or negedge reset_n) begin
@@ -359,21 +375,17 @@ module txpll_ctrl (
                         difference     <= difference_next;
                         phase_missed   <= 1'b0;
                         windows_waited <= windows_waited + 5'(windows_waited != 5'd31);
-                        if (window_good && streak == 3'(LOCK_WINDOWS - 1)) begin
+                        if (window_good && streak == 4'(CENTRE_WINDOWS - 1) && (centre_up || centre_down)) begin
+                            streak         <= '0;
+                            anchor         <= difference_next;
+                            band_auto      <= centre_up ? band_auto + 1'b1 : band_auto - 1'b1;
+                            centred        <= 1'b1;
+                            windows_waited <= '0;
+                        end else if (window_good && streak == 4'(LOCK_WINDOWS - 1)) begin
                             streak <= '0;
                             anchor <= difference_next;
-                            if (!manual_band && !centred && vctrl_above && band_auto != 4'd15) begin
-                                band_auto      <= band_auto + 1'b1;
-                                centred        <= 1'b1;
-                                windows_waited <= '0;
-                            end else if (!manual_band && !centred && vctrl_below && band_auto != 4'd0) begin
-                                band_auto      <= band_auto - 1'b1;
-                                centred        <= 1'b1;
-                                windows_waited <= '0;
-                            end else begin
-                                tries <= '0;
-                                state <= LOCKED;
-                            end
+                            tries  <= '0;
+                            state  <= LOCKED;
                         end else begin
                             if (window_good) begin
                                 streak <= streak + 1'b1;

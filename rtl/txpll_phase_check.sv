@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module txpll_phase_check (
+module txpll_phase_check #(
+    parameter int WINDOW_PS = 345
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic up,
@@ -16,14 +18,14 @@ module txpll_phase_check (
     logic caught;
 
     // Delay up and dn by the phase window. In synthesis one kit delay cell
-    // each, 0.35 to 0.42 ns at typical, 0.54 to 0.66 ns at slow and 0.24 to
-    // 0.29 ns at fast (liberty, lightest loads). The flow must keep these
-    // instances and leave the two paths unconstrained. In simulation 0.4 ns.
+    // each, and WINDOW_PS is unused. The flow must keep these instances and
+    // leave the two paths unconstrained. In simulation a delay of WINDOW_PS,
+    // which the benches take from the cell's Liberty delay at their corner.
 `ifdef SYNTHESIS
     sg13g2_dlygate4sd3_1 up_delay (.A(up), .X(up_delayed));
     sg13g2_dlygate4sd3_1 dn_delay (.A(dn), .X(dn_delayed));
 `else
-    localparam realtime WINDOW = 0.4ns;
+    localparam realtime WINDOW = WINDOW_PS * 1ps;
 
     // Give each edge its own delayed assignment. In this form a pulse
     // shorter than the delay keeps both its edges in the Verilator model.

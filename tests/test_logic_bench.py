@@ -25,7 +25,7 @@ def table(time, lock=None, force=None, band=0, icp=1, rdata=None):
 
     band = level(band).astype(int)
     rdata = level(0 if rdata is None else rdata).astype(int)
-    columns = {"time": time, "v(vctrl)": zeros + 0.6,
+    columns = {"time": time, "v(vctrl)": zeros + 0.6, "v(phase)": zeros,
                "v(lock)": level(0 if lock is None else lock), "v(force)": level(0 if force is None else force),
                "v(icp1)": zeros + (icp >> 1 & 1), "v(icp0)": zeros + (icp & 1)}
     for bit in range(4):
@@ -37,6 +37,44 @@ def table(time, lock=None, force=None, band=0, icp=1, rdata=None):
 
 def step(time, at):
     return (time >= at).astype(float)
+
+
+# Phase window
+
+def test_phase_window_ends():
+    print("shortest and longest window at each corner")
+    assert bench.phase_window_ps("tt") == 345
+    assert bench.phase_window_ps("tt", longest=True) == 423
+    assert bench.phase_window_ps("slow", longest=True) == 664
+    assert bench.phase_window_ps("fast") == 240
+    for corner in ("tt", "slow", "fast"):
+        assert bench.phase_window_ps(corner) < bench.phase_window_ps(corner, longest=True)
+    assert bench.phase_window_ps("fast", longest=True) < bench.phase_window_ps("tt") \
+        < bench.phase_window_ps("tt", longest=True) < bench.phase_window_ps("slow")
+
+
+def test_phase_window_unknown_corner_fails():
+    print("window of a corner that has none")
+    for corner in ("nokit", "", None):
+        with pytest.raises(BenchError, match="no phase window"):
+            bench.phase_window_ps(corner)
+
+
+@pytest.mark.parametrize("window", [0.4, 400.0, 0, 20000, "345"])
+def test_build_refuses_garbled_window(tmp_path, window):
+    print("logic build with window", repr(window))
+    with pytest.raises(BenchError):
+        bench.build_logic(tmp_path, window)
+
+
+def test_cases_take_their_windows():
+    print("slow case on the longest slow window, fast case on the shortest fast one")
+    parameters = {"fref": 234.375e6, "vdd": 1.2, "division": 32, "ref_delay": 1e-9}
+    parameters.update({f"f{band}": 6.8e9 * 1.0105 ** band for band in range(16)})
+    windows = {case.name: case.window for case in bench.build_cases(parameters)}
+    assert windows["held_0.05_slow_window"] == 664
+    assert windows["lock_fast_window"] == 240
+    assert windows["lock_225"] == 345
 
 
 # Parameter include
@@ -190,6 +228,21 @@ def test_run_read_fails_on_missing_and_garbled(tmp_path):
     path.write_text("time v(lock)\n0 0\n1e-9 zz\n2e-9 1\n")
     with pytest.raises(MeasureError):
         bench.Run.read(path, VDD)
+
+
+def test_run_slip_known_answer():
+    print("FB 0.05% fast gains 0.5 cycle in 4.267 us at 234.375 MHz, and loses it when slow")
+    fref = 234.375e6
+    time = np.linspace(0, 6e-6, 6001)
+    for share, sign in ((5e-4, 1), (-5e-4, -1)):
+        columns = table(time)
+        columns["v(phase)"] = 3.0 + fref * (1 + share) * time
+        run = bench.Run(columns, VDD)
+        wanted = share * fref * (6e-6 - 1.733e-6)
+        assert run.slip(fref, 1.733e-6) == pytest.approx(wanted, rel=1e-6)
+        assert np.sign(run.slip(fref, 1.733e-6)) == sign
+    with pytest.raises(MeasureError):
+        run.slip(fref, 7e-6)
 
 
 # Case checks
