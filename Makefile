@@ -24,6 +24,17 @@ logic:
 	mkdir -p build
 	signoff sim signoff/txpll.toml logic --corner tt | tee build/logic.log
 
+# Control logic through the ORFS flow, DRC and timing at slow and fast (about 7 minutes on 2 cores)
+flow:
+	mkdir -p build
+	( signoff sim signoff/txpll.toml flow --corner tt; echo $$? > build/flow.status ) 2>&1 | tee build/flow.log
+	exit $$(cat build/flow.status)
+
+# Picture of the routed logic from the last make flow
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+flow-plot:
+	$(KLAYOUT_PYTHON) flow/plot.py
+
 # Closed loop at typical, the two runs of the sign-off and the model's step
 # signoff sim exits non-zero while a row of the bench is unmeasured, so the lock rows are read from its output.
 loop:
@@ -60,4 +71,4 @@ test:
 	signoff run signoff/txpll.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-.PHONY: all model-typical model-bench model-include logic loop loop-full plots layout layout-plot test
+.PHONY: all model-typical model-bench model-include logic flow flow-plot loop loop-full plots layout layout-plot test

@@ -283,6 +283,39 @@ Far-temperature point still settling
    At slow, 225 MHz, band 9 at -40 C and 0.84 V was still settling after 8 ns, and the fit failed, so the model gave
    no figure there. A point whose fit fails now runs once more for 16 ns.
 
+Logic flow
+----------
+
+Density rules in the block's DRC
+   The platform's KLayout deck found 10 violations in the first routed layout, all of them density rules: the global
+   Activ and Metal1 to Metal5 densities (Metal1 18%, Activ 23%, Metal2 20% against at least 35%) and the coverage of
+   every 800 um window of the chip. The block is 305 um square and sits inside the chip, whose own fill and density
+   check decide these rules, so the flow runs the same deck with its density switch off (``densityRules=false``),
+   as the kit's own DRC script does with ``--no_density``. Every other rule of the deck still runs.
+
+Register names in the constraints
+   The first SDC named the divider registers by the names that yosys gave them (``ctrl_clk$_DFF_PN0_``), which a
+   small RTL change renames. The dividers are now found by structure (the one register driving the ctrl_clk port,
+   and the one register clocked by fbck), and the SDC stops with an error when it finds none or several.
+
+Smaller die made routing slower
+   At 50% utilisation and a placement density of 0.65 the detailed router took 137 and 134 CPU s for its first two
+   iterations, against 109 and 99 s at 35% (iteration 0 left 715 violations against 667). The run was stopped, and
+   the flow keeps 35%.
+
+Cell padding made routing slower
+   One site of padding on each side of every cell, in global and detailed placement, left the router with 573
+   violations after its first iteration and one violation that took six more iterations to clear (10 in all), so
+   detailed routing took 499 CPU s against 418. The padding was dropped.
+
+Platform routing tracks
+   With the platform's own tracks (Metal2 at a 0.42 um pitch across a 0.48 um site), global routing alone took 538
+   CPU s, most of it in pin access, against 90 s with the tracks on the cell grid. The flow keeps its own tracks.
+
+Lower utilisation did not help either
+   At 25% utilisation and a placement density of 0.45 the router's first three iterations took 114, 103 and 102 CPU s,
+   and one last violation was still open after six more iterations. The run was stopped, and the flow keeps 35%.
+
 Planted faults
 --------------
 
