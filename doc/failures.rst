@@ -291,7 +291,8 @@ Density rules in the block's DRC
    Activ and Metal1 to Metal5 densities (Metal1 18%, Activ 23%, Metal2 20% against at least 35%) and the coverage of
    every 800 um window of the chip. The block is 305 um square and sits inside the chip, whose own fill and density
    check decide these rules, so the flow runs the same deck with its density switch off (``densityRules=false``),
-   as the kit's own DRC script does with ``--no_density``. Every other rule of the deck still runs.
+   as the kit's own DRC script does with ``--no_density``. Every other rule of the deck still runs. The kit's full
+   deck (``run_drc.py --no_density``, run once by hand outside the bench, 450 CPU s) found no violation either.
 
 Register names in the constraints
    The first SDC named the divider registers by the names that yosys gave them (``ctrl_clk$_DFF_PN0_``), which a

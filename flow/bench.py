@@ -27,6 +27,9 @@ WINDOW_CELLS = r"sg13g2_dly\w+"
 # A slack this large means that no path was timed.
 LARGEST_SLACK_NS = 1000.0
 
+# The platform's deck declares 61 rules without its density rules.
+FEWEST_RULES = 50
+
 
 class BenchError(Exception):
     pass
@@ -149,7 +152,7 @@ def main():
     routed = router_violations(read(LOGS / "5_2_route.log"))
     drc, rules = drc_violations(read(REPORTS / "6_drc.lyrdb"))
     progress(f"router violations {routed}, DRC violations {drc} over {rules} rules")
-    if rules < 50:
+    if rules < FEWEST_RULES:
         raise BenchError(f"the DRC report lists only {rules} rules, so the deck did not run whole")
 
     # Check the phase window cells
