@@ -156,3 +156,11 @@ def test_window_cells_missing_from_synthesis_fail():
     print("no window cell in synthesis")
     with pytest.raises(BenchError):
         bench.window_kept("module txpll_ctrl;\nendmodule\n", FINAL)
+
+
+# Missing reports
+
+def test_missing_report_fails(tmp_path):
+    print("a report that the flow did not write")
+    with pytest.raises(BenchError):
+        bench.read(tmp_path / "6_drc.lyrdb")
