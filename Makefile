@@ -48,6 +48,17 @@ loop-full:
 	signoff sim signoff/txpll.toml loop --corner $(CORNER) -D loop_run=full | tee build/loop_full_$(CORNER).log
 	grep -E "^row (lock_typical|lock_corners|power)," build/loop_full_$(CORNER).log
 
+# Bring-up program, and the oscillator and logic that it runs in the model
+bringup:
+	$(MAKE) -C bringup
+	$(PYTHON) bringup/prepare.py build/bringup/models
+
+# Bring-up cases in the typical model, logs in build/bringup (about 4 CPU minutes)
+bringup-runs: bringup
+	bringup/cases.sh
+
+.PHONY: bringup bringup-runs
+
 # Tuning, lock, model and phase noise plots from fresh runs
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib

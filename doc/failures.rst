@@ -362,3 +362,12 @@ Kick phase read during its overshoot
    A charge kick into the tank moves the phase by about 19% more than its final step for some 1.3 ns while the
    amplitude recovers. Read at once, the impulse sensitivity came out high, so each kick is read from 10 cycles
    after it and the kicks are 13 cycles apart.
+
+Bring-up
+--------
+
+Search count of the wrong band
+   The first version printed COUNT at the end of the band search as the chosen band's count. COUNT holds the
+   last window counted, and at 234.375 MHz that is band 11 (258) while the search chooses band 10 (typical
+   model, ``txpll_bringup --fref-mhz 234.375 --cycles 4000``). The program now calls it the last search window's
+   count, and reads BAND and COUNT again at LOCK, where COUNT is the lock window's 32 of 32.

@@ -90,11 +90,37 @@ BHOLD hold 0 v = {hold_ghz}*u(time - {hold_start})*u({hold_stop} - time)
 BSTOP stop 0 v = {vdd}*u(time - {stop_start})*u({stop_stop} - time)
 VDRIFT drift 0 pwl(0 0 {drift_t1} 0 {drift_t2} {drift_1} {drift_t3} {drift_1} {drift_t4} {drift_2} {drift_t5} {drift_2})
 
+.if (logic == 2)
+
+* Register bus from a host program (logic=2): external sources that libngspice asks the program for at each
+* step, and CTRL_CLK back to it as host_clk
+VHRST host_rst_n 0 dc 0 external
+VHWRITE host_write 0 dc 0 external
+VHA3 host_a3 0 dc 0 external
+VHA2 host_a2 0 dc 0 external
+VHA1 host_a1 0 dc 0 external
+VHA0 host_a0 0 dc 0 external
+VHD7 host_d7 0 dc 0 external
+VHD6 host_d6 0 dc 0 external
+VHD5 host_d5 0 dc 0 external
+VHD4 host_d4 0 dc 0 external
+VHD3 host_d3 0 dc 0 external
+VHD2 host_d2 0 dc 0 external
+VHD1 host_d1 0 dc 0 external
+VHD0 host_d0 0 dc 0 external
+AHOST [host_rst_n host_write host_a3 host_a2 host_a1 host_a0 host_d7 host_d6 host_d5 host_d4 host_d3 host_d2
++ host_d1 host_d0] [rst_n bus_write a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] clock_in
+AHOSTCLK [ctrl_clk] [host_clk] flag_level
+
+.endif
+
 .if (logic)
 
 * Control logic in Verilator, register bus from the vector file
+.if (logic == 1)
 ABUS [rst_n bus_write a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] bus_vectors
 .model bus_vectors d_source input_file="bus.vec"
+.endif
 * d_cosim takes each vector's bits MSB first: din[19:0] in, dout[17:0] out
 ACTRL [d7 d6 d5 d4 d3 d2 d1 d0 a3 a2 a1 a0 bus_write vlowd vhighd dnd upd fbd refd rst_n]
 + [r7 r6 r5 r4 r3 r2 r1 r0 lockd forced icp1d icp0d band3 band2 band1 band0 en_d ctrl_clk] logic
