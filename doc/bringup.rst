@@ -132,11 +132,12 @@ at 234.375 MHz prints, with the STATUS polls left out:
       0.142 us  STATUS 0x10  busy
      10.279 us  STATUS 0x04  cal_done
      10.305 us  band 10 chosen, last search window counted 258 against 256
-     11.645 us  LOCK, 11.628 us from reset release
-     11.670 us  band 10, count 32 in the last window of 32 control cycles (32 when on frequency)
+     13.283 us  STATUS 0x05  lock cal_done
+     13.283 us  LOCK, 13.266 us from reset release
+     13.309 us  band 10, count 32 in the last window of 32 control cycles (32 when on frequency)
 
-   result: locked, band 10, count 32 of 32, lock time 11.628 us from reset release, held to 17.067 us
-   cpu_s = 47.4
+   result: locked, band 10, count 32 of 32, lock time 13.266 us from reset release, held to 17.067 us
+   cpu_s = 31.2
 
 The last two lines are the verdict and the program's CPU time, ngspice included.
 
@@ -158,29 +159,28 @@ release to the STATUS poll that first shows LOCK. A run at 225 MHz here uses the
      - Result
    * - lock_234
      - ``--fref-mhz 234.375 --cycles 4000``
-     - Locked, band 10, count 32 of 32, lock time 11.628 us, held to 17.07 us (exit 0)
+     - Locked, band 10, count 32 of 32, lock time 13.266 us, held to 17.07 us (exit 0)
    * - lock_225
      - ``--fref-mhz 225 --cycles 3600``
-     - Locked, band 6, count 32 of 32, lock time 12.397 us, held to 16.00 us (exit 0)
+     - Locked, band 6, count 32 of 32, lock time 13.819 us, held to 16.00 us (exit 0)
    * - cal_fail_190
      - ``--fref-mhz 190 --cycles 3400``
      - CAL_FAIL 15.522 us after reset release. Band 0, the last search window counted 285 against 256 with a
        CAL_MARGIN of 2. The model's FORCE stayed high (pump off, VCTRL 0.600 V) and LOCK low for the 64
        control cycles watched (exit 3)
    * - reference_stop_234
-     - ``--fref-mhz 234.375 --cycles 4000 --stop-reference-after 3200``
-     - Locked at 11.628 us in band 10. The reference stopped at 13.65 us, and 8 reference periods later the
-       program reported CTRL_CLK stopped and treated it as loss of lock (exit 5). The model's LOCK was still high,
-       because the stopped logic cannot lower it.
+     - ``--fref-mhz 234.375 --cycles 4200 --stop-reference-after 3500``
+     - Locked at 13.266 us in band 10. The reference stopped 14.913 us after the reset release, and 8 reference
+       periods later the program reported CTRL_CLK stopped and treated it as loss of lock (exit 5). The model's
+       LOCK was still high, because the stopped logic cannot lower it.
    * - lock_216
      - ``--fref-mhz 216 --cycles 3600``
-     - Locked, band 2, count 32 of 32, lock time 12.913 us (exit 0)
+     - Locked, band 2, count 32 of 32, lock time 14.395 us (exit 0)
    * - lock_246
      - ``--fref-mhz 246 --cycles 4200``
-     - Locked, band 14, count 32 of 32, lock time 11.339 us (exit 0)
+     - Locked, band 14, count 32 of 32, lock time 12.639 us (exit 0)
 
-Each run took 27 to 49 CPU s on one thread (two runs of the set on this machine), and the six together with the
-builds take about 4 CPU minutes. The
+Each run took 28 to 55 CPU s on one thread, and the six together with the builds take about 4 CPU minutes. The
 unit test ``tests/test_bringup.py`` builds the program and the models and runs the 190 MHz case and a set of
 short error cases, in about 45 to 60 CPU s. The other cases are left to ``make bringup-runs`` for their CPU
 time. The program has not been run with a slow or fast include.

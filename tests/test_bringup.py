@@ -128,7 +128,7 @@ def test_no_ctrl_clk_fails(models, tmp_path):
 
 
 def test_cal_fail_at_190_mhz(models, tmp_path):
-    """No band reaches 32 x 190 MHz: CAL_FAIL, band 0, loop open (about 40 CPU s)."""
+    """No band reaches 32 x 190 MHz: CAL_FAIL, band 0, loop open (about 30 CPU s)."""
     status, stdout, _ = bringup(["--fref-mhz", "190", "--cycles", "3400"], models, tmp_path)
     assert status == EXIT_CAL_FAIL, stdout
     assert re.search(r"read  ID\s+0xA7", stdout)
