@@ -318,6 +318,7 @@ bool write_include(const std::string &path, const Include &include, const std::s
     output << "* Copy of " << source << "\n";
     for (const std::string &line : include.lines)
         output << line << "\n";
+    // ngspice takes the last definition of a parameter, so the overrides follow the copy
     output << "* Bring-up run: bus from the host program, this reference and run length\n";
     char text[160];
     for (const auto &entry : overrides) {
