@@ -7,9 +7,10 @@ CML divider range and power, driven by the oscillator buffer
 .include $ROOT/cells/cml2cmos.spice
 
 * Tank swing and source impedance
-* 1.0 V differential peak lies below the top band's swing at the top of the window on the vco bench (1.08 V slow,
-* 1.22 V tt, 1.35 V fast). Each side is fed through 200 ohm, the tank's loss at Q = 11 with 0.4 nH at 7.35 GHz.
-.param swing=1.0 rtank=200
+* 0.6 V differential peak lies below the smallest tank swing of any band and control point on the vco bench
+* (0.65 V slow, 1.01 V tt, 1.24 V fast). Each side is fed through 200 ohm, the tank's loss at Q = 11 with 0.4 nH
+* at 7.35 GHz.
+.param swing=0.6 rtank=200
 
 * Supplies, the divider's own apart
 vdiv vdiv 0 {vdd}

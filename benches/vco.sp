@@ -42,8 +42,12 @@ xdc2c ibc2c ibc2c 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xdamp ibamp ibamp 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdref iref iref 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* Ground returns of core and buffer, so that every bulk is a named node
+vssc vssc 0 0
+vssb vssb 0 0
+
 * Oscillator core with its tank and tail coils
-xcore vctrl b3 b2 b1 b0 en tp tn ts ibvco vddc 0 vco_core
+xcore vctrl b3 b2 b1 b0 en tp tn ts ibvco vddc vssc vco_core
 xlp vddc tp coil l=0.4n
 xln vddc tn coil l=0.4n
 xlt ts 0 coil l=0.6n
@@ -51,7 +55,7 @@ xwtp tp 0 cparasitic c=10f
 xwtn tn 0 cparasitic c=10f
 
 * Buffer, 100 fF output load a side and the divider
-xbuf tp tn ckp ckn ibbuf vddb 0 vco_buf
+xbuf tp tn ckp ckn ibbuf vddb vssb vco_buf
 xwp ckp 0 cparasitic c=15f
 xwn ckn 0 cparasitic c=15f
 xloadp ckp 0 cap_cmim w=8.1u l=8.1u
@@ -64,11 +68,13 @@ xdiv ckp ckn d2p d2n ibdiv vdda 0 cml_div2
 .control
 echo "vdd $&vdd_now" > vco_table.txt
 
-* Devices whose terminals see the tank swing, every bulk on VSS
-set groups = ( pair pair varactor varactor switch switch switch switch buffer buffer )
-set gates = ( xcore.gp xcore.gn xcore.vgp xcore.vgn xcore.s0 xcore.s1 xcore.s2 xcore.s3 tp tn )
-set drains = ( tp tn vctrl vctrl xcore.xp0 xcore.xp1 xcore.xp2 xcore.xp3 ckn ckp )
-set sources = ( xcore.cs xcore.cs vctrl vctrl xcore.xn0 xcore.xn1 xcore.xn2 xcore.xn3 xbuf.cs xbuf.cs )
+* Devices whose terminals see the tank swing, with their own bulk nodes
+set names = ( xcore.xm1 xcore.xm2 xcore.xvarp1 xcore.xvarp2 xcore.xvarp3 xcore.xvarp4 xcore.xvarp5 xcore.xvarp6 xcore.xvarn1 xcore.xvarn2 xcore.xvarn3 xcore.xvarn4 xcore.xvarn5 xcore.xvarn6 xcore.xs0 xcore.xs1 xcore.xs2 xcore.xs3 xbuf.xm1 xbuf.xm2 )
+set groups = ( pair pair varactor varactor varactor varactor varactor varactor varactor varactor varactor varactor varactor varactor switch switch switch switch buffer buffer )
+set gates = ( xcore.gp xcore.gn vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl xcore.s0 xcore.s1 xcore.s2 xcore.s3 xbuf.gp xbuf.gn )
+set drains = ( tp tn xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.xp0 xcore.xp1 xcore.xp2 xcore.xp3 ckn ckp )
+set sources = ( xcore.cs xcore.cs xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.xn0 xcore.xn1 xcore.xn2 xcore.xn3 xbuf.cs xbuf.cs )
+set bulks = ( vssc vssc xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn vssc vssc vssc vssc vssb vssb )
 
 * Terminal pairs, in the order vgs vgd vds vgb vdb vsb of the stress lines
 set plus = ( g g d g d s )
@@ -108,18 +114,18 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * Peak terminal voltages over the five control points
   * Each vector is deleted before it is formed again, so that a bad node name leaves its peak at -1 and the post
   * script fails, instead of measuring the previous device again.
-  foreach device 1 2 3 4 5 6 7 8 9 10
+  foreach device 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     let g = v($gates[$device])
     let d = v($drains[$device])
     let s = v($sources[$device])
-    let b = 0*g
+    let b = v($bulks[$device])
     foreach quantity 1 2 3 4 5 6
       unlet swing
       let swing = abs($plus[$quantity] - $minus[$quantity])
       let peak$quantity = -1
       meas tran peak$quantity max swing from=5e-9
     end
-    echo "stress $band $groups[$device] $&peak1 $&peak2 $&peak3 $&peak4 $&peak5 $&peak6" >> vco_table.txt
+    echo "stress $band $groups[$device] $names[$device] $&peak1 $&peak2 $&peak3 $&peak4 $&peak5 $&peak6" >> vco_table.txt
     unlet g d s b
   end
   destroy all

@@ -10,6 +10,13 @@ TARGET_HZ = 7.35e9
 TOLERANCE_V = 1e-3
 STRESS_GROUPS = ("pair", "varactor", "switch", "buffer")
 STRESS_TERMINALS = ("vgs", "vgd", "vds", "vgb", "vdb", "vsb")
+OXIDE_TERMINALS = ("vgs", "vgd", "vgb")
+
+# Every device whose terminals see the tank swing, and its group
+STRESS_DEVICES = {"xcore.xm1": "pair", "xcore.xm2": "pair",
+                  **{f"xcore.xvar{side}{cell}": "varactor" for side in "pn" for cell in range(1, 7)},
+                  "xcore.xs0": "switch", "xcore.xs1": "switch", "xcore.xs2": "switch", "xcore.xs3": "switch",
+                  "xbuf.xm1": "buffer", "xbuf.xm2": "buffer"}
 
 
 class TableError(Exception):
@@ -32,13 +39,14 @@ def read_table(path):
     loads = []
     power = None
     stress = []
+    swings = []
     with open(path) as table:
         for line_number, line in enumerate(table, 1):
             fields = line.split()
             if not fields or fields[0].startswith("#"):
                 continue
             kind, values = fields[0], fields[1:]
-            expected = {"vdd": 1, "freq": 4, "load": 2, "power": 2, "stress": 8}
+            expected = {"vdd": 1, "freq": 4, "load": 2, "power": 2, "stress": 9}
             if kind not in expected or len(values) != expected[kind]:
                 raise TableError(f"line {line_number}: cannot read '{line.strip()}'")
             if kind == "stress":
@@ -48,49 +56,61 @@ def read_table(path):
             if kind == "vdd":
                 vdd = values[0]
             elif kind == "freq":
-                band, vctrl, freq, _ = values
+                band, vctrl, freq, swing = values
                 if band != int(band) or not 0 <= band < BANDS:
                     raise TableError(f"line {line_number}: no band {band}")
                 if freq <= 0:
                     raise TableError(f"line {line_number}: failed frequency measurement in band {int(band)}")
+                if swing <= 0:
+                    raise TableError(f"line {line_number}: failed swing measurement in band {int(band)}")
                 curves.setdefault(int(band), []).append((vctrl, freq))
+                swings.append(swing)
             elif kind == "load":
                 loads.append(tuple(values))
             else:
                 power = values
-    return vdd, curves, loads, power, stress
+    return vdd, curves, loads, power, stress, swings
 
 
 def stress_line(values, line_number):
     band = number(values[0], line_number)
-    group = values[1]
+    group, device = values[1], values[2]
     if band != int(band) or not 0 <= band < BANDS:
         raise TableError(f"line {line_number}: no band {values[0]}")
-    if group not in STRESS_GROUPS:
-        raise TableError(f"line {line_number}: no device group '{group}'")
-    peaks = [number(text, line_number) for text in values[2:]]
+    if device not in STRESS_DEVICES:
+        raise TableError(f"line {line_number}: no device '{device}'")
+    if group != STRESS_DEVICES[device]:
+        raise TableError(f"line {line_number}: {device} is not in group '{group}'")
+    peaks = [number(text, line_number) for text in values[3:]]
 
     # A failed measure is preset to -1
     if min(peaks) < 0:
         raise TableError(f"line {line_number}: failed stress measurement in band {int(band)}")
-    return int(band), group, dict(zip(STRESS_TERMINALS, peaks))
+    return int(band), device, dict(zip(STRESS_TERMINALS, peaks))
 
 
 def stress_figures(stress):
-    """Peak terminal voltages of each device group over every band."""
-    seen = {(band, group) for band, group, _ in stress}
-    missing = [f"{group} in band {band}" for band in range(BANDS) for group in STRESS_GROUPS
-               if (band, group) not in seen]
+    """Peak terminal voltages of each device group, and the largest gate-oxide voltage, over every band."""
+    seen = {(band, device) for band, device, _ in stress}
+    missing = [f"{device} in band {band}" for band in range(BANDS) for device in STRESS_DEVICES
+               if (band, device) not in seen]
     if missing:
         raise TableError("no stress line for " + ", ".join(missing[:4]) + (" ..." if len(missing) > 4 else ""))
     result = {}
     for group in STRESS_GROUPS:
-        peaks = [values for _, name, values in stress if name == group]
+        peaks = [values for _, device, values in stress if STRESS_DEVICES[device] == group]
         for terminal in ("vgs", "vgd", "vds", "vgb"):
             result[f"stress_{group}_{terminal}_v"] = max(values[terminal] for values in peaks)
 
         # Either diffusion to the bulk, because the switch and the varactor run both ways
         result[f"stress_{group}_vdb_v"] = max(max(values["vdb"], values["vsb"]) for values in peaks)
+
+    # Name the worst gate-oxide voltage in the log
+    band, device, terminal, peak = max(((band, device, terminal, values[terminal])
+                                        for band, device, values in stress for terminal in OXIDE_TERMINALS),
+                                       key=lambda entry: entry[3])
+    print(f"largest gate-oxide voltage {peak:.3f} V: {terminal} of {device} in band {band}", file=sys.stderr)
+    result["stress_oxide_v"] = peak
     return result
 
 
@@ -109,7 +129,7 @@ def slope_at(points, index):
             + y2 * (x1 - x0) / ((x2 - x0) * (x2 - x1)))
 
 
-def figures(vdd, curves, loads, power, stress):
+def figures(vdd, curves, loads, power, stress, swings):
     if vdd is None:
         raise TableError("no vdd line")
     missing = [band for band in range(BANDS) if band not in curves]
@@ -194,6 +214,9 @@ def figures(vdd, curves, loads, power, stress):
         result["power_core_mw"] = power[0] * 1e3
         result["power_buf_mw"] = power[1] * 1e3
         result["power_mw"] = sum(power) * 1e3
+
+    # Least differential tank swing, peak, over every band and control point
+    result["swing_min_v"] = min(swings)
 
     result.update(stress_figures(stress))
     return result

@@ -78,6 +78,45 @@ Short varactor
    A 0.2 um varactor kept the swing up at slow but gave only 265 to 279 MHz/V, because its capacitance ratio is poor.
    The 0.3 um length was kept.
 
+Gate oxide over the limit
+   The first cut put 1.72 V (tt) to 1.83 V (fast) from gate to drain on the off bank switches, 1.79 to 1.91 V from
+   gate to substrate on the buffer's input pair, up to 1.75 V on the varactor gates and 1.69 V on the pair's gates
+   at fast, against 1.65 V. The switches' nodes now rest at vdd/2 while off, the buffer is AC-coupled with its own
+   gate bias, the varactor is a PMOS with its gate on VCTRL, and the pair's gates sit at 0.8 vdd. The largest
+   oxide voltage is now the pair's gate to bulk at fast (vco bench, every corner).
+
+Less tail current alone
+   Cutting the tail to 5 mA (tt, bands 0, 8 and 15) only brought the pair's and the varactors' gate to bulk to
+   1.58 V, because the largest swing is in band 15 with VCTRL high, where the varactor loads the tank least.
+   Kvco rose from 419 to 608 MHz/V and band 0 swung only 0.61 V at 0.3 V. Dropped.
+
+Smaller varactor coupling capacitor
+   With the NMOS varactor's gate fed through 1 pF instead of 4.5 pF, the gate still kept about 94% of the swing
+   and reached 1.63 V against the substrate at tt. 0.5 pF with a 78 um varactor gave 1.56 V at tt, which scales
+   to about 1.67 V at fast. The varactor was turned into a PMOS whose gate and well both stay inside the supply.
+
+Buffer starved at slow
+   With the buffer's gate bias at 0.75 vdd, the buffer's tail left saturation at slow and drew about 2.6 mA
+   instead of 4 mA. The bias is now 0.85 vdd, and the coupling capacitor passes only 70% of the swing, so the
+   gate stays at 1.51 V at fast.
+
+Varactor Q near 3
+   The kit's RF model gives every MOS instance a fixed 40 ohm gate resistance (rgo), so one 60 um varactor a
+   side had a Q near 3 at 7 GHz. The tank swing then fell by a fifth at low VCTRL, and band 0 at slow was still
+   growing 10 ns after its kick. Bigger bank switches (1.6 times) did not help. The varactor is now six cells a
+   side, each with its own gate contact, and the swing stays within 5% over the window.
+
+Pair gate bias at 0.8 vdd with the narrow pair
+   With the 72 um pair, lowering its gate bias to 0.8 vdd left the tail at 0.27 V at slow, and band 0 grew more
+   slowly than before. A 100 um pair on 560 fF keeps the tail out of triode at the same bias. Its negative
+   conductance at slow, band 0 and 0.3 V is 1.39 times the tank's loss, against 1.28 with the 72 um pair and
+   1.20 in the first cut (small-signal impedance across the tank, with and without EN).
+
+Well junction rejected by the sign-off
+   The n-well of the varactor was first modelled with the kit's deep n-well diode (ddnwpsub), which the sign-off
+   does not accept as a kit device, so the bench gave no figure. The kit's isolation box of the same outline,
+   with its inner diode shorted, now stands in for the well's junction.
+
 Dividers
 --------
 

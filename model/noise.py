@@ -58,7 +58,7 @@ SPECTRUM_POINTS_PER_DECADE = 10
 TANK_NODES = ["tp", "tn"]
 HELD_NODES = ["xcore.gp", "xcore.gn", "xcore.cs", "ts", "xcore.vgp", "xcore.vgn",
               "xcore.xp0", "xcore.xn0", "xcore.xp1", "xcore.xn1", "xcore.xp2", "xcore.xn2",
-              "xcore.xp3", "xcore.xn3", "ckp", "ckn", "xbuf.cs"]
+              "xcore.xp3", "xcore.xn3", "ckp", "ckn", "xbuf.gp", "xbuf.gn", "xbuf.cs"]
 
 SOURCES = ["oscillator", "pfd_pump", "filter_resistor", "dividers_reference_buffer", "bias_supply_kvco"]
 TITLES = {"oscillator": "Oscillator, high-passed by the loop",

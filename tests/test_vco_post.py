@@ -11,25 +11,38 @@ SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "vco_post.py")
 VOLTAGES = (0.3, 0.45, 0.6, 0.75, 0.9)
 
 # vgs vgd vds vgb vdb vsb of each device group
-STRESS = {"pair": (1.1, 1.2, 1.3, 1.6, 1.8, 0.6), "varactor": (1.2, 1.2, 0.0, 1.7, 0.9, 0.9),
-          "switch": (1.7, 1.8, 1.1, 0.1, 1.75, 1.7), "buffer": (1.4, 1.1, 0.8, 1.8, 1.2, 0.4)}
+STRESS = {"pair": (1.1, 1.2, 1.3, 1.6, 1.8, 0.6), "varactor": (1.2, 1.2, 0.0, 1.5, 0.9, 0.9),
+          "switch": (1.4, 1.55, 1.1, 0.1, 1.75, 1.7), "buffer": (1.4, 1.1, 0.8, 1.3, 1.2, 0.4)}
+DEVICES = {"xcore.xm1": "pair", "xcore.xm2": "pair",
+           "xcore.xvarp1": "varactor", "xcore.xvarp2": "varactor", "xcore.xvarp3": "varactor",
+           "xcore.xvarp4": "varactor", "xcore.xvarp5": "varactor", "xcore.xvarp6": "varactor",
+           "xcore.xvarn1": "varactor", "xcore.xvarn2": "varactor", "xcore.xvarn3": "varactor",
+           "xcore.xvarn4": "varactor", "xcore.xvarn5": "varactor", "xcore.xvarn6": "varactor",
+           "xcore.xs0": "switch", "xcore.xs1": "switch", "xcore.xs2": "switch", "xcore.xs3": "switch",
+           "xbuf.xm1": "buffer", "xbuf.xm2": "buffer"}
 
 
 def linear_band(band, vctrl, gain=400e6):
     return 6.8e9 + 80e6 * band + gain * (vctrl - 0.6)
 
 
-def steady_stress(band, group):
-    return STRESS[group]
+def steady_stress(band, device):
+    return STRESS[DEVICES[device]]
 
 
-def table_lines(curve=linear_band, loads=(100e-15, 150e-15), power=(6e-3, 5e-3), stress=steady_stress):
+def steady_swing(band, vctrl):
+    return 0.9
+
+
+def table_lines(curve=linear_band, loads=(100e-15, 150e-15), power=(6e-3, 5e-3), stress=steady_stress,
+                swing=steady_swing):
     lines = ["vdd 1.2"]
     for band in range(16):
         for vctrl in VOLTAGES:
-            lines.append(f"freq {band} {vctrl} {curve(band, vctrl):.9e} 0.9")
-        for group in STRESS:
-            lines.append(f"stress {band} {group} " + " ".join(f"{value:g}" for value in stress(band, group)))
+            lines.append(f"freq {band} {vctrl} {curve(band, vctrl):.9e} {swing(band, vctrl):g}")
+        for device, group in DEVICES.items():
+            lines.append(f"stress {band} {group} {device} "
+                         + " ".join(f"{value:g}" for value in stress(band, device)))
     lines.append(f"power {power[0]} {power[1]}")
     lines.append(f"load 0.3 {loads[0]}")
     lines.append(f"load 0.9 {loads[1]}")
@@ -73,16 +86,61 @@ def test_stress_peaks(tmp_path):
     assert values["stress_pair_vgb_v"] == pytest.approx(1.6)
     assert values["stress_pair_vdb_v"] == pytest.approx(1.8)
     assert values["stress_varactor_vds_v"] == 0
-    assert values["stress_switch_vgd_v"] == pytest.approx(1.8)
+    assert values["stress_switch_vgd_v"] == pytest.approx(1.55)
     assert values["stress_buffer_vgs_v"] == pytest.approx(1.4)
+
+
+def test_oxide_known_answer(tmp_path):
+    # The pair's 1.6 V gate to bulk is the largest oxide voltage; its 1.8 V drain to bulk is no oxide voltage
+    code, values = run(tmp_path, table_lines())
+    assert code == 0
+    assert values["stress_oxide_v"] == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("order", [("xbuf.xm2", "xcore.xs3"), ("xcore.xs3", "xbuf.xm2")])
+def test_oxide_worst_of_two_devices(tmp_path, order):
+    # One device's gate to bulk in band 3, another's gate to drain in band 12, each above the rest
+    def stress(band, device):
+        values = list(STRESS[DEVICES[device]])
+        if (band, device) == (3, order[0]):
+            values[3] = 1.72
+        if (band, device) == (12, order[1]):
+            values[1] = 1.66
+        return values
+    code, values = run(tmp_path, table_lines(stress=stress))
+    assert code == 0
+    assert values["stress_oxide_v"] == pytest.approx(1.72)
+
+
+@pytest.mark.parametrize("terminal", [0, 1, 3])
+def test_oxide_counts_every_gate_pair(tmp_path, terminal):
+    def stress(band, device):
+        values = list(STRESS[DEVICES[device]])
+        if (band, device) == (9, "xcore.xvarn4"):
+            values[terminal] = 1.7
+        return values
+    code, values = run(tmp_path, table_lines(stress=stress))
+    assert code == 0
+    assert values["stress_oxide_v"] == pytest.approx(1.7)
+
+
+def test_oxide_leaves_out_drain_and_bulk(tmp_path):
+    # Drain to source and drain to bulk above every gate pair
+    def stress(band, device):
+        values = list(STRESS[DEVICES[device]])
+        values[2], values[4], values[5] = 1.95, 1.9, 1.85
+        return values
+    code, values = run(tmp_path, table_lines(stress=stress))
+    assert code == 0
+    assert values["stress_oxide_v"] == pytest.approx(1.6)
 
 
 @pytest.mark.parametrize("worst", [2, 12])
 def test_stress_peak_from_any_band(tmp_path, worst):
     # Raise one band's pair above the rest, and another band's a little less
-    def stress(band, group):
-        values = list(STRESS[group])
-        if group == "pair" and band in (worst, 14 - worst):
+    def stress(band, device):
+        values = list(STRESS[DEVICES[device]])
+        if DEVICES[device] == "pair" and band in (worst, 14 - worst):
             values[2] = 1.9 if band == worst else 1.5
         return values
     code, values = run(tmp_path, table_lines(stress=stress))
@@ -93,9 +151,9 @@ def test_stress_peak_from_any_band(tmp_path, worst):
 
 @pytest.mark.parametrize("diffusions", [(1.75, 1.95), (1.95, 1.75)])
 def test_stress_either_diffusion(tmp_path, diffusions):
-    def stress(band, group):
-        values = list(STRESS[group])
-        if group == "switch":
+    def stress(band, device):
+        values = list(STRESS[DEVICES[device]])
+        if DEVICES[device] == "switch":
             values[4:6] = diffusions
         return values
     code, values = run(tmp_path, table_lines(stress=stress))
@@ -193,20 +251,41 @@ def test_negative_load_fails(tmp_path):
     assert code != 0
 
 
-def test_missing_stress_group_fails(tmp_path):
-    lines = [line for line in table_lines() if line != "stress 9 switch 1.7 1.8 1.1 0.1 1.75 1.7"]
+@pytest.mark.parametrize("device", ["xcore.xs2", "xbuf.xm1"])
+def test_missing_stress_line_fails(tmp_path, device):
+    lines = [line for line in table_lines() if not line.startswith(f"stress 9 {DEVICES[device]} {device} ")]
     assert len(lines) == len(table_lines()) - 1
     code, values = run(tmp_path, lines)
     assert code != 0
     assert values == {}
 
 
-@pytest.mark.parametrize("bad", ["stress 4 pair 1.1 1.2 -1 1.6 1.8 0.6", "stress 4 pair 1.1 1.2 1.3 1.6 1.8",
-                                 "stress 4 tail 1.1 1.2 1.3 1.6 1.8 0.6", "stress 16 pair 1.1 1.2 1.3 1.6 1.8 0.6",
-                                 "stress 4 pair 1.1 1.2 x 1.6 1.8 0.6"])
+@pytest.mark.parametrize("bad", ["stress 4 pair xcore.xm1 1.1 1.2 -1 1.6 1.8 0.6",
+                                 "stress 4 pair xcore.xm1 1.1 1.2 1.3 1.6 1.8",
+                                 "stress 4 tail xcore.xtail 1.1 1.2 1.3 1.6 1.8 0.6",
+                                 "stress 4 switch xcore.xm1 1.1 1.2 1.3 1.6 1.8 0.6",
+                                 "stress 16 pair xcore.xm1 1.1 1.2 1.3 1.6 1.8 0.6",
+                                 "stress 4 pair xcore.xm1 1.1 1.2 x 1.6 1.8 0.6",
+                                 "stress 4 pair 1.1 1.2 1.3 1.6 1.8 0.6"])
 def test_bad_stress_line_fails(tmp_path, bad):
     lines = table_lines()
     lines.append(bad)
+    code, values = run(tmp_path, lines)
+    assert code != 0
+    assert values == {}
+
+
+def test_least_swing(tmp_path):
+    def swing(band, vctrl):
+        return 0.8 + 0.02 * band + 0.1 * vctrl - (0.2 if (band, vctrl) == (6, 0.45) else 0)
+    code, values = run(tmp_path, table_lines(swing=swing))
+    assert code == 0
+    assert values["swing_min_v"] == pytest.approx(0.765, abs=1e-6)
+
+
+def test_failed_swing_fails(tmp_path):
+    lines = table_lines()
+    lines[point_line(lines, 5, 0.75)] = f"freq 5 0.75 {linear_band(5, 0.75):.9e} 0"
     code, values = run(tmp_path, lines)
     assert code != 0
     assert values == {}
