@@ -69,12 +69,12 @@ xdiv ckp ckn d2p d2n ibdiv vdda 0 cml_div2
 echo "vdd $&vdd_now" > vco_table.txt
 
 * Devices whose terminals see the tank swing, with their own bulk nodes
-set names = ( xcore.xm1 xcore.xm2 xcore.xvarp1 xcore.xvarp2 xcore.xvarp3 xcore.xvarp4 xcore.xvarp5 xcore.xvarp6 xcore.xvarn1 xcore.xvarn2 xcore.xvarn3 xcore.xvarn4 xcore.xvarn5 xcore.xvarn6 xcore.xs0 xcore.xs1 xcore.xs2 xcore.xs3 xbuf.xm1 xbuf.xm2 )
-set groups = ( pair pair varactor varactor varactor varactor varactor varactor varactor varactor varactor varactor varactor varactor switch switch switch switch buffer buffer )
-set gates = ( xcore.gp xcore.gn vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl xcore.s0 xcore.s1 xcore.s2 xcore.s3 xbuf.gp xbuf.gn )
-set drains = ( tp tn xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.xp0 xcore.xp1 xcore.xp2 xcore.xp3 ckn ckp )
-set sources = ( xcore.cs xcore.cs xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.xn0 xcore.xn1 xcore.xn2 xcore.xn3 xbuf.cs xbuf.cs )
-set bulks = ( vssc vssc xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn vssc vssc vssc vssc vssb vssb )
+set names = ( xcore.xm1 xcore.xm2 xcore.xvarp1 xcore.xvarp2 xcore.xvarp3 xcore.xvarp4 xcore.xvarp5 xcore.xvarn1 xcore.xvarn2 xcore.xvarn3 xcore.xvarn4 xcore.xvarn5 xcore.xs0 xcore.xs1 xcore.xs2 xcore.xs3 xbuf.xm1 xbuf.xm2 )
+set groups = ( pair pair varactor varactor varactor varactor varactor varactor varactor varactor varactor varactor switch switch switch switch buffer buffer )
+set gates = ( xcore.gp xcore.gn vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl xcore.s0 xcore.s1 xcore.s2 xcore.s3 xbuf.gp xbuf.gn )
+set drains = ( tp tn xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.xp0 xcore.xp1 xcore.xp2 xcore.xp3 ckn ckp )
+set sources = ( xcore.cs xcore.cs xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.xn0 xcore.xn1 xcore.xn2 xcore.xn3 xbuf.cs xbuf.cs )
+set bulks = ( vssc vssc xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn vssc vssc vssc vssc vssb vssb )
 
 * Terminal pairs, in the order vgs vgd vds vgb vdb vsb of the stress lines
 set plus = ( g g d g d s )
@@ -114,7 +114,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * Peak terminal voltages over the five control points
   * Each vector is deleted before it is formed again, so that a bad node name leaves its peak at -1 and the post
   * script fails, instead of measuring the previous device again.
-  foreach device 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  foreach device 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
     let g = v($gates[$device])
     let d = v($drains[$device])
     let s = v($sources[$device])

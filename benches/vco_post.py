@@ -14,7 +14,7 @@ OXIDE_TERMINALS = ("vgs", "vgd", "vgb")
 
 # Every device whose terminals see the tank swing, and its group
 STRESS_DEVICES = {"xcore.xm1": "pair", "xcore.xm2": "pair",
-                  **{f"xcore.xvar{side}{cell}": "varactor" for side in "pn" for cell in range(1, 7)},
+                  **{f"xcore.xvar{side}{cell}": "varactor" for side in "pn" for cell in range(1, 6)},
                   "xcore.xs0": "switch", "xcore.xs1": "switch", "xcore.xs2": "switch", "xcore.xs3": "switch",
                   "xbuf.xm1": "buffer", "xbuf.xm2": "buffer"}
 

@@ -35,23 +35,21 @@ xrgn VB GN VSS rppd w=0.5u l=9.5u b=0 ; matches xrgp
 * PMOS in an n-well tied to source and drain, biased at VV through 10 kohm, with the gates on VCTRL.
 * Gate and bulk both stay inside the supply, and VCTRL - VV crosses the threshold near VMID.
 * The kit's RF model puts a fixed 40 ohm (rgo) in series with every gate, so one wide device would
-* have a Q near 3. Six cells, each with its own gate contact, keep the tank's swing flat over VCTRL.
-xvarp1 VGP VCTRL VGP VGP sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; 0.3 um for the C ratio, six cells for Kvco near 400 MHz/V
-xvarp2 VGP VCTRL VGP VGP sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
-xvarp3 VGP VCTRL VGP VGP sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
-xvarp4 VGP VCTRL VGP VGP sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
-xvarp5 VGP VCTRL VGP VGP sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
-xvarp6 VGP VCTRL VGP VGP sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
-xvarn1 VGN VCTRL VGN VGN sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
-xvarn2 VGN VCTRL VGN VGN sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
-xvarn3 VGN VCTRL VGN VGN sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
-xvarn4 VGN VCTRL VGN VGN sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
-xvarn5 VGN VCTRL VGN VGN sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
-xvarn6 VGN VCTRL VGN VGN sg13_lv_pmos w=9.5u l=0.3u ng=5 as=2.09p ad=2.09p ps=13.6u pd=13.6u rfmode=1 ; as xvarp1
+* have a Q near 3. Five cells, each with its own gate contact, keep the tank's swing flat over VCTRL.
+xvarp1 VGP VCTRL VGP VGP sg13_lv_pmos w=9u l=0.3u ng=5 as=1.98p ad=1.98p ps=13u pd=13u rfmode=1 ; 0.3 um for the C ratio, five cells for Kvco near 400 MHz/V
+xvarp2 VGP VCTRL VGP VGP sg13_lv_pmos w=9u l=0.3u ng=5 as=1.98p ad=1.98p ps=13u pd=13u rfmode=1 ; as xvarp1
+xvarp3 VGP VCTRL VGP VGP sg13_lv_pmos w=9u l=0.3u ng=5 as=1.98p ad=1.98p ps=13u pd=13u rfmode=1 ; as xvarp1
+xvarp4 VGP VCTRL VGP VGP sg13_lv_pmos w=9u l=0.3u ng=5 as=1.98p ad=1.98p ps=13u pd=13u rfmode=1 ; as xvarp1
+xvarp5 VGP VCTRL VGP VGP sg13_lv_pmos w=9u l=0.3u ng=5 as=1.98p ad=1.98p ps=13u pd=13u rfmode=1 ; as xvarp1
+xvarn1 VGN VCTRL VGN VGN sg13_lv_pmos w=9u l=0.3u ng=5 as=1.98p ad=1.98p ps=13u pd=13u rfmode=1 ; as xvarp1
+xvarn2 VGN VCTRL VGN VGN sg13_lv_pmos w=9u l=0.3u ng=5 as=1.98p ad=1.98p ps=13u pd=13u rfmode=1 ; as xvarp1
+xvarn3 VGN VCTRL VGN VGN sg13_lv_pmos w=9u l=0.3u ng=5 as=1.98p ad=1.98p ps=13u pd=13u rfmode=1 ; as xvarp1
+xvarn4 VGN VCTRL VGN VGN sg13_lv_pmos w=9u l=0.3u ng=5 as=1.98p ad=1.98p ps=13u pd=13u rfmode=1 ; as xvarp1
+xvarn5 VGN VCTRL VGN VGN sg13_lv_pmos w=9u l=0.3u ng=5 as=1.98p ad=1.98p ps=13u pd=13u rfmode=1 ; as xvarp1
 xwvp VGP VGP VSS isolbox l=25u w=3.5u ; n-well to substrate, estimated by the kit's isolation box of the same outline with its inner diode shorted
 xwvn VGN VGN VSS isolbox l=25u w=3.5u ; matches xwvp
-xcvp TP VGP cap_cmim w=27.7u l=27.7u ; 1.15 pF, large against the varactor cells
-xcvn TN VGN cap_cmim w=27.7u l=27.7u ; matches xcvp
+xcvp TP VGP cap_cmim w=55u l=55u ; 4.5 pF, 25 times the varactor, so VCTRL moves the well by only 4% and the gain settles in 50 ns
+xcvn TN VGN cap_cmim w=55u l=55u ; matches xcvp
 xrvp VV VGP VSS rppd w=0.5u l=19.3u b=0 ; 10 kohm, costs the tank 2% of its Q
 xrvn VV VGN VSS rppd w=0.5u l=19.3u b=0 ; matches xrvp
 

@@ -112,6 +112,13 @@ Pair gate bias at 0.8 vdd with the narrow pair
    conductance at slow, band 0 and 0.3 V is 1.39 times the tank's loss, against 1.28 with the 72 um pair and
    1.20 in the first cut (small-signal impedance across the tank, with and without EN).
 
+Varactor well on a small capacitor
+   With the PMOS wells fed from the tank through 1.15 pF, a step on VCTRL first moved each well by about 15% of the
+   step, and the gain recovered only as the well settled through its 10 kohm bias (14 ns). The transistor loop
+   then strayed further from the model (model_agreement 18.7% at tt, against 13.4% in the first cut, and the
+   settling run 9.8% from the transistor run against 5.6%). 4.5 pF, as the first cut had, moves the well by 4%,
+   and five cells instead of six keep Kvco near 400 MHz/V.
+
 Well junction rejected by the sign-off
    The n-well of the varactor was first modelled with the kit's deep n-well diode (ddnwpsub), which the sign-off
    does not accept as a kit device, so the bench gave no figure. The kit's isolation box of the same outline,

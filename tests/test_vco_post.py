@@ -15,9 +15,9 @@ STRESS = {"pair": (1.1, 1.2, 1.3, 1.6, 1.8, 0.6), "varactor": (1.2, 1.2, 0.0, 1.
           "switch": (1.4, 1.55, 1.1, 0.1, 1.75, 1.7), "buffer": (1.4, 1.1, 0.8, 1.3, 1.2, 0.4)}
 DEVICES = {"xcore.xm1": "pair", "xcore.xm2": "pair",
            "xcore.xvarp1": "varactor", "xcore.xvarp2": "varactor", "xcore.xvarp3": "varactor",
-           "xcore.xvarp4": "varactor", "xcore.xvarp5": "varactor", "xcore.xvarp6": "varactor",
+           "xcore.xvarp4": "varactor", "xcore.xvarp5": "varactor",
            "xcore.xvarn1": "varactor", "xcore.xvarn2": "varactor", "xcore.xvarn3": "varactor",
-           "xcore.xvarn4": "varactor", "xcore.xvarn5": "varactor", "xcore.xvarn6": "varactor",
+           "xcore.xvarn4": "varactor", "xcore.xvarn5": "varactor",
            "xcore.xs0": "switch", "xcore.xs1": "switch", "xcore.xs2": "switch", "xcore.xs3": "switch",
            "xbuf.xm1": "buffer", "xbuf.xm2": "buffer"}
 
