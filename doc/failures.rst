@@ -97,14 +97,14 @@ Smaller varactor coupling capacitor
 
 Buffer starved at slow
    With the buffer's gate bias at 0.75 vdd, the buffer's tail left saturation at slow and drew about 2.6 mA
-   instead of 4 mA. The bias is now 0.85 vdd, and the coupling capacitor passes only 70% of the swing, so the
-   gate stays at 1.51 V at fast.
+   instead of 4 mA. The bias is now 0.85 vdd, and the coupling capacitor passes about two thirds of the
+   swing, so the gate stays at 1.51 V at fast.
 
 Varactor Q near 3
    The kit's RF model gives every MOS instance a fixed 40 ohm gate resistance (rgo), so one 60 um varactor a
    side had a Q near 3 at 7 GHz. The tank swing then fell by a fifth at low VCTRL, and band 0 at slow was still
-   growing 10 ns after its kick. Bigger bank switches (1.6 times) did not help. The varactor is now six cells a
-   side, each with its own gate contact, and the swing stays within 5% over the window.
+   growing 10 ns after its kick. Bigger bank switches (1.6 times) did not help. The varactor is now made of
+   small cells, each with its own gate contact, and the swing stays within 5% over the window.
 
 Pair gate bias at 0.8 vdd with the narrow pair
    With the 72 um pair, lowering its gate bias to 0.8 vdd left the tail at 0.27 V at slow, and band 0 grew more
