@@ -283,6 +283,16 @@ Far-temperature point still settling
    At slow, 225 MHz, band 9 at -40 C and 0.84 V was still settling after 8 ns, and the fit failed, so the model gave
    no figure there. A point whose fit fails now runs once more for 16 ns.
 
+Model
+-----
+
+Model pump three times softer than the transistors near lock
+   A scan of the model's own detector and pump, VCTRL held, moved 0.27 fC per ps of skew about its zero charge,
+   against 0.84 fC/ps from the transistors at tt (0.62 V, 234.375 MHz) and the 0.66 fC/ps that its charge packet was
+   fitted to. The packet went through the pump's switch bridge with 20 ps edges, so a lead of a few picoseconds
+   delivered only a sliver of it. The packet now has 1 ps edges and its current is fitted to the slope measured over
+   +-5 ps about the transistors' zero-charge skew, and the bench scans the model's pump against that slope.
+
 Planted faults
 --------------
 

@@ -14,6 +14,7 @@ import measure  # noqa: E402
 from blocks import ROOT, SimulationError, log  # noqa: E402
 
 DECK = os.path.join(ROOT, "model", "txpll_model.sp")
+PUMP_MODEL = os.path.join(ROOT, "model", "txpll_pump.sp")
 OSCILLATOR = os.path.join(ROOT, "model", "vco.va")
 INCLUDE = "txpll_model.inc"
 TABLE = "model.txt"
@@ -21,6 +22,7 @@ TABLE = "model.txt"
 # Model edges and steps
 REFERENCE_EDGE = 1e-12
 PUMP_EDGE = 20e-12
+KICK_EDGE = 1e-12
 FB_RISE = 30e-12
 OUTPUT_STEPS_PER_CYCLE = 16
 MAX_STEPS_PER_CYCLE = 20
@@ -36,6 +38,11 @@ FORCE_RON = 1e3
 PUMP_POINTS = 3
 ICP_SCALE = [0.75, 1.0, 1.25, 1.5]
 ICP_DEFAULT = 1
+
+# Check of the model's detector and pump against the transistors' charge
+# scan, at 1 ps steps because a 5 ps lead must be resolved
+PUMP_CHECK = "pump_check"
+PUMP_CHECK_STEP = 1e-12
 
 # Register bus
 CTRL = 0x0
@@ -292,15 +299,35 @@ def model_figures(parameters, table, stop):
         + (f"{lock * 1e6:.2f} us after reset" if lock is not None else "not reached with the phase settled")
         + f", VCTRL {vctrl:.4f} V, ICP code {icp_code}")
 
-    # Loop equations at the lock point, with the ICP code that the logic set
+    loop = loop_figures(parameters, icp_code, band, vctrl)
+    return dict(loop, band=band, sequence=sequence, icp_code=icp_code, lock=lock, vctrl=vctrl, edges=edges,
+                error=error)
+
+
+def loop_figures(parameters, icp_code, band, vctrl):
+    """The loop's equations at the lock point, for the ICP code that the logic set and for every code.
+
+    The detector and pump's gain is the long-pulse current of the code times
+    the slope's share of it, measured at the lock point.
+    """
     icp = float(include_pump(parameters, icp_code, vctrl))
     kvco = float(include_curve(parameters, band).slope(vctrl))
     c2_total = parameters["c2"] + parameters["cload"]
-    bandwidth, margin = crossover(icp, parameters["r_filter"], parameters["c1"], c2_total, kvco,
-                                  parameters["division"])
-    return {"band": band, "sequence": sequence, "icp_code": icp_code, "lock": lock, "vctrl": vctrl,
-            "icp": icp, "kvco": kvco, "c2_total": c2_total, "bandwidth": bandwidth, "margin": margin,
-            "edges": edges, "error": error}
+    ratio = gain_ratio(parameters)
+    loop = (parameters["r_filter"], parameters["c1"], c2_total, kvco, parameters["division"])
+    bandwidth, margin = crossover(icp * ratio, *loop)
+    codes = [crossover(float(include_pump(parameters, code, vctrl)) * ratio, *loop) for code in range(4)]
+    return {"icp": icp, "gain": icp * ratio, "gain_ratio": ratio, "kvco": kvco, "c2_total": c2_total,
+            "bandwidth": bandwidth, "margin": margin, "codes": codes}
+
+
+def gain_ratio(parameters):
+    """The detector and pump's slope at the lock point as a share of the long-pulse current, from the include."""
+    ratio = parameters.get("gain_ratio")
+    if ratio is None or not (np.isfinite(ratio) and ratio > 0):
+        raise measure.MeasureError("the include gives no positive gain_ratio (slope at the lock point over the"
+                                   " long-pulse current)")
+    return float(ratio)
 
 
 # Parameter include and bus
@@ -355,29 +382,37 @@ def pump_parameters(vctrl, up, down, code_scale=None):
     return parameters
 
 
-def edge_charge(pump, vmid):
-    """Extra current and time of the pump switches' charge packet, from the pump table's point nearest VMID.
+def edge_charge(pump, vctrl, slope):
+    """Extra current and time of the pump switches' charge packet.
 
     The table holds the net charge of cycles at skews of about 0, -20 ps,
     +20 ps, -0.5 ns, +0.5 ns, -1.2 ns and +1.2 ns. The packet is what the long
-    pulses carry beyond the pump current, and the extra current is the slope
-    near zero skew beyond it. A pump without a packet gets none.
+    pulses carry beyond the pump current at the table's point nearest vctrl,
+    and the extra current brings the charge's slope near zero skew up to the
+    slope measured at the lock point. A pump without a packet gets none.
     """
-    index = int(np.argmin(np.abs(np.asarray(pump["vctrl"]) - vmid)))
+    index = int(np.argmin(np.abs(np.asarray(pump["vctrl"]) - vctrl)))
     skews = np.asarray(pump["skews"][index], dtype=float)
     charges = np.asarray(pump["charges"][index], dtype=float)
     if skews.shape != (7,) or charges.shape != (7,) or not np.all(np.isfinite(charges)):
         raise measure.MeasureError("the pump table has no charge of each of its seven skews")
     if not (skews[1] < 0 < skews[2] and skews[5] < skews[3] < 0 < skews[4] < skews[6]):
         raise measure.MeasureError("the pump table's skews are out of order")
+    if not (np.isfinite(slope) and slope > 0):
+        raise measure.MeasureError(f"the slope at the lock point ({slope!r} C/s) is not positive")
     up, down = pump["up"][index], pump["down"][index]
     leading = [charges[4] - up * skews[4], charges[6] - up * skews[6]]
     trailing = [charges[3] - down * skews[3], charges[5] - down * skews[5]]
     packet = 0.5 * (np.mean(leading) - np.mean(trailing))
-    current = (charges[2] - charges[1]) / (skews[2] - skews[1]) - 0.5 * (up + down)
+    current = slope - long_pulse_current(pump, vctrl)
     if packet <= 0 or current <= 0:
         return 0.0, 1e-12
     return float(current), float(packet / current)
+
+
+def long_pulse_current(pump, vctrl):
+    """Mean of the up and down currents of the long pulses at vctrl, from the pump table."""
+    return float(0.5 * (np.interp(vctrl, pump["vctrl"], pump["up"]) + np.interp(vctrl, pump["vctrl"], pump["down"])))
 
 
 def stimulus_idle():
@@ -448,6 +483,28 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def total_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return child_cpu() + usage.ru_utime + usage.ru_stime
+
+
+class StageClock:
+    """CPU time of the bench and its simulations, stage by stage."""
+
+    def __init__(self):
+        self.start = self.mark = total_cpu()
+        self.stages = {}
+
+    def lap(self, name):
+        now = total_cpu()
+        self.stages[name] = self.stages.get(name, 0.0) + now - self.mark
+        self.mark = now
+
+    @property
+    def total(self):
+        return total_cpu() - self.start
+
+
 def run_model(directory, parameters, comments=(), writes=None):
     """Write the include (and the bus for the logic), run the deck and read its table."""
     directory = os.path.abspath(directory)
@@ -484,10 +541,95 @@ def run_model(directory, parameters, comments=(), writes=None):
     return table, cpu
 
 
+def pump_check_deck(parameters, vctrl, code, skews):
+    """The model's detector and pump alone, VCTRL held, one reference cycle at each FB skew.
+
+    The cycles are timed as in the transistor pump deck, with a first cycle
+    at zero skew that sets the detector's state.
+    """
+    fref, vdd = parameters["fref"], parameters["vdd"]
+    period = 1 / fref
+    reference = [blocks.PUMP_START + index * period for index in range(len(skews) + 1)]
+    feedback = [time + skew for time, skew in zip(reference, [0.0] + list(skews))]
+    stop = reference[-1] + period - blocks.PUMP_LEAD + 0.1e-9
+    edge = parameters["ref_edge"]
+    lines = ["* txpll model detector and pump, net charge against skew",
+             f".include {PUMP_CHECK}.inc",
+             f".include {PUMP_MODEL}",
+             f"VREF refck 0 {blocks.clock_pwl(reference, period / 2, stop, vdd, edge)}",
+             f"VFB fb 0 {blocks.clock_pwl(feedback, period / 2, stop, vdd, edge)}",
+             f"VHOLD vctrl 0 {vctrl:.6g}",
+             "VFORCE force 0 0",
+             f"VICP1 icp1 0 {code >> 1}",
+             f"VICP0 icp0 0 {code & 1}",
+             f".tran {PUMP_CHECK_STEP:.3g} {stop:.6g} 0 {PUMP_CHECK_STEP:.3g}",
+             ".control",
+             "run",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"wrdata {PUMP_CHECK}.txt v(refck) v(fb) i(vhold)",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n", reference
+
+
+def model_charges(directory, parameters, vctrl, skews, code=ICP_DEFAULT):
+    """Net charge into VCTRL of the model's pump in one cycle at each FB skew, VCTRL held at vctrl.
+
+    Returns the skews at the detector's inputs, the charges (C) and the CPU time.
+    """
+    folder = os.path.join(os.path.abspath(directory), PUMP_CHECK)
+    os.makedirs(folder, exist_ok=True)
+    write_include(os.path.join(folder, PUMP_CHECK + ".inc"), parameters, ["txpll model parameters, pump check"])
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    deck, reference = pump_check_deck(parameters, vctrl, code, skews)
+    deck_path = os.path.join(folder, PUMP_CHECK + ".sp")
+    table_path = os.path.join(folder, PUMP_CHECK + ".txt")
+    with open(deck_path, "w") as handle:
+        handle.write(deck)
+    if os.path.exists(table_path):
+        os.remove(table_path)
+    before = child_cpu()
+    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    with open(os.path.join(folder, PUMP_CHECK + ".log"), "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                env=environment)
+    cpu = child_cpu() - before
+    with open(os.path.join(folder, PUMP_CHECK + ".log")) as handle:
+        problems = [line for line in handle.read().splitlines()
+                    if ("error" in line.lower() and "errors" not in line.lower()) or "aborted" in line.lower()]
+    if result.returncode != 0 or problems:
+        raise SimulationError(f"{PUMP_CHECK}: " + ("; ".join(problems[:3]) or f"exit status {result.returncode}")
+                              + f" (see {folder})")
+    table = measure.read_table(table_path, ["v(refck)", "v(fb)", "i(vhold)"])
+    time = table["time"]
+    threshold = parameters["vdd"] / 2
+    ref_edges = measure.edges(time, table["v(refck)"], threshold, "rise")
+    fb_edges = measure.edges(time, table["v(fb)"], threshold, "rise")
+    if len(ref_edges) != len(reference) or len(fb_edges) != len(reference):
+        raise SimulationError(f"{PUMP_CHECK}: {len(ref_edges)} REF and {len(fb_edges)} FB edges,"
+                              f" {len(reference)} expected")
+    period = 1 / parameters["fref"]
+    charges = [measure.integral(time, table["i(vhold)"], start - blocks.PUMP_LEAD, start + period - blocks.PUMP_LEAD)
+               for start in reference[1:]]
+    return (fb_edges - ref_edges)[1:], np.array(charges), cpu
+
+
+def model_lock_gain(directory, parameters, vctrl, code=ICP_DEFAULT):
+    """Zero-charge skew and slope over +-5 ps about it of the model's own pump, as the transistors' are read."""
+    up = float(include_pump(parameters, code, vctrl))
+    points = [parameters[f"pv{index}"] for index in range(PUMP_POINTS)]
+    mismatch = 1e-6 * (np.interp(vctrl, points, [parameters[f"up{code}_{index}"] for index in range(PUMP_POINTS)])
+                       - np.interp(vctrl, points, [parameters[f"dn{code}_{index}"] for index in range(PUMP_POINTS)]))
+    guess = -mismatch * parameters["overlap"] / (up + parameters["kick_current"])
+    return blocks.centred_slope(lambda skews: model_charges(directory, parameters, vctrl, skews, code), guess)
+
+
 def base_parameters(vdd, fref):
     parameters = {"vdd": vdd, "fref": fref, "ref_delay": 1e-9, "ref_edge": REFERENCE_EDGE,
-                  "pump_edge": PUMP_EDGE, "guard": GUARD, "vmid": vdd / 2, "force_ron": FORCE_RON,
-                  "division": blocks.DIVISION, "fb_rise": FB_RISE,
+                  "pump_edge": PUMP_EDGE, "kick_edge": KICK_EDGE, "guard": GUARD, "vmid": vdd / 2,
+                  "force_ron": FORCE_RON, "division": blocks.DIVISION, "fb_rise": FB_RISE,
                   "out_step": 1 / (OUTPUT_STEPS_PER_CYCLE * fref), "max_step": 1 / (MAX_STEPS_PER_CYCLE * fref),
                   "logic": 1, "fixed_b3": 0, "fixed_b2": 0, "fixed_b1": 0, "fixed_b0": 0,
                   "fixed_icp1": ICP_DEFAULT >> 1, "fixed_icp0": ICP_DEFAULT & 1,
@@ -526,16 +668,19 @@ class ModelBench:
         self.temperature = temperature
         self.vmid = setup.vdd / 2
         self.low, self.high = window(setup.vdd)
+        self.clock = StageClock()
 
     def measure_oscillator(self):
         setup = self.setup
         log(f"band search on transistors for {setup.target / 1e9:.4f} GHz")
         search_band, at_vmid = blocks.select_band(setup)
+        self.clock.lap("band search")
 
         # Read the search result's curve after its varactor gates settle, and
         # move the other bands by the same start-up shift at VMID
         log(f"tuning curve of band {search_band}, varactor gates settled")
         settled = blocks.settled_curve(setup, search_band)
+        self.clock.lap("tuning curve")
         self.curve = TuningCurve(settled["vctrl"], settled["frequency"], self.vmid)
         self.div_delay = settled["divider_delay"]
         shift = self.curve.fmid / at_vmid[search_band][0]
@@ -548,6 +693,7 @@ class ModelBench:
         import monitor
         high, low = monitor.thresholds(setup)
         self.vmon = (low, high)
+        self.clock.lap("monitor")
 
         band = predicted_band(self.table, setup.target)
         self.band = centred_band(band, self.curve, self.table, setup.target, *self.vmon)
@@ -562,13 +708,27 @@ class ModelBench:
         # Keep the load run's 0.1 V ramp inside the window
         log("varactor load at the lock point")
         self.cload = blocks.load_run(setup, self.band, min(max(self.vlock, self.low + 0.05), self.high - 0.05))
+        self.clock.lap("load")
         log("pump current over the window, ICP code 1")
         self.pump = blocks.pump_table(setup, ICP_DEFAULT, [self.low, self.vmid, self.high])
+        self.clock.lap("pump")
+        self.measure_lock_gain()
         log("filter")
         self.filter = blocks.filter_values(setup)
+        self.clock.lap("filter")
         log(f"  divider {self.div_delay * 1e12:.1f} ps  R {self.filter['r'] / 1e3:.2f} kohm"
             f"  C1 {self.filter['c1'] * 1e12:.2f} pF  C2 {self.filter['c2'] * 1e15:.0f} fF"
             f" and {self.filter['wire'] * 1e15:.0f} fF of wire")
+
+    def measure_lock_gain(self):
+        """Slope of the transistor pump's charge at the lock VCTRL, and its share of the long-pulse current."""
+        log(f"detector and pump gain at the lock point, VCTRL {self.vlock:.4f} V")
+        guess = float(np.interp(self.vlock, self.pump["vctrl"], self.pump["zero_skew"]))
+        self.lock = blocks.lock_gain(self.setup, self.vlock, guess, ICP_DEFAULT)
+        self.long_current = long_pulse_current(self.pump, self.vlock)
+        self.gain_ratio = self.lock["slope"] / self.long_current
+        log(f"  lock   long-pulse current {self.long_current * 1e6:.2f} uA, slope {self.gain_ratio:.2f} times it")
+        self.clock.lap("lock slope")
 
     def measure_drift(self, band):
         """Signed tracking margin at each far temperature for the band, and the model's drift to it."""
@@ -584,6 +744,7 @@ class ModelBench:
             log(f"  {temperature:g} C  needs VCTRL {vctrl:.4f} V  margin {margin * 1e3:+.1f} mV"
                 f"  model drift {100 * drift:+.3f}%")
             results.append((temperature, margin, vctrl, drift))
+        self.clock.lap("drift")
         return results
 
     def parameters(self, drifts):
@@ -594,7 +755,8 @@ class ModelBench:
         parameters.update({"overlap": self.pump["overlap"], "r_filter": self.filter["r"], "c1": self.filter["c1"],
                            "c2": self.filter["c2"] + self.filter["wire"], "vmon_low": self.vmon[0],
                            "vmon_high": self.vmon[1], "div_delay": self.div_delay, "cload": self.cload})
-        parameters["kick_current"], parameters["kick_time"] = edge_charge(self.pump, self.vmid)
+        parameters["gain_ratio"] = self.gain_ratio
+        parameters["kick_current"], parameters["kick_time"] = edge_charge(self.pump, self.vlock, self.lock["slope"])
 
         # Start FB low, 0.4 of a period before its first rising edge
         parameters["phase_start"] = -0.4 + self.div_delay * setup.fref
@@ -638,7 +800,6 @@ class ModelBench:
 
 def bench_model():
     """Block runs at the corner, then the model from reset to lock and through the temperature drift."""
-    start = child_cpu() + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     setup = blocks.Setup.from_environment()
     os.makedirs(setup.directory, exist_ok=True)
     if not os.environ.get("SIGNOFF_TEMP"):
@@ -661,27 +822,39 @@ def bench_model():
     skew = float(np.interp(bench.vlock, bench.pump["vctrl"], bench.pump["zero_skew"]))
     gain = float(np.interp(bench.vlock, bench.pump["vctrl"], bench.pump["zero_gain"]))
     ripple = blocks.reference_spur(setup, bench.vlock, bench.cload, skew, gain, bench.filter)["amplitude"]
-    blocks_cpu = child_cpu() + resource.getrusage(resource.RUSAGE_SELF).ru_utime - start
+    bench.clock.lap("spur")
+    blocks_cpu = bench.clock.total
 
-    report(bench, drifts, ripple, start, blocks_cpu)
+    report(bench, drifts, ripple, blocks_cpu)
 
 
-def report(bench, drifts, ripple, start, blocks_cpu):
+def report(bench, drifts, ripple, blocks_cpu):
     """Run the model, again with the drift of the band it chose if that differs, and print its figures."""
     setup = bench.setup
     compile_oscillator(setup.directory)
     build_logic(setup.directory)
     table, model_cpu = bench.run(drifts)
     result = bench.figures(table)
+    bench.clock.lap("model")
     if result["band"] != bench.band:
-        log(f"the model locked on band {result['band']}, not {bench.band}: drift run again for it")
+        log(f"the model locked on band {result['band']}, not {bench.band}: gain and drift measured again for it")
         bench.band = result["band"]
+        bench.vlock = bench.band_curve(bench.band).voltage_for(setup.target)
+        bench.measure_lock_gain()
         drifts = bench.measure_drift(bench.band)
         table, extra = bench.run(drifts)
         model_cpu += extra
         result = bench.figures(table)
+        bench.clock.lap("model")
     log(f"  model CPU {model_cpu:.1f} s")
     failures = bench.drift_failures(table, result["edges"], result["error"])
+
+    # Check the model's own detector and pump against the transistors' slope
+    log(f"model detector and pump at VCTRL {bench.lock['vctrl']:.4f} V, against the transistors' slope")
+    model_lock = model_lock_gain(setup.directory, bench.parameters_used, bench.lock["vctrl"])
+    log(f"  model  zero charge at {model_lock['zero_skew'] * 1e12:.2f} ps  slope {model_lock['slope'] * 1e3:.3f}"
+        f" fC/ps, {model_lock['slope'] / bench.lock['slope']:.3f} of the transistors'  CPU {model_lock['cpu']:.1f} s")
+    bench.clock.lap("model pump check")
 
     # Print the figures, each from the model fitted at this corner
     if result["lock"] is not None:
@@ -691,12 +864,22 @@ def report(bench, drifts, ripple, start, blocks_cpu):
     else:
         log("bw_mhz, pm_deg and lock_us are not given: LOCK did not rise, or the phase error did not settle,"
             " before the drift")
+    print(f"slope_fc_per_ps = {bench.lock['slope'] * 1e3:.4f}")
+    print(f"gain_ratio = {bench.gain_ratio:.3f}")
+    print(f"zero_skew_ps = {bench.lock['zero_skew'] * 1e12:.2f}")
+    print(f"long_pulse_ua = {bench.long_current * 1e6:.2f}")
+    if result["lock"] is not None:
+        for code, (bandwidth, margin) in enumerate(result["codes"]):
+            print(f"bw_code{code}_mhz = {bandwidth / 1e6:.3f}")
+            print(f"pm_code{code}_deg = {margin:.2f}")
+    print(f"model_slope_fc_per_ps = {model_lock['slope'] * 1e3:.4f}")
+    print(f"model_slope_share = {model_lock['slope'] / bench.lock['slope']:.3f}")
     kvco = float(bench.band_curve(bench.band).slope(bench.vlock))
     print(f"spur_dbc = {measure.spur_dbc(kvco, ripple, setup.fref):.2f}")
     if setup.corner == "tt" and result["lock"] is None:
         log("jitter_ps is not given: the model did not lock")
     elif setup.corner == "tt":
-        loop = {"icp": result["icp"], "r": bench.filter["r"], "c1": bench.filter["c1"], "c2": result["c2_total"],
+        loop = {"icp": result["gain"], "r": bench.filter["r"], "c1": bench.filter["c1"], "c2": result["c2_total"],
                 "cload": bench.cload, "kvco": result["kvco"], "n": blocks.DIVISION, "fref": setup.fref,
                 "band": result["band"], "vctrl": result["vctrl"], "overlap": bench.pump["overlap"]}
         import noise
@@ -707,6 +890,7 @@ def report(bench, drifts, ripple, start, blocks_cpu):
         noise.plot(table, os.path.join(setup.directory, "phase_noise.png"),
                    run=f"signoff sim signoff/txpll.toml model --corner {setup.corner}, fref {setup.fref / 1e6:g} MHz,"
                        " loop fitted to the schematic blocks")
+        bench.clock.lap("noise")
     worst = min(margin for _, margin, _, _ in drifts)
     if failures:
         log("the drift run lost lock (" + ", ".join(failures) + "), so track_margin_mv fails")
@@ -726,17 +910,22 @@ def report(bench, drifts, ripple, start, blocks_cpu):
     print(f"div_delay_ps = {bench.div_delay * 1e12:.1f}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"model_cpu_s = {model_cpu:.1f}")
-    print(f"cpu_s = {child_cpu() + resource.getrusage(resource.RUSAGE_SELF).ru_utime - start:.1f}")
+    print(f"cpu_s = {bench.clock.total:.1f}")
+    stages = dict(bench.clock.stages)
+    stages["builds"] = stages["model"] - model_cpu
+    stages["model"] = model_cpu
+    log("CPU by stage: " + ", ".join(f"{name} {value:.1f} s" for name, value in stages.items()))
 
 
 # Phase step from lock, for the loop bench
 
-def step_parameters(setup, fit, vctrl, step, pump, filter_values, stop):
+def step_parameters(setup, fit, vctrl, step, pump, lock, filter_values, stop):
     """The model with the band and ICP code fixed, started at VCTRL with FB leading or lagging by the step.
 
     The fitted oscillator's curve is written about VMID for every band, and
     FB starts 0.4 of its period before its first rising edge, which the
-    reference then follows by minus the step.
+    reference then follows by minus the step. The pump's charge packet
+    takes the slope at the lock point from lock (lock_gain).
     """
     vmid = setup.vdd / 2
     offset = fit.vfit - vmid
@@ -751,7 +940,8 @@ def step_parameters(setup, fit, vctrl, step, pump, filter_values, stop):
                        "stop_time": stop})
     parameters.update(dict(zip(["fixed_b3", "fixed_b2", "fixed_b1", "fixed_b0"], blocks.band_bits(fit.band))))
     parameters.update(pump_parameters(pump["vctrl"], pump["up"], pump["down"]))
-    parameters["kick_current"], parameters["kick_time"] = edge_charge(pump, vmid)
+    parameters["gain_ratio"] = lock["slope"] / long_pulse_current(pump, lock["vctrl"])
+    parameters["kick_current"], parameters["kick_time"] = edge_charge(pump, lock["vctrl"], lock["slope"])
     first_edge = -parameters["phase_start"] * fit.division / model_frequency(parameters, vctrl)
     parameters["ref_delay"] = first_edge - step - REFERENCE_EDGE / 2
     if parameters["ref_delay"] <= 0:

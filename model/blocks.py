@@ -640,6 +640,50 @@ def charge_scan(setup, vctrl, skews, code=1):
     return (fb_edges - ref_edges)[1:], np.array(charges), cpu
 
 
+# Small-signal gain at the lock point
+# A locked loop keeps its skew within a picosecond of zero charge, so its
+# gain is the charge's slope there.  The slope is read over +-5 ps about the
+# zero-charge skew, as the detector_gain row reads it.  The first scan is
+# centred on the pump table's zero, which is interpolated over a curve that
+# is far from straight, so when the first scan's zero lies more than a tenth
+# of the span from it, a second scan adds cycles at +-5 ps about that zero.
+LOCK_SPAN = 5e-12
+LOCK_CENTRING = 0.1
+
+
+def lock_gain(setup, vctrl, zero_guess, code=1):
+    """Zero-charge skew and the net charge's slope over +-LOCK_SPAN about it, VCTRL held at vctrl.
+
+    Returns a dict: zero_skew (s, positive = FB late), slope (C/s), the
+    skews and charges of every cycle scanned, and the CPU time.
+    """
+    result = centred_slope(lambda skews: charge_scan(setup, vctrl, skews, code), zero_guess)
+    log(f"  lock   VCTRL {vctrl:.4f} V  zero charge at {result['zero_skew'] * 1e12:.2f} ps"
+        f"  slope {result['slope'] * 1e3:.3f} fC/ps over +-{LOCK_SPAN * 1e12:.0f} ps  charges "
+        + " ".join(f"{charge * 1e15:.2f}" for charge in result["charges"]) + f" fC  CPU {result['cpu']:.1f} s")
+    return dict(result, vctrl=vctrl)
+
+
+def centred_slope(scan, zero_guess):
+    """Slope over +-LOCK_SPAN about the zero-charge skew, from scans centred on it.
+
+    scan takes a list of skews and returns the skews measured, the charges
+    and the CPU time.
+    """
+    skews, charges, cpu = scan([zero_guess - LOCK_SPAN, zero_guess, zero_guess + LOCK_SPAN])
+    zero = measure.zero_crossing(skews, charges)
+    if abs(zero - zero_guess) > LOCK_CENTRING * LOCK_SPAN:
+        log(f"  lock   zero charge near {zero * 1e12:.2f} ps, {(zero - zero_guess) * 1e12:+.2f} ps from the guess,"
+            " scan again at +-5 ps about it")
+        more_skews, more_charges, more = scan([zero - LOCK_SPAN, zero + LOCK_SPAN])
+        skews = np.concatenate([skews, more_skews])
+        charges = np.concatenate([charges, more_charges])
+        cpu += more
+    zero, slope = measure.lock_slope(skews, charges, LOCK_SPAN)
+    return {"zero_skew": zero, "slope": slope, "skews": [float(value) for value in skews],
+            "charges": [float(value) for value in charges], "cpu": cpu}
+
+
 # Loop filter, read over two decades about the loop bandwidth
 FILTER_START = 0.3e6
 FILTER_STOP = 30e6

@@ -223,11 +223,15 @@ def bench_loop():
     log("model run of the same step, pump and filter on transistors")
     points = list(np.linspace(0.3, setup.vdd - 0.3, behaviour.PUMP_POINTS))
     pump = blocks.pump_table(setup, behaviour.ICP_DEFAULT, points)
+    lock = blocks.lock_gain(setup, vctrl, float(np.interp(vctrl, pump["vctrl"], pump["zero_skew"])))
     filter_values = blocks.filter_values(setup)
     behaviour.compile_oscillator(setup.directory)
-    parameters = behaviour.step_parameters(setup, fit, vctrl, error[0], pump, filter_values, STOP)
+    parameters = behaviour.step_parameters(setup, fit, vctrl, error[0], pump, lock, filter_values, STOP)
     _, model_error, model_cpu = behaviour.step_run(setup.directory, parameters)
     log(f"  CPU {model_cpu:.0f} s, step {model_error[0] * 1e12:.0f} ps")
+    model_lock = behaviour.model_lock_gain(setup.directory, parameters, vctrl)
+    log(f"  model pump: slope {model_lock['slope'] * 1e3:.3f} fC/ps,"
+        f" {model_lock['slope'] / lock['slope']:.3f} of the transistors'")
 
     agreement = model_agreement(error, settle_error, model_error, int(STOP * setup.fref) - 1)
 
@@ -257,8 +261,11 @@ def bench_loop():
     print(f"vctrl_change_mv = {short['vctrl_change'] * 1e3:.2f}")
     print(f"early_difference_pct = {100 * difference:.1f}")
     print(f"agreement_pct = {100 * agreement:.1f}")
+    print(f"slope_fc_per_ps = {lock['slope'] * 1e3:.4f}")
+    print(f"gain_ratio = {parameters['gain_ratio']:.3f}")
+    print(f"model_slope_share = {model_lock['slope'] / lock['slope']:.3f}")
     print(f"model_cpu_s = {model_cpu:.1f}")
-    print(f"pump_cpu_s = {pump['cpu']:.1f}")
+    print(f"pump_cpu_s = {pump['cpu'] + lock['cpu']:.1f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
     print(f"transistor_cpu_s = {transistor_cpu:.1f}")
     if problems:

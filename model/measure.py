@@ -279,6 +279,43 @@ def zero_crossing(x, y):
     return float(x0 - y0 * (x1 - x0) / (y1 - y0))
 
 
+def lock_slope(skews, charges, half_width=5e-12, reach=0.1):
+    """Skew of zero net charge and the slope of the charge over +-half_width about it.
+
+    The zero is interpolated between the two points that bracket it, and the
+    charge at each end of the span between the points beside it.  An end may
+    lie beyond the outermost point by reach of the half width, where the
+    outer two points are extended.  Returns the skew (s) and the slope (C/s).
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.ndim != 1 or skews.shape != charges.shape or len(skews) < 3:
+        raise MeasureError("a charge scan needs three matching skews and charges or more")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise MeasureError("charge scan is not finite")
+    if half_width <= 0:
+        raise MeasureError("the half width must be positive")
+    order = np.argsort(skews)
+    skews, charges = skews[order], charges[order]
+    if np.any(np.diff(skews) <= 0):
+        raise MeasureError("two cycles of the scan share one skew")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasureError("the net charge does not grow as FB comes later")
+    if not charges[0] < 0 < charges[-1]:
+        raise MeasureError("the scan does not cross zero net charge")
+    zero = zero_crossing(skews, charges)
+
+    def charge_at(skew):
+        if skew < skews[0] - reach * half_width or skew > skews[-1] + reach * half_width:
+            raise MeasureError(f"the scan does not reach {skew * 1e12:.2f} ps")
+        index = int(np.clip(np.searchsorted(skews, skew), 1, len(skews) - 1))
+        x0, x1, y0, y1 = skews[index - 1], skews[index], charges[index - 1], charges[index]
+        return y0 + (y1 - y0) * (skew - x0) / (x1 - x0)
+
+    slope = (charge_at(zero + half_width) - charge_at(zero - half_width)) / (2 * half_width)
+    return float(zero), float(slope)
+
+
 def detector_pulses(time, reference, feedback, up, down, threshold, start, stop):
     """Overlap of UP and DN and the delays from each input to its output, for one cycle at zero skew."""
     names = ["REFCK", "FBCK", "UP", "DN"]

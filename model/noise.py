@@ -67,7 +67,8 @@ TITLES = {"oscillator": "Oscillator, high-passed by the loop",
           "dividers_reference_buffer": "Dividers and reference buffer",
           "bias_supply_kvco": "Bias and supply into Kvco"}
 
-LOOP_FIELDS = {"icp": "pump current (A)", "r": "filter resistor (ohm)", "c1": "zero capacitor (F)",
+LOOP_FIELDS = {"icp": "detector and pump gain, the slope of the net charge against skew at lock (A)",
+               "r": "filter resistor (ohm)", "c1": "zero capacitor (F)",
                "c2": "capacitance on VCTRL in total (F)", "cload": "varactor load on VCTRL (F)",
                "kvco": "oscillator gain (Hz/V)", "n": "division", "fref": "reference frequency (Hz)",
                "band": "band code", "vctrl": "lock VCTRL (V)", "overlap": "PFD overlap pulse (s)"}

@@ -60,6 +60,42 @@ def test_crossover_rejects_a_missing_parameter(name):
         behaviour.crossover(values["icp"], values["r"], values["c1"], values["c2"], values["kvco"], 32)
 
 
+def design_include(ratio):
+    parameters = {"vmid": 0.6, "fit_freq": 7.5e9, "kvco": 400e6, "kvco_curve": 0.0, "f10": 7.5e9,
+                  "r_filter": 18e3, "c1": 10e-12, "c2": 0.37e-12, "cload": 0.3e-12, "division": 32}
+    parameters.update(behaviour.pump_parameters([0.3, 0.6, 0.9], [100e-6] * 3, [100e-6] * 3))
+    if ratio is not None:
+        parameters["gain_ratio"] = ratio
+    return parameters
+
+
+def test_loop_figures_use_the_slope_at_lock():
+    print("100 uA of long pulses with a slope of 8.6 times it: the loop of 860 uA")
+    loop = behaviour.loop_figures(design_include(8.6), 1, 10, 0.6)
+    expected = behaviour.crossover(860e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+    assert (loop["bandwidth"], loop["margin"]) == pytest.approx(expected, rel=1e-9)
+    assert loop["icp"] == pytest.approx(100e-6) and loop["gain"] == pytest.approx(860e-6)
+    plain = behaviour.loop_figures(design_include(1.0), 1, 10, 0.6)
+    assert 3.0e6 < plain["bandwidth"] < 3.8e6
+    assert loop["bandwidth"] > 3 * plain["bandwidth"] and loop["margin"] < plain["margin"] - 10
+
+
+def test_loop_figures_of_every_code():
+    print("codes 0 to 3 scale 100 uA by 0.75, 1, 1.25 and 1.5, each times the slope's share")
+    loop = behaviour.loop_figures(design_include(1.2), 3, 10, 0.6)
+    for code, scale in enumerate(behaviour.ICP_SCALE):
+        expected = behaviour.crossover(100e-6 * scale * 1.2, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+        assert loop["codes"][code] == pytest.approx(expected, rel=1e-9)
+    assert (loop["bandwidth"], loop["margin"]) == pytest.approx(loop["codes"][3], rel=1e-9)
+    bandwidths = [bandwidth for bandwidth, _ in loop["codes"]]
+    assert bandwidths == sorted(bandwidths) and bandwidths[0] < bandwidths[3]
+
+
+def test_loop_figures_need_the_slope():
+    with pytest.raises(measure.MeasureError):
+        behaviour.loop_figures(design_include(None), 1, 10, 0.6)
+
+
 # Tuning curves and temperature tracking
 
 def linear_curve(fmid=7.5e9, gain=400e6, curve=0.0):
@@ -316,16 +352,26 @@ def pump_with_packet(packet, extra, up=100e-6, down=98e-6, flip=False):
 
 
 def test_edge_charge_of_a_known_packet():
-    print("15 fC carried by 560 uA beyond the pump current")
-    current, time = behaviour.edge_charge(pump_with_packet(15e-15, 560e-6), 0.6)
-    assert current == pytest.approx(560e-6, rel=0.01)
+    print("15 fC carried beyond the pump current, slope at lock 839 uA over 99 uA of long pulses")
+    current, time = behaviour.edge_charge(pump_with_packet(15e-15, 560e-6), 0.6, 839e-6)
+    assert current == pytest.approx(740e-6, rel=1e-6)
     assert time * current == pytest.approx(15e-15, rel=0.01)
 
 
+def test_edge_charge_takes_the_current_at_its_vctrl():
+    pump = pump_with_packet(15e-15, 560e-6)
+    pump["up"], pump["down"] = [80e-6, 100e-6, 120e-6], [78e-6, 98e-6, 118e-6]
+    current, _ = behaviour.edge_charge(pump, 0.75, 839e-6)
+    assert current == pytest.approx(839e-6 - 109e-6, rel=1e-6)
+    assert behaviour.long_pulse_current(pump, 0.75) == pytest.approx(109e-6, rel=1e-9)
+
+
 def test_edge_charge_of_a_plain_pump_is_none():
-    current, time = behaviour.edge_charge(pump_with_packet(0.0, 0.0), 0.6)
+    current, time = behaviour.edge_charge(pump_with_packet(0.0, 0.0), 0.6, 120e-6)
     assert current == 0.0
-    current, _ = behaviour.edge_charge(pump_with_packet(15e-15, 560e-6, flip=True), 0.6)
+    current, _ = behaviour.edge_charge(pump_with_packet(15e-15, 560e-6), 0.6, 90e-6)
+    assert current == 0.0
+    current, _ = behaviour.edge_charge(pump_with_packet(15e-15, 560e-6, flip=True), 0.6, 839e-6)
     assert current == 0.0
 
 
@@ -333,11 +379,50 @@ def test_edge_charge_rejects_a_garbled_table():
     pump = pump_with_packet(15e-15, 560e-6)
     pump["skews"] = [list(reversed(row)) for row in pump["skews"]]
     with pytest.raises(measure.MeasureError):
-        behaviour.edge_charge(pump, 0.6)
+        behaviour.edge_charge(pump, 0.6, 839e-6)
     pump = pump_with_packet(15e-15, 560e-6)
     pump["charges"] = [row[:5] for row in pump["charges"]]
     with pytest.raises(measure.MeasureError):
-        behaviour.edge_charge(pump, 0.6)
+        behaviour.edge_charge(pump, 0.6, 839e-6)
+    for slope in (0.0, -839e-6, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            behaviour.edge_charge(pump_with_packet(15e-15, 560e-6), 0.6, slope)
+
+
+def test_gain_ratio_must_be_in_the_include():
+    assert behaviour.gain_ratio({"gain_ratio": 8.4}) == 8.4
+    for parameters in ({}, {"gain_ratio": 0.0}, {"gain_ratio": float("nan")}):
+        with pytest.raises(measure.MeasureError):
+            behaviour.gain_ratio(parameters)
+
+
+# The model's own detector and pump, in ngspice
+
+def pump_model_parameters(up=100e-6, down=100e-6, kick_current=0.0, kick_time=1e-12):
+    parameters = behaviour.base_parameters(VDD, FREF)
+    parameters.update(behaviour.pump_parameters([0.3, 0.6, 0.9], [up] * 3, [down] * 3))
+    parameters.update({"overlap": 127e-12, "kick_current": kick_current, "kick_time": kick_time})
+    return parameters
+
+
+def test_model_pump_of_plain_currents(tmp_path):
+    print("model pump of 100 uA up and 90 uA down, no packet: I times the skew beyond 127 ps of overlap")
+    parameters = pump_model_parameters(down=90e-6)
+    skews, charges, _ = behaviour.model_charges(tmp_path, parameters, 0.6, [-40e-12, 0.0, 40e-12])
+    assert skews == pytest.approx([-40e-12, 0.0, 40e-12], abs=0.05e-12)
+    offset = 10e-6 * 127e-12
+    assert charges == pytest.approx([offset - 90e-6 * 40e-12, offset, offset + 100e-6 * 40e-12], abs=0.05e-15)
+
+
+def test_model_pump_slope_with_a_packet(tmp_path):
+    print("740 uA packet for 20 ps over 100 uA: 0.84 fC/ps about zero charge, then 0.1 fC/ps")
+    parameters = pump_model_parameters(kick_current=740e-6, kick_time=20e-12)
+    result = behaviour.model_lock_gain(tmp_path, parameters, 0.6)
+    assert result["zero_skew"] == pytest.approx(0.0, abs=0.1e-12)
+    assert result["slope"] == pytest.approx(840e-6, rel=0.03)
+    _, charges, _ = behaviour.model_charges(tmp_path, parameters, 0.6, [-100e-12, 100e-12])
+    assert charges == pytest.approx([-(100e-6 * 100e-12 + 740e-6 * 20e-12), 100e-6 * 100e-12 + 740e-6 * 20e-12],
+                                    rel=0.03)
 
 
 # Drift run

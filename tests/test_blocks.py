@@ -139,6 +139,47 @@ def test_charge_scan_of_ideal_pump(tmp_path, monkeypatch):
     assert charges == pytest.approx(expected, rel=2e-3)
 
 
+def test_lock_gain_centres_its_scan_on_zero_charge():
+    print("steep pump whose zero charge lies 2 ps from the guess: scanned again about it")
+    scans = []
+
+    def scan(skews):
+        scans.append(list(skews))
+        skews = np.asarray(skews)
+        return skews, 840e-6 * (skews - 2e-12) - 600e-6 * np.maximum(np.abs(skews - 2e-12) - 8e-12, 0), 1.0
+
+    result = blocks.centred_slope(scan, 0.0)
+    assert len(scans) == 2
+    assert scans[1] == pytest.approx([-3e-12, 7e-12], abs=1e-16)
+    assert result["zero_skew"] == pytest.approx(2e-12, abs=1e-16)
+    assert result["slope"] == pytest.approx(840e-6, rel=1e-9)
+    assert result["cpu"] == 2.0
+
+
+def test_lock_gain_keeps_a_centred_scan():
+    scans = []
+
+    def scan(skews):
+        scans.append(list(skews))
+        skews = np.asarray(skews)
+        return skews, 100e-6 * (skews + 0.3e-12), 1.0
+
+    result = blocks.centred_slope(scan, 0.0)
+    assert len(scans) == 1
+    assert result["zero_skew"] == pytest.approx(-0.3e-12, abs=1e-16)
+    assert result["slope"] == pytest.approx(100e-6, rel=1e-9)
+
+
+def test_lock_gain_of_ideal_pump(tmp_path, monkeypatch):
+    print("ideal pump of 100 and 90 uA with 130 ps overlap, read at the lock point")
+    monkeypatch.setattr(blocks, "run_ngspice", fake_pump_run)
+    result = blocks.lock_gain(setup_in(tmp_path), 0.6, 0.0)
+    assert result["zero_skew"] == pytest.approx(-(UP_CURRENT - DOWN_CURRENT) * OVERLAP / DOWN_CURRENT, abs=2e-14)
+    # Zero charge lies 14 ps on the DN side, so only the down current moves it there
+    assert result["slope"] == pytest.approx(DOWN_CURRENT, rel=0.01)
+    assert result["vctrl"] == 0.6
+
+
 def test_pump_table_fails_on_missing_output(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run_ngspice", lambda setup, name, deck: 1.0)
     with pytest.raises(measure.MeasureError):

@@ -358,6 +358,92 @@ def test_zero_crossing_interpolates_and_extrapolates():
         measure.zero_crossing([0.0, 0.0], [-1e-15, 1e-15])
 
 
+# First-cut scan at tt and 0.6 V: net charge (fC) at skews of 2 to 100 ps, mirrored
+STEEP_SKEWS = np.array([2, 5, 10, 20, 40, 100]) * 1e-12
+STEEP_CHARGES = np.array([1.6, 4.3, 8.5, 13.8, 17.9, 25.5]) * 1e-15
+
+
+def steep_scan(shift=0.0):
+    skews = np.concatenate([-STEEP_SKEWS[::-1], [0.0], STEEP_SKEWS]) + shift
+    charges = np.concatenate([-STEEP_CHARGES[::-1], [0.0], STEEP_CHARGES])
+    return skews, charges
+
+
+def test_lock_slope_of_a_linear_pump():
+    print("100 uA pump whose charge crosses zero at +3 ps")
+    skews = np.array([-10, -5, 0, 5, 10, 15]) * 1e-12
+    zero, slope = measure.lock_slope(skews, 100e-6 * (skews - 3e-12))
+    assert zero == pytest.approx(3e-12, abs=1e-16)
+    assert slope == pytest.approx(100e-6, rel=1e-9)
+
+
+def test_lock_slope_of_the_steep_first_cut():
+    print("first-cut scan: 4.3 fC at +-5 ps, so 0.86 fC/ps, 8.6 times 100 uA")
+    zero, slope = measure.lock_slope(*steep_scan())
+    assert zero == pytest.approx(0.0, abs=1e-16)
+    assert slope == pytest.approx(0.86e-15 / 1e-12, rel=1e-9)
+    assert slope / 100e-6 == pytest.approx(8.6, rel=1e-9)
+
+
+def test_lock_slope_is_taken_about_the_zero_charge_skew():
+    print("the same scan moved 30 ps later: 0.86 fC/ps at +30 ps, 0.205 fC/ps about zero skew")
+    skews, charges = steep_scan(30e-12)
+    zero, slope = measure.lock_slope(skews, charges)
+    assert zero == pytest.approx(30e-12, abs=1e-16)
+    assert slope == pytest.approx(860e-6, rel=1e-9)
+    about_zero = (np.interp(5e-12, skews, charges) - np.interp(-5e-12, skews, charges)) / 10e-12
+    assert about_zero == pytest.approx(205e-6, rel=1e-9)
+
+
+def test_lock_slope_with_an_offset_charge():
+    print("6 fC of mismatch charge: zero at -7.02 ps, 0.795 fC/ps about it")
+    skews, charges = steep_scan()
+    zero, slope = measure.lock_slope(skews, charges + 6e-15)
+    assert zero == pytest.approx(-5e-12 - 5e-12 * 1.7 / 4.2, rel=1e-9)
+    low = -8.5e-15 - 5.3e-15 * (-10e-12 - (zero - 5e-12)) / 10e-12
+    high = -1.6e-15 - 2.7e-15 * (-2e-12 - (zero + 5e-12)) / 3e-12
+    assert slope == pytest.approx((high - low) / 10e-12, rel=1e-9)
+    assert slope == pytest.approx(795e-6, rel=2e-3)
+
+
+def test_lock_slope_ignores_the_order_of_the_cycles():
+    skews, charges = steep_scan()
+    order = np.array([3, 10, 0, 7, 12, 1, 5, 9, 2, 11, 4, 8, 6])
+    assert measure.lock_slope(skews[order], charges[order]) == pytest.approx(measure.lock_slope(skews, charges))
+
+
+def test_lock_slope_extends_a_little_beyond_the_scan():
+    print("scan of +-5 ps about a zero 0.3 ps off its centre")
+    skews = np.array([-5.3, -0.3, 4.7]) * 1e-12
+    zero, slope = measure.lock_slope(skews, 100e-6 * skews)
+    assert zero == pytest.approx(0.0, abs=1e-16)
+    assert slope == pytest.approx(100e-6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.lock_slope(np.array([-5.0, -1.0, 3.0]) * 1e-12, 100e-6 * np.array([-5.0, -1.0, 3.0]) * 1e-12)
+
+
+def test_lock_slope_rejects_a_garbled_scan():
+    skews, charges = steep_scan()
+    with pytest.raises(MeasureError):
+        measure.lock_slope(skews, -charges)
+    with pytest.raises(MeasureError):
+        measure.lock_slope(skews, charges + 30e-15)
+    with pytest.raises(MeasureError):
+        measure.lock_slope(skews[:-1], charges)
+    with pytest.raises(MeasureError):
+        measure.lock_slope(skews[:2], charges[:2])
+    broken = charges.copy()
+    broken[4] = np.nan
+    with pytest.raises(MeasureError):
+        measure.lock_slope(skews, broken)
+    bent = charges.copy()
+    bent[8] = bent[7]
+    with pytest.raises(MeasureError):
+        measure.lock_slope(skews, bent)
+    with pytest.raises(MeasureError):
+        measure.lock_slope(np.array([-1e-12, 0.0, 1e-12]), np.array([-1e-15, 0.0, 1e-15]))
+
+
 def pulse(time, rise, fall, edge=20e-12, vdd=1.2):
     """A trapezoid crossing vdd/2 at rise and fall."""
     return vdd * np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((fall - time) / edge + 0.5, 0, 1)
