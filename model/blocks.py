@@ -18,6 +18,11 @@ BANDS = 16
 STEPS_PER_CYCLE = 50
 REFINE_SHARE = 1e-3
 
+# Every transient runs on KLU, which gives the same waveforms as the default
+# solver for about 4% less CPU in a tuning run. Noise runs keep the default,
+# because KLU breaks .noise.
+TRANSIENT_OPTIONS = ".options method=trap klu"
+
 # Kick the oscillator off its balanced operating point.  The tank nodes are
 # held apart during the operating point and let go at t = 0, so the tank
 # starts near its full swing instead of growing from noise for 8 ns.  The
@@ -241,7 +246,7 @@ def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=No
               "CLN ckn 0 100f",
               "CFB fbck 0 5f"]
     lines += initial_state(setup, "")
-    lines += [".options method=trap",
+    lines += [TRANSIENT_OPTIONS,
               f".tran {setup.max_step:.4g} {stop:.4g} 0 {setup.max_step:.4g}",
               ".control",
               "run",
@@ -534,7 +539,7 @@ def pump_deck(setup, name, code, points, skews):
               "XLPF vctrl 0 lpf",
               "XW2 vctrl 0 cparasitic c=5f",
               ".ic v(up)=0 v(dn)=0",
-              ".options method=trap",
+              TRANSIENT_OPTIONS,
               ".control",
               "set wr_singlescale",
               "set wr_vecnames"]
@@ -960,7 +965,7 @@ def spur_run(setup, vctrl, load, skew, values, code):
               "XW2 vctrl 0 cparasitic c=5f",
               f"XVAR vctrl 0 cap_cmim w={side * 1e6:.4g}u l={side * 1e6:.4g}u",
               f".ic v(vctrl)={vctrl:.6g} v(xlpf.nz)={vctrl:.6g} v(up)=0 v(dn)=0",
-              ".options method=trap",
+              TRANSIENT_OPTIONS,
               f".tran {PUMP_STEP:.3g} {stop:.6g} 0 {PUMP_STEP:.3g}",
               ".control",
               "run",

@@ -45,7 +45,7 @@ def loop_deck(setup, band, vctrl, reference_delay, stop, probes=""):
               "CFB fbck 0 5f",
               f".ic v(xdut.vctrl)={vctrl:.6g} v(xdut.xpump.up)=0 v(xdut.xpump.dn)=0"]
     lines += blocks.initial_state(setup, "xdut.")
-    lines += [".options method=trap",
+    lines += [blocks.TRANSIENT_OPTIONS,
               f".tran {setup.max_step:.4g} {stop:.4g} 0 {setup.max_step:.4g}",
               ".control",
               "run",
@@ -79,7 +79,7 @@ def settling_deck(setup, fit, reference_delay):
               "CREF refck 0 10f",
               "CFB fbck 0 5f",
               f".ic v(vctrl)={fit.vfit:.6g} v(fbphase)={fit.phase_start:.9g} v(xpump.up)=0 v(xpump.dn)=0",
-              ".options method=trap",
+              blocks.TRANSIENT_OPTIONS,
               f".tran {step:.4g} {STOP:.4g} 0 {step:.4g}",
               ".control",
               "run",

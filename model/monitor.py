@@ -52,13 +52,39 @@ def parse_thresholds(text, vdd):
     return vhigh, vlow
 
 
-def monitor_deck(setup):
-    """The monitor bench on the run's models and cells."""
+# The loop needs only VHIGH's threshold on rising VCTRL and VLOW's on
+# falling VCTRL, so its sweep covers VMID +-0.15 V at the bench's 0.5 mV/us,
+# which leaves at least 50 mV beyond each threshold and moves neither.
+THRESHOLD_SPAN = 0.15
+RAMP_RATE = 0.5e-3 / 1e-6
+SETTLE = 2e-6
+OFF_TIME = 4e-6
+
+# Lines of the bench deck that set the sweep
+SWEEP_PARAMETERS = ".param vlo=0.3 vhi={vdd-0.3} tsettle=2u tramp=1.2m"
+SWEEP_RUN = "tran 10n 2.41m 0 0.25u"
+SWEEP_SLOPE = "let slope = (vdd_now - 0.6)/tramp"
+
+
+def monitor_deck(setup, span=None):
+    """The monitor bench on the run's models and cells, with its sweep cut to VMID +- span if given."""
     with open(setup.netlist) as handle:
         if not re.search(r"^\s*\.subckt\s+vctrl_mon\b", handle.read(), re.IGNORECASE | re.MULTILINE):
             raise SimulationError(f"vctrl_mon is not in {setup.netlist}")
     with open(DECK) as handle:
         body = handle.read().split("\n", 1)[1]
+    if span is not None:
+        ramp = 2 * span / RAMP_RATE
+        stop = 3 * SETTLE + 2 * ramp + OFF_TIME
+        lines = body.splitlines()
+        for old, new in ((SWEEP_PARAMETERS, f".param vlo={{vdd/2 - {span:g}}} vhi={{vdd/2 + {span:g}}}"
+                                            f" tsettle={SETTLE:g} tramp={ramp:g}"),
+                         (SWEEP_RUN, f"tran 10n {stop:g} 0 0.25u"),
+                         (SWEEP_SLOPE, f"let slope = {2 * span:g}/tramp")):
+            if lines.count(old) != 1:
+                raise SimulationError(f"{DECK} has no line '{old}' to cut its sweep")
+            lines[lines.index(old)] = new
+        body = "\n".join(lines) + "\n"
     return "\n".join(["* txpll control voltage monitor", f".include {setup.header}",
                       f".include {setup.netlist}", body])
 
@@ -66,7 +92,7 @@ def monitor_deck(setup):
 def thresholds(setup):
     """Run vctrl_mon at the run's corner and return (vhigh, vlow) in volts."""
     log(f"vctrl_mon thresholds at {setup.corner}, vdd {setup.vdd:g} V")
-    cpu = blocks.run_ngspice(setup, "vctrl_mon", monitor_deck(setup))
+    cpu = blocks.run_ngspice(setup, "vctrl_mon", monitor_deck(setup, THRESHOLD_SPAN))
     with open(os.path.join(setup.directory, "vctrl_mon.log")) as handle:
         vhigh, vlow = parse_thresholds(handle.read(), setup.vdd)
     log(f"  VHIGH above {vhigh:.4f} V, VLOW below {vlow:.4f} V, VMID {setup.vdd / 2:.4f} V, {cpu:.1f} CPU s")

@@ -24,8 +24,10 @@ GRID_POINTS = 2000
 # A kick leaves an amplitude transient that moves the phase by some 15% of
 # its step and dies out over about 1.3 ns (10 cycles), so each kick is read
 # from 10 cycles after it, and the kicks are 13 cycles apart.  The first
-# cycles of the run are left alone while the amplitude settles.
-KICKS = 20
+# cycles of the run are left alone while the amplitude settles.  Ten kicks
+# over the cycle and four harmonics give the 1 MHz level of twenty kicks
+# and six harmonics within 0.03 dB at tt, so the run stops at ten.
+KICKS = 10
 LINEARITY_KICKS = 4
 KICK_CHARGE = 10e-15
 KICK_SPACING = 13
@@ -34,7 +36,7 @@ KICK_FLAT = 2e-12
 RECOVERY = 10
 ISF_SETTLE = 6e-9
 ISF_STEPS_PER_CYCLE = 100
-HARMONICS = 6
+HARMONICS = 4
 LINEARITY_LIMIT = 0.10
 
 # Frequency pushing by the tail current, read after the kicks.  Some 70%
@@ -46,8 +48,9 @@ PUSH_BEFORE = 2e-9
 PUSH_RECOVERY = 8e-9
 PUSH_AFTER = 3e-9
 
-# Bias points on the cycle and the offset of the device noise read there
-NOISE_POINTS = 24
+# Bias points on the cycle and the offset of the device noise read there.
+# Twelve points give the 1 MHz level of 24 within 0.03 dB at tt.
+NOISE_POINTS = 12
 EDGE_NOISE_FREQUENCY = 1e9
 SPECTRUM_POINTS_PER_DECADE = 10
 
@@ -412,7 +415,7 @@ def isf_deck(setup, loop, kick_times, kick_charges, push_at, stop):
     lines += [kick_source(kick_times, kick_charges),
               f"IPUSH 0 xcore.cs pwl(0 0 {push_at:.6e} 0 {push_at + 20e-12:.6e} {PUSH_CURRENT:.6e})",
               f".ic v(tp)={setup.vdd - blocks.KICK_VOLTS:.4g} v(tn)={setup.vdd + blocks.KICK_VOLTS:.4g}",
-              ".options method=trap",
+              blocks.TRANSIENT_OPTIONS,
               f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               ".control",
               "run",

@@ -78,3 +78,25 @@ def test_deck_uses_run_files(tmp_path):
     assert deck[1] == f".include {tmp_path / 'header.spice'}"
     assert deck[2] == f".include {tmp_path / 'cells.spice'}"
     assert any(line.startswith("xmon vctrl en vhigh vlow") for line in deck)
+
+
+def test_sweep_cut_to_the_thresholds(tmp_path):
+    print("VMID +-0.15 V at 0.5 mV/us: 0.6 ms ramps, the run 1.21 ms")
+    (tmp_path / "cells.spice").write_text(".SUBCKT vctrl_mon VCTRL EN VHIGH VLOW VDD VSS\n.ends\n")
+    setup = blocks.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 234.375e6)
+    full = monitor.monitor_deck(setup).splitlines()
+    cut = monitor.monitor_deck(setup, 0.15).splitlines()
+    assert monitor.SWEEP_PARAMETERS in full and monitor.SWEEP_RUN in full
+    assert ".param vlo={vdd/2 - 0.15} vhi={vdd/2 + 0.15} tsettle=2e-06 tramp=0.0006" in cut
+    assert "tran 10n 0.00121 0 0.25u" in cut
+    assert "let slope = 0.3/tramp" in cut
+    assert len(cut) == len(full)
+
+
+def test_sweep_cut_fails_on_another_deck(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text(".SUBCKT vctrl_mon VCTRL EN VHIGH VLOW VDD VSS\n.ends\n")
+    (tmp_path / "deck.sp").write_text("* monitor\n.param vlo=0.2\n")
+    monkeypatch.setattr(monitor, "DECK", str(tmp_path / "deck.sp"))
+    setup = blocks.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 234.375e6)
+    with pytest.raises(blocks.SimulationError):
+        monitor.monitor_deck(setup, 0.15)
