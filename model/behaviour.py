@@ -818,10 +818,11 @@ def bench_model():
         return
     bench.measure_loop()
     drifts = bench.measure_drift(bench.band)
+    # Start the spur runs at the zero charge and slope of the lock scan, so that
+    # the first run lands near zero charge and no third run is needed
     log("reference spur from the transistor detector, pump and filter")
-    skew = float(np.interp(bench.vlock, bench.pump["vctrl"], bench.pump["zero_skew"]))
-    gain = float(np.interp(bench.vlock, bench.pump["vctrl"], bench.pump["zero_gain"]))
-    ripple = blocks.reference_spur(setup, bench.vlock, bench.cload, skew, gain, bench.filter)["amplitude"]
+    ripple = blocks.reference_spur(setup, bench.vlock, bench.cload, bench.lock["zero_skew"], bench.lock["slope"],
+                                   bench.filter)["amplitude"]
     bench.clock.lap("spur")
     blocks_cpu = bench.clock.total
 
