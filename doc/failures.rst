@@ -293,6 +293,27 @@ Model pump three times softer than the transistors near lock
    delivered only a sliver of it. The packet now has 1 ps edges and its current is fitted to the slope measured over
    +-5 ps about the transistors' zero-charge skew, and the bench scans the model's pump against that slope.
 
+Loop far outside its rows with the slope at lock
+   With the slope measured over +-5 ps about the zero-charge skew at the lock VCTRL (0.76 and 0.81 fC/ps at tt,
+   7.7 and 8.1 times the long-pulse current), the loop's equations give 17.5 and 18.6 MHz of bandwidth with 37.6 and
+   35.5 deg of margin at 225 and 234.375 MHz (model bench, tt), against 3.5 and 3.7 MHz with 62 deg from Icp. The
+   cause is the detector and pump's steep region near zero skew, and the fix belongs to the pump. The rows stay
+   failed until the pump's slope is within 0.8 to 1.25 of its current.
+
+First lock scans off the zero
+   The first scan at the lock VCTRL, centred on the pump table's zero-charge skew, missed the zero by 0.5 to 1.2 ps
+   at tt, because the table's zero is interpolated between control points 0.3 V apart. When the miss exceeds 0.5 ps
+   the bench adds two cycles at +-5 ps about the zero that the first scan found.
+
+Coarser model step
+   A model step of a tenth of a reference period instead of a twentieth was tried to cut the model run's CPU time.
+   The run took 39 s instead of 33 s (typical include, same lock time), so the step was kept.
+
+KLU on the transient runs
+   KLU was tried to cut the tuning runs' CPU time. In three alternating pairs of the same settled tuning run it took
+   3 to 4% less CPU (24.5 against 25.4 s on average, tt) with the same frequency to 1e-11, and the pump deck stayed
+   at 35 s, because its circuit is small. Every transient runs on KLU, but it is not the cut that was hoped for.
+
 Planted faults
 --------------
 
