@@ -357,8 +357,21 @@ bool read_deck(const std::string &path, std::vector<std::string> &lines)
             control = false;
             continue;
         }
-        if (!control)
-            lines.push_back(line);
+        if (control)
+            continue;
+
+        // Point the deck's own includes at its folder, because ngspice reads them from the run folder
+        if (head.rfind(".include", 0) == 0) {
+            std::istringstream fields(line.substr(start));
+            std::string keyword, name;
+            fields >> keyword >> name;
+            if (!name.empty() && name != INCLUDE && name[0] != '/') {
+                size_t slash = path.rfind('/');
+                std::string folder = slash == std::string::npos ? "." : path.substr(0, slash);
+                line = ".include " + folder + "/" + name;
+            }
+        }
+        lines.push_back(line);
     }
     if (lines.empty() || lines.back().find(".end") == std::string::npos) {
         fail("%s does not end with .end", path.c_str());
