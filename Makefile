@@ -37,6 +37,14 @@ loop-full:
 	signoff sim signoff/txpll.toml loop --corner $(CORNER) -D loop_run=full | tee build/loop_full_$(CORNER).log
 	grep -E "^row (lock_typical|lock_corners|power)," build/loop_full_$(CORNER).log
 
+# Start-up from EN low at one corner, bands 8 and 0 and VCTRL from either rail
+# The crossing corner slow_cold is in signoff/crossings.toml.
+STARTUP_CONFIG = $(if $(filter slow_cold,$(CORNER)),signoff/crossings.toml,signoff/txpll.toml)
+startup:
+	mkdir -p build
+	status=0; signoff sim $(STARTUP_CONFIG) startup --corner $(CORNER) > build/startup_$(CORNER).log 2>&1 || status=$$?; \
+	cat build/startup_$(CORNER).log; exit $$status
+
 # Tuning, lock, model and phase noise plots from fresh runs
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
@@ -60,4 +68,4 @@ test:
 	signoff run signoff/txpll.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-.PHONY: all model-typical model-bench model-include logic loop loop-full plots layout layout-plot test
+.PHONY: all model-typical model-bench model-include logic loop loop-full startup plots layout layout-plot test

@@ -283,6 +283,25 @@ Far-temperature point still settling
    At slow, 225 MHz, band 9 at -40 C and 0.84 V was still settling after 8 ns, and the fit failed, so the model gave
    no figure there. A point whose fit fails now runs once more for 16 ns.
 
+Start-up
+--------
+
+No operating point with EN low
+   The start-up bench's first oscillator run, from the operating point with EN low, failed at slow_cold: gmin and
+   source stepping gave up and the transient operating point ended with every node at nan. With the bias off, the
+   unbiased dividers leave nodes that the solver cannot place. Every node of the oscillator runs is now tied to
+   ground through 1 Tohm (rshunt), which moves nothing measurable.
+
+VCTRL still off VMID at the end of the wait
+   With FORCE high, VCTRL and the filter charge from the bias block's VMID, which only starts at EN and has a source
+   resistance near 15 kohm, through the force switch, whose two halves both see only about half the supply at
+   mid-rail. C1 (10 pF behind 18 kohm) then settles with a time constant near 630 ns at slow_cold. From a filter at
+   0 V or at vdd, VCTRL came within 5 mV of VMID only 2.33 and 2.45 us after EN, against the wait of 0.956 us
+   (`signoff sim signoff/crossings.toml startup --corner slow_cold`, schematic with the extracted divider). At the
+   end of the wait it was 45 and 50 mV off, VMID itself lagging its final value by 26 mV, and over the first
+   trial's count it was off by 10 and 12 mV on average. The oscillator and dividers were ready within 0.2 us. This
+   is open: a stiffer VMID during the force, a switch that precharges C1 to VMID, or a longer wait would each mend it.
+
 Planted faults
 --------------
 

@@ -208,18 +208,25 @@ def reference_source(setup, delay):
             "RREF ref_s ref 50"]
 
 
-def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=None, probes="", temperature=None):
+def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=None, probes="", temperature=None,
+                enable=None):
     """Oscillator and divider of the top level, VCTRL held on the loop filter.
 
     With a reference delay the deck also carries the reference buffer and the
     detector, so that REFCK and FBCK see the loads that they see in the loop.
     Other control lines replace the source and filter on VCTRL.  A temperature
     replaces the corner's own, because the last .temp line of a deck wins.
+    Enable lines replace the static EN level and the initial state, so that
+    the run starts from the operating point with EN low.
     """
     lines = preamble(setup, f"txpll oscillator tuning, band {band}, VCTRL {vctrl:.4g} V")
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
-    lines += control_sources(setup, band)
+    if enable is None:
+        lines += control_sources(setup, band)
+    else:
+        lines += logic_sources(setup, dict(zip(["b3", "b2", "b1", "b0"], band_bits(band))))
+        lines += enable
     probes = " ".join(["vout v(fbck) v(vctrl)", DIVIDER_PROBES, probes]).strip()
     if reference_delay is not None:
         lines += reference_source(setup, reference_delay)
@@ -240,7 +247,8 @@ def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=No
               "CLP ckp 0 100f",
               "CLN ckn 0 100f",
               "CFB fbck 0 5f"]
-    lines += initial_state(setup, "")
+    if enable is None:
+        lines += initial_state(setup, "")
     lines += [".options method=trap",
               f".tran {setup.max_step:.4g} {stop:.4g} 0 {setup.max_step:.4g}",
               ".control",

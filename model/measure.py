@@ -480,3 +480,55 @@ def spur_dbc(kvco, amplitude, fref):
         raise MeasureError("Kvco, amplitude and fref must be positive")
     beta = kvco * amplitude / fref
     return float(20 * np.log10(beta / 2))
+
+
+def cycle_peaks(time, value, crossings):
+    """Start and largest value of each cycle between successive crossings."""
+    time, value = _check_signal(time, value)
+    crossings = np.asarray(crossings, dtype=float)
+    if len(crossings) < 2:
+        raise MeasureError("cycle peaks need two crossings or more")
+    if np.any(np.diff(crossings) <= 0) or crossings[0] < time[0] or crossings[-1] > time[-1]:
+        raise MeasureError("crossings are not in time order inside the signal")
+    index = np.searchsorted(time, crossings)
+    peaks = np.array([np.max(value[first:last]) if last > first else -np.inf
+                      for first, last in zip(index[:-1], index[1:])])
+    ends = np.interp(crossings, time, value)
+    peaks = np.maximum(peaks, np.maximum(ends[:-1], ends[1:]))
+    return crossings[:-1], peaks
+
+
+def settling_time(time, value, final, tolerance):
+    """Time of the last entry of value into final +- tolerance, interpolated at the band's edge.
+
+    A signal inside the band from its first sample settles at that sample.  One
+    that ends outside the band fails.
+    """
+    time, value = _check_signal(time, value)
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    deviation = value - final
+    outside = np.nonzero(np.abs(deviation) > tolerance)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"the signal ends {deviation[-1]:g} from {final:g}, outside +-{tolerance:g}")
+    edge = np.sign(deviation[last]) * tolerance
+    d0, d1 = deviation[last], deviation[last + 1]
+    return float(time[last] + (edge - d0) * (time[last + 1] - time[last]) / (d1 - d0))
+
+
+def steady_from(counts, expected, minimum):
+    """Index of the first count from which every count to the end equals expected.
+
+    Fails when fewer than minimum counts close the list at that value.
+    """
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or minimum < 1:
+        raise MeasureError("a steady run needs a list of counts and a positive minimum")
+    wrong = np.nonzero(counts != expected)[0]
+    first = int(wrong[-1]) + 1 if len(wrong) else 0
+    if len(counts) - first < minimum:
+        raise MeasureError(f"only {len(counts) - first} counts of {expected} close the list, {minimum} needed")
+    return first
