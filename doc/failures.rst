@@ -290,7 +290,8 @@ No operating point with EN low
    The start-up bench's first oscillator run, from the operating point with EN low, failed at slow_cold: gmin and
    source stepping gave up and the transient operating point ended with every node at nan. With the bias off, the
    unbiased dividers leave nodes that the solver cannot place. Every node of the oscillator runs is now tied to
-   ground through 1 Tohm (rshunt), which moves nothing measurable.
+   ground through 1 Tohm (rshunt), which moves nothing measurable. At fast and -40 C band 8 still failed the same
+   way, on the output of the unbiased cml2cmos, so a failed operating point now runs once more at 10 Gohm.
 
 VCTRL still off VMID at the end of the wait
    With FORCE high, VCTRL and the filter charge from the bias block's VMID, which only starts at EN and has a source

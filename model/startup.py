@@ -40,6 +40,12 @@ AMPLITUDE_SHARE = 0.10
 FINAL_WINDOW = 20e-9
 FINAL_DRIFT = 0.02
 
+# Tie every node to ground through 1 Tohm, because with EN low the dividers' unbiased nodes
+# leave the operating point without a solution.  At fast and -40 C the converter's output
+# still does, so a failed operating point is tried once more at 10 Gohm.
+SHUNT = 1e12
+SHUNT_RETRY = 1e10
+
 # FB counts as divided once every FB period to the end holds 32 oscillator cycles,
 # and at least this many periods must follow.
 STEADY_PERIODS = 8
@@ -75,11 +81,9 @@ def kick_train():
     return [f"IKICK 0 xosc.tp pulse(0 {KICK_CURRENT:g} {EN_TIME:.6g} 10p 10p {KICK_WIDTH:.6g} {KICK_PERIOD:.6g})"]
 
 
-def oscillator_deck(setup, name, band, stop=OSCILLATOR_STOP):
+def oscillator_deck(setup, name, band, stop=OSCILLATOR_STOP, shunt=SHUNT):
     """Bias, oscillator, buffer and dividers from EN low, VCTRL held at VMID on the filter."""
-    # Tie every node to ground through 1 Tohm, because with EN low the dividers' unbiased
-    # nodes leave the operating point without a solution
-    control = [".options rshunt=1e12",
+    control = [f".options rshunt={shunt:g}",
                f"VC vctrl_s 0 {setup.vdd / 2:.6g}",
                "RC vctrl_s vctrl 1k",
                "XLPF vctrl 0 lpf",
@@ -159,7 +163,15 @@ def oscillator_run(setup, band):
     """Start one band from EN low; figures in seconds after EN."""
     name = f"start_b{band}"
     blocks.clear_outputs(setup, name + ".txt")
-    cpu = blocks.run_ngspice(setup, name, oscillator_deck(setup, name, band))
+    try:
+        cpu = blocks.run_ngspice(setup, name, oscillator_deck(setup, name, band))
+    except SimulationError as error:
+        if "operating point" not in str(error):
+            raise
+        log(f"  no operating point, run again with {SHUNT_RETRY:g} ohm on every node")
+        name += "_shunt"
+        blocks.clear_outputs(setup, name + ".txt")
+        cpu = blocks.run_ngspice(setup, name, oscillator_deck(setup, name, band, shunt=SHUNT_RETRY))
     table = measure.read_table(os.path.join(setup.directory, name + ".txt"),
                                ["vout", "v(fbck)", "v(xosc.tp)", "v(xosc.tn)", "v(en)"])
     time = table["time"]

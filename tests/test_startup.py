@@ -199,3 +199,25 @@ def test_bench_fails_without_a_figure(tmp_path, monkeypatch, capsys):
     assert startup.main() == 1
     output = capsys.readouterr().out
     assert "worst_share_pct" not in output and "tank_b8_ns" not in output
+
+
+def test_oscillator_run_retries_only_a_failed_operating_point(tmp_path, monkeypatch):
+    print("a failed operating point runs once more with a stronger shunt")
+    calls = []
+
+    def failing(setup, name, deck, osdi=()):
+        calls.append((name, deck))
+        message = "The operating point could not be simulated successfully." if len(calls) == 1 else "aborted"
+        raise blocks.SimulationError(f"{name}: {message}")
+
+    monkeypatch.setattr(blocks, "run_ngspice", failing)
+    with pytest.raises(blocks.SimulationError, match="aborted"):
+        startup.oscillator_run(setup_in(tmp_path), 8)
+    assert [name for name, _ in calls] == ["start_b8", "start_b8_shunt"]
+    assert ".options rshunt=1e+12" in calls[0][1] and ".options rshunt=1e+10" in calls[1][1]
+
+    calls.clear()
+    calls.append(("earlier", ""))
+    with pytest.raises(blocks.SimulationError, match="aborted"):
+        startup.oscillator_run(setup_in(tmp_path), 8)
+    assert len(calls) == 2
