@@ -297,11 +297,13 @@ VCTRL still off VMID at the end of the wait
    With FORCE high, VCTRL and the filter charge from the bias block's VMID, which only starts at EN and has a source
    resistance near 15 kohm, through the force switch, whose two halves both see only about half the supply at
    mid-rail. C1 (10 pF behind 18 kohm) then settles with a time constant near 630 ns at slow_cold. From a filter at
-   0 V or at vdd, VCTRL came within 5 mV of VMID only 2.33 and 2.45 us after EN, against the wait of 0.956 us
-   (`signoff sim signoff/crossings.toml startup --corner slow_cold`, schematic with the extracted divider). At the
-   end of the wait it was 45 and 50 mV off, VMID itself lagging its final value by 26 mV, and over the first
-   trial's count it was off by 10 and 12 mV on average. The oscillator and dividers were ready within 0.2 us. This
-   is open: a stiffer VMID during the force, a switch that precharges C1 to VMID, or a longer wait would each mend it.
+   0 V or at vdd, VCTRL came within 5 mV of VMID 1.17 us after EN at fast, 1.48 us at tt, 1.86 us at slow and
+   2.45 us at slow_cold, against the wait of 0.956 us (``signoff sim signoff/txpll.toml startup --corner C``, and
+   signoff/crossings.toml for slow_cold, schematic with the extracted divider). At the end of the wait it was 11, 21,
+   36 and 50 mV off, with VMID itself lagging its final value by 26 mV at slow_cold, and over the first trial's count
+   it was off by 0.9, 2.4, 5.5 and 11.7 mV on average. The oscillator and dividers were ready within 0.2 us at every
+   corner. This is open: a stiffer VMID during the force, a switch that precharges C1 to VMID, or a longer wait
+   would each mend it.
 
 Planted faults
 --------------

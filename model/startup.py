@@ -190,9 +190,11 @@ def oscillator_run(setup, band):
 
 
 def vctrl_settling(time, vctrl, vmid, start):
-    """Time after start until VCTRL stays within VCTRL_BOUND of VMID's final value, and the mean error over the first count.
+    """Time after start until VCTRL stays within VCTRL_BOUND of VMID's final value.
 
-    The run must hold VCTRL inside the bound for its last HOLD_SHARE at least.
+    Returns that time, VMID's final value and VCTRL's mean error over the first
+    trial's count.  The run must hold VCTRL inside the bound for its last
+    HOLD_SHARE at least.
     """
     target = float(vmid[-1])
     settled = measure.settling_time(time, vctrl, target, VCTRL_BOUND)
