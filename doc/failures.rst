@@ -411,6 +411,28 @@ KLU on the transient runs
    3 to 4% less CPU (24.5 against 25.4 s on average, tt) with the same frequency to 1e-11, and the pump deck stayed
    at 35 s, because its circuit is small. Every transient runs on KLU, but it is not the cut that was hoped for.
 
+Start-up
+--------
+
+No operating point with EN low
+   The start-up bench's first oscillator run, from the operating point with EN low, failed at slow_cold: gmin and
+   source stepping gave up and the transient operating point ended with every node at nan. With the bias off, the
+   unbiased dividers leave nodes that the solver cannot place. Every node of the oscillator runs is now tied to
+   ground through 1 Tohm (rshunt), which moves nothing measurable. At fast and -40 C band 8 still failed the same
+   way, on the output of the unbiased cml2cmos, so a failed operating point now runs once more at 10 Gohm.
+
+VCTRL still off VMID at the end of the wait
+   With FORCE high, VCTRL and the filter charge from the bias block's VMID, which only starts at EN and has a source
+   resistance near 15 kohm, through the force switch, whose two halves both see only about half the supply at
+   mid-rail. C1 (10 pF behind 18 kohm) then settles with a time constant near 630 ns at slow_cold. From a filter at
+   0 V or at vdd, VCTRL came within 5 mV of VMID 1.17 us after EN at fast, 1.48 us at tt, 1.86 us at slow and
+   2.45 us at slow_cold, against the wait of 0.956 us (``signoff sim signoff/txpll.toml startup --corner C``, and
+   signoff/crossings.toml for slow_cold, schematic with the extracted divider). At the end of the wait it was 11, 21,
+   36 and 50 mV off, with VMID itself lagging its final value by 26 mV at slow_cold, and over the first trial's count
+   it was off by 0.9, 2.4, 5.5 and 11.7 mV on average. The oscillator and dividers were ready within 0.2 us at every
+   corner. This is open: a stiffer VMID during the force, a switch that precharges C1 to VMID, or a longer wait
+   would each mend it.
+
 Planted faults
 --------------
 
