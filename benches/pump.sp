@@ -1,6 +1,6 @@
-Detector, pump and filter static phase error
+Detector, pump and filter static phase error and small-signal gain
 
-.param period=4.266667n skew=0 point=1  ; 234.375 MHz reference
+.param period=4.266667n skew=0 point=1 start=0.5n  ; 234.375 MHz reference
 .param vhold={point==0 ? 0.3 : point==1 ? vdd/2 : vdd-0.3}
 
 * supply and logic inputs
@@ -22,8 +22,8 @@ xldiv ibdiv ibdiv 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlc2c ibc2c ibc2c 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * clocks, each through 1 kohm and two inverters
-vref ref_src 0 pulse(0 {vdd} 2n 50p 50p {period/2-50p} {period})
-vfb fb_src 0 pulse(0 {vdd} {2n+skew} 50p 50p {period/2-50p} {period})
+vref ref_src 0 pulse(0 {vdd} {start} 50p 50p {period/2-50p} {period})
+vfb fb_src 0 pulse(0 {vdd} {start+skew} 50p 50p {period/2-50p} {period})
 rref ref_src ref_in 1k
 rfb fb_src fb_in 1k
 xpr1 ref_mid ref_in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -41,6 +41,20 @@ xcp up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp
 xamp vctrl dummy ibamp vdd 0 cp_amp
 xlpf vctrl 0 lpf
 
+* UP and DN to the logic, with the wire and the inputs of its delay cell
+* (sg13g2_dlygate4sd3_1) and AND gate (sg13g2_and2_1) from the kit's netlists
+xtap up dn upo dno vdd 0 phase_buf
+xwupo upo 0 cparasitic c=10f
+xwdno dno 0 cparasitic c=10f
+xupdp upo_dly upo vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xupdn upo_dly upo 0 0 sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xupap upo_and upo vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
+xupan upo_and upo 0 0 sg13_lv_nmos w=0.64u l=0.13u as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+xdndp dno_dly dno vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xdndn dno_dly dno 0 0 sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xdnap dno_and dno vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
+xdnan dno_and dno 0 0 sg13_lv_nmos w=0.64u l=0.13u as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+
 * control voltage held for the charge measurement, pump current sensed on its own
 vhold vctrl 0 {vhold}
 vsense pump vctrl 0
@@ -50,29 +64,51 @@ vsense pump vctrl 0
 
 .control
 set num_threads=1
-let step = 20e-12
+
+* Each charge run holds one reference period after the detector's idle start, which reads within
+* 1% of a second period. Charge differences of 0.1 fC over a few picoseconds of skew need steps
+* of 4 ps or less; 10 ps steps read the slope 6% high.
+* Values that outlive a run are kept as strings, because every run starts a new plot.
+set tstep = 4p
+set t_from = 0.05n
+set t_to = 4.316667n
+set t_stop = 4.4n
 
 foreach point 0 1 2
   echo "pump: control point $point"
   alterparam point=$point
 
-  * measure the net charge over the second reference period at three skews
-  alterparam skew=-20p
+  * Measure the up and down currents on the flat tops of long single-sided pulses. The clocks
+  * start later here, so that FB's edge comes after zero when it leads by 1.2 ns.
+  alterparam start=1.3n
+  alterparam skew=1.2n
   reset
-  tran 10p 8.5n
-  meas tran q_early integ i(vsense) from=4.13n to=8.4n
-  set q_early = "$&q_early"
+  tran 10p 2.4n
+  meas tran i_up avg i(vsense) from=1.93n to=2.33n
+  set iup_$point = "$&i_up"
+  set i_up = "$&i_up"
+  alterparam skew=-1.2n
+  reset
+  tran 10p 1.2n
+  meas tran i_dn avg i(vsense) from=0.73n to=1.13n
+  set idn_$point = "$&i_dn"
+  let icp = (($i_up) - i_dn)/2
+  set icp = "$&icp"
+  alterparam start=0.5n
+
+  * net charge at zero skew, and the overlap pulse at the middle point
   alterparam skew=0
   reset
-  tran 10p 8.5n
-  meas tran q_zero integ i(vsense) from=4.13n to=8.4n
-  set q_zero = "$&q_zero"
-  let half = v(vdd)[0]/2
-  meas tran up_rise when v(up)=$&half rise=1 td=6n
-  meas tran up_fall when v(up)=$&half fall=1 td=6n
-  meas tran dn_rise when v(dn)=$&half rise=1 td=6n
-  meas tran dn_fall when v(dn)=$&half fall=1 td=6n
+  tran $tstep $t_stop 0 $tstep
+  meas tran q_run integ i(vsense) from=$t_from to=$t_to
+  set sa = "0"
+  set qa = "$&q_run"
   if $point = 1
+    let half = v(vdd)[0]/2
+    meas tran up_rise when v(up)=$&half rise=1
+    meas tran up_fall when v(up)=$&half fall=1
+    meas tran dn_rise when v(dn)=$&half rise=1
+    meas tran dn_fall when v(dn)=$&half fall=1
     let first_fall = up_fall
     if dn_fall < up_fall
       let first_fall = dn_fall
@@ -84,38 +120,106 @@ foreach point 0 1 2
     let overlap_time = first_fall - last_rise
     set overlap = "$&overlap_time"
   end
-  alterparam skew=20p
-  reset
-  tran 10p 8.5n
-  meas tran q_late integ i(vsense) from=4.13n to=8.4n
-  let q_early = $q_early
-  let q_zero = $q_zero
 
-  * interpolate on the side of zero that brackets the crossing
-  if q_zero > 0
-    let spe = -step*q_zero/(q_zero-q_early)
-  else
-    let spe = -step*q_zero/(q_late-q_zero)
+  * Bracket the zero of the net charge. The first try is where the long-pulse current would
+  * cancel the charge, at least 2 ps away; each further try doubles the distance.
+  let move = -($qa)/($icp)
+  let sense = 1
+  if move < 0
+    let sense = -1
   end
-  set spe_$point = "$&spe"
+  if abs(move) < 2e-12
+    let move = 2e-12*sense
+  end
+  if abs(move) > 50e-12
+    let move = 50e-12*sense
+  end
+  set move = "$&move"
+  set bracketed = 0
+  set tries = 0
+  while $bracketed = 0
+    let sb = ($sa) + ($move)
+    set sb = "$&sb"
+    alterparam skew=$sb
+    reset
+    tran $tstep $t_stop 0 $tstep
+    meas tran q_run integ i(vsense) from=$t_from to=$t_to
+    set qb = "$&q_run"
+    let same = ($qa)*($qb)
+    if same <= 0
+      set bracketed = 1
+    else
+      set sa = "$sb"
+      set qa = "$qb"
+      let move = 2*($move)
+      set move = "$&move"
+    end
+    let tries = $tries + 1
+    set tries = "$&tries"
+    if $tries > 6
+      echo "pump: no zero of the net charge at point $point"
+      quit 1
+    end
+  end
 
-  * measure the up and down currents on long single-sided pulses
-  alterparam skew=1.2n
-  reset
-  tran 10p 7.4n
-  meas tran i_up avg i(vsense) from=6.9n to=7.3n
-  set iup_$point = "$&i_up"
-  alterparam skew=-1.2n
-  reset
-  tran 10p 6.2n
-  meas tran i_dn avg i(vsense) from=5.7n to=6.1n
-  set idn_$point = "$&i_dn"
+  * Refine by false position on the simulated curve. The runs 5 ps either side of the estimate
+  * give the slope, and while they bracket the zero they also give its final position.
+  set refined = 0
+  set rounds = 0
+  while $refined = 0
+    let zero = ($sa) - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
+    let s_low = zero - 5e-12
+    let s_high = zero + 5e-12
+    set s_low = "$&s_low"
+    set s_high = "$&s_high"
+    alterparam skew=$s_low
+    reset
+    tran $tstep $t_stop 0 $tstep
+    meas tran q_run integ i(vsense) from=$t_from to=$t_to
+    set q_low = "$&q_run"
+    alterparam skew=$s_high
+    reset
+    tran $tstep $t_stop 0 $tstep
+    meas tran q_run integ i(vsense) from=$t_from to=$t_to
+    set q_high = "$&q_run"
+    let same = ($q_low)*($q_high)
+    if same <= 0
+      set refined = 1
+    else
+      if $q_low > 0
+        set sb = "$s_low"
+        set qb = "$q_low"
+      else
+        set sa = "$s_high"
+        set qa = "$q_high"
+      end
+    end
+    let rounds = $rounds + 1
+    set rounds = "$&rounds"
+    if $rounds > 3
+      echo "pump: the zero of the net charge does not settle at point $point"
+      quit 1
+    end
+  end
+  let zero = ($s_low) - ($q_low)*10e-12/(($q_high) - ($q_low))
+  set zero_$point = "$&zero"
+  let gain = (($q_high) - ($q_low))/10e-12/($icp)
+  set gain_$point = "$&gain"
+  echo "pump: zero charge at $&zero s"
 end
 
-* collect the figures, worst of the three points
-let spe_low_ps = $spe_0*1e12
-let spe_mid_ps = $spe_1*1e12
-let spe_high_ps = $spe_2*1e12
+* gain at each point, the slope as a share of the mean long-pulse current
+let gain_ratio = $gain_0
+print gain_ratio
+let gain_ratio = $gain_1
+print gain_ratio
+let gain_ratio = $gain_2
+print gain_ratio
+
+* static phase error, worst of the three points
+let spe_low_ps = $zero_0*1e12
+let spe_mid_ps = $zero_1*1e12
+let spe_high_ps = $zero_2*1e12
 let spe_ps = abs(spe_low_ps)
 if abs(spe_mid_ps) > spe_ps
   let spe_ps = abs(spe_mid_ps)
@@ -123,6 +227,8 @@ end
 if abs(spe_high_ps) > spe_ps
   let spe_ps = abs(spe_high_ps)
 end
+
+* currents and their mismatch, worst of the three points
 let iup_low_ua = $iup_0*1e6
 let idn_low_ua = -$idn_0*1e6
 let iup_ua = $iup_1*1e6

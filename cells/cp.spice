@@ -34,47 +34,54 @@ xnsc nd ncas nsm VSS sg13_lv_nmos w=128u l=1u ng=4 as=33.9p ad=24.3p ps=194u pd=
 xnsm nsm ndn VSS VSS sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u  ; sink main, as the reference
 
 * force inverter
-xpfi forceb FORCE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; slow control, minimum size
-xnfi forceb FORCE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; slow control, minimum size
+xpfi forceb FORCE VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; stiff, so the enable NANDs' kicks leave forceb alone
+xnfi forceb FORCE VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; half the PMOS
+
+* Each pair of switches is driven through two paths from one NAND, three fast
+* inverters to one switch and two to the other, whose first inverter is slow,
+* so the pair hands over with about 10 ps of overlap at both ends of a pulse.
+* Both paths end in equal inverters, so both switches of a pair see equal edges
+* and the charge does not follow where the switch thresholds sit in the window.
 
 * up enable, UP and not FORCE
-xpui upin UP VDD VDD sg13_lv_pmos w=1.7u l=0.13u as=0.578p ad=0.578p ps=4.08u pd=4.08u  ; weak rise stretches the up hand-over to match the down switches
-xnui upin UP VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; fast fall starts the up pulse early
-xpua ua upin VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; NOR series pull-up, 4u against the 1u pull-down
-xpub upon FORCE ua VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; NOR series pull-up
-xnua upon upin VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NOR pull-down
-xnub upon FORCE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NOR pull-down
-xpuc upoff upon VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; inverter for the latch's other input
-xnuc upoff upon VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter for the latch's other input
+xpua upin UP VDD VDD sg13_lv_pmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; 7u matches the rise to the series 6u fall
+xpub upin forceb VDD VDD sg13_lv_pmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; NAND pull-up
+xnua upin UP ux VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; UP next to the output, forceb holds ux low
+xnub ux forceb VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; NAND series pull-down
 
-* Drive the PMOS switches from cross-coupled NORs. Their gates are never both high, so the
-* switches hand over while both conduct and each edge that ends a transfer is a NOR rise.
-xpba ba upon VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-up, 4u for a 30 ps rise into the switch
-xpbb upb upt ba VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-up
-xnba upb upon VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-down
-xnbb upb upt VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-down
-xpta ta upoff VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same NOR as upb, the two rises set the pulse
-xptb upt upb ta VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-up
-xnta upt upoff VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-down
-xntb upt upb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-down
+* up dummy switch, three fast inverters
+xpu1 upa upin VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; fast stage
+xnu1 upa upin VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
+xpu2 upc upa VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; fast stage
+xnu2 upc upa VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
+xpu3 upt upc VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; switch driver, 30 ps edges on the 8u gate
+xnu3 upt upc VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
+
+* up output switch, slow inverter then driver
+xpu4 upon upin VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; as slow as two fast stages
+xnu4 upon upin VSS VSS sg13_lv_nmos w=0.63u l=0.13u as=0.2142p ad=0.2142p ps=1.94u pd=1.94u  ; weaker than the down copy, centres the zero-charge skew
+xpu5 upb upon VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; switch driver, as xpu3
+xnu5 upb upon VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
 
 * down enable, DN and not FORCE
-xpda dnoff DN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NAND pull-up
-xpdb dnoff forceb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NAND pull-up
-xnda dnoff DN dx VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NAND series pull-down
-xndb dx forceb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NAND series pull-down
-xpde dnon dnoff VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; inverter for the latch's other input
-xnde dnon dnoff VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; inverter for the latch's other input
+xpda dnoff DN VDD VDD sg13_lv_pmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; same load on DN as on UP
+xpdb dnoff forceb VDD VDD sg13_lv_pmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; NAND pull-up
+xnda dnoff DN dx VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; as the up NAND
+xndb dx forceb VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; NAND series pull-down
 
-* Drive the NMOS switches from cross-coupled NANDs, never both low, for the same reason
-xpna dnt dnoff VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-up
-xpnb dnt dnb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-up
-xnna dnt dnoff na VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-down, 4u for a 30 ps fall into the switch
-xnnb na dnb VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-down
-xpma dnb dnon VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-up
-xpmb dnb dnt VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-up
-xnma dnb dnon ma VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same NAND as dnt, the two falls set the pulse
-xnmb ma dnt VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; series pull-down
+* down output switch, three fast inverters
+xpd1 dna dnoff VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; fast stage
+xnd1 dna dnoff VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
+xpd2 dnc dna VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; fast stage
+xnd2 dnc dna VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
+xpd3 dnt dnc VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; switch driver
+xnd3 dnt dnc VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
+
+* down dummy switch, slow inverter then driver
+xpd4 dnon dnoff VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; as slow as two fast stages
+xnd4 dnon dnoff VSS VSS sg13_lv_nmos w=0.85u l=0.13u as=0.289p ad=0.289p ps=2.38u pd=2.38u  ; sets the overlap at the pulse end
+xpd5 dnb dnon VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; switch driver
+xnd5 dnb dnon VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
 
 * steering switches
 xpso OUT upb pu VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; 8u keeps the up node within 0.15 V of OUT
@@ -85,5 +92,8 @@ xnsd DUMMY dnb nd VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16
 * force switch
 xnf OUT FORCE VMID VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; both halves, VMID sits mid-rail
 xpf OUT forceb VMID VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; twice the NMOS for the PMOS mobility
+
+* dummy decoupling
+xcd DUMMY VSS cap_cmim w=58u l=58u  ; 5 pF, a 1.2 ns pulse moves the dummy by 24 mV instead of 0.4 V
 
 .ends cp

@@ -29,7 +29,7 @@ XW4 FBCK VSS cparasitic c=10f ; run back to the pfd
 .ends txpll_div
 
 * Reference path, detector, pump, filter, bias and the VCTRL monitor
-.subckt txpll_pump REF EN ICP1 ICP0 FORCE FBCK REFCK VCTRL VHIGH VLOW IBVCO IBBUF IBDIV IBC2C VDD VSS
+.subckt txpll_pump REF EN ICP1 ICP0 FORCE FBCK REFCK VCTRL VHIGH VLOW UPO DNO IBVCO IBBUF IBDIV IBC2C VDD VSS
 
 * bias
 XBIAS EN IBVCO IBBUF IBDIV IBC2C IBAMP IREF VMID VDD VSS bias
@@ -45,6 +45,11 @@ XAMP VCTRL DUMMY IBAMP VDD VSS cp_amp
 XLPF VCTRL VSS lpf
 XW2 VCTRL VSS cparasitic c=5f ; filter to varactor run
 
+* detector outputs for the logic's phase check
+XTAP UP DN UPO DNO VDD VSS phase_buf
+XW5 UPO VSS cparasitic c=10f ; run to the logic's phase check
+XW6 DNO VSS cparasitic c=10f
+
 * lock point monitor
 XMON VCTRL EN VHIGH VLOW VDD VSS vctrl_mon
 XW3 VHIGH VSS cparasitic c=10f ; run to the logic's synchroniser
@@ -52,9 +57,9 @@ XW4 VLOW VSS cparasitic c=10f
 
 .ends txpll_pump
 
-.subckt txpll REF EN B3 B2 B1 B0 ICP1 ICP0 FORCE CKP CKN REFCK FBCK VHIGH VLOW VDD VSS
+.subckt txpll REF EN B3 B2 B1 B0 ICP1 ICP0 FORCE CKP CKN REFCK FBCK VHIGH VLOW UPO DNO VDD VSS
 + ltank=0.4n ltail=0.6n
-XPUMP REF EN ICP1 ICP0 FORCE FBCK REFCK VCTRL VHIGH VLOW IBVCO IBBUF IBDIV IBC2C VDD VSS txpll_pump
+XPUMP REF EN ICP1 ICP0 FORCE FBCK REFCK VCTRL VHIGH VLOW UPO DNO IBVCO IBBUF IBDIV IBC2C VDD VSS txpll_pump
 XOSC VCTRL B3 B2 B1 B0 EN CKP CKN IBVCO IBBUF VDD VSS txpll_vco ltank={ltank} ltail={ltail}
 XDIV CKP CKN FBCK IBDIV IBC2C VDD VSS txpll_div
 .ends txpll

@@ -448,11 +448,9 @@ def fit_oscillator(setup, band, vctrl, voltage, frequency):
 # width difference, free of the switching charge at the edges.  FB keeps the
 # divider's half-period high time, because the detector resets differently
 # when FB is already low.
-# Near zero skew the net charge moves five to seven times faster than the
-# pump current would move it, so zero charge is interpolated from the cycles
-# at 0 and +-20 ps.  A DN pulse leaves the dummy branch off its level for
-# some nanoseconds (cp_amp sinks less than the up current), so no DN pulse
-# follows another.
+# Zero charge is interpolated from the cycles at 0 and +-20 ps.  A DN pulse
+# leaves the dummy branch some millivolts off its level for some
+# nanoseconds, so no DN pulse follows another.
 PUMP_NEAR = 20e-12
 PUMP_SHORT = 0.5e-9
 PUMP_LONG = 1.2e-9
@@ -505,6 +503,34 @@ def clock_pwl(rising, high, stop, vdd, edge=PUMP_EDGE):
     return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + ")"
 
 
+def phase_loads(up, down):
+    """The logic's phase check on the buffered UP and DN.
+
+    Each output carries the inputs of the kit's delay cell and AND gate
+    (sg13g2_dlygate4sd3_1 and sg13g2_and2_1), whose sizes these devices copy.
+    The wire to the logic is in txpll_pump, or in detector_tap where the
+    detector stands alone.
+    """
+    lines = []
+    for net in (up, down):
+        lines += [f"XLD{net} {net}_dly {net} vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.1428p ad=0.1428p"
+                  " ps=1.52u pd=1.52u",
+                  f"XLE{net} {net}_dly {net} 0 0 sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p"
+                  " ps=1.52u pd=1.52u",
+                  f"XLA{net} {net}_and {net} vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p"
+                  " ps=2.36u pd=2.36u",
+                  f"XLB{net} {net}_and {net} 0 0 sg13_lv_nmos w=0.64u l=0.13u as=0.2176p ad=0.2176p"
+                  " ps=1.96u pd=1.96u"]
+    return lines
+
+
+def detector_tap():
+    """UP and DN buffered to the logic as in txpll_pump, so that the detector sees its own load."""
+    return ["XTAP up dn upo dno vdd 0 phase_buf",
+            "XW5 upo 0 cparasitic c=10f",
+            "XW6 dno 0 cparasitic c=10f"] + phase_loads("upo", "dno")
+
+
 def detector_front(setup, reference, feedback, stop):
     """Reference and FB through 50 ohm sources and ref_buf cells into the detector."""
     return [f"VREF ref_s 0 {clock_pwl(reference, 0.5 / setup.fref, stop, setup.vdd)}",
@@ -515,7 +541,7 @@ def detector_front(setup, reference, feedback, stop):
             "XFB fb fbck vdd 0 ref_buf",
             "XW1 refck 0 cparasitic c=10f",
             "XW4 fbck 0 cparasitic c=10f",
-            "XPFD refck fbck up dn vdd 0 pfd"]
+            "XPFD refck fbck up dn vdd 0 pfd"] + detector_tap()
 
 
 def pump_deck(setup, name, code, points, skews):
@@ -849,7 +875,7 @@ def settled_curve(setup, band, points=None, temperature=None, delay=True):
 # as a MIM capacitor, FB near the skew of zero net charge.  The ripple decays
 # with R C1 C2 / (C1 + C2), near 11 ns, so three cycles settle it and four
 # more are read.  A net charge of 0.1 fC a cycle adds tens of microvolts at
-# fref, while a picosecond of skew moves it by about 0.8 fC, so no run sits
+# fref, while a picosecond of skew moves it by about 0.1 fC, so no run sits
 # close enough to zero charge.  The ripple is linear in the net charge, so
 # two runs near zero, each with its net charge measured on a sense source,
 # give the ripple at zero charge on the line through them.

@@ -38,7 +38,8 @@ def loop_deck(setup, band, vctrl, reference_delay, stop, probes=""):
     lines = blocks.preamble(setup, f"txpll closed loop, band {band}")
     lines += blocks.reference_source(setup, reference_delay)
     lines += blocks.control_sources(setup, band, {"icp1": 0, "icp0": 1, "force": 0})
-    lines += ["XDUT ref en b3 b2 b1 b0 icp1 icp0 force ckp ckn refck fbck vhigh vlow vdd 0 txpll",
+    lines += ["XDUT ref en b3 b2 b1 b0 icp1 icp0 force ckp ckn refck fbck vhigh vlow upo dno vdd 0 txpll",
+              *blocks.phase_loads("upo", "dno"),
               "CLP ckp 0 100f",
               "CLN ckn 0 100f",
               "CREF refck 0 10f",
@@ -64,7 +65,8 @@ def settling_deck(setup, fit, reference_delay):
     lines = blocks.preamble(setup, f"txpll settling run, band {fit.band}, behavioural oscillator and dividers")
     lines += blocks.reference_source(setup, reference_delay)
     lines += blocks.logic_sources(setup, {"en": 1, "icp1": 0, "icp0": 1, "force": 0})
-    lines += ["XPUMP ref en icp1 icp0 force fbck refck vctrl vhigh vlow ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump",
+    lines += ["XPUMP ref en icp1 icp0 force fbck refck vctrl vhigh vlow upo dno ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump",
+              *blocks.phase_loads("upo", "dno"),
               "",
               "* Mirror inputs of vco_core, vco_buf, cml_div2 and cml2cmos on the bias outputs",
               "XLVCO ibvco ibvco 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u",

@@ -649,14 +649,18 @@ def edge_nodes(vdd):
     through 1 H at their level before the edge, the forced node (two for a
     CML pair) and the swing from the rail to the threshold.  A held node
     must agree with its own drivers, or their noise lands on a node that
-    nothing holds at the noise frequency.  Detector and pump nodes weigh 2,
-    because the turn-off edges are taken to be as noisy as the turn-on
-    edges.  The first three divider stages are alike and weigh 3 as one.
+    nothing holds at the noise frequency.  Detector nodes and the pump's
+    enable NANDs weigh 2, because the turn-off edges are taken to be as noisy
+    as the turn-on edges.  In the pump a pulse starts when its dummy switch
+    turns off and ends when its output switch turns off, so each of the two
+    paths from the NAND to a switch pair sets one edge and weighs 1.  The
+    first three divider stages are alike and weigh 3 as one.
     """
     half = vdd / 2
     cml = blocks.CML_SWING
     pfd = ["X{p}PFD {p}ref {p}fb {p}up {p}dn vdd 0 pfd",
-           "X{p}CP {p}up {p}dn 0 0 0 {p}vmid {p}out {p}out 0 vdd 0 cp"]
+           "X{p}CP {p}up {p}dn 0 0 0 {p}vmid {p}out {p}out 0 vdd 0 cp",
+           "X{p}TAP {p}up {p}dn {p}upo {p}dno vdd 0 phase_buf"]
     pump = {"{p}vmid": half, "{p}out": half}
     reference = ["X{p}RB {p}in {p}ref vdd 0 ref_buf", "X{p}W {p}ref 0 cparasitic c=10f"] + pfd
     converter = ["X{p}C {p}inp {p}inn {p}out {p}ib vdd 0 cml2cmos", "I{p}B vdd {p}ib 50u",
@@ -676,13 +680,27 @@ def edge_nodes(vdd):
         ("pfd_pump", "pfd DN", 2, pfd, {"{p}ref": 0, "{p}fb": vdd, **pump},
          {"x{p}pfd.fba": vdd, "x{p}pfd.fbb": 0, "x{p}pfd.refb": vdd}, ["{p}dn"], half),
         ("pfd_pump", "cp upin", 2, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump}, {}, ["x{p}cp.upin"], half),
-        ("pfd_pump", "cp upon", 2, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
-         {"x{p}cp.upin": 0, "x{p}cp.upt": 0}, ["x{p}cp.upon"], half),
-        ("pfd_pump", "cp upb", 2, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
-         {"x{p}cp.upon": vdd, "x{p}cp.upt": 0}, ["x{p}cp.upb"], half),
+        ("pfd_pump", "cp upa", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
+         {"x{p}cp.upin": 0}, ["x{p}cp.upa"], half),
+        ("pfd_pump", "cp upc", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
+         {"x{p}cp.upin": 0, "x{p}cp.upa": vdd}, ["x{p}cp.upc"], half),
+        ("pfd_pump", "cp upt", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
+         {"x{p}cp.upin": 0, "x{p}cp.upa": vdd, "x{p}cp.upc": 0}, ["x{p}cp.upt"], half),
+        ("pfd_pump", "cp upon", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
+         {"x{p}cp.upin": 0}, ["x{p}cp.upon"], half),
+        ("pfd_pump", "cp upb", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
+         {"x{p}cp.upin": 0, "x{p}cp.upon": vdd}, ["x{p}cp.upb"], half),
         ("pfd_pump", "cp dnoff", 2, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump}, {}, ["x{p}cp.dnoff"], half),
-        ("pfd_pump", "cp dnt", 2, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
-         {"x{p}cp.dnoff": 0, "x{p}cp.dnb": vdd}, ["x{p}cp.dnt"], half),
+        ("pfd_pump", "cp dnon", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
+         {"x{p}cp.dnoff": 0}, ["x{p}cp.dnon"], half),
+        ("pfd_pump", "cp dnb", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
+         {"x{p}cp.dnoff": 0, "x{p}cp.dnon": vdd}, ["x{p}cp.dnb"], half),
+        ("pfd_pump", "cp dna", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
+         {"x{p}cp.dnoff": 0}, ["x{p}cp.dna"], half),
+        ("pfd_pump", "cp dnc", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
+         {"x{p}cp.dnoff": 0, "x{p}cp.dna": vdd}, ["x{p}cp.dnc"], half),
+        ("pfd_pump", "cp dnt", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
+         {"x{p}cp.dnoff": 0, "x{p}cp.dna": vdd, "x{p}cp.dnc": 0}, ["x{p}cp.dnt"], half),
         (divider, "cml_div2 QP/QN", 1,
          ["X{p}D2 {p}ckp {p}ckn {p}qp {p}qn {p}ib vdd 0 cml_div2", "I{p}B vdd {p}ib 50u",
           "X{p}W1 {p}qp 0 cparasitic c=5f", "X{p}W2 {p}qn 0 cparasitic c=5f",

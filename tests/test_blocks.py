@@ -56,6 +56,8 @@ def test_pump_deck_holds_and_senses(tmp_path):
     assert "XCP up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp" in deck
     assert "XLPF vctrl 0 lpf" in deck and "XAMP vctrl dummy ibamp vdd 0 cp_amp" in deck
     assert "RREF ref_s ref 50" in deck and "RFB fb_s fb 50" in deck
+    assert "XTAP up dn upo dno vdd 0 phase_buf" in deck and "XW5 upo 0 cparasitic c=10f" in deck
+    assert deck.count("sg13_lv_pmos w=0.42u") == 2 and deck.count("sg13_lv_nmos w=0.64u") == 2
     assert deck.count("alter vhold dc=") == 3 and "alter vhold dc=0.9" in deck
     assert len(reference) == len(blocks.PUMP_SKEWS)
     assert " m=" not in deck

@@ -96,7 +96,8 @@ def test_lock_figures_reject_missing_column(tmp_path):
 
 def test_loop_deck_starts_near_lock(tmp_path):
     deck = loop.loop_deck(setup_in(tmp_path), 10, 0.6255, 4.9e-9, 1e-6)
-    assert "XDUT ref en b3 b2 b1 b0 icp1 icp0 force ckp ckn refck fbck vhigh vlow vdd 0 txpll" in deck
+    assert "XDUT ref en b3 b2 b1 b0 icp1 icp0 force ckp ckn refck fbck vhigh vlow upo dno vdd 0 txpll" in deck
+    assert "XLDupo upo_dly upo vdd vdd sg13_lv_pmos w=0.42u" in deck and "XLBdno dno_and dno 0 0" in deck
     assert "RREF ref_s ref 50" in deck
     assert "pulse(0 1.2 4.9e-09 100p 100p" in deck
     assert "v(xdut.vctrl)=0.6255" in deck
@@ -194,7 +195,8 @@ def test_settling_deck_starts_fb_low_before_its_first_edge(tmp_path):
     voltage, frequency = parabola_points()
     fit = blocks.OscillatorFit(10, voltage, frequency, 0.62, 7.5e9, 300e-15, 30e-12)
     deck = loop.settling_deck(setup_in(tmp_path), fit, 1.2e-9)
-    assert "XPUMP ref en icp1 icp0 force fbck refck vctrl vhigh vlow ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump" in deck
+    assert "XPUMP ref en icp1 icp0 force fbck refck vctrl vhigh vlow upo dno ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump" in deck
+    assert "XLEdno dno_dly dno 0 0 sg13_lv_nmos w=0.42u" in deck and "XLAupo upo_and upo vdd vdd" in deck
     assert "NOSC vctrl fbck fbphase vdd 0 oscillator" in deck
     assert fit.model_card("oscillator") in deck
     phase = float(deck.split("v(fbphase)=")[1].split()[0])
