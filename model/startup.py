@@ -102,7 +102,8 @@ def pump_deck(setup, name, start_level, stop=PUMP_STOP):
               "RREF ref_s ref 50",
               "VFB fb_s 0 0",
               "RFB fb_s fbck 1k",
-              "XPUMP ref en icp1 icp0 force fbck refck vctrl vhigh vlow ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump"]
+              "XPUMP ref en icp1 icp0 force fbck refck vctrl vhigh vlow upo dno ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump"]
+    lines += blocks.phase_loads("upo", "dno")
     lines += blocks.BIAS_LOADS
     lines += [f"XVAR vctrl 0 cap_cmim w={VARACTOR_SIDE * 1e6:.4g}u l={VARACTOR_SIDE * 1e6:.4g}u",
               "CFB fbck 0 5f",
