@@ -188,12 +188,12 @@ time. The program has not been run with a slow or fast include.
 Which references lock
 ---------------------
 
-References from about 216 to 246 MHz lock at every corner. That range comes from the band tables of the vco
+References from about 220 to 244 MHz lock at every corner. That range comes from the band tables of the vco
 bench (schematic, with the extracted divider), not from these runs: 32 times the reference must lie inside the
-bank's span at every corner, which runs from 6.872 GHz (lowest band at fast) to 7.914 GHz (highest band at
-slow). In the typical model the bring-up locks at both ends of that range (lock_216 and lock_246 above). A
-190 MHz reference needs 6.08 GHz, 4.9% below band 0 at slow, so no band reaches it at any corner and the search
-ends in CAL_FAIL (cal_fail_190 at typical).
+bank's span at every corner, which runs from 7.022 GHz (lowest band at fast) to 7.816 GHz (highest band at
+slow). The typical model also locks at 216 and 246 MHz (lock_216 and lock_246 above), outside that range,
+because the bank spans more at tt (6.815 to 8.012 GHz). A 190 MHz reference needs 6.08 GHz, 7.6% below band 0 at
+slow, so no band reaches it at any corner and the search ends in CAL_FAIL (cal_fail_190 at typical).
 
 On CAL_FAIL
 -----------
