@@ -220,7 +220,8 @@ is one of these:
 - model, the behavioural loop fitted to the schematic blocks at the same corner,
 - RTL or routed layout, for the logic.
 
-Model rows give two figures at each corner, at 225 and at 234.375 MHz. Jitter and spur figures are estimates from
+In a run, C stands for the corner of the column. Model rows give two figures at each corner, at 225 and at
+234.375 MHz. Jitter and spur figures are estimates from
 simulated sensitivities and device noise, and they leave out the reference's own noise and supply noise. The spur
 is the transistor detector, pump and filter ripple times the measured oscillator gain. Bandwidth means the
 open-loop unity-gain frequency, where the phase margin is read. A row that is not met is listed with its reason
