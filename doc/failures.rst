@@ -267,6 +267,27 @@ Settling run rang at 100 ps steps
    after the step, and its lock error read 2.78 ps (tt). At 20 ps steps the same deck settles cleanly and reads
    1.82 ps, so the ringing was numerical. The settling run now takes 200 steps a reference cycle.
 
+Lock error read before the linear loop had settled
+   Once the detector and pump were made linear through zero skew, the loop's crossover fell from about 17 MHz to
+   3.5 MHz. The 0.5 us settling run then ended with the step still decaying, and its last 50 cycles read 43.3 ps at
+   tt against the 25 ps row. The step overshoots by about 100 ps and is inside ±25 ps after about 0.35 us, so the
+   settling run and the model's step run now last 0.8 us (6.76 ps at tt, loop bench on main).
+
+Step of the transistor run shrunk at slow
+   At slow the closed loop's first FB edge came 249 ps (two oscillator cycles) after the open-loop start run's,
+   because VCTRL floats on the filter while the oscillator starts and the CML divider's first edge moves with it.
+   The reference, placed from the open-loop edge, then gave a step of -178 ps instead of -427 ps. The settling run
+   kept the planned step, so it left the transistor run by 139% of the step and no lock error was given. A short
+   run of the same closed-loop deck with the reference held low now finds the first FB edge (43 CPU s at tt), and
+   the settling run starts from the step that the transistor run measured.
+
+Model's C2 without the pump side
+   The model took C2 as the filter's MIM capacitor and the varactors' load, and left out the idle pump, cp_amp's
+   input and vctrl_mon on VCTRL. An AC run of those at slow reads 150 fF at 1 MHz and 270 fF at 10 MHz, mostly
+   cp_amp's input pair. With it left out the model corrected a step faster than the settling run (14.2% of the step
+   apart at slow, against 8.8% with 220 fF added). filter_values now measures the pump side's load at the corner,
+   and the model, the bandwidth and the margin take it into C2.
+
 
 VCTRL monitor
 -------------

@@ -757,7 +757,7 @@ class ModelBench:
         parameters.update(oscillator_parameters(self.table, self.curve))
         parameters.update(pump_parameters(self.pump["vctrl"], self.pump["up"], self.pump["down"]))
         parameters.update({"overlap": self.pump["overlap"], "r_filter": self.filter["r"], "c1": self.filter["c1"],
-                           "c2": self.filter["c2"] + self.filter["wire"], "vmon_low": self.vmon[0],
+                           "c2": self.filter["c2"] + self.filter["side"], "vmon_low": self.vmon[0],
                            "vmon_high": self.vmon[1], "div_delay": self.div_delay, "cload": self.cload})
         parameters["gain_ratio"] = self.gain_ratio
         parameters["kick_current"], parameters["kick_time"] = edge_charge(self.pump, self.vlock, self.lock["slope"])
@@ -941,7 +941,7 @@ def step_parameters(setup, fit, vctrl, step, pump, lock, filter_values, stop):
     parameters.update({"fit_freq": fmid, "kvco": gain, "kvco_curve": fit.curve, "division": fit.division,
                        "div_delay": 0.0, "cload": fit.cload, "logic": 0, "vctrl_start": vctrl,
                        "overlap": pump["overlap"], "r_filter": filter_values["r"], "c1": filter_values["c1"],
-                       "c2": filter_values["c2"], "vmon_low": vmid - 0.1, "vmon_high": vmid + 0.1,
+                       "c2": filter_values["c2"] + filter_values["side"], "vmon_low": vmid - 0.1, "vmon_high": vmid + 0.1,
                        "stop_time": stop})
     parameters.update(dict(zip(["fixed_b3", "fixed_b2", "fixed_b1", "fixed_b0"], blocks.band_bits(fit.band))))
     parameters.update(pump_parameters(pump["vctrl"], pump["up"], pump["down"]))

@@ -730,12 +730,14 @@ MIM_SIDES = [10e-6, 20e-6]
 
 
 def filter_values(setup, vctrl=None):
-    """R, C1 and C2 of lpf and the wire load on VCTRL, from an AC run at the corner.
+    """R, C1 and C2 of lpf and the pump side's load on VCTRL, from an AC run at the corner.
 
-    Returns a dict with r, c1, c2 and wire (the pump's wire load on VCTRL),
-    each the median over the AC points, the spread of each over the points as
+    Returns a dict with r, c1, c2 and side (the capacitance that the idle
+    pump, cp_amp, vctrl_mon and the wire put on VCTRL, about 0.2 pF, which
+    moves with frequency because cp_amp follows VCTRL), each the median over
+    the AC points, the spread of each over the points as
     a share of it, and the CPU time.  C2 is the MIM part alone; the
-    varactors' load and the wire stand beside it.  Two square cap_cmim of 10
+    varactors' load and the pump side stand beside it.  Two square cap_cmim of 10
     and 20 um give the corner's MIM capacitance per area and per perimeter
     (mim_area, mim_perimeter), which size a stand-in for the varactors.
     """
@@ -744,8 +746,17 @@ def filter_values(setup, vctrl=None):
     lines = preamble(setup, "txpll loop filter impedance")
     lines += [f"VAC vctrl 0 dc {vctrl:.6g} ac 1",
               "XLPF vctrl 0 lpf",
-              f"VWIRE wire 0 dc {vctrl:.6g} ac 1",
-              "XW2 wire 0 cparasitic c=5f",
+              "",
+              "* Pump side of VCTRL: the idle pump at code 1, its amplifier, the monitor and the wire",
+              f"VEN en 0 {setup.vdd:g}",
+              "XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias",
+              *BIAS_LOADS,
+              f"VSIDE side 0 dc {vctrl:.6g} ac 1",
+              "XCP 0 0 0 vdd 0 vmid side dummy iref vdd 0 cp",
+              "XAMP side dummy ibamp vdd 0 cp_amp",
+              "XMON side en vhigh vlow vdd 0 vctrl_mon",
+              "XW2 side 0 cparasitic c=5f",
+              "",
               f"VSMALL small 0 dc {vctrl:.6g} ac 1",
               f"XSMALL small 0 cap_cmim w={MIM_SIDES[0] * 1e6:g}u l={MIM_SIDES[0] * 1e6:g}u",
               f"VLARGE large 0 dc {vctrl:.6g} ac 1",
@@ -758,20 +769,20 @@ def filter_values(setup, vctrl=None):
               "let current_imag = -imag(i(vac))",
               "let zero_real = real(v(xlpf.nz))",
               "let zero_imag = imag(v(xlpf.nz))",
-              "let wire_imag = -imag(i(vwire))",
+              "let side_imag = -imag(i(vside))",
               "let small_imag = -imag(i(vsmall))",
               "let large_imag = -imag(i(vlarge))",
-              f"wrdata {name}.txt current_real current_imag zero_real zero_imag wire_imag small_imag large_imag",
+              f"wrdata {name}.txt current_real current_imag zero_real zero_imag side_imag small_imag large_imag",
               ".endc",
               ".end"]
     clear_outputs(setup, name + ".txt")
     cpu = run_ngspice(setup, name, "\n".join(lines) + "\n")
     table = measure.read_table(os.path.join(setup.directory, name + ".txt"),
-                               ["current_real", "current_imag", "zero_real", "zero_imag", "wire_imag",
+                               ["current_real", "current_imag", "zero_real", "zero_imag", "side_imag",
                                 "small_imag", "large_imag"], scale="frequency")
     if len(table["frequency"]) < 10:
         raise SimulationError(f"{name}: {len(table['frequency'])} AC points")
-    values = {"r": [], "c1": [], "c2": [], "wire": [], "mim_area": [], "mim_perimeter": []}
+    values = {"r": [], "c1": [], "c2": [], "side": [], "mim_area": [], "mim_perimeter": []}
     for index, frequency in enumerate(table["frequency"]):
         omega = 2 * np.pi * frequency
         area, perimeter = measure.mim_density(MIM_SIDES, [table["small_imag"][index] / omega,
@@ -784,14 +795,15 @@ def filter_values(setup, vctrl=None):
         values["r"].append(resistance)
         values["c1"].append(c1)
         values["c2"].append(c2)
-        values["wire"].append(table["wire_imag"][index] / (2 * np.pi * frequency))
+        values["side"].append(table["side_imag"][index] / (2 * np.pi * frequency))
     result = {"cpu": cpu}
     for key, series in values.items():
         series = np.array(series)
         result[key] = float(np.median(series))
         result[key + "_spread"] = float((series.max() - series.min()) / abs(result[key]))
     log(f"  lpf    R {result['r'] / 1e3:.2f} kohm  C1 {result['c1'] * 1e12:.3f} pF  C2 {result['c2'] * 1e15:.1f} fF"
-        f"  wire {result['wire'] * 1e15:.2f} fF  spread {100 * max(result[key + '_spread'] for key in values):.2f}%"
+        f"  spread {100 * max(result[key + '_spread'] for key in ('r', 'c1', 'c2')):.2f}%"
+        f"  pump side {result['side'] * 1e15:.1f} fF (spread {100 * result['side_spread']:.0f}%)"
         f"  CPU {cpu:.1f} s")
     return result
 

@@ -13,15 +13,19 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 from blocks import SimulationError, log  # noqa: E402
 
-# The settling run and the model's step run last 0.5 us: the step settles inside
-# +-25 ps within about 0.12 us at every corner, and the last 50 cycles take 0.21 us.
-STOP = 0.5e-6
+# The settling run and the model's step run last 0.8 us: the step settles inside
+# +-25 ps within about 0.35 us at tt, and the last 50 cycles take 0.21 us.
+STOP = 0.8e-6
 FULL_STOP = 1.0e-6
 STEP_SHARE = 0.10
 LAST_CYCLES = 50
 
 # Ten reference cycles on transistors, started in lock
 TRANSISTOR_CYCLES = 10
+
+# The closed loop's first FB edge is looked for up to a quarter of a reference
+# period (eight oscillator cycles) after the open-loop start run's
+FIRST_EDGE_SEARCH = 0.25
 
 # The settling run follows the transistors over those cycles within the
 # specification's 20% agreement bar, or its lock error stands for nothing.
@@ -33,7 +37,7 @@ FOLLOW_SHARE = 0.20
 SETTLING_STEPS_PER_CYCLE = 200
 
 
-def loop_deck(setup, band, vctrl, reference_delay, stop, probes=""):
+def loop_deck(setup, band, vctrl, reference_delay, stop, probes="", table="loop"):
     """Whole transistor loop, started near lock with a phase error."""
     lines = blocks.preamble(setup, f"txpll closed loop, band {band}")
     lines += blocks.reference_source(setup, reference_delay)
@@ -53,7 +57,7 @@ def loop_deck(setup, band, vctrl, reference_delay, stop, probes=""):
               "let vout = v(ckp) - v(ckn)",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"wrdata loop.txt v(refck) v(fbck) v(xdut.vctrl) v(vdd) i(vdd) {probes}".rstrip(),
+              f"wrdata {table}.txt v(refck) v(fbck) v(xdut.vctrl) v(vdd) i(vdd) {probes}".rstrip(),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -121,12 +125,25 @@ def settling_figures(setup, path):
     table = measure.read_table(path, ["v(refck)", "v(fbck)", "v(vctrl)"])
     check_length(table, STOP, "settling")
     reference, feedback, error, _ = trajectory(setup, table, "settle", "v(vctrl)")
+
+    # Drop reference edges whose FB edge can fall after the end of the run
+    reference = reference[reference <= table["time"][-1] - 0.5 / setup.fref]
     if len(reference) < LAST_CYCLES + 1:
         raise SimulationError(f"settling run holds {len(reference)} reference edges")
     paired, _ = measure.phase_error(reference[-(LAST_CYCLES + 1):], feedback)
     if len(paired) < LAST_CYCLES + 1:
         return None, error
     return measure.lock_error(reference, feedback, LAST_CYCLES), error
+
+
+def first_fb_edge(setup, path, stop):
+    """First rising FB edge of a closed-loop run with the reference held low."""
+    table = measure.read_table(path, ["v(refck)", "v(fbck)"])
+    check_length(table, stop, "first-edge")
+    feedback = measure.edges(table["time"], table["v(fbck)"], setup.vdd / 2, "rise")
+    if len(feedback) == 0:
+        raise SimulationError(f"no FB edge in the first {stop * 1e9:.1f} ns")
+    return float(feedback[0])
 
 
 def transistor_figures(setup, path, stop):
@@ -183,9 +200,11 @@ def start_point(setup):
     return fit, vctrl, first_edge, buffer_delay
 
 
-def reference_delay_for(setup, first_edge, buffer_delay):
-    """Source delay that puts REFCK a tenth of a period after the first FB edge."""
-    delay = first_edge + STEP_SHARE / setup.fref - 50e-12 - buffer_delay
+def reference_delay_for(setup, first_edge, buffer_delay, step=None):
+    """Source delay that puts REFCK a step after the first FB edge, a tenth of a period unless given."""
+    if step is None:
+        step = -STEP_SHARE / setup.fref
+    delay = first_edge - step - 50e-12 - buffer_delay
     if delay <= 0:
         raise SimulationError(f"first FB edge at {first_edge * 1e12:.0f} ps leaves no room for the reference")
     return delay
@@ -199,8 +218,19 @@ def bench_loop():
     osdi = blocks.compile_oscillator(setup)
     fit, vctrl, first_edge, buffer_delay = start_point(setup)
 
+    # Find the closed loop's own first FB edge. VCTRL floats on the filter while
+    # the oscillator starts, so the CML divider's first edge can come a cycle or
+    # two of the oscillator later than in the open-loop start run, which holds
+    # VCTRL on a source. The reference stays low through this run.
+    edge_stop = first_edge + FIRST_EDGE_SEARCH / setup.fref
+    deck = loop_deck(setup, fit.band, vctrl, 2 * edge_stop, edge_stop, table="first")
+    edge_cpu = blocks.run_ngspice(setup, "first", deck)
+    closed_edge = first_fb_edge(setup, os.path.join(setup.directory, "first.txt"), edge_stop)
+    log(f"  first FB edge of the closed loop {closed_edge * 1e9:.3f} ns, open loop {first_edge * 1e9:.3f} ns,"
+        f" CPU {edge_cpu:.0f} s")
+
     # Run the phase step on transistors alone for ten reference cycles
-    reference_delay = reference_delay_for(setup, first_edge, buffer_delay)
+    reference_delay = reference_delay_for(setup, closed_edge, buffer_delay)
     stop = reference_delay + (TRANSISTOR_CYCLES + 0.5) / setup.fref
     log(f"transistor run, {TRANSISTOR_CYCLES} reference cycles, {stop * 1e9:.1f} ns")
     deck = loop_deck(setup, fit.band, vctrl, reference_delay, stop, probes="vout")
@@ -212,9 +242,9 @@ def bench_loop():
         f" {error[-1] * 1e12:.0f} ps, VCTRL moved {short['vctrl_change'] * 1e3:.1f} mV,"
         f" FB periods of {' '.join(str(count) for count in counts)} cycles")
 
-    # Settle from the same step with the fitted oscillator and dividers
+    # Settle from the step that the transistors met
     log(f"settling run, behavioural oscillator and dividers, {STOP * 1e6:.1f} us")
-    deck = settling_deck(setup, fit, reference_delay_for(setup, fit.first_edge, buffer_delay))
+    deck = settling_deck(setup, fit, reference_delay_for(setup, fit.first_edge, buffer_delay, error[0]))
     settle_cpu = blocks.run_ngspice(setup, "settle", deck, osdi=[osdi])
     lock_error, settle_error = settling_figures(setup, os.path.join(setup.directory, "settle.txt"))
     log(f"  CPU {settle_cpu:.0f} s, step {settle_error[0] * 1e12:.0f} ps, lock error "
@@ -269,7 +299,7 @@ def bench_loop():
     print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"pump_cpu_s = {pump['cpu'] + lock['cpu']:.1f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
-    print(f"transistor_cpu_s = {transistor_cpu:.1f}")
+    print(f"transistor_cpu_s = {transistor_cpu + edge_cpu:.1f}")
     if problems:
         log("lock_error_ps is not given: " + "; ".join(problems))
 

@@ -191,8 +191,8 @@ def test_pump_table_fails_on_missing_output(tmp_path, monkeypatch):
 # Loop filter from an analytic AC table
 
 def test_filter_values_of_known_network(tmp_path, monkeypatch):
-    print("18 kohm, 10 pF, 0.35 pF and a 5 fF wire")
-    resistance, c1, c2, wire = 18e3, 10e-12, 0.35e-12, 5e-15
+    print("18 kohm, 10 pF, 0.35 pF and 0.2 pF on the pump side")
+    resistance, c1, c2, side = 18e3, 10e-12, 0.35e-12, 0.2e-12
     area, perimeter = 1.5e-3, 4e-11
 
     def fake_run(setup, name, deck):
@@ -204,7 +204,7 @@ def test_filter_values_of_known_network(tmp_path, monkeypatch):
         mim = [area * side ** 2 + 4 * perimeter * side for side in blocks.MIM_SIDES]
         write_columns(os.path.join(setup.directory, name + ".txt"),
                       {"frequency": frequency, "current_real": current.real, "current_imag": current.imag,
-                       "zero_real": zero_node.real, "zero_imag": zero_node.imag, "wire_imag": omega * wire,
+                       "zero_real": zero_node.real, "zero_imag": zero_node.imag, "side_imag": omega * side,
                        "small_imag": omega * mim[0], "large_imag": omega * mim[1]}, scale="frequency")
         return 0.1
 
@@ -213,7 +213,7 @@ def test_filter_values_of_known_network(tmp_path, monkeypatch):
     assert values["r"] == pytest.approx(resistance, rel=1e-6)
     assert values["c1"] == pytest.approx(c1, rel=1e-6)
     assert values["c2"] == pytest.approx(c2, rel=1e-6)
-    assert values["wire"] == pytest.approx(wire, rel=1e-6)
+    assert values["side"] == pytest.approx(side, rel=1e-6)
     assert values["mim_area"] == pytest.approx(area, rel=1e-6)
     assert values["mim_perimeter"] == pytest.approx(perimeter, rel=1e-6)
 
@@ -259,7 +259,7 @@ def test_divider_delay_needs_an_fb_edge(tmp_path):
 
 def test_spur_run_reads_ripple_drift_and_charge(tmp_path, monkeypatch):
     print("150 uV ripple at fref on a 2 mV/us drift, 0.3 fC a cycle into VCTRL")
-    values = {"c1": 10e-12, "c2": 0.35e-12, "wire": 5e-15, "mim_area": 1.5e-3, "mim_perimeter": 4e-11}
+    values = {"c1": 10e-12, "c2": 0.35e-12, "side": 5e-15, "mim_area": 1.5e-3, "mim_perimeter": 4e-11}
 
     def fake_run(setup, name, deck):
         assert "XVAR vctrl 0 cap_cmim w=13.7" in deck

@@ -29,10 +29,16 @@ def clock_points(edges, period, rise=50e-12):
     return points
 
 
-def write_loop_table(path, error, current=-20e-3, stop=loop.STOP):
-    """A loop.txt with reference edges every period and FB offset by error."""
+def write_loop_table(path, error, current=-20e-3, stop=loop.STOP, last=None):
+    """A loop.txt with reference edges every period and FB offset by error.
+
+    last puts the last reference edge at that time instead of a period or
+    more before the end.
+    """
     period = 1 / FREF
     reference = np.arange(2e-9, stop - period, period)
+    if last is not None:
+        reference = last - period * np.arange(len(reference))[::-1]
     feedback = reference + error(reference)
     ref_points = clock_points(reference, period)
     fb_points = clock_points(feedback, period)
@@ -220,6 +226,37 @@ def test_reference_delay_puts_step_a_tenth_late(tmp_path):
         loop.reference_delay_for(setup, 0.0, 500e-12)
 
 
+def test_reference_delay_takes_a_measured_step(tmp_path):
+    setup = setup_in(tmp_path)
+    early = loop.reference_delay_for(setup, 5e-9, 90e-12, -180e-12)
+    late = loop.reference_delay_for(setup, 5e-9, 90e-12, 120e-12)
+    assert early + 50e-12 + 90e-12 - 5e-9 == pytest.approx(180e-12)
+    assert late + 50e-12 + 90e-12 - 5e-9 == pytest.approx(-120e-12)
+
+
+# First FB edge of the closed loop
+
+def write_first_table(path, edge, stop):
+    time = np.linspace(0, stop, 2001)
+    fb = np.where(time > edge, VDD, 0.0) if edge is not None else np.zeros_like(time)
+    with open(path, "w") as handle:
+        handle.write(" time v(refck) v(fbck)\n")
+        for row in zip(time, np.zeros_like(time), fb):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_first_fb_edge_found_and_missing(tmp_path):
+    path = tmp_path / "first.txt"
+    write_first_table(path, 10.9e-9, 12e-9)
+    assert loop.first_fb_edge(setup_in(tmp_path), str(path), 12e-9) == pytest.approx(10.9e-9, abs=10e-12)
+    write_first_table(path, None, 12e-9)
+    with pytest.raises(blocks.SimulationError):
+        loop.first_fb_edge(setup_in(tmp_path), str(path), 12e-9)
+    write_first_table(path, 10.9e-9, 11e-9)
+    with pytest.raises(blocks.SimulationError):
+        loop.first_fb_edge(setup_in(tmp_path), str(path), 12e-9)
+
+
 # Short transistor run
 
 def write_transistor_table(path, step=-430e-12, settle=0.05, slip=None, vctrl_slope=-1e6, cycles=10):
@@ -319,6 +356,12 @@ def test_settling_figures_lock_error_and_slip(tmp_path):
     assert lock_error == pytest.approx(7e-12, abs=0.2e-12)
     assert trajectory[0] == pytest.approx(-430e-12 * np.exp(-2e-9 / 50e-9) + 7e-12, abs=0.5e-12)
     assert os.path.exists(tmp_path / "settle_phase.txt")
+
+    # A last reference edge 1 ps before the end, its FB edge after it
+    write_loop_table(path, lambda times: np.full_like(times, 2.5e-12), last=loop.STOP - 1e-12)
+    path.write_text(path.read_text().replace("v(xdut.vctrl)", "v(vctrl)"))
+    lock_error, _ = loop.settling_figures(setup_in(tmp_path), str(path))
+    assert lock_error == pytest.approx(2.5e-12, abs=0.2e-12)
 
     # Slow FB leaves reference edges with no FB edge near them
     period = 1 / FREF
