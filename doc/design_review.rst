@@ -265,3 +265,80 @@ through it.
        check must see fail the lock rows. In a faults-only run at tt the settling run read 1,096 ps and left the
        transistor run by 44% of the step, and no lock figure was given.
 
+
+Review of the built loop, logic, model and divider
+--------------------------------------------------
+
+The built design was read as a whole (cells, benches, model deck and its include, logic, limits and open items),
+with runs at references and corners that no row uses, and then read again for faults between the analog blocks
+and the logic. Figures below name their runs. Those marked "pending" are still open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - U1
+     - Near zero skew the first-cut detector and pump moved 0.85 fC/ps at tt, 8.3 times Icp, so the locked loop
+       crossed over near 16 MHz with about 39 deg of margin while the rows printed 3.7 MHz and 62 deg from Icp.
+     - high
+     - The detector's reset is taken from small copies of UP and DN through a NAND with both stacking orders, the
+       pump's up and down switches have their own drive paths, and the dummy branch is held by cp_amp on a 5 pF
+       capacitor. Bandwidth, margin and the noise budget use the long-pulse current times the measured slope at
+       the lock point.
+     - detector_gain at every corner: gain_ratio 1.059 to 1.103 (tt), 1.038 to 1.062 (slow), 0.968 to 1.081
+       (fast), pump bench. The loop bench reads 1.096, 1.080 and 1.055 at the lock point. Unit tests of the slope
+       measurement on an ideal pump and on a garbled table.
+   * - U2
+     - The steep region hid the zero-skew charge under mismatch. On a linear slope the same spread would read
+       about ±120 ps of static phase error.
+     - high
+     - Matched switch edges and the held dummy node of U1.
+     - static_phase_error_corners 5.5, 13.8 and 8.5 ps (tt, slow, fast). Of 30 mismatch samples at tt, 29 meet
+       25 ps and one reads 25.21 ps, see signoff/pending.
+   * - U3
+     - Bank switches, buffer input gates, varactor and pair gates of the oscillator reached 1.69 to 1.91 V of
+       gate-oxide voltage against 1.65 V.
+     - high
+     - PMOS varactors in their own n-well with the gate on VCTRL, bank switch nodes biased off at VDD/2, vco_buf
+       coupled through 50 fF with its gates biased at 0.85 VDD.
+     - device_stress: stress_oxide_v 1.468, 1.271 and 1.576 V (tt, slow, fast), vco bench. The pair's drain to
+       bulk junction reaches 1.99 V at fast, listed as pair_junction_stress.
+   * - U4
+     - The planted supply-reference fault was caught only by a crashed model run at slow, at the price of six
+       model runs.
+     - medium
+     - The fault moves to the divider's own sign-off, whose div bench is biased by the bias block.
+     - fault_pump_reference fails divider_range (fmax 7.875 GHz at slow, extracted, against 8.8).
+   * - U5
+     - UP and DN were inner nets of txpll_pump, so the logic's phase check had nothing to read.
+     - high
+     - phase_buf buffers UP and DN with small inverter pairs onto the ports UPO and DNO of txpll_pump and txpll.
+       The pump, loop and start-up benches load them with the logic's delay cell and AND input and 10 fF of wire.
+     - The pump and loop rows with that load (pump bench, loop bench).
+   * - U6
+     - Every simulation used a 0.4 ns phase window, while the built window is one kit delay cell, 0.54 to 0.66 ns
+       at slow and 0.24 to 0.29 ns at fast.
+     - high
+     - WINDOW_PS is a parameter of the phase check, set from the kit's Liberty at each corner (tt 345 to 423,
+       slow 538 to 664, fast 240 to 291 ps). Lock qualification grew to 9 windows (288 control cycles).
+     - Logic bench cases held_0.05_slow_window (no LOCK with 664 ps) and lock_fast_window (LOCK at 13.83 us with
+       240 ps) pass. Model lock_us 13.53 and 12.99 us at slow, 13.82 and 13.26 us at fast (225 and 234.375 MHz).
+   * - U7
+     - Codes 0 and 3 of ICP could leave the bandwidth row while every row ran code 1.
+     - medium
+     - The model bench prints bw_codeN_mhz and pm_codeN_deg for every code at its corner and reference, and the
+       register map says which codes keep the rows.
+     - ICP table in the register map, from the model bench at each corner.
+   * - U8
+     - Start-up from EN low was never run on transistors.
+     - medium
+     - The start-up bench runs bias, oscillator, buffer and dividers from EN low in bands 8 and 0, and VCTRL under
+       FORCE from either rail.
+     - Oscillator within 10% of its amplitude after at most 219 ns (slow and cold) against the sequencer's 955.7 ns
+       wait. VCTRL under FORCE reaches VMID within 5 mV only after 1.85 us (slow) to 2.45 us (slow and cold),
+       listed as startup_vctrl.

@@ -722,7 +722,7 @@ class ModelBench:
         self.clock.lap("filter")
         log(f"  divider {self.div_delay * 1e12:.1f} ps  R {self.filter['r'] / 1e3:.2f} kohm"
             f"  C1 {self.filter['c1'] * 1e12:.2f} pF  C2 {self.filter['c2'] * 1e15:.0f} fF"
-            f" and {self.filter['wire'] * 1e15:.0f} fF of wire")
+            f" and {self.filter['side'] * 1e15:.0f} fF on the pump side")
 
     def measure_lock_gain(self):
         """Slope of the transistor pump's charge at the lock VCTRL, and its share of the long-pulse current."""
