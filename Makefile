@@ -67,6 +67,11 @@ startup:
 	status=0; signoff sim $(STARTUP_CONFIG) startup --corner $(CORNER) > build/startup_$(CORNER).log 2>&1 || status=$$?; \
 	cat build/startup_$(CORNER).log; exit $$status
 
+# Block benches at the crossing corners, two runs at a time, table in build/crossings.csv
+# The divider is drawn first, because the vco and div benches simulate its extracted layout.
+crossings: layout
+	$(PYTHON) benches/crossings.py $(BENCHES)
+
 # Tuning, lock, model and phase noise plots from fresh runs
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
@@ -90,4 +95,4 @@ test:
 	signoff run signoff/txpll.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-.PHONY: all model-typical model-bench model-include logic flow flow-plot loop loop-full startup plots layout layout-plot test
+.PHONY: all model-typical model-bench model-include logic flow flow-plot loop loop-full startup crossings plots layout layout-plot test

@@ -176,6 +176,13 @@ A measure read as a figure
    A ``.meas`` of the divider's supply current printed ``idiv = ...``, which the sign-off read as a figure. The
    power is now summed in the control block.
 
+Lower edge at the fast and hot crossing
+   At ff, 125 C and 1.14 V with bcs passives the div bench divided only from 7.0 GHz upward, at the oscillator's
+   lowest frequency there (7.002 GHz), and at ss with bcs passives from 5.375 GHz. The latch's hold gain at rest is
+   near one (0.93 at fast_hot), so the divider works about its self-resonance and its lower edge follows the clock
+   drive, which the bench set to 0.6 V when the buffer was AC-coupled. With 1.0 V, the least tank swing at that
+   corner, it divides from 4.25 GHz. This is open, and stands as a finding in ``doc/crossings.rst``.
+
 Layout
 ------
 
@@ -461,6 +468,16 @@ Kick phase read during its overshoot
    A charge kick into the tank moves the phase by about 19% more than its final step for some 1.3 ns while the
    amplitude recovers. Read at once, the impulse sensitivity came out high, so each kick is read from 10 cycles
    after it and the kicks are 13 cycles apart.
+
+Crossing figures cut from the summary
+   ``signoff sim`` prints at most 30 figures on its summary line, and the vco bench prints more, so its row figures
+   were cut off there. ``benches/crossings.py`` reads the deck's and the post script's own logs instead, and a row
+   figure that they do not hold fails.
+
+Coil Q tied to the passives' corner
+   slow_cold first took coil_q 10 from its wcs passives. The kit's metal resistance does not follow the res corner
+   (res_rpara is 1 at every one) and rises with temperature, so coil_q now follows temperature alone, as at the
+   specification's corners, and slow_cold has 12. The start-up run at slow_cold was made with 10.
 
 Bring-up
 --------
