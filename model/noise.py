@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import behaviour  # noqa: E402
+import loop_equations  # noqa: E402
 import blocks  # noqa: E402
 import measure  # noqa: E402
 from blocks import log  # noqa: E402
@@ -123,7 +123,7 @@ def architecture_loop(fref, band, vctrl):
 
 def open_loop(loop, frequency):
     """The model's open loop, G = Kpd Z Kvco / (s N)."""
-    return behaviour.open_loop(frequency, loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n)
+    return loop_equations.open_loop(frequency, loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n)
 
 
 def shaping(loop, frequency):
@@ -136,7 +136,7 @@ def shaping(loop, frequency):
 
 def crossover(loop):
     """Open-loop unity-gain frequency, as the model bench finds it."""
-    return behaviour.crossover(loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n)[0]
+    return loop_equations.crossover(loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n)[0]
 
 
 def offset_grid(points=GRID_POINTS):

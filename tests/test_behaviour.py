@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 
 import behaviour  # noqa: E402
+import loop_equations  # noqa: E402
 import measure  # noqa: E402
 
 FREF = 234.375e6
@@ -20,7 +21,7 @@ VDD = 1.2
 def test_crossover_matches_the_asymptote_of_a_wide_filter():
     print("crossover of a filter with its zero and pole three decades apart")
     icp, r, c1, c2, kvco = 100e-6, 18e3, 100e-12, 0.1e-12, 400e6
-    frequency, margin = behaviour.crossover(icp, r, c1, c2, kvco, 32)
+    frequency, margin = loop_equations.crossover(icp, r, c1, c2, kvco, 32)
     assert frequency == pytest.approx(icp * r * kvco / (2 * np.pi * 32), rel=0.01)
     expected = np.degrees(np.arctan(2 * np.pi * frequency * r * c1)
                           - np.arctan(2 * np.pi * frequency * r * c1 * c2 / (c1 + c2)))
@@ -30,22 +31,22 @@ def test_crossover_matches_the_asymptote_of_a_wide_filter():
 
 def test_crossover_of_the_design_centre():
     print("crossover and margin of 100 uA, 18 kohm, 10 pF, 0.67 pF, 400 MHz/V")
-    frequency, margin = behaviour.crossover(100e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
-    gain = behaviour.open_loop(frequency, 100e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+    frequency, margin = loop_equations.crossover(100e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+    gain = loop_equations.open_loop(frequency, 100e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
     assert abs(gain) == pytest.approx(1, rel=1e-6)
     assert 3.0e6 < frequency < 3.8e6
     assert 55 < margin < 65
 
 
 def test_crossover_follows_the_pump_current():
-    low, _ = behaviour.crossover(50e-6, 18e3, 100e-12, 0.1e-12, 400e6, 32)
-    high, _ = behaviour.crossover(100e-6, 18e3, 100e-12, 0.1e-12, 400e6, 32)
+    low, _ = loop_equations.crossover(50e-6, 18e3, 100e-12, 0.1e-12, 400e6, 32)
+    high, _ = loop_equations.crossover(100e-6, 18e3, 100e-12, 0.1e-12, 400e6, 32)
     assert high / low == pytest.approx(2, rel=0.02)
 
 
 def test_margin_falls_as_c2_grows():
-    _, small = behaviour.crossover(100e-6, 18e3, 10e-12, 0.4e-12, 400e6, 32)
-    _, large = behaviour.crossover(100e-6, 18e3, 10e-12, 0.8e-12, 400e6, 32)
+    _, small = loop_equations.crossover(100e-6, 18e3, 10e-12, 0.4e-12, 400e6, 32)
+    _, large = loop_equations.crossover(100e-6, 18e3, 10e-12, 0.8e-12, 400e6, 32)
     assert small > large
 
 
@@ -54,10 +55,10 @@ def test_crossover_rejects_a_missing_parameter(name):
     values = {"icp": 100e-6, "r": 18e3, "c1": 10e-12, "c2": 0.67e-12, "kvco": 400e6}
     values[name] = 0.0
     with pytest.raises(measure.MeasureError):
-        behaviour.crossover(values["icp"], values["r"], values["c1"], values["c2"], values["kvco"], 32)
+        loop_equations.crossover(values["icp"], values["r"], values["c1"], values["c2"], values["kvco"], 32)
     values[name] = float("nan")
     with pytest.raises(measure.MeasureError):
-        behaviour.crossover(values["icp"], values["r"], values["c1"], values["c2"], values["kvco"], 32)
+        loop_equations.crossover(values["icp"], values["r"], values["c1"], values["c2"], values["kvco"], 32)
 
 
 def design_include(ratio):
@@ -72,7 +73,7 @@ def design_include(ratio):
 def test_loop_figures_use_the_slope_at_lock():
     print("100 uA of long pulses with a slope of 8.6 times it: the loop of 860 uA")
     loop = behaviour.loop_figures(design_include(8.6), 1, 10, 0.6)
-    expected = behaviour.crossover(860e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+    expected = loop_equations.crossover(860e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
     assert (loop["bandwidth"], loop["margin"]) == pytest.approx(expected, rel=1e-9)
     assert loop["icp"] == pytest.approx(100e-6) and loop["gain"] == pytest.approx(860e-6)
     plain = behaviour.loop_figures(design_include(1.0), 1, 10, 0.6)
@@ -84,7 +85,7 @@ def test_loop_figures_of_every_code():
     print("codes 0 to 3 scale 100 uA by 0.75, 1, 1.25 and 1.5, each times the slope's share")
     loop = behaviour.loop_figures(design_include(1.2), 3, 10, 0.6)
     for code, scale in enumerate(behaviour.ICP_SCALE):
-        expected = behaviour.crossover(100e-6 * scale * 1.2, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+        expected = loop_equations.crossover(100e-6 * scale * 1.2, 18e3, 10e-12, 0.67e-12, 400e6, 32)
         assert loop["codes"][code] == pytest.approx(expected, rel=1e-9)
     assert (loop["bandwidth"], loop["margin"]) == pytest.approx(loop["codes"][3], rel=1e-9)
     bandwidths = [bandwidth for bandwidth, _ in loop["codes"]]

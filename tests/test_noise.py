@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 
-import behaviour  # noqa: E402
 import blocks  # noqa: E402
+import loop_equations  # noqa: E402
 import noise  # noqa: E402
 from noise import NoiseError  # noqa: E402
 
@@ -87,9 +87,9 @@ def test_architecture_loop_crossover_and_margin():
 
 def test_filter_impedance_limits():
     loop = noise.Loop(noise.architecture_loop(234.375e6, 10, 0.644))
-    low = behaviour.filter_impedance(1.0, loop.r, loop.c1, loop.c2)
+    low = loop_equations.filter_impedance(1.0, loop.r, loop.c1, loop.c2)
     assert abs(low) == pytest.approx(1 / (2 * np.pi * 10.67e-12), rel=1e-3)
-    middle = behaviour.filter_impedance(3.5e6, loop.r, loop.c1, loop.c2)
+    middle = loop_equations.filter_impedance(3.5e6, loop.r, loop.c1, loop.c2)
     assert 8e3 < abs(middle) < 18e3
 
 
