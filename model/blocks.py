@@ -474,6 +474,11 @@ PUMP_FLAT = 0.3e-9
 PUMP_EDGE = 100e-12
 PUMP_STEP = 10e-12
 
+# Scans near zero skew read fractions of a femtocoulomb. At 10 ps steps two
+# skews 0.5 ps apart came out in the wrong order (fast, 0.625 V), at 2 ps they
+# rise in order.
+SCAN_STEP = 2e-12
+
 # Each cycle's charge is counted from this long before its reference edge, so
 # that the early FB edge and the tail of the late UP pulse fall in one window
 PUMP_LEAD = 1.6e-9
@@ -557,7 +562,7 @@ def detector_front(setup, reference, feedback, stop):
             "XPFD refck fbck up dn vdd 0 pfd"] + detector_tap()
 
 
-def pump_deck(setup, name, code, points, skews):
+def pump_deck(setup, name, code, points, skews, step=PUMP_STEP):
     period = 1 / setup.fref
     reference = [PUMP_START + index * period for index in range(len(skews))]
     feedback = [time + skew for time, skew in zip(reference, skews)]
@@ -579,7 +584,7 @@ def pump_deck(setup, name, code, points, skews):
               "set wr_vecnames"]
     for index, vctrl in enumerate(points):
         lines += [f"alter vhold dc={vctrl:.6g}",
-                  f"tran {PUMP_STEP:.3g} {stop:.6g} 0 {PUMP_STEP:.3g}",
+                  f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
                   f"wrdata {name}_{index}.txt v(refck) v(fbck) v(up) v(dn) i(vsense)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", reference
@@ -664,7 +669,7 @@ def charge_scan(setup, vctrl, skews, code=1):
     """
     name = f"scan_v{round(vctrl * 1000)}"
     cycles = [0.0] + list(skews)
-    deck, reference = pump_deck(setup, name, code, [vctrl], cycles)
+    deck, reference = pump_deck(setup, name, code, [vctrl], cycles, step=SCAN_STEP)
     clear_outputs(setup, name + "_0.txt")
     cpu = run_ngspice(setup, name, deck)
     data = measure.read_table(os.path.join(setup.directory, name + "_0.txt"), ["v(refck)", "v(fbck)", "i(vsense)"])

@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import behaviour  # noqa: E402
 import blocks  # noqa: E402
+import loop_equations  # noqa: E402
 import measure  # noqa: E402
 from blocks import SimulationError, log  # noqa: E402
 
@@ -22,6 +23,10 @@ LAST_CYCLES = 50
 
 # Ten reference cycles on transistors, started in lock
 TRANSISTOR_CYCLES = 10
+
+# A 5 ps step from lock stays within the detector's linear region, so the
+# model's response to it is the small-signal loop that the rows describe
+SMALL_STEP = 5e-12
 
 # The closed loop's first FB edge is looked for up to a quarter of a reference
 # period (eight oscillator cycles) after the open-loop start run's
@@ -185,6 +190,15 @@ def model_agreement(transistor_error, settle_error, model_error, settle_cycles):
                measure.trajectory_difference(settle_error, model_error, settle_cycles))
 
 
+def model_lock_state(setup, edges, error):
+    """Phase error and VCTRL of the model's step run, averaged over its last cycles."""
+    if len(edges) < LAST_CYCLES + 1:
+        raise SimulationError(f"model step run holds {len(edges)} reference edges")
+    table = measure.read_table(os.path.join(setup.directory, behaviour.TABLE), ["v(vctrl)"])
+    vctrl = measure.average(table["time"], table["v(vctrl)"], edges[-(LAST_CYCLES + 1)], edges[-1])
+    return {"error": float(np.mean(error[-LAST_CYCLES:])), "vctrl": vctrl}
+
+
 def divider_ratio(counts):
     """The oscillator cycles that most FB periods hold."""
     counts = np.asarray(counts, dtype=int)
@@ -259,13 +273,26 @@ def bench_loop():
     filter_values = blocks.filter_values(setup)
     behaviour.compile_oscillator(setup.directory)
     parameters = behaviour.step_parameters(setup, fit, vctrl, error[0], pump, lock, filter_values, STOP)
-    _, model_error, model_cpu = behaviour.step_run(setup.directory, parameters)
+    model_edges, model_error, model_cpu = behaviour.step_run(setup.directory, parameters)
+    settled = model_lock_state(setup, model_edges, model_error)
     log(f"  CPU {model_cpu:.0f} s, step {model_error[0] * 1e12:.0f} ps")
     model_lock = behaviour.model_lock_gain(setup.directory, parameters, vctrl)
     log(f"  model pump: slope {model_lock['slope'] * 1e3:.3f} fC/ps,"
         f" {model_lock['slope'] / lock['slope']:.3f} of the transistors'")
 
     agreement = model_agreement(error, settle_error, model_error, int(STOP * setup.fref) - 1)
+
+    # Run a small step from the model's own lock, against the loop's equations
+    small = behaviour.step_parameters(setup, fit, settled["vctrl"], settled["error"] + SMALL_STEP, pump, lock,
+                                      filter_values, STOP)
+    _, small_error, small_cpu = behaviour.step_run(setup.directory, small)
+    equations = (lock["slope"], filter_values["r"], filter_values["c1"], small["c2"] + small["cload"], fit.gain,
+                 fit.division)
+    bandwidth, margin = loop_equations.crossover(*equations)
+    predicted = loop_equations.step_overshoot(*equations, fref=setup.fref)
+    small_overshoot = measure.overshoot(np.asarray(small_error) - settled["error"])
+    log(f"  model run of a {SMALL_STEP * 1e12:.0f} ps step: overshoot {100 * small_overshoot:.1f}%, the loop's"
+        f" equations {100 * predicted:.1f}% at {bandwidth / 1e6:.2f} MHz and {margin:.1f} deg, CPU {small_cpu:.0f} s")
 
     # Check that the two runs tell the same story
     difference = measure.trajectory_difference(error, settle_error, TRANSISTOR_CYCLES + 1)
@@ -295,8 +322,12 @@ def bench_loop():
     print(f"agreement_pct = {100 * agreement:.1f}")
     print(f"slope_fc_per_ps = {lock['slope'] * 1e3:.4f}")
     print(f"gain_ratio = {parameters['gain_ratio']:.3f}")
+    print(f"small_step_overshoot_pct = {100 * small_overshoot:.1f}")
+    print(f"predicted_overshoot_pct = {100 * predicted:.1f}")
+    print(f"equations_bw_mhz = {bandwidth / 1e6:.3f}")
+    print(f"equations_pm_deg = {margin:.2f}")
     print(f"model_slope_share = {model_lock['slope'] / lock['slope']:.3f}")
-    print(f"model_cpu_s = {model_cpu:.1f}")
+    print(f"model_cpu_s = {model_cpu + small_cpu:.1f}")
     print(f"pump_cpu_s = {pump['cpu'] + lock['cpu']:.1f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
     print(f"transistor_cpu_s = {transistor_cpu + edge_cpu:.1f}")

@@ -38,3 +38,21 @@ def crossover(icp, r, c1, c2, kvco, division):
     frequency = np.sqrt(low * high)
     margin = 180 + np.degrees(np.angle(open_loop(frequency, icp, r, c1, c2, kvco, division)))
     return float(frequency), float(margin)
+
+
+def step_overshoot(icp, r, c1, c2, kvco, division, cycles=400, fref=234.375e6):
+    """Peak overshoot of the phase error after a reference phase step, as a share of the step.
+
+    The error follows 1 / (1 + G(s)) of the continuous loop, over the given
+    number of reference cycles.
+    """
+    from scipy import signal
+
+    crossover(icp, r, c1, c2, kvco, division)
+    series = c1 * c2 / (c1 + c2)
+    numerator = icp * kvco * np.array([r * c1, 1.0])
+    denominator = division * (c1 + c2) * np.array([r * series, 1.0, 0.0, 0.0])
+    closed = np.polyadd(denominator, numerator)
+    time = np.arange(cycles) / fref
+    _, error = signal.step(signal.lti(denominator, closed), T=time)
+    return float(max(0.0, -np.min(error)))

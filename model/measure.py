@@ -246,6 +246,16 @@ def trajectory_difference(reference_run, other_run, cycles):
     return float(np.max(np.abs(other_run[:cycles] - reference_run[:cycles])) / abs(reference_run[0]))
 
 
+def overshoot(error):
+    """Largest excursion of a phase-error trajectory past zero, as a share of its first value."""
+    error = np.asarray(error, dtype=float)
+    if len(error) < 2 or not np.all(np.isfinite(error)):
+        raise MeasureError("overshoot needs a finite trajectory of two or more cycles")
+    if error[0] == 0:
+        raise MeasureError("the trajectory has no step")
+    return float(max(0.0, -np.min(error / error[0])))
+
+
 def integral(time, value, start, stop):
     """Integral of a piecewise-linear signal over [start, stop]."""
     return average(time, value, start, stop) * (stop - start)

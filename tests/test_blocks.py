@@ -132,13 +132,20 @@ def test_pump_table_without_detector_cycles(tmp_path, monkeypatch):
 
 
 def test_charge_scan_of_ideal_pump(tmp_path, monkeypatch):
-    print("net charge at -10, 0 and +10 ps with 100 and 90 uA")
-    monkeypatch.setattr(blocks, "run_ngspice", fake_pump_run)
+    print("net charge at -10, 0 and +10 ps with 100 and 90 uA, at the scan's fine step")
+    decks = []
+
+    def run(setup, name, deck):
+        decks.append(deck)
+        return fake_pump_run(setup, name, deck)
+
+    monkeypatch.setattr(blocks, "run_ngspice", run)
     skews, charges, _ = blocks.charge_scan(setup_in(tmp_path), 0.6, [-10e-12, 0.0, 10e-12])
     assert skews == pytest.approx([-10e-12, 0.0, 10e-12], abs=1e-14)
     base = (UP_CURRENT - DOWN_CURRENT) * OVERLAP
     expected = [base - DOWN_CURRENT * 10e-12, base, base + UP_CURRENT * 10e-12]
     assert charges == pytest.approx(expected, rel=2e-3)
+    assert f"tran {blocks.SCAN_STEP:.3g} " in decks[0] and blocks.SCAN_STEP <= 2e-12
 
 
 def test_lock_gain_centres_its_scan_on_zero_charge():

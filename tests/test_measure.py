@@ -605,3 +605,24 @@ def test_tone_phasor_and_zero_charge_line():
     assert measure.at_zero([-0.3e-15, 0.5e-15], [130e-6, 50e-6]) == pytest.approx(100e-6)
     with pytest.raises(MeasureError):
         measure.at_zero([0.1e-15, 0.1e-15], [50e-6, 130e-6])
+
+
+# Overshoot of a step's trajectory
+
+def test_overshoot_of_a_damped_step_in_either_direction():
+    print("step of 5 ps decaying through a 20% overshoot, and its mirror image")
+    index = np.arange(200)
+    response = np.exp(-index / 40) * np.cos(index / 20)
+    late = 5e-12 * response
+    assert measure.overshoot(late) == pytest.approx(-np.min(response), rel=1e-9)
+    assert measure.overshoot(-late) == pytest.approx(-np.min(response), rel=1e-9)
+    assert measure.overshoot(5e-12 * np.exp(-index / 10)) == 0.0
+
+
+def test_overshoot_refuses_a_missing_step():
+    with pytest.raises(MeasureError):
+        measure.overshoot([0.0, 1e-12, -1e-12])
+    with pytest.raises(MeasureError):
+        measure.overshoot([5e-12])
+    with pytest.raises(MeasureError):
+        measure.overshoot([5e-12, np.nan, 1e-12])
