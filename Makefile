@@ -48,6 +48,19 @@ loop-full:
 	signoff sim signoff/txpll.toml loop --corner $(CORNER) -D loop_run=full | tee build/loop_full_$(CORNER).log
 	grep -E "^row (lock_typical|lock_corners|power)," build/loop_full_$(CORNER).log
 
+# Model over 16 references across the range at every corner, table in build/reference_sweep.csv
+# signoff writes each corner's header and cells, and the sweep runs two corners at a time.
+SWEEP_CORNERS ?= tt slow fast
+reference-sweep: layout
+	mkdir -p build
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim signoff/txpll.toml sweep_netlist --corner $$corner > build/sweep_netlist_$$corner.log 2>&1 \
+			|| { cat build/sweep_netlist_$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) model/sweep.py run $(SWEEP_CORNERS)
+
+.PHONY: reference-sweep
+
 # Bring-up program, and the oscillator and logic that it runs in the model
 bringup:
 	$(MAKE) -C bringup

@@ -470,3 +470,15 @@ Search count of the wrong band
    last window counted, and at 234.375 MHz that is band 11 (258) while the search chooses band 10 (typical
    model, ``txpll_bringup --fref-mhz 234.375 --cycles 4000``). The program now calls it the last search window's
    count, and reads BAND and COUNT again at LOCK, where COUNT is the lock window's 32 of 32.
+
+Reference sweep
+---------------
+
+Slope scan out of order at fast
+   Three references at fast (226.875, 230.0 and 231.875 MHz) stopped in the slope measurement at the lock point
+   with "the net charge does not grow as FB comes later" (``make reference-sweep``, model on schematic blocks
+   with the extracted divider). The pump table's zero-charge skew missed by 0.62 to 0.84 ps, so the second scan's
+   skews fell within 0.8 ps of the first's, and at the scans' 10 ps time step two cycles read in the wrong order:
+   -0.629 fC at -4.35 ps against -0.810 fC at -3.82 ps (226.875 MHz, 0.6252 V). At a 2 ps step the same skews
+   rise from -0.779 to -0.676 fC. The measurement in ``blocks.lock_gain`` is not changed yet, so the three
+   references stand as failures of the sweep.

@@ -801,6 +801,27 @@ class ModelBench:
     def figures(self, table):
         return model_figures(self.parameters_used, table, DRIFT_START)
 
+    def run_locked(self, drifts):
+        """Run the model, again with the gain and drift of the band it chose if that differs.
+
+        Returns the table, its figures, the drift results of the band in use
+        and the model's CPU time.
+        """
+        table, cpu = self.run(drifts)
+        result = self.figures(table)
+        self.clock.lap("model")
+        if result["band"] != self.band:
+            log(f"the model locked on band {result['band']}, not {self.band}: gain and drift measured again for it")
+            self.band = result["band"]
+            self.vlock = self.band_curve(self.band).voltage_for(self.setup.target)
+            self.measure_lock_gain()
+            drifts = self.measure_drift(self.band)
+            table, extra = self.run(drifts)
+            cpu += extra
+            result = self.figures(table)
+            self.clock.lap("model")
+        return table, result, drifts, cpu
+
 
 def bench_model():
     """Block runs at the corner, then the model from reset to lock and through the temperature drift."""
@@ -838,19 +859,7 @@ def report(bench, drifts, ripple, blocks_cpu):
     setup = bench.setup
     compile_oscillator(setup.directory)
     build_logic(setup.directory, setup.corner)
-    table, model_cpu = bench.run(drifts)
-    result = bench.figures(table)
-    bench.clock.lap("model")
-    if result["band"] != bench.band:
-        log(f"the model locked on band {result['band']}, not {bench.band}: gain and drift measured again for it")
-        bench.band = result["band"]
-        bench.vlock = bench.band_curve(bench.band).voltage_for(setup.target)
-        bench.measure_lock_gain()
-        drifts = bench.measure_drift(bench.band)
-        table, extra = bench.run(drifts)
-        model_cpu += extra
-        result = bench.figures(table)
-        bench.clock.lap("model")
+    table, result, drifts, model_cpu = bench.run_locked(drifts)
     log(f"  model CPU {model_cpu:.1f} s")
     failures = bench.drift_failures(table, result["edges"], result["error"])
 

@@ -1,0 +1,492 @@
+Reference sweep
+===============
+
+txpll locks at 32 times any reference from 225 to 234.375 MHz. The band search picks a band, the centring step
+moves it one code when VCTRL settles beyond a threshold of the VCTRL monitor, and the loop must then hold VCTRL
+inside the control window of 0.3 V to vdd - 0.3 V, both at the calibration temperature and after the drift to
+either end of the junction range. The model bench checks this at the two ends of the reference range. The
+reference sweep runs the same model at 16 references, 0.625 MHz apart from 225 to 234.375 MHz, at tt, slow and
+fast, so that every band change inside the range is crossed.
+
+Method
+------
+
+Each reference runs the model bench's own steps (``ModelBench`` in ``model/behaviour.py``) at the corner:
+
+#. the band search on transistors for 32 times the reference, from the oscillator and divider at VMID,
+#. the settled tuning curve of the band it finds, and the band table and centring move predicted from it with
+   the VCTRL monitor's thresholds,
+#. the varactors' load and the detector and pump's slope at the predicted lock VCTRL, the pump table over the
+   window and the filter,
+#. the tuning curves of the chosen band at the far ends of the junction range,
+#. the model from reset through the logic's band search and centring step to LOCK, then the temperature drift
+   after 21 us. When the model locks on another band than predicted, the slope and the drift curves of that band
+   are measured and the model runs again, as in the bench (``ModelBench.run_locked``).
+
+The reference spur, the noise budget and the check of the model's own pump are left out, because the sweep
+records none of their figures.
+
+Block runs that no reference changes are made once a corner, at the first reference that needs them, and handed
+to every later one. Each is keyed by all of its arguments, so a run at another band, control voltage or
+temperature is made anew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 25 40
+
+   * - Run
+     - Shared by
+     - Why the reference does not change it
+   * - Oscillator and divider at VMID (band search)
+     - band
+     - the deck has no reference source
+   * - Settled tuning curve, divider delay, far-temperature curves
+     - band and temperature
+     - the deck has no reference source
+   * - Detector and pump table over the window
+     - corner
+     - pulse charges at fixed skews, each read over one period
+   * - Loop filter (AC)
+     - corner
+     - passive network
+   * - VCTRL monitor thresholds
+     - corner
+     - DC thresholds
+
+The tuning decks take their time step from the target (50 steps an oscillator cycle), so a shared run keeps the
+step of the first reference that made it, at most 4% finer than its own. The varactors' load, the pump's slope at
+the lock point and the model runs are made at every reference.
+
+The figures of each reference are defined as in the model bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Column
+     - Meaning
+   * - ``band``
+     - band code that the model's logic holds at 21 us
+   * - ``vctrl_v``
+     - lock VCTRL, the mean of VCTRL from 20 to 21 us
+   * - ``inside``
+     - ``yes`` when the lock VCTRL lies within 0.3 V and vdd - 0.3 V
+   * - ``lock_us``
+     - reset release to the later of the last LOCK rise and the phase error's last entry into ±25 ps, empty when
+       the loop has not locked by 21 us
+   * - ``track_margin_mv``
+     - the VCTRL that the locked band needs for the target at each far temperature (-40 and 125 C at tt, -40 C at
+       slow, 125 C at fast), read without a clamp from its tuning curve there, less the nearer window edge, and the
+       least of them. It is -1 mV or less when the drift run loses lock (LOCK falls, the sticky flag sets, the phase
+       error leaves a quarter period or VCTRL leaves the window).
+   * - ``error``
+     - why the reference failed, or the exception that stopped it
+
+A reference fails when it raises an error, does not lock, settles outside the window or has a negative margin.
+
+Running the sweep
+-----------------
+
+Run ``make reference-sweep`` from the project's root. It draws the divider's layout, lets signoff write the
+header and cells of each corner (bench ``sweep_netlist`` of ``signoff/txpll.toml``, which copies them to
+``build/sweep/CORNER``), and runs ``python3 model/sweep.py run tt slow fast``. Set ``SWEEP_CORNERS`` to run fewer
+corners, for example ``make reference-sweep SWEEP_CORNERS=fast``.
+
+Each corner runs in its own process, two corners at a time, and its 16 references run in turn with one ngspice
+thread. A line is printed as each reference ends, and the block runs' log goes to ``build/sweep/CORNER/sweep.log``.
+A reference that raises an error is recorded with the error and the sweep goes on. At the end the sweep writes
+``build/reference_sweep.csv``, prints every row, the CPU and wall time of each corner and the least tracking
+margin, lists the failed references and exits with status 1 when there is one.
+
+Results
+-------
+
+The figures below come from the model fitted to the schematic blocks with the extracted divider (``cml_div2``
+from ``build/layout/cml_div2.gds``) at tt (1.2 V, 25 C), slow (1.14 V, 125 C) and fast (1.26 V, -40 C). They were
+made by one ``make reference-sweep`` on commit 282517c with the sweep added. It exited with status 2 because three
+references at fast failed (see below). The other 45 references locked before the drift with VCTRL inside the
+window, held lock through the drift and kept a positive tracking margin. The lock VCTRL stays within
+0.493 and 0.714 V, because the centring step moves the band whenever VCTRL settles beyond the monitor's
+thresholds (VMID ±93 mV at tt). The lock times lie from 13.0 to 15.2 us, and the longest are the references where
+the centring step moved the band.
+
+The least tracking margin is +78.7 mV, at fast and 226.25 MHz. There band 2 locks at 0.714 V, and at 125 C it
+needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C is the nearer one as well (least
++150.4 mV, 230.625 MHz), and at slow it is the bottom edge at -40 C (least +130.0 mV, 226.875 MHz).
+
+.. list-table:: Reference sweep at tt (model, schematic blocks, extracted divider)
+   :header-rows: 1
+
+   * - fref (MHz)
+     - Band
+     - VCTRL (V)
+     - Inside
+     - Lock (us)
+     - Margin (mV)
+   * - 225.000
+     - 6
+     - 0.5367
+     - yes
+     - 15.24
+     - +211.8
+   * - 225.625
+     - 6
+     - 0.5912
+     - yes
+     - 13.78
+     - +239.1
+   * - 226.250
+     - 6
+     - 0.6447
+     - yes
+     - 13.74
+     - +184.0
+   * - 226.875
+     - 7
+     - 0.5425
+     - yes
+     - 15.11
+     - +221.2
+   * - 227.500
+     - 7
+     - 0.5949
+     - yes
+     - 13.10
+     - +239.1
+   * - 228.125
+     - 7
+     - 0.6463
+     - yes
+     - 13.63
+     - +185.9
+   * - 228.750
+     - 8
+     - 0.5335
+     - yes
+     - 14.71
+     - +209.6
+   * - 229.375
+     - 8
+     - 0.5854
+     - yes
+     - 13.55
+     - +256.4
+   * - 230.000
+     - 8
+     - 0.6364
+     - yes
+     - 13.24
+     - +202.9
+   * - 230.625
+     - 8
+     - 0.6853
+     - yes
+     - 13.48
+     - +150.4
+   * - 231.250
+     - 9
+     - 0.5764
+     - yes
+     - 13.16
+     - +247.1
+   * - 231.875
+     - 9
+     - 0.6260
+     - yes
+     - 13.13
+     - +210.4
+   * - 232.500
+     - 9
+     - 0.6727
+     - yes
+     - 13.37
+     - +159.8
+   * - 233.125
+     - 10
+     - 0.5543
+     - yes
+     - 13.06
+     - +237.1
+   * - 233.750
+     - 10
+     - 0.6027
+     - yes
+     - 13.30
+     - +233.9
+   * - 234.375
+     - 10
+     - 0.6502
+     - yes
+     - 13.26
+     - +184.2
+
+.. list-table:: Reference sweep at slow (model, schematic blocks, extracted divider)
+   :header-rows: 1
+
+   * - fref (MHz)
+     - Band
+     - VCTRL (V)
+     - Inside
+     - Lock (us)
+     - Margin (mV)
+   * - 225.000
+     - 9
+     - 0.5204
+     - yes
+     - 14.95
+     - +149.4
+   * - 225.625
+     - 9
+     - 0.5669
+     - yes
+     - 13.78
+     - +192.8
+   * - 226.250
+     - 9
+     - 0.6148
+     - yes
+     - 13.74
+     - +238.5
+   * - 226.875
+     - 10
+     - 0.4934
+     - yes
+     - 13.42
+     - +130.0
+   * - 227.500
+     - 10
+     - 0.5379
+     - yes
+     - 13.10
+     - +171.1
+   * - 228.125
+     - 10
+     - 0.5837
+     - yes
+     - 13.35
+     - +214.2
+   * - 228.750
+     - 10
+     - 0.6310
+     - yes
+     - 13.31
+     - +259.5
+   * - 229.375
+     - 11
+     - 0.5114
+     - yes
+     - 13.27
+     - +146.0
+   * - 230.000
+     - 11
+     - 0.5554
+     - yes
+     - 13.24
+     - +185.5
+   * - 230.625
+     - 11
+     - 0.6006
+     - yes
+     - 13.20
+     - +227.2
+   * - 231.250
+     - 11
+     - 0.6460
+     - yes
+     - 13.16
+     - +268.2
+   * - 231.875
+     - 12
+     - 0.5185
+     - yes
+     - 13.40
+     - +154.6
+   * - 232.500
+     - 12
+     - 0.5619
+     - yes
+     - 13.09
+     - +193.5
+   * - 233.125
+     - 12
+     - 0.6066
+     - yes
+     - 13.33
+     - +234.6
+   * - 233.750
+     - 12
+     - 0.6530
+     - yes
+     - 13.02
+     - +261.6
+   * - 234.375
+     - 13
+     - 0.5225
+     - yes
+     - 13.26
+     - +162.8
+
+.. list-table:: Reference sweep at fast (model, schematic blocks, extracted divider)
+   :header-rows: 1
+
+   * - fref (MHz)
+     - Band
+     - VCTRL (V)
+     - Inside
+     - Lock (us)
+     - Margin (mV)
+   * - 225.000
+     - 2
+     - 0.5916
+     - yes
+     - 13.53
+     - +209.7
+   * - 225.625
+     - 2
+     - 0.6538
+     - yes
+     - 13.78
+     - +143.3
+   * - 226.250
+     - 2
+     - 0.7140
+     - yes
+     - 13.74
+     - +78.7
+   * - 226.875
+     - failed
+     -
+     -
+     -
+     -
+   * - 227.500
+     - 3
+     - 0.6828
+     - yes
+     - 13.66
+     - +119.9
+   * - 228.125
+     - 4
+     - 0.5937
+     - yes
+     - 13.63
+     - +221.2
+   * - 228.750
+     - 4
+     - 0.6532
+     - yes
+     - 13.03
+     - +157.5
+   * - 229.375
+     - 4
+     - 0.7105
+     - yes
+     - 13.55
+     - +95.8
+   * - 230.000
+     - failed
+     -
+     -
+     -
+     -
+   * - 230.625
+     - 5
+     - 0.6744
+     - yes
+     - 13.48
+     - +141.7
+   * - 231.250
+     - 6
+     - 0.5738
+     - yes
+     - 13.16
+     - +256.9
+   * - 231.875
+     - failed
+     -
+     -
+     -
+     -
+   * - 232.500
+     - 6
+     - 0.6861
+     - yes
+     - 13.09
+     - +136.5
+   * - 233.125
+     - 7
+     - 0.5882
+     - yes
+     - 13.33
+     - +246.0
+   * - 233.750
+     - 7
+     - 0.6429
+     - yes
+     - 13.30
+     - +186.6
+   * - 234.375
+     - 7
+     - 0.6916
+     - yes
+     - 13.26
+     - +129.4
+
+Failed references
+-----------------
+
+At fast, the references 226.875, 230.0 and 231.875 MHz stopped before the model ran, with "the net charge does
+not grow as FB comes later" from the slope measurement at the lock point (``blocks.lock_gain``). The loop itself
+was not judged there. The predicted lock VCTRL was 0.625, 0.618 and 0.631 V (bands 3, 5 and 6), all near VMID.
+
+The slope is read from a charge scan at three skews about the pump table's zero-charge skew. When that zero misses
+by more than 0.5 ps, a second scan adds two skews about the new zero, and the slope is taken over the five points,
+which must rise with the skew. At these three references the first guess missed by 0.62 to 0.84 ps, so the second
+scan's points fell within 0.8 ps of the first scan's. The charge scans run at a 10 ps time step, which moves a
+measured skew by up to 0.3 ps and a cycle's charge by up to 0.15 fC against a 2 ps step. A hand run of the scan at 226.875 MHz and 0.6252 V read
+-0.629 fC at -4.35 ps and -0.810 fC at -3.82 ps with the 10 ps step. With a 2 ps step the same five skews read
+-0.779, -0.676, -0.089, +0.582 and +0.692 fC at -4.26, -3.54, 0.89, 6.03 and 6.96 ps, which rise as they must.
+At that point the failure therefore lies in the resolution of the slope measurement, not in the detector and
+pump. The model bench would fail the same way at a reference where the pump table's guess misses by as much. The measurement is not changed here, and the three references
+stand as failures until it is.
+
+Which figures depend on the pump
+--------------------------------
+
+The band, the lock VCTRL and the tracking margin follow from the oscillator's tuning curves, the band search and
+the centring thresholds, so they do not move with the detector, pump or filter as long as the loop locks. The
+lock time, the loop's holding lock through the drift (which would mark the margin failed), and the slope
+measurement that stopped the three references depend on the pump. After a change to pfd, cp, cp_amp or lpf you
+must run the sweep again before these results stand for the new design.
+
+Run time
+--------
+
+The sweep above took 7,854 CPU s (2.18 CPU hours) in its corner processes, and ``make reference-sweep`` took
+4,951 s of wall time in all on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - CPU (s)
+     - Wall (s)
+     - Exit status
+   * - tt
+     - 2,942
+     - 2,970
+     - 0
+   * - slow
+     - 2,554
+     - 2,580
+     - 0
+   * - fast
+     - 2,358
+     - 2,360
+     - 1
+
+The first reference of a corner costs 340 to 440 CPU s, because it makes the pump table, the filter and monitor
+runs and the first band's curves. A reference that needs a new band costs up to 450 s for that band's curves,
+and most at tt, where the drift has two far temperatures. Half of all references cost 75 to 130 s, mostly the
+varactor load, the slope scan and the model run. A failed reference stopped after 36 to 49 s.
