@@ -2,7 +2,9 @@
 # Logic bench around the loop model
 
 import argparse
+import inspect
 import math
+import numbers
 import os
 import re
 import resource
@@ -324,23 +326,249 @@ def check_loss(run, checks, start, deadline):
     return fell
 
 
+def check_band_at_lock(run, checks, before, band):
+    """LOCK as check_locks, on the given band."""
+    locked = check_locks(run, checks, before)
+    if locked is not None:
+        found = run.at(run.band, locked)
+        checks.expect(found == band, f"locked on band {found}, wanted {band}")
+
+
+def check_trial_cut_short(run, checks, band, count):
+    """CAL_FAIL after FB stops during the second trial, which would clear its bit with FB running."""
+    checks.expect(count > TARGET, f"set-up: the second trial (band {band}) keeps its bit with FB running")
+    check_cal_fail(run, checks)
+
+
+def check_held_pump(run, checks, timing, pump, timeout):
+    """No LOCK, pump enabled at 'pump', flag and a new search at the time-out, then CAL_FAIL after every try."""
+    locked = run.first(run.lock)
+    checks.expect(locked is None, f"LOCK at {us(locked)}")
+    released = run.first(~run.force, pump - 10 * timing.cycle)
+    checks.expect(released is not None and abs(released - pump) < 4 * timing.cycle,
+                  f"pump enabled at {us(released)}, due at {us(pump)}")
+    flagged = run.first(run.status(1))
+    checks.note(f"flag at {us(flagged)}, time-out due at {us(timeout)}")
+    checks.expect(flagged is not None and abs(flagged - timeout) < timing.window,
+                  f"flag at {us(flagged)}, time-out due at {us(timeout)}")
+    searched = run.first(run.force, timeout - timing.window)
+    checks.note(f"new search at {us(searched)}")
+    checks.expect(searched is not None and searched < timeout + timing.window,
+                  f"new search at {us(searched)}, wanted at the time-out")
+    check_cal_fail(run, checks)
+    tries = len(run.falls(run.force))
+    checks.expect(tries == TRIES, f"{tries} tries before CAL_FAIL, wanted {TRIES}")
+
+
+def check_slow_window(run, checks, timing, vdd, pump, hold, timeout, wanted_slip):
+    """No LOCK through a whole pass of the detector from up to down pulses, loop kept closed, flag at the time-out."""
+    slip = run.slip(timing.fref, hold)
+    checks.note(f"FB gained {slip:.3f} cycles on REF under the hold, {wanted_slip:.3f} wanted")
+    checks.expect(slip >= wanted_slip, f"set-up: FB gained {slip:.3f} cycles, not a whole pass")
+    held = run.time >= hold
+    high = run.first(held & (run.vctrl > vdd - 0.35))
+    low = run.first(held & (run.vctrl < 0.35), high or 0.0)
+    checks.note(f"VCTRL at the top at {us(high)}, at the bottom at {us(low)}")
+    checks.expect(high is not None and low is not None,
+                  "set-up: VCTRL did not run from the top of the window to its bottom, so the detector did not"
+                  " pass from up to down pulses")
+    locked = run.first(run.lock)
+    checks.expect(locked is None, f"LOCK at {us(locked)}")
+    released = run.first(~run.force, pump - 10 * timing.cycle)
+    checks.expect(released is not None and abs(released - pump) < 4 * timing.cycle,
+                  f"pump enabled at {us(released)}, due at {us(pump)}")
+    if released is not None:
+        checks.expect(not np.any(run.force[run.time > released + 20e-9]), "loop opened again")
+    flagged = run.first(run.status(1))
+    checks.note(f"flag at {us(flagged)}, time-out due at {us(timeout)}")
+    checks.expect(flagged is not None and abs(flagged - timeout) < timing.window,
+                  f"flag at {us(flagged)}, time-out due at {us(timeout)}")
+
+
+def check_relock(run, checks, timing, start, deadline):
+    """Loss of lock by 'deadline', then a new search and LOCK again within the limit, no CAL_FAIL."""
+    check_loss(run, checks, start, deadline)
+    searched = run.first(run.force, start)
+    again = run.first(run.lock, start + 2 * timing.window)
+    checks.note(f"new search at {us(searched)}, LOCK again at {us(again)}")
+    checks.expect(searched is not None, "no new search")
+    checks.expect(again is not None and again - start < LOCK_LIMIT, f"LOCK again at {us(again)}")
+    failed = run.first(run.status(3))
+    checks.expect(failed is None, f"CAL_FAIL at {us(failed)}")
+
+
+def check_manual(run, checks, timing, written, selected, band, icp):
+    """Band and ICP written early act only once CTRL selects them, and the loop still locks."""
+    before = (run.time > written + 20e-9) & (run.time < selected)
+    checks.expect(bool(np.all(run.icp[before] == 1)), "ICP changed before CTRL selected it")
+    checks.expect(bool(np.all(run.band[before] == 0)), "band changed before CTRL selected it")
+    after = run.time > selected + 20e-9
+    checks.expect(bool(np.all(run.icp[after] == icp)), f"ICP not {icp} while selected")
+    checks.expect(bool(np.all(run.band[after] == band)), f"band not {band} while selected")
+    released = run.first(~run.force)
+    checks.expect(released is not None and released < timing.search + 4 * timing.cycle,
+                  f"pump enabled at {us(released)}, after a search")
+    check_locks(run, checks, LOCK_LIMIT)
+
+
+def check_restart(run, checks, timing, start):
+    """LOCK falls on a restart at 'start', a new search runs and LOCK returns with no flag."""
+    checks.expect(bool(run.at(run.lock, start)), f"not locked at {us(start)}")
+    fell = run.falls(run.lock, start)
+    checks.expect(bool(fell) and fell[0] < start + 10 * timing.cycle, "LOCK held after restart")
+    searched = run.first(run.band == 8, start)
+    again = run.first(run.lock, start + 10 * timing.cycle)
+    checks.note(f"search from {us(searched)}, LOCK again at {us(again)}")
+    checks.expect(searched is not None, "no new search after restart")
+    checks.expect(again is not None and again - start < LOCK_LIMIT, f"LOCK again at {us(again)}")
+    flagged = run.first(run.status(1))
+    checks.expect(flagged is None, f"loss-of-lock flag at {us(flagged)} on a restart")
+
+
+def window_counts(run, timing, trials):
+    """Counts read from COUNT_LO after each trial, as band: count."""
+    counts = {}
+    for index, band in enumerate(trials):
+        low = int(run.at(run.rdata, timing.trial(index)[1] + 4 * timing.cycle))
+        counts[band] = low if low >= 128 else 256 + low
+    return counts, ", ".join(f"band {band}: {count}" for band, count in counts.items())
+
+
+def check_centring(run, checks, pump, picked):
+    """One band move toward VMID after pump enable at 'pump', before LOCK."""
+    locked = run.first(run.lock)
+    span = (run.time > pump + 50e-9) & (run.time < (locked or run.time[-1]))
+    moves = [int(band) for band in run.band[span][np.flatnonzero(np.diff(run.band[span])) + 1]]
+    checks.note(f"bands after pump enable {moves}")
+    checks.expect(moves == [picked + 1], f"band moves {moves} before LOCK, wanted one move to {picked + 1}")
+
+
+def check_tie(run, checks, timing, trials, band):
+    """Counts of 255 and 257 on bands 'band' and the next, the lower taken, one centring move, LOCK."""
+    counts, note = window_counts(run, timing, trials)
+    checks.note("trial counts " + note)
+    lower, upper = band, band + 1
+    checks.expect(counts.get(lower) == 255 and counts.get(upper) == 257,
+                  f"set-up: bands {lower} and {upper} read {counts.get(lower)} and {counts.get(upper)}, "
+                  "not the tie 255 and 257")
+    picked = int(run.at(run.band, timing.pump_enable() + 4 * timing.cycle))
+    checks.note(f"band {picked} taken, band {lower} is the farther neighbour")
+    checks.expect(picked == lower, f"band {picked} taken on the tie, wanted {lower}")
+    check_centring(run, checks, timing.pump_enable(), lower)
+    check_locks(run, checks, LOCK_LIMIT)
+
+
+def check_fifth(run, checks, timing):
+    """Every trial cleared and band 0 read 255 in a fifth window, band 0 taken, one centring move, LOCK."""
+    counts, note = window_counts(run, timing, [8, 4, 2, 1, 0])
+    checks.note("trial counts " + note)
+    checks.expect(counts[0] == 255 and all(counts[band] > TARGET for band in (8, 4, 2, 1)),
+                  "set-up: not every trial cleared, or band 0 did not read 255")
+    picked = int(run.at(run.band, timing.pump_enable(5) + 4 * timing.cycle))
+    checks.expect(picked == 0, f"band {picked} taken, wanted 0")
+    check_centring(run, checks, timing.pump_enable(5), 0)
+    check_locks(run, checks, LOCK_LIMIT)
+
+
 # Cases
 
 class Case:
-    def __init__(self, name, fref, stop_time, check, writes=(), reads=(), stimulus=None, about="",
-                 window=TYPICAL_WINDOW_PS):
+    def __init__(self, name, fref, stop_time, check, arguments, writes, reads, stimulus, about, window):
         self.name = name
-        self.window = window
         self.fref = fref
         self.stop_time = stop_time
         self.check = check
-        self.writes = list(writes)
-        self.reads = list(reads)
-        self.stimulus = stimulus or {}
+        self.arguments = arguments
+        self.writes = writes
+        self.reads = reads
+        self.stimulus = stimulus
         self.about = about
+        self.window = window
+
+
+# Case record fields and defaults
+REQUIRED_FIELDS = ("name", "fref", "stop", "check", "about")
+OPTIONAL_FIELDS = {"arguments": {}, "stimulus": {}, "writes": [], "reads": [], "window": TYPICAL_WINDOW_PS}
+
+# Deck stimulus, idle in the include
+STIMULUS = ["hold_ghz", "hold_start", "hold_stop", "stop_start", "stop_stop", "drift_1", "drift_2"]
+STIMULUS += [f"drift_t{index}" for index in range(1, 6)]
+
+
+def is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def make_case(record):
+    """Case from one record of the table; a garbled record raises BenchError."""
+    if not isinstance(record, dict):
+        raise BenchError(f"case record {record!r} is not a dict")
+    name = record.get("name")
+    if not (isinstance(name, str) and re.fullmatch(r"[\w.]+", name)):
+        raise BenchError(f"case record with a garbled name {name!r}")
+    unknown = set(record) - set(REQUIRED_FIELDS) - set(OPTIONAL_FIELDS)
+    if unknown:
+        raise BenchError(f"{name}: unknown fields {', '.join(sorted(unknown))}")
+    missing = [field for field in REQUIRED_FIELDS if field not in record]
+    if missing:
+        raise BenchError(f"{name}: no {', '.join(missing)}")
+    fields = dict(OPTIONAL_FIELDS, **record)
+
+    # Check reference, stop, window, description
+    for field in ("fref", "stop"):
+        if not (is_number(fields[field]) and fields[field] > 0):
+            raise BenchError(f"{name}: {field} {fields[field]!r} is not a positive number")
+    window = fields["window"]
+    if not (isinstance(window, int) and not isinstance(window, bool)):
+        raise BenchError(f"{name}: window {window!r} is not a whole number of ps")
+    if not (isinstance(fields["about"], str) and fields["about"]):
+        raise BenchError(f"{name}: no description")
+
+    # Bind the check's arguments now, so that a wrong or missing one fails before any run
+    check, arguments = fields["check"], fields["arguments"]
+    if not callable(check):
+        raise BenchError(f"{name}: check {check!r} is not a function")
+    if not isinstance(arguments, dict):
+        raise BenchError(f"{name}: arguments {arguments!r} are not a dict")
+    try:
+        inspect.signature(check).bind(None, None, **arguments)
+    except TypeError as error:
+        raise BenchError(f"{name}: {check.__name__} does not take {sorted(arguments)}: {error}") from error
+
+    # Check stimulus and bus accesses
+    stimulus = fields["stimulus"]
+    if not isinstance(stimulus, dict):
+        raise BenchError(f"{name}: stimulus {stimulus!r} is not a dict")
+    for key, value in stimulus.items():
+        if key not in STIMULUS:
+            raise BenchError(f"{name}: {key!r} is no stimulus of the deck")
+        if not is_number(value):
+            raise BenchError(f"{name}: stimulus {key} = {value!r} is not a number")
+    for field in ("writes", "reads"):
+        for access in fields[field]:
+            if not (isinstance(access, tuple) and len(access) == 3 and all(map(is_number, access))):
+                raise BenchError(f"{name}: {field} entry {access!r} is not three numbers")
+
+    return Case(name, fields["fref"], fields["stop"], check, dict(arguments), list(fields["writes"]),
+                list(fields["reads"]), dict(stimulus), fields["about"], window)
+
+
+def make_cases(records):
+    """Cases from the records of a table, each name used once."""
+    cases = [make_case(record) for record in records]
+    names = [case.name for case in cases]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise BenchError(f"case names used more than once: {', '.join(repeated)}")
+    return cases
 
 
 def build_cases(parameters):
+    return make_cases(case_table(parameters))
+
+
+def case_table(parameters):
+    """Every case of the bench as a record. Cases of equal stop time run in this order."""
     delay = parameters["ref_delay"]
 
     def timing(fref):
@@ -354,48 +582,23 @@ def build_cases(parameters):
         """End of a run that must end its first search in CAL_FAIL, four windows after a search of five trials."""
         return timing(fref).pump_enable(5) + 4 * timing(fref).window
 
-    cases = []
+    def held_ghz(fref, share):
+        return DIVISION * fref * (1 + share) / 1e9
+
     typical = 225e6
     sequence = timing(typical)
     latency = 4 * sequence.cycle
     auto_recal = [(sequence.clock_start + 4 * sequence.cycle, CTRL, ENABLE | AUTO_RECAL)]
-
-    # Lock at both ends of the reference range
-    for fref in (225e6, 234.375e6):
-        cases.append(Case(f"lock_{fref / 1e6:g}", fref, lock_stop(fref),
-                          lambda run, checks: check_locks(run, checks, LOCK_LIMIT), about="reset to lock within 20 us"))
-
-    # Lock with the shortest fast window
-    cases.append(Case("lock_fast_window", typical, lock_stop(typical),
-                      lambda run, checks: check_locks(run, checks, LOCK_LIMIT), window=phase_window_ps("fast"),
-                      about="reset to lock within 20 us with the fast window"))
-
-    # No band reaches 32 x 190 MHz
-    cases.append(Case("cal_fail_190", 190e6, search_stop(190e6), lambda run, checks: check_cal_fail(run, checks),
-                      about="CAL_FAIL, loop open"))
+    locks = {"before": LOCK_LIMIT}
 
     # Band 0 just inside the margin, and beyond its reach by more than a count
     inside = parameters["f0"] / DIVISION / (257.6 / TARGET)
     beyond = parameters["f0"] / DIVISION / (262.0 / TARGET)
 
-    def check_inside(run, checks):
-        locked = check_locks(run, checks, LOCK_LIMIT)
-        if locked is not None:
-            band = run.at(run.band, locked)
-            checks.expect(band == 0, f"locked on band {band}, wanted 0")
-    cases.append(Case("band0_inside", inside, lock_stop(inside), check_inside,
-                      about="band 0 reads 257.6 counts, locks"))
-    cases.append(Case("band0_beyond", beyond, search_stop(beyond), lambda run, checks: check_cal_fail(run, checks),
-                      about="band 0 reads 262 counts, CAL_FAIL"))
-
     # Disturbances start here, once the loop has had 16 windows from pump
     # enable to acquire and qualify
     after_lock = sequence.pump_enable() + 16 * sequence.window
-
-    # Feedback stopped while locked
-    cases.append(Case("fb_stopped_locked", typical, after_lock + 3e-6,
-                      lambda run, checks: check_loss(run, checks, after_lock, after_lock + 2 * sequence.window + latency),
-                      stimulus={"stop_start": after_lock, "stop_stop": 1.0}, about="LOCK falls within 2 windows"))
+    loss = {"start": after_lock, "deadline": after_lock + 2 * sequence.window + latency}
 
     # Feedback stopped through most of the second trial's count, where the
     # search would clear the trial bit. The short count keeps it instead.
@@ -405,53 +608,12 @@ def build_cases(parameters):
     _, fb_trials = binary_search(fb_counts)
     second_start, second_end = fb_timing.trial(1)
 
-    def check_fb_stopped_search(run, checks):
-        checks.expect(fb_counts[fb_trials[1]] > TARGET,
-                      f"set-up: the second trial (band {fb_trials[1]}) keeps its bit with FB running")
-        check_cal_fail(run, checks)
-    cases.append(Case("fb_stopped_search", fb_fref, search_stop(fb_fref), check_fb_stopped_search,
-                      stimulus={"stop_start": second_start + 20 * fb_timing.cycle, "stop_stop": second_end},
-                      about="CAL_FAIL"))
-
-    # Oscillator stopped with the CML divider running free
-    cases.append(Case("osc_stopped_locked", typical, after_lock + 3e-6,
-                      lambda run, checks: check_loss(run, checks, after_lock, after_lock + 2 * sequence.window + latency),
-                      stimulus={"hold_ghz": OSCILLATOR_STOPPED_GHZ, "hold_start": after_lock, "hold_stop": 1.0},
-                      about="FB near 270 MHz, LOCK falls"))
-    cases.append(Case("osc_stopped_search", typical, search_stop(typical),
-                      lambda run, checks: check_cal_fail(run, checks),
-                      stimulus={"hold_ghz": OSCILLATOR_STOPPED_GHZ, "hold_start": sequence.search - 50e-9,
-                                "hold_stop": 1.0},
-                      about="FB near 270 MHz from the search, CAL_FAIL"))
-
     # Loop held off frequency from pump enable, with AUTO_RECAL. The run ends
     # two windows after the second try's time-out, which comes at the latest
     # after a search of five trials.
     pump = sequence.pump_enable()
     timeout = pump + TIMEOUT_WINDOWS * sequence.window
     held_stop = timeout + (5 * TRIAL_CYCLES + 1) * sequence.cycle + (TIMEOUT_WINDOWS + 2) * sequence.window
-    for share in (0.001, 0.003, 0.005):
-        def check_held(run, checks):
-            locked = run.first(run.lock)
-            checks.expect(locked is None, f"LOCK at {us(locked)}")
-            released = run.first(~run.force, pump - 10 * sequence.cycle)
-            checks.expect(released is not None and abs(released - pump) < 4 * sequence.cycle,
-                          f"pump enabled at {us(released)}, due at {us(pump)}")
-            flagged = run.first(run.status(1))
-            checks.note(f"flag at {us(flagged)}, time-out due at {us(timeout)}")
-            checks.expect(flagged is not None and abs(flagged - timeout) < sequence.window,
-                          f"flag at {us(flagged)}, time-out due at {us(timeout)}")
-            searched = run.first(run.force, timeout - sequence.window)
-            checks.note(f"new search at {us(searched)}")
-            checks.expect(searched is not None and searched < timeout + sequence.window,
-                          f"new search at {us(searched)}, wanted at the time-out")
-            check_cal_fail(run, checks)
-            tries = len(run.falls(run.force))
-            checks.expect(tries == TRIES, f"{tries} tries before CAL_FAIL, wanted {TRIES}")
-        held = DIVISION * typical * (1 + share) / 1e9
-        cases.append(Case(f"held_{share:.1%}_pump".replace("%", ""), typical, held_stop, check_held, writes=auto_recal,
-                          stimulus={"hold_ghz": held, "hold_start": pump + 2 * sequence.cycle, "hold_stop": 1.0},
-                          about=f"held {share:.1%} off from pump enable, AUTO_RECAL"))
 
     # Loop held 0.05% off from pump enable with the longest slow window, on a
     # manual band so that no search or centring move comes first. The count
@@ -462,7 +624,6 @@ def build_cases(parameters):
     # give down pulses alone). The run lasts until FB has gained one cycle and
     # two windows on REF.
     slow_fref = 234.375e6
-    vdd = parameters["vdd"]
     slow_timing = timing(slow_fref)
     slow_window = phase_window_ps("slow", longest=True)
     slow_share = 0.0005
@@ -473,66 +634,15 @@ def build_cases(parameters):
     slow_timeout = slow_pump + TIMEOUT_WINDOWS * slow_timing.window
     slip_wanted = 1 + 2 * slow_window * 1e-12 * slow_fref
     slow_stop = slow_hold + slip_wanted / (slow_share * slow_fref) + 2 * slow_timing.window
-
-    def check_slow_window(run, checks):
-        slip = run.slip(slow_fref, slow_hold)
-        checks.note(f"FB gained {slip:.3f} cycles on REF under the hold, {slip_wanted:.3f} wanted")
-        checks.expect(slip >= slip_wanted, f"set-up: FB gained {slip:.3f} cycles, not a whole pass")
-        held = run.time >= slow_hold
-        high = run.first(held & (run.vctrl > vdd - 0.35))
-        low = run.first(held & (run.vctrl < 0.35), high or 0.0)
-        checks.note(f"VCTRL at the top at {us(high)}, at the bottom at {us(low)}")
-        checks.expect(high is not None and low is not None,
-                      "set-up: VCTRL did not run from the top of the window to its bottom, so the detector did not"
-                      " pass from up to down pulses")
-        locked = run.first(run.lock)
-        checks.expect(locked is None, f"LOCK at {us(locked)}")
-        released = run.first(~run.force, slow_pump - 10 * slow_timing.cycle)
-        checks.expect(released is not None and abs(released - slow_pump) < 4 * slow_timing.cycle,
-                      f"pump enabled at {us(released)}, due at {us(slow_pump)}")
-        if released is not None:
-            checks.expect(not np.any(run.force[run.time > released + 20e-9]), "loop opened again")
-        flagged = run.first(run.status(1))
-        checks.note(f"flag at {us(flagged)}, time-out due at {us(slow_timeout)}")
-        checks.expect(flagged is not None and abs(flagged - slow_timeout) < slow_timing.window,
-                      f"flag at {us(flagged)}, time-out due at {us(slow_timeout)}")
     slow_written = slow_timing.clock_start + 40 * slow_timing.cycle
-    cases.append(Case("held_0.05_slow_window", slow_fref, slow_stop, check_slow_window,
-                      writes=[(slow_written, BAND, slow_band),
-                              (slow_written + 30 * slow_timing.cycle, CTRL, ENABLE | MANUAL_BAND)],
-                      stimulus={"hold_ghz": DIVISION * slow_fref * (1 + slow_share) / 1e9, "hold_start": slow_hold,
-                                "hold_stop": 1.0},
-                      window=slow_window, about="held 0.05% off on a manual band with the slow window, no LOCK"))
 
     # Loop held off frequency after lock. Two counts of slip, the window in
     # which they complete, and the synchroniser's latency.
-    for share in (0.001, 0.003, 0.005):
-        windows = math.ceil(2 / (WINDOW_CYCLES * share)) + 1
-        deadline = after_lock + windows * sequence.window + latency
-        held = DIVISION * typical * (1 + share) / 1e9
-        cases.append(Case(f"held_{share:.1%}_locked".replace("%", ""), typical, deadline + 1e-6,
-                          lambda run, checks, deadline=deadline: check_loss(run, checks, after_lock, deadline),
-                          stimulus={"hold_ghz": held, "hold_start": after_lock, "hold_stop": 1.0},
-                          about=f"held {share:.1%} off after lock, loss within {windows} windows"))
+    def loss_windows(share):
+        return math.ceil(2 / (WINDOW_CYCLES * share)) + 1
 
-    # AUTO_RECAL relocks after a loss of lock. FB stops for 150 ns, which is
-    # over before the new search counts.
-    def check_relock(run, checks):
-        check_loss(run, checks, after_lock, after_lock + 2 * sequence.window + latency)
-        searched = run.first(run.force, after_lock)
-        again = run.first(run.lock, after_lock + 2 * sequence.window)
-        checks.note(f"new search at {us(searched)}, LOCK again at {us(again)}")
-        checks.expect(searched is not None, "no new search")
-        checks.expect(again is not None and again - after_lock < LOCK_LIMIT, f"LOCK again at {us(again)}")
-        failed = run.first(run.status(3))
-        checks.expect(failed is None, f"CAL_FAIL at {us(failed)}")
-    cases.append(Case("auto_recal_relock", typical, after_lock + 18e-6, check_relock, writes=auto_recal,
-                      stimulus={"stop_start": after_lock, "stop_stop": after_lock + 150e-9},
-                      about="FB stopped 150 ns after lock, relocks"))
-
-    # Long locked run
-    cases.append(Case("locked_100us", typical, 100e-6, lambda run, checks: check_locks(run, checks, LOCK_LIMIT),
-                      about="no flag over 100 us"))
+    def loss_deadline(share):
+        return after_lock + loss_windows(share) * sequence.window + latency
 
     # Manual band and ICP, written during the start-up wait. The values
     # must not act until CTRL selects them.
@@ -541,76 +651,12 @@ def build_cases(parameters):
     written = sequence.clock_start + 40 * sequence.cycle
     selected = sequence.clock_start + 70 * sequence.cycle
 
-    def check_manual(run, checks):
-        before = (run.time > written + 20e-9) & (run.time < selected)
-        checks.expect(bool(np.all(run.icp[before] == 1)), "ICP changed before CTRL selected it")
-        checks.expect(bool(np.all(run.band[before] == 0)), "band changed before CTRL selected it")
-        after = run.time > selected + 20e-9
-        checks.expect(bool(np.all(run.icp[after] == 3)), "ICP not 3 while selected")
-        checks.expect(bool(np.all(run.band[after] == manual)), f"band not {manual} while selected")
-        released = run.first(~run.force)
-        checks.expect(released is not None and released < sequence.search + 4 * sequence.cycle,
-                      f"pump enabled at {us(released)}, after a search")
-        check_locks(run, checks, LOCK_LIMIT)
-    cases.append(Case("manual_band_icp", typical, 12e-6, check_manual,
-                      writes=[(written, BAND, manual), (written + 8 * sequence.cycle, ICP, 3),
-                              (selected, CTRL, ENABLE | MANUAL_BAND | MANUAL_ICP)],
-                      about=f"band {manual} and ICP 3 by hand"))
-
-    # Restart after lock
-    def check_restart(run, checks):
-        checks.expect(bool(run.at(run.lock, after_lock)), f"not locked at {us(after_lock)}")
-        fell = run.falls(run.lock, after_lock)
-        checks.expect(bool(fell) and fell[0] < after_lock + 10 * sequence.cycle, "LOCK held after restart")
-        searched = run.first(run.band == 8, after_lock)
-        again = run.first(run.lock, after_lock + 10 * sequence.cycle)
-        checks.note(f"search from {us(searched)}, LOCK again at {us(again)}")
-        checks.expect(searched is not None, "no new search after restart")
-        checks.expect(again is not None and again - after_lock < LOCK_LIMIT, f"LOCK again at {us(again)}")
-        flagged = run.first(run.status(1))
-        checks.expect(flagged is None, f"loss-of-lock flag at {us(flagged)} on a restart")
-    cases.append(Case("restart", typical, after_lock + 18e-6, check_restart,
-                      writes=[(after_lock, CTRL, ENABLE | RESTART)], about="restart relocks"))
-
     # Count tie between neighbours. The target sits 58% of a step above band
     # R, so R is the farther band. The drift input trims the oscillator during
     # the two count windows so that they read exactly 255 and 257, a tie that
     # the logic settles on the lower and farther band.
     tie = tie_setup(parameters)
     tie_timing = timing(tie["fref"])
-
-    def window_counts(run, timing, trials):
-        """Counts read from COUNT_LO after each trial, as band: count."""
-        counts = {}
-        for index, band in enumerate(trials):
-            low = int(run.at(run.rdata, timing.trial(index)[1] + 4 * timing.cycle))
-            counts[band] = low if low >= 128 else 256 + low
-        return counts, ", ".join(f"band {band}: {count}" for band, count in counts.items())
-
-    def check_centring(run, checks, pump, picked):
-        """One band move toward VMID after pump enable at 'pump', before LOCK."""
-        locked = run.first(run.lock)
-        span = (run.time > pump + 50e-9) & (run.time < (locked or run.time[-1]))
-        moves = [int(band) for band in run.band[span][np.flatnonzero(np.diff(run.band[span])) + 1]]
-        checks.note(f"bands after pump enable {moves}")
-        checks.expect(moves == [picked + 1], f"band moves {moves} before LOCK, wanted one move to {picked + 1}")
-
-    def check_tie(run, checks):
-        counts, note = window_counts(run, tie_timing, tie["trials"])
-        checks.note("trial counts " + note)
-        lower, upper = tie["band"], tie["band"] + 1
-        checks.expect(counts.get(lower) == 255 and counts.get(upper) == 257,
-                      f"set-up: bands {lower} and {upper} read {counts.get(lower)} and {counts.get(upper)}, "
-                      "not the tie 255 and 257")
-        picked = int(run.at(run.band, tie_timing.pump_enable() + 4 * tie_timing.cycle))
-        checks.note(f"band {picked} taken, band {lower} is the farther neighbour")
-        checks.expect(picked == lower, f"band {picked} taken on the tie, wanted {lower}")
-        check_centring(run, checks, tie_timing.pump_enable(), lower)
-        check_locks(run, checks, LOCK_LIMIT)
-    cases.append(Case("count_tie", tie["fref"], lock_stop(tie["fref"]), check_tie,
-                      reads=[(tie_timing.search, tie_timing.pump_enable() + 8 * tie_timing.cycle, COUNT_LO)],
-                      stimulus=tie["stimulus"],
-                      about=f"tie of bands {tie['band']} and {tie['band'] + 1}, then a centring move"))
 
     # Longest sequence: every trial clears, band 0 is counted in a fifth
     # window and then needs a centring move. The target sits 58% of a step
@@ -626,20 +672,93 @@ def build_cases(parameters):
                       "drift_t5": end + 3 * fifth_timing.cycle, "drift_1": 255.0 / fifth_counts[0] - 1,
                       "drift_2": 0.0}
 
-    def check_fifth(run, checks):
-        counts, note = window_counts(run, fifth_timing, [8, 4, 2, 1, 0])
-        checks.note("trial counts " + note)
-        checks.expect(counts[0] == 255 and all(counts[band] > TARGET for band in (8, 4, 2, 1)),
-                      "set-up: not every trial cleared, or band 0 did not read 255")
-        picked = int(run.at(run.band, fifth_timing.pump_enable(5) + 4 * fifth_timing.cycle))
-        checks.expect(picked == 0, f"band {picked} taken, wanted 0")
-        check_centring(run, checks, fifth_timing.pump_enable(5), 0)
-        check_locks(run, checks, LOCK_LIMIT)
-    cases.append(Case("fifth_window_centring", fifth_fref, lock_stop(fifth_fref), check_fifth,
-                      reads=[(fifth_timing.search, fifth_timing.pump_enable(5) + 8 * fifth_timing.cycle, COUNT_LO)],
-                      stimulus=fifth_stimulus, about="five windows and a centring move within 20 us"))
+    return [
+        # Lock at both ends of the reference range, and with the shortest fast window
+        dict(name="lock_225", fref=225e6, stop=lock_stop(225e6), check=check_locks, arguments=locks,
+             about="reset to lock within 20 us"),
+        dict(name="lock_234.375", fref=234.375e6, stop=lock_stop(234.375e6), check=check_locks, arguments=locks,
+             about="reset to lock within 20 us"),
+        dict(name="lock_fast_window", fref=typical, stop=lock_stop(typical), check=check_locks, arguments=locks,
+             window=phase_window_ps("fast"), about="reset to lock within 20 us with the fast window"),
 
-    return cases
+        # No band reaches 32 x 190 MHz
+        dict(name="cal_fail_190", fref=190e6, stop=search_stop(190e6), check=check_cal_fail,
+             about="CAL_FAIL, loop open"),
+
+        # Band 0 just inside its reach, and beyond it
+        dict(name="band0_inside", fref=inside, stop=lock_stop(inside), check=check_band_at_lock,
+             arguments={"before": LOCK_LIMIT, "band": 0}, about="band 0 reads 257.6 counts, locks"),
+        dict(name="band0_beyond", fref=beyond, stop=search_stop(beyond), check=check_cal_fail,
+             about="band 0 reads 262 counts, CAL_FAIL"),
+
+        # Feedback stopped while locked, and during the search
+        dict(name="fb_stopped_locked", fref=typical, stop=after_lock + 3e-6, check=check_loss, arguments=loss,
+             stimulus={"stop_start": after_lock, "stop_stop": 1.0}, about="LOCK falls within 2 windows"),
+        dict(name="fb_stopped_search", fref=fb_fref, stop=search_stop(fb_fref), check=check_trial_cut_short,
+             arguments={"band": fb_trials[1], "count": fb_counts[fb_trials[1]]},
+             stimulus={"stop_start": second_start + 20 * fb_timing.cycle, "stop_stop": second_end},
+             about="CAL_FAIL"),
+
+        # Oscillator stopped with the CML divider running free
+        dict(name="osc_stopped_locked", fref=typical, stop=after_lock + 3e-6, check=check_loss, arguments=loss,
+             stimulus={"hold_ghz": OSCILLATOR_STOPPED_GHZ, "hold_start": after_lock, "hold_stop": 1.0},
+             about="FB near 270 MHz, LOCK falls"),
+        dict(name="osc_stopped_search", fref=typical, stop=search_stop(typical), check=check_cal_fail,
+             stimulus={"hold_ghz": OSCILLATOR_STOPPED_GHZ, "hold_start": sequence.search - 50e-9, "hold_stop": 1.0},
+             about="FB near 270 MHz from the search, CAL_FAIL"),
+
+        # Loop held off frequency from pump enable, and with the slow window
+        *[dict(name=f"held_{share:.1%}_pump".replace("%", ""), fref=typical, stop=held_stop, check=check_held_pump,
+               arguments={"timing": sequence, "pump": pump, "timeout": timeout}, writes=auto_recal,
+               stimulus={"hold_ghz": held_ghz(typical, share), "hold_start": pump + 2 * sequence.cycle,
+                         "hold_stop": 1.0},
+               about=f"held {share:.1%} off from pump enable, AUTO_RECAL")
+          for share in (0.001, 0.003, 0.005)],
+        dict(name="held_0.05_slow_window", fref=slow_fref, stop=slow_stop, check=check_slow_window,
+             arguments={"timing": slow_timing, "vdd": parameters["vdd"], "pump": slow_pump, "hold": slow_hold,
+                        "timeout": slow_timeout, "wanted_slip": slip_wanted},
+             writes=[(slow_written, BAND, slow_band),
+                     (slow_written + 30 * slow_timing.cycle, CTRL, ENABLE | MANUAL_BAND)],
+             stimulus={"hold_ghz": held_ghz(slow_fref, slow_share), "hold_start": slow_hold, "hold_stop": 1.0},
+             window=slow_window, about="held 0.05% off on a manual band with the slow window, no LOCK"),
+
+        # Loop held off frequency after lock
+        *[dict(name=f"held_{share:.1%}_locked".replace("%", ""), fref=typical, stop=loss_deadline(share) + 1e-6,
+               check=check_loss, arguments={"start": after_lock, "deadline": loss_deadline(share)},
+               stimulus={"hold_ghz": held_ghz(typical, share), "hold_start": after_lock, "hold_stop": 1.0},
+               about=f"held {share:.1%} off after lock, loss within {loss_windows(share)} windows")
+          for share in (0.001, 0.003, 0.005)],
+
+        # AUTO_RECAL relocks after FB stops for 150 ns, which is over before the new search counts
+        dict(name="auto_recal_relock", fref=typical, stop=after_lock + 18e-6, check=check_relock,
+             arguments=dict(loss, timing=sequence), writes=auto_recal,
+             stimulus={"stop_start": after_lock, "stop_stop": after_lock + 150e-9},
+             about="FB stopped 150 ns after lock, relocks"),
+
+        # Long locked run
+        dict(name="locked_100us", fref=typical, stop=100e-6, check=check_locks, arguments=locks,
+             about="no flag over 100 us"),
+
+        # Manual band and ICP, then a restart after lock
+        dict(name="manual_band_icp", fref=typical, stop=12e-6, check=check_manual,
+             arguments={"timing": sequence, "written": written, "selected": selected, "band": manual, "icp": 3},
+             writes=[(written, BAND, manual), (written + 8 * sequence.cycle, ICP, 3),
+                     (selected, CTRL, ENABLE | MANUAL_BAND | MANUAL_ICP)],
+             about=f"band {manual} and ICP 3 by hand"),
+        dict(name="restart", fref=typical, stop=after_lock + 18e-6, check=check_restart,
+             arguments={"timing": sequence, "start": after_lock}, writes=[(after_lock, CTRL, ENABLE | RESTART)],
+             about="restart relocks"),
+
+        # Count tie, and the longest sequence
+        dict(name="count_tie", fref=tie["fref"], stop=lock_stop(tie["fref"]), check=check_tie,
+             arguments={"timing": tie_timing, "trials": tie["trials"], "band": tie["band"]},
+             reads=[(tie_timing.search, tie_timing.pump_enable() + 8 * tie_timing.cycle, COUNT_LO)],
+             stimulus=tie["stimulus"], about=f"tie of bands {tie['band']} and {tie['band'] + 1}, then a centring move"),
+        dict(name="fifth_window_centring", fref=fifth_fref, stop=lock_stop(fifth_fref), check=check_fifth,
+             arguments={"timing": fifth_timing},
+             reads=[(fifth_timing.search, fifth_timing.pump_enable(5) + 8 * fifth_timing.cycle, COUNT_LO)],
+             stimulus=fifth_stimulus, about="five windows and a centring move within 20 us"),
+    ]
 
 
 def tie_setup(parameters):
@@ -807,7 +926,7 @@ def run_case(case, parameters, directory, library, oscillator):
         run = Run.read(os.path.join(folder, "model.txt"), values["vdd"], spans)
         if run.time[-1] < 0.99 * case.stop_time:
             raise MeasureError(f"run ended at {us(run.time[-1])}")
-        case.check(run, checks)
+        case.check(run, checks, **case.arguments)
     except (MeasureError, BenchError) as error:
         checks.failed.append(f"cannot read the run: {error}")
         return checks, wall, False

@@ -67,11 +67,16 @@ def test_build_refuses_garbled_window(tmp_path, window):
         bench.build_logic(tmp_path, window)
 
 
-def test_cases_take_their_windows():
-    print("slow case on the longest slow window, fast case on the shortest fast one")
+def band_parameters():
+    """Include parameters with bands 1.05% apart from 6.8 GHz."""
     parameters = {"fref": 234.375e6, "vdd": 1.2, "division": 32, "ref_delay": 1e-9}
     parameters.update({f"f{band}": 6.8e9 * 1.0105 ** band for band in range(16)})
-    windows = {case.name: case.window for case in bench.build_cases(parameters)}
+    return parameters
+
+
+def test_cases_take_their_windows():
+    print("slow case on the longest slow window, fast case on the shortest fast one")
+    windows = {case.name: case.window for case in bench.build_cases(band_parameters())}
     assert windows["held_0.05_slow_window"] == 664
     assert windows["lock_fast_window"] == 240
     assert windows["lock_225"] == 345
@@ -298,3 +303,77 @@ def test_check_loss_deadline_both_sides():
     checks = bench.Checks("y")
     bench.check_loss(bench.Run(table(time, lock=step(time, 19e-6)), VDD), checks, 18e-6, 21e-6)
     assert any("not locked" in message for message in checks.failed)
+
+
+# Case table
+
+def record(**fields):
+    """A lock case record, with some fields replaced and those given as ... left out."""
+    fields = dict({"name": "lock", "fref": 225e6, "stop": 21e-6, "check": bench.check_locks,
+                   "arguments": {"before": 20e-6}, "about": "locks"}, **fields)
+    return {key: value for key, value in fields.items() if value is not ...}
+
+
+def test_table_makes_every_case_once():
+    print("every record of the table makes a case, and no name repeats")
+    cases = bench.build_cases(band_parameters())
+    names = [case.name for case in cases]
+    assert len(names) == 23 and len(set(names)) == len(names)
+    assert names[:2] == ["lock_225", "lock_234.375"] and names[-1] == "fifth_window_centring"
+    assert {"held_0.1_pump", "held_0.5_locked", "count_tie"} <= set(names)
+
+
+def test_record_fields_reach_the_case():
+    print("record fields and defaults, and the check called with its arguments")
+    case = bench.make_case(record(stimulus={"hold_ghz": 7.3}, writes=[(1e-7, bench.BAND, 3)]))
+    assert (case.name, case.fref, case.stop_time, case.about) == ("lock", 225e6, 21e-6, "locks")
+    assert case.window == bench.TYPICAL_WINDOW_PS and case.reads == []
+    assert case.stimulus == {"hold_ghz": 7.3} and case.writes == [(1e-7, bench.BAND, 3)]
+
+    time = np.linspace(0, 24e-6, 2401)
+    for lock_at, late in ((12e-6, False), (21e-6, True)):
+        checks = bench.Checks(case.name)
+        case.check(bench.Run(table(time, lock=step(time, lock_at)), VDD), checks, **case.arguments)
+        assert bool(checks.failed) == late
+
+
+def test_repeated_name_fails():
+    print("two records of one name")
+    with pytest.raises(BenchError, match="more than once"):
+        bench.make_cases([record(), record(name="other"), record(fref=230e6)])
+
+
+@pytest.mark.parametrize("fields", [{"check": ...}, {"check": None}, {"check": "check_locks"}])
+def test_missing_check_fails(fields):
+    print("record with check", fields["check"])
+    with pytest.raises(BenchError, match="check"):
+        bench.make_case(record(**fields))
+
+
+@pytest.mark.parametrize("fields, reason", [
+    ({"name": ...}, "name"),
+    ({"name": "a/b"}, "name"),
+    ({"fref": ...}, "no fref"),
+    ({"fref": -225e6}, "fref"),
+    ({"fref": "225e6"}, "fref"),
+    ({"stop": float("nan")}, "stop"),
+    ({"window": 345.0}, "window"),
+    ({"about": ""}, "description"),
+    ({"stimulas": {}}, "unknown"),
+    ({"arguments": {}}, "does not take"),
+    ({"arguments": {"befor": 20e-6}}, "does not take"),
+    ({"arguments": {"before": 20e-6, "band": 0}}, "does not take"),
+    ({"stimulus": {"hold_gz": 7.3}}, "no stimulus"),
+    ({"stimulus": {"hold_ghz": "7.3"}}, "not a number"),
+    ({"writes": [(1e-7, bench.BAND)]}, "three numbers"),
+])
+def test_garbled_record_fails(fields, reason):
+    print("garbled record:", reason)
+    with pytest.raises(BenchError, match=reason):
+        bench.make_case(record(**fields))
+
+
+def test_record_not_a_dict_fails():
+    print("record as a tuple")
+    with pytest.raises(BenchError, match="not a dict"):
+        bench.make_case(tuple(record().values()))
