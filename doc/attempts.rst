@@ -40,3 +40,24 @@ model row), four loop runs of about 310 s, three vco runs of about 280 s, three 
 benches of about 650 s. On 8 cores that is at least 20 minutes of wall time even if no core ever waited, so the
 12-minute aim cannot be met without dropping runs that the rows and faults need. The item stays in
 ``signoff/pending`` as ci_time.
+
+Static phase error under mismatch
+---------------------------------
+
+The row takes the worst of 30 mismatch samples of the pump bench at tt against 25 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 1
+     - The detector's reset from copies of UP and DN through a symmetric NAND, split drive paths for the pump's
+       switches and the dummy branch held on 5 pF, so that the charge near zero skew follows Icp (detector_gain
+       met). Before it, the steep slope near zero skew hid the zero-skew charge and the worst sample read
+       15.33 ps.
+     - 29 of 30 samples within 25 ps, 3.18 to 25.21 ps (sample 27), 7.3 ps sigma
+     - pump bench in the clean-clone ``.ci/run`` of the last landing

@@ -27,8 +27,9 @@ Plan review
        varactor's C-V transition sat near the top of the window. With the varactors AC-coupled and biased apart the
        schematic reaches 1.33 step at tt (still short of 1.5) and 1.23 at slow (met). The model bench locks every
        corner at both references with VCTRL inside the window (0.572 to 0.719 V), and the logic bench's count_tie
-       case (counts of 255 and 257, the far band taken) centres one band and locks. Open: the model sweep over 16
-       references, listed in signoff/pending.
+       case (counts of 255 and 257, the far band taken) centres one band and locks. ``make reference-sweep`` runs
+       the model over 16 references from 225 to 234.375 MHz at every corner, and doc/reference_sweep.rst gives
+       each lock VCTRL and tracking margin.
    * - R2
      - End bands judged at VMID, and band 0 never counted, raise CAL_FAIL at fast for a 225 MHz reference.
      - high

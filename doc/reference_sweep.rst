@@ -103,12 +103,11 @@ Results
 
 The figures below come from the model fitted to the schematic blocks with the extracted divider (``cml_div2``
 from ``build/layout/cml_div2.gds``) at tt (1.2 V, 25 C), slow (1.14 V, 125 C) and fast (1.26 V, -40 C). They were
-made by one ``make reference-sweep`` on commit 282517c with the sweep added. It exited with status 2 because three
-references at fast failed (see below). The other 45 references locked before the drift with VCTRL inside the
-window, held lock through the drift and kept a positive tracking margin. The lock VCTRL stays within
-0.493 and 0.714 V, because the centring step moves the band whenever VCTRL settles beyond the monitor's
-thresholds (VMID ±93 mV at tt). The lock times lie from 13.0 to 15.2 us, and the longest are the references where
-the centring step moved the band.
+made by one run of the sweep on commit 9a8641b, with the three corners run side by side. It exited with status 0.
+Every one of the 48 references locked before the drift with VCTRL inside the window, held lock through the drift
+and kept a positive tracking margin. The lock VCTRL stays within 0.493 and 0.714 V, because the centring
+step moves the band whenever VCTRL settles beyond the monitor's thresholds (VMID ±93 mV at tt). The lock times lie
+from 13.0 to 15.2 us, and the longest are the references where the centring step moved the band.
 
 The least tracking margin is +78.7 mV, at fast and 226.25 MHz. There band 2 locks at 0.714 V, and at 125 C it
 needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C is the nearer one as well (least
@@ -163,7 +162,7 @@ needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C i
      - 8
      - 0.5335
      - yes
-     - 14.71
+     - 14.99
      - +209.6
    * - 229.375
      - 8
@@ -285,7 +284,7 @@ needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C i
      - +185.5
    * - 230.625
      - 11
-     - 0.6006
+     - 0.6007
      - yes
      - 13.20
      - +227.2
@@ -354,17 +353,17 @@ needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C i
      - 13.74
      - +78.7
    * - 226.875
-     - failed
-     -
-     -
-     -
-     -
+     - 3
+     - 0.6252
+     - yes
+     - 13.42
+     - +182.0
    * - 227.500
      - 3
      - 0.6828
      - yes
      - 13.66
-     - +119.9
+     - +118.3
    * - 228.125
      - 4
      - 0.5937
@@ -384,17 +383,17 @@ needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C i
      - 13.55
      - +95.8
    * - 230.000
-     - failed
-     -
-     -
-     -
-     -
+     - 5
+     - 0.6181
+     - yes
+     - 13.52
+     - +204.6
    * - 230.625
      - 5
      - 0.6744
      - yes
      - 13.48
-     - +141.7
+     - +143.6
    * - 231.250
      - 6
      - 0.5738
@@ -402,11 +401,11 @@ needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C i
      - 13.16
      - +256.9
    * - 231.875
-     - failed
-     -
-     -
-     -
-     -
+     - 6
+     - 0.6309
+     - yes
+     - 13.40
+     - +195.6
    * - 232.500
      - 6
      - 0.6861
@@ -432,23 +431,12 @@ needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C i
      - 13.26
      - +129.4
 
-Failed references
------------------
-
-At fast, the references 226.875, 230.0 and 231.875 MHz stopped before the model ran, with "the net charge does
-not grow as FB comes later" from the slope measurement at the lock point (``blocks.lock_gain``). The loop itself
-was not judged there. The predicted lock VCTRL was 0.625, 0.618 and 0.631 V (bands 3, 5 and 6), all near VMID.
-
-The slope is read from a charge scan at three skews about the pump table's zero-charge skew. When that zero misses
-by more than 0.5 ps, a second scan adds two skews about the new zero, and the slope is taken over the five points,
-which must rise with the skew. At these three references the first guess missed by 0.62 to 0.84 ps, so the second
-scan's points fell within 0.8 ps of the first scan's. The charge scans run at a 10 ps time step, which moves a
-measured skew by up to 0.3 ps and a cycle's charge by up to 0.15 fC against a 2 ps step. A hand run of the scan at 226.875 MHz and 0.6252 V read
--0.629 fC at -4.35 ps and -0.810 fC at -3.82 ps with the 10 ps step. With a 2 ps step the same five skews read
--0.779, -0.676, -0.089, +0.582 and +0.692 fC at -4.26, -3.54, 0.89, 6.03 and 6.96 ps, which rise as they must.
-At that point the failure therefore lies in the resolution of the slope measurement, not in the detector and
-pump. The model bench would fail the same way at a reference where the pump table's guess misses by as much. The measurement is not changed here, and the three references
-stand as failures until it is.
+An earlier run of the sweep on commit 282517c stopped at three references at fast (226.875, 230.0 and 231.875 MHz)
+with "the net charge does not grow as FB comes later" from the slope measurement at the lock point. Its charge
+scans ran at a 10 ps time step, which moves a cycle's charge by up to 0.15 fC, and the second scan's skews fell
+within 0.8 ps of the first's. A hand run at 226.875 MHz and 0.6252 V read -0.629 fC at -4.35 ps and -0.810 fC at
+-3.82 ps at 10 ps steps, and five skews from -4.26 to 6.96 ps rose in order at 2 ps steps. The scans near zero
+skew now run at 2 ps steps, and the three references lock in the run above.
 
 Which figures depend on the pump
 --------------------------------
@@ -462,8 +450,9 @@ must run the sweep again before these results stand for the new design.
 Run time
 --------
 
-The sweep above took 7,854 CPU s (2.18 CPU hours) in its corner processes, and ``make reference-sweep`` took
-4,951 s of wall time in all on two cores.
+The sweep above took 10,009 CPU s (2.8 CPU hours, user and system) and 59 min 10 s of wall time, with the three
+corners side by side on a machine shared with other runs. The earlier two-at-a-time run took 7,854 CPU s before
+the scans near zero skew moved to 2 ps steps.
 
 .. list-table::
    :header-rows: 1
@@ -474,19 +463,19 @@ The sweep above took 7,854 CPU s (2.18 CPU hours) in its corner processes, and `
      - Wall (s)
      - Exit status
    * - tt
-     - 2,942
-     - 2,970
+     - 3,545
+     - 3,549
      - 0
    * - slow
-     - 2,554
-     - 2,580
+     - 3,107
+     - 3,110
      - 0
    * - fast
-     - 2,358
-     - 2,360
-     - 1
+     - 3,354
+     - 3,358
+     - 0
 
-The first reference of a corner costs 340 to 440 CPU s, because it makes the pump table, the filter and monitor
+In the earlier run the first reference of a corner cost 340 to 440 CPU s, because it makes the pump table, the filter and monitor
 runs and the first band's curves. A reference that needs a new band costs up to 450 s for that band's curves,
 and most at tt, where the drift has two far temperatures. Half of all references cost 75 to 130 s, mostly the
-varactor load, the slope scan and the model run. A failed reference stopped after 36 to 49 s.
+varactor load, the slope scan and the model run.
