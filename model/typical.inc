@@ -23,7 +23,7 @@
 .param fixed_icp1=0
 .param fixed_icp0=1
 .param vctrl_start=0.6
-.param phase_start=-0.2814523848
+.param phase_start=-0.2812113968
 .param hold_ghz=0
 .param hold_start=0
 .param hold_stop=0
@@ -36,61 +36,61 @@
 .param drift_t3=3
 .param drift_t4=4
 .param drift_t5=5
-.param f0=6879187363
-.param f1=6932824938
-.param f2=6987737051
-.param f3=7043974991
-.param f4=7101592984
-.param f5=7160648412
-.param f6=7221202055
-.param f7=7283318352
-.param f8=7347487934
-.param f9=7412516721
-.param f10=7479180942
-.param f11=7548179608
-.param f12=7620702843
-.param f13=7692980615
-.param f14=7768215641
-.param f15=7845702067
-.param fit_freq=7479180942
-.param kvco=414362643.2
-.param kvco_curve=78311461.74
+.param f0=6768203407
+.param f1=6831149797
+.param f2=6895885764
+.param f3=6962497744
+.param f4=7031078132
+.param f5=7101725824
+.param f6=7174546814
+.param f7=7249654864
+.param f8=7327115559
+.param f9=7407230605
+.param f10=7490310804
+.param f11=7575098555
+.param f12=7664297145
+.param f13=7755889747
+.param f14=7851027700
+.param f15=7949754840
+.param fit_freq=7490310804
+.param kvco=440351681.9
+.param kvco_curve=-34513193.65
 .param pv0=0.3
 .param pv1=0.6
 .param pv2=0.9
-.param up0_0=76.18515759
-.param dn0_0=76.3348604
-.param up0_1=76.58935966
-.param dn0_1=76.5145003
-.param up0_2=76.76116867
-.param dn0_2=75.13573566
-.param up1_0=101.5802101
-.param dn1_0=101.7798139
-.param up1_1=102.1191462
-.param dn1_1=102.0193337
-.param up1_2=102.3482249
-.param dn1_2=100.1809809
-.param up2_0=126.9752626
-.param dn2_0=127.2247673
-.param up2_1=127.6489328
-.param dn2_1=127.5241672
-.param up2_2=127.9352811
-.param dn2_2=125.2262261
-.param up3_0=152.3703152
-.param dn3_0=152.6697208
-.param up3_1=153.1787193
-.param dn3_1=153.0290006
-.param up3_2=153.5223373
-.param dn3_2=150.2714713
-.param overlap=1.648446831e-10
+.param up0_0=72.01343413
+.param dn0_0=79.65084652
+.param up0_1=76.09394814
+.param dn0_1=74.4213523
+.param up0_2=74.42661015
+.param dn0_2=68.03872734
+.param up1_0=96.01791218
+.param dn1_0=106.2011287
+.param up1_1=101.4585975
+.param dn1_1=99.22846973
+.param up1_2=99.23548019
+.param dn1_2=90.71830312
+.param up2_0=120.0223902
+.param dn2_0=132.7514109
+.param up2_1=126.8232469
+.param dn2_1=124.0355872
+.param up2_2=124.0443502
+.param dn2_2=113.3978789
+.param up3_0=144.0268683
+.param dn3_0=159.301693
+.param up3_1=152.1878963
+.param dn3_1=148.8427046
+.param up3_2=148.8532203
+.param dn3_2=136.0774547
+.param overlap=1.274801089e-10
 .param r_filter=17996.89031
 .param c1=1.001885934e-11
-.param c2=5.324459994e-13
+.param c2=3.498610635e-13
 .param vmon_low=0.506726
 .param vmon_high=0.692713
-.param div_delay=5.058031583e-10
-.param cload=2.36424861e-13
-.param gain_ratio=1.102179252
-.param kick_current=1.041571726e-05
-.param kick_time=7.721364511e-11
+.param div_delay=5.068313738e-10
+.param cload=2.940885827e-13
+.param gain_ratio=8.148556295
+.param kick_current=0.0007144927649
+.param kick_time=2.105056395e-11
 .param stop_time=2e-05
