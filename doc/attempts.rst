@@ -32,13 +32,20 @@ The specification aims CI at 30 minutes, and the whole ``.ci/run`` should take a
      - ``make model-typical`` took 18.4 CPU s against 22.7 s with the same figures, which would save about 2 CPU
        minutes of the 100 or so that the sign-off takes. Not taken.
      - ``python3 model/behaviour.py typical`` in a scratch copy, before and after
+   * - 4
+     - The planted supply-reference fault moved from the model bench (six model runs) to the divider's own
+       sign-off (one div run at slow). The model's noise runs were thinned (10 kicks and 4 harmonics of the
+       oscillator's ISF, 12 bias points), which moved the 1 MHz noise by at most 0.03 dB, and every transient runs
+       on KLU. These cut the model bench's CPU by 0 to 5%, while the flow (about 800 CPU s), the linear loop's
+       0.8 us settling run and the 2 ps charge scans were added.
+     - more than 86 minutes of wall time and well over 15,000 s of CPU time for the whole ``.ci/run`` (spec check 2,631 s), with the release run of the sign-off beside it for its second half
+     - ``.ci/run`` in a clean clone on 8 cores
 
-The last clean-clone ``.ci/run`` took 28 min 1 s (divider sign-off about 2 minutes, spec check 755 s, faults
-check 808 s), after the extracted divider went into every bench. Its runs add up to about 9,500 CPU s: 33 pump runs
-of about 32 s, eighteen model runs of 180 to 350 s (six for the rows and six for each of the two faults aimed at a
-model row), four loop runs of about 310 s, three vco runs of about 280 s, three div runs of about 90 s and two logic
-benches of about 650 s. On 8 cores that is at least 20 minutes of wall time even if no core ever waited, so the
-12-minute aim cannot be met without dropping runs that the rows and faults need. The item stays in
+The last clean-clone ``.ci/run`` (commit a3fdcc8) took more than 86 minutes of wall time and well over 15,000 s of CPU time on 8 cores.
+Its spec check runs 33 pump runs, six model runs of 440 to 670 CPU s, three loop runs of about 800 CPU s, three vco
+runs, the logic bench (about 1,030 CPU s) and the flow (about 790 CPU s); the faults check adds the model bench
+for the pump-mirror fault, the logic bench and a loop run. That is more than twice the 6,000 CPU s aimed at, so the
+30-minute aim cannot be met without dropping runs that the rows and faults need, and the item stays in
 ``signoff/pending`` as ci_time.
 
 Static phase error under mismatch

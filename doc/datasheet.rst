@@ -227,8 +227,6 @@ is the transistor detector, pump and filter ripple times the measured oscillator
 open-loop unity-gain frequency, where the phase margin is read. A row that is not met is listed with its reason
 among the open items of the sign-off (``signoff/pending``) and in the known limitations below.
 
-.. figures to refresh: pump loop model
-
 .. list-table::
    :header-rows: 1
    :widths: 22 10 11 11 11 10 17 8
@@ -275,31 +273,31 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - met
    * - loop_bandwidth (MHz)
      - 2.5 to 5
-     - 3.496, 3.679
-     - 3.821, 3.832
-     - 3.138, 3.328
+     - 3.339, 3.861
+     - 3.635, 3.960
+     - 3.225, 3.854
      - model
      - model bench, ``signoff run signoff/txpll.toml``
-     - not met
+     - met
    * - phase_margin (deg)
      - at least 55
-     - 62.66, 62.38
-     - 62.25, 62.74
-     - 60.46, 59.83
+     - 59.60, 59.81
+     - 59.42, 58.67
+     - 58.14, 59.00
      - model
      - model bench, ``signoff run signoff/txpll.toml``
-     - not met
+     - met
    * - lock_time, reset to lock with the band search (us)
      - at most 20
-     - 11.82, 11.62
-     - 12.11, 11.62
-     - 12.39, 11.90
+     - 15.24, 13.26
+     - 14.95, 12.99
+     - 13.53, 13.26
      - model
      - model bench, ``signoff run signoff/txpll.toml``
      - met
    * - jitter, 10 kHz to 100 MHz (ps rms)
      - at most 1.5, tt only
-     - 0.335, 0.337
+     - 0.287, 0.406
      -
      -
      - model, estimate
@@ -307,7 +305,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - met
    * - jitter_stretch (ps rms)
      - at most 1.2, tt only, printed only
-     - 0.335, 0.337
+     - 0.287, 0.406
      -
      -
      - model, estimate
@@ -315,55 +313,55 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - met
    * - reference_spur (dBc)
      - at most -40
-     - -78.72, -77.64
-     - -72.75, -73.48
-     - -83.53, -82.29
+     - -85.16, -86.00
+     - -76.96, -76.16
+     - -91.21, -88.19
      - model, estimate
      - model bench, ``signoff run signoff/txpll.toml``
      - met
    * - reference_spur_stretch (dBc)
      - at most -45, printed only
-     - -78.72, -77.64
-     - -72.75, -73.48
-     - -83.53, -82.29
+     - -85.16, -86.00
+     - -76.96, -76.16
+     - -91.21, -88.19
      - model, estimate
      - model bench, ``signoff run signoff/txpll.toml``
      - met
    * - temperature_tracking, signed VCTRL margin at the far temperature (mV)
      - at least 0
-     - 147.1, 202.4
-     - 201.6, 266.7
-     - 77.5, 257.0
+     - 211.8, 186.6
+     - 149.4, 162.8
+     - 209.7, 130.5
      - model
      - model bench, ``signoff run signoff/txpll.toml``
      - met
    * - static_phase_error, untrimmed, worst of 30 mismatch samples (ps)
      - at most 25
-     - 15.33
+     - 25.21 (sample 27)
      -
      -
-     - schematic
-     - pump bench, ``signoff run signoff/txpll.toml``
-     - met
-   * - static_phase_error_corners, untrimmed (ps)
-     - at most 25
-     - 7.03
-     - 8.78
-     - 8.61
-     - schematic
-     - pump bench, ``signoff run signoff/txpll.toml``
-     - met
-   * - detector_gain, slope near zero skew over the long-pulse current (ratio)
-     - 0.8 to 1.25
-     - none
-     - none
-     - none
      - schematic
      - pump bench, ``signoff run signoff/txpll.toml``
      - not met
+   * - static_phase_error_corners, untrimmed (ps)
+     - at most 25
+     - 5.54
+     - 13.80
+     - 8.46
+     - schematic
+     - pump bench, ``signoff run signoff/txpll.toml``
+     - met
+   * - detector_gain, slope near zero skew over the long-pulse current, at 0.3 V, VMID and VDD - 0.3 V
+     - 0.8 to 1.25
+     - 1.059, 1.103, 1.072
+     - 1.038, 1.054, 1.062
+     - 0.968, 1.080, 1.055
+     - schematic
+     - pump bench, ``signoff run signoff/txpll.toml``
+     - met
    * - lock_typical, lock error (ps)
      - at most 25, tt only
-     - 1.261
+     - 6.722
      -
      -
      - schematic, settling run
@@ -371,45 +369,45 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - met
    * - lock_corners, lock error (ps)
      - at most 25
-     - 1.261
-     - 5.909
-     - 1.309
+     - 6.722
+     - 1.753
+     - 2.506
      - schematic, settling run
      - loop bench, ``signoff run signoff/txpll.toml``
      - met
    * - model_agreement, phase-step response (% of the step)
      - at most 20
-     - 13.4
-     - 18.3
-     - 9.1
+     - 13.2
+     - 15.7
+     - 9.6
      - model against schematic
      - loop bench, ``signoff run signoff/txpll.toml``
      - met
-   * - power, analog blocks in lock (mW)
+   * - power, supply power in lock, analog blocks (mW)
      - at most 36, tt only
-     - 17.99
-     - 14.54 (printed)
-     - 22.25 (printed)
-     - schematic
+     - 16.02
+     -
+     -
+     - schematic, transistor run
      - loop bench, ``signoff run signoff/txpll.toml``
      - met
-   * - logic_bench, failed cases of 24 (failures)
+   * - logic_bench, failed cases of 24
      - 0
      - 0
      -
      -
-     - RTL in the typical model
-     - logic bench, ``python3 model/logic_bench.py``
+     - RTL around the model
+     - logic bench, ``signoff run signoff/txpll.toml``
      - met
-   * - logic_reset, outputs unknown after reset in Icarus (outputs)
+   * - logic_reset, outputs unknown after reset
      - 0
      - 0
      -
      -
-     - RTL
-     - logic bench, ``python3 model/logic_bench.py``
+     - RTL, Icarus
+     - logic bench, ``signoff run signoff/txpll.toml``
      - met
-   * - logic_route, router and DRC violations (violations)
+   * - logic_route, router and DRC violations
      - 0
      - 0
      -
@@ -439,20 +437,17 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - 9.625
      - 12
      - extracted layout
-     - ``signoff sim signoff/cmldiv.toml div --corner C``
+     - ``signoff run signoff/cmldiv.toml``
      - met
 
-The bandwidth and margin figures above were computed from the pump's long-pulse current. The rows are judged with
-the detector and pump's measured slope at the lock point. With the first-cut detector and pump that slope was 7.7
-to 9.7 times the current, which gave 17.4 to 19.6 MHz and 31.9 to 41.3 deg at every corner, so both rows are open
-until detector_gain is met on the rebuilt detector and pump. The pump bench of that sign-off printed no slope, so
-detector_gain has no figure there.
-
-The lock rows come from the loop bench's settling run, in which the reference buffer, detector, pump, filter, bias
-and VCTRL monitor stay on transistors while a Verilog-A model fitted at the same corner stands in for the
-oscillator, coils and dividers. Ten reference cycles of the whole transistor loop confirm the division by 32 and
-the sign of the correction. A divider figure of 12 GHz is the top of the div bench's sweep, where the divider
-still divided. The flow runs once and times the routed logic itself at slow and fast.
+Every figure above comes from the clean-clone sign-off of commit a3fdcc8, except the flow rows, which the flow
+bench printed in the same run and in ``signoff sim signoff/txpll.toml flow --corner tt`` with the same figures.
+The static phase error stands open: 29 of its 30 mismatch samples lie within 25 ps (3.18 to 18.07 ps) and sample
+27 reads 25.21 ps. The lock rows come from the loop bench's settling run, in which the reference buffer, detector,
+pump, filter, bias and VCTRL monitor stay on transistors while a Verilog-A model fitted at the same corner stands
+in for the oscillator, coils and dividers. Ten reference cycles of the whole transistor loop confirm the division
+by 32 and the sign of the correction. A divider figure of 12 GHz is the top of the div bench's sweep, where the
+divider still divided. The flow runs once and times the routed logic itself at slow and fast.
 
 These figures are printed by the same benches but are held to no row.
 
@@ -497,9 +492,7 @@ Power and area
 --------------
 
 The power row covers the analog blocks alone. The logic's power comes from its flow and is not part of that row.
-Together they come to about 20.3 mW at tt, against the specification's 36 mW.
-
-.. figures to refresh: pump loop model
+Together they come to about 18.4 mW at tt, against the specification's 36 mW.
 
 .. list-table::
    :header-rows: 1
@@ -511,9 +504,9 @@ Together they come to about 20.3 mW at tt, against the specification's 36 mW.
      - fast
      - Source, run
    * - Analog blocks in lock (mW)
-     - 17.99
-     - 14.54
-     - 22.25
+     - 16.02
+     - 12.46
+     - 20.17
      - schematic, loop bench's transistor run, ``signoff run signoff/txpll.toml``
    * - Oscillator core and buffer (mW)
      - 6.36, 5.59
@@ -554,37 +547,33 @@ The logic's power is a vectorless estimate with the typical Liberty. Every clock
 Known limitations
 -----------------
 
-- The detector and pump were rebuilt to be linear through zero skew, and the pump, loop and model benches have not
-  yet been rerun on them. Until detector_gain is met, the loop bandwidth and phase margin rows stand open (see
-  Results).
-- The model has been run at the two ends of the reference range only. A sweep over 16 references at every corner,
-  which checks that every lock point lies inside the control window, has not been run.
-- Each block's shortest bench has not been run at the crossings of the ranges (slow and cold, fast and hot at low
-  supply), except the start-up bench at slow and cold.
-- The ICP codes' bandwidth and margin in the txpll register map come from the loop's equations with the pump's
-  long-pulse current, not yet from the measured slope.
+- One of 30 mismatch samples of the static phase error reads 25.21 ps at tt against 25 ps, so that row is not met
+  (see Results and the open items of the sign-off).
 - After EN rises, VCTRL reaches VMID more slowly than the logic's start-up wait of 112 control cycles (0.96 us at
-  234.375 MHz). It came within 5 mV of VMID after 1.17 us at fast, 1.48 us at tt, 1.86 us at slow and 2.45 us at
-  slow and cold, so the first trial of the band search counts while VCTRL is still settling (on average 0.9 to
-  11.7 mV off VMID). The oscillator and dividers were ready within about 0.22 us. The runs at tt and fast used
-  the first-cut oscillator, and those at slow and at slow and cold were repeated with the current one and gave the
-  same times.
+  234.375 MHz). It came within 5 mV of VMID after 1.85 us at slow and 2.45 us at slow and cold, so the first trial
+  of the band search counts while VCTRL is still up to 50 mV off VMID (up to 12 counts of 256). The oscillator and
+  dividers were ready within about 0.22 us.
 - The cross-coupled pair's drain reaches 1.81 V (tt) to 1.99 V (fast) against the substrate, above the 1.6 V that
   the kit's model cards give for a junction. Every gate-oxide voltage is within the 1.65 V row and every
   drain-source voltage under the 2.0 V breakdown. The lifetime under this stress has not been assessed.
 - The oscillator gain at VMID is 471.7 MHz/V at slow and 349.5 MHz/V at fast against the 370 to 420 MHz/V planned,
   because nothing regulates the tank amplitude. The loop bandwidth moves with it.
-- With the first-cut pump, the up and down currents taken from the charge of 0.5 and 1.2 ns pulses differed by 9
-  to 15% at the ends of the control window, against 4% planned, while the flat-top currents matched within 3.5%.
-  This has not been measured on the rebuilt pump.
+- The up and down currents taken from the charge of 0.5 and 1.2 ns pulses differ by up to 6.5% at slow at the top
+  of the control window, against 4% planned. At tt and fast they match within 2.2%.
+- After a 5 ps step from its own lock, the behavioural model's overshoot does not match the loop's equations at
+  the printed bandwidth and margin (73.7% against 18.0% at tt, 15.7% against 21.2% at fast). The step starts from
+  the model's error averaged over the last cycles of a longer run, which is still settling by a few ps at tt and
+  slow, so the figure is not yet a clean small-signal reading.
 - One of 30 mismatch samples of the vctrl_mon bench at tt stops with a time step too small at a comparator flip.
   No row holds the monitor's mismatch.
 - The logic bench and the bring-up runs use the committed typical parameter include of the model, which was made
-  before the current oscillator. The phase check has been simulated only with the model's detector pulses, not
-  with UPO and DNO from the transistor detector.
+  from the first-cut oscillator and detector. With an include made from the current design, two of the logic
+  bench's cases (count_tie and fifth_window_centring) fail in their set-up, because their references were placed
+  for the old band table. The phase check has been simulated only with the model's detector pulses, not with UPO
+  and DNO from the transistor detector.
 - Only cml_div2 is drawn. Every other analog block, and the coils, exist as schematics and models only.
 - A stopped reference stops ctrl_clk and the whole logic with it, so LOCK and STATUS freeze. You must treat a
   stopped ctrl_clk as loss of lock.
 - A stopped oscillator does not stop FB, because the CML divider then runs free near 4 GHz and FB near 270 MHz.
   The logic sees a count far too high and flags loss of lock.
-- The whole sign-off takes about 28 minutes on 8 cores and about 9,500 CPU s, which matters if you rerun it.
+- The whole sign-off takes about more than 86 minutes of wall time and well over 15,000 s of CPU time on 8 cores, which matters if you rerun it.

@@ -292,7 +292,7 @@ and the logic. Figures below name their runs. Those marked "pending" are still o
        capacitor. Bandwidth, margin and the noise budget use the long-pulse current times the measured slope at
        the lock point.
      - detector_gain at every corner: gain_ratio 1.059 to 1.103 (tt), 1.038 to 1.062 (slow), 0.968 to 1.081
-       (fast), pump bench. The loop bench reads 1.096, 1.080 and 1.055 at the lock point. Unit tests of the slope
+       (fast), pump bench. The loop bench reads 1.101, 1.100 and 1.093 at the lock point. Unit tests of the slope
        measurement on an ideal pump and on a garbled table.
    * - U2
      - The steep region hid the zero-skew charge under mismatch. On a linear slope the same spread would read
@@ -334,7 +334,9 @@ and the logic. Figures below name their runs. Those marked "pending" are still o
      - medium
      - The model bench prints bw_codeN_mhz and pm_codeN_deg for every code at its corner and reference, and the
        register map says which codes keep the rows.
-     - ICP table in the register map, from the model bench at each corner.
+     - ICP table in the register map, from the model bench at each corner: codes 0, 1 and 2 keep both rows at every
+       corner and reference (2.52 to 4.79 MHz, at least 56.2 deg). Code 3 reads 5.13 to 5.56 MHz at four of the
+       six and 54.2 deg at slow and 234.375 MHz, and the register map says so.
    * - U8
      - Start-up from EN low was never run on transistors.
      - medium

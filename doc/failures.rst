@@ -374,6 +374,14 @@ Far-temperature point still settling
    At slow, 225 MHz, band 9 at -40 C and 0.84 V was still settling after 8 ns, and the fit failed, so the model gave
    no figure there. A point whose fit fails now runs once more for 16 ns.
 
+Logic cases placed for the old band table
+   The typical include was made again from the current design (bands 0 to 15 from 6.879 to 7.846 GHz, gain ratio
+   1.10, against 6.768 to 7.950 GHz and 8.15 in the committed one). Two logic bench cases then failed in their
+   set-up, not in the logic: in fifth_window_centring band 1 counted 256 and did not clear, because the band step
+   at the low end is now 0.78% instead of 0.93%, and in count_tie band 7 locked inside the monitor's thresholds, so
+   no centring move followed. The committed include was kept, and the two cases must place their references with
+   more margin before it is replaced.
+
 Logic flow
 ----------
 

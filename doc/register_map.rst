@@ -460,13 +460,14 @@ been run in the model.
 ICP codes
 ---------
 
-The loop bandwidth is proportional to the pump current, so the ICP code moves it. The table gives, for each code,
-corner and reference, whether the loop keeps both the bandwidth row (2.5 to 5 MHz) and the phase-margin row (at
-least 55 deg), and the bandwidth where it does not. The figures come from the model's loop equations with the
-pump's long-pulse current (a gain ratio of 1), computed offline from the model bench's fitted parameters at each
-corner.
+The loop bandwidth grows with the pump current, so the ICP code moves it. The table gives, for each code, corner
+and reference, whether the loop keeps both the bandwidth row (2.5 to 5 MHz) and the phase-margin row (at least
+55 deg).
 
-.. figures to refresh: icp
+Each cell gives the bandwidth in MHz and the phase margin in degrees from the loop's equations, with the long-pulse
+pump current of the code times the detector and pump's measured slope ratio at the lock point, the filter and the
+loads on VCTRL at the corner (model bench, ``signoff sim signoff/txpll.toml model --corner C``, in the clean-clone
+sign-off of commit a3fdcc8). A figure outside 2.5 to 5 MHz or below 55 deg is marked.
 
 .. list-table::
    :header-rows: 1
@@ -480,34 +481,36 @@ corner.
      - fast 225
      - fast 234.375
    * - 0 (x0.75)
-     - keeps
-     - keeps
-     - keeps
-     - keeps
-     - 2.45 MHz, below
-     - keeps
+     - 2.60, 59.0
+     - 3.00, 60.0
+     - 2.82, 60.5
+     - 3.08, 60.2
+     - 2.52, 56.2
+     - 3.00, 58.0
    * - 1 (x1)
-     - keeps
-     - keeps
-     - keeps
-     - keeps
-     - keeps
-     - keeps
+     - 3.34, 59.6
+     - 3.86, 59.8
+     - 3.63, 59.4
+     - 3.96, 58.7
+     - 3.23, 58.1
+     - 3.85, 59.0
    * - 2 (x1.25)
-     - keeps
-     - keeps
-     - keeps
-     - keeps
-     - keeps
-     - keeps
+     - 4.06, 59.0
+     - 4.69, 58.6
+     - 4.40, 57.6
+     - 4.79, 56.5
+     - 3.92, 58.6
+     - 4.68, 58.7
    * - 3 (x1.5)
-     - 5.03 MHz, above
-     - 5.28 MHz, above
-     - 5.44 MHz, above
-     - 5.47 MHz, above
-     - keeps
-     - keeps
+     - 4.75, 57.8
+     - 5.48, 57.0 (bandwidth out)
+     - 5.13, 55.6 (bandwidth out)
+     - 5.56, 54.2 (bandwidth out, margin out)
+     - 4.59, 58.3
+     - 5.48, 57.7 (bandwidth out)
+
+Codes 0, 1 and 2 keep both rows at every corner and at both ends of the reference range. Code 3 leaves the
+bandwidth row at tt and fast at 234.375 MHz and at slow, and its margin falls to 54.2 deg at slow and 234.375 MHz.
 
 Code 1 is the default. The pump runs it whenever CTRL.MANUAL_ICP is clear, and every row of the datasheet is
-measured with it. Keep code 1. Code 2 also keeps both rows, while codes 0 and 3 leave the bandwidth row at some
-corners.
+measured with it. Keep code 1. Codes 0 and 2 also keep both rows, and code 3 does not.

@@ -2,135 +2,151 @@
 
 txpll is a 7.2 to 7.5 GHz integer-N LC clock synthesiser on IHP SG13G2, the transmit clock of a serial link
 transceiver. A 225 to 234.375 MHz reference is multiplied by a fixed 32. The oscillator is a capacitively
-cross-coupled NMOS LC pair with a tail coil, tuned by MOS varactors and a 4-bit switched capacitor bank, so the
-varactor only has to cover about three band steps and the oscillator gain stays near 400 MHz/V. The supply is
-1.2 V ±5% and the junction runs from -40 to 125 C.
+cross-coupled NMOS LC pair with a tail coil, tuned by PMOS varactors in their own n-well and a 4-bit switched
+capacitor bank, so the varactors only have to cover about three band steps and the oscillator gain stays near
+400 MHz/V. The supply is 1.2 V ±5% and the junction runs from -40 to 125 C. The IP is brought up through a small
+register block by the control logic, which searches the band, detects lock and loss of lock, and centres VCTRL.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `cells/`. The top
 level `cells/txpll.spice` wires them and carries estimated wire loads. The CML divider, `cml_div2`, is also drawn
-by the script `layout/cml_div2.py`, and every bench simulates its extracted layout. It is split into the oscillator
-(`txpll_vco`), the feedback divider (`txpll_div`) and the reference path with detector, pump, filter, bias and the
-VCTRL monitor (`txpll_pump`). The control logic is synthesisable SystemVerilog in `rtl/`, and the behavioural loop
-model, fitted to the transistor blocks at each corner, is the ngspice deck `model/txpll_model.sp`.
+by the script `layout/cml_div2.py`, and every bench simulates its extracted layout. The top level is split into the
+oscillator (`txpll_vco`), the feedback divider (`txpll_div`) and the reference path with detector, pump, filter,
+bias, UP and DN buffers and the VCTRL monitor (`txpll_pump`). The control logic is synthesisable SystemVerilog in
+`rtl/`, routed by the kit's OpenROAD flow in `flow/`. The behavioural loop model, fitted to the transistor blocks at
+each corner, is the ngspice deck `model/txpll_model.sp`, and `bringup/` holds a C++ host program that brings the IP
+up through its registers inside that model.
+
+The user documents are `doc/datasheet.rst` (ports, operating conditions, every row at every corner) and
+`doc/register_map.rst` (registers, bring-up sequence, ICP codes). `doc/bringup.rst` describes the bring-up program,
+`doc/crossings.rst` the runs at corners that cross the specification's, and `doc/reference_sweep.rst` the model
+over 16 references.
 
 ```
-REF ─ ref_buf ─┬──────────────────── pfd ── cp ──┬── VCTRL ── vco_core ═ coil (tank) ─ vco_buf ═╤═ CKP/CKN
-               │                      ▲      ▲   lpf           ▲ B[3:0]   coil (tail)           │
-               │                      │   cp_amp (dummy)       │                                │
-               │                     FB ── tspc_div2 x4 ── cml2cmos ── cml_div2 ════════════════╛
-               └─ REFCK                 (234 MHz)        (3.75 GHz CMOS)  (3.75 GHz CML)
+REF ─ ref_buf ─┬──────────────── pfd ── cp ──┬── VCTRL ── vco_core ═ coil (tank) ─ vco_buf ═╤═ CKP/CKN
+               │                  ▲ │    ▲   lpf            ▲ B[3:0]   coil (tail)          │
+               │                  │ │ cp_amp (dummy)        │                               │
+               │                 FB │  ── tspc_div2 x4 ── cml2cmos ── cml_div2 ══════════════╛
+               │                    └─ phase_buf ── UPO, DNO        vctrl_mon ── VHIGH, VLOW
+               └─ REFCK ──► txpll_ctrl (REFCK/2): sequencer, band search, lock detect, registers
+                               EN, B[3:0], ICP1, ICP0, FORCE ◄──┘  host bus, CTRL_CLK, LOCK
 bias (beta multiplier and VDD/R reference) feeds vco_core, vco_buf, cml_div2, cml2cmos, cp_amp and the pump.
-vctrl_mon compares VCTRL with VMID ± 0.075 VDD for the logic's centring step.
 ```
+
+The ports of `txpll` are REF, EN, B3 to B0, ICP1, ICP0 and FORCE in, CKP and CKN (the output clock), REFCK and
+FBCK (to the logic), UPO and DNO (the detector's pulses, buffered for the logic's phase check), VHIGH and VLOW (the
+monitor's flags), and VDD and VSS. The datasheet gives each port and those of `txpll_ctrl`.
 
 ## Results
 
-Unless a row says otherwise, every figure was made by `signoff run signoff/txpll.toml`, the whole sign-off, run by
-`.ci/run` in a clean clone on 8 cores, which ended SIGNOFF OPEN. Each row names its bench and run and whether its
-figure comes from the schematic or from the behavioural model fitted to the schematic blocks. The divider cml_div2
-is the one drawn block, and every bench of `signoff/txpll.toml` simulates its extracted layout (capacitance only)
-beside the schematics of the other blocks, so "schematic" below means the schematic with the extracted divider. The
-transistor loop runs at 234.375 MHz.
+Unless a row says otherwise, every figure was made by the whole sign-off, `signoff run signoff/txpll.toml`, run by
+`.ci/run` in a clean clone of commit a3fdcc8 on 8 cores, which ended SIGNOFF OPEN in its spec check (23 of 24 items, the one failure static_phase_error, which stands in signoff/pending), and SIGNOFF PASS for cmldiv. Each row names its bench and
+whether its figure comes from the schematic or from the behavioural model fitted to the schematic blocks. The
+divider cml_div2 is the one drawn block, and every bench of `signoff/txpll.toml` simulates its extracted layout
+(capacitance only) beside the schematics of the other blocks, so "schematic" below means the schematic with the
+extracted divider. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. `doc/datasheet.rst`
+gives every row with its limit and run in one table.
 
 ### Transistor benches (schematic, extracted divider)
 
-| Row or figure | Limit | tt | slow | fast | Bench, run |
+| Row or figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 0 (GHz) | at most 7.2 | 6.652 | 6.395 | 6.872 | vco |
-| range_high, highest frequency of band 15 (GHz) | at least 7.5 | 8.110 | 7.914 | 8.295 | vco |
-| band_overlap, least overlap of adjacent bands (% of a step) | at least 20 | 166 | 155 | 177 | vco |
-| reach_steps, least reach from VMID to a window edge (steps) | plan: 1.5 tt, 1.2 slow | 1.33 | 1.23 | 1.33 | vco |
-| kvco_mhz_per_v, band nearest 7.35 GHz at VMID | plan: 370 to 420 | 419 | 523 | 368 | vco |
-| static_phase_error_corners, spe_ps (ps) | at most 25 | 7.03 | 8.78 | 8.61 | pump |
-| static_phase_error, worst of 30 mismatch samples (ps) | at most 25 | 15.33 | | | pump |
-| PFD overlap pulse (ps) | plan: at most 250 at slow | 127 | 176 | 93 | pump |
-| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 1.261 | 5.909 | 1.309 | loop, settling run |
-| power, supply power over the ten cycles (mW) | at most 36 at tt | 17.99 | 14.54 | 22.25 | loop, transistor run |
+| range_low, lowest frequency of band 0 (GHz) | at most 7.2 | 6.815 | 6.578 | 7.022 | vco |
+| range_high, highest frequency of band 15 (GHz) | at least 7.5 | 8.012 | 7.816 | 8.180 | vco |
+| band_overlap, least overlap of adjacent bands (% of a step) | at least 20 | 226 | 183 | 279 | vco |
+| device_stress, stress_oxide_v (V) | at most 1.65 | 1.468 | 1.271 | 1.576 | vco |
+| reach_steps, least reach from VMID to a window edge (steps) | plan: 1.5 tt, 1.2 slow | 1.58 | 1.32 | 1.72 | vco |
+| kvco_mhz_per_v, band nearest 7.35 GHz at VMID | plan: 370 to 420 | 397 (band 8) | 472 (band 11) | 349 (band 5) | vco |
+| Oscillator core and buffer power (mW) | | 6.36, 5.59 | 5.09, 4.05 | 7.37, 7.18 | vco |
+| detector_gain, gain_ratio at 0.3 V, VMID and VDD - 0.3 V | 0.8 to 1.25 | 1.059, 1.103, 1.072 | 1.038, 1.054, 1.062 | 0.968, 1.080, 1.055 | pump |
+| static_phase_error_corners, spe_ps (ps) | at most 25 | 5.54 | 13.80 | 8.46 | pump |
+| static_phase_error, worst of 30 mismatch samples (ps) | at most 25 | 25.21, not met (sample 27; next 18.07) | | | pump |
+| PFD overlap pulse (ps) | plan: at most 250 at slow | 167 | 234 | 123 | pump |
+| Up and down current mismatch, long pulses (%) | plan: 4 | 1.92 | 2.27 | 2.19 | pump |
+| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 6.722 | 1.753 | 2.506 | loop, settling run |
+| model_agreement, phase-step response (% of the step) | at most 20 | 13.2 | 15.7 | 9.6 | loop, model against both runs |
+| power, supply power over the ten cycles (mW) | at most 36 at tt | 16.02 | 12.46 | 20.17 | loop, transistor run |
 | FB periods of exactly 32 oscillator cycles | bench: every one | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
-| Phase step, and its share removed in ten cycles (ps, %) | | -434, 75 | -439, 82 | -429, 69 | loop, transistor run |
-| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 5.6 | 5.6 | 5.0 | loop, both runs |
-| lock_error_ps of the whole transistor loop, 1.0 us (ps) | | 3.32 | 6.89 | 1.99 | `make loop-full`, outside CI, with the schematic divider before the VCTRL monitor was added |
+| Phase step, and its share removed in ten cycles (ps, %) | | -427, 54 | -427, 43 | -427, 44 | loop, transistor run |
+| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 5.2 | 4.5 | 3.9 | loop, both runs |
+| Slope at the lock point over the long-pulse current | | 1.101 | 1.100 | 1.093 | loop |
+| Model overshoot after a 5 ps step, and the loop equations' (%) | | 73.7, 18.0 | 78.7, 16.9 | 15.7, 21.2 | loop, model step and equations |
+| Bandwidth and margin from the loop's equations at the lock point (MHz, deg) | | 3.70, 59.9 | 3.75, 59.2 | 3.38, 58.3 | loop |
 
-The power row covers the analog blocks alone. The logic's power comes from its flow, which is not built yet.
+The power row covers the analog blocks alone. The logic's flow estimates 2.34 mW more (see Logic flow), 18.4 mW in
+all at tt. The model's overshoot after a 5 ps step does not match the loop's equations at tt and slow. The step
+starts from the model's phase error averaged over the last 50 cycles of the 0.8 us step run, where the error is
+still settling by a few ps at those corners, so the figure mixes that tail with the step. It stands in
+`signoff/pending` as model_small_step.
 
 ### Behavioural model (fitted to the schematic blocks and the extracted divider at each corner)
 
 Every figure below comes from the model bench, `python3 model/loop.py model`, at the corner and reference named.
-Jitter is an estimate from simulated sensitivities and device noise, with the reference's own noise and the supply's
-noise left out. The spur comes from the transistor detector, pump and filter, times the measured Kvco.
+Bandwidth and margin use the pump's long-pulse current times the slope ratio measured at the lock point (the
+gain_ratio row below), with the pump side's and varactors' load in C2.
 
 | Row | Limit | tt 225 | tt 234.375 | slow 225 | slow 234.375 | fast 225 | fast 234.375 |
 |---|---|---|---|---|---|---|---|
-| loop_bandwidth, open-loop unity gain (MHz) | 2.5 to 5 | 3.496 | 3.679 | 3.821 | 3.832 | 3.138 | 3.328 |
-| phase_margin (deg) | at least 55 | 62.66 | 62.38 | 62.25 | 62.74 | 60.46 | 59.83 |
-| lock_time, reset to lock (us) | at most 20 | 11.82 | 11.62 | 12.11 | 11.62 | 12.39 | 11.90 |
-| reference_spur (dBc) | at most -40 (stretch -45) | -78.72 | -77.64 | -72.75 | -73.48 | -83.53 | -82.29 |
-| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.335 | 0.337 | | | | |
-| temperature_tracking, signed margin (mV) | at least 0 | 147.1 | 202.4 | 201.6 | 266.7 | 77.5 | 257.0 |
-| Band, lock VCTRL (V) | | 6, 0.665 | 10, 0.622 | 9, 0.577 | 12, 0.632 | 3, 0.717 | 8, 0.571 |
-| Kvco at the lock point (MHz/V), Icp (uA) | | 417, 99.0 | 439, 100.0 | 497, 83.6 | 500, 83.0 | 341, 118.1 | 362, 120.0 |
-| C2 in total, with the varactors' load (fF) | | 629 | 644 | 676 | 653 | 609 | 674 |
+| loop_bandwidth, open-loop unity gain (MHz) | 2.5 to 5 | 3.339 | 3.861 | 3.635 | 3.960 | 3.225 | 3.854 |
+| phase_margin (deg) | at least 55 | 59.60 | 59.81 | 59.42 | 58.67 | 58.14 | 59.00 |
+| lock_time, reset to lock (us) | at most 20 | 15.24 | 13.26 | 14.95 | 12.99 | 13.53 | 13.26 |
+| reference_spur, estimate (dBc) | at most -40 (stretch -45) | -85.16 | -86.00 | -76.96 | -76.16 | -91.21 | -88.19 |
+| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.287 | 0.406 | | | | |
+| temperature_tracking, signed margin (mV) | at least 0 | 211.8 | 186.6 | 149.4 | 162.8 | 209.7 | 130.5 |
+| Slope at the lock point over the long-pulse current | | 1.088 | 1.102 | 1.086 | 1.098 | 1.094 | 1.111 |
+| Band, Kvco at the lock point (MHz/V), Icp (uA) | | 6, 364, 102 | 10, 422, 102 | 9, 437, 85 | 13, 483, 84 | 2, 318, 123 | 7, 383, 122 |
+| C2 in total, with the varactors' and pump side's load (fF) | | 798 | 769 | 823 | 825 | 773 | 751 |
+| Phase window of the corner's Liberty, shortest to longest (ps) | | 345 to 423 | | 538 to 664 | | 240 to 291 | |
 
-| Row | Limit | tt | slow | fast | Bench, run |
-|---|---|---|---|---|---|
-| model_agreement, phase-step response (% of the step) | at most 20 | 13.4 | 18.3 | 9.1 | loop, model against both transistor-side runs |
-
-The jitter budget at tt and 234.375 MHz (model bench, estimate) is 0.337 ps rms in all, the root sum of squares of
-the bias and supply into Kvco (229 fs, mostly the tail current's noise through its pushing of about 21 MHz/mA), the
-detector and pump (207 fs), the filter resistor through Kvco (101 fs), the dividers and reference buffer (84 fs) and
-the oscillator high-passed by the loop (36 fs). The phase noise by source is in
-`doc/plots/phase_noise_tt.png`, and the free-running oscillator reads about -116 dBc/Hz at 1 MHz.
+The bandwidth and margin of every ICP code are in `doc/register_map.rst`: codes 0, 1 and 2 keep both rows at every
+corner and reference, and code 3 leaves the bandwidth row at four of the six (up to 5.56 MHz). The lock times use
+the corner's phase window. With the fast window the logic bench's lock_fast_window case locks in 13.83 us at
+225 MHz, as lock_225 does with the typical one, and with the slow window the held_0.05_slow_window case never sets
+LOCK.
 
 ### Control logic
 
-| Row | Limit | Result | Bench, run |
+| Row | Limit | Result | Bench |
 |---|---|---|---|
-| logic_bench, failed cases of 22 (21 around the model, one register test) | 0 | 0 | logic |
+| logic_bench, failed cases of 24 (23 around the model, one register test) | 0 | 0 | logic |
 | logic_reset, outputs unknown after reset in Icarus | 0 | 0 | logic |
-| logic_route, logic_setup/hold_slow/fast | | not built | flow, listed in `signoff/pending` |
+| logic_route, router and DRC violations | 0 | 0 | flow |
+| logic_setup_slow, logic_hold_slow (ns, 5% derate) | at least 0 | 0.3897, 0.2728 | flow |
+| logic_setup_fast, logic_hold_fast (ns, 5% derate) | at least 0 | 1.5594, 0.127 | flow |
 
 ### Drawn divider
 
-The extracted figures come from `signoff run signoff/cmldiv.toml` in the clean-clone CI run, which ended SIGNOFF
-PASS. The schematic figures come from `signoff sim signoff/cmldiv.toml div --corner C --schematic` with the same
-deck and divider. A figure of 12 GHz or 2 GHz is the end of the bench's sweep, where the divider still divided.
+The extracted figures come from `signoff run signoff/cmldiv.toml` in the same clean-clone CI run, which ended
+SIGNOFF PASS. A figure of 12 GHz or 2 GHz is the end of the bench's sweep, where the divider still divided.
 
-| Row or figure | Limit | tt sch. | tt ext. | slow sch. | slow ext. | fast sch. | fast ext. |
-|---|---|---|---|---|---|---|---|
-| divider_range, fmax_ghz, highest input divided by exactly 2 (GHz) | at least 8.8 | 12 | 12 | 12 | 10.94 | 12 | 12 |
-| fmin_ghz, lowest input divided by exactly 2 (GHz) | | 2 | 2 | 2 | 2 | 2 | 2 |
-| power_mw, divider supply at 7.35 GHz (mW) | budget 4 | 3.021 | 2.914 | 2.213 | 2.139 | 3.956 | 3.847 |
-| Area of the layout (um2) | | | 1,121 | | | | |
-| Wiring capacitance in all, extracted (fF) | | 0 | 99.1 | | | | |
+| Row or figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| divider_range, fmax_ghz, highest input divided by exactly 2 (GHz) | at least 8.8 | 12 | 9.625 | 12 |
+| fmin_ghz, lowest input divided by exactly 2 (GHz) | | 3.25 | 5.19 | 2 |
+| power_mw, divider supply at 7.35 GHz (mW) | budget 4 | 2.44 | 1.90 | 3.14 |
+| Area of the layout (um2) | | 1,121 | | |
 
 ### Run times
 
-Each run is one thread. The sign-off runs up to eight at a time on 8 cores, so each run had about one core to
-itself and its wall time stands close to its CPU time. CPU figures are the runs' own counts where the bench prints
-them, and the other figures are wall times from the run folders.
+Each run is one thread. The clean-clone `.ci/run` above took more than 86 minutes of wall time on 8 cores and well over 15,000 s of CPU
+time in all. For its second half, the release run of the sign-off (below) ran beside it on the same machine, so
+the wall times of that half are long by up to a factor of two. CPU figures are the runs' own counts where the bench
+prints them; the others are wall times from the run folders.
 
 | Bench | Runs | tt | slow | fast |
 |---|---|---|---|---|
-| div, wall time of the run (s) | 3 | 88 | 93 | 85 |
-| vco, wall time of the run (s) | 3 | 282 | 267 | 289 |
-| pump, wall time of a run (s) | 33 | 28 to 44 (30 samples), 33 | 31 | 30 |
-| model at 225 / 234.375 MHz, CPU in all (s) | 6 | 334 / 344 | 272 / 224 | 239 / 217 |
-| model at 225 / 234.375 MHz, block runs and model runs (CPU s) | 6 | 225, 29 / 235, 30 | 236, 25 / 184, 29 | 183, 43 / 175, 29 |
-| loop: transistor run, settling run, pump table, model step (CPU s) | 3 | 135, 79, 26, 1 | 128, 81, 25, 1 | 133, 81, 24, 1 |
-| loop, wall time of the run (s) | 3 | 317 | 307 | 317 |
-| logic, 21 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 656, 181 | | |
+| div, in the divider's sign-off (wall s) | 3 | about 200 for all three | | |
+| vco, wall time of the run (s) | 3 | 616 | 693 | 735 |
+| pump, wall time of a run (s) | 33 | 167 (30 samples, 105 to 121) | 130 | 125 |
+| model at 225 / 234.375 MHz, CPU (s) | 6 | 647 / 672 | 443 / 464 | 460 / 467 |
+| loop: first edge and transistor run, settling run, pump and lock scan, model steps (CPU s) | 3 | 282, 296, 114, 3 | 328, 288, 112, 2 | 276, 315, 113, 3 |
+| logic, 23 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 1,034, 397 | | |
+| flow (CPU s, wall s) | 1 | 794, 848 | | |
 
-The extracted divider made the benches that contain it slower: every extracted finger and dummy is its own PSP
-instance (121 against 13 in the schematic). The vco bench went from about 150 s to 280 s and the loop's transistor
-run from about 110 to 135 CPU s. At tt the rest of a model run's CPU time is the noise budget (about 85 s). The
-whole `.ci/run` took 28 min 1 s of wall time: 14 s of unit tests, about 2 minutes for the divider's sign-off (its
-div bench 94 s), 755 s for the spec check and 808 s for the faults check, which reruns the model bench six times
-for each of the two faults aimed at a model row, the loop bench at tt and the logic bench. That is more than twice
-the 12 minutes aimed at here, and on a machine five times slower it would take about 2 h 20 min, although every run
-would stay within its time-out (40 minutes for a vco, model or logic run, 45 for a loop run, 30 for the rest;
-the vco bench's longest run would take about 24 minutes there). The sign-off schedules its runs in the order of
-the rows in the locked limits, so the loop runs start last. This stands in `signoff/pending` as ci_time, with the
-attempts in `doc/attempts.rst`.
+The faults check then reruns the model bench for the pump-mirror fault, the logic bench for the phase-window fault
+and the loop bench at tt for the divider-tap fault. The spec check alone took 2,631 s of wall time. CI stays
+longer than the 30 minutes aimed at, and its CPU total is well above the 6,000 s aimed at; this stands in
+`signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`. Every run stays within its time-out on a
+machine five times slower (60 minutes for a vco or logic run, 75 for a model or loop run and 90 for the flow; raised after this run from 40 minutes for the vco, logic and model, 45 for the loop and 60 for the flow).
 
 ## The loop bench
 
@@ -140,51 +156,55 @@ specification allows, and both must agree before the lock rows get a figure.
 
 1. Block runs on transistors at the corner find the band nearest 32 times the reference at VMID, its frequency at
    0.3 V, VMID and vdd - 0.3 V, and the lock VCTRL. An open-loop start run at the lock point gives the frequency
-   there, the first FB edge and FB's rise time, and a ramp run gives the varactors' load on VCTRL.
-2. The transistor run is the whole transistor loop for ten reference cycles, started at the lock point with the
-   reference a tenth of a period after the first FB edge. It counts the oscillator cycles in each FB period and
-   gives the power.
-3. The settling run replaces the oscillator, buffer, coils and dividers by a Verilog-A model
+   there and FB's rise time, and a ramp run gives the varactors' load on VCTRL.
+2. A short run of the whole transistor loop, with the reference held low, finds the closed loop's first FB edge.
+   While the oscillator starts, VCTRL floats on the filter, and at slow the CML divider's first edge came two
+   oscillator cycles later than in the open-loop run, which holds VCTRL on a source.
+3. The transistor run is the whole transistor loop for ten reference cycles, with the reference a tenth of a
+   period after that first FB edge. It counts the oscillator cycles in each FB period and gives the power.
+4. The settling run replaces the oscillator, buffer, coils and dividers by a Verilog-A model
    (`model/txpll_osc.va`, built by OpenVAF in the run's folder) and keeps the reference buffer, detector, pump,
-   dummy buffer, filter, bias and VCTRL monitor on transistors. The model's phase is a state, its tuning curve is
-   the parabola through the band's three points moved through the start point, and its load, FB edge and division
-   are those measured at that corner. It runs the same step for 0.5 us at 200 steps a reference cycle. The step
-   settles inside ±25 ps within about 0.12 us at every corner, and the lock error is the largest |REF - FB| over
-   the last 50 reference cycles.
-4. The behavioural model runs the same step from the same band and VCTRL, with the pump's up and down currents
-   and charge against skew taken from a transistor pump run at this corner. Its largest difference from the
-   transistor run over ten cycles and from the settling run over 0.5 us, as a share of the step, is
-   agreement_pct.
+   dummy buffer, filter, bias, UP and DN buffers and VCTRL monitor on transistors. The model's phase is a state,
+   its tuning curve is the parabola through the band's three points moved through the start point, and its load,
+   FB edge and division are those measured at that corner. It runs the transistor run's own step for 0.8 us at 200
+   steps a reference cycle. With the linear detector the step overshoots by about 100 ps and is inside ±25 ps
+   after about 0.35 us at tt, and the lock error is the largest |REF - FB| over the last 50 reference cycles.
+5. The behavioural model runs the same step from the same band and VCTRL, with the pump's up and down currents and
+   its slope at the lock point taken from transistor pump runs at this corner. Its largest difference from the
+   transistor run over ten cycles and from the settling run over 0.8 us, as a share of the step, is agreement_pct.
 
 The lock figure is withheld, and the lock rows fail, when the transistor divider does not hold one ratio, when the
-transistor run corrects the step with the wrong sign, or when the settling run leaves the transistor run by more than
-20% of the step over the ten cycles. `make loop-full CORNER=slow` runs the whole transistor loop for 1.0 us at one
-corner outside CI, in about 25 CPU minutes here.
+transistor run corrects the step with the wrong sign, or when the settling run leaves the transistor run by more
+than 20% of the step over the ten cycles. `make loop-full CORNER=slow` runs the whole transistor loop for 1.0 us at
+one corner outside CI, in about 25 CPU minutes here.
 
 ## The behavioural model
 
 The model (`model/txpll_model.sp`) is a plain ngspice deck. The oscillator and divider are a Verilog-A module
 (`model/vco.va`, built by OpenVAF) whose phase is a state: 16 band frequencies at VMID, the measured tuning curve
-about VMID scaled to each band, the varactors' load, the division and the divider delay. The detector is a pair of
-XSPICE flip-flops whose reset gives the measured overlap pulse, and the pump is a pair of switched current tables
-over the control window for each ICP code (code 1 is measured, and the other codes scale it by the register's
-ratios). Within about 20 ps of zero skew the transistor pump moves several times
-more charge per ps than Icp alone, because the order of its up and down edges changes its switches' charge, so the
-model adds a charge packet fitted to the pump's charge against skew. The filter, the force switch to VMID, the
-VCTRL monitor's thresholds and the logic (through d_cosim with Verilator) complete the loop. The model's pump gives
-no current beyond the window over which it was measured, so a lock point outside the window fails in the model.
+about VMID scaled to each band, the varactors' load, the division and the divider delay. The detector and pump
+(`model/txpll_pump.sp`) are a pair of XSPICE flip-flops whose reset gives the measured overlap pulse, and a pair of
+switched current tables over the control window for each ICP code (code 1 is measured, and the other codes scale it
+by the register's ratios), with a small charge packet at each pump edge fitted so that the model's slope at the
+lock point matches the transistors' (the loop bench prints the share, 0.97 to 1.03). The filter, the capacitance
+that the idle pump, cp_amp and vctrl_mon put on VCTRL (180 to 200 fF, measured at the corner), the force switch to
+VMID, the VCTRL monitor's thresholds and the logic (through d_cosim with Verilator, with the phase window of the
+corner) complete the loop. The model's pump gives no current beyond the window over which it was measured, so a
+lock point outside the window fails in the model.
 
 The model bench measures at its corner and reference, on transistors: the band frequencies that the search visits,
-the chosen band's tuning curve after the oscillator has settled (each point fitted to its settling), the varactors'
-load, the pump currents and the detector's overlap, the divider delay, the filter at the corner, the monitor's
-thresholds, the spur and, for temperature tracking, the locked band's settled curve at the far end of -40 to 125 C
-(both ends from tt). It writes these into a parameter include in its run folder, runs the model for 21 us from
-reset with CTRL set to enable and auto-recal, and then drifts the oscillator to the far curve. Bandwidth and phase
-margin come from the loop's equations with Icp, the filter at the corner and C2 with the varactors' load. The lock
-time runs from the reset release to the later of LOCK and the phase error's last entry into ±25 ps. The
-temperature-tracking margin is the VCTRL that the locked band needs at the far temperature, read without a clamp
-from its curve there, less the nearer window edge. A drift run that drops LOCK, sets the flag or leaves the window
-gives a failing value instead.
+the chosen band's tuning curve after the oscillator has settled, the varactors' load, the pump currents and the
+detector's overlap, the net charge against skew within ±5 ps of the zero-charge skew at the lock point, the
+divider delay, the filter and the pump side's load at the corner, the monitor's thresholds, the spur and, for
+temperature tracking, the locked band's settled curve at the far end of -40 to 125 C. It writes these into a
+parameter include in its run folder, runs the model for 21 us from reset with CTRL set to enable and auto-recal,
+and then drifts the oscillator to the far curve. Bandwidth and phase margin come from the loop's equations
+(`model/loop_equations.py`) with the long-pulse pump current times the measured slope ratio, the filter at the
+corner and C2 with the varactors' and pump side's load. The same equations print the bandwidth and margin of every
+ICP code. The lock time runs from the reset release to the later of LOCK and the phase error's last entry into
+±25 ps. The temperature-tracking margin is the VCTRL that the locked band needs at the far temperature, read without
+a clamp from its curve there, less the nearer window edge. A drift run that drops LOCK, sets the flag or leaves the
+window gives a failing value instead.
 
 `make` runs the model from reset at typical from the committed `model/typical.inc`, which `make model-include`
 regenerates from a model bench at tt. `doc/plots/model_lock_tt.png` shows the band search, VCTRL and LOCK of the
@@ -198,36 +218,106 @@ with VCTRL forced to VMID, counting FB/2 over 256 control cycles after 16 cycles
 256. Both neighbours of the result are counted (band 0 in a fifth window when every trial clears), and the one with
 the smaller count error is taken. An error above CAL_MARGIN ends the search with CAL_FAIL and the loop open.
 Otherwise the force is released and the pump enabled. The logic then accumulates the FB count less the reference
-count from a free-running Gray-coded counter through a two-stage synchroniser, and asserts LOCK after four windows of
-32 control cycles within ±1 in which no up or down pulse was longer than 0.4 ns. Before LOCK it moves the band one
-code toward VMID once if vctrl_mon flags VCTRL beyond its thresholds. A move of two counts from the value at lock,
-or no LOCK within the time-out after pump enable or a centring move, sets the sticky flag, and with AUTO_RECAL starts
-a new search. After the set number of failed tries CAL_FAIL is raised.
+count from a free-running Gray-coded counter through a two-stage synchroniser, and asserts LOCK after nine windows of
+32 control cycles within ±1 in which no UPO or DNO pulse was longer than the phase window. Before LOCK it moves the
+band one code toward VMID once if vctrl_mon flags VCTRL beyond its thresholds. A move of two counts from the value at
+lock, or no LOCK within the time-out after pump enable or a centring move, sets the sticky flag, and with AUTO_RECAL
+starts a new search. After the set number of failed tries CAL_FAIL is raised. The registers are in
+`doc/register_map.rst`.
 
-Reset asserts asynchronously and releases on the second REFCK edge. A write to an unused address changes nothing,
-and an unused address reads 0. A manual band or ICP value takes effect only while its CTRL bit is set.
+The phase window is one kit delay cell (sg13g2_dlygate4sd3_1) on each of UPO and DNO in synthesis, and the
+parameter WINDOW_PS of `rtl/txpll_phase_check.sv` in simulation. The model bench uses the window of its corner, read
+from the kit's Liberty (A to X, rising, 18.6 ps input edge, 1.0 to 23.4 fF of load), the shortest where a case must
+lock and the longest where it must not:
 
-| Address | Register | Bits | Reset |
-|---|---|---|---|
-| 0x0 | CTRL | [0] enable, [1] manual band, [2] manual ICP, [3] auto-recal, [4] restart (self-clearing) | 0x01 |
-| 0x1 | STATUS | [0] lock, [1] loss of lock or time-out (sticky, write 1 to clear), [2] cal done, [3] cal fail, [4] busy | 0x00 |
-| 0x2 | BAND | [3:0] manual band, [7:4] search result (read only) | 0x00 |
-| 0x3 | ICP | [1:0] manual pump code (0 to 3 give x0.75, x1, x1.25, x1.5) | 0x01 |
-| 0x4 | CAL_MARGIN | count error allowed for the chosen band | 0x02 |
-| 0x5, 0x6 | COUNT_LO, COUNT_HI | last window's count (read only) | 0x00 |
-| 0x7 | LOCK_CFG | [4:0] time-out in windows of 32 control cycles, [7:5] tries before CAL_FAIL | 0x54 |
-| 0xF | ID | 0xA7 (read only) | 0xA7 |
+| Corner | Liberty | Window (ps) |
+|---|---|---|
+| tt | sg13g2_stdcell_typ_1p20V_25C | 345 to 423 |
+| slow | sg13g2_stdcell_slow_1p08V_125C | 538 to 664 |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | 240 to 291 |
 
-The phase window is a Verilog delay in simulation and one kit delay cell (sg13g2_dlygate4sd3_1) for each pump pulse
-in synthesis, 0.35 to 0.42 ns at typical, 0.54 to 0.66 ns at slow and 0.24 to 0.29 ns at fast from the kit's
-Liberty. The logic bench (`model/logic_bench.py`) closes the loop around the model with the typical include and
-checks 21 cases itself: lock at 225 and 234.375 MHz, CAL_FAIL at 190 MHz, targets just inside and beyond band 0's
-reach, FB stopped while locked and during the second trial, the oscillator stopped with FB near 270 MHz while locked
-and during the search, the loop held 0.1, 0.3 and 0.5% off from pump enable and after lock, relock with AUTO_RECAL,
-100 us locked without a flag, manual band and ICP, restart, a count tie and a fifth window with a centring move. It
-also runs two Icarus tests: a register test (reset values, unused addresses that read 0 and ignore writes, manual
-values that act only while selected), which counts as one more case, and a reset test that counts every output still
+The slow and fast libraries are at 1.08 and 1.32 V, against the specification's 1.14 and 1.26 V, so the windows
+there are a little wider and narrower than on silicon at those corners.
+
+The logic bench (`model/logic_bench.py`) closes the loop around the model with the typical include and checks
+23 cases from one table: lock at 225 and 234.375 MHz, CAL_FAIL at 190 MHz, targets just inside and
+beyond band 0's reach, FB stopped while locked and during the second trial, the oscillator stopped with FB near
+270 MHz while locked and during the search, the loop held 0.1, 0.3 and 0.5% off from pump enable and after lock,
+held 0.05% off with the slow window (no LOCK), lock with the fast window, relock with AUTO_RECAL, 100 us locked
+without a flag, manual band and ICP, restart, a count tie and a fifth window with a centring move. It also runs two
+Icarus tests: a register test, which counts as one more case, and a reset test that counts every output still
 unknown after reset.
+
+## Logic flow
+
+`flow/run.sh` runs the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) on txpll_ctrl with
+`flow/constraint.sdc`: REFCK/2 at the top of the reference range (117.2 MHz, 8.533 ns), the register bus on the
+host's clock, which is CTRL_CLK, and a 5% derate on cells and nets. It sets CORNERS = slow fast with their Liberty,
+a hold margin, a clock-tree cluster size of 8 and the tracks on the cells' grid. The bench flow (`flow/bench.py`)
+runs it, checks the routed layout with the platform's KLayout DRC deck, and reads the router's and DRC's
+violations and the setup and hold slack at each corner from the flow's own reports; a report section that is
+missing or cannot be read fails the bench. `make flow` runs it, and `make flow-plot` draws
+`doc/plots/txpll_ctrl_layout.png`.
+
+| Figure | Value |
+|---|---|
+| Cells (without fill) | 1,943 |
+| Cell area | 26,860 um2 |
+| Die | 93,789 um2 (306 um square) |
+| Power, typical Liberty, vectorless (inputs toggling 1 in 10, clocks at the SDC's periods) | 2.34 mW |
+
+The DRC deck runs without its density rules, because the block sits inside a chip whose fill meets density. The
+extraction uses the platform's single nominal RC rule set. The power row of the specification (loop bench) covers
+the analog blocks alone, and the logic's 2.34 mW adds to it.
+
+![txpll_ctrl routed](doc/plots/txpll_ctrl_layout.png)
+
+## Bring-up
+
+`make bringup` builds the C++ host program `bringup/txpll_bringup` and the models it loads, and
+`make bringup-runs` runs its cases in the typical model. It writes the registers in the order of the register map,
+polls STATUS on CTRL_CLK and prints the band, the count and the time to LOCK (`doc/bringup.rst`):
+
+| Case (typical include) | Result | Exit |
+|---|---|---|
+| 234.375 MHz | locked in band 10, count 32 of 32, 13.266 us from reset release | 0 |
+| 225 MHz | locked in band 6, 13.819 us | 0 |
+| 190 MHz | CAL_FAIL at 15.522 us, band 0 with a count of 285 against 256, FORCE high, VCTRL 0.600 V, LOCK low | 3 |
+| 234.375 MHz, reference stopped after lock | locked at 13.266 us, CTRL_CLK stop reported at 14.913 us | 5 |
+
+These runs use the committed `model/typical.inc`, which comes from the first-cut oscillator and detector (see
+Known weaknesses). References from about 220 to 244 MHz lock at every corner by the vco bench's band tables.
+
+## Start-up
+
+The start-up bench (`model/startup.py`, bench startup, no row; `make startup CORNER=slow`) runs bias, oscillator,
+buffer and feedback divider from EN low in bands 8 and 0 at VMID, and the pump and filter with FORCE high from
+VCTRL at either rail, against the sequencer's wait of 112 control cycles (955.7 ns at 234.375 MHz). The slow and
+cold corner is in `signoff/crossings.toml`.
+
+| Corner | Band 8 tank within 10% (ns) | FB at 32 (ns) | Band 0 tank within 10% (ns) | VCTRL within 5 mV of VMID from 0 V / VDD (ns) |
+|---|---|---|---|---|
+| slow | 121.8 | 116.3 | 123.3 | 1,850 / 1,860 |
+| slow and cold | 206.3 | 155.8 | 218.9 | 2,329 / 2,445 |
+
+The oscillator, buffer and divider are ready within 219 ns at the slowest, 23% of the wait. VCTRL under FORCE
+charges C1 through the 18 kohm filter resistor from VMID's 15 kohm string, and comes within 5 mV of VMID only after
+1.85 to 2.45 us, so the first band trial starts with VCTRL up to 50 mV from VMID (up to 12 counts of 256). This
+stands in `signoff/pending` as startup_vctrl. These figures are schematic runs (`make startup CORNER=slow` and
+`CORNER=slow_cold`) with the current oscillator; slow_cold then had coil_q 10, which `signoff/crossings.toml` now
+sets to 12.
+
+## Crossings and the reference sweep
+
+`make crossings` runs the vco, div, pump and vctrl_mon benches at four corners that cross the specification's:
+slow and cold, fast and hot at low supply, and slow devices with bcs passives and fast devices with wcs passives.
+Every row that these benches print is met at every crossing corner (`doc/crossings.rst`). The thinnest are the
+static phase error at fast and hot (24.82 ps) and the divider's lower edge there with the bench's 0.6 V drive.
+
+`make reference-sweep` runs the model over 16 references from 225 to 234.375 MHz at every corner. All 48 lock with
+VCTRL inside the window, from 0.493 to 0.714 V, and keep a positive temperature-tracking margin, the least
++78.7 mV at fast and 226.25 MHz in band 2 (model, schematic blocks, extracted divider, commit 9a8641b;
+`doc/reference_sweep.rst`).
 
 ## The drawn divider
 
@@ -246,31 +336,28 @@ routes are mirrored and of equal length, and the extracted capacitances of each 
 QP and QN run on Metal4 to the right edge. Every port is labelled on metal in the top cell, and so are MP and MN,
 which the loop benches set with `.ic`.
 
-In the extracted netlist (`signoff extract signoff/cmldiv.toml cml_div2`), the layout adds 13.6 to 13.8 fF to each latch output (QP, QN, MP, MN), 8 to 10 fF to each tail, 12.3 fF to each
-clock switch gate and 2.3 fF to each clock port. The top level's estimated 5 fF a side on the divider's outputs
-(D2P and D2N in `txpll_div`) was taken out, because the divider's own output routes now carry that load. The
-15 fF a side on CKP and CKN stays, for the buffer's run to the divider and the serialiser outside the cell.
-
 `signoff/cmldiv.toml` signs the divider off on its own: zero DRC errors in the kit's KLayout deck, an LVS match
 with `cells/cml_div2.spice`, the extracted netlist, and the row divider_range from the div bench at every corner.
-The div bench (`benches/div.sp`) drives vco_buf from two sines about VDD, 1.0 V differential peak through 200 ohm a
-side (below the top band's tank swing at every corner, and the tank's loss resistance), loads the divider with
-cml2cmos, and biases all three from the bias block. It sweeps the input from 2 to 12 GHz on a 0.5 GHz grid and
-refines each edge to 1/16 GHz. A point divides by exactly 2 when every output period of 16 measured cycles, after
-16 cycles of settling, lies within 1% of two input periods.
+The div bench (`benches/div.sp`) drives vco_buf from two sines about VDD, 0.6 V differential peak through 200 ohm
+a side (below the tank's least swing at every corner), loads the divider with cml2cmos, and biases all three from
+the bias block. It sweeps the input from 2 to 12 GHz on a 0.5 GHz grid and refines each edge to 1/16 GHz. A point
+divides by exactly 2 when every output period of 16 measured cycles, after 16 cycles of settling, lies within 1% of
+two input periods.
 
 ## Device stress
 
 The vco bench prints the largest terminal voltages that the tank swing puts on the pair, the varactors, the bank
-switches and the buffer's input pair over every band and control point (schematic, vco bench of the clean-clone
-sign-off at each corner). Vdb is the larger of drain and source to bulk.
+switches and the buffer's input pair over every band and control point, and stress_oxide_v, the largest Vgs, Vgd or
+Vgb of any of them, which the row device_stress holds to 1.65 V (schematic, vco bench at each corner). Vdb is the
+larger of drain and source to bulk.
 
 | Device: Vgs / Vgd / Vds ; Vgb / Vdb (V) | tt | slow | fast |
 |---|---|---|---|
-| Pair | 1.11 / 1.17 / 1.31 ; 1.61 / 1.79 | 1.06 / 1.05 / 1.21 ; 1.51 / 1.66 | 1.17 / 1.27 / 1.41 ; 1.69 / 1.91 |
-| Varactor (drain and source both on VCTRL) | 1.20 / 1.20 / 0 ; 1.64 / 0.95 | 1.08 / 1.08 / 0 ; 1.52 / 0.88 | 1.29 / 1.29 / 0 ; 1.75 / 1.02 |
-| Bank switch (worst when off, band 15) | 1.72 / 1.72 / 1.05 ; 1.30 / 1.72 | 1.60 / 1.60 / 0.94 ; 1.22 / 1.60 | 1.83 / 1.83 / 1.14 ; 1.35 / 1.82 |
-| Buffer input pair | 1.41 / 1.13 / 0.84 ; 1.79 / 1.17 | 1.38 / 0.99 / 0.83 ; 1.66 / 1.09 | 1.48 / 1.24 / 0.86 ; 1.91 / 1.24 |
+| Pair | 0.91 / 1.26 / 1.27 ; 1.47 / 1.81 | 0.83 / 1.08 / 1.14 ; 1.27 / 1.57 | 0.99 / 1.44 / 1.43 ; 1.58 / 1.99 |
+| Varactor (PMOS, source, drain and well on the tank side) | 1.13 / 1.13 / 0 ; 1.13 / 0 | 0.94 / 0.94 / 0 ; 0.94 / 0 | 1.25 / 1.25 / 0 ; 1.25 / 0 |
+| Bank switch (off at VDD/2) | 1.24 / 1.24 / 0.87 ; 1.35 / 1.09 | 1.17 / 1.16 / 0.72 ; 1.25 / 0.91 | 1.31 / 1.30 / 1.00 ; 1.40 / 1.18 |
+| Buffer input pair (AC-coupled) | 1.20 / 0.69 / 0.94 ; 1.41 / 1.16 | 1.13 / 0.47 / 0.94 ; 1.26 / 1.08 | 1.23 / 0.81 / 0.96 ; 1.51 / 1.23 |
+| stress_oxide_v, largest Vgs, Vgd or Vgb | 1.468 | 1.271 | 1.576 |
 
 The kit's limits for the 1.2 V devices (sg13_lv_nmos and sg13_lv_pmos) are:
 
@@ -280,21 +367,33 @@ The kit's limits for the 1.2 V devices (sg13_lv_nmos and sg13_lv_pmos) are:
 | Vgs at most 1.65 V at 125 C | SG13G2 Process Specification, section 2.1 (NMOS) and 2.2 (PMOS), table headings |
 | Drain-source breakdown at least 2.0 V (NMOS, 0.13 um) | SG13G2 Process Specification, section 2.1 |
 
-The bank switches exceed both gate limits while off, at tt (1.72 V) and fast (1.83 V), and several devices exceed
-the model cards' 1.6 V against the bulk. Every Vds stays within the breakdown. No row holds these figures, and the
-oscillator is not mended yet, so the finding stands in `signoff/pending` as device_stress.
+Every gate-oxide voltage is within 1.65 V, and every Vds within the breakdown. The pair's drain reaches 1.81 to
+1.99 V against the bulk, above the model cards' 1.6 V, which stands in `signoff/pending` as pair_junction_stress.
 
 ## Known weaknesses
 
-- The reach at tt is 1.33 steps against the 1.5 planned.
-- Within about 20 ps of zero skew the transistor detector and pump move 0.5 to 0.8 fC per ps, against 0.1 fC/ps
-  from Icp, so the loop's small-signal gain near lock is several times the designed one. The bandwidth and phase
-  margin rows use Icp.
-- The up and down currents taken from the charge of short pulses differ by 9 to 15% at the window's ends, against
-  the 4% planned, because cp_amp's 60 uA sink cannot hold the dummy branch after a down pulse. The flat-top
-  currents match within 3.5%.
+- One of the 30 mismatch samples of the static phase error reads 25.21 ps against 25 ps (sample 27 at tt), so the
+  row static_phase_error stays open. The detector and pump are now linear through zero skew, and the zero-skew
+  charge under mismatch is no longer hidden by a steep slope.
+- The up and down currents from 0.5 and 1.2 ns pulses differ by up to 6.5% at slow at the top of the control
+  window, against the 4% planned. At tt and fast they match within 2.2%.
+- With FORCE high, VCTRL reaches VMID within 5 mV only 1.85 to 2.45 us after EN, later than the sequencer's first
+  band trial.
+- Kvco varies from 350 to 472 MHz/V over the corners (347 to 441 at the crossing corners), because nothing
+  regulates the tank's amplitude.
+- The pair's drain reaches 1.99 V against the bulk at fast, above the model cards' 1.6 V junction limit.
+- `model/typical.inc`, which the logic bench and the bring-up run on, still comes from the first-cut oscillator and
+  detector. Regenerated from the current design, two logic cases (count_tie and fifth_window_centring) fail in
+  their set-up, because their references were placed for the old band table.
+- After a 5 ps step from its own lock the model's overshoot does not match the loop's equations (73.7% against
+  18.0% at tt), because the step starts from a phase error that is still settling by a few ps.
+- The tail current's noise, through the oscillator's pushing, is the largest single term of the jitter estimate.
+  Filtering the tail gate would cut it.
+- At the fast and hot crossing the div bench, driven at 0.6 V, divides only from 7.0 GHz, against the lowest
+  band's 7.002 GHz there. At the tank's own swing it divides from 4.25 GHz. The VCTRL monitor's hysteresis falls to
+  1.7 mV there.
 - In a 30-sample run of the vctrl_mon bench at tt, one sample stops with a time step too small at an output flip.
-- The tail current's noise is the largest single term of the jitter estimate. Filtering the tail gate would cut it.
+- CI takes longer than the 30 minutes aimed at, see Run times.
 
 ## Getting started
 
@@ -303,19 +402,24 @@ You need the tools listed below on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp
 | Command | What it does |
 |---|---|
 | `make` | runs the behavioural model from reset at typical from `model/typical.inc` and prints its lock time, band, bandwidth and phase margin (about a minute) |
-| `make model-bench CORNER=slow` | runs the model bench at one corner and both references, block runs included (3 to 5 CPU minutes a reference) |
-| `make logic` | runs the logic bench with its register and reset tests (about 11 CPU minutes in 4 workers) |
-| `make loop` | runs the loop bench at typical and prints its lock, power and agreement rows (about 5 CPU minutes) |
+| `make model-bench CORNER=slow` | runs the model bench at one corner and both references, block runs included (7 to 11 CPU minutes a reference) |
+| `make logic` | runs the logic bench with its register and reset tests (about 17 CPU minutes in 4 workers) |
+| `make loop` | runs the loop bench at typical and prints its lock, power and agreement rows (about 13 CPU minutes) |
 | `make loop-full CORNER=tt` | runs the whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes) |
+| `make flow` | routes the logic through the kit's OpenROAD flow and prints violations and slack (about 13 CPU minutes) |
+| `make bringup`, `make bringup-runs` | builds the bring-up program and runs its cases in the typical model (about 4 CPU minutes) |
+| `make startup CORNER=slow` | runs the start-up bench at one corner, `slow_cold` included (about 30 CPU minutes) |
+| `make crossings` | runs the vco, div, pump and vctrl_mon benches at the four crossing corners into `build/crossings.csv` (about 4,000 CPU s, 47 minutes on 2 cores) |
+| `make reference-sweep` | runs the model over 16 references at every corner into `build/reference_sweep.csv` (about 10,000 CPU s, an hour on 3 cores) |
 | `make model-include` | regenerates `model/typical.inc` from a model bench at tt |
 | `make layout` | draws the divider's layout into `build/layout/cml_div2.gds` (seconds) |
 | `make layout-plot` | draws the layout and its picture `doc/plots/cml_div2_layout.png` |
 | `make test` | runs every unit test, draws the layout, then runs the divider's sign-off `signoff run signoff/cmldiv.toml` and the whole sign-off `signoff run signoff/txpll.toml`, then prints `signoff/pending` |
 | `make plots` | makes the tuning, lock, model lock and phase noise plots in `doc/plots/` from fresh runs |
 
-`.ci/run` installs the Python packages (pytest, NumPy, SciPy, Matplotlib) and the Debian packages it needs, checks
-that ngspice, OpenVAF, Verilator, Icarus Verilog, KLayout, Magic, Netgen and signoff are on PATH, and then calls
-`make test`.
+`.ci/run` installs the Python packages (pytest, NumPy, SciPy, Matplotlib) and the Debian packages it needs (make,
+patch, g++), checks that ngspice with its shared library, OpenVAF, Verilator, Icarus Verilog, KLayout, Magic,
+Netgen, OpenROAD, Yosys and signoff are on PATH, and then calls `make test`.
 
 ## Sign-off
 
@@ -326,13 +430,16 @@ that everything that failed stands in `signoff/pending`, which lists every row n
 yet, with its reason. `signoff/cmldiv.toml` signs off the drawn divider on its own, with its locked row in
 `signoff/cmldiv.limits.toml`.
 
-The sign-offs also plant five faults, each in a copy of the project, and each must fail its row or check. All
-five were caught in the clean-clone CI run.
+`signoff run signoff/txpll.toml --release` was run once, in a second clean clone of commit a3fdcc8, beside the CI
+run. Nothing may be open in a release, so it cannot pass while static_phase_error and the findings stand in
+`signoff/pending`. It had not finished when this page was written.
+
+The sign-offs also plant five faults, each in a copy of the project, and each must fail its row or check.
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
-| `tests/faults/fault_pump_mirror.patch` | the pump's reference device drawn two units wide, so Icp is about half (bandwidth 1.92 to 2.32 MHz) | loop_bandwidth (model) |
-| `tests/faults/fault_pump_reference.patch` | the bias block's supply reference resistor drawn at half the filter's strip width, so every bias output loses half its supply share; Kvco rises as Icp falls, so the bandwidth alone stays inside its row, but the starved extracted divider gives no FB at slow and the model bench there gives no figure | loop_bandwidth (model) |
+| `tests/faults/fault_pump_mirror.patch` | the pump's reference device drawn two units wide, so Icp is about half | loop_bandwidth (model) |
+| `tests/faults/fault_pump_reference.patch` | the bias block's supply reference resistor drawn at half the filter's strip width, so every bias output loses half its supply share and the divider slows | divider_range (div, `signoff/cmldiv.toml`) |
 | `tests/faults/fault_divider_tap.patch` | the last TSPC stage clocked from the wrong tap, so FB is the oscillator divided by 16 | lock_typical (loop) |
 | `tests/faults/fault_logic_phase_window.patch` | the pulse-width check ANDs up and dn, so LOCK no longer needs the phase condition | logic_bench (logic) |
 | `tests/faults/fault_layout_cross_via.patch` | the layout script leaves out the via stack from a cross pair's upper gate strap to its output column, so the gates of xmxp and xsxp float on a strap of their own | lvs of `signoff/cmldiv.toml` |
@@ -341,36 +448,37 @@ The benches are:
 
 | Bench | What it contains | Figures |
 |---|---|---|
-| div (`benches/div.sp`, in `signoff/cmldiv.toml`) | cml_div2 driven by vco_buf from a sine source at the tank's swing, loaded by cml2cmos, biased by the bias block, 2 to 12 GHz | fmax_ghz, fmin_ghz, power_mw |
-| vco (`benches/vco.sp`) | vco_core with its coils, vco_buf, cml_div2 as the divider load, 100 fF a side of output load, bias; every band at five control voltages | fmin_ghz, fmax_ghz, overlap_pct, reach_steps, kvco_mhz_per_v, vctrl_load_ff, stress_*_v |
-| pump (`benches/pump.sp`) | pfd, cp, cp_amp, lpf and bias, clocks through inverters | spe_ps (worst of 0.3 V, vdd/2, vdd - 0.3 V), overlap_ps, mismatch_pct |
-| vctrl_mon (`benches/vctrl_mon.sp`) | vctrl_mon with VCTRL ramped over the window and back through 18 kohm and the filter's MIM capacitor, outputs into the logic's synchroniser flip-flops; no row uses it, so the sign-off does not run it | vhigh_v, vlow_v, hysteresis, supply and VCTRL loading |
-| model (`model/loop.py model`) | block runs at the corner, the behavioural model from reset to lock, the temperature drift, and the noise budget at tt | bw_mhz, pm_deg, lock_us, spur_dbc, jitter_ps, track_margin_mv and the fitted values |
-| logic (`model/logic_bench.py`) | the RTL in d_cosim around the typical model, 21 cases, and the Icarus register and reset tests | failures, reset_unknowns |
-| loop (`model/loop.py loop`) | block runs, ten cycles of the whole transistor loop, the 0.5 us settling run with the fitted oscillator and dividers, and the model's run of the same step | lock_error_ps, power_mw, agreement_pct, division, count_errors, correction_pct, early_difference_pct, CPU times |
-
-The vctrl_mon thresholds, from `signoff sim signoff/txpll.toml vctrl_mon` at each corner (schematic), are VMID
-+92.7 / -93.3 mV at tt, +87.4 / -88.0 mV at slow and +97.1 / -97.4 mV at fast, with 5 to 6.5 mV of hysteresis,
-3.2 uA of supply at tt and 6.6 fF and 1.5 pA on VCTRL.
+| div (`benches/div.sp`, in `signoff/cmldiv.toml`) | cml_div2 driven by vco_buf from a sine source, loaded by cml2cmos, biased by the bias block, 2 to 12 GHz | fmax_ghz, fmin_ghz, power_mw |
+| vco (`benches/vco.sp`) | vco_core with its coils, vco_buf, cml_div2 as the divider load, 100 fF a side of output load, bias; every band at five control voltages | fmin_ghz, fmax_ghz, overlap_pct, reach_steps, kvco_mhz_per_v, vctrl_load_ff, stress_oxide_v and stress_*_v |
+| pump (`benches/pump.sp`) | pfd, cp, cp_amp, lpf, phase_buf with the logic's load, and bias, clocks through inverters | spe_ps (worst of 0.3 V, vdd/2, vdd - 0.3 V), gain_ratio at each point, overlap_ps, mismatch_pct |
+| vctrl_mon (`benches/vctrl_mon.sp`) | vctrl_mon with VCTRL ramped over the window and back, outputs into the logic's synchroniser flip-flops; no row uses it, so the sign-off does not run it | vhigh_v, vlow_v, hysteresis, supply and VCTRL loading |
+| startup (`model/startup.py`) | start-up from EN low; no row uses it, so the sign-off does not run it | times to amplitude, to FB, and of VCTRL under FORCE |
+| model (`model/loop.py model`) | block runs at the corner, the behavioural model from reset to lock, the temperature drift, and the noise budget at tt | bw_mhz, pm_deg, bw and pm of every ICP code, lock_us, spur_dbc, jitter_ps, track_margin_mv and the fitted values |
+| logic (`model/logic_bench.py`) | the RTL in d_cosim around the typical model, the cases of its table, and the Icarus register and reset tests | failures, reset_unknowns |
+| flow (`flow/bench.py`) | the logic through the kit's OpenROAD flow, DRC, timing at slow and fast | violations, setup and hold slack at slow and fast, power, cells |
+| loop (`model/loop.py loop`) | block runs, the first-edge run, ten cycles of the whole transistor loop, the 0.8 us settling run with the fitted oscillator and dividers, and the model's run of the same step | lock_error_ps, power_mw, agreement_pct, division, count_errors, correction_pct, early_difference_pct, CPU times |
 
 ## Tools
 
-ngspice 45 with its XSPICE code models and vlnggen, OpenVAF, Verilator, Icarus Verilog, KLayout with the kit's
-PCells (the layout, and the kit's DRC deck), Magic and Netgen (extraction and LVS, run by signoff), Python 3 with
-NumPy, SciPy, Matplotlib and pytest, GNU make, patch, and signoff. The kit's ngspice models are loaded from
-`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice`. vlnggen's shim frees the Verilator context after setup, so the logic's
-build forces in a small header that keeps it, and builds with `--x-initial-edge` so that the logic resets at t = 0.
+ngspice 45 with its XSPICE code models, libngspice and vlnggen, OpenVAF, Verilator, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts, KLayout with the kit's PCells (the layout, and the kit's DRC deck), Magic and
+Netgen (extraction and LVS, run by signoff), Python 3 with NumPy, SciPy, Matplotlib and pytest, g++, GNU make,
+patch, and signoff. The kit's ngspice models are loaded from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice`. vlnggen's
+shim frees the Verilator context after setup, so the logic's build forces in a small header that keeps it, and
+builds with `--x-initial-edge` so that the logic resets at t = 0.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level |
-| benches/ | ngspice decks of the vco, pump, vctrl_mon and div benches, and the vco bench's post script |
+| benches/ | ngspice decks of the vco, pump, vctrl_mon and div benches, the vco bench's post script, and the crossings driver |
 | layout/ | the divider's layout script and its plot script |
 | rtl/ | the control logic, one module a file |
+| flow/ | the OpenROAD flow's script, configuration, SDC, bench and plot |
+| bringup/ | the C++ bring-up program, its Makefile and its cases |
 | tb/ | the Icarus register and reset tests and an RTL testbench of the logic |
-| model/ | the loop and model benches, the model deck and its Verilog-A oscillator, the logic bench and its d_cosim wrapper, the noise budget, block measurements, measurement code and plots |
-| tests/ | unit tests, and in tests/faults/ the planted faults |
-| signoff/ | the two sign-off configurations, their locked limits and the pending list |
-| doc/ | design review, design failures and plots |
+| model/ | the loop, model, start-up and sweep benches, the model deck and its Verilog-A oscillator, the logic bench and its d_cosim wrapper, the loop's equations, the noise budget, block measurements, measurement code and plots |
+| tests/ | unit tests, in tests/faults/ the planted faults |
+| signoff/ | the sign-off configurations, their locked limits, the crossings configuration and the pending list |
+| doc/ | datasheet, register map, bring-up, crossings, reference sweep, design review, design failures, attempts and plots |
