@@ -38,10 +38,10 @@ The specification aims CI at 30 minutes, and the whole ``.ci/run`` should take a
        oscillator's ISF, 12 bias points), which moved the 1 MHz noise by at most 0.03 dB, and every transient runs
        on KLU. These cut the model bench's CPU by 0 to 5%, while the flow (about 800 CPU s), the linear loop's
        0.8 us settling run and the 2 ps charge scans were added.
-     - more than 86 minutes of wall time and well over 15,000 s of CPU time for the whole ``.ci/run`` (spec check 2,631 s), with the release run of the sign-off beside it for its second half
+     - 1 h 36 min 19 s of wall time and 18,836 s of CPU time for the whole ``.ci/run`` (spec check 2,631 s), with the release run of the sign-off beside it for its second half
      - ``.ci/run`` in a clean clone on 8 cores
 
-The last clean-clone ``.ci/run`` (commit a3fdcc8) took more than 86 minutes of wall time and well over 15,000 s of CPU time on 8 cores.
+The last clean-clone ``.ci/run`` (commit a3fdcc8) took 1 h 36 min 19 s of wall time and 18,836 s of CPU time on 8 cores.
 Its spec check runs 33 pump runs, six model runs of 440 to 670 CPU s, three loop runs of about 800 CPU s, three vco
 runs, the logic bench (about 1,030 CPU s) and the flow (about 790 CPU s); the faults check adds the model bench
 for the pump-mirror fault, the logic bench and a loop run. That is more than twice the 6,000 CPU s aimed at, so the

@@ -576,4 +576,4 @@ Known limitations
   stopped ctrl_clk as loss of lock.
 - A stopped oscillator does not stop FB, because the CML divider then runs free near 4 GHz and FB near 270 MHz.
   The logic sees a count far too high and flags loss of lock.
-- The whole sign-off takes about more than 86 minutes of wall time and well over 15,000 s of CPU time on 8 cores, which matters if you rerun it.
+- The whole sign-off takes about 1 h 36 min 19 s of wall time and 18,836 s of CPU time on 8 cores, which matters if you rerun it.

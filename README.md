@@ -39,7 +39,7 @@ monitor's flags), and VDD and VSS. The datasheet gives each port and those of `t
 ## Results
 
 Unless a row says otherwise, every figure was made by the whole sign-off, `signoff run signoff/txpll.toml`, run by
-`.ci/run` in a clean clone of commit a3fdcc8 on 8 cores, which ended SIGNOFF OPEN in its spec check (23 of 24 items, the one failure static_phase_error, which stands in signoff/pending), and SIGNOFF PASS for cmldiv. Each row names its bench and
+`.ci/run` in a clean clone of commit a3fdcc8 on 8 cores, which ended green (exit 0) with SIGNOFF PASS for cmldiv and SIGNOFF OPEN for txpll: 23 of 24 spec items passed, the one failure static_phase_error stands in signoff/pending, and the faults check caught all three of its faults. Each row names its bench and
 whether its figure comes from the schematic or from the behavioural model fitted to the schematic blocks. The
 divider cml_div2 is the one drawn block, and every bench of `signoff/txpll.toml` simulates its extracted layout
 (capacitance only) beside the schematics of the other blocks, so "schematic" below means the schematic with the
@@ -127,8 +127,8 @@ SIGNOFF PASS. A figure of 12 GHz or 2 GHz is the end of the bench's sweep, where
 
 ### Run times
 
-Each run is one thread. The clean-clone `.ci/run` above took more than 86 minutes of wall time on 8 cores and well over 15,000 s of CPU
-time in all. For its second half, the release run of the sign-off (below) ran beside it on the same machine, so
+Each run is one thread. The clean-clone `.ci/run` above took 1 h 36 min 19 s of wall time on 8 cores and 18,836 s of CPU
+time in all (user and system). For its second half, the release run of the sign-off (below) ran beside it on the same machine, so
 the wall times of that half are long by up to a factor of two. CPU figures are the runs' own counts where the bench
 prints them; the others are wall times from the run folders.
 
@@ -143,7 +143,7 @@ prints them; the others are wall times from the run folders.
 | flow (CPU s, wall s) | 1 | 794, 848 | | |
 
 The faults check then reruns the model bench for the pump-mirror fault, the logic bench for the phase-window fault
-and the loop bench at tt for the divider-tap fault. The spec check alone took 2,631 s of wall time. CI stays
+and the loop bench at tt for the divider-tap fault. The spec check took 2,631 s and the faults check 2,727 s of wall time. CI stays
 longer than the 30 minutes aimed at, and its CPU total is well above the 6,000 s aimed at; this stands in
 `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`. Every run stays within its time-out on a
 machine five times slower (60 minutes for a vco or logic run, 75 for a model or loop run and 90 for the flow; raised after this run from 40 minutes for the vco, logic and model, 45 for the loop and 60 for the flow).
@@ -431,8 +431,9 @@ yet, with its reason. `signoff/cmldiv.toml` signs off the drawn divider on its o
 `signoff/cmldiv.limits.toml`.
 
 `signoff run signoff/txpll.toml --release` was run once, in a second clean clone of commit a3fdcc8, beside the CI
-run. Nothing may be open in a release, so it cannot pass while static_phase_error and the findings stand in
-`signoff/pending`. It had not finished when this page was written.
+run. Nothing may be open in a release. Its spec check printed `FAIL  spec  23 of 24 items passed`, the failure
+being static_phase_error (25.21 ps at tt, sample 27), which a release may not leave open; its faults check had not
+finished when this page was written.
 
 The sign-offs also plant five faults, each in a copy of the project, and each must fail its row or check.
 
