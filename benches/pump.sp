@@ -39,7 +39,7 @@ xnf2 fb fb_mid 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpfd ref fb up dn vdd 0 pfd
 xcp up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp
 xamp vctrl dummy ibamp vdd 0 cp_amp
-xlpf vctrl 0 lpf
+xlpf vctrl force vmid vdd 0 lpf
 
 * UP and DN to the logic, with the wire and the inputs of its delay cell
 * (sg13g2_dlygate4sd3_1) and AND gate (sg13g2_and2_1) from the kit's netlists

@@ -23,12 +23,14 @@ xsoff kick enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xskick pg kick ng VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; ties pg to ng until running
 
 * VMID divider
-xdtop dtop enb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 0.2% of the string
-xd4 dtop d3 VSS rppd w=1u l=57.4u b=0 ; 15 kohm units, 15 kohm at VMID, 20 uA
-xd3 d3 VMID VSS rppd w=1u l=57.4u b=0
-xd2 VMID d1 VSS rppd w=1u l=57.4u b=0
-xd1 d1 dbot VSS rppd w=1u l=57.4u b=0
-xdbot dbot EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; same on-resistance as xdtop
+* Keep the string stiff, because the force switches hang C1 and VCTRL on VMID
+* and the band search needs both there within the sequencer's wait.
+xdtop dtop enb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 0.2% of the string
+xd4 dtop d3 VSS rppd w=1u l=14.3u b=0 ; 3.75 kohm units, 3.75 kohm at VMID, 80 uA
+xd3 d3 VMID VSS rppd w=1u l=14.3u b=0
+xd2 VMID d1 VSS rppd w=1u l=14.3u b=0
+xd1 d1 dbot VSS rppd w=1u l=14.3u b=0
+xdbot dbot EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; same on-resistance as xdtop
 
 * Reference divider
 * Kept apart from VMID so that charge dumped on VMID by the force switch

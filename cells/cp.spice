@@ -21,7 +21,7 @@ xncs pg ICP1 ncc VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u p
 * settles too slowly at the slow corner for the long up pulse to match the sink.
 xppd pg pg VDD VDD sg13_lv_pmos w=320u l=4u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u  ; code current diode, 0.17 V overdrive at 100 uA, 4 um for output resistance
 xppu pu pg VDD VDD sg13_lv_pmos w=320u l=4u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u  ; up source, copies the diode and stays within 2% of it down to 0.27 V at fast
-xppn ndn pg VDD VDD sg13_lv_pmos w=310.4u l=4u ng=16 as=64.8p ad=58.98p ps=355.9u pd=316.5u  ; feeds the down reference, 3% narrow for its higher drain voltage, centres the match over the window
+xppn ndn pg VDD VDD sg13_lv_pmos w=307.3u l=4u ng=16 as=64.15p ad=58.39p ps=352.4u pd=313.4u  ; feeds the down reference, 4% narrow for its higher drain voltage, centres the match over the window
 xppc ncas pg VDD VDD sg13_lv_pmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u  ; quarter current for the cascode bias
 
 * cascode bias
@@ -43,51 +43,55 @@ xnfi forceb FORCE VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 * Both paths end in equal inverters, so both switches of a pair see equal edges
 * and the charge does not follow where the switch thresholds sit in the window.
 
+* The PMOS of the switch paths are 0.15 um long. At the minimum length a 2 nm
+* length error moves a PMOS threshold by about 2 mV, and the switch paths' PMOS
+* were the largest share of the zero-skew charge under mismatch.
+
 * up enable, UP and not FORCE
-xpua upin UP VDD VDD sg13_lv_pmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; 7u matches the rise to the series 6u fall
-xpub upin forceb VDD VDD sg13_lv_pmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; NAND pull-up
+xpua upin UP VDD VDD sg13_lv_pmos w=8u l=0.15u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 8u matches the rise to the series 6u fall
+xpub upin forceb VDD VDD sg13_lv_pmos w=8u l=0.15u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; NAND pull-up
 xnua upin UP ux VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; UP next to the output, forceb holds ux low
 xnub ux forceb VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; NAND series pull-down
 
 * up dummy switch, three fast inverters
-xpu1 upa upin VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; fast stage
+xpu1 upa upin VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; fast stage
 xnu1 upa upin VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
-xpu2 upc upa VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; fast stage
+xpu2 upc upa VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; fast stage
 xnu2 upc upa VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
-xpu3 upt upc VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; switch driver, 30 ps edges on the 8u gate
+xpu3 upt upc VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; switch driver, 30 ps edges on the 8u gate
 xnu3 upt upc VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
 
 * up output switch, slow inverter then driver
-xpu4 upon upin VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; as slow as two fast stages
-xnu4 upon upin VSS VSS sg13_lv_nmos w=0.63u l=0.13u as=0.2142p ad=0.2142p ps=1.94u pd=1.94u  ; weaker than the down copy, centres the zero-charge skew
-xpu5 upb upon VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; switch driver, as xpu3
+xpu4 upon upin VDD VDD sg13_lv_pmos w=2.9u l=0.15u as=0.986p ad=0.986p ps=6.48u pd=6.48u  ; as slow as two fast stages
+xnu4 upon upin VSS VSS sg13_lv_nmos w=0.66u l=0.26u as=0.2244p ad=0.2244p ps=2u pd=2u  ; 0.26 um for matching, weaker than the down copy, centres the zero-charge skew
+xpu5 upb upon VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; switch driver, as xpu3
 xnu5 upb upon VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
 
 * down enable, DN and not FORCE
-xpda dnoff DN VDD VDD sg13_lv_pmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; same load on DN as on UP
-xpdb dnoff forceb VDD VDD sg13_lv_pmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; NAND pull-up
+xpda dnoff DN VDD VDD sg13_lv_pmos w=8u l=0.15u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; same load on DN as on UP
+xpdb dnoff forceb VDD VDD sg13_lv_pmos w=8u l=0.15u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; NAND pull-up
 xnda dnoff DN dx VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; as the up NAND
 xndb dx forceb VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; NAND series pull-down
 
 * down output switch, three fast inverters
-xpd1 dna dnoff VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; fast stage
+xpd1 dna dnoff VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; fast stage
 xnd1 dna dnoff VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
-xpd2 dnc dna VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; fast stage
+xpd2 dnc dna VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; fast stage
 xnd2 dnc dna VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
-xpd3 dnt dnc VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; switch driver
+xpd3 dnt dnc VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; switch driver
 xnd3 dnt dnc VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
 
 * down dummy switch, slow inverter then driver
-xpd4 dnon dnoff VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; as slow as two fast stages
-xnd4 dnon dnoff VSS VSS sg13_lv_nmos w=0.85u l=0.13u as=0.289p ad=0.289p ps=2.38u pd=2.38u  ; sets the overlap at the pulse end
-xpd5 dnb dnon VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; switch driver
+xpd4 dnon dnoff VDD VDD sg13_lv_pmos w=2.9u l=0.15u as=0.986p ad=0.986p ps=6.48u pd=6.48u  ; as slow as two fast stages
+xnd4 dnon dnoff VSS VSS sg13_lv_nmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; 0.26 um for matching, its late turn-on at the pulse end levels the error over the window
+xpd5 dnb dnon VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; switch driver
 xnd5 dnb dnon VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
 
 * steering switches
-xpso OUT upb pu VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; 8u keeps the up node within 0.15 V of OUT
-xpsd DUMMY upt pu VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; same as the output switch
-xnso OUT dnt nd VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; 20 mV drop leaves the sink cascode in saturation at 0.3 V
-xnsd DUMMY dnb nd VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; same as the output switch
+xpso OUT upb pu VDD sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 0.2 um for matching, 8u keeps the up node within 0.15 V of OUT
+xpsd DUMMY upt pu VDD sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; same as the output switch
+xnso OUT dnt nd VSS sg13_lv_nmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 0.2 um for matching, 20 mV drop leaves the sink cascode in saturation at 0.3 V
+xnsd DUMMY dnb nd VSS sg13_lv_nmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; same as the output switch
 
 * force switch
 xnf OUT FORCE VMID VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; both halves, VMID sits mid-rail

@@ -11,16 +11,16 @@ xpc ncb pb VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ;
 xnc ncb ncb VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; long and narrow, 0.59 V at 10 uA
 
 * NMOS pair, upper part of the window
-xn1 on OUT tn VSS sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u  ; 2 um pair, Vgs high enough to run up to the window top
-xn2 x IN tn VSS sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u  ; same as xn1
+xn1 on OUT tn VSS sg13_lv_nmos w=12u l=2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; 2 um pair, Vgs high enough to run up to the window top, 24 um2 for offset
+xn2 x IN tn VSS sg13_lv_nmos w=12u l=2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; same as xn1
 xp1 on on VDD VDD sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u  ; 24u/2u load, diode at the output stage's gate level
 xp2 x on VDD VDD sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u  ; same as xp1
 
 * PMOS pair, lower part of the window
-xp3 op OUT tp VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u  ; 2 um pair, Vsg high enough to run down to 0.3 V
-xp4 x IN tp VDD sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u  ; same as xp3
-xn3 om op VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; wide-swing mirror, gate from the cascode's drain
-xn4 xm op VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; same as xn3
+xp3 op OUT tp VDD sg13_lv_pmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; 4 um raises Vsg, so the pair stays saturated down to 0.3 V
+xp4 x IN tp VDD sg13_lv_pmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; same as xp3
+xn3 om op VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; wide-swing mirror, W/L 2 lifts op toward x so both pair drains sit alike
+xn4 xm op VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; same as xn3
 xn3c op ncb om VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; cascodes hold both mirror drains at the same voltage
 xn4c x ncb xm VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; same as xn3c
 

@@ -42,7 +42,7 @@ XW1 REFCK VSS cparasitic c=10f ; pfd input run
 XPFD REFCK FBCK UP DN VDD VSS pfd
 XCP UP DN ICP1 ICP0 FORCE VMID VCTRL DUMMY IREF VDD VSS cp
 XAMP VCTRL DUMMY IBAMP VDD VSS cp_amp
-XLPF VCTRL VSS lpf
+XLPF VCTRL FORCE VMID VDD VSS lpf
 XW2 VCTRL VSS cparasitic c=5f ; filter to varactor run
 
 * detector outputs for the logic's phase check

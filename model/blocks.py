@@ -243,7 +243,7 @@ def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=No
     if control is None:
         control = [f"VC vctrl_s 0 {vctrl:.6g}",
                    "RC vctrl_s vctrl 1k",
-                   "XLPF vctrl 0 lpf",
+                   "XLPF vctrl 0 vctrl vdd 0 lpf",
                    "XW1 vctrl 0 cparasitic c=5f"]
     lines += control
     lines += ["XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias",
@@ -575,7 +575,7 @@ def pump_deck(setup, name, code, points, skews, step=PUMP_STEP):
               "VSENSE pump vctrl 0",
               f"VHOLD vctrl 0 {points[0]:.6g}",
               "XAMP vctrl dummy ibamp vdd 0 cp_amp",
-              "XLPF vctrl 0 lpf",
+              "XLPF vctrl force vmid vdd 0 lpf",
               "XW2 vctrl 0 cparasitic c=5f",
               ".ic v(up)=0 v(dn)=0",
               TRANSIENT_OPTIONS,
@@ -750,7 +750,7 @@ def filter_values(setup, vctrl=None):
     name = "filter"
     lines = preamble(setup, "txpll loop filter impedance")
     lines += [f"VAC vctrl 0 dc {vctrl:.6g} ac 1",
-              "XLPF vctrl 0 lpf",
+              "XLPF vctrl 0 vctrl vdd 0 lpf",
               "",
               "* Pump side of VCTRL: the idle pump at code 1, its amplifier, the monitor and the wire",
               f"VEN en 0 {setup.vdd:g}",
@@ -1012,7 +1012,7 @@ def spur_run(setup, vctrl, load, skew, values, code):
     lines += ["XCP up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp",
               "VSENSE pump vctrl 0",
               "XAMP vctrl dummy ibamp vdd 0 cp_amp",
-              "XLPF vctrl 0 lpf",
+              "XLPF vctrl force vmid vdd 0 lpf",
               "XW2 vctrl 0 cparasitic c=5f",
               f"XVAR vctrl 0 cap_cmim w={side * 1e6:.4g}u l={side * 1e6:.4g}u",
               f".ic v(vctrl)={vctrl:.6g} v(xlpf.nz)={vctrl:.6g} v(up)=0 v(dn)=0",

@@ -403,7 +403,7 @@ def held_control(loop):
     """VCTRL on the filter, fed through a noiseless 1 kohm as in the tuning runs."""
     return [f"VC vctrl_s 0 dc {loop.vctrl:.6g} ac 1",
             "RC vctrl_s vctrl 1k noisy=0",
-            "XLPF vctrl 0 lpf",
+            "XLPF vctrl 0 vctrl vdd 0 lpf",
             "XW5 vctrl 0 cparasitic c=5f"]
 
 
@@ -593,7 +593,7 @@ def vctrl_noise_deck(setup, loop):
     # Filter with the pump off, held at the lock point only at DC
     lines += ["VF vf 0 dc {0:.6g} ac 1".format(loop.vctrl),
               "RF vf fctrl 1e12 noisy=0",
-              "XFLPF fctrl 0 lpf",
+              "XFLPF fctrl 0 fctrl vdd 0 lpf",
               "XFW fctrl 0 cparasitic c=5f",
               f"CFVAR fctrl 0 {loop.cload:.6g}"]
 

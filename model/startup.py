@@ -86,7 +86,7 @@ def oscillator_deck(setup, name, band, stop=OSCILLATOR_STOP, shunt=SHUNT):
     control = [f".options rshunt={shunt:g}",
                f"VC vctrl_s 0 {setup.vdd / 2:.6g}",
                "RC vctrl_s vctrl 1k",
-               "XLPF vctrl 0 lpf",
+               "XLPF vctrl 0 vctrl vdd 0 lpf",
                "XW1 vctrl 0 cparasitic c=5f"] + kick_train()
     deck = blocks.tuning_deck(setup, name, band, setup.vdd / 2, stop, control=control,
                               probes="v(xosc.tp) v(xosc.tn) v(en)", enable=enable_step(setup))

@@ -54,7 +54,7 @@ def test_pump_deck_holds_and_senses(tmp_path):
     deck, reference = blocks.pump_deck(setup_in(tmp_path), "pump", 1, [0.3, 0.6, 0.9], blocks.PUMP_SKEWS)
     assert "VSENSE pump vctrl 0" in deck
     assert "XCP up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp" in deck
-    assert "XLPF vctrl 0 lpf" in deck and "XAMP vctrl dummy ibamp vdd 0 cp_amp" in deck
+    assert "XLPF vctrl force vmid vdd 0 lpf" in deck and "XAMP vctrl dummy ibamp vdd 0 cp_amp" in deck
     assert "RREF ref_s ref 50" in deck and "RFB fb_s fb 50" in deck
     assert "XTAP up dn upo dno vdd 0 phase_buf" in deck and "XW5 upo 0 cparasitic c=10f" in deck
     assert deck.count("sg13_lv_pmos w=0.42u") == 2 and deck.count("sg13_lv_nmos w=0.64u") == 2
