@@ -68,3 +68,12 @@ The row takes the worst of 30 mismatch samples of the pump bench at tt against 2
        15.33 ps.
      - 29 of 30 samples within 25 ps, 3.18 to 25.21 ps (sample 27), 7.3 ps sigma
      - pump bench in the clean-clone ``.ci/run`` of the last landing
+   * - 2
+     - The devices that carry the zero-skew charge under mismatch were found one at a time from the kit's threshold
+       and length spreads, and made larger or longer: steering switches at 0.2 um, switch-path PMOS at 0.15 um,
+       the detector's reset and output PMOS at 0.18 um, the slow inverters' NMOS at 0.26 um and the dummy
+       buffer's NMOS pair at twice the area, with the buffer's offset levelled over the window and the error
+       levelled by the down pair's dummy switch. detector_gain, the corners row and the overlap stay met.
+     - 30 of 30 samples within 25 ps, 1.40 to 16.00 ps (sample 27; next 8.28 ps), 4.2 to 4.6 ps sigma at the
+       three control points
+     - ``signoff sim signoff/txpll.toml pump --corner tt -j 2``

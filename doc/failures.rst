@@ -237,6 +237,42 @@ Larger mirror too slow at slow
    warns against going larger. Candidates are judged on the transient bench, because DC sweeps differ from it by up
    to 4% at slow.
 
+Zero-skew charge under mismatch
+   With the detector and pump linear through zero skew, the worst of 30 mismatch samples at tt read 25.21 ps
+   (sample 27). Each device's threshold was moved by the kit's one-sigma spread for its area, and its length by
+   the kit's 2 nm, one at a time, and the zero-skew charge read at 0.3 V, VMID and 0.9 V. The root sum of squares
+   came to 0.66 to 0.72 fC, and the bench's clock inverters add 0.24 fC. The largest shares were the four steering
+   switches (up to 0.5 fC a pair at the window end where the switch saturates, because the source or sink node
+   moves by the pair's gate-voltage difference at each hand-over), the minimum-length PMOS of the detector and the
+   switch paths (a 2 nm length error moves such a PMOS by about 2 mV), the 0.63 um NMOS of the up path's slow
+   inverter (13.6 mV of threshold spread) and the dummy buffer's input pairs. The current mismatch times the
+   overlap gave only about 0.1 fC. The switches are now 0.2 um long, the switch-path PMOS 0.15 um and the
+   detector's reset and output PMOS 0.18 um, the two slow-inverter NMOS 0.26 um, and the buffer's NMOS pair is
+   twice as large.
+
+Larger switches steepened the detector
+   Switches of 16/0.26 um cut their share of the charge by half, but gain_ratio rose to 1.48 at tt and 0.3 V
+   (pump bench, hand run). 12/0.2 um gave 1.28. The switches stay 8 um wide.
+
+Smaller up source or sink cascode
+   Halving the sink cascode (64/0.5 um) or the PMOS mirror (160/2 um) cut the node capacitance that the switches
+   swing, but the up and down currents then differed by 5.1% at 0.9 V, or the error at 0.3 V moved 4 ps further
+   from the rest of the window (tt). Both were dropped.
+
+Buffer offset over the window
+   The dummy buffer sat +2.9 mV off VCTRL at 0.3 V and -1.0 mV at 0.9 V at tt, and +9.3 mV at 0.3 V at fast, because
+   the PMOS pair's drains sat 0.36 V apart (the mirror's diode at 0.31 V against the output stage's gate at
+   0.67 V), and only that pair works at the bottom of the window. A narrower mirror (8/4 um) lifts the diode, and
+   a 4 um PMOS pair keeps its tail higher, which brings the offset to -0.2 to -1.4 mV at tt and +2.6 mV at 0.3 V at
+   fast (DC sweep of the buffer alone). Doubling the NMOS pair's loads instead moved the output stage's gate and
+   gave -4.5 mV at 0.9 V.
+
+Error tilted over the window
+   With the longer switches the zero-skew error at 0.3 V sat about 6 ps below the error at VMID and 0.9 V (tt),
+   because there the NMOS switches work in triode and the PMOS switches saturate. A slower turn-on of the down
+   pair's dummy switch at the end of a pulse (the slow inverter's NMOS at 0.6/0.26 um) levels it to within 1.3 ps
+   at tt, and the up path's slow inverter then centres the whole window.
+
 Closed loop
 -----------
 
@@ -458,16 +494,15 @@ No operating point with EN low
    way, on the output of the unbiased cml2cmos, so a failed operating point now runs once more at 10 Gohm.
 
 VCTRL still off VMID at the end of the wait
-   With FORCE high, VCTRL and the filter charge from the bias block's VMID, which only starts at EN and has a source
+   With FORCE high, VCTRL and the filter charged from the bias block's VMID, which only starts at EN and had a source
    resistance near 15 kohm, through the force switch, whose two halves both see only about half the supply at
-   mid-rail. C1 (10 pF behind 18 kohm) then settles with a time constant near 630 ns at slow_cold. From a filter at
+   mid-rail. C1 (10 pF behind 18 kohm) then settled with a time constant near 630 ns at slow_cold. From a filter at
    0 V or at vdd, VCTRL came within 5 mV of VMID 1.17 us after EN at fast, 1.48 us at tt, 1.86 us at slow and
    2.45 us at slow_cold, against the wait of 0.956 us (``signoff sim signoff/txpll.toml startup --corner C``, and
-   signoff/crossings.toml for slow_cold, schematic with the extracted divider). At the end of the wait it was 11, 21,
-   36 and 50 mV off, with VMID itself lagging its final value by 26 mV at slow_cold, and over the first trial's count
-   it was off by 0.9, 2.4, 5.5 and 11.7 mV on average. The oscillator and dividers were ready within 0.2 us at every
-   corner. This is open: a stiffer VMID during the force, a switch that precharges C1 to VMID, or a longer wait
-   would each mend it.
+   signoff/crossings.toml for slow_cold, schematic with the extracted divider). The VMID string is now four
+   3.75 kohm units (80 uA), and a transmission gate in lpf holds C1 on VMID while FORCE is high, so C1 no longer
+   charges through the filter resistor. VCTRL now comes within 5 mV of VMID 180 ns after EN at fast, 216 ns at tt,
+   275 ns at slow and 298 ns at slow_cold (the start-up bench's VCTRL runs alone, from either rail).
 
 Planted faults
 --------------
