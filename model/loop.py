@@ -199,6 +199,15 @@ def model_lock_state(setup, edges, error):
     return {"error": float(np.mean(error[-LAST_CYCLES:])), "vctrl": vctrl}
 
 
+def step_response(stepped, baseline):
+    """Phase error of a run with a step less that of the same run without it, cycle by cycle."""
+    stepped, baseline = np.asarray(stepped, dtype=float), np.asarray(baseline, dtype=float)
+    cycles = min(len(stepped), len(baseline))
+    if cycles < 2 or abs(len(stepped) - len(baseline)) > 1:
+        raise measure.MeasureError(f"step and baseline runs hold {len(stepped)} and {len(baseline)} cycles")
+    return stepped[:cycles] - baseline[:cycles]
+
+
 def divider_ratio(counts):
     """The oscillator cycles that most FB periods hold."""
     counts = np.asarray(counts, dtype=int)
@@ -282,7 +291,12 @@ def bench_loop():
 
     agreement = model_agreement(error, settle_error, model_error, int(STOP * setup.fref) - 1)
 
-    # Run a small step from the model's own lock, against the loop's equations
+    # Run a small step from the model's own lock, against the loop's equations.
+    # The same run without the step is the baseline: what the model still
+    # settles at the end of its step run is in both, so their difference is
+    # the response to the small step alone.
+    base = behaviour.step_parameters(setup, fit, settled["vctrl"], settled["error"], pump, lock, filter_values, STOP)
+    _, base_error, base_cpu = behaviour.step_run(setup.directory, base)
     small = behaviour.step_parameters(setup, fit, settled["vctrl"], settled["error"] + SMALL_STEP, pump, lock,
                                       filter_values, STOP)
     _, small_error, small_cpu = behaviour.step_run(setup.directory, small)
@@ -290,9 +304,10 @@ def bench_loop():
                  fit.division)
     bandwidth, margin = loop_equations.crossover(*equations)
     predicted = loop_equations.step_overshoot(*equations, fref=setup.fref)
-    small_overshoot = measure.overshoot(np.asarray(small_error) - settled["error"])
-    log(f"  model run of a {SMALL_STEP * 1e12:.0f} ps step: overshoot {100 * small_overshoot:.1f}%, the loop's"
-        f" equations {100 * predicted:.1f}% at {bandwidth / 1e6:.2f} MHz and {margin:.1f} deg, CPU {small_cpu:.0f} s")
+    small_overshoot = measure.overshoot(step_response(small_error, base_error))
+    log(f"  model run of a {SMALL_STEP * 1e12:.0f} ps step less its baseline: overshoot {100 * small_overshoot:.1f}%,"
+        f" the loop's equations {100 * predicted:.1f}% at {bandwidth / 1e6:.2f} MHz and {margin:.1f} deg,"
+        f" baseline drift {1e12 * (base_error[-1] - base_error[0]):+.2f} ps, CPU {small_cpu + base_cpu:.0f} s")
 
     # Check that the two runs tell the same story
     difference = measure.trajectory_difference(error, settle_error, TRANSISTOR_CYCLES + 1)
@@ -327,7 +342,7 @@ def bench_loop():
     print(f"equations_bw_mhz = {bandwidth / 1e6:.3f}")
     print(f"equations_pm_deg = {margin:.2f}")
     print(f"model_slope_share = {model_lock['slope'] / lock['slope']:.3f}")
-    print(f"model_cpu_s = {model_cpu + small_cpu:.1f}")
+    print(f"model_cpu_s = {model_cpu + base_cpu + small_cpu:.1f}")
     print(f"pump_cpu_s = {pump['cpu'] + lock['cpu']:.1f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
     print(f"transistor_cpu_s = {transistor_cpu + edge_cpu:.1f}")

@@ -409,3 +409,19 @@ def test_model_agreement_needs_every_cycle():
         loop.model_agreement(settle[:11], settle, settle[:100], 233)
     with pytest.raises(measure.MeasureError):
         loop.model_agreement(settle[:8], settle, settle, 233)
+
+
+def test_step_response_takes_out_the_baseline():
+    # A baseline still settling by 2 ps, and a 5 ps step that overshoots by 1 ps on top of it
+    baseline = np.array([3.0, 2.5, 2.0, 1.5, 1.2, 1.0]) * 1e-12
+    step = np.array([5.0, 2.0, -1.0, -0.5, 0.0, 0.0]) * 1e-12
+    response = loop.step_response(baseline + step, baseline)
+    assert np.allclose(response, step)
+    assert measure.overshoot(response) == pytest.approx(0.2)
+
+
+def test_step_response_rejects_runs_of_different_length():
+    with pytest.raises(measure.MeasureError):
+        loop.step_response(np.zeros(10), np.zeros(6))
+    with pytest.raises(measure.MeasureError):
+        loop.step_response(np.zeros(1), np.zeros(1))
