@@ -331,6 +331,21 @@ Model's C2 without the pump side
    apart at slow, against 8.8% with 220 fF added). filter_values now measures the pump side's load at the corner,
    and the model, the bandwidth and the margin take it into C2.
 
+Long down pulse read 10% low in the model's pump runs
+   After the detector's reset and output PMOS grew to 0.18 um, the model's pump table read the down current at
+   91.0 uA against 101.7 uA up and 102.3 uA on the flat top (loop bench at tt), so the model locked 15 ps from the
+   transistors' zero-charge skew. In those runs the 1.2 ns early FB edge followed the 0.5 ns late one, and with
+   FB high for half a period it had been low for only 0.43 ns, too short for the detector's FB half to
+   precharge. DN then rose 134 ps after FBCK instead of 76 ps. FB now stays high for a quarter period, which
+   leaves it low for at least 1.5 ns, and the down current reads 101.4 uA at VMID (hand run of the model's pump
+   table at tt, schematic).
+
+Small-step overshoot mixed with the tail of the large step
+   The model's 5 ps step from its own lock read 73.7% overshoot at tt against 18.0% from the loop's equations,
+   because the step run started from the phase error averaged over the last 50 cycles of the large step, which
+   was still settling by a few ps. The loop bench now runs the model from that state twice, with and without the
+   5 ps step, and takes the overshoot from their difference.
+
 
 VCTRL monitor
 -------------

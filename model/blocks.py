@@ -483,6 +483,12 @@ SCAN_STEP = 2e-12
 # that the early FB edge and the tail of the late UP pulse fall in one window
 PUMP_LEAD = 1.6e-9
 
+# FB stays high for a quarter period in the pump runs. The late 0.5 ns pulse
+# followed by the early 1.2 ns one left FB low for 0.43 ns at half a period,
+# too short for the detector's FB half to precharge, so DN rose 58 ps late
+# and the long down pulse read 10% less current (tt).
+FEEDBACK_HIGH = 0.25
+
 # Mirror inputs of vco_core, vco_buf, cml_div2 and cml2cmos on the bias outputs
 BIAS_LOADS = ["XLVCO ibvco ibvco 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u",
               "XLBUF ibbuf ibbuf 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u",
@@ -549,11 +555,13 @@ def detector_tap():
             "XW6 dno 0 cparasitic c=10f"] + phase_loads("upo", "dno")
 
 
-def detector_front(setup, reference, feedback, stop):
+def detector_front(setup, reference, feedback, stop, feedback_high=None):
     """Reference and FB through 50 ohm sources and ref_buf cells into the detector."""
+    if feedback_high is None:
+        feedback_high = 0.5 / setup.fref
     return [f"VREF ref_s 0 {clock_pwl(reference, 0.5 / setup.fref, stop, setup.vdd)}",
             "RREF ref_s ref 50",
-            f"VFB fb_s 0 {clock_pwl(feedback, 0.5 / setup.fref, stop, setup.vdd)}",
+            f"VFB fb_s 0 {clock_pwl(feedback, feedback_high, stop, setup.vdd)}",
             "RFB fb_s fb 50",
             "XREF ref refck vdd 0 ref_buf",
             "XFB fb fbck vdd 0 ref_buf",
@@ -570,7 +578,7 @@ def pump_deck(setup, name, code, points, skews, step=PUMP_STEP):
     lines = preamble(setup, f"txpll pump current, ICP code {code}")
     lines += logic_sources(setup, {"en": 1, "force": 0, **icp_bits(code)})
     lines += ["XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias"] + BIAS_LOADS
-    lines += detector_front(setup, reference, feedback, stop)
+    lines += detector_front(setup, reference, feedback, stop, FEEDBACK_HIGH / setup.fref)
     lines += ["XCP up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp",
               "VSENSE pump vctrl 0",
               f"VHOLD vctrl 0 {points[0]:.6g}",

@@ -63,6 +63,21 @@ def test_pump_deck_holds_and_senses(tmp_path):
     assert " m=" not in deck
 
 
+def test_pump_deck_lets_fb_precharge_before_every_edge(tmp_path):
+    setup = setup_in(tmp_path)
+    deck, reference = blocks.pump_deck(setup, "pump", 1, [0.6], blocks.PUMP_SKEWS)
+    line = next(line for line in deck.splitlines() if line.startswith("VFB fb_s 0 pwl("))
+    values = [float(value) for value in line[len("VFB fb_s 0 pwl("):-1].split()]
+    points = list(zip(values[::2], values[1::2]))
+    rises = [time for (time, level), (_, after) in zip(points, points[1:]) if level == 0 and after > 0]
+    falls = [time for (time, level), (_, after) in zip(points, points[1:]) if level > 0 and after == 0]
+    assert len(rises) == len(falls) == len(blocks.PUMP_SKEWS)
+    lows = [rise - fall for fall, rise in zip(falls, rises[1:])]
+    assert min(lows) > 1.4e-9
+    highs = [fall - rise for rise, fall in zip(rises, falls)]
+    assert highs[0] == pytest.approx(0.25 / setup.fref, rel=1e-6)
+
+
 def test_tuning_deck_temperature_follows_the_header(tmp_path):
     deck = blocks.tuning_deck(setup_in(tmp_path), "tune", 10, 0.6, 8e-9, temperature=-40)
     lines = deck.splitlines()
