@@ -66,7 +66,7 @@ bringup:
 	$(MAKE) -C bringup
 	$(PYTHON) bringup/prepare.py build/bringup/models
 
-# Bring-up cases in the typical model, logs in build/bringup (about 4 CPU minutes)
+# Bring-up cases in the typical model, logs in build/bringup (about 5 CPU minutes)
 bringup-runs: bringup
 	bringup/cases.sh
 

@@ -137,7 +137,7 @@ at 234.375 MHz prints, with the STATUS polls left out:
      13.309 us  band 10, count 32 in the last window of 32 control cycles (32 when on frequency)
 
    result: locked, band 10, count 32 of 32, lock time 13.266 us from reset release, held to 17.067 us
-   cpu_s = 31.2
+   cpu_s = 47.9
 
 The last two lines are the verdict and the program's CPU time, ngspice included.
 
@@ -165,7 +165,7 @@ release to the STATUS poll that first shows LOCK. A run at 225 MHz here uses the
      - Locked, band 6, count 32 of 32, lock time 13.819 us, held to 16.00 us (exit 0)
    * - cal_fail_190
      - ``--fref-mhz 190 --cycles 3400``
-     - CAL_FAIL 15.522 us after reset release. Band 0, the last search window counted 285 against 256 with a
+     - CAL_FAIL 15.522 us after reset release. Band 0, the last search window counted 289 against 256 with a
        CAL_MARGIN of 2. The model's FORCE stayed high (pump off, VCTRL 0.600 V) and LOCK low for the 64
        control cycles watched (exit 3)
    * - reference_stop_234
@@ -175,12 +175,13 @@ release to the STATUS poll that first shows LOCK. A run at 225 MHz here uses the
        LOCK was still high, because the stopped logic cannot lower it.
    * - lock_216
      - ``--fref-mhz 216 --cycles 3600``
-     - Locked, band 2, count 32 of 32, lock time 14.395 us (exit 0)
+     - Locked, band 1, count 32 of 32, lock time 16.617 us, held to 16.67 us (exit 0). Every trial cleared, so
+       the search counted band 0 in a fifth window (254) and took band 1.
    * - lock_246
      - ``--fref-mhz 246 --cycles 4200``
-     - Locked, band 14, count 32 of 32, lock time 12.639 us (exit 0)
+     - Locked, band 15, count 32 of 32, lock time 12.379 us, held to 17.07 us (exit 0)
 
-Each run took 28 to 55 CPU s on one thread, and the six together with the builds take about 4 CPU minutes. The
+Each run took 32 to 54 CPU s on one thread, and the six together with the builds took 282 CPU s. The
 unit test ``tests/test_bringup.py`` builds the program and the models and runs the 190 MHz case and a set of
 short error cases, in about 45 to 60 CPU s. The other cases are left to ``make bringup-runs`` for their CPU
 time. The program has not been run with a slow or fast include.

@@ -566,11 +566,9 @@ Known limitations
   slow, so the figure is not yet a clean small-signal reading.
 - One of 30 mismatch samples of the vctrl_mon bench at tt stops with a time step too small at a comparator flip.
   No row holds the monitor's mismatch.
-- The logic bench and the bring-up runs use the committed typical parameter include of the model, which was made
-  from the first-cut oscillator and detector. With an include made from the current design, two of the logic
-  bench's cases (count_tie and fifth_window_centring) fail in their set-up, because their references were placed
-  for the old band table. The phase check has been simulated only with the model's detector pulses, not with UPO
-  and DNO from the transistor detector.
+- The logic bench and the bring-up runs use the typical parameter include of the model, made from the model bench
+  at tt and 234.375 MHz, so they have not been run with a slow or fast band table. The phase check has been
+  simulated only with the model's detector pulses, not with UPO and DNO from the transistor detector.
 - Only cml_div2 is drawn. Every other analog block, and the coils, exist as schematics and models only.
 - A stopped reference stops ctrl_clk and the whole logic with it, so LOCK and STATUS freeze. You must treat a
   stopped ctrl_clk as loss of lock.

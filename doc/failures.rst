@@ -415,8 +415,21 @@ Logic cases placed for the old band table
    1.10, against 6.768 to 7.950 GHz and 8.15 in the committed one). Two logic bench cases then failed in their
    set-up, not in the logic: in fifth_window_centring band 1 counted 256 and did not clear, because the band step
    at the low end is now 0.78% instead of 0.93%, and in count_tie band 7 locked inside the monitor's thresholds, so
-   no centring move followed. The committed include was kept, and the two cases must place their references with
-   more margin before it is replaced.
+   no centring move followed. Both references were placed at 58% of a band step above the lower band, a fixed share
+   that left band 1 0.33% above the target, which reads 256 or 257 by the phase of FB. The drift that trimmed the
+   tie's later window to its count also stayed on after the search, so band 7 ran exactly one count (0.39%) below
+   the target, inside the monitor's threshold of about 0.5% of the frequency. With that drift no band pair of the
+   reference range could have given the move with any margin.
+
+   The two set-ups now derive the target from the include's band table, tuning curve and monitor thresholds. The
+   target between the lower band and the next is placed where the least of four margins is largest: the lower band's
+   lock VCTRL above the upper threshold and below the top of the pump's window, and the upper band's below VMID (so
+   that it clears at the search) and above the lower threshold. The drift input trims the earlier of the two trimmed
+   windows and returns to zero, and the held frequency sets the later one, so the oscillator runs on its own bands
+   once the search has ended. A set-up stops with an error when its margin is below 20 mV, or when an untrimmed trial
+   counts within a count of the target. With the include now committed (bands 0 to 15 from 6.877 to 7.846 GHz, gain
+   ratio 1.25) count_tie runs on bands 7 and 8 at 229.140 MHz with 35.2 mV and fifth_window_centring at 216.219 MHz
+   with 34.6 mV, and all 23 model cases pass (count_tie LOCK at 14.70 us, fifth_window_centring at 18.68 us).
 
 Logic flow
 ----------

@@ -651,26 +651,19 @@ def case_table(parameters):
     written = sequence.clock_start + 40 * sequence.cycle
     selected = sequence.clock_start + 70 * sequence.cycle
 
-    # Count tie between neighbours. The target sits 58% of a step above band
-    # R, so R is the farther band. The drift input trims the oscillator during
-    # the two count windows so that they read exactly 255 and 257, a tie that
-    # the logic settles on the lower and farther band.
+    # Count tie between neighbours. The target sits between band R and the
+    # next, placed so that R locks above the monitor's upper threshold and
+    # needs the centring move. The trimmed windows read exactly 255 and 257, a
+    # tie that the logic settles on the lower and farther band.
     tie = tie_setup(parameters)
     tie_timing = timing(tie["fref"])
 
     # Longest sequence: every trial clears, band 0 is counted in a fifth
-    # window and then needs a centring move. The target sits 58% of a step
-    # above band 0, and the drift input trims band 0's count to exactly 255.
-    # Below 225 MHz every window is longer than at 225 MHz.
-    target = parameters["f0"] + 0.58 * (parameters["f1"] - parameters["f0"])
-    fifth_fref = target / DIVISION
+    # window and then needs a centring move. Band 1 is trimmed to 257 and band
+    # 0 to 255. Below 225 MHz every window is longer than at 225 MHz.
+    fifth = fifth_setup(parameters)
+    fifth_fref = fifth["fref"]
     fifth_timing = timing(fifth_fref)
-    fifth_counts = band_counts(parameters, fifth_fref)
-    start, end = fifth_timing.trial(4)
-    fifth_stimulus = {"drift_t1": start - 12 * fifth_timing.cycle, "drift_t2": start - 4 * fifth_timing.cycle,
-                      "drift_t3": end + fifth_timing.cycle, "drift_t4": end + 2 * fifth_timing.cycle,
-                      "drift_t5": end + 3 * fifth_timing.cycle, "drift_1": 255.0 / fifth_counts[0] - 1,
-                      "drift_2": 0.0}
 
     return [
         # Lock at both ends of the reference range, and with the shortest fast window
@@ -757,41 +750,151 @@ def case_table(parameters):
         dict(name="fifth_window_centring", fref=fifth_fref, stop=lock_stop(fifth_fref), check=check_fifth,
              arguments={"timing": fifth_timing},
              reads=[(fifth_timing.search, fifth_timing.pump_enable(5) + 8 * fifth_timing.cycle, COUNT_LO)],
-             stimulus=fifth_stimulus, about="five windows and a centring move within 20 us"),
+             stimulus=fifth["stimulus"], about="five windows and a centring move within 20 us"),
     ]
 
 
+# Trimmed count windows and centring targets
+
+# Least distance of a centring case's lock points from the monitor's
+# thresholds, VMID and the pump's window. Once locked, VCTRL sits on the
+# tuning curve, and this covers what is left of the acquisition when the
+# centring move is decided.
+CENTRING_MARGIN = 0.02
+
+
+def include_value(parameters, name):
+    if name not in parameters:
+        raise BenchError(f"the include has no parameter {name}")
+    return parameters[name]
+
+
+def lock_vctrl(parameters, band, frequency):
+    """VCTRL at which a band runs at a frequency, on the model's tuning curve (model/vco.va)."""
+    fmid = parameters[f"f{band}"]
+    fit = include_value(parameters, "fit_freq")
+    gain = include_value(parameters, "kvco")
+    curve = include_value(parameters, "kvco_curve")
+    if gain <= 0:
+        raise BenchError(f"oscillator gain {gain:g} Hz/V is not positive")
+
+    # Solve curve x^2 + gain x = share in the root nearest VMID
+    share = (frequency / fmid - 1) * fit / (fmid / fit) ** 2
+    discriminant = gain ** 2 + 4 * curve * share
+    if discriminant < 0:
+        raise BenchError(f"band {band} cannot reach {frequency / 1e9:.4f} GHz on its tuning curve")
+    return include_value(parameters, "vmid") + 2 * share / (gain + math.sqrt(discriminant))
+
+
+def centring_target(parameters, band):
+    """Target between a band and the next that leaves the most margin for a centring move from one to the other.
+
+    Band 'band' must lock above the monitor's upper threshold and inside the
+    pump's window, and the next band must count above the target at VMID and
+    lock above the lower threshold. Returns the target and its least margin in V.
+    """
+    vmid = include_value(parameters, "vmid")
+    high = include_value(parameters, "vmon_high")
+    low = include_value(parameters, "vmon_low")
+    top = include_value(parameters, "pv2")
+
+    def margins(frequency):
+        lower = lock_vctrl(parameters, band, frequency)
+        upper = lock_vctrl(parameters, band + 1, frequency)
+        rising = min(lower - high, upper - low)
+        falling = min(top - lower, vmid - upper)
+        return rising, falling
+
+    # Rising margins grow with the target and falling ones shrink, so bisect for where they meet
+    below, above = parameters[f"f{band}"], parameters[f"f{band + 1}"]
+    for _ in range(60):
+        middle = 0.5 * (below + above)
+        rising, falling = margins(middle)
+        if rising < falling:
+            below = middle
+        else:
+            above = middle
+    target = 0.5 * (below + above)
+    return target, min(margins(target))
+
+
+def require_clear_trials(counts, trials, trimmed):
+    """Check that every untrimmed trial keeps or clears its bit by a count whatever the phase of FB."""
+    for code in trials:
+        if code not in trimmed and TARGET - 1 < counts[code] < TARGET + 2:
+            raise BenchError(f"band {code} counts {counts[code]:.2f}, too near {TARGET} to keep or clear its bit surely")
+
+
+def trim_stimulus(sequence, first, second):
+    """Stimulus that makes two count windows read whole counts.
+
+    Each window is (trial index, count at VMID, count wanted). The drift input
+    trims the earlier window and returns to zero before the later one, which
+    the held frequency sets, so the oscillator runs on its own band table
+    once the search has ended. A whole count reads the same whatever the
+    phase of FB at the window's start.
+    """
+    (first_trial, first_count, first_wanted), (second_trial, _, second_wanted) = first, second
+    if not first_trial < second_trial:
+        raise BenchError(f"trimmed trials {first_trial} and {second_trial} are not in order")
+    first_start, first_end = sequence.trial(first_trial)
+    second_start, second_end = sequence.trial(second_trial)
+    lead = 4 * sequence.cycle
+    held_ghz = second_wanted / TARGET * DIVISION * sequence.fref / 1e9
+    return {"drift_t1": first_start - 12 * sequence.cycle, "drift_t2": first_start - lead,
+            "drift_t3": first_end + sequence.cycle, "drift_t4": first_end + 2 * sequence.cycle,
+            "drift_t5": first_end + 3 * sequence.cycle, "drift_1": first_wanted / first_count - 1, "drift_2": 0.0,
+            "hold_ghz": held_ghz, "hold_start": second_start - lead, "hold_stop": second_end + sequence.cycle}
+
+
 def tie_setup(parameters):
-    """Reference, band and drift stimulus for the count tie."""
+    """Reference, band and stimulus for the count tie."""
     delay = parameters["ref_delay"]
     choices = []
-    for band in range(1, 14):
-        target = parameters[f"f{band}"] + 0.58 * (parameters[f"f{band + 1}"] - parameters[f"f{band}"])
+    for band in range(15):
+        if parameters[f"f{band + 1}"] < DIVISION * 225e6 or parameters[f"f{band}"] > DIVISION * 234.375e6:
+            continue
+        target, margin = centring_target(parameters, band)
         fref = target / DIVISION
         if 225e6 <= fref <= 234.375e6:
-            choices.append((abs(fref - 229.7e6), band, fref))
+            choices.append((margin, band, fref))
     if not choices:
-        raise BenchError("no band pair for the count tie inside the reference range")
-    _, band, fref = min(choices)
+        raise BenchError("count tie: no band pair inside the reference range")
+    margin, band, fref = max(choices)
+    if margin < CENTRING_MARGIN:
+        raise BenchError(f"count tie: the best band pair, {band} and {band + 1}, leaves {margin * 1e3:.1f} mV for the"
+                         f" centring move, less than {CENTRING_MARGIN * 1e3:.0f} mV")
+    lower, upper = parameters[f"f{band}"], parameters[f"f{band + 1}"]
+    if not DIVISION * fref - lower > upper - DIVISION * fref:
+        raise BenchError(f"count tie: band {band} is not the farther of {band} and {band + 1} from the target")
 
     counts = band_counts(parameters, fref)
     result, trials = binary_search(counts)
     if result != band or band + 1 not in trials:
         raise BenchError(f"count tie: the search would end on band {result}, not {band}")
+    wanted = {band: TARGET - 1, band + 1: TARGET + 1}
+    require_clear_trials(counts, trials, wanted)
     sequence = Sequence(fref, delay)
+    windows = sorted((trials.index(code), counts[code], count) for code, count in wanted.items())
+    return {"fref": fref, "band": band, "trials": trials, "margin": margin,
+            "stimulus": trim_stimulus(sequence, *windows)}
 
-    # Trim each count window to a whole count, which reads the same whatever
-    # the phase of FB at the window's start
-    wanted = {band: 255.0, band + 1: 257.0}
-    windows = sorted((trials.index(code), wanted[code] / counts[code] - 1) for code in wanted)
-    (first, first_drift), (second, second_drift) = windows
-    first_start, first_end = sequence.trial(first)
-    second_start, second_end = sequence.trial(second)
-    lead = 4 * sequence.cycle
-    stimulus = {"drift_t1": first_start - 12 * sequence.cycle, "drift_t2": first_start - lead,
-                "drift_t3": first_end + sequence.cycle, "drift_t4": second_start - lead,
-                "drift_t5": second_end + sequence.cycle, "drift_1": first_drift, "drift_2": second_drift}
-    return {"fref": fref, "band": band, "trials": trials, "stimulus": stimulus}
+
+def fifth_setup(parameters):
+    """Reference and stimulus for the fifth window, on band 0 with a centring move to band 1."""
+    target, margin = centring_target(parameters, 0)
+    if margin < CENTRING_MARGIN:
+        raise BenchError(f"fifth window: bands 0 and 1 leave {margin * 1e3:.1f} mV for the centring move, less than"
+                         f" {CENTRING_MARGIN * 1e3:.0f} mV")
+    fref = target / DIVISION
+    counts = band_counts(parameters, fref)
+    trials = [8, 4, 2, 1, 0]
+    require_clear_trials(counts, trials, (1, 0))
+    if any(counts[code] <= TARGET for code in (8, 4, 2)):
+        raise BenchError("fifth window: a trial above band 1 keeps its bit")
+    sequence = Sequence(fref, parameters["ref_delay"])
+    stimulus = trim_stimulus(sequence, (3, counts[1], TARGET + 1), (4, counts[0], TARGET - 1))
+    return {"fref": fref, "margin": margin, "stimulus": stimulus}
 
 
 # Builds

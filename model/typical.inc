@@ -23,7 +23,7 @@
 .param fixed_icp1=0
 .param fixed_icp0=1
 .param vctrl_start=0.6
-.param phase_start=-0.2812113968
+.param phase_start=-0.2814494744
 .param hold_ghz=0
 .param hold_start=0
 .param hold_stop=0
@@ -36,61 +36,61 @@
 .param drift_t3=3
 .param drift_t4=4
 .param drift_t5=5
-.param f0=6768203407
-.param f1=6831149797
-.param f2=6895885764
-.param f3=6962497744
-.param f4=7031078132
-.param f5=7101725824
-.param f6=7174546814
-.param f7=7249654864
-.param f8=7327115559
-.param f9=7407230605
-.param f10=7490310804
-.param f11=7575098555
-.param f12=7664297145
-.param f13=7755889747
-.param f14=7851027700
-.param f15=7949754840
-.param fit_freq=7490310804
-.param kvco=440351681.9
-.param kvco_curve=-34513193.65
+.param f0=6876695677
+.param f1=6930478164
+.param f2=6985542612
+.param f3=7041940771
+.param f4=7099727366
+.param f5=7158960315
+.param f6=7219700980
+.param f7=7282014428
+.param f8=7346370177
+.param f9=7411640262
+.param f10=7478568575
+.param f11=7547807906
+.param f12=7620524120
+.param f13=7693114760
+.param f14=7768640562
+.param f15=7846435336
+.param fit_freq=7478568575
+.param kvco=418788210.5
+.param kvco_curve=68326226.03
 .param pv0=0.3
 .param pv1=0.6
 .param pv2=0.9
-.param up0_0=72.01343413
-.param dn0_0=79.65084652
-.param up0_1=76.09394814
-.param dn0_1=74.4213523
-.param up0_2=74.42661015
-.param dn0_2=68.03872734
-.param up1_0=96.01791218
-.param dn1_0=106.2011287
-.param up1_1=101.4585975
-.param dn1_1=99.22846973
-.param up1_2=99.23548019
-.param dn1_2=90.71830312
-.param up2_0=120.0223902
-.param dn2_0=132.7514109
-.param up2_1=126.8232469
-.param dn2_1=124.0355872
-.param up2_2=124.0443502
-.param dn2_2=113.3978789
-.param up3_0=144.0268683
-.param dn3_0=159.301693
-.param up3_1=152.1878963
-.param dn3_1=148.8427046
-.param up3_2=148.8532203
-.param dn3_2=136.0774547
-.param overlap=1.274801089e-10
-.param r_filter=17996.89031
-.param c1=1.001885934e-11
-.param c2=3.498610635e-13
+.param up0_0=76.05005744
+.param dn0_0=67.99112336
+.param up0_1=76.23853702
+.param dn0_1=68.26207367
+.param up0_2=76.32050011
+.param dn0_2=67.19555748
+.param up1_0=101.4000766
+.param dn1_0=90.65483114
+.param up1_1=101.6513827
+.param dn1_1=91.01609823
+.param up1_2=101.7606668
+.param dn1_2=89.59407664
+.param up2_0=126.7500957
+.param dn2_0=113.3185389
+.param up2_1=127.0642284
+.param dn2_1=113.7701228
+.param up2_2=127.2008335
+.param dn2_2=111.9925958
+.param up3_0=152.1001149
+.param dn3_0=135.9822467
+.param up3_1=152.477074
+.param dn3_1=136.5241473
+.param up3_2=152.6410002
+.param dn3_2=134.391115
+.param overlap=1.630519161e-10
+.param r_filter=17996.86634
+.param c1=1.003232071e-11
+.param c2=6.058191885e-13
 .param vmon_low=0.506726
 .param vmon_high=0.692713
-.param div_delay=5.068313738e-10
-.param cload=2.940885827e-13
-.param gain_ratio=8.148556295
-.param kick_current=0.0007144927649
-.param kick_time=2.105056395e-11
+.param div_delay=5.058155759e-10
+.param cload=2.362486495e-13
+.param gain_ratio=1.251067394
+.param kick_current=2.415838117e-05
+.param kick_time=1.558264846e-10
 .param stop_time=2e-05

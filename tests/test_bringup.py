@@ -138,7 +138,7 @@ def test_cal_fail_at_190_mhz(models, tmp_path):
     assert writes == [("CTRL", "09"), ("STATUS", "02"), ("BAND", "00"), ("ICP", "01"), ("CAL_MARGIN", "02"),
                       ("LOCK_CFG", "54")]
 
-    # Band 0 counts 256 x f0 / (32 x 190 MHz), about 285 with the typical include
+    # Band 0 counts 256 x f0 / (32 x 190 MHz), about 290 with the typical include
     line = result_line(stdout)
     match = re.search(r"CAL_FAIL ([\d.]+) us from reset release, band (\d+), last search window counted (\d+)", line)
     assert match, line

@@ -67,10 +67,12 @@ def test_build_refuses_garbled_window(tmp_path, window):
         bench.build_logic(tmp_path, window)
 
 
-def band_parameters():
-    """Include parameters with bands 1.05% apart from 6.8 GHz."""
-    parameters = {"fref": 234.375e6, "vdd": 1.2, "division": 32, "ref_delay": 1e-9}
-    parameters.update({f"f{band}": 6.8e9 * 1.0105 ** band for band in range(16)})
+def band_parameters(step=0.0105, start=6.8e9):
+    """Include parameters with bands a share 'step' apart from 'start', 400 MHz/V at band 8."""
+    parameters = {"fref": 234.375e6, "vdd": 1.2, "division": 32, "ref_delay": 1e-9, "vmid": 0.6,
+                  "kvco": 400e6, "kvco_curve": 0.0, "vmon_low": 0.5, "vmon_high": 0.7, "pv0": 0.3, "pv2": 0.9}
+    parameters.update({f"f{band}": start * (1 + step) ** band for band in range(16)})
+    parameters["fit_freq"] = parameters["f8"]
     return parameters
 
 
@@ -165,6 +167,141 @@ def test_sequence_times():
     # the first control edge
     assert sequence.clock_start == pytest.approx(1e-9 + 5 / 225e6)
     assert sequence.search - sequence.clock_start == pytest.approx(112 * cycle)
+
+
+# Centring targets and trimmed windows
+
+def test_lock_vctrl_known_answer():
+    print("VCTRL on the tuning curve, at the measured band and one 10% lower")
+    parameters = band_parameters()
+    fit = parameters["fit_freq"]
+    assert bench.lock_vctrl(parameters, 8, fit + 40e6) == pytest.approx(0.7)
+    assert bench.lock_vctrl(parameters, 8, fit - 20e6) == pytest.approx(0.55)
+
+    # The varactor's relative gain scales as the square of the frequency
+    parameters["f3"] = 0.9 * fit
+    assert bench.lock_vctrl(parameters, 3, 0.9 * fit * (1 + 0.81 * 40e6 / fit)) == pytest.approx(0.7)
+
+    # Curvature: 1e8 x^2 + 4e8 x = 4e7
+    parameters["kvco_curve"] = 1e8
+    assert bench.lock_vctrl(parameters, 8, fit + 40e6) == pytest.approx(0.6 + (math.sqrt(17.6) - 4) / 2)
+
+
+def test_lock_vctrl_faults_fail():
+    print("tuning curve without its gain, with no reach, and with a negative gain")
+    parameters = band_parameters()
+    del parameters["kvco"]
+    with pytest.raises(BenchError, match="no parameter kvco"):
+        bench.lock_vctrl(parameters, 8, 7.5e9)
+    parameters = band_parameters()
+    parameters["kvco_curve"] = -1e9
+    with pytest.raises(BenchError, match="cannot reach"):
+        bench.lock_vctrl(parameters, 8, parameters["f8"] + 100e6)
+    parameters["kvco"] = -400e6
+    with pytest.raises(BenchError, match="not positive"):
+        bench.lock_vctrl(parameters, 8, parameters["f8"])
+
+
+def test_centring_target_margins():
+    print("target between two bands with equal least margins")
+    parameters = band_parameters(step=0.009)
+    target, margin = bench.centring_target(parameters, 5)
+    assert parameters["f5"] < target < parameters["f6"]
+    lower = bench.lock_vctrl(parameters, 5, target)
+    upper = bench.lock_vctrl(parameters, 6, target)
+    margins = [lower - 0.7, 0.9 - lower, 0.6 - upper, upper - 0.5]
+    assert min(margins) == pytest.approx(margin, abs=1e-6)
+    # One rising and one falling margin meet at the target
+    assert sorted(margins)[1] == pytest.approx(margin, abs=1e-6)
+    assert 0.02 < margin < 0.05
+
+
+def test_tie_setup_trims_to_255_and_257():
+    print("count tie from two band tables, the upper band counted first and last")
+    orders = set()
+    for start in (6.8e9, 6.86e9):
+        parameters = band_parameters(start=start)
+        tie = bench.tie_setup(parameters)
+        band, trials, stimulus = tie["band"], tie["trials"], tie["stimulus"]
+        target = 32 * tie["fref"]
+        assert 225e6 <= tie["fref"] <= 234.375e6
+        assert target - parameters[f"f{band}"] > parameters[f"f{band + 1}"] - target
+        assert tie["margin"] >= bench.CENTRING_MARGIN
+        in_range = [bench.centring_target(parameters, pair) for pair in range(15)]
+        in_range = [margin for target, margin in in_range if 225e6 <= target / 32 <= 234.375e6]
+        assert len(in_range) >= 2 and tie["margin"] == max(in_range)
+        counts = bench.band_counts(parameters, tie["fref"])
+        first, second = sorted([band, band + 1], key=trials.index)
+        orders.add(first)
+        wanted = {band: 255, band + 1: 257}
+
+        # Drift on the earlier window, held frequency on the later one, both around their windows
+        sequence = bench.Sequence(tie["fref"], 1e-9)
+        assert counts[first] * (1 + stimulus["drift_1"]) == pytest.approx(wanted[first], abs=1e-9)
+        assert stimulus["hold_ghz"] * 1e9 / target * 256 == pytest.approx(wanted[second], abs=1e-9)
+        start_first, end_first = sequence.trial(trials.index(first))
+        start_second, end_second = sequence.trial(trials.index(second))
+        assert stimulus["drift_t2"] < start_first and stimulus["drift_t3"] > end_first
+        assert stimulus["drift_2"] == 0 and stimulus["drift_t5"] < stimulus["hold_start"] < start_second
+        assert end_second < stimulus["hold_stop"] < sequence.pump_enable() + sequence.cycle
+    assert len(orders) == 2
+
+
+def test_fifth_setup_trims_band_1_and_band_0():
+    print("fifth window: band 1 drifted to 257, band 0 held at 255")
+    parameters = band_parameters(step=0.008)
+    fifth = bench.fifth_setup(parameters)
+    target = 32 * fifth["fref"]
+    counts = bench.band_counts(parameters, fifth["fref"])
+    stimulus = fifth["stimulus"]
+    assert parameters["f0"] < target < parameters["f1"]
+    assert bench.lock_vctrl(parameters, 0, target) >= 0.7 + bench.CENTRING_MARGIN
+    assert counts[1] * (1 + stimulus["drift_1"]) == pytest.approx(257, abs=1e-9)
+    assert stimulus["hold_ghz"] * 1e9 / target * 256 == pytest.approx(255, abs=1e-9)
+    sequence = bench.Sequence(fifth["fref"], 1e-9)
+    assert stimulus["drift_t3"] > sequence.trial(3)[1] and stimulus["hold_start"] < sequence.trial(4)[0]
+    assert all(counts[band] >= 258 for band in (8, 4, 2))
+
+
+@pytest.mark.parametrize("step", [0.006, 0.0065])
+def test_small_band_steps_cannot_give_the_cases(step):
+    print(f"bands {step:.2%} apart leave too little for a centring move")
+    parameters = band_parameters(step=step, start=7.0e9)
+    with pytest.raises(BenchError, match="count tie.*mV"):
+        bench.tie_setup(parameters)
+    with pytest.raises(BenchError, match="fifth window.*mV"):
+        bench.fifth_setup(parameters)
+    with pytest.raises(BenchError):
+        bench.build_cases(parameters)
+
+
+def test_tie_outside_the_reference_range_fails():
+    print("no band pair inside 225 to 234.375 MHz")
+    with pytest.raises(BenchError, match="reference range"):
+        bench.tie_setup(band_parameters(start=7.6e9))
+
+
+def test_monitor_thresholds_missing_fails():
+    print("include without the monitor's thresholds")
+    parameters = band_parameters()
+    del parameters["vmon_high"]
+    with pytest.raises(BenchError, match="no parameter vmon_high"):
+        bench.tie_setup(parameters)
+
+
+def test_trim_stimulus_order_and_near_counts_fail():
+    print("trimmed windows out of order, and an untrimmed count next to 256")
+    sequence = bench.Sequence(225e6, 1e-9)
+    with pytest.raises(BenchError, match="not in order"):
+        bench.trim_stimulus(sequence, (3, 254.2, 255), (1, 256.4, 257))
+    counts = [260.0] * 16
+    bench.require_clear_trials(counts, [8, 4, 2, 1], (1,))
+    for near in (255.5, 256.0, 257.9):
+        counts[4] = near
+        with pytest.raises(BenchError, match="band 4"):
+            bench.require_clear_trials(counts, [8, 4, 2, 1], (1,))
+    counts[4] = 255.0
+    bench.require_clear_trials(counts, [8, 4, 2, 1], (1,))
 
 
 # Register bus
