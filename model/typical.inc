@@ -58,31 +58,31 @@
 .param pv0=0.3
 .param pv1=0.6
 .param pv2=0.9
-.param up0_0=76.05005744
-.param dn0_0=67.99112336
-.param up0_1=76.23853702
-.param dn0_1=68.26207367
-.param up0_2=76.32050011
-.param dn0_2=67.19555748
-.param up1_0=101.4000766
-.param dn1_0=90.65483114
-.param up1_1=101.6513827
-.param dn1_1=91.01609823
-.param up1_2=101.7606668
-.param dn1_2=89.59407664
-.param up2_0=126.7500957
-.param dn2_0=113.3185389
-.param up2_1=127.0642284
-.param dn2_1=113.7701228
-.param up2_2=127.2008335
-.param dn2_2=111.9925958
-.param up3_0=152.1001149
-.param dn3_0=135.9822467
-.param up3_1=152.477074
-.param dn3_1=136.5241473
-.param up3_2=152.6410002
-.param dn3_2=134.391115
-.param overlap=1.630519161e-10
+.param up0_0=76.1703627
+.param dn0_0=75.79465338
+.param up0_1=76.37059581
+.param dn0_1=76.0837424
+.param up0_2=76.52941188
+.param dn0_2=74.84272661
+.param up1_0=101.5604836
+.param dn1_0=101.0595378
+.param up1_1=101.8274611
+.param dn1_1=101.4449899
+.param up1_2=102.0392158
+.param dn1_2=99.79030215
+.param up2_0=126.9506045
+.param dn2_0=126.3244223
+.param up2_1=127.2843263
+.param dn2_1=126.8062373
+.param up2_2=127.5490198
+.param dn2_2=124.7378777
+.param up3_0=152.3407254
+.param dn3_0=151.5893068
+.param up3_1=152.7411916
+.param dn3_1=152.1674848
+.param up3_2=153.0588238
+.param dn3_2=149.6854532
+.param overlap=1.628330456e-10
 .param r_filter=17996.86634
 .param c1=1.003232071e-11
 .param c2=6.058191885e-13
@@ -90,7 +90,7 @@
 .param vmon_high=0.692713
 .param div_delay=5.058155759e-10
 .param cload=2.362486495e-13
-.param gain_ratio=1.251067394
-.param kick_current=2.415838117e-05
-.param kick_time=1.558264846e-10
+.param gain_ratio=1.186684196
+.param kick_current=1.895109054e-05
+.param kick_time=6.061267905e-11
 .param stop_time=2e-05
