@@ -51,7 +51,8 @@ for the pump-mirror fault, the logic bench and a loop run. That is more than twi
 Static phase error under mismatch
 ---------------------------------
 
-The row takes the worst of 30 mismatch samples of the pump bench at tt against 25 ps.
+The row takes the worst of 30 mismatch samples of the pump bench at tt against 25 ps. It is met since the second
+attempt.
 
 .. list-table::
    :header-rows: 1
@@ -76,4 +77,4 @@ The row takes the worst of 30 mismatch samples of the pump bench at tt against 2
        levelled by the down pair's dummy switch. detector_gain, the corners row and the overlap stay met.
      - 30 of 30 samples within 25 ps, 1.40 to 16.00 ps (sample 27; next 8.28 ps), 4.2 to 4.6 ps sigma at the
        three control points
-     - ``signoff sim signoff/txpll.toml pump --corner tt -j 2``
+     - ``signoff sim signoff/txpll.toml pump --corner tt -j 2``, run again on commit 1b2f356 with the same figures

@@ -240,34 +240,37 @@ pump (schematic)
      - ff_wcs
    * - static_phase_error_corners, spe_ps (ps)
      - at most 25
-     - 9.31
-     - 24.82
-     - 7.32
-     - 11.16
+     - 5.03
+     - 12.82
+     - 7.87
+     - 3.01
    * - detector_gain, gain_ratio at 0.3 V, VMID and vdd - 0.3 V
      - 0.8 to 1.25
-     - 1.040 to 1.052
-     - 0.988 to 1.113
-     - 1.036 to 1.060
-     - 0.998 to 1.123
+     - 1.052 to 1.092
+     - 1.119 to 1.216
+     - 1.085 to 1.113
+     - 1.123 to 1.198
    * - overlap_ps (ps)
      - plan: at most 250 at slow
-     - 224
-     - 155
-     - 203
-     - 137
+     - 221
+     - 154
+     - 200
+     - 136
    * - iup_ua, idn_ua at VMID (uA)
      -
-     - 87.4, 87.8
-     - 108.6, 110.5
-     - 112.0, 111.9
-     - 95.6, 95.9
-   * - mismatch_pct, flat-top currents (%)
+     - 87.9, 87.7
+     - 109.0, 110.0
+     - 112.5, 111.4
+     - 95.9, 95.4
+   * - mismatch_pct, long pulses (%)
      - plan: 4
-     - 1.69
-     - 3.84
-     - 1.69
-     - 2.13
+     - 1.41
+     - 4.39
+     - 2.05
+     - 1.84
+
+The pump figures come from ``make crossings BENCHES=pump`` at commit 1b2f356, on the detector and pump with the
+longer switches and the larger buffer pair (324 CPU s for the four runs).
 
 vctrl_mon (schematic)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -332,23 +335,22 @@ that corner still had coil_q = 10. It has not been run again with the corner's p
      - 179.5
      - the sequencer's 955.7 ns wait
    * - VCTRL under FORCE within 5 mV of VMID, from EN (ns)
-     - 2,329
-     - 2,445
-     - the sequencer's 955.7 ns wait (missed)
+     - 293
+     - 301
+     - the sequencer's 955.7 ns wait
 
-The VCTRL figures miss the wait by more than twice. This is the open finding startup_vctrl, and it is worst at this
-corner.
+The VCTRL figures come from the bench's two VCTRL runs alone at commit 1b2f356 (schematic), after C1 was held on a
+stiffer VMID while FORCE is high. Before that change they read 2,329 and 2,445 ns and missed the wait. The
+oscillator figures are from the whole bench on the earlier pump and filter, which the change does not touch.
 
 Findings
 --------
 
 Every row is met at every crossing corner. The following margins are thin, or miss a plan target that no row holds.
 
-- The pump's static phase error at fast_hot is 24.82 ps against the row's 25 ps, set at the 0.3 V control point
-  (-24.8 ps, against -3.9 ps at VMID and -4.6 ps at vdd - 0.3 V). The flat-top currents there differ by only 1.3%,
-  so the error comes from the charge of the pulses at the bottom of the window, where cp_amp has to hold the dummy
-  branch near 0.3 V with the least headroom (low supply, hot). A small further loss at that point would miss the
-  row. These figures are from the pump of this run.
+- The pump's up and down currents from the 0.5 and 1.2 ns pulses differ by 4.39% at fast_hot (105.9 against
+  110.6 uA at vdd - 0.3 V), against the plan's 4%. No row holds it, and the static phase error there is 12.82 ps.
+  Before the switches and buffer were enlarged, the static phase error at fast_hot was 24.82 ps.
 - The div bench's lowest division at fast_hot is 7.0 GHz (6.9375 GHz fails), while the oscillator's lowest
   frequency there is 7.002 GHz (band 0 at 0.3 V), so on the bench's 0.6 V drive there is no margin. At ss_bcs the
   bench divides down to 5.375 GHz against the oscillator's 7.085 GHz. Below the edge the latches rest balanced and
@@ -369,4 +371,4 @@ Every row is met at every crossing corner. The following margins are thin, or mi
   1.99 V already listed as pair_junction_stress. Every gate-oxide voltage is within device_stress.
 - The monitor's hysteresis falls to 1.7 to 1.9 mV at fast_hot, against 5.6 to 7.5 mV elsewhere, and its disabled
   supply rises to 124 nA. Its thresholds sit within 3.8 mV of their design at every crossing corner.
-- The pump's overlap pulse reaches 224 ps at slow_cold, within the plan's 250 ps.
+- The pump's overlap pulse reaches 221 ps at slow_cold, within the plan's 250 ps.

@@ -38,7 +38,8 @@ Plan review
      - Band ends are printed by the vco bench (band 0 and 15 at VMID). The model's lock_time rows are met at fast
        with 225 MHz (12.1 us, band 3) and at slow with 234.375 MHz (11.6 us). Logic bench cases band0_inside (band
        0 at 257.6 counts locks, no CAL_FAIL), band0_beyond (262 counts, CAL_FAIL with the loop open) and
-       fifth_window_centring (band 0 counted in a fifth window, one centring move, LOCK at 16.9 us) pass.
+       fifth_window_centring (band 0 counted in a fifth window, one centring move, LOCK at 18.68 us on the
+       typical include of commit 1b2f356) pass.
    * - R3
      - Restarting 32-cycle windows cannot see a loop that slips cycles, and a stopped feedback clock keeps LOCK.
      - high
@@ -341,7 +342,9 @@ and the logic. Figures below name their runs. Those marked "pending" are still o
      - Start-up from EN low was never run on transistors.
      - medium
      - The start-up bench runs bias, oscillator, buffer and dividers from EN low in bands 8 and 0, and VCTRL under
-       FORCE from either rail.
+       FORCE from either rail. A transmission gate in lpf holds C1 on VMID while FORCE is high, and VMID comes
+       from a 3.75 kohm string.
      - Oscillator within 10% of its amplitude after at most 219 ns (slow and cold) against the sequencer's 955.7 ns
-       wait. VCTRL under FORCE reaches VMID within 5 mV only after 1.85 us (slow) to 2.45 us (slow and cold),
-       listed as startup_vctrl.
+       wait. VCTRL under FORCE first reached VMID within 5 mV only after 1.85 us (slow) to 2.45 us (slow and cold).
+       With C1 held on a stiffer VMID while FORCE is high it does so within 222 ns (tt, whole bench) and 301 ns
+       (slow and cold, the bench's VCTRL runs alone), schematic.

@@ -282,11 +282,11 @@ polls STATUS on CTRL_CLK and prints the band, the count and the time to LOCK (`d
 |---|---|---|
 | 234.375 MHz | locked in band 10, count 32 of 32, 13.266 us from reset release | 0 |
 | 225 MHz | locked in band 6, 13.819 us | 0 |
-| 190 MHz | CAL_FAIL at 15.522 us, band 0 with a count of 285 against 256, FORCE high, VCTRL 0.600 V, LOCK low | 3 |
+| 190 MHz | CAL_FAIL at 15.522 us, band 0 with a count of 289 against 256, FORCE high, VCTRL 0.600 V, LOCK low | 3 |
 | 234.375 MHz, reference stopped after lock | locked at 13.266 us, CTRL_CLK stop reported at 14.913 us | 5 |
 
-These runs use the committed `model/typical.inc`, which comes from the first-cut oscillator and detector (see
-Known weaknesses). References from about 220 to 244 MHz lock at every corner by the vco bench's band tables.
+These runs use the committed `model/typical.inc`, made by `make model-include` from the model bench at tt on the
+current design (commit 1b2f356). References from about 220 to 244 MHz lock at every corner by the vco bench's band tables.
 
 ## Start-up
 
@@ -297,22 +297,27 @@ cold corner is in `signoff/crossings.toml`.
 
 | Corner | Band 8 tank within 10% (ns) | FB at 32 (ns) | Band 0 tank within 10% (ns) | VCTRL within 5 mV of VMID from 0 V / VDD (ns) |
 |---|---|---|---|---|
-| slow | 121.8 | 116.3 | 123.3 | 1,850 / 1,860 |
-| slow and cold | 206.3 | 155.8 | 218.9 | 2,329 / 2,445 |
+| tt | 97.9 | 83.9 | 99.8 | 222 / 218 |
+| slow | 121.8 | 116.3 | 123.3 | 277 / 276 |
+| slow and cold | 206.3 | 155.8 | 218.9 | 293 / 301 |
+| fast | not run | not run | not run | 187 / 167 |
 
-The oscillator, buffer and divider are ready within 219 ns at the slowest, 23% of the wait. VCTRL under FORCE
-charges C1 through the 18 kohm filter resistor from VMID's 15 kohm string, and comes within 5 mV of VMID only after
-1.85 to 2.45 us, so the first band trial starts with VCTRL up to 50 mV from VMID (up to 12 counts of 256). This
-stands in `signoff/pending` as startup_vctrl. These figures are schematic runs (`make startup CORNER=slow` and
-`CORNER=slow_cold`) with the current oscillator; slow_cold then had coil_q 10, which `signoff/crossings.toml` now
-sets to 12.
+The oscillator, buffer and divider are ready within 219 ns at the slowest, 23% of the wait. While FORCE is high a
+transmission gate in lpf holds C1 on VMID, and VMID comes from a 3.75 kohm string (80 uA), so VCTRL comes within
+5 mV of VMID within 301 ns, 31% of the wait, and sits within 0.03 mV of it when the first trial counts. The tt row
+is the whole bench (`signoff sim signoff/txpll.toml startup --corner tt`, commit 979aab0, schematic with the
+extracted divider). The slow and slow-and-cold oscillator figures are from `make startup CORNER=slow` and
+`CORNER=slow_cold` on the earlier pump and filter, which these changes do not touch, and the VCTRL figures at slow,
+slow and cold and fast from the bench's VCTRL runs alone at commit 1b2f356 (schematic).
 
 ## Crossings and the reference sweep
 
 `make crossings` runs the vco, div, pump and vctrl_mon benches at four corners that cross the specification's:
 slow and cold, fast and hot at low supply, and slow devices with bcs passives and fast devices with wcs passives.
-Every row that these benches print is met at every crossing corner (`doc/crossings.rst`). The thinnest are the
-static phase error at fast and hot (24.82 ps) and the divider's lower edge there with the bench's 0.6 V drive.
+Every row that these benches print is met at every crossing corner (`doc/crossings.rst`). The thinnest is the
+divider's lower edge at fast and hot with the bench's 0.6 V drive. The pump's static phase error there reads
+12.82 ps on the current pump (pump runs of commit 1b2f356), and its up and down currents differ by 4.39% against the
+plan's 4%.
 
 `make reference-sweep` runs the model over 16 references from 225 to 234.375 MHz at every corner. All 48 lock with
 VCTRL inside the window, from 0.493 to 0.714 V, and keep a positive temperature-tracking margin, the least
@@ -377,14 +382,9 @@ Every gate-oxide voltage is within 1.65 V, and every Vds within the breakdown. T
   charge under mismatch is no longer hidden by a steep slope.
 - The up and down currents from 0.5 and 1.2 ns pulses differ by up to 6.5% at slow at the top of the control
   window, against the 4% planned. At tt and fast they match within 2.2%.
-- With FORCE high, VCTRL reaches VMID within 5 mV only 1.85 to 2.45 us after EN, later than the sequencer's first
-  band trial.
 - Kvco varies from 350 to 472 MHz/V over the corners (347 to 441 at the crossing corners), because nothing
   regulates the tank's amplitude.
 - The pair's drain reaches 1.99 V against the bulk at fast, above the model cards' 1.6 V junction limit.
-- `model/typical.inc`, which the logic bench and the bring-up run on, still comes from the first-cut oscillator and
-  detector. Regenerated from the current design, two logic cases (count_tie and fifth_window_centring) fail in
-  their set-up, because their references were placed for the old band table.
 - After a 5 ps step from its own lock the model's overshoot does not match the loop's equations (73.7% against
   18.0% at tt), because the step starts from a phase error that is still settling by a few ps.
 - The tail current's noise, through the oscillator's pushing, is the largest single term of the jitter estimate.
@@ -407,7 +407,7 @@ You need the tools listed below on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp
 | `make loop` | runs the loop bench at typical and prints its lock, power and agreement rows (about 13 CPU minutes) |
 | `make loop-full CORNER=tt` | runs the whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes) |
 | `make flow` | routes the logic through the kit's OpenROAD flow and prints violations and slack (about 13 CPU minutes) |
-| `make bringup`, `make bringup-runs` | builds the bring-up program and runs its cases in the typical model (about 4 CPU minutes) |
+| `make bringup`, `make bringup-runs` | builds the bring-up program and runs its cases in the typical model (about 5 CPU minutes) |
 | `make startup CORNER=slow` | runs the start-up bench at one corner, `slow_cold` included (about 30 CPU minutes) |
 | `make crossings` | runs the vco, div, pump and vctrl_mon benches at the four crossing corners into `build/crossings.csv` (about 4,000 CPU s, 47 minutes on 2 cores) |
 | `make reference-sweep` | runs the model over 16 references at every corner into `build/reference_sweep.csv` (about 10,000 CPU s, an hour on 3 cores) |
