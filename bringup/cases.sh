@@ -30,7 +30,7 @@ run_case lock_234 0 --fref-mhz 234.375 --cycles 4000
 run_case lock_225 0 --fref-mhz 225 --cycles 3600
 run_case cal_fail_190 3 --fref-mhz 190 --cycles 3400
 run_case reference_stop_234 5 --fref-mhz 234.375 --cycles 4200 --stop-reference-after 3500
-run_case lock_216 0 --fref-mhz 216 --cycles 3600
+run_case lock_216 0 --fref-mhz 216 --cycles 4000
 run_case lock_246 0 --fref-mhz 246 --cycles 4200
 
 echo "bring-up cases: $failed failed"

@@ -174,8 +174,8 @@ release to the STATUS poll that first shows LOCK. A run at 225 MHz here uses the
        periods later the program reported CTRL_CLK stopped and treated it as loss of lock (exit 5). The model's
        LOCK was still high, because the stopped logic cannot lower it.
    * - lock_216
-     - ``--fref-mhz 216 --cycles 3600``
-     - Locked, band 1, count 32 of 32, lock time 16.617 us, held to 16.67 us (exit 0). Every trial cleared, so
+     - ``--fref-mhz 216 --cycles 4000``
+     - Locked, band 1, count 32 of 32, lock time 16.617 us, held to 18.52 us (exit 0). Every trial cleared, so
        the search counted band 0 in a fifth window (254) and took band 1.
    * - lock_246
      - ``--fref-mhz 246 --cycles 4200``
