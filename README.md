@@ -408,7 +408,7 @@ You need the tools listed below on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp
 | `make loop-full CORNER=tt` | runs the whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes) |
 | `make flow` | routes the logic through the kit's OpenROAD flow and prints violations and slack (about 13 CPU minutes) |
 | `make bringup`, `make bringup-runs` | builds the bring-up program and runs its cases in the typical model (about 5 CPU minutes) |
-| `make startup CORNER=slow` | runs the start-up bench at one corner, `slow_cold` included (about 30 CPU minutes) |
+| `make startup CORNER=slow` | runs the start-up bench at one corner, `slow_cold` included (about 36 CPU minutes at tt) |
 | `make crossings` | runs the vco, div, pump and vctrl_mon benches at the four crossing corners into `build/crossings.csv` (about 4,000 CPU s, 47 minutes on 2 cores) |
 | `make reference-sweep` | runs the model over 16 references at every corner into `build/reference_sweep.csv` (about 10,000 CPU s, an hour on 3 cores) |
 | `make model-include` | regenerates `model/typical.inc` from a model bench at tt |
