@@ -315,9 +315,9 @@ No row uses this bench. The thresholds are designed at VMID ± 0.075 VDD, which 
 Start-up at slow_cold
 ~~~~~~~~~~~~~~~~~~~~~
 
-The start-up bench (``model/startup.py``) is not part of ``make crossings``, because one run takes about 2,200 CPU s (2,178 s at tt).
-It was run once at slow_cold with ``make startup CORNER=slow_cold`` (schematic with the extracted divider), when
-that corner still had coil_q = 10. It has not been run again with the corner's present coil_q of 12.
+The start-up bench (``model/startup.py``) is not part of ``make crossings``, because one run takes about 2,200 CPU
+s (2,178 s at tt). It was run once at slow_cold with ``make startup CORNER=slow_cold`` (schematic with the
+extracted divider), when that corner still had coil_q = 10. It has not been run again with the corner's present coil_q of 12.
 
 .. list-table::
    :header-rows: 1
