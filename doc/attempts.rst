@@ -41,40 +41,9 @@ The specification aims CI at 30 minutes, and the whole ``.ci/run`` should take a
      - 1 h 36 min 19 s of wall time and 18,836 s of CPU time for the whole ``.ci/run`` (spec check 2,631 s), with the release run of the sign-off beside it for its second half
      - ``.ci/run`` in a clean clone on 8 cores
 
-The last clean-clone ``.ci/run`` (commit a3fdcc8) took 1 h 36 min 19 s of wall time and 18,836 s of CPU time on 8 cores.
-Its spec check runs 33 pump runs, six model runs of 440 to 670 CPU s, three loop runs of about 800 CPU s, three vco
-runs, the logic bench (about 1,030 CPU s) and the flow (about 790 CPU s); the faults check adds the model bench
-for the pump-mirror fault, the logic bench and a loop run. That is more than twice the 6,000 CPU s aimed at, so the
-30-minute aim cannot be met without dropping runs that the rows and faults need, and the item stays in
-``signoff/pending`` as ci_time.
-
-Static phase error under mismatch
----------------------------------
-
-The row takes the worst of 30 mismatch samples of the pump bench at tt against 25 ps. It is met since the second
-attempt.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 45 25 25
-
-   * - Attempt
-     - What was tried
-     - Figure
-     - Run
-   * - 1
-     - The detector's reset from copies of UP and DN through a symmetric NAND, split drive paths for the pump's
-       switches and the dummy branch held on 5 pF, so that the charge near zero skew follows Icp (detector_gain
-       met). Before it, the steep slope near zero skew hid the zero-skew charge and the worst sample read
-       15.33 ps.
-     - 29 of 30 samples within 25 ps, 3.18 to 25.21 ps (sample 27), 7.3 ps sigma
-     - pump bench in the clean-clone ``.ci/run`` of the last landing
-   * - 2
-     - The devices that carry the zero-skew charge under mismatch were found one at a time from the kit's threshold
-       and length spreads, and made larger or longer: steering switches at 0.2 um, switch-path PMOS at 0.15 um,
-       the detector's reset and output PMOS at 0.18 um, the slow inverters' NMOS at 0.26 um and the dummy
-       buffer's NMOS pair at twice the area, with the buffer's offset levelled over the window and the error
-       levelled by the down pair's dummy switch. detector_gain, the corners row and the overlap stay met.
-     - 30 of 30 samples within 25 ps, 1.40 to 16.00 ps (sample 27; next 8.28 ps), 4.2 to 4.6 ps sigma at the
-       three control points
-     - ``signoff sim signoff/txpll.toml pump --corner tt -j 2``, run again on commit 1b2f356 with the same figures
+The last clean-clone ``.ci/run`` (commit be05890) took 1 h 3 min 59 s of wall time and 19,093 s of CPU time on 8
+cores, alone on the machine. Its spec check (1,934 s) runs 33 pump runs, six model runs of 530 to 930 CPU s, three
+loop runs of about 800 CPU s, three vco runs, the logic bench (about 1,090 CPU s) and the flow (about 790 CPU s),
+and its faults check (1,396 s) adds the model bench for the pump-mirror fault, the logic bench and a loop run.
+That is about three times the 6,000 CPU s aimed at, so the 30-minute aim cannot be met without dropping runs that
+the rows and faults need, and the item stays in ``signoff/pending`` as ci_time.

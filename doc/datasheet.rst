@@ -243,7 +243,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - at most 7.2
      - 6.815
      - 6.578
-     - 7.022
+     - 7.021
      - schematic
      - ``signoff sim signoff/txpll.toml vco --corner C``
      - met
@@ -257,47 +257,47 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - met
    * - band_overlap, least overlap of adjacent bands (% of a step)
      - at least 20
-     - 226
+     - 225
      - 183
-     - 279
+     - 278
      - schematic
      - ``signoff sim signoff/txpll.toml vco --corner C``
      - met
    * - device_stress, largest gate-oxide voltage of the oscillator and buffer (V)
      - at most 1.65
-     - 1.468
+     - 1.469
      - 1.271
-     - 1.576
+     - 1.577
      - schematic
      - ``signoff sim signoff/txpll.toml vco --corner C``
      - met
    * - loop_bandwidth (MHz)
      - 2.5 to 5
-     - 3.339, 3.861
-     - 3.635, 3.960
-     - 3.225, 3.854
+     - 3.525, 4.079
+     - 3.727, 4.052
+     - 3.409, 4.093
      - model
      - model bench, ``signoff run signoff/txpll.toml``
      - met
    * - phase_margin (deg)
      - at least 55
-     - 59.60, 59.81
-     - 59.42, 58.67
-     - 58.14, 59.00
+     - 58.26, 58.09
+     - 57.95, 57.08
+     - 57.08, 57.46
      - model
      - model bench, ``signoff run signoff/txpll.toml``
      - met
    * - lock_time, reset to lock with the band search (us)
      - at most 20
-     - 15.24, 13.26
+     - 13.82, 13.26
      - 14.95, 12.99
-     - 13.53, 13.26
+     - 13.53, 12.99
      - model
      - model bench, ``signoff run signoff/txpll.toml``
      - met
    * - jitter, 10 kHz to 100 MHz (ps rms)
      - at most 1.5, tt only
-     - 0.287, 0.406
+     - 0.286, 0.401
      -
      -
      - model, estimate
@@ -305,7 +305,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - met
    * - jitter_stretch (ps rms)
      - at most 1.2, tt only, printed only
-     - 0.287, 0.406
+     - 0.286, 0.401
      -
      -
      - model, estimate
@@ -313,55 +313,55 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - met
    * - reference_spur (dBc)
      - at most -40
-     - -85.16, -86.00
-     - -76.96, -76.16
-     - -91.21, -88.19
+     - -80.37, -75.82
+     - -70.27, -69.42
+     - -85.96, -80.28
      - model, estimate
      - model bench, ``signoff run signoff/txpll.toml``
      - met
    * - reference_spur_stretch (dBc)
      - at most -45, printed only
-     - -85.16, -86.00
-     - -76.96, -76.16
-     - -91.21, -88.19
+     - -80.37, -75.82
+     - -70.27, -69.42
+     - -85.96, -80.28
      - model, estimate
      - model bench, ``signoff run signoff/txpll.toml``
      - met
    * - temperature_tracking, signed VCTRL margin at the far temperature (mV)
      - at least 0
-     - 211.8, 186.6
-     - 149.4, 162.8
-     - 209.7, 130.5
+     - 219.4, 186.0
+     - 150.8, 161.3
+     - 207.4, 127.8
      - model
      - model bench, ``signoff run signoff/txpll.toml``
      - met
    * - static_phase_error, untrimmed, worst of 30 mismatch samples (ps)
      - at most 25
-     - 25.21 (sample 27)
+     - 16.00 (sample 27)
      -
      -
      - schematic
      - pump bench, ``signoff run signoff/txpll.toml``
-     - not met
+     - met
    * - static_phase_error_corners, untrimmed (ps)
      - at most 25
-     - 5.54
-     - 13.80
-     - 8.46
+     - 1.81
+     - 15.54
+     - 1.79
      - schematic
      - pump bench, ``signoff run signoff/txpll.toml``
      - met
    * - detector_gain, slope near zero skew over the long-pulse current, at 0.3 V, VMID and VDD - 0.3 V
      - 0.8 to 1.25
-     - 1.059, 1.103, 1.072
-     - 1.038, 1.054, 1.062
-     - 0.968, 1.080, 1.055
+     - 1.125, 1.157, 1.106
+     - 1.069, 1.085, 1.106
+     - 1.074, 1.139, 1.209
      - schematic
      - pump bench, ``signoff run signoff/txpll.toml``
      - met
    * - lock_typical, lock error (ps)
      - at most 25, tt only
-     - 6.722
+     - 2.251
      -
      -
      - schematic, settling run
@@ -369,23 +369,23 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - met
    * - lock_corners, lock error (ps)
      - at most 25
-     - 6.722
-     - 1.753
-     - 2.506
+     - 2.251
+     - 12.58
+     - 6.350
      - schematic, settling run
      - loop bench, ``signoff run signoff/txpll.toml``
      - met
    * - model_agreement, phase-step response (% of the step)
      - at most 20
-     - 13.2
-     - 15.7
-     - 9.6
+     - 14.4
+     - 19.8
+     - 8.8
      - model against schematic
      - loop bench, ``signoff run signoff/txpll.toml``
      - met
    * - power, supply power in lock, analog blocks (mW)
      - at most 36, tt only
-     - 16.02
+     - 16.11
      -
      -
      - schematic, transistor run
@@ -440,10 +440,9 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - ``signoff run signoff/cmldiv.toml``
      - met
 
-Every figure above comes from the clean-clone sign-off of commit a3fdcc8, except the flow rows, which the flow
+Every figure above comes from the clean-clone sign-off of commit be05890, except the flow rows, which the flow
 bench printed in the same run and in ``signoff sim signoff/txpll.toml flow --corner tt`` with the same figures.
-The static phase error stands open: 29 of its 30 mismatch samples lie within 25 ps (3.18 to 18.07 ps) and sample
-27 reads 25.21 ps. The lock rows come from the loop bench's settling run, in which the reference buffer, detector,
+The 30 mismatch samples of the static phase error lie within 1.40 to 16.00 ps. The lock rows come from the loop bench's settling run, in which the reference buffer, detector,
 pump, filter, bias and VCTRL monitor stay on transistors while a Verilog-A model fitted at the same corner stands
 in for the oscillator, coils and dividers. Ten reference cycles of the whole transistor loop confirm the division
 by 32 and the sign of the correction. A divider figure of 12 GHz is the top of the div bench's sweep, where the
@@ -461,24 +460,24 @@ These figures are printed by the same benches but are held to no row.
      - fast
      - Source, run
    * - Oscillator gain at VMID, band nearest 7.35 GHz (MHz/V)
-     - 396.6 (band 8)
-     - 471.7 (band 11)
-     - 349.5 (band 5)
+     - 394.7 (band 8)
+     - 471.3 (band 11)
+     - 347.8 (band 5)
      - schematic, vco bench as above
    * - Varactor reach from VMID to a window edge (band steps)
-     - 1.585
-     - 1.322
-     - 1.720
+     - 1.580
+     - 1.321
+     - 1.714
      - schematic, vco bench as above
    * - Varactors' load on VCTRL, 0.3 V to VDD - 0.3 V (fF)
-     - 345 to 199
+     - 318 to 200
      - 327 to 195
-     - 321 to 216
+     - 346 to 227
      - schematic, vco bench as above
    * - Least tank swing over every band and control point (V, differential peak)
-     - 1.020
+     - 1.025
      - 0.659
-     - 1.245
+     - 1.251
      - schematic, vco bench as above
    * - vctrl_mon thresholds about VMID (mV)
      - +92.7, -93.3
@@ -492,7 +491,7 @@ Power and area
 --------------
 
 The power row covers the analog blocks alone. The logic's power comes from its flow and is not part of that row.
-Together they come to about 18.4 mW at tt, against the specification's 36 mW.
+Together they come to about 18.5 mW at tt, against the specification's 36 mW.
 
 .. list-table::
    :header-rows: 1
@@ -504,14 +503,14 @@ Together they come to about 18.4 mW at tt, against the specification's 36 mW.
      - fast
      - Source, run
    * - Analog blocks in lock (mW)
-     - 16.02
-     - 12.46
-     - 20.17
+     - 16.11
+     - 12.55
+     - 20.30
      - schematic, loop bench's transistor run, ``signoff run signoff/txpll.toml``
    * - Oscillator core and buffer (mW)
-     - 6.36, 5.59
+     - 6.38, 5.59
      - 5.09, 4.05
-     - 7.37, 7.18
+     - 7.39, 7.19
      - schematic, ``signoff sim signoff/txpll.toml vco --corner C``
    * - cml_div2 at 7.35 GHz (mW)
      - 2.44
@@ -547,31 +546,28 @@ The logic's power is a vectorless estimate with the typical Liberty. Every clock
 Known limitations
 -----------------
 
-- One of 30 mismatch samples of the static phase error reads 25.21 ps at tt against 25 ps, so that row is not met
-  (see Results and the open items of the sign-off).
-- After EN rises, VCTRL reaches VMID more slowly than the logic's start-up wait of 112 control cycles (0.96 us at
-  234.375 MHz). It came within 5 mV of VMID after 1.85 us at slow and 2.45 us at slow and cold, so the first trial
-  of the band search counts while VCTRL is still up to 50 mV off VMID (up to 12 counts of 256). The oscillator and
-  dividers were ready within about 0.22 us.
 - The cross-coupled pair's drain reaches 1.81 V (tt) to 1.99 V (fast) against the substrate, above the 1.6 V that
   the kit's model cards give for a junction. Every gate-oxide voltage is within the 1.65 V row and every
   drain-source voltage under the 2.0 V breakdown. The lifetime under this stress has not been assessed.
-- The oscillator gain at VMID is 471.7 MHz/V at slow and 349.5 MHz/V at fast against the 370 to 420 MHz/V planned,
+- The oscillator gain at VMID is 471.3 MHz/V at slow and 347.8 MHz/V at fast against the 370 to 420 MHz/V planned,
   because nothing regulates the tank amplitude. The loop bandwidth moves with it.
-- The up and down currents taken from the charge of 0.5 and 1.2 ns pulses differ by up to 6.5% at slow at the top
-  of the control window, against 4% planned. At tt and fast they match within 2.2%.
-- After a 5 ps step from its own lock, the behavioural model's overshoot does not match the loop's equations at
-  the printed bandwidth and margin (73.7% against 18.0% at tt, 15.7% against 21.2% at fast). The step starts from
-  the model's error averaged over the last cycles of a longer run, which is still settling by a few ps at tt and
-  slow, so the figure is not yet a clean small-signal reading.
+- The up and down currents taken from the charge of 0.5 and 1.2 ns pulses differ by 3.92% at slow and by 4.39% at
+  the fast and hot crossing corner, both at the top of the control window, against 4% planned. At tt and fast they
+  match within 2.1%.
+- After a 5 ps step from its own lock, the behavioural model overshoots by 1 to 8 points more than the loop's
+  continuous equations at the printed bandwidth and margin (26.5% against 18.6% at tt). The equations leave out
+  that the detector samples once a reference period.
+- The model's phase-step response agrees with the transistors' within 19.8% at slow, against the 20% of
+  model_agreement.
 - One of 30 mismatch samples of the vctrl_mon bench at tt stops with a time step too small at a comparator flip.
   No row holds the monitor's mismatch.
 - The logic bench and the bring-up runs use the typical parameter include of the model, made from the model bench
-  at tt and 234.375 MHz, so they have not been run with a slow or fast band table. The phase check has been
+  at tt and 234.375 MHz on the current design, so they have not been run with a slow or fast band table. The phase check has been
   simulated only with the model's detector pulses, not with UPO and DNO from the transistor detector.
 - Only cml_div2 is drawn. Every other analog block, and the coils, exist as schematics and models only.
 - A stopped reference stops ctrl_clk and the whole logic with it, so LOCK and STATUS freeze. You must treat a
   stopped ctrl_clk as loss of lock.
 - A stopped oscillator does not stop FB, because the CML divider then runs free near 4 GHz and FB near 270 MHz.
   The logic sees a count far too high and flags loss of lock.
-- The whole sign-off takes about 1 h 36 min 19 s of wall time and 18,836 s of CPU time on 8 cores, which matters if you rerun it.
+- The whole sign-off takes about 1 h 4 min of wall time and 19,093 s of CPU time on 8 cores, which matters if you
+  rerun it.

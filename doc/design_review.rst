@@ -292,23 +292,26 @@ and the logic. Figures below name their runs. Those marked "pending" are still o
        pump's up and down switches have their own drive paths, and the dummy branch is held by cp_amp on a 5 pF
        capacitor. Bandwidth, margin and the noise budget use the long-pulse current times the measured slope at
        the lock point.
-     - detector_gain at every corner: gain_ratio 1.059 to 1.103 (tt), 1.038 to 1.062 (slow), 0.968 to 1.081
-       (fast), pump bench. The loop bench reads 1.101, 1.100 and 1.093 at the lock point. Unit tests of the slope
+     - detector_gain at every corner: gain_ratio 1.106 to 1.157 (tt), 1.069 to 1.106 (slow), 1.074 to 1.209
+       (fast), pump bench. The loop bench reads 1.186, 1.135 and 1.190 at the lock point (clean-clone sign-off of
+       commit be05890). Unit tests of the slope
        measurement on an ideal pump and on a garbled table.
    * - U2
      - The steep region hid the zero-skew charge under mismatch. On a linear slope the same spread would read
        about ±120 ps of static phase error.
      - high
-     - Matched switch edges and the held dummy node of U1.
-     - static_phase_error_corners 5.5, 13.8 and 8.5 ps (tt, slow, fast). Of 30 mismatch samples at tt, 29 meet
-       25 ps and one reads 25.21 ps, see signoff/pending.
+     - Matched switch edges and the held dummy node of U1, then longer steering switches and switch-path PMOS, a
+       larger buffer pair and levelled buffer offset for the zero-skew charge under mismatch.
+     - static_phase_error_corners 1.8, 15.5 and 1.8 ps (tt, slow, fast). The 30 mismatch samples at tt read 1.40
+       to 16.00 ps (clean-clone sign-off of commit be05890). Up and down currents from 0.5 and 1.2 ns pulses
+       match within 3.92% (slow).
    * - U3
      - Bank switches, buffer input gates, varactor and pair gates of the oscillator reached 1.69 to 1.91 V of
        gate-oxide voltage against 1.65 V.
      - high
      - PMOS varactors in their own n-well with the gate on VCTRL, bank switch nodes biased off at VDD/2, vco_buf
        coupled through 50 fF with its gates biased at 0.85 VDD.
-     - device_stress: stress_oxide_v 1.468, 1.271 and 1.576 V (tt, slow, fast), vco bench. The pair's drain to
+     - device_stress: stress_oxide_v 1.469, 1.271 and 1.577 V (tt, slow, fast), vco bench. The pair's drain to
        bulk junction reaches 1.99 V at fast, listed as pair_junction_stress.
    * - U4
      - The planted supply-reference fault was caught only by a crashed model run at slow, at the price of six
@@ -335,9 +338,10 @@ and the logic. Figures below name their runs. Those marked "pending" are still o
      - medium
      - The model bench prints bw_codeN_mhz and pm_codeN_deg for every code at its corner and reference, and the
        register map says which codes keep the rows.
-     - ICP table in the register map, from the model bench at each corner: codes 0, 1 and 2 keep both rows at every
-       corner and reference (2.52 to 4.79 MHz, at least 56.2 deg). Code 3 reads 5.13 to 5.56 MHz at four of the
-       six and 54.2 deg at slow and 234.375 MHz, and the register map says so.
+     - ICP table in the register map, from the model bench at each corner (clean-clone sign-off of commit
+       be05890): codes 0 and 1 keep both rows at every corner and reference (2.67 to 4.09 MHz, at least 55.7 deg).
+       Code 2 reads 54.7 deg at slow and 234.375 MHz, and code 3 misses a row at four of the six (up to 5.78 MHz,
+       down to 52.3 deg). The register map says so.
    * - U8
      - Start-up from EN low was never run on transistors.
      - medium

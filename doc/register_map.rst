@@ -467,7 +467,7 @@ and reference, whether the loop keeps both the bandwidth row (2.5 to 5 MHz) and 
 Each cell gives the bandwidth in MHz and the phase margin in degrees from the loop's equations, with the long-pulse
 pump current of the code times the detector and pump's measured slope ratio at the lock point, the filter and the
 loads on VCTRL at the corner (model bench, ``signoff sim signoff/txpll.toml model --corner C``, in the clean-clone
-sign-off of commit a3fdcc8). A figure outside 2.5 to 5 MHz or below 55 deg is marked.
+sign-off of commit be05890). A figure outside 2.5 to 5 MHz or below 55 deg is marked.
 
 .. list-table::
    :header-rows: 1
@@ -481,36 +481,38 @@ sign-off of commit a3fdcc8). A figure outside 2.5 to 5 MHz or below 55 deg is ma
      - fast 225
      - fast 234.375
    * - 0 (x0.75)
-     - 2.60, 59.0
-     - 3.00, 60.0
-     - 2.82, 60.5
-     - 3.08, 60.2
-     - 2.52, 56.2
-     - 3.00, 58.0
+     - 2.74, 58.2
+     - 3.18, 58.9
+     - 2.90, 59.4
+     - 3.16, 59.0
+     - 2.67, 55.7
+     - 3.19, 57.2
    * - 1 (x1)
-     - 3.34, 59.6
-     - 3.86, 59.8
-     - 3.63, 59.4
-     - 3.96, 58.7
-     - 3.23, 58.1
-     - 3.85, 59.0
+     - 3.53, 58.3
+     - 4.08, 58.1
+     - 3.73, 58.0
+     - 4.05, 57.1
+     - 3.41, 57.1
+     - 4.09, 57.5
    * - 2 (x1.25)
-     - 4.06, 59.0
-     - 4.69, 58.6
-     - 4.40, 57.6
-     - 4.79, 56.5
-     - 3.92, 58.6
-     - 4.68, 58.7
+     - 4.27, 57.2
+     - 4.93, 56.4
+     - 4.50, 55.9
+     - 4.88, 54.7 (margin out)
+     - 4.13, 57.0
+     - 4.96, 56.6
    * - 3 (x1.5)
-     - 4.75, 57.8
-     - 5.48, 57.0 (bandwidth out)
-     - 5.13, 55.6 (bandwidth out)
-     - 5.56, 54.2 (bandwidth out, margin out)
-     - 4.59, 58.3
-     - 5.48, 57.7 (bandwidth out)
+     - 4.98, 55.7
+     - 5.74, 54.5 (bandwidth out, margin out)
+     - 5.22, 53.7 (bandwidth out, margin out)
+     - 5.65, 52.3 (bandwidth out, margin out)
+     - 4.83, 56.3
+     - 5.78, 55.2 (bandwidth out)
 
-Codes 0, 1 and 2 keep both rows at every corner and at both ends of the reference range. Code 3 leaves the
-bandwidth row at tt and fast at 234.375 MHz and at slow, and its margin falls to 54.2 deg at slow and 234.375 MHz.
+Codes 0 and 1 keep both rows at every corner and at both ends of the reference range. Code 2 keeps them except at
+slow and 234.375 MHz, where its margin falls to 54.7 deg. Code 3 keeps them only at tt and fast at 225 MHz. Its
+bandwidth reaches 5.22 to 5.78 MHz elsewhere, and its margin falls to 52.3 deg at slow and 234.375 MHz.
 
 Code 1 is the default. The pump runs it whenever CTRL.MANUAL_ICP is clear, and every row of the datasheet is
-measured with it. Keep code 1. Codes 0 and 2 also keep both rows, and code 3 does not.
+measured with it. Keep code 1. Code 0 also keeps both rows everywhere, code 2 misses the margin at slow and
+234.375 MHz, and code 3 misses them at four of the six.

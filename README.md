@@ -39,7 +39,9 @@ monitor's flags), and VDD and VSS. The datasheet gives each port and those of `t
 ## Results
 
 Unless a row says otherwise, every figure was made by the whole sign-off, `signoff run signoff/txpll.toml`, run by
-`.ci/run` in a clean clone of commit a3fdcc8 on 8 cores, which ended green (exit 0) with SIGNOFF PASS for cmldiv and SIGNOFF OPEN for txpll: 23 of 24 spec items passed, the one failure static_phase_error stands in signoff/pending, and the faults check caught all three of its faults. Each row names its bench and
+`.ci/run` in a clean clone of commit be05890 on 8 cores, which ended green (exit 0) with SIGNOFF PASS for cmldiv
+and SIGNOFF PASS for txpll: 24 of 24 spec items passed and the faults check caught all three of its faults. Each
+row names its bench and
 whether its figure comes from the schematic or from the behavioural model fitted to the schematic blocks. The
 divider cml_div2 is the one drawn block, and every bench of `signoff/txpll.toml` simulates its extracted layout
 (capacitance only) beside the schematics of the other blocks, so "schematic" below means the schematic with the
@@ -50,33 +52,36 @@ gives every row with its limit and run in one table.
 
 | Row or figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 0 (GHz) | at most 7.2 | 6.815 | 6.578 | 7.022 | vco |
+| range_low, lowest frequency of band 0 (GHz) | at most 7.2 | 6.815 | 6.578 | 7.021 | vco |
 | range_high, highest frequency of band 15 (GHz) | at least 7.5 | 8.012 | 7.816 | 8.180 | vco |
-| band_overlap, least overlap of adjacent bands (% of a step) | at least 20 | 226 | 183 | 279 | vco |
-| device_stress, stress_oxide_v (V) | at most 1.65 | 1.468 | 1.271 | 1.576 | vco |
-| reach_steps, least reach from VMID to a window edge (steps) | plan: 1.5 tt, 1.2 slow | 1.58 | 1.32 | 1.72 | vco |
-| kvco_mhz_per_v, band nearest 7.35 GHz at VMID | plan: 370 to 420 | 397 (band 8) | 472 (band 11) | 349 (band 5) | vco |
-| Oscillator core and buffer power (mW) | | 6.36, 5.59 | 5.09, 4.05 | 7.37, 7.18 | vco |
-| detector_gain, gain_ratio at 0.3 V, VMID and VDD - 0.3 V | 0.8 to 1.25 | 1.059, 1.103, 1.072 | 1.038, 1.054, 1.062 | 0.968, 1.080, 1.055 | pump |
-| static_phase_error_corners, spe_ps (ps) | at most 25 | 5.54 | 13.80 | 8.46 | pump |
-| static_phase_error, worst of 30 mismatch samples (ps) | at most 25 | 25.21, not met (sample 27; next 18.07) | | | pump |
-| PFD overlap pulse (ps) | plan: at most 250 at slow | 167 | 234 | 123 | pump |
-| Up and down current mismatch, long pulses (%) | plan: 4 | 1.92 | 2.27 | 2.19 | pump |
-| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 6.722 | 1.753 | 2.506 | loop, settling run |
-| model_agreement, phase-step response (% of the step) | at most 20 | 13.2 | 15.7 | 9.6 | loop, model against both runs |
-| power, supply power over the ten cycles (mW) | at most 36 at tt | 16.02 | 12.46 | 20.17 | loop, transistor run |
+| band_overlap, least overlap of adjacent bands (% of a step) | at least 20 | 225 | 183 | 278 | vco |
+| device_stress, stress_oxide_v (V) | at most 1.65 | 1.469 | 1.271 | 1.577 | vco |
+| reach_steps, least reach from VMID to a window edge (steps) | plan: 1.5 tt, 1.2 slow | 1.58 | 1.32 | 1.71 | vco |
+| kvco_mhz_per_v, band nearest 7.35 GHz at VMID | plan: 370 to 420 | 395 (band 8) | 471 (band 11) | 348 (band 5) | vco |
+| Oscillator core and buffer power (mW) | | 6.38, 5.59 | 5.09, 4.05 | 7.39, 7.19 | vco |
+| detector_gain, gain_ratio at 0.3 V, VMID and VDD - 0.3 V | 0.8 to 1.25 | 1.125, 1.157, 1.106 | 1.069, 1.085, 1.106 | 1.074, 1.139, 1.209 | pump |
+| static_phase_error_corners, spe_ps (ps) | at most 25 | 1.81 | 15.54 | 1.79 | pump |
+| static_phase_error, worst of 30 mismatch samples (ps) | at most 25 | 16.00 (sample 27; next 8.28) | | | pump |
+| PFD overlap pulse (ps) | plan: at most 250 at slow | 166 | 231 | 122 | pump |
+| Up and down current mismatch, 0.5 and 1.2 ns pulses (%) | plan: 4 | 2.01 | 3.92 | 1.94 | pump |
+| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 2.251 | 12.58 | 6.350 | loop, settling run |
+| model_agreement, phase-step response (% of the step) | at most 20 | 14.4 | 19.8 | 8.8 | loop, model against both runs |
+| power, supply power over the ten cycles (mW) | at most 36 at tt | 16.11 | 12.55 | 20.30 | loop, transistor run |
 | FB periods of exactly 32 oscillator cycles | bench: every one | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
-| Phase step, and its share removed in ten cycles (ps, %) | | -427, 54 | -427, 43 | -427, 44 | loop, transistor run |
-| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 5.2 | 4.5 | 3.9 | loop, both runs |
-| Slope at the lock point over the long-pulse current | | 1.101 | 1.100 | 1.093 | loop |
-| Model overshoot after a 5 ps step, and the loop equations' (%) | | 73.7, 18.0 | 78.7, 16.9 | 15.7, 21.2 | loop, model step and equations |
-| Bandwidth and margin from the loop's equations at the lock point (MHz, deg) | | 3.70, 59.9 | 3.75, 59.2 | 3.38, 58.3 | loop |
+| Phase step, and its share removed in ten cycles (ps, %) | | -427, 51 | -427, 39 | -427, 42 | loop, transistor run |
+| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 6.0 | 5.1 | 3.5 | loop, both runs |
+| Slope at the lock point over the long-pulse current | | 1.186 | 1.135 | 1.190 | loop |
+| Model overshoot after a 5 ps step, and the loop equations' (%) | | 26.5, 18.6 | 19.1, 17.9 | 27.2, 21.5 | loop, model step and equations |
+| Bandwidth and margin from the loop's equations at the lock point (MHz, deg) | | 3.89, 58.3 | 3.85, 57.7 | 3.58, 57.1 | loop |
 
-The power row covers the analog blocks alone. The logic's flow estimates 2.34 mW more (see Logic flow), 18.4 mW in
-all at tt. The model's overshoot after a 5 ps step does not match the loop's equations at tt and slow. The step
-starts from the model's phase error averaged over the last 50 cycles of the 0.8 us step run, where the error is
-still settling by a few ps at those corners, so the figure mixes that tail with the step. It stands in
-`signoff/pending` as model_small_step.
+The power row covers the analog blocks alone. The logic's flow estimates 2.34 mW more (see Logic flow), 18.5 mW in
+all at tt. The model's overshoot is taken from its 5 ps step run less the same run without the step, both from the
+model's own lock, so that what the model still settles is left out. It reads 1 to 8 points above the continuous
+loop equations. The detector samples the phase once a reference period, which the continuous equations leave
+out. By the usual estimate of half a period's delay this costs about 3 deg of margin at 3.9 MHz, which raises
+the overshoot by a few points. No run has separated that share from the rest. model_agreement at slow is 19.8% against 20%, the thinnest
+margin of the sign-off. There the model corrects the 427 ps step faster than the transistor run, whose
+first cycle moves the error 2.4 ps the wrong way.
 
 ### Behavioural model (fitted to the schematic blocks and the extracted divider at each corner)
 
@@ -86,22 +91,22 @@ gain_ratio row below), with the pump side's and varactors' load in C2.
 
 | Row | Limit | tt 225 | tt 234.375 | slow 225 | slow 234.375 | fast 225 | fast 234.375 |
 |---|---|---|---|---|---|---|---|
-| loop_bandwidth, open-loop unity gain (MHz) | 2.5 to 5 | 3.339 | 3.861 | 3.635 | 3.960 | 3.225 | 3.854 |
-| phase_margin (deg) | at least 55 | 59.60 | 59.81 | 59.42 | 58.67 | 58.14 | 59.00 |
-| lock_time, reset to lock (us) | at most 20 | 15.24 | 13.26 | 14.95 | 12.99 | 13.53 | 13.26 |
-| reference_spur, estimate (dBc) | at most -40 (stretch -45) | -85.16 | -86.00 | -76.96 | -76.16 | -91.21 | -88.19 |
-| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.287 | 0.406 | | | | |
-| temperature_tracking, signed margin (mV) | at least 0 | 211.8 | 186.6 | 149.4 | 162.8 | 209.7 | 130.5 |
-| Slope at the lock point over the long-pulse current | | 1.088 | 1.102 | 1.086 | 1.098 | 1.094 | 1.111 |
-| Band, Kvco at the lock point (MHz/V), Icp (uA) | | 6, 364, 102 | 10, 422, 102 | 9, 437, 85 | 13, 483, 84 | 2, 318, 123 | 7, 383, 122 |
-| C2 in total, with the varactors' and pump side's load (fF) | | 798 | 769 | 823 | 825 | 773 | 751 |
+| loop_bandwidth, open-loop unity gain (MHz) | 2.5 to 5 | 3.525 | 4.079 | 3.727 | 4.052 | 3.409 | 4.093 |
+| phase_margin (deg) | at least 55 | 58.26 | 58.09 | 57.95 | 57.08 | 57.08 | 57.46 |
+| lock_time, reset to lock (us) | at most 20 | 13.82 | 13.26 | 14.95 | 12.99 | 13.53 | 12.99 |
+| reference_spur, estimate (dBc) | at most -40 (stretch -45) | -80.37 | -75.82 | -70.27 | -69.42 | -85.96 | -80.28 |
+| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.286 | 0.401 | | | | |
+| temperature_tracking, signed margin (mV) | at least 0 | 219.4 | 186.0 | 150.8 | 161.3 | 207.4 | 127.8 |
+| Slope at the lock point over the long-pulse current | | 1.178 | 1.187 | 1.133 | 1.133 | 1.189 | 1.207 |
+| Band, Kvco at the lock point (MHz/V), Icp (uA) | | 6, 364, 102 | 10, 426, 102 | 9, 438, 85 | 13, 483, 85 | 2, 318, 122 | 7, 386, 122 |
+| C2 in total, with the varactors' and pump side's load (fF) | | 870 | 842 | 886 | 889 | 858 | 836 |
 | Phase window of the corner's Liberty, shortest to longest (ps) | | 345 to 423 | | 538 to 664 | | 240 to 291 | |
 
-The bandwidth and margin of every ICP code are in `doc/register_map.rst`: codes 0, 1 and 2 keep both rows at every
-corner and reference, and code 3 leaves the bandwidth row at four of the six (up to 5.56 MHz). The lock times use
-the corner's phase window. With the fast window the logic bench's lock_fast_window case locks in 13.83 us at
-225 MHz, as lock_225 does with the typical one, and with the slow window the held_0.05_slow_window case never sets
-LOCK.
+The bandwidth and margin of every ICP code are in `doc/register_map.rst`: codes 0 and 1 keep both rows at every
+corner and reference, code 2 leaves the margin row at slow and 234.375 MHz (54.69 deg), and code 3 keeps both
+only at tt and fast at 225 MHz. The lock times use the corner's phase window. With the fast window the logic
+bench's lock_fast_window case locks in 13.83 us at 225 MHz, as lock_225 does with the typical one, and with the
+slow window the held_0.05_slow_window case never sets LOCK.
 
 ### Control logic
 
@@ -127,26 +132,27 @@ SIGNOFF PASS. A figure of 12 GHz or 2 GHz is the end of the bench's sweep, where
 
 ### Run times
 
-Each run is one thread. The clean-clone `.ci/run` above took 1 h 36 min 19 s of wall time on 8 cores and 18,836 s of CPU
-time in all (user and system). For its second half, the release run of the sign-off (below) ran beside it on the same machine, so
-the wall times of that half are long by up to a factor of two. CPU figures are the runs' own counts where the bench
-prints them; the others are wall times from the run folders.
+Each run is one thread. The clean-clone `.ci/run` above took 1 h 3 min 59 s of wall time on 8 cores and 19,093 s of
+CPU time in all (user and system), alone on the machine. CPU figures are the runs' own counts where the bench prints
+them; the others are wall times from the run folders.
 
 | Bench | Runs | tt | slow | fast |
 |---|---|---|---|---|
-| div, in the divider's sign-off (wall s) | 3 | about 200 for all three | | |
-| vco, wall time of the run (s) | 3 | 616 | 693 | 735 |
-| pump, wall time of a run (s) | 33 | 167 (30 samples, 105 to 121) | 130 | 125 |
-| model at 225 / 234.375 MHz, CPU (s) | 6 | 647 / 672 | 443 / 464 | 460 / 467 |
-| loop: first edge and transistor run, settling run, pump and lock scan, model steps (CPU s) | 3 | 282, 296, 114, 3 | 328, 288, 112, 2 | 276, 315, 113, 3 |
-| logic, 23 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 1,034, 397 | | |
-| flow (CPU s, wall s) | 1 | 794, 848 | | |
+| div, in the divider's sign-off (wall s) | 3 | 169 | 210 | 159 |
+| vco, wall time of the run (s) | 3 | 674 | 721 | 716 |
+| pump, wall time of a run (s) | 33 | 97 (30 samples, 79 to 119) | 93 | 92 |
+| model at 225 / 234.375 MHz, CPU (s) | 6 | 810 / 931 | 556 / 555 | 528 / 549 |
+| loop: first edge and transistor run, settling run, pump and lock scan, model steps (CPU s) | 3 | 287, 218, 102, 3 | 320, 210, 105, 3 | 272, 227, 78, 4 |
+| logic, 23 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 1,093, 322 | | |
+| flow (CPU s, wall s) | 1 | 786, 525 | | |
 
 The faults check then reruns the model bench for the pump-mirror fault, the logic bench for the phase-window fault
-and the loop bench at tt for the divider-tap fault. The spec check took 2,631 s and the faults check 2,727 s of wall time. CI stays
-longer than the 30 minutes aimed at, and its CPU total is well above the 6,000 s aimed at; this stands in
-`signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`. Every run stays within its time-out on a
-machine five times slower (60 minutes for a vco or logic run, 75 for a model or loop run and 90 for the flow; raised after this run from 40 minutes for the vco, logic and model, 45 for the loop and 60 for the flow).
+and the loop bench at tt for the divider-tap fault. The spec check took 1,934 s and the faults check 1,396 s of
+wall time. CI stays longer than the 30 minutes aimed at, and its CPU total is about three times the 6,000 s aimed
+at. This stands in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`. Every run stays within its time-out on a
+machine five times slower: 80 minutes for a vco run, 60 for the logic bench, 100 for a model run, 90 for a loop
+run and 90 for the flow. The vco, model and loop time-outs were raised from 60, 75 and 75 minutes after this run,
+in which the model run at tt and 234.375 MHz took 931 CPU s.
 
 ## The loop bench
 
@@ -358,11 +364,11 @@ larger of drain and source to bulk.
 
 | Device: Vgs / Vgd / Vds ; Vgb / Vdb (V) | tt | slow | fast |
 |---|---|---|---|
-| Pair | 0.91 / 1.26 / 1.27 ; 1.47 / 1.81 | 0.83 / 1.08 / 1.14 ; 1.27 / 1.57 | 0.99 / 1.44 / 1.43 ; 1.58 / 1.99 |
-| Varactor (PMOS, source, drain and well on the tank side) | 1.13 / 1.13 / 0 ; 1.13 / 0 | 0.94 / 0.94 / 0 ; 0.94 / 0 | 1.25 / 1.25 / 0 ; 1.25 / 0 |
-| Bank switch (off at VDD/2) | 1.24 / 1.24 / 0.87 ; 1.35 / 1.09 | 1.17 / 1.16 / 0.72 ; 1.25 / 0.91 | 1.31 / 1.30 / 1.00 ; 1.40 / 1.18 |
+| Pair | 0.91 / 1.26 / 1.27 ; 1.47 / 1.81 | 0.83 / 1.08 / 1.14 ; 1.27 / 1.57 | 1.00 / 1.45 / 1.43 ; 1.58 / 1.99 |
+| Varactor (PMOS, source, drain and well on the tank side) | 1.13 / 1.13 / 0 ; 1.13 / 0 | 0.94 / 0.94 / 0 ; 0.94 / 0 | 1.26 / 1.26 / 0 ; 1.26 / 0 |
+| Bank switch (off at VDD/2) | 1.24 / 1.24 / 0.87 ; 1.35 / 1.09 | 1.17 / 1.16 / 0.72 ; 1.25 / 0.91 | 1.31 / 1.31 / 1.00 ; 1.40 / 1.18 |
 | Buffer input pair (AC-coupled) | 1.20 / 0.69 / 0.94 ; 1.41 / 1.16 | 1.13 / 0.47 / 0.94 ; 1.26 / 1.08 | 1.23 / 0.81 / 0.96 ; 1.51 / 1.23 |
-| stress_oxide_v, largest Vgs, Vgd or Vgb | 1.468 | 1.271 | 1.576 |
+| stress_oxide_v, largest Vgs, Vgd or Vgb | 1.469 | 1.271 | 1.577 |
 
 The kit's limits for the 1.2 V devices (sg13_lv_nmos and sg13_lv_pmos) are:
 
@@ -377,16 +383,12 @@ Every gate-oxide voltage is within 1.65 V, and every Vds within the breakdown. T
 
 ## Known weaknesses
 
-- One of the 30 mismatch samples of the static phase error reads 25.21 ps against 25 ps (sample 27 at tt), so the
-  row static_phase_error stays open. The detector and pump are now linear through zero skew, and the zero-skew
-  charge under mismatch is no longer hidden by a steep slope.
-- The up and down currents from 0.5 and 1.2 ns pulses differ by up to 6.5% at slow at the top of the control
-  window, against the 4% planned. At tt and fast they match within 2.2%.
-- Kvco varies from 350 to 472 MHz/V over the corners (347 to 441 at the crossing corners), because nothing
+- The up and down currents from 0.5 and 1.2 ns pulses differ by 3.92% at slow, near the 4% planned, and by 4.39%
+  at the fast and hot crossing, both at the top of the control window. At tt and fast they match within 2.1%.
+- Kvco varies from 348 to 471 MHz/V over the corners (347 to 441 at the crossing corners), because nothing
   regulates the tank's amplitude.
+- model_agreement is met by a thin margin at slow (19.8% against 20%).
 - The pair's drain reaches 1.99 V against the bulk at fast, above the model cards' 1.6 V junction limit.
-- After a 5 ps step from its own lock the model's overshoot does not match the loop's equations (73.7% against
-  18.0% at tt), because the step starts from a phase error that is still settling by a few ps.
 - The tail current's noise, through the oscillator's pushing, is the largest single term of the jitter estimate.
   Filtering the tail gate would cut it.
 - At the fast and hot crossing the div bench, driven at 0.6 V, divides only from 7.0 GHz, against the lowest
@@ -430,10 +432,10 @@ that everything that failed stands in `signoff/pending`, which lists every row n
 yet, with its reason. `signoff/cmldiv.toml` signs off the drawn divider on its own, with its locked row in
 `signoff/cmldiv.limits.toml`.
 
-`signoff run signoff/txpll.toml --release` was run once, in a second clean clone of commit a3fdcc8, beside the CI
-run. Nothing may be open in a release. Its spec check printed `FAIL  spec  23 of 24 items passed`, the failure
-being static_phase_error (25.21 ps at tt, sample 27), which a release may not leave open; its faults check had not
-finished when this page was written.
+`signoff run signoff/txpll.toml --release` was last run in a clean clone of commit a3fdcc8, before the pump's
+zero-skew charge was cut. Nothing may be open in a release. It printed `FAIL  spec  23 of 24 items passed`, the
+failure being static_phase_error (25.21 ps at tt, sample 27), `PASS  faults  3 of 3 items passed` and
+`SIGNOFF FAIL txpll (not signed off): 2 passed; failed: spec`.
 
 The sign-offs also plant five faults, each in a copy of the project, and each must fail its row or check.
 
