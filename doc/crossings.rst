@@ -315,9 +315,9 @@ No row uses this bench. The thresholds are designed at VMID ± 0.075 VDD, which 
 Start-up at slow_cold
 ~~~~~~~~~~~~~~~~~~~~~
 
-The start-up bench (``model/startup.py``) is not part of ``make crossings``, because one run takes about 2,200 CPU
-s (2,178 s at tt). It was run once at slow_cold with ``make startup CORNER=slow_cold`` (schematic with the
-extracted divider), when that corner still had coil_q = 10. It has not been run again with the corner's present coil_q of 12.
+The start-up bench (``model/startup.py``) is not part of ``make crossings``, because one run takes about 2,200 CPU s
+(2,178 s at tt). It was run once at slow_cold with ``make startup CORNER=slow_cold`` (schematic with the extracted
+divider), when that corner still had coil_q = 10. It has not been run again with the corner's present coil_q of 12.
 
 .. list-table::
    :header-rows: 1
@@ -339,9 +339,9 @@ extracted divider), when that corner still had coil_q = 10. It has not been run 
      - 301
      - the sequencer's 955.7 ns wait
 
-The VCTRL figures come from the bench's two VCTRL runs alone at commit 1b2f356 (schematic), after C1 was held on a
-stiffer VMID while FORCE is high. Before that change they read 2,329 and 2,445 ns and missed the wait. The
-oscillator figures are from the whole bench on the earlier pump and filter, which the change does not touch.
+The VCTRL figures come from the bench's two VCTRL runs alone (``pump_run`` of ``model/startup.py``) on the cells of
+commit 1b2f356 (schematic), after C1 was held on a stiffer VMID while FORCE is high. Before that change they read
+2,329 and 2,445 ns and missed the wait. The oscillator figures are from the whole bench, run before that change.
 
 Findings
 --------

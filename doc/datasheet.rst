@@ -440,13 +440,14 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - ``signoff run signoff/cmldiv.toml``
      - met
 
-Every figure above comes from the clean-clone sign-off of commit be05890, except the flow rows, which the flow
-bench printed in the same run and in ``signoff sim signoff/txpll.toml flow --corner tt`` with the same figures.
-The 30 mismatch samples of the static phase error lie within 1.40 to 16.00 ps. The lock rows come from the loop bench's settling run, in which the reference buffer, detector,
-pump, filter, bias and VCTRL monitor stay on transistors while a Verilog-A model fitted at the same corner stands
-in for the oscillator, coils and dividers. Ten reference cycles of the whole transistor loop confirm the division
-by 32 and the sign of the correction. A divider figure of 12 GHz is the top of the div bench's sweep, where the
-divider still divided. The flow runs once and times the routed logic itself at slow and fast.
+Every figure above comes from the clean-clone sign-off of commit be05890, except the flow rows, which the flow bench
+printed in the same run and in ``signoff sim signoff/txpll.toml flow --corner tt`` with the same figures. The 30
+mismatch samples of the static phase error lie within 1.40 to 16.00 ps. The lock rows come from the loop bench's
+settling run, in which the reference buffer, detector, pump, filter, bias and VCTRL monitor stay on transistors
+while a Verilog-A model fitted at the same corner stands in for the oscillator, coils and dividers. Ten reference
+cycles of the whole transistor loop confirm the division by 32 and the sign of the correction. A divider figure of
+12 GHz is the top of the div bench's sweep, where the divider still divided. The flow runs once and times the routed
+logic itself at slow and fast.
 
 These figures are printed by the same benches but are held to no row.
 
@@ -562,8 +563,8 @@ Known limitations
 - One of 30 mismatch samples of the vctrl_mon bench at tt stops with a time step too small at a comparator flip.
   No row holds the monitor's mismatch.
 - The logic bench and the bring-up runs use the typical parameter include of the model, made from the model bench
-  at tt and 234.375 MHz on the current design, so they have not been run with a slow or fast band table. The phase check has been
-  simulated only with the model's detector pulses, not with UPO and DNO from the transistor detector.
+  at tt and 234.375 MHz on the current design, so they have not been run with a slow or fast band table. The phase
+  check has been simulated only with the model's detector pulses, not with UPO and DNO from the transistor detector.
 - Only cml_div2 is drawn. Every other analog block, and the coils, exist as schematics and models only.
 - A stopped reference stops ctrl_clk and the whole logic with it, so LOCK and STATUS freeze. You must treat a
   stopped ctrl_clk as loss of lock.

@@ -76,11 +76,11 @@ gives every row with its limit and run in one table.
 
 The power row covers the analog blocks alone. The logic's flow estimates 2.34 mW more (see Logic flow), 18.5 mW in
 all at tt. The model's overshoot is taken from its 5 ps step run less the same run without the step, both from the
-model's own lock, so that what the model still settles is left out. It reads 1 to 8 points above the continuous
-loop equations. The detector samples the phase once a reference period, which the continuous equations leave
-out. By the usual estimate of half a period's delay this costs about 3 deg of margin at 3.9 MHz, which raises
-the overshoot by a few points. No run has separated that share from the rest. model_agreement at slow is 19.8% against 20%, the thinnest
-margin of the sign-off. There the model corrects the 427 ps step faster than the transistor run, whose
+model's own lock, so that what the model still settles is left out. It reads 1 to 8 points above the continuous loop
+equations. The detector samples the phase once a reference period, which the continuous equations leave out. By the
+usual estimate of half a period's delay this costs about 3 deg of margin at 3.9 MHz, which raises the overshoot by a
+few points. No run has separated that share from the rest. model_agreement at slow is 19.8% against 20%, the
+thinnest margin of the sign-off. There the model corrects the 427 ps step faster than the transistor run, whose
 first cycle moves the error 2.4 ps the wrong way.
 
 ### Behavioural model (fitted to the schematic blocks and the extracted divider at each corner)
@@ -147,12 +147,12 @@ them; the others are wall times from the run folders.
 | flow (CPU s, wall s) | 1 | 786, 525 | | |
 
 The faults check then reruns the model bench for the pump-mirror fault, the logic bench for the phase-window fault
-and the loop bench at tt for the divider-tap fault. The spec check took 1,934 s and the faults check 1,396 s of
-wall time. CI stays longer than the 30 minutes aimed at, and its CPU total is about three times the 6,000 s aimed
-at. This stands in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`. Every run stays within its time-out on a
-machine five times slower: 80 minutes for a vco run, 60 for the logic bench, 100 for a model run, 90 for a loop
-run and 90 for the flow. The vco, model and loop time-outs were raised from 60, 75 and 75 minutes after this run,
-in which the model run at tt and 234.375 MHz took 931 CPU s.
+and the loop bench at tt for the divider-tap fault. The spec check took 1,934 s and the faults check 1,396 s of wall
+time. CI stays longer than the 30 minutes aimed at, and its CPU total is about three times the 6,000 s aimed at.
+This stands in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`. Every run stays within its
+time-out on a machine five times slower: 80 minutes for a vco run, 60 for the logic bench, 100 for a model run, 90
+for a loop run and 90 for the flow. The vco, model and loop time-outs were raised from 60, 75 and 75 minutes after
+this run, in which the model run at tt and 234.375 MHz took 931 CPU s.
 
 ## The loop bench
 
@@ -292,7 +292,8 @@ polls STATUS on CTRL_CLK and prints the band, the count and the time to LOCK (`d
 | 234.375 MHz, reference stopped after lock | locked at 13.266 us, CTRL_CLK stop reported at 14.913 us | 5 |
 
 These runs use the committed `model/typical.inc`, made by `make model-include` from the model bench at tt on the
-current design (commit 1b2f356). References from about 220 to 244 MHz lock at every corner by the vco bench's band tables.
+current design (commit 1b2f356). References from about 220 to 244 MHz lock at every corner by the vco bench's band
+tables.
 
 ## Start-up
 
@@ -309,12 +310,13 @@ cold corner is in `signoff/crossings.toml`.
 | fast | not run | not run | not run | 187 / 167 |
 
 The oscillator, buffer and divider are ready within 219 ns at the slowest, 23% of the wait. While FORCE is high a
-transmission gate in lpf holds C1 on VMID, and VMID comes from a 3.75 kohm string (80 uA), so VCTRL comes within
-5 mV of VMID within 301 ns, 31% of the wait, and sits within 0.03 mV of it when the first trial counts. The tt row
-is the whole bench (`signoff sim signoff/txpll.toml startup --corner tt`, commit 979aab0, schematic with the
-extracted divider). The slow and slow-and-cold oscillator figures are from `make startup CORNER=slow` and
-`CORNER=slow_cold` on the earlier pump and filter, which these changes do not touch, and the VCTRL figures at slow,
-slow and cold and fast from the bench's VCTRL runs alone at commit 1b2f356 (schematic).
+transmission gate in lpf holds C1 on VMID, and VMID comes from a 3.75 kohm string (80 uA), so VCTRL comes within 5
+mV of VMID within 301 ns, 31% of the wait, and sits within 0.03 mV of it when the first trial counts. The tt row is
+the whole bench (`signoff sim signoff/txpll.toml startup --corner tt`, commit 979aab0, schematic with the extracted
+divider). The slow and slow-and-cold oscillator figures are from `make startup CORNER=slow` and `CORNER=slow_cold`,
+run before the force switch and the stiffer VMID string were added, when slow_cold still had coil_q 10
+(`signoff/crossings.toml` now sets 12). The VCTRL figures at slow, slow and cold and fast come from the bench's two
+VCTRL runs alone (`pump_run` of `model/startup.py`) on the cells of commit 1b2f356 (schematic).
 
 ## Crossings and the reference sweep
 
