@@ -178,6 +178,9 @@ specification allows, and both must agree before the lock rows get a figure.
 5. The behavioural model runs the same step from the same band and VCTRL, with the pump's up and down currents and
    its slope at the lock point taken from transistor pump runs at this corner. Its largest difference from the
    transistor run over ten cycles and from the settling run over 0.8 us, as a share of the step, is agreement_pct.
+6. From the model's own lock at the end of that run, the model runs twice more for 0.8 us, once with a 5 ps step
+   and once without. The overshoot of their difference is printed beside the overshoot that the loop's equations
+   give at the lock point (small_step_overshoot_pct and predicted_overshoot_pct, no row).
 
 The lock figure is withheld, and the lock rows fail, when the transistor divider does not hold one ratio, when the
 transistor run corrects the step with the wrong sign, or when the settling run leaves the transistor run by more
