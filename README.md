@@ -438,14 +438,19 @@ yet, with its reason. `signoff/cmldiv.toml` signs off the drawn divider on its o
 `signoff/cmldiv.limits.toml`.
 
 `signoff run signoff/txpll.toml --release` was run once, in a clean clone of commit 0343a74 beside a second
-clean-clone `.ci/run` of the same commit. Nothing may be open in a release. It printed
-`PASS  spec  24 of 24 items passed`, `PASS  faults  3 of 3 items passed` and
-`SIGNOFF PASS txpll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, in 1 h 18 min
-42 s of wall time and 17,025 s of CPU time. Every figure of its spec check equals that of the CI run of commit
-be05890 above (the two values tables are identical). Commit 0343a74 differs from be05890 in its documents and its
-time-outs alone. The `.ci/run` beside it ended green (exit 0) with SIGNOFF PASS for cmldiv and txpll, its spec
-figures again identical, in 1 h 24 min 38 s of wall time and 18,180 s of CPU time, the two runs sharing the 8
-cores.
+clean-clone `.ci/run` of the same commit. Nothing may be open in a release. It printed these lines:
+
+```
+PASS  spec         24 of 24 items passed, 2973 s
+PASS  faults       3 of 3 items passed, 1749 s
+SIGNOFF PASS txpll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+It took 1 h 18 min 42 s of wall time and 17,025 s of CPU time. Every figure of its spec check equals that of the CI
+run of commit be05890 above (the two values tables are identical). Commit 0343a74 differs from be05890 in its
+documents, the text of `signoff/pending` and its time-outs alone. The `.ci/run` beside it ended green (exit 0) with
+SIGNOFF PASS for cmldiv and txpll, its spec figures again identical, in 1 h 24 min 38 s of wall time and 18,180 s
+of CPU time, the two runs sharing the 8 cores.
 
 The sign-offs also plant five faults, each in a copy of the project, and each must fail its row or check.
 
