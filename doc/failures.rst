@@ -443,7 +443,7 @@ Logic cases placed for the old band table
    windows and returns to zero, and the held frequency sets the later one, so the oscillator runs on its own bands
    once the search has ended. A set-up stops with an error when its margin is below 20 mV, or when an untrimmed trial
    counts within a count of the target. With the include now committed (bands 0 to 15 from 6.877 to 7.846 GHz, gain
-   ratio 1.25) count_tie runs on bands 7 and 8 at 229.140 MHz with 35.2 mV and fifth_window_centring at 216.219 MHz
+   ratio 1.19) count_tie runs on bands 7 and 8 at 229.140 MHz with 35.2 mV and fifth_window_centring at 216.219 MHz
    with 34.6 mV, and all 23 model cases pass (count_tie LOCK at 14.70 us, fifth_window_centring at 18.68 us).
 
 Logic flow
