@@ -47,3 +47,35 @@ loop runs of about 800 CPU s, three vco runs, the logic bench (about 1,090 CPU s
 and its faults check (1,396 s) adds the model bench for the pump-mirror fault, the logic bench and a loop run.
 That is about three times the 6,000 CPU s aimed at, so the 30-minute aim cannot be met without dropping runs that
 the rows and faults need, and the item stays in ``signoff/pending`` as ci_time.
+
+Static phase error under mismatch
+---------------------------------
+
+The row takes the worst of 30 mismatch samples of the pump bench at tt against 25 ps. It is met since the second
+attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 1
+     - The detector's reset from copies of UP and DN through a symmetric NAND, split drive paths for the pump's
+       switches and the dummy branch held on 5 pF, so that the charge near zero skew follows Icp (detector_gain
+       met). Before it, the steep slope near zero skew hid the zero-skew charge and the worst sample read
+       15.33 ps.
+     - 29 of 30 samples within 25 ps, 3.18 to 25.21 ps (sample 27), 7.3 ps sigma
+     - pump bench in the clean-clone ``.ci/run`` of the last landing
+   * - 2
+     - The devices that carry the zero-skew charge under mismatch were found one at a time from the kit's threshold
+       and length spreads, and made larger or longer: steering switches at 0.2 um, switch-path PMOS at 0.15 um,
+       the detector's reset and output PMOS at 0.18 um, the slow inverters' NMOS at 0.26 um and the dummy
+       buffer's NMOS pair at twice the area, with the buffer's offset levelled over the window and the error
+       levelled by the down pair's dummy switch. detector_gain, the corners row and the overlap stay met.
+     - 30 of 30 samples within 25 ps, 1.40 to 16.00 ps (sample 27; next 8.28 ps), 4.2 to 4.6 ps sigma at the
+       three control points
+     - ``signoff sim signoff/txpll.toml pump --corner tt -j 2``, and the clean-clone ``.ci/run`` of commit be05890
+       with the same figures
