@@ -18,6 +18,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import behaviour  # noqa: E402
 import measure  # noqa: E402
 from blocks import log  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -770,20 +771,15 @@ def include_value(parameters, name):
 
 
 def lock_vctrl(parameters, band, frequency):
-    """VCTRL at which a band runs at a frequency, on the model's tuning curve (model/vco.va)."""
-    fmid = parameters[f"f{band}"]
-    fit = include_value(parameters, "fit_freq")
-    gain = include_value(parameters, "kvco")
-    curve = include_value(parameters, "kvco_curve")
-    if gain <= 0:
-        raise BenchError(f"oscillator gain {gain:g} Hz/V is not positive")
-
-    # Solve curve x^2 + gain x = share in the root nearest VMID
-    share = (frequency / fmid - 1) * fit / (fmid / fit) ** 2
-    discriminant = gain ** 2 + 4 * curve * share
-    if discriminant < 0:
-        raise BenchError(f"band {band} cannot reach {frequency / 1e9:.4f} GHz on its tuning curve")
-    return include_value(parameters, "vmid") + 2 * share / (gain + math.sqrt(discriminant))
+    """VCTRL at which a band runs at a frequency, on the model's tuning curve."""
+    for name in ("vmid", "fit_freq", "kvco", "kvco_curve", f"f{band}"):
+        include_value(parameters, name)
+    if parameters["kvco"] <= 0:
+        raise BenchError(f"oscillator gain {parameters['kvco']:g} Hz/V is not positive")
+    try:
+        return behaviour.include_curve(parameters, band).voltage_for(frequency)
+    except MeasureError as error:
+        raise BenchError(f"band {band} cannot reach {frequency / 1e9:.4f} GHz on its tuning curve") from error
 
 
 def centring_target(parameters, band):
