@@ -450,7 +450,10 @@ It took 1 h 18 min 42 s of wall time and 17,025 s of CPU time. Every figure of i
 run of commit be05890 above (the two values tables are identical). Commit 0343a74 differs from be05890 in its
 documents, the text of `signoff/pending` and its time-outs alone. The `.ci/run` beside it ended green (exit 0) with
 SIGNOFF PASS for cmldiv and txpll, its spec figures again identical, in 1 h 24 min 38 s of wall time and 18,180 s
-of CPU time, the two runs sharing the 8 cores.
+of CPU time, the two runs sharing the 8 cores. After those runs, the logic bench's set-ups were changed to take
+the lock VCTRL from the model's own tuning curve instead of solving it again. The count-tie and fifth-window
+references and stimuli came out the same to the last digit, and `signoff sim signoff/txpll.toml logic --corner tt`
+on commit fb0f773 reported 0 failures. The whole CI has not been run again since.
 
 The sign-offs also plant five faults, each in a copy of the project, and each must fail its row or check.
 
