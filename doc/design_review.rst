@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed by reading before any design work, and a second set of cases was raised later against the
 plan and the specification. Each case below was worked with a concrete failing example. The table gives the fix
-or the reason for none, and the test or run that covers it. Status is as of the sign-off run named in the README.
+or the reason for none, and the test or run that covers it. The failing case describes the design as it stood when
+the case was raised. Every other figure comes from the clean-clone ``.ci/run`` of commit be05890 unless it names
+another run, and a figure kept from an earlier state says so beside it.
 
 Plan review
 -----------
@@ -24,39 +26,41 @@ Plan review
      - Varactor sized for three steps over the window at tt (1.2 steps of reach at slow), Kvco 370 to 420 MHz/V,
        Icp 100 uA and R 18 kohm.
      - vco bench prints ``reach_steps``. The first cut reached 0.99 step at tt and 0.86 at slow, because the
-       varactor's C-V transition sat near the top of the window. With the varactors AC-coupled and biased apart the
-       schematic reaches 1.33 step at tt (still short of 1.5) and 1.23 at slow (met). The model bench locks every
-       corner at both references with VCTRL inside the window (0.572 to 0.719 V), and the logic bench's count_tie
-       case (counts of 255 and 257, the far band taken) centres one band and locks. ``make reference-sweep`` runs
-       the model over 16 references from 225 to 234.375 MHz at every corner, and doc/reference_sweep.rst gives
-       each lock VCTRL and tracking margin.
+       varactor's C-V transition sat near the top of the window. At the time of the fix, with the varactors
+       AC-coupled and biased apart, the schematic reached 1.33 step at tt and 1.23 at slow. The present PMOS
+       varactors reach 1.58, 1.32 and 1.71 steps at tt, slow and fast, so both targets are met. The model bench
+       locks every corner at both references with VCTRL inside the window (0.521 to 0.698 V), and the logic bench's
+       count_tie case (counts of 255 and 257, the far band taken) centres one band and locks.
+       ``make reference-sweep`` runs the model over 16 references from 225 to 234.375 MHz at every corner, and the
+       Reference sweep document, section Results, gives each lock VCTRL and tracking margin.
    * - R2
      - End bands judged at VMID, and band 0 never counted, raise CAL_FAIL at fast for a 225 MHz reference.
      - high
      - Band 0 at or below 6.80 GHz and band 15 at or above 7.95 GHz at VMID at tt; a fifth window counts band 0;
        CAL_FAIL only on the chosen band's count error.
      - Band ends are printed by the vco bench (band 0 and 15 at VMID). The model's lock_time rows are met at fast
-       with 225 MHz (12.1 us, band 3) and at slow with 234.375 MHz (11.6 us). Logic bench cases band0_inside (band
-       0 at 257.6 counts locks, no CAL_FAIL), band0_beyond (262 counts, CAL_FAIL with the loop open) and
-       fifth_window_centring (band 0 counted in a fifth window, one centring move, LOCK at 18.68 us on the
-       typical include of commit 1b2f356) pass.
+       with 225 MHz (13.53 us, band 2) and at slow with 234.375 MHz (12.99 us, band 13). Logic bench cases
+       band0_inside (band 0 at 257.6 counts locks, no CAL_FAIL), band0_beyond (262 counts, CAL_FAIL with the loop
+       open) and fifth_window_centring (band 0 counted in a fifth window, one centring move, LOCK at 18.68 us on
+       the typical include of commit 1b2f356) pass.
    * - R3
      - Restarting 32-cycle windows cannot see a loop that slips cycles, and a stopped feedback clock keeps LOCK.
      - high
      - Free-running Gray-coded FB/2 counter through a two-stage synchroniser, accumulated difference from pump
-       enable, lock within +-1 for four windows, loss of lock on a move of two.
+       enable, lock within +-1 for four windows (nine since U6), loss of lock on a move of two.
      - Built in the logic. Logic bench cases: the loop held 0.1, 0.3 and 0.5% off after lock loses LOCK within 64,
        22 and 14 windows; FB stopped while locked drops LOCK within two windows; FB stopped during the second trial
        ends in CAL_FAIL; a locked run of 100 us raises no flag; AUTO_RECAL relocks after loss of lock. All pass.
-       The stopped-reference case waits for the C bring-up, listed in signoff/pending.
+       In the C bring-up's reference_stop_234 case the program reports the stopped CTRL_CLK as loss of lock (exit
+       5, ``make bringup-runs``, Bring-up document, section Results in the model).
    * - R4
      - A pump current table keyed on the band code puts the crossover outside 2.5 to 5 MHz at fast and slow.
      - medium
      - One ICP code for every band; bandwidth defined as the open-loop unity-gain frequency.
-     - The model takes ICP from the logic's output at lock (code 1 in every run, bands 3 to 12) and Icp from the
-       transistor pump at the lock VCTRL. loop_bandwidth reads 3.15 MHz at fast with 225 MHz and 3.84 MHz at slow
-       with 234.375 MHz, inside 2.5 to 5 MHz. Icp follows VDD/R (83 uA at slow, 118 to 120 uA at fast), so Kvco's
-       500 MHz/V at slow does not carry the bandwidth past 5 MHz.
+     - The model takes ICP from the logic's output at lock (code 1 in every run, bands 2 to 13) and Icp from the
+       transistor pump at the lock VCTRL. loop_bandwidth reads 3.409 MHz at fast with 225 MHz to 4.093 MHz at fast
+       with 234.375 MHz, inside 2.5 to 5 MHz. Icp follows VDD/R (85 uA at slow, 122 uA at fast), so Kvco's
+       483 MHz/V at slow and 234.375 MHz does not carry the bandwidth past 5 MHz.
    * - R5
      - A 10% pump mismatch with a 250 ps overlap pulse uses the whole 25 ps static phase error.
      - medium
@@ -68,10 +72,11 @@ Plan review
      - The varactors load VCTRL beside C2, so C1/C2 falls and the phase margin drops below 55 deg.
      - medium
      - vco bench measures dQ/dVCTRL at both window ends; the MIM part of C2 is sized so that C2 is 0.67 pF in all.
-     - vco bench prints ``vctrl_load_ff``. The measured load is 0.19 to 0.44 pF over the window and the corners,
-       larger than planned, so the MIM part of C2 is 0.34 pF. The model carries the load measured at the lock point
-       (268 to 360 fF) beside the MIM C2 and the wire, 609 to 676 fF in all, and phase_margin reads 59.8 to 62.7
-       deg at every corner and both references. model_agreement reads 13.5, 18.4 and 9.1% at tt, slow and fast.
+     - vco bench prints ``vctrl_load_ff``. The first measured load was 0.19 to 0.44 pF over the window and the
+       corners, larger than planned, so the MIM part of C2 is 0.34 pF. The present varactors load VCTRL with 195
+       to 346 fF. The model carries the load measured at the lock point (236 to 280 fF) and the pump side's load
+       (246 to 253 fF) beside the MIM C2, 836 to 889 fF in all, and phase_margin reads 57.08 to 58.26 deg at
+       every corner and both references. model_agreement reads 14.4, 19.8 and 8.8% at tt, slow and fast.
    * - R7
      - The CPU budget left out the model stage of each loop run, so a corner would take 52 minutes.
      - medium
@@ -79,7 +84,7 @@ Plan review
        = 45 for the loop bench.
      - The 1.0 us transistor run took 544 CPU s on one machine and 2,590 s on another, where the bench ran past
        its time-out. Two shorter runs now stand in its place (see the review of the two-run loop bench below). The
-       CPU time of each run at every corner is recorded in the README's results.
+       CPU time of each run at every corner is recorded in the README, section Run times.
 
 Second review
 -------------
@@ -102,19 +107,21 @@ Second review
        half band steps of 80 to 93 mV measured at slow over the bands that cover 7.2 to 7.5 GHz. After acquisition
        and before LOCK the logic then moves one band toward VMID once, and the loop acquires again, so the lock
        point ends at most about 0.55 step from VMID at slow.
-     - vctrl_mon bench at every corner (thresholds +87 / -88 mV about VMID at slow, 6.6 fF and 1.5 pA on VCTRL at
-       tt). temperature_tracking rows at every corner and both references, 76 to 268 mV of margin. The logic
-       bench's count_tie and fifth_window_centring cases take the centring move. In the sign-off's model runs the
-       search left the lock point within the monitor's thresholds, so the move was not taken there.
+     - Thresholds +87.5 / -88.1 mV about VMID at slow (model bench's monitor runs). 6.6 fF and 1.5 pA on VCTRL at
+       tt (vctrl_mon bench at commit 08e7d5b, which the sign-off does not run). temperature_tracking rows at every
+       corner and both references, 127.8 to 219.4 mV of margin. The logic bench's count_tie and
+       fifth_window_centring cases take the centring move. In the sign-off's model runs the search left the lock
+       point within the monitor's thresholds, so the move was not taken there.
    * - S2
      - LOCK is asserted on a loop up to 0.8% off frequency, because an error below 1/128 grows less than one count
        over the 128-cycle qualification.
      - high
      - LOCK also needs a phase condition: every FB edge within a fixed short window around its REF edge throughout
        the 128 cycles. The logic's bench holds the loop 0.3% off and expects no LOCK.
-     - Built in the logic, with a 0.4 ns window on the pump pulses (one kit delay cell for each in synthesis).
-       Logic bench cases held 0.1, 0.3 and 0.5% off from pump enable never set LOCK, and the planted fault
-       ``tests/faults/fault_logic_phase_window.patch``, which drops the condition, fails those three cases.
+     - Built in the logic, with a window of one kit delay cell on each pump pulse (a 0.4 ns window in simulation
+       until U6). Logic bench cases held 0.1, 0.3 and 0.5% off from pump enable never set LOCK, and the planted
+       fault ``tests/faults/fault_logic_phase_window.patch``, which drops the condition, fails four cases in the
+       faults check: those three and held_0.05_slow_window.
    * - S3
      - The reference spur is taken from a pump of ideal gates and currents, which has no switch feedthrough, charge
        sharing, skew or leakage, so 15 mV of ripple on VCTRL (-37.5 dBc) would pass unseen.
@@ -122,9 +129,9 @@ Second review
      - The model takes the spur from the steady-state VCTRL ripple of the transistor PFD, pump and filter at the
        phase of zero net charge, with the varactor load connected: its component at the reference frequency times
        the measured Kvco.
-     - reference_spur rows at every corner and both references, -72.7 dBc (slow) to -83.5 dBc (fast), from the
-       ripple at the reference frequency of the transistor detector, pump and filter with a MIM stand-in for the
-       varactor load, at the skew of zero net charge, times the settled Kvco.
+     - reference_spur rows at every corner and both references, estimates of -69.42 dBc (slow, 234.375 MHz) to
+       -85.96 dBc (fast, 225 MHz), from the ripple at the reference frequency of the transistor detector, pump and
+       filter with a MIM stand-in for the varactor load, at the skew of zero net charge, times the settled Kvco.
    * - S4
      - The drawn divider is judged alone, while the loop keeps the schematic divider, so added wiring capacitance
        that starves the divider at 7.5 GHz and slow is never seen by the lock rows.
@@ -132,11 +139,11 @@ Second review
      - The layout script draws cml_div2 before either sign-off runs, and signoff/txpll.toml gives the divider its
        layout, so the vco, model and loop benches simulate the extracted divider at every corner. The estimated
        loads on the divider's outputs were taken out of the top level.
-     - Covered. In the clean-clone sign-off the extracted divider divides by exactly 2 up to 10.94 GHz at slow and
-       over the whole sweep to 12 GHz at tt and fast (div bench of signoff/cmldiv.toml), and the loop bench with the
-       extracted divider locks to 1.261, 5.909 and 1.309 ps at tt, slow and fast with 13.4, 18.3 and 9.1%
-       agreement. The first layout stopped at 8.69 GHz at slow, which this check found, and the divider was mended.
-       The bias reference fault now starves the extracted divider at slow, and the model bench catches it.
+     - Covered. The extracted divider divides by exactly 2 up to 9.625 GHz at slow and over the whole sweep to
+       12 GHz at tt and fast (div bench of ``signoff/cmldiv.toml``), and the loop bench with the extracted divider
+       locks to 2.251, 12.58 and 6.350 ps at tt, slow and fast with 14.4, 19.8 and 8.8% agreement. The first layout
+       stopped at 8.69 GHz at slow, which this check found, and the divider was mended. The bias reference fault
+       starves the extracted divider and fails divider_range in the divider's own sign-off (U4).
 
 Review of the revised plan
 --------------------------
@@ -161,8 +168,8 @@ the revised plan, the locked limits and the first-cut results found the cases be
      - The figure is signed: the VCTRL that the locked band needs at the far temperature, read from that band's
        tuning curve there without a clamp, less the nearer window edge. The drift run also reports a failing value
        if LOCK falls or the sticky flag sets.
-     - temperature_tracking rows at every corner and both references, 76.0 mV (fast, 225 MHz) to 267.5 mV (slow,
-       234.375 MHz). The model run then drifts the oscillator to the far curve and gives a failing value if LOCK
+     - temperature_tracking rows at every corner and both references, 127.8 mV (fast, 234.375 MHz) to 219.4 mV (tt,
+       225 MHz). The model run then drifts the oscillator to the far curve and gives a failing value if LOCK
        falls, the flag sets, the phase error leaves a quarter period or VCTRL leaves the window. A unit test with a
        drift beyond the reach reads -50 mV.
    * - T2
@@ -174,16 +181,17 @@ the revised plan, the locked limits and the first-cut results found the cases be
        number of tries.
      - 20-window time-out and two tries (LOCK_CFG 0x54). Logic bench cases held 0.1, 0.3 and 0.5% off from pump
        enable set the flag at the time-out, search again and end in CAL_FAIL after two tries. Held 0.1% off after
-       lock, the loop loses LOCK 63.4 windows after the hold begins, inside the bench's bound of 64 windows (62.5
+       lock, the loop loses LOCK 63.0 windows after the hold begins, inside the bench's bound of 64 windows (62.5
        windows of slip for two counts, rounded up, and one for the hold's place in its window) plus four control
        cycles of synchroniser latency. All pass.
    * - T3
      - The bring-up's failing case locks. The first-cut bank reaches 7.68 GHz at every corner, so a 240 MHz
        reference calibrates.
      - low
-     - The failing case uses 190 MHz (6.08 GHz, 4.9% below band 0 at slow).
+     - The failing case uses 190 MHz (6.08 GHz, 7.6% below band 0 at slow).
      - The logic bench's cal_fail_190 case ends in CAL_FAIL with the loop forced and LOCK low. The C bring-up's
-       failing run is not built yet and is listed in signoff/pending.
+       cal_fail_190 case ends in CAL_FAIL on band 0 with a count of 289 against 256 and exits with 3
+       (``make bringup-runs`` and ``tests/test_bringup.py``, typical include of commit 1b2f356).
    * - T4
      - A stopped oscillator does not stop FB. The CML divider then runs on its own at 4.04 to 4.47 GHz, so FB runs
        near 270 MHz, and a bench that only stops FB never shows the case.
@@ -215,44 +223,46 @@ through it.
    * - L1
      - The model_agreement row gets no figure from either run.
      - high
-     - None in this bench. The row compares the behavioural model, which is not built yet, with the transistors.
+     - None in this bench. The row compares the behavioural model with the transistors, and the model was not
+       built when the case was raised.
      - The loop bench runs the model over the same step from the same band and VCTRL, and prints agreement_pct, the
-       worse of its difference from the transistor run over ten cycles and from the settling run over 0.5 us: 13.5,
-       18.4 and 9.1% at tt, slow and fast.
+       worse of its difference from the transistor run over ten cycles and from the settling run over 0.8 us: 14.4,
+       19.8 and 8.8% at tt, slow and fast.
    * - L2
      - A loop with a fifth of the fitted gain, or a dead pump with a small frequency offset, still shrinks the error
        over ten cycles and passes a sign check alone.
      - medium
      - The settling run must follow the transistor run within 20% of the step over the ten cycles, or the bench
        gives no lock error.
-     - ``early_difference_pct`` in every loop run (5.1 to 5.8% at the three corners in the sign-off run named in
-       the README).
+     - ``early_difference_pct`` in every loop run (3.5 to 6.0% at the three corners).
    * - L3
      - The load and frequency are read while the varactor bias still drifts after start-up, so a linear drift in
        the VCTRL current enters the load figure.
      - medium
      - Up, down and up ramps weighted 1, -2 and 1 cancel a linear drift. The frequency drift of the varactor bias
        over the first 50 ns is not modelled and shows in ``early_difference_pct``.
-     - Unit test of the ramp figure with a drifting leak. The load reads 287 fF at tt with either weighting.
+     - Unit test of the ramp figure with a drifting leak. When the case was raised the load read 287 fF at tt with
+       either weighting. The loop bench now reads 239 fF at tt.
    * - L4
      - A sense source in series with the filter capacitor's stand-in alone would read that capacitor, not the
        varactors.
      - medium
      - No fault. The figure is the driver's current less the stand-in's, which is the varactors' current.
-     - The load at the lock point (287 fF at 0.64 V, tt) lies between the vco bench's 436 fF at 0.3 V and 236 fF
-       at 0.9 V.
+     - The load at the lock point (239 fF at 0.643 V, tt, loop bench) lies between the vco bench's 318 fF at 0.3 V
+       and 200 fF at 0.9 V.
    * - L5
      - Three corners of about 17 minutes each on a machine five times slower would exceed one 30-minute time-out.
      - medium
      - The time-out holds for each corner's run on its own, and the corners run side by side. The loop bench sets
-       minutes = 45.
-     - The CPU time of each run and the wall time of the whole sign-off are recorded in the README's results.
+       minutes = 90.
+     - The CPU time of each run and the wall time of the whole sign-off are recorded in the README, section Run
+       times.
    * - L6
      - The power figure leaves out the logic, about 1 mW.
      - low
-     - None yet. The logic's power comes from its flow, which is not built, and the README says that the figure
-       leaves it out.
-     - Listed under flow in signoff/pending.
+     - The flow estimates the logic's power, and the README gives it beside the power row, which covers the analog
+       blocks alone.
+     - The flow bench's vectorless estimate is 2.34 mW at tt, beside the power row's 16.11 mW (18.5 mW in all).
    * - L7
      - A lock error taken over missing FB edges could read as 0.
      - low
@@ -264,8 +274,8 @@ through it.
      - high
      - The model's division is the count that the transistor run measures in each FB period.
      - The planted fault ``tests/faults/fault_divider_tap.patch`` (FB divided by 16), which the sign-off's faults
-       check must see fail the lock rows. In a faults-only run at tt the settling run read 1,096 ps and left the
-       transistor run by 44% of the step, and no lock figure was given.
+       check must see fail the lock rows. In the faults check the transistor run counted 16 oscillator cycles in
+       every FB period, the settling run divided by 16 with it, and lock_typical read 1,075.9 ps and failed.
 
 
 Review of the built loop, logic, model and divider
@@ -273,7 +283,7 @@ Review of the built loop, logic, model and divider
 
 The built design was read as a whole (cells, benches, model deck and its include, logic, limits and open items),
 with runs at references and corners that no row uses, and then read again for faults between the analog blocks
-and the logic. Figures below name their runs. Those marked "pending" are still open in signoff/pending.
+and the logic. An item still open is named as it stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -293,8 +303,7 @@ and the logic. Figures below name their runs. Those marked "pending" are still o
        capacitor. Bandwidth, margin and the noise budget use the long-pulse current times the measured slope at
        the lock point.
      - detector_gain at every corner: gain_ratio 1.106 to 1.157 (tt), 1.069 to 1.106 (slow), 1.074 to 1.209
-       (fast), pump bench. The loop bench reads 1.186, 1.135 and 1.190 at the lock point (clean-clone sign-off of
-       commit be05890). Unit tests of the slope
+       (fast), pump bench. The loop bench reads 1.186, 1.135 and 1.190 at the lock point. Unit tests of the slope
        measurement on an ideal pump and on a garbled table.
    * - U2
      - The steep region hid the zero-skew charge under mismatch. On a linear slope the same spread would read
@@ -303,8 +312,8 @@ and the logic. Figures below name their runs. Those marked "pending" are still o
      - Matched switch edges and the held dummy node of U1, then longer steering switches and switch-path PMOS, a
        larger buffer pair and levelled buffer offset for the zero-skew charge under mismatch.
      - static_phase_error_corners 1.8, 15.5 and 1.8 ps (tt, slow, fast). The 30 mismatch samples at tt read 1.40
-       to 16.00 ps (clean-clone sign-off of commit be05890). Up and down currents from 0.5 and 1.2 ns pulses
-       match within 3.92% (slow).
+       to 16.00 ps. The up and down currents on the flat tops of 1.2 ns pulses match within 3.92% (slow, pump
+       bench's mismatch_pct).
    * - U3
      - Bank switches, buffer input gates, varactor and pair gates of the oscillator reached 1.69 to 1.91 V of
        gate-oxide voltage against 1.65 V.
@@ -318,7 +327,10 @@ and the logic. Figures below name their runs. Those marked "pending" are still o
        model runs.
      - medium
      - The fault moves to the divider's own sign-off, whose div bench is biased by the bias block.
-     - fault_pump_reference fails divider_range (fmax 7.875 GHz at slow, extracted, against 8.8).
+     - fault_pump_reference fails divider_range in the faults check of ``signoff/cmldiv.toml`` (extracted
+       divider). At slow the faulted divider divided nowhere on the sweep and printed no fmax_ghz, so the row got no
+       value there. At tt it printed 8.4375 GHz, which fails the 8.8 GHz row, and at fast 10.375 GHz, which meets
+       it.
    * - U5
      - UP and DN were inner nets of txpll_pump, so the logic's phase check had nothing to read.
      - high
@@ -332,14 +344,15 @@ and the logic. Figures below name their runs. Those marked "pending" are still o
      - WINDOW_PS is a parameter of the phase check, set from the kit's Liberty at each corner (tt 345 to 423,
        slow 538 to 664, fast 240 to 291 ps). Lock qualification grew to 9 windows (288 control cycles).
      - Logic bench cases held_0.05_slow_window (no LOCK with 664 ps) and lock_fast_window (LOCK at 13.83 us with
-       240 ps) pass. Model lock_us 13.53 and 12.99 us at slow, 13.82 and 13.26 us at fast (225 and 234.375 MHz).
+       240 ps) pass. Model lock_us 13.82 and 13.26 us at tt, 14.95 and 12.99 us at slow, 13.53 and 12.99 us at
+       fast (225 and 234.375 MHz).
    * - U7
      - Codes 0 and 3 of ICP could leave the bandwidth row while every row ran code 1.
      - medium
      - The model bench prints bw_codeN_mhz and pm_codeN_deg for every code at its corner and reference, and the
        register map says which codes keep the rows.
-     - ICP table in the register map, from the model bench at each corner (clean-clone sign-off of commit
-       be05890): codes 0 and 1 keep both rows at every corner and reference (2.67 to 4.09 MHz, at least 55.7 deg).
+     - ICP table in the register map, from the model bench at each corner: codes 0 and 1 keep both rows at every
+       corner and reference (2.67 to 4.09 MHz, at least 55.7 deg).
        Code 2 reads 54.7 deg at slow and 234.375 MHz, and code 3 misses a row at four of the six (up to 5.78 MHz,
        down to 52.3 deg). The register map says so.
    * - U8
