@@ -157,7 +157,9 @@ Divider too slow on its layout
    poly head on each gate finger instead of a shared poly bar, 0.2 um tracks, the Metal4 tracks between the latches
    moved over the data rows, tracks cut to their vias) brought the load to 15.7 fF and fmax to 9.06 GHz, only 3%
    of margin. The cross pairs only need enough gain to hold the state, so they are now 10 um (4 fingers of
-   2.5 um), and the extracted divider reaches 10.94 GHz at slow.
+   2.5 um), and the extracted divider then reached 10.94 GHz at slow (commit 3108d5b). With the AC-coupled buffer
+   and the bench's present 0.6 V drive it reaches 9.625 GHz at slow (div bench in the clean-clone ``.ci/run`` of
+   commit be05890).
 
 Hold lost with a small cross pair
    An 8 um cross pair was faster still, but the held state decayed and the schematic divider stopped below
@@ -181,7 +183,8 @@ Lower edge at the fast and hot crossing
    lowest frequency there (7.002 GHz), and at ss with bcs passives from 5.375 GHz. The latch's hold gain at rest is
    near one (0.93 at fast_hot), so the divider works about its self-resonance and its lower edge follows the clock
    drive, which the bench set to 0.6 V when the buffer was AC-coupled. With 1.0 V, the least tank swing at that
-   corner, it divides from 4.25 GHz. This is open, and stands as a finding in ``doc/crossings.rst``.
+   corner, it divides from 4.25 GHz. This is open, and stands as a finding in the Crossing corners document,
+   section Findings.
 
 Layout
 ------
@@ -252,7 +255,7 @@ Zero-skew charge under mismatch
 
 Larger switches steepened the detector
    Switches of 16/0.26 um cut their share of the charge by half, but gain_ratio rose to 1.48 at tt and 0.3 V
-   (pump bench, hand run). 12/0.2 um gave 1.28. The switches stay 8 um wide.
+   (a single pump bench run at tt with those switches). 12/0.2 um gave 1.28. The switches stay 8 um wide.
 
 Smaller up source or sink cascode
    Halving the sink cascode (64/0.5 um) or the PMOS mirror (160/2 um) cut the node capacitance that the switches
@@ -337,8 +340,8 @@ Long down pulse read 10% low in the model's pump runs
    transistors' zero-charge skew. In those runs the 1.2 ns early FB edge followed the 0.5 ns late one, and with
    FB high for half a period it had been low for only 0.43 ns, too short for the detector's FB half to
    precharge. DN then rose 134 ps after FBCK instead of 76 ps. FB now stays high for a quarter period, which
-   leaves it low for at least 1.5 ns, and the down current reads 101.4 uA at VMID (hand run of the model's pump
-   table at tt, schematic).
+   leaves it low for at least 1.5 ns, and the down current reads 101.4 uA at VMID (a single run of the model
+   bench's pump table, ``blocks.pump_table``, at tt, schematic).
 
 Small-step overshoot mixed with the tail of the large step
    The model's 5 ps step from its own lock read 73.7% overshoot at tt against 18.0% from the loop's equations,
@@ -455,7 +458,8 @@ Density rules in the block's DRC
    every 800 um window of the chip. The block is 305 um square and sits inside the chip, whose own fill and density
    check decide these rules, so the flow runs the same deck with its density switch off (``densityRules=false``),
    as the kit's own DRC script does with ``--no_density``. Every other rule of the deck still runs. The kit's full
-   deck (``run_drc.py --no_density``, run once by hand outside the bench, 450 CPU s) found no violation either.
+   deck (a single run of ``run_drc.py --no_density`` on the routed layout outside the bench, 450 CPU s) found no
+   violation either.
 
 Register names in the constraints
    The first SDC named the divider registers by the names that yosys gave them (``ctrl_clk$_DFF_PN0_``), which a
@@ -529,8 +533,10 @@ VCTRL still off VMID at the end of the wait
    2.45 us at slow_cold, against the wait of 0.956 us (``signoff sim signoff/txpll.toml startup --corner C``, and
    signoff/crossings.toml for slow_cold, schematic with the extracted divider). The VMID string is now four
    3.75 kohm units (80 uA), and a transmission gate in lpf holds C1 on VMID while FORCE is high, so C1 no longer
-   charges through the filter resistor. VCTRL now comes within 5 mV of VMID 180 ns after EN at fast, 216 ns at tt,
-   275 ns at slow and 298 ns at slow_cold (the start-up bench's VCTRL runs alone, from either rail).
+   charges through the filter resistor. VCTRL now comes within 5 mV of VMID from 0 V and from vdd 187 and 167 ns
+   after EN at fast, 222 and 218 ns at tt, 277 and 276 ns at slow and 293 and 301 ns at slow_cold (schematic). The
+   tt figures come from the whole start-up bench at commit 979aab0 with the extracted divider, and the others from
+   the bench's two VCTRL runs alone (``pump_run`` of ``model/startup.py``) on the cells of commit 1b2f356.
 
 Planted faults
 --------------
@@ -543,9 +549,14 @@ Bias reference fault hidden by the oscillator gain
    not caught. At slow its divider gave the first FB edge only after 12.5 ns, and the bench then stopped with an
    error, so a settled point that shows no FB edge now runs once more at twice the length, and a divider that gives
    no FB at all leaves the model bench without figures, so its rows fail. With the extracted divider's wiring the
-   starved divider at slow gives no FB within 25 ns at either reference, so loop_bandwidth gets no figure there and
-   the fault is caught (faults check of the clean-clone sign-off). A second fault, the pump's reference device drawn
-   two units wide, halves Icp alone, reads 1.92 to 2.32 MHz and is caught.
+   starved divider at slow gave no FB within 25 ns at either reference, so loop_bandwidth got no figure there and
+   the model bench caught the fault, at the price of six model runs. The fault now runs in the divider's own
+   sign-off (``signoff/cmldiv.toml``), whose div bench is biased by the bias block. In the faults check of the
+   clean-clone ``.ci/run`` of commit be05890 the faulted divider divided nowhere on the sweep at slow and printed
+   no fmax_ghz, reached only 8.4375 GHz at tt against the 8.8 GHz of divider_range, and 10.375 GHz at fast, so the
+   row failed. A second fault, the pump's reference device drawn two units wide, halves Icp alone. In the same
+   faults check loop_bandwidth read 2.07 to 2.502 MHz, five of the six values outside the row, and the fault was
+   caught.
 
 Measurements
 ------------
@@ -585,9 +596,9 @@ Reference sweep
 
 Slope scan out of order at fast
    Three references at fast (226.875, 230.0 and 231.875 MHz) stopped in the slope measurement at the lock point
-   with "the net charge does not grow as FB comes later" (``make reference-sweep``, model on schematic blocks
-   with the extracted divider). The pump table's zero-charge skew missed by 0.62 to 0.84 ps, so the second scan's
-   skews fell within 0.8 ps of the first's, and at the scans' 10 ps time step two cycles read in the wrong order:
-   -0.629 fC at -4.35 ps against -0.810 fC at -3.82 ps (226.875 MHz, 0.6252 V). At a 2 ps step the same skews
-   rise from -0.779 to -0.676 fC. The measurement in ``blocks.lock_gain`` is not changed yet, so the three
-   references stand as failures of the sweep.
+   with "the net charge does not grow as FB comes later" (``make reference-sweep`` on commit 282517c, model on
+   schematic blocks with the extracted divider). The pump table's zero-charge skew missed by 0.62 to 0.84 ps, so
+   the second scan's skews fell within 0.8 ps of the first's, and at the scans' 10 ps time step two cycles read in
+   the wrong order: -0.629 fC at -4.35 ps against -0.810 fC at -3.82 ps (226.875 MHz, 0.6252 V). At a 2 ps step
+   the same skews rise from -0.779 to -0.676 fC. The scans near zero skew now run at 2 ps steps (``SCAN_STEP`` in
+   ``model/blocks.py``, commit 8a3b50f), and in the sweep on commit 9a8641b all three references lock.
