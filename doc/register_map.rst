@@ -330,7 +330,9 @@ Start-up and lock detection
 After reset, or after ENABLE or RESTART, the logic raises EN and waits 112 control cycles (0.96 us at
 234.375 MHz, 1.0 us at 225 MHz) for the bias, oscillator and dividers. The start-up bench found the oscillator and
 dividers ready within about 0.22 us of EN at slow and at slow and cold (schematic, ``make startup CORNER=slow``
-and ``CORNER=slow_cold``). VCTRL takes longer to reach VMID, as the datasheet's known limitations describe.
+and ``CORNER=slow_cold``). While FORCE is high, VCTRL comes within 5 mV of VMID within 301 ns of EN at slow and
+cold, also well inside the wait (the start-up bench's two VCTRL runs alone, ``pump_run`` of ``model/startup.py``, on
+the cells of commit 1b2f356, schematic).
 
 The band search is binary, MSB first, with VCTRL at VMID and the pump off. Each trial counts FB/2 over 256 control
 cycles after 16 cycles of settling. Both neighbours of the result are counted (band 0 in a fifth window when every
@@ -430,7 +432,8 @@ held at VMID and the oscillator runs in the band of BAND[7:4].
 
 1. Read BAND[7:4] and COUNT. Band 0 with a count above 256 means that the reference is below the lowest band, and
    band 15 with a count below 256 means that it is above the highest. A 190 MHz reference, for example, ends in
-   band 0 with a count of 285 (exit 3 of the program, typical model).
+   band 0 with a count of 289 (exit 3 of the program, case cal_fail_190 of ``make bringup-runs`` in the typical
+   model of commit 1b2f356).
 2. Check the reference. A reference within 225 to 234.375 MHz must calibrate at every corner, so correct one
    outside that range first.
 3. Restart with CTRL = 0x19, which clears CAL_FAIL, and poll STATUS again as in step 6.
