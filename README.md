@@ -16,10 +16,10 @@ bias, UP and DN buffers and the VCTRL monitor (`txpll_pump`). The control logic 
 each corner, is the ngspice deck `model/txpll_model.sp`, and `bringup/` holds a C++ host program that brings the IP
 up through its registers inside that model.
 
-The user documents are `doc/datasheet.rst` (ports, operating conditions, every row at every corner) and
-`doc/register_map.rst` (registers, bring-up sequence, ICP codes). `doc/bringup.rst` describes the bring-up program,
-`doc/crossings.rst` the runs at corners that cross the specification's, and `doc/reference_sweep.rst` the model
-over 16 references.
+The user documents in `doc/` are the txpll datasheet (ports, operating conditions, every row at every corner) and
+the txpll register map (registers, bring-up sequence, ICP codes). The Bring-up document describes the bring-up
+program, the Crossing corners document the runs at corners that cross the specification's, and the Reference sweep
+document the model over 16 references.
 
 ```
 REF ─ ref_buf ─┬──────────────── pfd ── cp ──┬── VCTRL ── vco_core ═ coil (tank) ─ vco_buf ═╤═ CKP/CKN
@@ -45,8 +45,8 @@ row names its bench and
 whether its figure comes from the schematic or from the behavioural model fitted to the schematic blocks. The
 divider cml_div2 is the one drawn block, and every bench of `signoff/txpll.toml` simulates its extracted layout
 (capacitance only) beside the schematics of the other blocks, so "schematic" below means the schematic with the
-extracted divider. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. `doc/datasheet.rst`
-gives every row with its limit and run in one table.
+extracted divider. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section
+Results, gives every row with its limit and run in one table.
 
 ### Transistor benches (schematic, extracted divider)
 
@@ -63,7 +63,7 @@ gives every row with its limit and run in one table.
 | static_phase_error_corners, spe_ps (ps) | at most 25 | 1.81 | 15.54 | 1.79 | pump |
 | static_phase_error, worst of 30 mismatch samples (ps) | at most 25 | 16.00 (sample 27; next 8.28) | | | pump |
 | PFD overlap pulse (ps) | plan: at most 250 at slow | 166 | 231 | 122 | pump |
-| Up and down current mismatch, 0.5 and 1.2 ns pulses (%) | plan: 4 | 2.01 | 3.92 | 1.94 | pump |
+| Up and down current mismatch on the flat tops of 1.2 ns pulses, worst of 0.3 V, VMID and VDD - 0.3 V (%) | plan: 4 | 2.01 | 3.92 | 1.94 | pump |
 | lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 2.251 | 12.58 | 6.350 | loop, settling run |
 | model_agreement, phase-step response (% of the step) | at most 20 | 14.4 | 19.8 | 8.8 | loop, model against both runs |
 | power, supply power over the ten cycles (mW) | at most 36 at tt | 16.11 | 12.55 | 20.30 | loop, transistor run |
@@ -102,11 +102,11 @@ gain_ratio row below), with the pump side's and varactors' load in C2.
 | C2 in total, with the varactors' and pump side's load (fF) | | 870 | 842 | 886 | 889 | 858 | 836 |
 | Phase window of the corner's Liberty, shortest to longest (ps) | | 345 to 423 | | 538 to 664 | | 240 to 291 | |
 
-The bandwidth and margin of every ICP code are in `doc/register_map.rst`: codes 0 and 1 keep both rows at every
-corner and reference, code 2 leaves the margin row at slow and 234.375 MHz (54.69 deg), and code 3 keeps both
-only at tt and fast at 225 MHz. The lock times use the corner's phase window. With the fast window the logic
-bench's lock_fast_window case locks in 13.83 us at 225 MHz, as lock_225 does with the typical one, and with the
-slow window the held_0.05_slow_window case never sets LOCK.
+The bandwidth and margin of every ICP code are in the register map, section ICP codes: codes 0 and 1 keep both rows
+at every corner and reference, code 2 leaves the margin row at slow and 234.375 MHz (54.69 deg), and code 3 keeps
+both only at tt and fast at 225 MHz. The lock times use the corner's phase window. With the fast window the logic
+bench's lock_fast_window case locks in 13.83 us at 225 MHz, as lock_225 does with the typical one, and with the slow
+window the held_0.05_slow_window case never sets LOCK.
 
 ### Control logic
 
@@ -149,15 +149,16 @@ them; the others are wall times from the run folders.
 The faults check then reruns the model bench for the pump-mirror fault, the logic bench for the phase-window fault
 and the loop bench at tt for the divider-tap fault. The spec check took 1,934 s and the faults check 1,396 s of wall
 time. CI stays longer than the 30 minutes aimed at, and its CPU total is about three times the 6,000 s aimed at.
-This stands in `signoff/pending` as ci_time, with the attempts in `doc/attempts.rst`. Every run stays within its
-time-out on a machine five times slower: 80 minutes for a vco run, 60 for the logic bench, 100 for a model run, 90
-for a loop run and 90 for the flow. The vco, model and loop time-outs were raised from 60, 75 and 75 minutes after
-this run, in which the model run at tt and 234.375 MHz took 931 CPU s.
+This stands in `signoff/pending` as ci_time, with the attempts in the Attempts on open items document, section CI
+time. Every run stays within its time-out on a machine five times slower: 80 minutes for a vco run, 60 for the logic
+bench, 100 for a model run, 90 for a loop run and 90 for the flow. The vco, model and loop time-outs were raised
+from 60, 75 and 75 minutes after this run, in which the model run at tt and 234.375 MHz took 931 CPU s.
 
 ## The loop bench
 
-The whole transistor loop for 1.0 us took 544 CPU s on one machine and 1,349 to 1,445 s on this one, so a machine
-five times slower would run past 30 minutes a corner. The loop bench therefore runs two runs in its place, as the
+The whole transistor loop for 1.0 us took 1,349 to 1,445 CPU s on this machine, in the loop bench's runs before
+commit 3bc3e95 replaced that run, and 544 CPU s at tt in another machine's run of the same deck. A machine five
+times slower would run past 30 minutes a corner. The loop bench therefore runs two runs in its place, as the
 specification allows, and both must agree before the lock rows get a figure.
 
 1. Block runs on transistors at the corner find the band nearest 32 times the reference at VMID, its frequency at
@@ -173,8 +174,9 @@ specification allows, and both must agree before the lock rows get a figure.
    dummy buffer, filter, bias, UP and DN buffers and VCTRL monitor on transistors. The model's phase is a state,
    its tuning curve is the parabola through the band's three points moved through the start point, and its load,
    FB edge and division are those measured at that corner. It runs the transistor run's own step for 0.8 us at 200
-   steps a reference cycle. With the linear detector the step overshoots by about 100 ps and is inside ±25 ps
-   after about 0.35 us at tt, and the lock error is the largest |REF - FB| over the last 50 reference cycles.
+   steps a reference cycle. At tt the step overshoots by 96 ps and stays inside ±25 ps after about 0.31 us
+   (the settling run's `settle_phase.txt` at tt in the clean-clone `.ci/run` of commit be05890). The lock error is
+   the largest |REF - FB| over the last 50 reference cycles.
 5. The behavioural model runs the same step from the same band and VCTRL, with the pump's up and down currents and
    its slope at the lock point taken from transistor pump runs at this corner. Its largest difference from the
    transistor run over ten cycles and from the settling run over 0.8 us, as a share of the step, is agreement_pct.
@@ -194,12 +196,12 @@ The model (`model/txpll_model.sp`) is a plain ngspice deck. The oscillator and d
 about VMID scaled to each band, the varactors' load, the division and the divider delay. The detector and pump
 (`model/txpll_pump.sp`) are a pair of XSPICE flip-flops whose reset gives the measured overlap pulse, and a pair of
 switched current tables over the control window for each ICP code (code 1 is measured, and the other codes scale it
-by the register's ratios), with a small charge packet at each pump edge fitted so that the model's slope at the
-lock point matches the transistors' (the loop bench prints the share, 0.97 to 1.03). The filter, the capacitance
-that the idle pump, cp_amp and vctrl_mon put on VCTRL (180 to 200 fF, measured at the corner), the force switch to
-VMID, the VCTRL monitor's thresholds and the logic (through d_cosim with Verilator, with the phase window of the
-corner) complete the loop. The model's pump gives no current beyond the window over which it was measured, so a
-lock point outside the window fails in the model.
+by the register's ratios), with a small charge packet at each pump edge fitted so that the model's slope at the lock
+point matches the transistors' (the loop bench prints the share, 0.97 to 1.03). The filter, the capacitance that the
+idle pump, cp_amp and vctrl_mon put on VCTRL (measured at the corner, 246 to 253 fF in the model runs of the
+clean-clone `.ci/run` of commit be05890), the force switch to VMID, the VCTRL monitor's thresholds and the logic
+(through d_cosim with Verilator, with the phase window of the corner) complete the loop. The model's pump gives no
+current beyond the window over which it was measured, so a lock point outside the window fails in the model.
 
 The model bench measures at its corner and reference, on transistors: the band frequencies that the search visits,
 the chosen band's tuning curve after the oscillator has settled, the varactors' load, the pump currents and the
@@ -231,8 +233,8 @@ count from a free-running Gray-coded counter through a two-stage synchroniser, a
 32 control cycles within ±1 in which no UPO or DNO pulse was longer than the phase window. Before LOCK it moves the
 band one code toward VMID once if vctrl_mon flags VCTRL beyond its thresholds. A move of two counts from the value at
 lock, or no LOCK within the time-out after pump enable or a centring move, sets the sticky flag, and with AUTO_RECAL
-starts a new search. After the set number of failed tries CAL_FAIL is raised. The registers are in
-`doc/register_map.rst`.
+starts a new search. After the set number of failed tries CAL_FAIL is raised. The registers are in the register
+map.
 
 The phase window is one kit delay cell (sg13g2_dlygate4sd3_1) on each of UPO and DNO in synthesis, and the
 parameter WINDOW_PS of `rtl/txpll_phase_check.sv` in simulation. The model bench uses the window of its corner, read
@@ -260,13 +262,14 @@ unknown after reset.
 ## Logic flow
 
 `flow/run.sh` runs the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) on txpll_ctrl with
-`flow/constraint.sdc`: REFCK/2 at the top of the reference range (117.2 MHz, 8.533 ns), the register bus on the
-host's clock, which is CTRL_CLK, and a 5% derate on cells and nets. It sets CORNERS = slow fast with their Liberty,
-a hold margin, a clock-tree cluster size of 8 and the tracks on the cells' grid. The bench flow (`flow/bench.py`)
-runs it, checks the routed layout with the platform's KLayout DRC deck, and reads the router's and DRC's
-violations and the setup and hold slack at each corner from the flow's own reports; a report section that is
-missing or cannot be read fails the bench. `make flow` runs it, and `make flow-plot` draws
-`doc/plots/txpll_ctrl_layout.png`.
+`flow/constraint.sdc`: REFCK/2 at the top of the reference range (117.2 MHz, 8.533 ns) and the register bus on the
+host's clock, which is CTRL_CLK. It sets CORNERS = slow fast with their Liberty, a hold margin, a clock-tree cluster
+size of 8 and the tracks on the cells' grid. The bench flow (`flow/bench.py`) runs it, checks the routed layout with
+the platform's KLayout DRC deck, and reads the router's and DRC's violations from the flow's logs and reports. It
+then times the final layout again at the slow and at the fast corner with `flow/timing.tcl`, which loads that
+corner's Liberty and the final parasitics and derates cells and nets by 5%, and reads the setup and hold slack from
+that run. A report section that is missing or cannot be read fails the bench. `make flow` runs it, and
+`make flow-plot` draws `doc/plots/txpll_ctrl_layout.png`.
 
 | Figure | Value |
 |---|---|
@@ -285,7 +288,8 @@ the analog blocks alone, and the logic's 2.34 mW adds to it.
 
 `make bringup` builds the C++ host program `bringup/txpll_bringup` and the models it loads, and
 `make bringup-runs` runs its cases in the typical model. It writes the registers in the order of the register map,
-polls STATUS on CTRL_CLK and prints the band, the count and the time to LOCK (`doc/bringup.rst`):
+polls STATUS on CTRL_CLK and prints the band, the count and the time to LOCK (Bring-up document, section Results
+in the model):
 
 | Case (typical include) | Result | Exit |
 |---|---|---|
@@ -323,12 +327,12 @@ VCTRL runs alone (`pump_run` of `model/startup.py`) on the cells of commit 1b2f3
 
 ## Crossings and the reference sweep
 
-`make crossings` runs the vco, div, pump and vctrl_mon benches at four corners that cross the specification's:
-slow and cold, fast and hot at low supply, and slow devices with bcs passives and fast devices with wcs passives.
-Every row that these benches print is met at every crossing corner (`doc/crossings.rst`). The thinnest is the
-divider's lower edge at fast and hot with the bench's 0.6 V drive. The pump's static phase error there reads
-12.82 ps on the current pump (pump runs of commit 1b2f356), and its up and down currents differ by 4.39% against the
-plan's 4%.
+`make crossings` runs the vco, div, pump and vctrl_mon benches at four corners that cross the specification's: slow
+and cold, fast and hot at low supply, and slow devices with bcs passives and fast devices with wcs passives. Every
+row that these benches print is met at every crossing corner (Crossing corners document, section Results). The
+thinnest is the divider's lower edge at fast and hot with the bench's 0.6 V drive. The pump's static phase error
+there reads 12.82 ps on the current pump (pump runs of commit 1b2f356), and its up and down currents differ by 4.39%
+against the plan's 4%.
 
 `make reference-sweep` runs the model over 16 references from 225 to 234.375 MHz at every corner. All 48 lock with
 VCTRL inside the window, from 0.493 to 0.714 V, and keep a positive temperature-tracking margin, the least
@@ -388,14 +392,15 @@ Every gate-oxide voltage is within 1.65 V, and every Vds within the breakdown. T
 
 ## Known weaknesses
 
-- The up and down currents from 0.5 and 1.2 ns pulses differ by 3.92% at slow, near the 4% planned, and by 4.39%
-  at the fast and hot crossing, both at the top of the control window. At tt and fast they match within 2.1%.
+- The up and down currents on the flat tops of 1.2 ns pulses differ by 3.92% at slow, near the 4% planned, and by
+  4.39% at the fast and hot crossing, both at the top of the control window. At tt and fast they match within 2.1%.
 - Kvco varies from 348 to 471 MHz/V over the corners (347 to 441 at the crossing corners), because nothing
   regulates the tank's amplitude.
 - model_agreement is met by a thin margin at slow (19.8% against 20%).
 - The pair's drain reaches 1.99 V against the bulk at fast, above the model cards' 1.6 V junction limit.
-- The tail current's noise, through the oscillator's pushing, is the largest single term of the jitter estimate.
-  Filtering the tail gate would cut it.
+- At 234.375 MHz the tail current's noise, through the oscillator's pushing, is the largest single term of the
+  jitter estimate (316 fs against the pump current's 191 fs). At 225 MHz the pump current's 184 fs leads the
+  tail's 161 fs (model bench at tt, its "Parts:" line). Filtering the tail gate would cut the tail's share.
 - At the fast and hot crossing the div bench, driven at 0.6 V, divides only from 7.0 GHz, against the lowest
   band's 7.002 GHz there. At the tank's own swing it divides from 4.25 GHz. The VCTRL monitor's hysteresis falls to
   1.7 mV there.
