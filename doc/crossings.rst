@@ -111,6 +111,14 @@ Every figure below comes from ``make crossings``, whose run at each corner is
 they were when these runs were made, so run ``make crossings BENCHES=pump`` again after a change to pfd, cp or
 cp_amp.
 
+The vco, div and vctrl_mon figures come from ``make crossings`` at commit 69791f8. They were made before commit
+122ef60 changed the bias block's VMID string from four 15 kohm units (20 uA) to four 3.75 kohm units (80 uA). The
+string sets VMID alone and feeds none of the bias outputs. The vco and div benches leave VMID unloaded and supply
+the bias block apart from the currents that they measure, and the vctrl_mon bench contains no bias block, so the
+change moves no current that these benches use. No other cell of these benches has changed since. At the
+specification's corners the vco figures moved by at most 0.5% and the div figures not at all between the
+clean-clone ``.ci/run`` of commit a3fdcc8, before the change, and that of commit be05890.
+
 vco (schematic, extracted divider)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -262,7 +270,7 @@ pump (schematic)
      - 109.0, 110.0
      - 112.5, 111.4
      - 95.9, 95.4
-   * - mismatch_pct, long pulses (%)
+   * - mismatch_pct, flat tops of 1.2 ns pulses, worst of the three points (%)
      - plan: 4
      - 1.41
      - 4.39
@@ -348,21 +356,22 @@ Findings
 
 Every row is met at every crossing corner. The following margins are thin, or miss a plan target that no row holds.
 
-- The pump's up and down currents from the 0.5 and 1.2 ns pulses differ by 4.39% at fast_hot (105.9 against
+- The pump's up and down currents on the flat tops of 1.2 ns pulses differ by 4.39% at fast_hot (105.9 against
   110.6 uA at vdd - 0.3 V), against the plan's 4%. No row holds it, and the static phase error there is 12.82 ps.
   Before the switches and buffer were enlarged, the static phase error at fast_hot was 24.82 ps.
 - The div bench's lowest division at fast_hot is 7.0 GHz (6.9375 GHz fails), while the oscillator's lowest
   frequency there is 7.002 GHz (band 0 at 0.3 V), so on the bench's 0.6 V drive there is no margin. At ss_bcs the
   bench divides down to 5.375 GHz against the oscillator's 7.085 GHz. Below the edge the latches rest balanced and
   the output stays within a few millivolts. The divider only divides about its self-resonance there, because its
-  latches have little hold gain: in an operating point of the schematic divider in the div deck (a hand run), the
-  gain of a cross pair into its loads at rest is 0.93 at fast_hot and 1.02 at ss_bcs, against 1.04 at tt and 1.07
-  at slow_cold. The bcs loads are 10% lower, and the hot or slow devices have less gm. Its lower edge therefore
-  moves with the clock drive. With 1.0 V differential drive, the oscillator's least tank swing at fast_hot, the
-  bench divides from 4.25 to 12 GHz (``signoff sim signoff/crossings.toml div --corner fast_hot --at swing=1.0``,
-  extracted divider). The same holds at the specification's slow corner, where the div bench divides from 5.19 to
-  9.625 GHz (``signoff sim signoff/cmldiv.toml div --corner slow``, extracted divider, rest-point gain 0.92). The
-  lower edge is not a row, and the band search only runs the oscillator at VMID.
+  latches have little hold gain: in an operating-point run of the schematic divider in the div deck at each corner
+  named, outside ``make crossings``, the gain of a cross pair into its loads at rest is 0.93 at fast_hot and 1.02
+  at ss_bcs, against 1.04 at tt and 1.07 at slow_cold. The bcs loads are 10% lower, and the hot or slow devices
+  have less gm. Its lower edge therefore moves with the clock drive. With 1.0 V differential drive, the
+  oscillator's least tank swing at fast_hot, the bench divides from 4.25 to 12 GHz
+  (``signoff sim signoff/crossings.toml div --corner fast_hot --at swing=1.0``, extracted divider). The same holds
+  at the specification's slow corner, where the div bench divides from 5.19 to 9.625 GHz
+  (``signoff sim signoff/cmldiv.toml div --corner slow``, extracted divider, rest-point gain 0.92). The lower edge
+  is not a row, and the band search only runs the oscillator at VMID.
 - Kvco of the band nearest 7.35 GHz spans 347 MHz/V (ss_bcs) to 441 MHz/V (ff_wcs), outside the plan's 370 to
   420, because the gain follows the tank swing and the passives' corner moves the band that is nearest 7.35 GHz.
 - The lowest band reaches 7.002 GHz at fast_hot and 7.085 GHz at ss_bcs, 0.2 and 0.12 GHz below range_low's

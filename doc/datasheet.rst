@@ -552,9 +552,9 @@ Known limitations
   drain-source voltage under the 2.0 V breakdown. The lifetime under this stress has not been assessed.
 - The oscillator gain at VMID is 471.3 MHz/V at slow and 347.8 MHz/V at fast against the 370 to 420 MHz/V planned,
   because nothing regulates the tank amplitude. The loop bandwidth moves with it.
-- The up and down currents taken from the charge of 0.5 and 1.2 ns pulses differ by 3.92% at slow and by 4.39% at
-  the fast and hot crossing corner, both at the top of the control window, against 4% planned. At tt and fast they
-  match within 2.1%.
+- The up and down currents on the flat tops of 1.2 ns pulses, the worst of the three control points, differ by
+  3.92% at slow and by 4.39% at the fast and hot crossing corner, both at the top of the control window, against
+  4% planned. At tt and fast they match within 2.1%.
 - After a 5 ps step from its own lock, the behavioural model overshoots by 1 to 8 points more than the loop's
   continuous equations at the printed bandwidth and margin (26.5% against 18.6% at tt). The equations leave out
   that the detector samples once a reference period.
