@@ -100,8 +100,8 @@ Pump current mismatch
 The plan matches the pump's up and down currents within 4%. The pump bench's mismatch_pct, the worst of 0.3 V,
 VMID and VDD - 0.3 V on the flat tops of 1.2 ns pulses, reads 2.01, 3.92 and 1.94% at tt, slow and fast
 (clean-clone ``.ci/run`` of commit be05890) and 4.39% at fast_hot (``make crossings BENCHES=pump`` at commit
-1b2f356). It stands in ``signoff/pending`` as pump_mismatch_pulses. The attempts below come from Design failures,
-section Detector and pump. None has aimed at the fast_hot crossing yet.
+1b2f356). It stands in ``signoff/pending`` as pump_mismatch_pulses. Attempts 1 to 4 are recorded in Design
+failures, section Detector and pump. None has aimed at the fast_hot crossing yet.
 
 .. list-table::
    :header-rows: 1
