@@ -645,6 +645,13 @@ def case_table(parameters):
     def loss_deadline(share):
         return after_lock + loss_windows(share) * sequence.window + latency
 
+    # Loop held 0.05% off after lock with the longest slow window. Once LOCK
+    # is set the logic watches only the accumulated count, so the phase window
+    # neither hastens nor delays the loss. The hold slips 0.016 counts a
+    # window, and two counts take 125 windows, so the deadline is 126 windows
+    # and the synchroniser's latency after the hold starts (35.9 us at 225 MHz).
+    slow_locked_share = 0.0005
+
     # Manual band and ICP, written during the start-up wait. The values
     # must not act until CTRL selects them.
     counts = band_counts(parameters, typical)
@@ -674,6 +681,9 @@ def case_table(parameters):
              about="reset to lock within 20 us"),
         dict(name="lock_fast_window", fref=typical, stop=lock_stop(typical), check=check_locks, arguments=locks,
              window=phase_window_ps("fast"), about="reset to lock within 20 us with the fast window"),
+        dict(name="lock_fast_window_234.375", fref=234.375e6, stop=lock_stop(234.375e6), check=check_locks,
+             arguments=locks, window=phase_window_ps("fast"),
+             about="reset to lock within 20 us with the fast window"),
 
         # No band reaches 32 x 190 MHz
         dict(name="cal_fail_190", fref=190e6, stop=search_stop(190e6), check=check_cal_fail,
@@ -716,12 +726,18 @@ def case_table(parameters):
              stimulus={"hold_ghz": held_ghz(slow_fref, slow_share), "hold_start": slow_hold, "hold_stop": 1.0},
              window=slow_window, about="held 0.05% off on a manual band with the slow window, no LOCK"),
 
-        # Loop held off frequency after lock
+        # Loop held off frequency after lock, and with the slow window
         *[dict(name=f"held_{share:.1%}_locked".replace("%", ""), fref=typical, stop=loss_deadline(share) + 1e-6,
                check=check_loss, arguments={"start": after_lock, "deadline": loss_deadline(share)},
                stimulus={"hold_ghz": held_ghz(typical, share), "hold_start": after_lock, "hold_stop": 1.0},
                about=f"held {share:.1%} off after lock, loss within {loss_windows(share)} windows")
           for share in (0.001, 0.003, 0.005)],
+        dict(name="held_0.05_locked_slow_window", fref=typical, stop=loss_deadline(slow_locked_share) + 1e-6,
+             check=check_loss, arguments={"start": after_lock, "deadline": loss_deadline(slow_locked_share)},
+             stimulus={"hold_ghz": held_ghz(typical, slow_locked_share), "hold_start": after_lock, "hold_stop": 1.0},
+             window=slow_window,
+             about=f"held 0.05% off after lock with the slow window, loss within {loss_windows(slow_locked_share)}"
+                   " windows"),
 
         # AUTO_RECAL relocks after FB stops for 150 ns, which is over before the new search counts
         dict(name="auto_recal_relock", fref=typical, stop=after_lock + 18e-6, check=check_relock,

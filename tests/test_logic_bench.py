@@ -80,8 +80,23 @@ def test_cases_take_their_windows():
     print("slow case on the longest slow window, fast case on the shortest fast one")
     windows = {case.name: case.window for case in bench.build_cases(band_parameters())}
     assert windows["held_0.05_slow_window"] == 664
+    assert windows["held_0.05_locked_slow_window"] == 664
     assert windows["lock_fast_window"] == 240
+    assert windows["lock_fast_window_234.375"] == 240
     assert windows["lock_225"] == 345
+
+
+def test_slow_window_loss_deadline():
+    print("held 0.05% off after lock: deadline 126 windows after the hold starts")
+    cases = {case.name: case for case in bench.build_cases(band_parameters())}
+    case = cases["held_0.05_locked_slow_window"]
+    sequence = bench.Sequence(225e6, 1e-9)
+    start, deadline = case.arguments["start"], case.arguments["deadline"]
+    assert case.stimulus["hold_start"] == start
+    assert deadline - start == pytest.approx(126 * sequence.window + 4 * sequence.cycle)
+    assert case.stimulus["hold_ghz"] == pytest.approx(32 * 225e6 * 1.0005 / 1e9)
+    assert case.stop_time > deadline
+    assert cases["lock_fast_window_234.375"].fref == 234.375e6
 
 
 # Parameter include
@@ -455,7 +470,7 @@ def test_table_makes_every_case_once():
     print("every record of the table makes a case, and no name repeats")
     cases = bench.build_cases(band_parameters())
     names = [case.name for case in cases]
-    assert len(names) == 23 and len(set(names)) == len(names)
+    assert len(names) == 25 and len(set(names)) == len(names)
     assert names[:2] == ["lock_225", "lock_234.375"] and names[-1] == "fifth_window_centring"
     assert {"held_0.1_pump", "held_0.5_locked", "count_tie"} <= set(names)
 
