@@ -323,9 +323,9 @@ No row uses this bench. The thresholds are designed at VMID ± 0.075 VDD, which 
 Start-up at slow_cold
 ~~~~~~~~~~~~~~~~~~~~~
 
-The start-up bench (``model/startup.py``) is not part of ``make crossings``, because one run takes about 2,200 CPU s
-(2,178 s at tt). It was run once at slow_cold with ``make startup CORNER=slow_cold`` (schematic with the extracted
-divider), when that corner still had coil_q = 10. It has not been run again with the corner's present coil_q of 12.
+The start-up bench (``model/startup.py``) is not part of ``make crossings``, because one run takes about 2,000 CPU s.
+It was run once at slow_cold with ``make startup CORNER=slow_cold`` on commit d04fc71 (schematic with the extracted
+divider, coil_q = 12), in 1,992 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -335,21 +335,20 @@ divider), when that corner still had coil_q = 10. It has not been run again with
      - Band 0, or VCTRL from vdd
      - Against
    * - Oscillator tank within 10% of its final amplitude, from EN (ns)
-     - 206.3
-     - 218.9
+     - 179.5
+     - 184.1
      - the sequencer's 955.7 ns wait
    * - FB at exactly 32 oscillator cycles, from EN (ns)
-     - 155.8
-     - 179.5
+     - 153.9
+     - 188.9
      - the sequencer's 955.7 ns wait
    * - VCTRL under FORCE within 5 mV of VMID, from EN (ns)
-     - 293
-     - 301
+     - 293.0
+     - 300.8
      - the sequencer's 955.7 ns wait
 
-The VCTRL figures come from the bench's two VCTRL runs alone (``pump_run`` of ``model/startup.py``) on the cells of
-commit 1b2f356 (schematic), after C1 was held on a stiffer VMID while FORCE is high. Before that change they read
-2,329 and 2,445 ns and missed the wait. The oscillator figures are from the whole bench, run before that change.
+An earlier run, before C1 was held on a stiffer VMID while FORCE is high (commit 8039f19) and while the corner
+still had coil_q = 10, read 206.3 and 218.9 ns for the tank and 2,329 and 2,445 ns for VCTRL, which missed the wait.
 
 Findings
 --------

@@ -361,7 +361,8 @@ and the logic. An item still open is named as it stands in ``signoff/pending``.
      - The start-up bench runs bias, oscillator, buffer and dividers from EN low in bands 8 and 0, and VCTRL under
        FORCE from either rail. A transmission gate in lpf holds C1 on VMID while FORCE is high, and VMID comes
        from a 3.75 kohm string.
-     - Oscillator within 10% of its amplitude after at most 219 ns (slow and cold) against the sequencer's 955.7 ns
-       wait. VCTRL under FORCE first reached VMID within 5 mV only after 1.85 us (slow) to 2.45 us (slow and cold).
-       With C1 held on a stiffer VMID while FORCE is high it does so within 222 ns (tt, whole bench) and 301 ns
-       (slow and cold, the bench's VCTRL runs alone), schematic.
+     - Oscillator within 10% of its amplitude after at most 184 ns, and FB at 32 after at most 189 ns (slow and
+       cold), against the sequencer's 955.7 ns wait. VCTRL under FORCE first reached VMID within 5 mV only after
+       1.85 us (slow) to 2.45 us (slow and cold). With C1 held on a stiffer VMID while FORCE is high it does so
+       within 222 ns (tt, whole bench at commit 979aab0) and 301 ns (slow and cold, whole bench, ``make startup
+       CORNER=slow_cold`` at commit d04fc71), schematic with the extracted divider.

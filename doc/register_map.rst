@@ -329,10 +329,9 @@ Start-up and lock detection
 
 After reset, or after ENABLE or RESTART, the logic raises EN and waits 112 control cycles (0.96 us at
 234.375 MHz, 1.0 us at 225 MHz) for the bias, oscillator and dividers. The start-up bench found the oscillator and
-dividers ready within about 0.22 us of EN at slow and at slow and cold (schematic, ``make startup CORNER=slow``
-and ``CORNER=slow_cold``). While FORCE is high, VCTRL comes within 5 mV of VMID within 301 ns of EN at slow and
-cold, also well inside the wait (the start-up bench's two VCTRL runs alone, ``pump_run`` of ``model/startup.py``, on
-the cells of commit 1b2f356, schematic).
+dividers ready within 189 ns of EN at slow and cold, the slowest corner run, and VCTRL under FORCE within 5 mV of
+VMID within 301 ns, also well inside the wait (schematic with the extracted divider, ``make startup
+CORNER=slow_cold`` on commit d04fc71).
 
 The band search is binary, MSB first, with VCTRL at VMID and the pump off. Each trial counts FB/2 over 256 control
 cycles after 16 cycles of settling. Both neighbours of the result are counted (band 0 in a fifth window when every

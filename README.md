@@ -312,18 +312,18 @@ cold corner is in `signoff/crossings.toml`.
 | Corner | Band 8 tank within 10% (ns) | FB at 32 (ns) | Band 0 tank within 10% (ns) | VCTRL within 5 mV of VMID from 0 V / VDD (ns) |
 |---|---|---|---|---|
 | tt | 97.9 | 83.9 | 99.8 | 222 / 218 |
-| slow | 121.8 | 116.3 | 123.3 | 277 / 276 |
-| slow and cold | 206.3 | 155.8 | 218.9 | 293 / 301 |
-| fast | not run | not run | not run | 187 / 167 |
+| slow | 122.0 | 116.0 | 123.7 | 277 / 276 |
+| slow and cold | 179.5 | 153.9 | 184.1 | 293 / 301 |
+| fast | 65.7 | 49.4 | 65.9 | 187 / 167 |
 
-The oscillator, buffer and divider are ready within 219 ns at the slowest, 23% of the wait. While FORCE is high a
-transmission gate in lpf holds C1 on VMID, and VMID comes from a 3.75 kohm string (80 uA), so VCTRL comes within 5
-mV of VMID within 301 ns, 31% of the wait, and sits within 0.03 mV of it when the first trial counts. The tt row is
-the whole bench (`signoff sim signoff/txpll.toml startup --corner tt`, commit 979aab0, schematic with the extracted
-divider). The slow and slow-and-cold oscillator figures are from `make startup CORNER=slow` and `CORNER=slow_cold`,
-run before the force switch and the stiffer VMID string were added, when slow_cold still had coil_q 10
-(`signoff/crossings.toml` now sets 12). The VCTRL figures at slow, slow and cold and fast come from the bench's two
-VCTRL runs alone (`pump_run` of `model/startup.py`) on the cells of commit 1b2f356 (schematic).
+The oscillator, buffer and divider are ready within 189 ns at the slowest (band 0's FB at slow and cold), 20% of
+the wait. While FORCE is high a transmission gate in lpf holds C1 on VMID, and VMID comes from a 3.75 kohm string
+(80 uA), so VCTRL comes within 5 mV of VMID within 301 ns, 31% of the wait, and sits within 0.03 mV of it when the
+first trial counts. The tt row is the whole bench (`signoff sim signoff/txpll.toml startup --corner tt`, commit
+979aab0). The slow, slow-and-cold and fast rows are the whole bench as well, `make startup CORNER=slow`,
+`CORNER=slow_cold` and `CORNER=fast` on commit d04fc71, whose cells equal those of 979aab0. Every row is from the
+schematic with the extracted divider. Each of those three runs took 2,000 to 2,200 CPU s, almost all of it in the
+two oscillator runs.
 
 ## Crossings and the reference sweep
 
