@@ -391,7 +391,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - schematic, transistor run
      - loop bench, ``signoff run signoff/txpll.toml``
      - met
-   * - logic_bench, failed cases of 24
+   * - logic_bench, failed cases of 26
      - 0
      - 0
      -

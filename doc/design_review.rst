@@ -343,8 +343,9 @@ and the logic. An item still open is named as it stands in ``signoff/pending``.
      - high
      - WINDOW_PS is a parameter of the phase check, set from the kit's Liberty at each corner (tt 345 to 423,
        slow 538 to 664, fast 240 to 291 ps). Lock qualification grew to 9 windows (288 control cycles).
-     - Logic bench cases held_0.05_slow_window (no LOCK with 664 ps) and lock_fast_window (LOCK at 13.83 us with
-       240 ps) pass. Model lock_us 13.82 and 13.26 us at tt, 14.95 and 12.99 us at slow, 13.53 and 12.99 us at
+     - Logic bench cases held_0.05_slow_window (no LOCK with 664 ps), held_0.05_locked_slow_window (LOCK falls at
+       51.09 us against a deadline of 51.13 us with 664 ps), lock_fast_window (LOCK at 13.83 us with 240 ps, 225 MHz)
+       and lock_fast_window_234.375 (LOCK at 13.28 us with 240 ps) pass. Model lock_us 13.82 and 13.26 us at tt, 14.95 and 12.99 us at slow, 13.53 and 12.99 us at
        fast (225 and 234.375 MHz).
    * - U7
      - Codes 0 and 3 of ICP could leave the bandwidth row while every row ran code 1.

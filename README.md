@@ -105,14 +105,16 @@ gain_ratio row below), with the pump side's and varactors' load in C2.
 The bandwidth and margin of every ICP code are in the register map, section ICP codes: codes 0 and 1 keep both rows
 at every corner and reference, code 2 leaves the margin row at slow and 234.375 MHz (54.69 deg), and code 3 keeps
 both only at tt and fast at 225 MHz. The lock times use the corner's phase window. With the fast window the logic
-bench's lock_fast_window case locks in 13.83 us at 225 MHz, as lock_225 does with the typical one, and with the slow
-window the held_0.05_slow_window case never sets LOCK.
+bench's lock_fast_window case locks in 13.83 us at 225 MHz, as lock_225 does with the typical one, and
+lock_fast_window_234.375 in 13.28 us at 234.375 MHz. With the slow window the held_0.05_slow_window case never sets
+LOCK, and held_0.05_locked_slow_window, locked first, loses LOCK at 51.09 us against its deadline of 51.13 us
+(`signoff sim signoff/txpll.toml logic --corner tt` on the logic bench of commit 69eed14).
 
 ### Control logic
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| logic_bench, failed cases of 24 (23 around the model, one register test) | 0 | 0 | logic |
+| logic_bench, failed cases of 26 (25 around the model, one register test) | 0 | 0 | logic |
 | logic_reset, outputs unknown after reset in Icarus | 0 | 0 | logic |
 | logic_route, router and DRC violations | 0 | 0 | flow |
 | logic_setup_slow, logic_hold_slow (ns, 5% derate) | at least 0 | 0.3897, 0.2728 | flow |
@@ -251,10 +253,11 @@ The slow and fast libraries are at 1.08 and 1.32 V, against the specification's 
 there are a little wider and narrower than on silicon at those corners.
 
 The logic bench (`model/logic_bench.py`) closes the loop around the model with the typical include and checks
-23 cases from one table: lock at 225 and 234.375 MHz, CAL_FAIL at 190 MHz, targets just inside and
+25 cases from one table: lock at 225 and 234.375 MHz, CAL_FAIL at 190 MHz, targets just inside and
 beyond band 0's reach, FB stopped while locked and during the second trial, the oscillator stopped with FB near
 270 MHz while locked and during the search, the loop held 0.1, 0.3 and 0.5% off from pump enable and after lock,
-held 0.05% off with the slow window (no LOCK), lock with the fast window, relock with AUTO_RECAL, 100 us locked
+held 0.05% off with the slow window from pump enable (no LOCK) and after lock (loss within 126 windows), lock at
+225 and 234.375 MHz with the fast window, relock with AUTO_RECAL, 100 us locked
 without a flag, manual band and ICP, restart, a count tie and a fifth window with a centring move. It also runs two
 Icarus tests: a register test, which counts as one more case, and a reset test that counts every output still
 unknown after reset.
@@ -415,7 +418,7 @@ You need the tools listed below on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp
 |---|---|
 | `make` | runs the behavioural model from reset at typical from `model/typical.inc` and prints its lock time, band, bandwidth and phase margin (about a minute) |
 | `make model-bench CORNER=slow` | runs the model bench at one corner and both references, block runs included (7 to 11 CPU minutes a reference) |
-| `make logic` | runs the logic bench with its register and reset tests (about 17 CPU minutes in 4 workers) |
+| `make logic` | runs the logic bench with its register and reset tests (about 20 CPU minutes in 4 workers) |
 | `make loop` | runs the loop bench at typical and prints its lock, power and agreement rows (about 13 CPU minutes) |
 | `make loop-full CORNER=tt` | runs the whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes) |
 | `make flow` | routes the logic through the kit's OpenROAD flow and prints violations and slack (about 13 CPU minutes) |
