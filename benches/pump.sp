@@ -69,6 +69,8 @@ set num_threads=1
 * 1% of a second period. Charge differences of 0.1 fC over a few picoseconds of skew need steps
 * of 4 ps or less; 10 ps steps read the slope 6% high.
 * Values that outlive a run are kept as strings, because every run starts a new plot.
+* Check every measure and stop at the first one missing. A failed measure leaves no vector, and the
+* arithmetic after it would run on empty strings and stale values.
 set tstep = 4p
 set t_from = 0.05n
 set t_to = 4.316667n
@@ -85,12 +87,22 @@ foreach point 0 1 2
   reset
   tran 10p 2.4n
   meas tran i_up avg i(vsense) from=1.93n to=2.33n
+  set found = "$?&i_up"
+  if $found = 0
+    echo "pump: up current run failed at point $point"
+    quit 1
+  end
   set iup_$point = "$&i_up"
   set i_up = "$&i_up"
   alterparam skew=-1.2n
   reset
   tran 10p 1.2n
   meas tran i_dn avg i(vsense) from=0.73n to=1.13n
+  set found = "$?&i_dn"
+  if $found = 0
+    echo "pump: down current run failed at point $point"
+    quit 1
+  end
   set idn_$point = "$&i_dn"
   let icp = (($i_up) - i_dn)/2
   set icp = "$&icp"
@@ -101,6 +113,11 @@ foreach point 0 1 2
   reset
   tran $tstep $t_stop 0 $tstep
   meas tran q_run integ i(vsense) from=$t_from to=$t_to
+  set found = "$?&q_run"
+  if $found = 0
+    echo "pump: charge run at skew 0 failed at point $point"
+    quit 1
+  end
   set sa = "0"
   set qa = "$&q_run"
   if $point = 1
@@ -109,6 +126,12 @@ foreach point 0 1 2
     meas tran up_fall when v(up)=$&half fall=1
     meas tran dn_rise when v(dn)=$&half rise=1
     meas tran dn_fall when v(dn)=$&half fall=1
+    * edges found, one digit each
+    set found = "$?&up_rise$?&up_fall$?&dn_rise$?&dn_fall"
+    if $found < 1111
+      echo "pump: overlap pulse edges not found at point $point"
+      quit 1
+    end
     let first_fall = up_fall
     if dn_fall < up_fall
       let first_fall = dn_fall
@@ -144,6 +167,11 @@ foreach point 0 1 2
     reset
     tran $tstep $t_stop 0 $tstep
     meas tran q_run integ i(vsense) from=$t_from to=$t_to
+    set found = "$?&q_run"
+    if $found = 0
+      echo "pump: charge run at skew $sb failed at point $point"
+      quit 1
+    end
     set qb = "$&q_run"
     let same = ($qa)*($qb)
     if same <= 0
@@ -176,11 +204,21 @@ foreach point 0 1 2
     reset
     tran $tstep $t_stop 0 $tstep
     meas tran q_run integ i(vsense) from=$t_from to=$t_to
+    set found = "$?&q_run"
+    if $found = 0
+      echo "pump: charge run at skew $s_low failed at point $point"
+      quit 1
+    end
     set q_low = "$&q_run"
     alterparam skew=$s_high
     reset
     tran $tstep $t_stop 0 $tstep
     meas tran q_run integ i(vsense) from=$t_from to=$t_to
+    set found = "$?&q_run"
+    if $found = 0
+      echo "pump: charge run at skew $s_high failed at point $point"
+      quit 1
+    end
     set q_high = "$&q_run"
     let same = ($q_low)*($q_high)
     if same <= 0
