@@ -182,9 +182,12 @@ release to the STATUS poll that first shows LOCK. A run at 225 MHz here uses the
      - Locked, band 15, count 32 of 32, lock time 12.379 us, held to 17.07 us (exit 0)
 
 Each run took 32 to 54 CPU s on one thread, and the six together with the builds took 282 CPU s. The
-unit test ``tests/test_bringup.py`` builds the program and the models and runs the 190 MHz case and a set of
-short error cases, in about 45 to 60 CPU s. The other cases are left to ``make bringup-runs`` for their CPU
-time. The program has not been run with a slow or fast include.
+unit test ``tests/test_bringup.py``, part of ``make test``, builds the program and the models and runs
+lock_234, lock_225 and cal_fail_190 with the options above, and a set of short error cases. Each lock case
+must exit 0 with the band nearest 32 times the reference in ``model/typical.inc``, a count of 32 of 32 and a
+lock time under 20 us. ``python3 -m pytest tests/test_bringup.py`` took 117 CPU s in all, of which the two lock
+cases take about 62 (cpu_s 31.8 at 234.375 MHz and 29.9 at 225 MHz). The other cases are left to
+``make bringup-runs`` for their CPU time. The program has not been run with a slow or fast include.
 
 Which references lock
 ---------------------

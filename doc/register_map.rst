@@ -399,8 +399,8 @@ If your host needs longer than the start-up wait for steps 2 to 5, write CTRL wi
 RESTART) after step 5, which starts the sequence again with your settings.
 
 In the typical model the program locks in band 10 at 234.375 MHz, 13.27 us after the reset release, and in band 6
-at 225 MHz after 13.82 us (``bringup/cases.sh``, run by ``make bringup-runs``). The program exits with one of the
-codes below.
+at 225 MHz after 13.82 us (``bringup/cases.sh``, run by ``make bringup-runs``, and ``tests/test_bringup.py`` in
+``make test``). The program exits with one of the codes below.
 
 .. list-table::
    :header-rows: 1

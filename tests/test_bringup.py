@@ -148,3 +148,35 @@ def test_cal_fail_at_190_mhz(models, tmp_path):
     assert 14.5 < fail_us < 16.5
     assert "loop open (model: FORCE high, pump off" in line
     assert "LOCK" not in re.sub(r"LOCK low|LOCK_CFG", "", stdout)
+
+
+def nearest_band(fref_mhz):
+    """Band whose VMID frequency in the typical include lies nearest 32 x fref."""
+    with open(os.path.join(ROOT, "model", "typical.inc")) as handle:
+        table = dict(re.findall(r"^\.param f(\d+)=(\S+)$", handle.read(), re.MULTILINE))
+    assert sorted(int(band) for band in table) == list(range(16))
+    return min(range(16), key=lambda band: abs(float(table[str(band)]) - 32 * fref_mhz * 1e6))
+
+
+@pytest.mark.parametrize("fref_mhz, cycles", [(234.375, 4000), (225, 3600)])
+def test_lock(models, tmp_path, fref_mhz, cycles):
+    """Both ends of the reference range lock within 20 us (about 30 CPU s each)."""
+    status, stdout, _ = bringup(["--fref-mhz", str(fref_mhz), "--cycles", str(cycles)], models, tmp_path)
+    assert status == 0, stdout
+    assert re.search(r"read  ID\s+0xA7", stdout)
+
+    # Verdict with band, lock window count and lock time, held to the end of the run
+    line = result_line(stdout)
+    match = re.search(r"locked, band (\d+), count (\d+) of (\d+), lock time ([\d.]+) us from reset release, "
+                      r"held to ([\d.]+) us$", line)
+    assert match, line
+    band, count, window = int(match.group(1)), int(match.group(2)), int(match.group(3))
+    lock_us, held_us = float(match.group(4)), float(match.group(5))
+    assert band == nearest_band(fref_mhz)
+    assert (count, window) == (32, 32)
+    assert held_us == pytest.approx(cycles / fref_mhz, abs=0.05)
+
+    # The sequencer's wait and four search windows take 2400 reference cycles before the pump is enabled
+    assert 2400 / fref_mhz < lock_us < 20
+    assert f"LOCK, {lock_us:.3f} us from reset release" in stdout
+    assert f"band {band}, count 32 in the last window of 32 control cycles" in stdout
