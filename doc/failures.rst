@@ -571,6 +571,14 @@ Coil Q tied to the passives' corner
    (res_rpara is 1 at every one) and rises with temperature, so coil_q now follows temperature alone, as at the
    specification's corners, and slow_cold has 12. The start-up run at slow_cold was made with 10.
 
+Pump bench ran on after a failed measure
+   A control point whose charge, current or overlap run failed left no measure vector behind, and the pump bench's
+   control script went on with empty strings and stale values. On the synthetic pump of
+   ``tests/test_pump_bench.py`` it skipped its skew changes and ended with a wrong message ("no zero of the net
+   charge" or "does not settle"), or with exit 0 and the overlap, current and mismatch figures missing. Every
+   measure is now checked, and the bench stops with "pump: ... failed at point N". A good run prints the same
+   figures as before (``signoff sim signoff/txpll.toml pump --corner tt --samples 0``, schematic).
+
 Bring-up
 --------
 
