@@ -303,7 +303,8 @@ in the model):
 
 These runs use the committed `model/typical.inc`, made by `make model-include` from the model bench at tt on the
 current design (commit 1b2f356). References from about 220 to 244 MHz lock at every corner by the vco bench's band
-tables.
+tables. The 234.375, 225 and 190 MHz cases also run in `make test` (`tests/test_bringup.py`), which checks the exit
+status, the band, the count, the lock time against 20 us and that LOCK holds to the end of the run.
 
 ## Start-up
 
