@@ -68,13 +68,13 @@ xdiv ckp ckn d2p d2n ibdiv vdda 0 cml_div2
 .control
 echo "vdd $&vdd_now" > vco_table.txt
 
-* Devices whose terminals see the tank swing, with their own bulk nodes
-set names = ( xcore.xm1 xcore.xm2 xcore.xvarp1 xcore.xvarp2 xcore.xvarp3 xcore.xvarp4 xcore.xvarp5 xcore.xvarn1 xcore.xvarn2 xcore.xvarn3 xcore.xvarn4 xcore.xvarn5 xcore.xs0 xcore.xs1 xcore.xs2 xcore.xs3 xbuf.xm1 xbuf.xm2 )
-set groups = ( pair pair varactor varactor varactor varactor varactor varactor varactor varactor varactor varactor switch switch switch switch buffer buffer )
-set gates = ( xcore.gp xcore.gn vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl xcore.s0 xcore.s1 xcore.s2 xcore.s3 xbuf.gp xbuf.gn )
-set drains = ( tp tn xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.xp0 xcore.xp1 xcore.xp2 xcore.xp3 ckn ckp )
-set sources = ( xcore.cs xcore.cs xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.xn0 xcore.xn1 xcore.xn2 xcore.xn3 xbuf.cs xbuf.cs )
-set bulks = ( vssc vssc xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn vssc vssc vssc vssc vssb vssb )
+* Every MOS of the core and the buffer, with its own bulk node
+set names = ( xcore.xm1 xcore.xm2 xcore.xvarp1 xcore.xvarp2 xcore.xvarp3 xcore.xvarp4 xcore.xvarp5 xcore.xvarn1 xcore.xvarn2 xcore.xvarn3 xcore.xvarn4 xcore.xvarn5 xcore.xs0 xcore.xs1 xcore.xs2 xcore.xs3 xbuf.xm1 xbuf.xm2 xcore.xtail xcore.xdiode xcore.xpassn xcore.xpassp xcore.xoff xcore.xeni xcore.xenp xcore.xb0in xcore.xb0ip xcore.xb0bn xcore.xb0bp xcore.xb1in xcore.xb1ip xcore.xb1bn xcore.xb1bp xcore.xb2in xcore.xb2ip xcore.xb2bn xcore.xb2bp xcore.xb3in xcore.xb3ip xcore.xb3bn xcore.xb3bp xbuf.xtail xbuf.xdiode )
+set groups = ( pair pair varactor varactor varactor varactor varactor varactor varactor varactor varactor varactor switch switch switch switch buffer buffer tail mirror mirror mirror mirror enable enable driver driver driver driver driver driver driver driver driver driver driver driver driver driver driver driver buffer_tail buffer_tail )
+set gates = ( xcore.gp xcore.gn vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl xcore.s0 xcore.s1 xcore.s2 xcore.s3 xbuf.gp xbuf.gn xcore.vt ibvco en xcore.enb xcore.enb en en b0 b0 xcore.s0 xcore.s0 b1 b1 xcore.s1 xcore.s1 b2 b2 xcore.s2 xcore.s2 b3 b3 xcore.s3 xcore.s3 ibbuf ibbuf )
+set drains = ( tp tn xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.xp0 xcore.xp1 xcore.xp2 xcore.xp3 ckn ckp xcore.cs ibvco ibvco ibvco xcore.vt xcore.enb xcore.enb xcore.s0 xcore.s0 xcore.d0 xcore.d0 xcore.s1 xcore.s1 xcore.d1 xcore.d1 xcore.s2 xcore.s2 xcore.d2 xcore.d2 xcore.s3 xcore.s3 xcore.d3 xcore.d3 xbuf.cs ibbuf )
+set sources = ( xcore.cs xcore.cs xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.xn0 xcore.xn1 xcore.xn2 xcore.xn3 xbuf.cs xbuf.cs ts vssc xcore.vt xcore.vt vssc vssc vddc vssc vddc vssc xcore.vh vssc vddc vssc xcore.vh vssc vddc vssc xcore.vh vssc vddc vssc xcore.vh vssb vssb )
+set bulks = ( vssc vssc xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgp xcore.vgn xcore.vgn xcore.vgn xcore.vgn xcore.vgn vssc vssc vssc vssc vssb vssb vssc vssc vssc vddc vssc vssc vddc vssc vddc vssc vddc vssc vddc vssc vddc vssc vddc vssc vddc vssc vddc vssc vddc vssb vssb )
 
 * Terminal pairs, in the order vgs vgd vds vgb vdb vsb of the stress lines
 set plus = ( g g d g d s )
@@ -114,7 +114,9 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * Peak terminal voltages over the five control points
   * Each vector is deleted before it is formed again, so that a bad node name leaves its peak at -1 and the post
   * script fails, instead of measuring the previous device again.
-  foreach device 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let index = 1
+  while index le $#names
+    set device = "$&index"
     let g = v($gates[$device])
     let d = v($drains[$device])
     let s = v($sources[$device])
@@ -127,6 +129,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
     echo "stress $band $groups[$device] $names[$device] $&peak1 $&peak2 $&peak3 $&peak4 $&peak5 $&peak6" >> vco_table.txt
     unlet g d s b
+    let index = index + 1
   end
   destroy all
 end

@@ -8,15 +8,20 @@ import sys
 BANDS = 16
 TARGET_HZ = 7.35e9
 TOLERANCE_V = 1e-3
-STRESS_GROUPS = ("pair", "varactor", "switch", "buffer")
+STRESS_GROUPS = ("pair", "varactor", "switch", "buffer", "tail", "mirror", "enable", "driver", "buffer_tail")
 STRESS_TERMINALS = ("vgs", "vgd", "vds", "vgb", "vdb", "vsb")
 OXIDE_TERMINALS = ("vgs", "vgd", "vgb")
 
-# Every device whose terminals see the tank swing, and its group
+# Every MOS of the core and the buffer, and its group
 STRESS_DEVICES = {"xcore.xm1": "pair", "xcore.xm2": "pair",
                   **{f"xcore.xvar{side}{cell}": "varactor" for side in "pn" for cell in range(1, 6)},
                   "xcore.xs0": "switch", "xcore.xs1": "switch", "xcore.xs2": "switch", "xcore.xs3": "switch",
-                  "xbuf.xm1": "buffer", "xbuf.xm2": "buffer"}
+                  "xbuf.xm1": "buffer", "xbuf.xm2": "buffer",
+                  "xcore.xtail": "tail",
+                  "xcore.xdiode": "mirror", "xcore.xpassn": "mirror", "xcore.xpassp": "mirror", "xcore.xoff": "mirror",
+                  "xcore.xeni": "enable", "xcore.xenp": "enable",
+                  **{f"xcore.xb{bit}{stage}": "driver" for bit in range(4) for stage in ("in", "ip", "bn", "bp")},
+                  "xbuf.xtail": "buffer_tail", "xbuf.xdiode": "buffer_tail"}
 
 
 class TableError(Exception):

@@ -3,12 +3,10 @@
 import os
 import re
 
+import pytest
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
-# Nodes inside each cell that swing with the tank
-SWING_NODES = {"vco_core": {"TP", "TN", "GP", "GN", "VGP", "VGN", "XP0", "XN0", "XP1", "XN1", "XP2", "XN2",
-                            "XP3", "XN3"},
-               "vco_buf": {"INP", "INN", "GP", "GN"}}
 PREFIX = {"vco_core": "xcore", "vco_buf": "xbuf"}
 
 
@@ -51,7 +49,7 @@ def cell_node(bench_node, cell, ports, instance):
 
 
 def table_errors(lists, instances):
-    """Listed devices whose terminals differ from the cell's, and devices on the swing that are not listed."""
+    """Listed devices whose terminals differ from the cell's, and devices of the cells that are not listed."""
     errors = []
     count = len(lists["names"])
     if any(len(values) != count for values in lists.values()):
@@ -68,16 +66,24 @@ def table_errors(lists, instances):
             errors.append(name)
     for cell, prefix in PREFIX.items():
         _, devices = cell_devices(cell)
-        errors += sorted(f"{prefix}.{device}" for device, nodes in devices.items()
-                         if SWING_NODES[cell] & set(nodes) and f"{prefix}.{device}" not in lists["names"])
+        errors += sorted(f"{prefix}.{device}" for device in devices if f"{prefix}.{device}" not in lists["names"])
     return errors
 
 
 def test_stress_table_matches_the_cells():
     lists, instances = bench_lists()
     print(f"checking {len(lists['names'])} devices of the stress table")
-    assert len(lists["names"]) >= 18
+    assert len(lists["names"]) == sum(len(cell_devices(cell)[1]) for cell in PREFIX)
     assert table_errors(lists, instances) == []
+
+
+def test_every_group_is_reported():
+    lists, _ = bench_lists()
+    groups = re.search(r"^set groups = \( (.*) \)$", read("benches/vco.sp"), re.M).group(1).split()
+    posted = re.search(r"^STRESS_GROUPS = \((.*)\)$", read("benches/vco_post.py"), re.M).group(1)
+    print(f"checking groups {sorted(set(groups))} against the post script")
+    assert len(groups) == len(lists["names"])
+    assert set(groups) == {name.strip(' "') for name in posted.split(",")}
 
 
 def test_swapped_terminal_is_seen():
@@ -94,9 +100,17 @@ def test_bulk_on_ground_is_seen_for_the_varactor():
     assert table_errors(lists, instances) == ["xcore.xvarn3"]
 
 
-def test_unlisted_device_is_seen():
+def test_source_on_supply_is_seen_for_a_bank_driver():
     lists, instances = bench_lists()
-    index = lists["names"].index("xbuf.xm2")
+    index = lists["names"].index("xcore.xb1bp")
+    lists["sources"][index] = "vddc"
+    assert table_errors(lists, instances) == ["xcore.xb1bp"]
+
+
+@pytest.mark.parametrize("device", ["xbuf.xm2", "xcore.xtail", "xcore.xeni", "xbuf.xdiode"])
+def test_unlisted_device_is_seen(device):
+    lists, instances = bench_lists()
+    index = lists["names"].index(device)
     for values in lists.values():
         del values[index]
-    assert table_errors(lists, instances) == ["xbuf.xm2"]
+    assert table_errors(lists, instances) == [device]

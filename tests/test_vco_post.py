@@ -12,14 +12,25 @@ VOLTAGES = (0.3, 0.45, 0.6, 0.75, 0.9)
 
 # vgs vgd vds vgb vdb vsb of each device group
 STRESS = {"pair": (1.1, 1.2, 1.3, 1.6, 1.8, 0.6), "varactor": (1.2, 1.2, 0.0, 1.5, 0.9, 0.9),
-          "switch": (1.4, 1.55, 1.1, 0.1, 1.75, 1.7), "buffer": (1.4, 1.1, 0.8, 1.3, 1.2, 0.4)}
+          "switch": (1.4, 1.55, 1.1, 0.1, 1.75, 1.7), "buffer": (1.4, 1.1, 0.8, 1.3, 1.2, 0.4),
+          "tail": (0.7, 1.05, 1.5, 0.75, 1.55, 0.2), "mirror": (0.6, 0.45, 1.2, 1.25, 0.62, 0.3),
+          "enable": (1.21, 1.19, 1.18, 1.22, 1.17, 0.01), "driver": (1.25, 0.65, 0.9, 1.26, 1.22, 0.61),
+          "buffer_tail": (0.62, 0.4, 1.0, 0.63, 1.02, 0.0)}
 DEVICES = {"xcore.xm1": "pair", "xcore.xm2": "pair",
            "xcore.xvarp1": "varactor", "xcore.xvarp2": "varactor", "xcore.xvarp3": "varactor",
            "xcore.xvarp4": "varactor", "xcore.xvarp5": "varactor",
            "xcore.xvarn1": "varactor", "xcore.xvarn2": "varactor", "xcore.xvarn3": "varactor",
            "xcore.xvarn4": "varactor", "xcore.xvarn5": "varactor",
            "xcore.xs0": "switch", "xcore.xs1": "switch", "xcore.xs2": "switch", "xcore.xs3": "switch",
-           "xbuf.xm1": "buffer", "xbuf.xm2": "buffer"}
+           "xbuf.xm1": "buffer", "xbuf.xm2": "buffer",
+           "xcore.xtail": "tail",
+           "xcore.xdiode": "mirror", "xcore.xpassn": "mirror", "xcore.xpassp": "mirror", "xcore.xoff": "mirror",
+           "xcore.xeni": "enable", "xcore.xenp": "enable",
+           "xcore.xb0in": "driver", "xcore.xb0ip": "driver", "xcore.xb0bn": "driver", "xcore.xb0bp": "driver",
+           "xcore.xb1in": "driver", "xcore.xb1ip": "driver", "xcore.xb1bn": "driver", "xcore.xb1bp": "driver",
+           "xcore.xb2in": "driver", "xcore.xb2ip": "driver", "xcore.xb2bn": "driver", "xcore.xb2bp": "driver",
+           "xcore.xb3in": "driver", "xcore.xb3ip": "driver", "xcore.xb3bn": "driver", "xcore.xb3bp": "driver",
+           "xbuf.xtail": "buffer_tail", "xbuf.xdiode": "buffer_tail"}
 
 
 def linear_band(band, vctrl, gain=400e6):
@@ -53,7 +64,7 @@ def point_line(lines, band, vctrl):
     return next(index for index, line in enumerate(lines) if line.startswith(f"freq {band} {vctrl} "))
 
 
-def run(tmp_path, lines):
+def run_logged(tmp_path, lines):
     path = tmp_path / "vco_table.txt"
     path.write_text("\n".join(lines) + "\n")
     result = subprocess.run([sys.executable, SCRIPT], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
@@ -62,7 +73,12 @@ def run(tmp_path, lines):
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
         values[name] = float(value)
-    return result.returncode, values
+    return result.returncode, values, result.stderr
+
+
+def run(tmp_path, lines):
+    code, values, _ = run_logged(tmp_path, lines)
+    return code, values
 
 
 def test_linear_curves(tmp_path):
@@ -90,6 +106,22 @@ def test_stress_peaks(tmp_path):
     assert values["stress_buffer_vgs_v"] == pytest.approx(1.4)
 
 
+def test_stress_peaks_of_bias_and_logic(tmp_path):
+    code, values = run(tmp_path, table_lines())
+    assert code == 0
+    assert values["stress_tail_vgd_v"] == pytest.approx(1.05)
+    assert values["stress_tail_vds_v"] == pytest.approx(1.5)
+    assert values["stress_tail_vdb_v"] == pytest.approx(1.55)
+    assert values["stress_mirror_vgs_v"] == pytest.approx(0.6)
+    assert values["stress_mirror_vgb_v"] == pytest.approx(1.25)
+    assert values["stress_enable_vgs_v"] == pytest.approx(1.21)
+    assert values["stress_enable_vgd_v"] == pytest.approx(1.19)
+    assert values["stress_driver_vgb_v"] == pytest.approx(1.26)
+    assert values["stress_driver_vdb_v"] == pytest.approx(1.22)
+    assert values["stress_buffer_tail_vds_v"] == pytest.approx(1.0)
+    assert values["stress_buffer_tail_vdb_v"] == pytest.approx(1.02)
+
+
 def test_oxide_known_answer(tmp_path):
     # The pair's 1.6 V gate to bulk is the largest oxide voltage; its 1.8 V drain to bulk is no oxide voltage
     code, values = run(tmp_path, table_lines())
@@ -110,6 +142,25 @@ def test_oxide_worst_of_two_devices(tmp_path, order):
     code, values = run(tmp_path, table_lines(stress=stress))
     assert code == 0
     assert values["stress_oxide_v"] == pytest.approx(1.72)
+
+
+@pytest.mark.parametrize("order", [("xcore.xtail", "xcore.xb2bp"), ("xcore.xb2bp", "xcore.xtail"),
+                                   ("xbuf.xdiode", "xcore.xenp"), ("xcore.xenp", "xbuf.xdiode")])
+def test_oxide_worst_in_bias_or_logic(tmp_path, order):
+    # The largest gate-oxide voltage sits in a bias or logic device, the next largest in another
+    def stress(band, device):
+        values = list(STRESS[DEVICES[device]])
+        if (band, device) == (5, order[0]):
+            values[1] = 1.74
+        if (band, device) == (11, order[1]):
+            values[3] = 1.68
+        return values
+    code, values, log = run_logged(tmp_path, table_lines(stress=stress))
+    assert code == 0
+    assert values["stress_oxide_v"] == pytest.approx(1.74)
+    assert values[f"stress_{DEVICES[order[0]]}_vgd_v"] == pytest.approx(1.74)
+    assert values[f"stress_{DEVICES[order[1]]}_vgb_v"] == pytest.approx(1.68)
+    assert f"vgd of {order[0]} in band 5" in log
 
 
 @pytest.mark.parametrize("terminal", [0, 1, 3])
@@ -251,7 +302,7 @@ def test_negative_load_fails(tmp_path):
     assert code != 0
 
 
-@pytest.mark.parametrize("device", ["xcore.xs2", "xbuf.xm1"])
+@pytest.mark.parametrize("device", ["xcore.xs2", "xbuf.xm1", "xcore.xtail", "xcore.xb3bp", "xbuf.xdiode"])
 def test_missing_stress_line_fails(tmp_path, device):
     lines = [line for line in table_lines() if not line.startswith(f"stress 9 {DEVICES[device]} {device} ")]
     assert len(lines) == len(table_lines()) - 1
@@ -260,9 +311,20 @@ def test_missing_stress_line_fails(tmp_path, device):
     assert values == {}
 
 
+@pytest.mark.parametrize("group", ["tail", "mirror", "enable", "driver", "buffer_tail"])
+def test_missing_group_fails(tmp_path, group):
+    lines = [line for line in table_lines() if not line.startswith(f"stress 7 {group} ")]
+    assert len(lines) < len(table_lines())
+    code, values = run(tmp_path, lines)
+    assert code != 0
+    assert values == {}
+
+
 @pytest.mark.parametrize("bad", ["stress 4 pair xcore.xm1 1.1 1.2 -1 1.6 1.8 0.6",
                                  "stress 4 pair xcore.xm1 1.1 1.2 1.3 1.6 1.8",
-                                 "stress 4 tail xcore.xtail 1.1 1.2 1.3 1.6 1.8 0.6",
+                                 "stress 4 load xbuf.xrp 1.1 1.2 1.3 1.6 1.8 0.6",
+                                 "stress 4 tail xcore.xoff 1.1 1.2 1.3 1.6 1.8 0.6",
+                                 "stress 4 driver xcore.xtail 1.1 1.2 1.3 1.6 1.8 0.6",
                                  "stress 4 switch xcore.xm1 1.1 1.2 1.3 1.6 1.8 0.6",
                                  "stress 16 pair xcore.xm1 1.1 1.2 1.3 1.6 1.8 0.6",
                                  "stress 4 pair xcore.xm1 1.1 1.2 x 1.6 1.8 0.6",
