@@ -449,6 +449,11 @@ cycles of the whole transistor loop confirm the division by 32 and the sign of t
 12 GHz is the top of the div bench's sweep, where the divider still divided. The flow runs once and times the routed
 logic itself at slow and fast.
 
+The rows judge the model at the two ends of the reference range. ``make reference-sweep`` runs the same model
+over 16 references from 225 to 234.375 MHz at every corner (commit d04fc71). All 48 lock with VCTRL within 0.494
+to 0.697 V, and the least temperature-tracking margin is +115.4 mV (fast, 227.5 MHz). The Reference sweep document
+gives every reference.
+
 These figures are printed by the same benches but are held to no row.
 
 .. list-table::

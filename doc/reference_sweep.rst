@@ -103,15 +103,18 @@ Results
 
 The figures below come from the model fitted to the schematic blocks with the extracted divider (``cml_div2``
 from ``build/layout/cml_div2.gds``) at tt (1.2 V, 25 C), slow (1.14 V, 125 C) and fast (1.26 V, -40 C). They were
-made by one run of the sweep on commit 9a8641b, with the three corners run side by side. It exited with status 0.
-Every one of the 48 references locked before the drift with VCTRL inside the window, held lock through the drift
-and kept a positive tracking margin. The lock VCTRL stays within 0.493 and 0.714 V, because the centring
-step moves the band whenever VCTRL settles beyond the monitor's thresholds (VMID ±93 mV at tt). The lock times lie
-from 13.0 to 15.2 us, and the longest are the references where the centring step moved the band.
+made by one run of the sweep on commit d04fc71 (``make reference-sweep``'s steps with the three corners run side by
+side), on the present detector, pump and filter. It exited with status 0. Every one of the 48 references locked
+before the drift with VCTRL inside the window, held lock through the drift and kept a positive tracking margin. The
+lock VCTRL stays within 0.494 and 0.697 V, because the centring step moves the band whenever VCTRL settles beyond
+the monitor's thresholds. The lock times lie from 12.96 to 15.27 us, and the longest are the references where the
+centring step moved the band.
 
-The least tracking margin is +78.7 mV, at fast and 226.25 MHz. There band 2 locks at 0.714 V, and at 125 C it
-needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C is the nearer one as well (least
-+150.4 mV, 230.625 MHz), and at slow it is the bottom edge at -40 C (least +130.0 mV, 226.875 MHz).
+The least tracking margin is +115.4 mV, at fast and 227.5 MHz. There band 3 locks at 0.690 V, and at 125 C it
+needs 0.845 V, against the window's top of 0.96 V. At tt the top edge at 125 C is the nearer one as well (least
++148.3 mV, 230.625 MHz, band 8 at 0.688 V), and at slow it is the bottom edge at -40 C (least +131.0 mV,
+226.875 MHz, band 10 at 0.494 V). The earlier run on commit 9a8641b, before the pump and filter of commit 122ef60,
+read a least margin of +78.7 mV (fast, 226.25 MHz).
 
 .. list-table:: Reference sweep at tt (model, schematic blocks, extracted divider)
    :header-rows: 1
@@ -124,100 +127,100 @@ needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C i
      - Margin (mV)
    * - 225.000
      - 6
-     - 0.5367
+     - 0.5408
      - yes
-     - 15.24
-     - +211.8
+     - 13.82
+     - +219.4
    * - 225.625
      - 6
-     - 0.5912
+     - 0.5952
      - yes
-     - 13.78
-     - +239.1
+     - 13.49
+     - +236.5
    * - 226.250
      - 6
-     - 0.6447
+     - 0.6485
      - yes
      - 13.74
-     - +184.0
+     - +181.6
    * - 226.875
      - 7
-     - 0.5425
+     - 0.5462
      - yes
-     - 15.11
-     - +221.2
+     - 14.83
+     - +229.3
    * - 227.500
      - 7
-     - 0.5949
+     - 0.5985
      - yes
-     - 13.10
-     - +239.1
+     - 13.66
+     - +239.7
    * - 228.125
      - 7
-     - 0.6463
-     - yes
-     - 13.63
-     - +185.9
-   * - 228.750
-     - 8
-     - 0.5335
-     - yes
-     - 14.99
-     - +209.6
-   * - 229.375
-     - 8
-     - 0.5854
-     - yes
-     - 13.55
-     - +256.4
-   * - 230.000
-     - 8
-     - 0.6364
-     - yes
-     - 13.24
-     - +202.9
-   * - 230.625
-     - 8
-     - 0.6853
-     - yes
-     - 13.48
-     - +150.4
-   * - 231.250
-     - 9
-     - 0.5764
-     - yes
-     - 13.16
-     - +247.1
-   * - 231.875
-     - 9
-     - 0.6260
-     - yes
-     - 13.13
-     - +210.4
-   * - 232.500
-     - 9
-     - 0.6727
-     - yes
-     - 13.37
-     - +159.8
-   * - 233.125
-     - 10
-     - 0.5543
+     - 0.6497
      - yes
      - 13.06
-     - +237.1
+     - +186.4
+   * - 228.750
+     - 8
+     - 0.5364
+     - yes
+     - 15.27
+     - +214.2
+   * - 229.375
+     - 8
+     - 0.5883
+     - yes
+     - 13.55
+     - +253.4
+   * - 230.000
+     - 8
+     - 0.6392
+     - yes
+     - 13.52
+     - +200.3
+   * - 230.625
+     - 8
+     - 0.6878
+     - yes
+     - 13.48
+     - +148.3
+   * - 231.250
+     - 9
+     - 0.5787
+     - yes
+     - 13.44
+     - +256.4
+   * - 231.875
+     - 9
+     - 0.6282
+     - yes
+     - 13.40
+     - +209.9
+   * - 232.500
+     - 9
+     - 0.6740
+     - yes
+     - 13.37
+     - +159.5
+   * - 233.125
+     - 10
+     - 0.5551
+     - yes
+     - 13.06
+     - +240.6
    * - 233.750
      - 10
-     - 0.6027
+     - 0.6034
      - yes
      - 13.30
-     - +233.9
+     - +233.5
    * - 234.375
      - 10
-     - 0.6502
+     - 0.6509
      - yes
-     - 13.26
-     - +184.2
+     - 12.99
+     - +183.8
 
 .. list-table:: Reference sweep at slow (model, schematic blocks, extracted divider)
    :header-rows: 1
@@ -230,100 +233,100 @@ needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C i
      - Margin (mV)
    * - 225.000
      - 9
-     - 0.5204
+     - 0.5210
      - yes
      - 14.95
-     - +149.4
+     - +150.8
    * - 225.625
      - 9
-     - 0.5669
+     - 0.5674
      - yes
      - 13.78
-     - +192.8
+     - +194.3
    * - 226.250
      - 9
-     - 0.6148
+     - 0.6153
      - yes
-     - 13.74
-     - +238.5
+     - 13.17
+     - +240.0
    * - 226.875
      - 10
-     - 0.4934
+     - 0.4937
      - yes
      - 13.42
-     - +130.0
+     - +131.0
    * - 227.500
      - 10
-     - 0.5379
+     - 0.5382
      - yes
-     - 13.10
-     - +171.1
+     - 13.38
+     - +172.0
    * - 228.125
      - 10
-     - 0.5837
+     - 0.5840
      - yes
      - 13.35
-     - +214.2
+     - +214.9
    * - 228.750
      - 10
-     - 0.6310
+     - 0.6312
      - yes
-     - 13.31
-     - +259.5
+     - 13.59
+     - +260.2
    * - 229.375
      - 11
      - 0.5114
      - yes
-     - 13.27
-     - +146.0
+     - 14.95
+     - +146.3
    * - 230.000
      - 11
-     - 0.5554
+     - 0.5553
      - yes
-     - 13.24
-     - +185.5
+     - 12.96
+     - +186.1
    * - 230.625
      - 11
-     - 0.6007
+     - 0.6005
      - yes
      - 13.20
-     - +227.2
+     - +228.1
    * - 231.250
      - 11
-     - 0.6460
+     - 0.6463
      - yes
      - 13.16
-     - +268.2
+     - +267.2
    * - 231.875
      - 12
      - 0.5185
      - yes
      - 13.40
-     - +154.6
+     - +157.6
    * - 232.500
      - 12
-     - 0.5619
+     - 0.5618
      - yes
      - 13.09
-     - +193.5
+     - +196.9
    * - 233.125
      - 12
-     - 0.6066
+     - 0.6065
      - yes
-     - 13.33
-     - +234.6
+     - 13.06
+     - +238.4
    * - 233.750
      - 12
-     - 0.6530
+     - 0.6524
      - yes
      - 13.02
-     - +261.6
+     - +257.6
    * - 234.375
      - 13
-     - 0.5225
+     - 0.5219
      - yes
      - 13.26
-     - +162.8
+     - +161.3
 
 .. list-table:: Reference sweep at fast (model, schematic blocks, extracted divider)
    :header-rows: 1
@@ -336,107 +339,108 @@ needs 0.881 V, against the window's top of 0.96 V. At tt the top edge at 125 C i
      - Margin (mV)
    * - 225.000
      - 2
-     - 0.5916
+     - 0.5995
      - yes
      - 13.53
-     - +209.7
+     - +207.4
    * - 225.625
      - 2
-     - 0.6538
+     - 0.6614
      - yes
      - 13.78
-     - +143.3
+     - +141.3
    * - 226.250
-     - 2
-     - 0.7140
+     - 3
+     - 0.5718
      - yes
      - 13.74
-     - +78.7
+     - +243.3
    * - 226.875
      - 3
-     - 0.6252
+     - 0.6330
      - yes
-     - 13.42
-     - +182.0
+     - 13.14
+     - +178.3
    * - 227.500
      - 3
-     - 0.6828
+     - 0.6896
      - yes
      - 13.66
-     - +118.3
+     - +115.4
    * - 228.125
      - 4
-     - 0.5937
+     - 0.6010
      - yes
-     - 13.63
-     - +221.2
+     - 13.91
+     - +217.1
    * - 228.750
      - 4
-     - 0.6532
+     - 0.6600
      - yes
-     - 13.03
-     - +157.5
+     - 13.59
+     - +154.1
    * - 229.375
-     - 4
-     - 0.7105
+     - 5
+     - 0.5661
      - yes
      - 13.55
-     - +95.8
+     - +262.5
    * - 230.000
      - 5
-     - 0.6181
+     - 0.6250
      - yes
-     - 13.52
-     - +204.6
+     - 13.24
+     - +199.6
    * - 230.625
      - 5
-     - 0.6744
+     - 0.6809
      - yes
      - 13.48
-     - +143.6
+     - +138.9
    * - 231.250
      - 6
-     - 0.5738
+     - 0.5795
      - yes
-     - 13.16
-     - +256.9
+     - 14.82
+     - +253.4
    * - 231.875
      - 6
-     - 0.6309
+     - 0.6367
      - yes
-     - 13.40
-     - +195.6
+     - 13.68
+     - +192.2
    * - 232.500
      - 6
-     - 0.6861
+     - 0.6915
      - yes
-     - 13.09
-     - +136.5
+     - 13.37
+     - +133.2
    * - 233.125
      - 7
-     - 0.5882
+     - 0.5935
      - yes
-     - 13.33
-     - +246.0
+     - 13.61
+     - +244.1
    * - 233.750
      - 7
-     - 0.6429
+     - 0.6481
      - yes
      - 13.30
-     - +186.6
+     - +184.6
    * - 234.375
      - 7
-     - 0.6916
+     - 0.6966
      - yes
-     - 13.26
-     - +129.4
+     - 12.99
+     - +127.2
+
 
 An earlier run of the sweep on commit 282517c stopped at three references at fast (226.875, 230.0 and 231.875 MHz)
 with "the net charge does not grow as FB comes later" from the slope measurement at the lock point. Its charge
 scans ran at a 10 ps time step, which moves a cycle's charge by up to 0.15 fC, and the second scan's skews fell
-within 0.8 ps of the first's. A hand run at 226.875 MHz and 0.6252 V read -0.629 fC at -4.35 ps and -0.810 fC at
+within 0.8 ps of the first's. A single charge-scan run at 226.875 MHz and 0.6252 V (fast) read -0.629 fC at -4.35 ps and -0.810 fC at
 -3.82 ps at 10 ps steps, and five skews from -4.26 to 6.96 ps rose in order at 2 ps steps. The scans near zero
-skew now run at 2 ps steps, and the three references lock in the run above.
+skew now run at 2 ps steps, and the three references locked in the run on commit 9a8641b and in the run above.
 
 Which figures depend on the pump
 --------------------------------
@@ -450,9 +454,9 @@ must run the sweep again before these results stand for the new design.
 Run time
 --------
 
-The sweep above took 10,009 CPU s (2.8 CPU hours, user and system) and 59 min 10 s of wall time, with the three
-corners side by side on a machine shared with other runs. The earlier two-at-a-time run took 7,854 CPU s before
-the scans near zero skew moved to 2 ps steps.
+The sweep above took 9,265 CPU s (2.6 CPU hours, user and system) and 54 min 4 s of wall time, with the three
+corners side by side on a machine shared with other runs. The run on commit 9a8641b took 10,009 CPU s, and an
+earlier two-at-a-time run took 7,854 CPU s before the scans near zero skew moved to 2 ps steps.
 
 .. list-table::
    :header-rows: 1
@@ -463,16 +467,16 @@ the scans near zero skew moved to 2 ps steps.
      - Wall (s)
      - Exit status
    * - tt
-     - 3,545
-     - 3,549
+     - 3,194
+     - 3,243
      - 0
    * - slow
-     - 3,107
-     - 3,110
+     - 2,940
+     - 2,988
      - 0
    * - fast
-     - 3,354
-     - 3,358
+     - 3,130
+     - 3,181
      - 0
 
 In the earlier run the first reference of a corner cost 340 to 440 CPU s, because it makes the pump table, the filter and monitor

@@ -339,9 +339,9 @@ there reads 12.82 ps on the current pump (pump runs of commit 1b2f356), and its 
 against the plan's 4%.
 
 `make reference-sweep` runs the model over 16 references from 225 to 234.375 MHz at every corner. All 48 lock with
-VCTRL inside the window, from 0.493 to 0.714 V, and keep a positive temperature-tracking margin, the least
-+78.7 mV at fast and 226.25 MHz in band 2 (model, schematic blocks, extracted divider, commit 9a8641b;
-`doc/reference_sweep.rst`).
+VCTRL inside the window, from 0.494 to 0.697 V, and keep a positive temperature-tracking margin, the least
++115.4 mV at fast and 227.5 MHz in band 3 (model, schematic blocks, extracted divider, commit d04fc71 on the present
+pump and filter; Reference sweep document, section Results).
 
 ## The drawn divider
 
