@@ -320,8 +320,9 @@ and the logic. An item still open is named as it stands in ``signoff/pending``.
      - high
      - PMOS varactors in their own n-well with the gate on VCTRL, bank switch nodes biased off at VDD/2, vco_buf
        coupled through 50 fF with its gates biased at 0.85 VDD.
-     - device_stress: stress_oxide_v 1.469, 1.271 and 1.577 V (tt, slow, fast), vco bench. The pair's drain to
-       bulk junction reaches 1.99 V at fast, listed as pair_junction_stress.
+     - device_stress: stress_oxide_v 1.469, 1.271 and 1.577 V (tt, slow, fast), vco bench, over every MOS of
+       vco_core and vco_buf since commit 74c1c87 (the tail, mirror, enable and bank-driver devices peak at 1.41 V
+       or less). The pair's drain to bulk junction reaches 1.99 V at fast, listed as pair_junction_stress.
    * - U4
      - The planted supply-reference fault was caught only by a crashed model run at slow, at the price of six
        model runs.

@@ -370,17 +370,23 @@ two input periods.
 
 ## Device stress
 
-The vco bench prints the largest terminal voltages that the tank swing puts on the pair, the varactors, the bank
-switches and the buffer's input pair over every band and control point, and stress_oxide_v, the largest Vgs, Vgd or
-Vgb of any of them, which the row device_stress holds to 1.65 V (schematic, vco bench at each corner). Vdb is the
-larger of drain and source to bulk.
+The vco bench prints the largest terminal voltages of every MOS of vco_core and vco_buf (43 devices, in nine groups)
+over every band and control point, and stress_oxide_v, the largest Vgs, Vgd or Vgb of any of them, which the row
+device_stress holds to 1.65 V. Vdb is the larger of drain and source to bulk. The figures are from the schematic,
+`signoff sim signoff/txpll.toml vco --corner C` at commit 74c1c87; the first four rows and stress_oxide_v equal
+those of the clean-clone CI run of commit be05890, which measured those four groups alone.
 
 | Device: Vgs / Vgd / Vds ; Vgb / Vdb (V) | tt | slow | fast |
 |---|---|---|---|
 | Pair | 0.91 / 1.26 / 1.27 ; 1.47 / 1.81 | 0.83 / 1.08 / 1.14 ; 1.27 / 1.57 | 1.00 / 1.45 / 1.43 ; 1.58 / 1.99 |
 | Varactor (PMOS, source, drain and well on the tank side) | 1.13 / 1.13 / 0 ; 1.13 / 0 | 0.94 / 0.94 / 0 ; 0.94 / 0 | 1.26 / 1.26 / 0 ; 1.26 / 0 |
 | Bank switch (off at VDD/2) | 1.24 / 1.24 / 0.87 ; 1.35 / 1.09 | 1.17 / 1.16 / 0.72 ; 1.25 / 0.91 | 1.31 / 1.31 / 1.00 ; 1.40 / 1.18 |
-| Buffer input pair (AC-coupled) | 1.20 / 0.69 / 0.94 ; 1.41 / 1.16 | 1.13 / 0.47 / 0.94 ; 1.26 / 1.08 | 1.23 / 0.81 / 0.96 ; 1.51 / 1.23 |
+| Buffer input pair (AC-coupled) | 1.20 / 0.70 / 0.94 ; 1.41 / 1.16 | 1.13 / 0.47 / 0.94 ; 1.26 / 1.08 | 1.23 / 0.81 / 0.96 ; 1.51 / 1.23 |
+| Core tail | 0.47 / 0.09 / 0.53 ; 0.58 / 0.64 | 0.46 / 0.15 / 0.42 ; 0.53 / 0.48 | 0.44 / 0.17 / 0.61 ; 0.56 / 0.71 |
+| Core tail mirror and its enable gating | 0.83 / 0.78 / 0.58 ; 1.22 / 0.84 | 0.73 / 0.70 / 0.53 ; 1.15 / 0.74 | 0.91 / 0.87 / 0.56 ; 1.28 / 0.92 |
+| Enable inverter | 1.21 / 1.22 / 1.22 ; 1.21 / 1.22 | 1.14 / 1.15 / 1.15 ; 1.14 / 1.15 | 1.27 / 1.28 / 1.28 ; 1.27 / 1.28 |
+| Bank drivers (16 inverters) | 1.35 / 1.35 / 1.35 ; 1.35 / 1.35 | 1.25 / 1.25 / 1.25 ; 1.25 / 1.25 | 1.40 / 1.41 / 1.41 ; 1.41 / 1.41 |
+| Buffer tail mirror | 0.46 / 0.31 / 0.46 ; 0.46 / 0.46 | 0.46 / 0.35 / 0.46 ; 0.46 / 0.46 | 0.45 / 0.24 / 0.45 ; 0.45 / 0.45 |
 | stress_oxide_v, largest Vgs, Vgd or Vgb | 1.469 | 1.271 | 1.577 |
 
 The kit's limits for the 1.2 V devices (sg13_lv_nmos and sg13_lv_pmos) are:
@@ -391,8 +397,8 @@ The kit's limits for the 1.2 V devices (sg13_lv_nmos and sg13_lv_pmos) are:
 | Vgs at most 1.65 V at 125 C | SG13G2 Process Specification, section 2.1 (NMOS) and 2.2 (PMOS), table headings |
 | Drain-source breakdown at least 2.0 V (NMOS, 0.13 um) | SG13G2 Process Specification, section 2.1 |
 
-Every gate-oxide voltage is within 1.65 V, and every Vds within the breakdown. The pair's drain reaches 1.81 to
-1.99 V against the bulk, above the model cards' 1.6 V, which stands in `signoff/pending` as pair_junction_stress.
+Every gate-oxide voltage is within 1.65 V, and every Vds within the breakdown. The bank drivers' outputs ring about
+0.15 V past the rails, which puts at most 1.41 V on them. The pair's drain reaches 1.81 to 1.99 V against the bulk, above the model cards' 1.6 V, which stands in `signoff/pending` as pair_junction_stress.
 
 ## Known weaknesses
 
