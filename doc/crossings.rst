@@ -111,7 +111,8 @@ Every figure below comes from ``make crossings``, whose run at each corner is
 they were when these runs were made, so run ``make crossings BENCHES=pump`` again after a change to pfd, cp or
 cp_amp.
 
-The vco, div and vctrl_mon figures come from ``make crossings`` at commit 69791f8. They were made before commit
+The vco figures come from ``make crossings BENCHES=vco`` at commit c991587, on the present cells. The div and
+vctrl_mon figures come from ``make crossings`` at commit 69791f8. They were made before commit
 122ef60 changed the bias block's VMID string from four 15 kohm units (20 uA) to four 3.75 kohm units (80 uA). The
 string sets VMID alone and feeds none of the bias outputs. The vco and div benches leave VMID unloaded and supply
 the bias block apart from the currents that they measure, and the vctrl_mon bench contains no bias block, so the
@@ -121,6 +122,9 @@ clean-clone ``.ci/run`` of commit a3fdcc8, before the change, and that of commit
 
 vco (schematic, extracted divider)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``make crossings BENCHES=vco`` at commit c991587, whose vco bench measures every MOS of
+vco_core and vco_buf, with slow_cold at coil_q = 12. The four runs took 2,280 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -139,34 +143,34 @@ vco (schematic, extracted divider)
      - 6.550
    * - range_high, fmax_ghz (GHz)
      - at least 7.5
-     - 7.820
+     - 7.819
      - 8.137
-     - 8.296
+     - 8.295
      - 7.751
    * - band_overlap, overlap_pct (% of a step)
      - at least 20
-     - 155
+     - 154
      - 226
      - 232
      - 229
    * - device_stress, stress_oxide_v (V)
      - at most 1.65
-     - 1.461
+     - 1.464
      - 1.350
-     - 1.505
-     - 1.444
+     - 1.507
+     - 1.445
    * - reach_steps (steps)
      - plan: 1.5 tt, 1.2 slow
      - 1.22
      - 1.53
-     - 1.64
+     - 1.63
      - 1.55
    * - kvco_mhz_per_v, band nearest 7.35 GHz at VMID (MHz/V)
      - plan: 370 to 420
-     - 394 (band 11)
-     - 386 (band 5)
-     - 347 (band 3)
-     - 441 (band 12)
+     - 392 (band 11)
+     - 385 (band 5)
+     - 346 (band 3)
+     - 440 (band 12)
    * - step_min_pct, step_max_pct (% of the band's frequency)
      -
      - 0.76, 1.14
@@ -181,16 +185,16 @@ vco (schematic, extracted divider)
      - 0.83
    * - power_mw, core and buffer (mW)
      -
-     - 9.64
+     - 9.65
      - 12.51
-     - 12.41
-     - 11.51
+     - 12.39
+     - 11.52
    * - vctrl_load_ff, varactors' load on VCTRL (fF)
      -
-     - 289
+     - 249
      - 321
      - 296
-     - 357
+     - 356
    * - stress_pair_vdb_v, pair drain to bulk (V)
      - model cards: 1.6
      - 1.79
@@ -371,7 +375,7 @@ Every row is met at every crossing corner. The following margins are thin, or mi
   at the specification's slow corner, where the div bench divides from 5.19 to 9.625 GHz
   (``signoff sim signoff/cmldiv.toml div --corner slow``, extracted divider, rest-point gain 0.92). The lower edge
   is not a row, and the band search only runs the oscillator at VMID.
-- Kvco of the band nearest 7.35 GHz spans 347 MHz/V (ss_bcs) to 441 MHz/V (ff_wcs), outside the plan's 370 to
+- Kvco of the band nearest 7.35 GHz spans 346 MHz/V (ss_bcs) to 440 MHz/V (ff_wcs), outside the plan's 370 to
   420, because the gain follows the tank swing and the passives' corner moves the band that is nearest 7.35 GHz.
 - The lowest band reaches 7.002 GHz at fast_hot and 7.085 GHz at ss_bcs, 0.2 and 0.12 GHz below range_low's
   7.2 GHz, and the top band 7.751 GHz at ff_wcs, 0.25 GHz above range_high's 7.5 GHz.

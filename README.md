@@ -404,7 +404,7 @@ Every gate-oxide voltage is within 1.65 V, and every Vds within the breakdown. T
 
 - The up and down currents on the flat tops of 1.2 ns pulses differ by 3.92% at slow, near the 4% planned, and by
   4.39% at the fast and hot crossing, both at the top of the control window. At tt and fast they match within 2.1%.
-- Kvco varies from 348 to 471 MHz/V over the corners (347 to 441 at the crossing corners), because nothing
+- Kvco varies from 348 to 471 MHz/V over the corners (346 to 440 at the crossing corners), because nothing
   regulates the tank's amplitude.
 - model_agreement is met by a thin margin at slow (19.8% against 20%).
 - The pair's drain reaches 1.99 V against the bulk at fast, above the model cards' 1.6 V junction limit.
