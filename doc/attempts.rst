@@ -85,7 +85,7 @@ Kvco over the corners
 
 The plan aims Kvco of the band nearest 7.35 GHz at VMID at 370 to 420 MHz/V. The vco bench reads 394.7, 471.3 and
 347.8 MHz/V at tt, slow and fast (clean-clone ``.ci/run`` of commit be05890) and 346 to 440 MHz/V at the crossing
-corners (``make crossings`` at commit 69791f8). It stands in ``signoff/pending`` as kvco_corners.
+corners (``make crossings BENCHES=vco`` at commit c991587). It stands in ``signoff/pending`` as kvco_corners.
 
 No attempt has aimed at the spread over the corners yet. The spread follows the tank swing, which nothing
 regulates. No row holds Kvco, and the rows that depend on it are met at every corner (loop_bandwidth 3.409 to
