@@ -1,4 +1,4 @@
-# Control logic layout picture
+# Control logic layout picture for doc/plots
 
 import os
 import sys
@@ -11,10 +11,10 @@ GDS = os.path.join(ROOT, 'build', 'flow', 'results', 'ihp-sg13g2', 'txpll_ctrl',
 PNG = os.path.join(ROOT, 'doc', 'plots', 'txpll_ctrl_layout.png')
 LAYER_PROPERTIES = os.path.join(os.environ.get('PDK_ROOT', ''), 'ihp-sg13g2', 'libs.tech', 'klayout', 'tech',
                                 'sg13g2.lyp')
-CAPTION = 'txpll_ctrl routed by the ORFS flow (make flow-plot), metal fill hidden'
+CAPTION = 'txpll_ctrl as routed by make flow (ORFS, final GDS), metal fill hidden'
 FILL_DATATYPE = 22
-PIXELS = 900
-LARGEST_KIB = 300
+PIXELS = 600
+LARGEST_KB = 120
 
 if not os.path.exists(GDS):
     print(f'plot: {os.path.relpath(GDS, ROOT)} is missing; run make flow first', file=sys.stderr)
@@ -34,7 +34,7 @@ cellview = view.cellview(0)
 top = cellview.cell
 box = top.dbbox()
 caption = cellview.layout().layer(db.LayerInfo(1000, 0, 'caption'))
-top.shapes(caption).insert(db.DText(CAPTION, db.DTrans(db.DVector(box.left, box.top + 4))))
+top.shapes(caption).insert(db.DText(CAPTION, db.DTrans(db.DVector(box.left, box.top + 10))))
 view.add_missing_layers()
 
 # Hide the metal fill, which would cover the routing
@@ -55,11 +55,11 @@ view.set_config('background-color', '#ffffff')
 view.set_config('grid-visible', 'false')
 view.set_config('text-visible', 'true')
 view.set_config('default-text-size', '4.0')
-view.zoom_box(db.DBox(box.left - 2, box.bottom - 2, box.right + 2, box.top + 12))
+view.zoom_box(db.DBox(box.left - 2, box.bottom - 2, box.right + 2, box.top + 20))
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
 view.save_image(PNG, PIXELS, PIXELS)
-size = os.path.getsize(PNG) // 1024
-print(f'plot: wrote {os.path.relpath(PNG, ROOT)} ({size} KiB)', flush=True)
-if size >= LARGEST_KIB:
-    print(f'plot: the picture is over {LARGEST_KIB} KiB', file=sys.stderr)
+size = os.path.getsize(PNG) // 1000
+print(f'plot: wrote {os.path.relpath(PNG, ROOT)} ({size} kB)', flush=True)
+if size >= LARGEST_KB:
+    print(f'plot: the picture is over {LARGEST_KB} kB', file=sys.stderr)
     sys.exit(1)

@@ -1,4 +1,4 @@
-# Divider layout picture
+# Divider layout picture for doc/plots
 
 import os
 import sys

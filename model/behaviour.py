@@ -867,7 +867,7 @@ def report(bench, drifts, ripple, blocks_cpu):
             print(f"jitter_{name}_fs = {value * 1e15:.1f}")
         noise.plot(table, os.path.join(setup.directory, "phase_noise.png"),
                    run=f"signoff sim signoff/txpll.toml model --corner {setup.corner}, fref {setup.fref / 1e6:g} MHz,"
-                       " loop fitted to the schematic blocks")
+                       " loop fitted to the schematic blocks and the extracted divider")
         bench.clock.lap("noise")
     worst = min(margin for _, margin, _, _ in drifts)
     if failures:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Model lock and phase noise plots at tt
+# Model lock and phase noise plots at tt for doc/plots
 
 import os
 import shutil
@@ -41,7 +41,8 @@ def lock_plot(pyplot, table, values, vdd):
     lock_axis.legend(fontsize=7, loc="center left")
     lock_axis.grid(alpha=0.3)
 
-    figure.suptitle(f"txpll behavioural model from reset, tt, {FREF_MHZ} MHz, fitted to the schematic blocks\n"
+    figure.suptitle(f"txpll behavioural model from reset at tt, {FREF_MHZ} MHz\n"
+                    "fitted to the schematic blocks and the extracted divider\n"
                     f"band {values.get('band', '?')}, lock {values.get('lock_us', '?')} us, "
                     f"bandwidth {values.get('bw_mhz', '?')} MHz, margin {values.get('pm_deg', '?')} deg",
                     fontsize=9)

@@ -891,7 +891,7 @@ def plot(table, path, run=""):
     axis.set_ylabel("L(f) at the output (dBc/Hz)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=6.5, loc="upper right")
-    axis.set_title(f"txpll phase noise estimate, schematic, {table.loop.output / 1e9:.3f} GHz, "
+    axis.set_title(f"txpll phase noise estimate from the model, {table.loop.output / 1e9:.3f} GHz, "
                    f"reference noise left out", fontsize=8.5)
     if run:
         figure.text(0.01, 0.01, textwrap.fill("run: " + run, 130), fontsize=6, color="0.4")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Tuning and lock plots at tt
+# Tuning and lock plots at tt for doc/plots
 
 import os
 import subprocess
@@ -45,7 +45,8 @@ def lock_plot(pyplot, values):
     bottom.set_ylabel("VCTRL, cycle mean (V)")
     bottom.set_xlabel("time from the step (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"txpll loop, schematic at tt, 234.375 MHz, band {values.get('band', '?')}\nlock error "
+    figure.suptitle(f"txpll loop at tt, 234.375 MHz, band {values.get('band', '?')}, schematic blocks and "
+                    f"extracted divider\nlock error "
                     f"{values.get('lock_error_ps', '?')} ps (settling run), {values.get('power_mw', '?')} mW "
                     f"(transistor run)", fontsize=9)
     figure.text(0.01, 0.01, "run: " + " ".join(COMMAND), fontsize=7, color="0.4")
@@ -66,8 +67,9 @@ def tuning_plot(pyplot):
     axis.set_ylabel("frequency (GHz)")
     axis.grid(alpha=0.3)
     axis.legend(title="band", fontsize=6, ncol=2, loc="upper left", bbox_to_anchor=(1.0, 1.0))
-    axis.set_title("txpll oscillator tuning, schematic at tt (1.2 V, 25 C, coil Q 11)", fontsize=9)
-    figure.text(0.01, 0.01, "run: model/plots.py, oscillator and divider of cells/txpll.spice", fontsize=7,
+    axis.set_title("txpll oscillator tuning at tt (1.2 V, 25 C, coil Q 11), schematic oscillator, "
+                   "extracted divider", fontsize=9)
+    figure.text(0.01, 0.01, "run: model/plots.py on the header and cells of " + " ".join(COMMAND), fontsize=7,
                 color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(OUT, "tuning_tt.png"), dpi=90)
