@@ -220,8 +220,14 @@ a clamp from its curve there, less the nearer window edge. A drift run that drop
 window gives a failing value instead.
 
 `make` runs the model from reset at typical from the committed `model/typical.inc`, which `make model-include`
-regenerates from a model bench at tt. `doc/plots/model_lock_tt.png` shows the band search, VCTRL and LOCK of the
-model bench at tt and 234.375 MHz.
+regenerates from a model bench at tt. The pictures below come from `make plots` at commit d04fc71, whose model run
+(`signoff sim signoff/txpll.toml model --corner tt`, fitted to the schematic blocks and the extracted divider) gave
+the same figures as the clean-clone CI run: band 10, lock in 13.26 us, 4.079 MHz and 58.09 deg at 234.375 MHz. The
+phase noise is an estimate by source, 0.401 ps of jitter in all.
+
+![Model from reset at tt and 234.375 MHz](doc/plots/model_lock_tt.png)
+
+![Phase noise by source at tt and 234.375 MHz, estimate](doc/plots/phase_noise_tt.png)
 
 ## Control logic
 
@@ -437,7 +443,7 @@ You need the tools listed below on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp
 | `make layout` | draws the divider's layout into `build/layout/cml_div2.gds` (seconds) |
 | `make layout-plot` | draws the layout and its picture `doc/plots/cml_div2_layout.png` |
 | `make test` | runs every unit test, draws the layout, then runs the divider's sign-off `signoff run signoff/cmldiv.toml` and the whole sign-off `signoff run signoff/txpll.toml`, then prints `signoff/pending` |
-| `make plots` | makes the tuning, lock, model lock and phase noise plots in `doc/plots/` from fresh runs |
+| `make plots` | makes the tuning, lock, model lock and phase noise plots in `doc/plots/` from fresh runs (about 55 CPU minutes) |
 
 `.ci/run` installs the Python packages (pytest, NumPy, SciPy, Matplotlib) and the Debian packages it needs (make,
 patch, g++), checks that ngspice with its shared library, OpenVAF, Verilator, Icarus Verilog, KLayout, Magic,
