@@ -8,6 +8,10 @@ import sys
 BANDS = 16
 TARGET_HZ = 7.35e9
 TOLERANCE_V = 1e-3
+
+# Least tank swing that counts as oscillation. The bench's 2 fC kick leaves a few mV on a tank that does not start,
+# and its zero crossings would still read as a frequency.
+OSCILLATION_V = 0.1
 STRESS_GROUPS = ("pair", "varactor", "switch", "buffer", "tail", "mirror", "enable", "driver", "buffer_tail")
 STRESS_TERMINALS = ("vgs", "vgd", "vds", "vgb", "vdb", "vsb")
 OXIDE_TERMINALS = ("vgs", "vgd", "vgb")
@@ -68,6 +72,9 @@ def read_table(path):
                     raise TableError(f"line {line_number}: failed frequency measurement in band {int(band)}")
                 if swing <= 0:
                     raise TableError(f"line {line_number}: failed swing measurement in band {int(band)}")
+                if swing < OSCILLATION_V:
+                    raise TableError(f"line {line_number}: band {int(band)} does not oscillate at {vctrl:.3f} V"
+                                     f" ({swing * 1e3:.1f} mV of swing)")
                 curves.setdefault(int(band), []).append((vctrl, freq))
                 swings.append(swing)
             elif kind == "load":

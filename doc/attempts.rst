@@ -141,9 +141,236 @@ Pair junction voltage
 
 The cross-coupled pair's drain reaches 1.81, 1.57 and 1.99 V against the bulk at tt, slow and fast (vco bench's
 stress_pair_vdb_v, clean-clone ``.ci/run`` of commit be05890) and 1.87 V at ss_bcs (``make crossings`` at commit
-69791f8), above the 1.6 V of the kit's model cards. It stands in ``signoff/pending`` as pair_junction_stress.
+69791f8), above the 1.6 V of the kit's model cards. It stands in ``signoff/pending`` as pair_junction_stress. No row
+holds the junction voltage, and its effect on lifetime has not been assessed.
 
-No attempt has aimed at it yet. No row holds the junction voltage, and its effect on lifetime has not been
-assessed. The oscillator's stress tries in Design failures, section Oscillator (the gate-oxide fix of commit
-b478322, and a tail cut to 5 mA that was dropped), aimed at the gate-oxide voltage that device_stress holds, and
-their notes do not give the drain junction.
+Attempt 2 meets 1.6 V at every corner that was run and keeps every vco row. Its cell is on commit 648b987, apart from
+this record, so that it can be taken or left on its own. With it, the vco bench must read the pair's bulk at xcore.cs instead of vssc
+(``set bulks`` in benches/vco.sp), because the bench otherwise keeps measuring the drain against ground.
+
+Why the drain follows the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This paragraph is analysis and was not run. The tank's centre tap is on VDD and the pair's bulk is the substrate,
+so the drain-to-bulk voltage is VDD plus the single-ended peak of the tank (1.26 V plus about 0.73 V at fast). A
+smaller swing alone meets 1.6 V at fast only with a peak near 0.34 V, half of today's, while the pair's negative
+conductance at slow in band 0 is only 1.39 times the tank's loss (Design failures, section Oscillator), so no fixed
+tail serves both corners. The bias block has no output that falls at fast, because every output is a core share
+plus a VDD/R share and both rise there. Three cures move the junction instead of the swing. A complementary
+(NMOS and PMOS) cross-coupled pair holds each drain between the rails, so the junction stays below VDD, but the
+PMOS pair adds capacitance that costs range and overlap, adds flicker noise, and caps the differential swing near
+VDD, which is 1.14 V at slow. A centre tap below VDD (about 0.9 V from a regulator) lowers the peak by the same
+amount, but the regulator must be quiet at the oscillator's offsets and leaves less headroom for the tail at slow.
+An isolated p-well for the pair, with its bulk on the common source, lifts the junction's low side with CS and
+costs only the well's area and capacitance, so attempts 2 and 3 take it.
+
+Attempts
+~~~~~~~~
+
+Each attempt was run on a copy of the worktree at commit 18c0fdf with the change below. In attempts 2 and 3 the
+copy's bench names xcore.cs as the bulk of xcore.xm1 and xcore.xm2, so that stress_pair_vdb_v reads the new
+junction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 1
+     - A smaller tail: xtail at 230/0.3 um (92 fingers, 46 times the diode, 2.3 mA instead of 5.25 mA), sized from
+       today's 0.73 V peak at fast for a 1.58 V drain.
+     - 1.62 V at fast. At slow the tank does not oscillate: bands 0 to 7 stay under 3 mV and bands 8 to 15 are
+       still growing at the end of the run. The slow range rows read met on the ringing of the start-up kick.
+     - ``signoff sim signoff/txpll.toml vco --corner fast``, then ``--corner slow``
+   * - 2
+     - The pair in an isolated p-well: the bulk of xm1 and xm2 on CS, and the kit's isolbox of 30 by 30 um with
+       its n-well on VDD. The tail is as today. Kept on commit 648b987.
+     - 1.37, 1.09 and 1.20 V at fast, slow and tt, and 1.32 and 1.22 V at ss_bcs and slow_cold. Every vco row is
+       met, and the swing and the buffer drive at slow stay within 6% of today's. Kvco at tt rises to 469 MHz/V.
+     - ``signoff sim signoff/txpll.toml vco`` at fast, slow and tt, and ``signoff sim signoff/crossings.toml
+       vco`` at ss_bcs and slow_cold
+   * - 3
+     - Attempt 2 with xtail at 595/0.3 um (238 fingers, 119 times the diode, 5.95 mA), to win back the swing at
+       tt that the drain junction now loses into CS. Not committed.
+     - 1.48, 1.15 and 1.29 V at fast, slow and tt. Every vco row is met, and Kvco spans 368 to 454 MHz/V (427 at
+       tt). The swing at slow is 14% above today's.
+     - ``signoff sim signoff/txpll.toml vco`` at fast, slow and tt
+
+The figures of each run are given below. The swing is the bench's swing_min_v, the least differential peak over
+every band and control point. The buffer drive is the peak of CKP - CKN at VMID in bands 0 and 15. It comes from a
+hand deck made of the bench's own netlist at that corner, run with ``ngspice -b``, with a 2 fC kick into the
+divider. The kick comes at 5 ns in band 0 at slow and in attempt 3, because a kick at 0.2 ns leaves the divider
+balanced while band 0 is still building up at slow. In every case except attempt 1 at slow the divider divides by 2.
+The noise term is an estimate, 20 log of today's swing over the attempt's, added to the oscillator's share of the
+phase noise at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 9 9 9 9 8 9 8 10 6
+
+   * - Run
+     - stress_pair_vdb_v (V)
+     - stress_oxide_v (V)
+     - fmin_ghz
+     - fmax_ghz
+     - overlap_pct
+     - reach_steps
+     - kvco_mhz_per_v
+     - swing_min_v (V)
+     - Buffer drive, bands 0 and 15 (V)
+     - Noise term (dB)
+   * - Today, fast
+     - 1.987
+     - 1.577
+     - 7.021
+     - 8.179
+     - 278.2
+     - 1.714
+     - 347.8
+     - 1.251
+     - 0.529, 0.495
+     - 0
+   * - Today, slow
+     - 1.568
+     - 1.271
+     - 6.578
+     - 7.816
+     - 183.2
+     - 1.321
+     - 471.3
+     - 0.659
+     - 0.261, 0.286
+     - 0
+   * - Today, tt
+     - 1.813
+     - 1.469
+     - 6.815
+     - 8.012
+     - 225.4
+     - 1.580
+     - 394.7
+     - 1.025
+     - not run
+     - 0
+   * - 1, fast
+     - 1.621
+     - 1.331
+     - 6.951
+     - 8.350
+     - 479.2
+     - 2.191
+     - 740.4
+     - 0.465
+     - 0.252, 0.290
+     - +8.6
+   * - 1, slow
+     - 1.318
+     - 1.153
+     - 6.530
+     - 7.859
+     - 260.8
+     - 0.606
+     - 685.8
+     - 0.0001
+     - 0.0001, 0.049
+     - no oscillation
+   * - 2, fast
+     - 1.370
+     - 1.452
+     - 6.922
+     - 8.150
+     - 289.4
+     - 1.729
+     - 402.9
+     - 1.160
+     - 0.482, 0.482
+     - +0.7
+   * - 2, slow
+     - 1.093
+     - 1.226
+     - 6.511
+     - 7.785
+     - 183.5
+     - 1.302
+     - 491.4
+     - 0.651
+     - 0.246, 0.280
+     - +0.1
+   * - 2, tt
+     - 1.196
+     - 1.326
+     - 6.703
+     - 7.981
+     - 239.2
+     - 1.646
+     - 468.5
+     - 0.907
+     - not run
+     - +1.1
+   * - 2, ss_bcs
+     - 1.321
+     - 1.361
+     - 7.001
+     - 8.268
+     - 248.6
+     - 1.725
+     - 425.4
+     - 1.044
+     - not run
+     - no reference
+   * - 2, slow_cold
+     - 1.219
+     - 1.293
+     - 6.522
+     - 7.796
+     - 172.1
+     - 1.194
+     - 479.1
+     - 0.872
+     - not run
+     - no reference
+   * - 3, fast
+     - 1.476
+     - 1.512
+     - 6.924
+     - 8.121
+     - 265.6
+     - 1.607
+     - 367.6
+     - 1.260
+     - 0.499, 0.502
+     - -0.1
+   * - 3, slow
+     - 1.150
+     - 1.259
+     - 6.510
+     - 7.769
+     - 170.7
+     - 1.319
+     - 453.9
+     - 0.752
+     - 0.277, 0.307
+     - -1.1
+   * - 3, tt
+     - 1.286
+     - 1.374
+     - 6.702
+     - 7.957
+     - 223.7
+     - 1.510
+     - 427.0
+     - 1.019
+     - not run
+     - +0.1
+
+The figures for today come from vco bench runs at commit 74c1c87, whose cells are those of 18c0fdf. In attempt 2
+the drain's junction capacitance now couples the tank to CS, a node loaded by the conducting device's 1/gm, and
+the tank loses 1 to 12% of its swing, most at tt. Kvco follows the swing, so it rises by 4 to 19%, and at tt it
+leaves the plan's 370 to 420 MHz/V. The loop bandwidth is proportional to Kvco and would rise by the same share,
+but the model bench was not run. Attempt 3 restores the swing with 0.5 to 0.7 mW more in the core and a tail gate
+about 13% larger, which the bias current charges after EN. The new p-well to n-well junction carries VDD less CS,
+so it stays below VDD, and the bench does not print it. The isolbox outline is an estimate because the pair is not
+drawn.

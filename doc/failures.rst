@@ -590,6 +590,12 @@ Pump bench ran on after a failed measure
    measure is now checked, and the bench stops with "pump: ... failed at point N". A good run prints the same
    figures as before (``signoff sim signoff/txpll.toml pump --corner tt --samples 0``, schematic).
 
+Range read from a tank that never started
+   In a trial of the pair-junction study with a 2.3 mA tail, the tank did not oscillate at slow, yet the vco bench
+   read frequencies from the zero crossings that its 2 fC kick left, and range_low and range_high read as met.
+   ``benches/vco_post.py`` now fails a band and control point whose differential swing is under 0.1 V, well under
+   the design's least swing of 0.66 V (slow) and well above the few mV that the kick leaves.
+
 Bring-up
 --------
 

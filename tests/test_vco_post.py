@@ -351,3 +351,20 @@ def test_failed_swing_fails(tmp_path):
     code, values = run(tmp_path, lines)
     assert code != 0
     assert values == {}
+
+
+@pytest.mark.parametrize("amplitude", [0.0001, 0.05, 0.099])
+def test_tank_that_does_not_start_fails(tmp_path, amplitude):
+    lines = table_lines()
+    lines[point_line(lines, 0, 0.3)] = f"freq 0 0.3 {linear_band(0, 0.3):.9e} {amplitude:g}"
+    code, values = run(tmp_path, lines)
+    assert code != 0
+    assert values == {}
+
+
+def test_weak_but_running_tank_passes(tmp_path):
+    def swing(band, vctrl):
+        return 0.12 if band == 0 else 0.8
+    code, values = run(tmp_path, table_lines(swing=swing))
+    assert code == 0
+    assert values["swing_min_v"] == pytest.approx(0.12, abs=1e-6)
