@@ -413,7 +413,10 @@ Every gate-oxide voltage is within 1.65 V, and every Vds within the breakdown. T
 - Kvco varies from 348 to 471 MHz/V over the corners (346 to 440 at the crossing corners), because nothing
   regulates the tank's amplitude.
 - model_agreement is met by a thin margin at slow (19.8% against 20%).
-- The pair's drain reaches 1.99 V against the bulk at fast, above the model cards' 1.6 V junction limit.
+- The pair's drain reaches 1.99 V against the bulk at fast, above the model cards' 1.6 V junction limit. In trials
+  of the vco bench the pair in an isolated p-well on its common source meets it (1.37 V at fast), but it is not
+  taken yet, because the model, the loop, the logic's include and the start-up must run again on that oscillator
+  (Attempts on open items document, section Pair junction voltage).
 - At 234.375 MHz the tail current's noise, through the oscillator's pushing, is the largest single term of the
   jitter estimate (316 fs against the pump current's 191 fs). At 225 MHz the pump current's 184 fs leads the
   tail's 161 fs (model bench at tt, its "Parts:" line). Filtering the tail gate would cut the tail's share.
