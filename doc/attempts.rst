@@ -144,9 +144,11 @@ stress_pair_vdb_v, clean-clone ``.ci/run`` of commit be05890) and 1.87 V at ss_b
 69791f8), above the 1.6 V of the kit's model cards. It stands in ``signoff/pending`` as pair_junction_stress. No row
 holds the junction voltage, and its effect on lifetime has not been assessed.
 
-Attempt 2 meets 1.6 V at every corner that was run and keeps every vco row. Its cell is on commit 648b987, apart from
-this record, so that it can be taken or left on its own. With it, the vco bench must read the pair's bulk at xcore.cs instead of vssc
-(``set bulks`` in benches/vco.sp), because the bench otherwise keeps measuring the drain against ground.
+Attempt 2 meets 1.6 V at every corner that was run and keeps every vco row. It is not taken yet, because the model,
+the loop, the logic's include and the start-up must all run again on the new oscillator. To take it, change xm1 and
+xm2's bulk from VSS to CS in vco_core, add ``xiso CS VDD VSS isolbox w=30u l=30u``, and make the vco bench read the
+pair's bulk at xcore.cs instead of vssc (``set bulks`` in benches/vco.sp), because the bench otherwise keeps
+measuring the drain against ground.
 
 Why the drain follows the supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -187,7 +189,7 @@ junction.
      - ``signoff sim signoff/txpll.toml vco --corner fast``, then ``--corner slow``
    * - 2
      - The pair in an isolated p-well: the bulk of xm1 and xm2 on CS, and the kit's isolbox of 30 by 30 um with
-       its n-well on VDD. The tail is as today. Kept on commit 648b987.
+       its n-well on VDD. The tail is as today.
      - 1.37, 1.09 and 1.20 V at fast, slow and tt, and 1.32 and 1.22 V at ss_bcs and slow_cold. Every vco row is
        met, and the swing and the buffer drive at slow stay within 6% of today's. Kvco at tt rises to 469 MHz/V.
      - ``signoff sim signoff/txpll.toml vco`` at fast, slow and tt, and ``signoff sim signoff/crossings.toml
