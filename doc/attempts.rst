@@ -41,12 +41,15 @@ The specification aims CI at 30 minutes, and the whole ``.ci/run`` should take a
      - 1 h 36 min 19 s of wall time and 18,836 s of CPU time for the whole ``.ci/run`` (spec check 2,631 s), with the release run of the sign-off beside it for its second half
      - ``.ci/run`` in a clean clone on 8 cores
 
-The last clean-clone ``.ci/run`` (commit be05890) took 1 h 3 min 59 s of wall time and 19,093 s of CPU time on 8
+The clean-clone ``.ci/run`` of commit be05890 took 1 h 3 min 59 s of wall time and 19,093 s of CPU time on 8
 cores, alone on the machine. Its spec check (1,934 s) runs 33 pump runs, six model runs of 530 to 930 CPU s, three
 loop runs of about 800 CPU s, three vco runs, the logic bench (about 1,090 CPU s) and the flow (about 790 CPU s),
-and its faults check (1,396 s) adds the model bench for the pump-mirror fault, the logic bench and a loop run.
-That is about three times the 6,000 CPU s aimed at, so the 30-minute aim cannot be met without dropping runs that
-the rows and faults need, and the item stays in ``signoff/pending`` as ci_time.
+and its faults check (1,396 s) adds the model bench for the pump-mirror fault, the logic bench and a loop run. The
+clean-clone ``.ci/run`` of commit 4e78bea, with two more logic cases and the bring-up lock runs in the unit tests,
+took 18,613 s of CPU time (1 h 28 min 55 s of wall time beside the release run). That is about three times the
+6,000 CPU s aimed at, so the 30-minute aim cannot be met without dropping runs that the rows and faults need, and
+the item stays in ``signoff/pending`` as ci_time. On a machine with 2 cores such a run would take about 2.6 hours,
+beyond CI's two hours.
 
 Static phase error under mismatch
 ---------------------------------

@@ -440,7 +440,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - ``signoff run signoff/cmldiv.toml``
      - met
 
-Every figure above comes from the clean-clone sign-off of commit be05890, except the flow rows, which the flow bench
+Every figure above comes from the clean-clone sign-off of commit be05890, whose values the clean-clone sign-off and the release run of commit 4e78bea repeated exactly, except the flow rows, which the flow bench
 printed in the same run and in ``signoff sim signoff/txpll.toml flow --corner tt`` with the same figures. The 30
 mismatch samples of the static phase error lie within 1.40 to 16.00 ps. The lock rows come from the loop bench's
 settling run, in which the reference buffer, detector, pump, filter, bias and VCTRL monitor stay on transistors
@@ -575,5 +575,5 @@ Known limitations
   stopped ctrl_clk as loss of lock.
 - A stopped oscillator does not stop FB, because the CML divider then runs free near 4 GHz and FB near 270 MHz.
   The logic sees a count far too high and flags loss of lock.
-- The whole sign-off takes about 1 h 4 min of wall time and 19,093 s of CPU time on 8 cores, which matters if you
+- The whole sign-off takes about 1 h 4 min of wall time and 19,093 s of CPU time on 8 cores (commit be05890, alone on the machine), which matters if you
   rerun it.

@@ -40,10 +40,11 @@ monitor's flags), and VDD and VSS. The datasheet gives each port and those of `t
 
 Unless a row says otherwise, every figure was made by the whole sign-off, `signoff run signoff/txpll.toml`, run by
 `.ci/run` in a clean clone of commit be05890 on 8 cores, which ended green (exit 0) with SIGNOFF PASS for cmldiv
-and SIGNOFF PASS for txpll: 24 of 24 spec items passed and the faults check caught all three of its faults. Each
-row names its bench and
-whether its figure comes from the schematic or from the behavioural model fitted to the schematic blocks. The
-divider cml_div2 is the one drawn block, and every bench of `signoff/txpll.toml` simulates its extracted layout
+and SIGNOFF PASS for txpll: 24 of 24 spec items passed and the faults check caught all three of its faults. The
+last clean-clone `.ci/run`, of commit 4e78bea with the benches as they are now (every MOS of the oscillator in the
+vco bench, 25 logic cases), ended green the same way, and its values table equals that of be05890 in every
+figure. Each row names its bench and whether its figure comes from the schematic or from the behavioural model
+fitted to the schematic blocks. The divider cml_div2 is the one drawn block, and every bench of `signoff/txpll.toml` simulates its extracted layout
 (capacitance only) beside the schematics of the other blocks, so "schematic" below means the schematic with the
 extracted divider. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section
 Results, gives every row with its limit and run in one table.
@@ -134,8 +135,10 @@ SIGNOFF PASS. A figure of 12 GHz or 2 GHz is the end of the bench's sweep, where
 
 ### Run times
 
-Each run is one thread. The clean-clone `.ci/run` above took 1 h 3 min 59 s of wall time on 8 cores and 19,093 s of
-CPU time in all (user and system), alone on the machine. CPU figures are the runs' own counts where the bench prints
+Each run is one thread. The clean-clone `.ci/run` of commit be05890 took 1 h 3 min 59 s of wall time on 8 cores and
+19,093 s of CPU time in all (user and system), alone on the machine. That of commit 4e78bea took 1 h 28 min 55 s
+and 18,613 s of CPU time, with the release run beside it on the same 8 cores, and its logic bench (25 cases) took
+1,132 CPU s and 441 s of wall time. The table gives the runs of be05890. CPU figures are the runs' own counts where the bench prints
 them; the others are wall times from the run folders.
 
 | Bench | Runs | tt | slow | fast |
@@ -461,23 +464,18 @@ that everything that failed stands in `signoff/pending`, which lists every row n
 yet, with its reason. `signoff/cmldiv.toml` signs off the drawn divider on its own, with its locked row in
 `signoff/cmldiv.limits.toml`.
 
-`signoff run signoff/txpll.toml --release` was run once, in a clean clone of commit 0343a74 beside a second
+`signoff run signoff/txpll.toml --release` was run at the end, in a clean clone of commit 4e78bea beside the
 clean-clone `.ci/run` of the same commit. Nothing may be open in a release. It printed these lines:
 
 ```
-PASS  spec         24 of 24 items passed, 2973 s
-PASS  faults       3 of 3 items passed, 1749 s
+PASS  spec         24 of 24 items passed, 3012 s
+PASS  faults       3 of 3 items passed, 1757 s
 SIGNOFF PASS txpll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-It took 1 h 18 min 42 s of wall time and 17,025 s of CPU time. Every figure of its spec check equals that of the CI
-run of commit be05890 above (the two values tables are identical). Commit 0343a74 differs from be05890 in its
-documents, the text of `signoff/pending` and its time-outs alone. The `.ci/run` beside it ended green (exit 0) with
-SIGNOFF PASS for cmldiv and txpll, its spec figures again identical, in 1 h 24 min 38 s of wall time and 18,180 s
-of CPU time, the two runs sharing the 8 cores. After those runs, the logic bench's set-ups were changed to take
-the lock VCTRL from the model's own tuning curve instead of solving it again. The count-tie and fifth-window
-references and stimuli came out the same to the last digit, and `signoff sim signoff/txpll.toml logic --corner tt`
-on commit fb0f773 reported 0 failures. The whole CI has not been run again since.
+It took 1 h 19 min 29 s of wall time and 17,662 s of CPU time, the two runs sharing the 8 cores. Every figure of its
+spec check equals that of the CI runs of commits be05890 and 4e78bea (the values tables are identical). An earlier
+release run, on commit 0343a74, printed the same verdict. Commits after 4e78bea change documents alone.
 
 The sign-offs also plant five faults, each in a copy of the project, and each must fail its row or check.
 
