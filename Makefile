@@ -24,6 +24,15 @@ logic:
 	mkdir -p build
 	signoff sim signoff/txpll.toml logic --corner tt | tee build/logic.log
 
+# Phase condition of LOCK in Icarus, with detector pulses inside and beyond the window (seconds)
+LOGIC_PHASE_DIR = build/logic_phase
+logic-phase:
+	mkdir -p $(LOGIC_PHASE_DIR)
+	iverilog -g2012 -I tb -o $(LOGIC_PHASE_DIR)/phase.vvp tb/txpll_ctrl_phase_tb.sv $(sort $(wildcard rtl/*.sv))
+	for lag in 50 400; do \
+		vvp -n $(LOGIC_PHASE_DIR)/phase.vvp +lag_ps=$$lag || { echo "logic-phase: FAIL at $$lag ps of lag"; exit 1; }; \
+	done
+
 # Control logic through the ORFS flow, DRC and timing at slow and fast (about 7 minutes on 2 cores)
 flow:
 	mkdir -p build
@@ -108,4 +117,4 @@ test:
 	signoff run signoff/txpll.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-.PHONY: all model-typical model-bench model-include logic flow flow-plot loop loop-full startup crossings plots layout layout-plot test
+.PHONY: all model-typical model-bench model-include logic logic-phase flow flow-plot loop loop-full startup crossings plots layout layout-plot test
