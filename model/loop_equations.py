@@ -4,6 +4,8 @@ import numpy as np
 
 import measure
 
+LOOP_NAMES = ("icp", "r", "c1", "c2", "kvco", "division")
+
 
 def filter_impedance(frequency, r, c1, c2):
     """Z(s) of the filter, R in series with C1, and C2 across."""
@@ -18,34 +20,123 @@ def open_loop(frequency, icp, r, c1, c2, kvco, division):
     return icp * filter_impedance(frequency, r, c1, c2) * kvco / (division * s)
 
 
-def crossover(icp, r, c1, c2, kvco, division):
-    """Unity-gain frequency of the open loop and the phase margin there."""
-    for name, value in (("icp", icp), ("r", r), ("c1", c1), ("c2", c2), ("kvco", kvco), ("division", division)):
+def check_loop(icp, r, c1, c2, kvco, division):
+    for name, value in zip(LOOP_NAMES, (icp, r, c1, c2, kvco, division)):
         if not (np.isfinite(value) and value > 0):
             raise measure.MeasureError(f"loop parameter {name} = {value!r} is not positive")
-    low, high = 1e3, 1e10
-    if abs(open_loop(low, icp, r, c1, c2, kvco, division)) < 1 or \
-            abs(open_loop(high, icp, r, c1, c2, kvco, division)) > 1:
-        raise measure.MeasureError("the open loop does not cross unity between 1 kHz and 10 GHz")
 
-    # Bisect on a log scale, the magnitude falls monotonically
+
+def unity_crossing(gain, low, high):
+    """Frequency where |gain(f)| falls through 1 between low and high, bisected on a log scale."""
+    if abs(gain(low)) < 1 or abs(gain(high)) > 1:
+        raise measure.MeasureError(f"the open loop does not cross unity between {low:.3g} and {high:.3g} Hz")
     for _ in range(200):
         middle = np.sqrt(low * high)
-        if abs(open_loop(middle, icp, r, c1, c2, kvco, division)) > 1:
+        if abs(gain(middle)) > 1:
             low = middle
         else:
             high = middle
-    frequency = np.sqrt(low * high)
+    return float(np.sqrt(low * high))
+
+
+def crossover(icp, r, c1, c2, kvco, division):
+    """Unity-gain frequency of the continuous open loop and the phase margin there."""
+    check_loop(icp, r, c1, c2, kvco, division)
+    frequency = unity_crossing(lambda f: open_loop(f, icp, r, c1, c2, kvco, division), 1e3, 1e10)
     margin = 180 + np.degrees(np.angle(open_loop(frequency, icp, r, c1, c2, kvco, division)))
     return float(frequency), float(margin)
 
 
-def step_overshoot(icp, r, c1, c2, kvco, division, cycles=400, fref=234.375e6):
+# Sampled loop
+# The detector compares the edges once a reference period and the pump puts
+# its net charge, Icp times the skew, on the filter a delay after the
+# reference edge.  The delay holds every lag between the oscillator's phase
+# and that charge: the divider's (FB is the phase of d earlier) and the
+# detector's and pump's.  The open loop from one reference edge to the next
+# is T times the continuous loop's impulse response g(t), sampled at k T less
+# the delay, as a series in 1/z:  L(z) = T sum g(kT - delay) z^-k.
+
+def impulse_terms(icp, r, c1, c2, kvco, division):
+    """g(t) = a t + b + c exp(-p t) for t >= 0, the continuous open loop's impulse response.
+
+    Returns a, b, c and p, where p is the filter's ripple pole (rad/s).
+    """
+    check_loop(icp, r, c1, c2, kvco, division)
+    gain = icp * kvco / (division * (c1 + c2))
+    zero = r * c1
+    pole = 1 / (r * c1 * c2 / (c1 + c2))
+    scale = gain * pole
+    slope = scale / pole
+    offset = scale * (zero * pole - 1) / pole ** 2
+    return slope, offset, -offset, pole
+
+
+def sampled_open_loop(frequency, icp, r, c1, c2, kvco, division, fref, delay=0.0):
+    """L(z) on the unit circle, z = exp(j 2 pi f / fref), of the sampled loop with a charge delay."""
+    if not (np.isfinite(fref) and fref > 0) or not (np.isfinite(delay) and delay >= 0):
+        raise measure.MeasureError(f"reference {fref!r} Hz or delay {delay!r} s out of range")
+    slope, offset, decay, pole = impulse_terms(icp, r, c1, c2, kvco, division)
+    period = 1 / fref
+    whole = int(np.floor(delay * fref + 1e-12))
+    part = max(delay - whole * period, 0.0)
+    w = np.exp(-2j * np.pi * np.asarray(frequency) * period)
+    ramp = slope * period * w / (1 - w) ** 2
+    step = (offset - slope * part) * w / (1 - w)
+    fall = np.exp(-pole * period)
+    tail = decay * np.exp(-pole * (period - part)) * w / (1 - fall * w)
+    return period * w ** whole * (ramp + step + tail)
+
+
+def sampled_crossover(icp, r, c1, c2, kvco, division, fref, delay=0.0):
+    """Unity-gain frequency of the sampled loop and the phase margin there, below half the reference."""
+    frequency = unity_crossing(lambda f: sampled_open_loop(f, icp, r, c1, c2, kvco, division, fref, delay),
+                               1e3, 0.49 * fref)
+    margin = 180 + np.degrees(np.angle(sampled_open_loop(frequency, icp, r, c1, c2, kvco, division, fref, delay)))
+    return float(frequency), float(margin)
+
+
+def sampled_step_error(icp, r, c1, c2, kvco, division, fref, delay=0.0, cycles=400):
+    """Phase error at each reference edge after a unit step of the reference, the sampled loop.
+
+    The filter and oscillator are integrated exactly between the charges:
+    the states are the C1 node, VCTRL and the FB phase in seconds.
+    """
+    from scipy.linalg import expm
+
+    check_loop(icp, r, c1, c2, kvco, division)
+    period = 1 / fref
+    if not 0 <= delay < cycles * period:
+        raise measure.MeasureError(f"delay {delay!r} s out of range")
+    system = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0],
+                       [1 / (r * c2), -1 / (r * c2), 0.0],
+                       [0.0, kvco / (division * fref), 0.0]])
+    whole = int(np.floor(delay * fref + 1e-12))
+    part = max(delay - whole * period, 0.0)
+    before, after = expm(system * part), expm(system * (period - part))
+    full = expm(system * period)
+    state = np.zeros(3)
+    pending = [0.0] * whole
+    error = np.empty(cycles)
+    for cycle in range(cycles):
+        error[cycle] = 1.0 - state[2]
+        pending.append(icp * error[cycle])
+        charge = pending.pop(0)
+        state = before @ state
+        state[1] += charge / c2
+        state = after @ state
+    return error
+
+
+def step_overshoot(icp, r, c1, c2, kvco, division, cycles=400, fref=234.375e6, delay=None):
     """Peak overshoot of the phase error after a reference phase step, as a share of the step.
 
-    The error follows 1 / (1 + G(s)) of the continuous loop, over the given
-    number of reference cycles.
+    Without a delay the error follows 1 / (1 + G(s)) of the continuous loop;
+    with one (0 included) it is the sampled loop's, read at the reference
+    edges.
     """
+    if delay is not None:
+        error = sampled_step_error(icp, r, c1, c2, kvco, division, fref, delay, cycles)
+        return float(max(0.0, -np.min(error)))
     from scipy import signal
 
     crossover(icp, r, c1, c2, kvco, division)
