@@ -44,7 +44,7 @@ module txpll_vco(vctrl, b3, b2, b1, b0, en, hold, stop, drift, fb, phase, vdd, v
     // current small, so an .ic holds the node during the operating point.
     parameter real cstate = 1e-12 from (0:inf);
 
-    real threshold, code, fmid, offset, scale, freq, fdiv, run, sharpness, level, to_edge;
+    real threshold, code, fmid, offset, scale, freq, fdiv, run, sharpness, level, to_edge, to_rise;
 
     analog begin
         threshold = 0.5*V(vdd, vss);
@@ -97,11 +97,16 @@ module txpll_vco(vctrl, b3, b2, b1, b0, en, hold, stop, drift, fb, phase, vdd, v
 
         // Step finely through each FB edge, so that the detector sees it on
         // time. The bound halves the time to the next edge on each step, so no
-        // step can jump over it.
+        // step can jump over it. The detector's bridge reads a rising edge at
+        // the first step past it, so the last step before a rising edge is
+        // 0.1 ps: at 2 ps the error of each edge wandered by a picosecond,
+        // which a small phase step cannot tell from the loop's response.
         to_edge = 2*(V(phase, vss) - delay*fdiv);
         to_edge = abs(to_edge - floor(to_edge + 0.5))/(2*fdiv);
+        to_rise = V(phase, vss) - delay*fdiv;
+        to_rise = abs(to_rise - floor(to_rise + 0.5))/fdiv;
         if (run)
-            $bound_step(max(rise/15, 0.5*to_edge));
+            $bound_step(min(max(rise/15, 0.5*to_edge), max(rise/300, 0.5*to_rise)));
 
         // Varactor charge
         I(vctrl, vss) <+ cload*ddt(V(vctrl, vss));
