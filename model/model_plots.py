@@ -17,6 +17,8 @@ RUN = os.path.join(ROOT, "build", "signoff", "txpll.sim.model", "spec", "model",
 OUT = os.path.join(ROOT, "doc", "plots", "model_lock_tt.png")
 NOISE_OUT = os.path.join(ROOT, "doc", "plots", "phase_noise_tt.png")
 COMMAND = ["signoff", "sim", "signoff/txpll.toml", "model", "--corner", "tt"]
+NOISE_RUN = os.path.join(ROOT, "build", "signoff", "txpll.sim.noise", "spec", "noise", f"tt_fref_mhz_{FREF_MHZ}")
+NOISE_COMMAND = ["signoff", "sim", "signoff/txpll.toml", "noise", "--corner", "tt"]
 
 
 def lock_plot(pyplot, table, values, vdd):
@@ -58,10 +60,12 @@ def main():
 
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
 
-    # Run the model bench afresh, then plot its own run
+    # Run the model and noise benches afresh, then plot their own runs
     if "--reuse" not in sys.argv:
         log("model at tt: " + " ".join(COMMAND))
         subprocess.run(COMMAND, cwd=ROOT)
+        log("noise at tt: " + " ".join(NOISE_COMMAND))
+        subprocess.run(NOISE_COMMAND, cwd=ROOT)
     log_path = os.path.join(RUN, "command.log")
     table_path = os.path.join(RUN, behaviour.TABLE)
     if not (os.path.exists(log_path) and os.path.exists(table_path)):
@@ -77,10 +81,10 @@ def main():
     lock_plot(pyplot, table, values, parameters["vdd"])
     log(f"wrote {os.path.relpath(OUT, ROOT)}")
 
-    # Keep the phase noise plot that the same run's noise budget drew
-    noise_plot = os.path.join(RUN, "phase_noise.png")
+    # Keep the phase noise plot that the noise bench drew
+    noise_plot = os.path.join(NOISE_RUN, "phase_noise.png")
     if not os.path.exists(noise_plot):
-        log("the model run left no phase noise plot")
+        log("the noise run left no phase noise plot")
         return 1
     shutil.copy(noise_plot, NOISE_OUT)
     log(f"wrote {os.path.relpath(NOISE_OUT, ROOT)}")

@@ -54,16 +54,30 @@ NOISE_POINTS = 12
 EDGE_NOISE_FREQUENCY = 1e9
 SPECTRUM_POINTS_PER_DECADE = 10
 
-# Every node of a nonlinear device in the oscillator that swings with the
-# tank.  The tank nodes are held by ideal sources whose currents are the
-# noise into the tank; the others are held through 1 H, so that only their
-# operating point is set and the network at the carrier stays intact.
-TANK_NODES = ["tp", "tn"]
-HELD_NODES = ["xcore.gp", "xcore.gn", "xcore.cs", "ts", "xcore.vgp", "xcore.vgn",
-              "xcore.xp0", "xcore.xn0", "xcore.xp1", "xcore.xn1", "xcore.xp2", "xcore.xn2",
-              "xcore.xp3", "xcore.xn3", "ckp", "ckn", "xbuf.gp", "xbuf.gn", "xbuf.cs"]
+# The oscillator is the top level's partition txpll_vco, copied whole so that
+# every block in it is simulated, with its tail coil returned through a port
+# of its own for the sense source.  Every node of a nonlinear device that
+# swings with the tank is held at each point of the cycle: the tank nodes by
+# ideal sources whose currents are the noise into the tank, the others
+# through 1 H, so that only their operating point is set and the network at
+# the carrier stays intact.  The nodes inside the core and buffer are named
+# below, in the instance that the partition gives each cell.
+PARTITION = "txpll_vco"
+SENSED = "txpll_vco_sensed"
+INSTANCE = "xosc"
+PARTITION_NETS = {"vctrl": "vctrl", "b3": "b3", "b2": "b2", "b1": "b1", "b0": "b0", "en": "en", "ckp": "ckp",
+                  "ckn": "ckn", "ibvco": "ibvco", "ibbuf": "ibbuf", "vdd": "vdd", "vss": "0"}
+CORE_NODES = ["gp", "gn", "cs", "vgp", "vgn", "xp0", "xn0", "xp1", "xn1", "xp2", "xn2", "xp3", "xn3"]
+BUFFER_NODES = ["gp", "gn", "cs"]
 
 SOURCES = ["oscillator", "pfd_pump", "filter_resistor", "dividers_reference_buffer", "bias_supply_kvco"]
+
+# Supply noise at the oscillator's VDD.  Nothing in the IP sets it, so the
+# budget takes an assumed density, white over the whole band: 100 nV/rtHz is
+# 1 mV rms from 10 kHz to 100 MHz.  Only the oscillator's pushing is counted.
+SUPPLY_NOISE = 100e-9
+SUPPLY_STEP = 30e-3
+SIDEBAND_DBC = -40.0
 TITLES = {"oscillator": "Oscillator, high-passed by the loop",
           "pfd_pump": "PFD and pump",
           "filter_resistor": "Filter resistor through Kvco",
@@ -74,7 +88,8 @@ LOOP_FIELDS = {"icp": "detector and pump gain, the slope of the net charge again
                "r": "filter resistor (ohm)", "c1": "zero capacitor (F)",
                "c2": "capacitance on VCTRL in total (F)", "cload": "varactor load on VCTRL (F)",
                "kvco": "oscillator gain (Hz/V)", "n": "division", "fref": "reference frequency (Hz)",
-               "band": "band code", "vctrl": "lock VCTRL (V)", "overlap": "PFD overlap pulse (s)"}
+               "band": "band code", "vctrl": "lock VCTRL (V)", "overlap": "PFD overlap pulse (s)",
+               "delay": "delay from the oscillator's phase to the pump's net charge (s)"}
 
 
 class NoiseError(RuntimeError):
@@ -99,6 +114,8 @@ class Loop:
         for name in ("icp", "r", "c1", "c2", "kvco", "n", "fref", "overlap"):
             if values[name] <= 0:
                 raise NoiseError(f"loop field {name} must be positive, not {values[name]:g}")
+        if not 0 <= values["delay"] * values["fref"] < 1:
+            raise NoiseError("the loop delay must lie within a reference period")
         if not 0 <= values["cload"] < values["c2"]:
             raise NoiseError("the varactor load must lie between 0 and the total C2")
         if values["overlap"] * values["fref"] >= 0.5:
@@ -116,14 +133,15 @@ class Loop:
 def architecture_loop(fref, band, vctrl):
     """Design-centre loop of the architecture, for runs before the model measures its own."""
     return {"icp": 100e-6, "r": 18e3, "c1": 10e-12, "c2": 0.67e-12, "cload": 287e-15, "kvco": 413e6,
-            "n": blocks.DIVISION, "fref": fref, "band": band, "vctrl": vctrl, "overlap": 127e-12}
+            "n": blocks.DIVISION, "fref": fref, "band": band, "vctrl": vctrl, "overlap": 127e-12, "delay": 0.8e-9}
 
 
 # Loop transfer functions
 
 def open_loop(loop, frequency):
-    """The model's open loop, G = Kpd Z Kvco / (s N)."""
-    return loop_equations.open_loop(frequency, loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n)
+    """The sampled open loop with its delay, as the model bench's rows take it."""
+    return loop_equations.sampled_open_loop(frequency, loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n,
+                                            loop.fref, loop.delay)
 
 
 def shaping(loop, frequency):
@@ -136,7 +154,8 @@ def shaping(loop, frequency):
 
 def crossover(loop):
     """Open-loop unity-gain frequency, as the model bench finds it."""
-    return loop_equations.crossover(loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n)[0]
+    return loop_equations.sampled_crossover(loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n, loop.fref,
+                                            loop.delay)[0]
 
 
 def offset_grid(points=GRID_POINTS):
@@ -222,8 +241,8 @@ def kick_schedule(period, start=ISF_SETTLE):
     return np.array(times), np.array(charges)
 
 
-def kick_source(times, charges):
-    """One PWL current into the tank, trapezoids centred on the kick times."""
+def kick_source(times, charges, node):
+    """One PWL current into a tank node, trapezoids centred on the kick times."""
     width = 2 * KICK_RISE + KICK_FLAT
     points = ["0 0"]
     for centre, charge in zip(times, charges):
@@ -231,7 +250,7 @@ def kick_source(times, charges):
         start = centre - width / 2
         for offset, value in ((0, 0), (KICK_RISE, level), (KICK_RISE + KICK_FLAT, level), (width, 0)):
             points.append(f"{start + offset:.6e} {value:.6e}")
-    return "IKICK 0 tp pwl(" + " ".join(points) + ")"
+    return f"IKICK 0 {node} pwl(" + " ".join(points) + ")"
 
 
 def periodic_fit(phase, value, harmonics=HARMONICS):
@@ -356,14 +375,134 @@ def drift_rate(kick_times, periods):
     return float(np.polyfit(kick_times[later], 1 / periods[later], 1)[0])
 
 
-def parse_oscillator_parameters():
-    """Tank and tail inductance of txpll_vco, as the top level sets them."""
-    with open(blocks.TOP) as handle:
-        text = handle.read()
-    found = re.search(r"\.subckt\s+txpll_vco\b[^\n]*\n\+\s*ltank=(\S+)\s+ltail=(\S+)", text, re.IGNORECASE)
+def spice_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped, in lower case."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NoiseError("a netlist starts with a continuation")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(lines, name):
+    """Ports, parameters and body lines of one .subckt among joined lines."""
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise NoiseError(f"{len(starts)} definitions of {name}, one expected")
+    words = lines[starts[0]].split()[2:]
+    ports = [word for word in words if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in words if "=" in word)
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.split()[0] == ".ends":
+            return ports, parameters, body
+        body.append(line)
+    raise NoiseError(f"{name} has no .ends")
+
+
+def instance_nodes(line):
+    """Name, nodes and subcircuit of an X line."""
+    words = [word for word in line.split() if "=" not in word]
+    if not words[0].startswith("x") or len(words) < 3:
+        raise NoiseError(f"not a subcircuit instance: {line!r}")
+    return words[0], words[1:-1], words[-1]
+
+
+class Partition:
+    """The oscillator partition of the top level, its tail coil returned through a port of its own.
+
+    top is the top level's netlist and cells the netlist of the cells,
+    where vco_core's ports name the tank and tail nets.
+    """
+
+    def __init__(self, top, cells):
+        try:
+            with open(top) as handle:
+                top_lines = spice_lines(handle.read())
+            with open(cells) as handle:
+                cell_lines = spice_lines(handle.read())
+        except OSError as error:
+            raise NoiseError(f"cannot read the netlists: {error}") from error
+        self.ports, self.parameters, body = subcircuit(top_lines, PARTITION)
+        missing = [port for port in self.ports if port not in PARTITION_NETS]
+        if missing or "vss" not in self.ports:
+            raise NoiseError(f"{PARTITION} has ports with no net in the noise decks: {', '.join(missing) or 'vss'}")
+        for name in ("ltank", "ltail"):
+            if name not in self.parameters:
+                raise NoiseError(f"no {name} on {PARTITION}")
+
+        instances = [instance_nodes(line) for line in body if line.startswith("x")]
+        core = [instance for instance in instances if instance[2] == "vco_core"]
+        buffer = [instance for instance in instances if instance[2] == "vco_buf"]
+        if len(core) != 1 or len(buffer) != 1:
+            raise NoiseError(f"{PARTITION} holds {len(core)} vco_core and {len(buffer)} vco_buf, one of each expected")
+        core_ports, _, _ = subcircuit(cell_lines, "vco_core")
+        if len(core_ports) != len(core[0][1]):
+            raise NoiseError(f"vco_core has {len(core_ports)} ports and its instance {len(core[0][1])} nodes")
+        nets = dict(zip(core_ports, core[0][1]))
+        if not all(port in nets for port in ("tp", "tn", "ts")):
+            raise NoiseError("vco_core has no ports TP, TN and TS")
+        self.core, self.buffer = core[0][0], buffer[0][0]
+        self.tank_nets = [nets["tp"], nets["tn"]]
+        self.tail_net = nets["ts"]
+
+        # Return the tail coil through the port TAIL
+        tails = [index for index, line in enumerate(body) if line.startswith("x")
+                 and instance_nodes(line)[2] == "coil" and set(instance_nodes(line)[1]) == {self.tail_net, "vss"}]
+        if len(tails) != 1:
+            raise NoiseError(f"{len(tails)} coils from {self.tail_net} to vss in {PARTITION}, one expected")
+        words = body[tails[0]].split()
+        body[tails[0]] = " ".join("tail" if word == "vss" else word for word in words)
+        header = " ".join([".subckt", SENSED] + self.ports + ["tail"]
+                          + [f"{key}={value}" for key, value in self.parameters.items()])
+        self.text = "\n".join([header] + body + [f".ends {SENSED}"])
+
+    def node(self, net):
+        return f"{INSTANCE}.{net}"
+
+    @property
+    def tank(self):
+        return [self.node(net) for net in self.tank_nets]
+
+    @property
+    def held(self):
+        """Nodes held at each point of the cycle besides the tank's."""
+        return ([f"{INSTANCE}.{self.core}.{node}" for node in CORE_NODES] + [self.node(self.tail_net), "ckp", "ckn"]
+                + [f"{INSTANCE}.{self.buffer}.{node}" for node in BUFFER_NODES])
+
+    @property
+    def common_source(self):
+        return f"{INSTANCE}.{self.core}.cs"
+
+    @property
+    def varactor_gates(self):
+        return [f"{INSTANCE}.{self.core}.vgp", f"{INSTANCE}.{self.core}.vgn"]
+
+    def instance(self):
+        return " ".join([INSTANCE.upper()] + [PARTITION_NETS[port] for port in self.ports] + ["tail", SENSED])
+
+    def inductance(self, name):
+        return spice_number(self.parameters[name])
+
+
+def spice_number(text):
+    """A SPICE number with its scale letter."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
     if not found:
-        raise NoiseError(f"no ltank and ltail on txpll_vco in {blocks.TOP}")
-    return found.group(1), found.group(2)
+        raise NoiseError(f"not a number: {text!r}")
+    return float(found.group(1)) * scales.get(found.group(2), 1.0)
+
+
+def partition(setup):
+    return Partition(blocks.TOP, setup.netlist)
 
 
 def header_value(setup, pattern, name):
@@ -374,9 +513,8 @@ def header_value(setup, pattern, name):
     return float(found.group(1))
 
 
-def oscillator_lines(setup, loop, control):
-    """Bias, core, coils and buffer, wired as txpll_vco with the tail coil returned through a sense source."""
-    ltank, ltail = parse_oscillator_parameters()
+def oscillator_lines(setup, loop, control, oscillator):
+    """Bias and the oscillator partition, its tail coil returned through a sense source."""
     lines = blocks.control_sources(setup, loop.band)
     lines += control
     lines += ["XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias",
@@ -384,16 +522,9 @@ def oscillator_lines(setup, loop, control):
               "XLC2C ibc2c ibc2c 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
               "XLAMP ibamp ibamp 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
               "XLREF iref iref 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-              "XCORE vctrl b3 b2 b1 b0 en tp tn ts ibvco vdd 0 vco_core",
-              f"XLP vdd tp coil l={ltank}",
-              f"XLN vdd tn coil l={ltank}",
-              f"XLT ts tail coil l={ltail}",
+              oscillator.text,
+              oscillator.instance(),
               "VTAIL tail 0 0",
-              "XW1 tp 0 cparasitic c=10f",
-              "XW2 tn 0 cparasitic c=10f",
-              "XBUF tp tn ckp ckn ibbuf vdd 0 vco_buf",
-              "XW3 ckp 0 cparasitic c=15f",
-              "XW4 ckn 0 cparasitic c=15f",
               "CLP ckp 0 100f",
               "CLN ckn 0 100f"]
     return lines
@@ -407,27 +538,28 @@ def held_control(loop):
             "XW5 vctrl 0 cparasitic c=5f"]
 
 
-def isf_deck(setup, loop, kick_times, kick_charges, push_at, stop):
+def isf_deck(setup, loop, kick_times, kick_charges, push_at, stop, oscillator):
     period = 1 / loop.output
     step = period / ISF_STEPS_PER_CYCLE
+    positive, negative = oscillator.tank
     lines = blocks.preamble(setup, f"txpll oscillator impulse sensitivity, band {loop.band}")
-    lines += oscillator_lines(setup, loop, held_control(loop))
-    lines += [kick_source(kick_times, kick_charges),
-              f"IPUSH 0 xcore.cs pwl(0 0 {push_at:.6e} 0 {push_at + 20e-12:.6e} {PUSH_CURRENT:.6e})",
-              f".ic v(tp)={setup.vdd - blocks.KICK_VOLTS:.4g} v(tn)={setup.vdd + blocks.KICK_VOLTS:.4g}",
+    lines += oscillator_lines(setup, loop, held_control(loop), oscillator)
+    lines += [kick_source(kick_times, kick_charges, positive),
+              f"IPUSH 0 {oscillator.common_source} pwl(0 0 {push_at:.6e} 0 {push_at + 20e-12:.6e} {PUSH_CURRENT:.6e})",
+              f".ic v({positive})={setup.vdd - blocks.KICK_VOLTS:.4g} v({negative})={setup.vdd + blocks.KICK_VOLTS:.4g}",
               blocks.TRANSIENT_OPTIONS,
               f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               ".control",
               "run",
               "set wr_singlescale",
               "set wr_vecnames",
-              "wrdata noise_isf.txt " + " ".join(f"v({node})" for node in TANK_NODES + HELD_NODES),
+              "wrdata noise_isf.txt " + " ".join(f"v({node})" for node in oscillator.tank + oscillator.held),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def impulse_sensitivity(setup, loop):
+def impulse_sensitivity(setup, loop, oscillator):
     """One transient of kicks, then the tail-current step.  Returns the ISF and the bias waveforms."""
     period = 1 / loop.output
     kick_times, kick_charges = kick_schedule(period)
@@ -435,13 +567,14 @@ def impulse_sensitivity(setup, loop):
     stop = push_at + PUSH_RECOVERY + PUSH_AFTER + 2 * period
     log(f"impulse sensitivity: {len(kick_times)} kicks of {KICK_CHARGE * 1e15:.0f} and "
         f"{2 * KICK_CHARGE * 1e15:.0f} fC into TP, {stop * 1e9:.1f} ns at {ISF_STEPS_PER_CYCLE} steps a cycle")
-    cpu = blocks.run_ngspice(setup, "noise_isf", isf_deck(setup, loop, kick_times, kick_charges, push_at, stop))
-    names = [f"v({node})" for node in TANK_NODES + HELD_NODES]
-    table = measure.read_table(os.path.join(setup.directory, "noise_isf.txt"), names)
+    cpu = blocks.run_ngspice(setup, "noise_isf",
+                             isf_deck(setup, loop, kick_times, kick_charges, push_at, stop, oscillator))
+    nodes = oscillator.tank + oscillator.held
+    table = measure.read_table(os.path.join(setup.directory, "noise_isf.txt"), [f"v({node})" for node in nodes])
     if table["time"][-1] < 0.999 * stop:
         raise blocks.SimulationError(f"impulse run stopped at {table['time'][-1] * 1e9:.2f} ns")
     time_axis = table["time"]
-    difference = table["v(tp)"] - table["v(tn)"]
+    difference = table[f"v({oscillator.tank[0]})"] - table[f"v({oscillator.tank[1]})"]
 
     phases, sensitivity, periods = extract_isf(time_axis, difference, kick_times, kick_charges)
     period = float(np.median(periods))
@@ -472,25 +605,26 @@ def impulse_sensitivity(setup, loop):
     start, end = clean[-2], clean[-1]
     point_phases = np.arange(NOISE_POINTS) / NOISE_POINTS
     point_times = start + point_phases * (end - start)
-    bias = {node: np.interp(point_times, time_axis, table[f"v({node})"]) for node in TANK_NODES + HELD_NODES}
+    bias = {node: np.interp(point_times, time_axis, table[f"v({node})"]) for node in nodes}
     swing = float(np.max(np.abs(difference[(time_axis >= start) & (time_axis <= end)])))
     return {"phases": phases, "sensitivity": sensitivity, "isf": isf, "period": period, "push": push,
             "point_phases": point_phases, "bias": bias, "swing": swing, "cpu": cpu, "linearity": linearity}
 
 
-def forced_noise_deck(setup, loop, bias, frequency):
+def forced_noise_deck(setup, loop, bias, frequency, oscillator):
     """Noise into the tank nodes with the whole oscillator held at each bias point in turn."""
+    positive, negative = oscillator.tank
     lines = blocks.preamble(setup, f"txpll oscillator noise at {NOISE_POINTS} points of the cycle")
-    lines += oscillator_lines(setup, loop, held_control(loop))
-    lines += [f"VFP tp 0 dc {bias['tp'][0]:.6g}", "HSP sp 0 VFP 1",
-              f"VFN tn 0 dc {bias['tn'][0]:.6g}", "HSN sn 0 VFN 1"]
-    for index, node in enumerate(HELD_NODES):
+    lines += oscillator_lines(setup, loop, held_control(loop), oscillator)
+    lines += [f"VFP {positive} 0 dc {bias[positive][0]:.6g}", "HSP sp 0 VFP 1",
+              f"VFN {negative} 0 dc {bias[negative][0]:.6g}", "HSN sn 0 VFN 1"]
+    for index, node in enumerate(oscillator.held):
         lines += [f"VH{index} hold{index} 0 dc {bias[node][0]:.6g}", f"LH{index} hold{index} {node} 1"]
     lines += [".options method=trap", ".control", "set noaskquit", "echo > noise_points.txt"]
     for point in range(NOISE_POINTS):
-        lines.append(f"alter VFP dc = {bias['tp'][point]:.6g}")
-        lines.append(f"alter VFN dc = {bias['tn'][point]:.6g}")
-        lines += [f"alter VH{index} dc = {bias[node][point]:.6g}" for index, node in enumerate(HELD_NODES)]
+        lines.append(f"alter VFP dc = {bias[positive][point]:.6g}")
+        lines.append(f"alter VFN dc = {bias[negative][point]:.6g}")
+        lines += [f"alter VH{index} dc = {bias[node][point]:.6g}" for index, node in enumerate(oscillator.held)]
         for label, output in (("pp", "v(sp)"), ("nn", "v(sn)"), ("dd", "v(sp,sn)")):
             lines += [f"noise {output} VC lin 1 {frequency:.6g} {frequency:.6g}",
                       f"echo \"{label} {point} $&onoise_spectrum\" >> noise_points.txt",
@@ -533,11 +667,11 @@ def cyclostationary_level(isf, phases, pp, nn, dd):
     return float(np.mean(rate) / (2 * (2 * np.pi) ** 2))
 
 
-def oscillator_noise(setup, loop, sensitivity):
+def oscillator_noise(setup, loop, sensitivity, oscillator):
     """Phase noise of the free-running oscillator in the 1/f^2 region, L(f) = level / f^2."""
     frequency = 1 / sensitivity["period"]
     log(f"device noise at {NOISE_POINTS} bias points of the cycle, at {frequency / 1e9:.4f} GHz")
-    deck = forced_noise_deck(setup, loop, sensitivity["bias"], frequency)
+    deck = forced_noise_deck(setup, loop, sensitivity["bias"], frequency, oscillator)
     cpu = blocks.run_ngspice(setup, "noise_points", deck)
     values = read_labelled(os.path.join(setup.directory, "noise_points.txt"), ("pp", "nn", "dd"), NOISE_POINTS)
     pp, nn, dd = (values[label] ** 2 for label in ("pp", "nn", "dd"))
@@ -551,10 +685,9 @@ def oscillator_noise(setup, loop, sensitivity):
     return level, cpu
 
 
-def leeson_factor(setup, level, frequency, swing):
+def leeson_factor(setup, level, frequency, swing, oscillator):
     """Noise factor F of the Leeson form that gives the same 1/f^2 level, with the coil's Q."""
-    ltank, _ = parse_oscillator_parameters()
-    inductance = float(ltank.lower().rstrip("h").replace("n", "e-9").replace("p", "e-12"))
+    inductance = oscillator.inductance("ltank")
     q = header_value(setup, r"^\.param\s+coil_q\s*=\s*([0-9.eE+-]+)", "coil_q")
     celsius = header_value(setup, r"^\.temp\s+([0-9.eE+-]+)", ".temp")
     resistance = 2 * q * 2 * np.pi * frequency * inductance
@@ -586,7 +719,7 @@ def read_spectrum(path):
     return frequency, density
 
 
-def vctrl_noise_deck(setup, loop):
+def vctrl_noise_deck(setup, loop, oscillator):
     """Filter alone with the varactor load, and the oscillator at rest with VCTRL held."""
     lines = blocks.preamble(setup, "txpll noise on VCTRL, varactor bias and tail current")
 
@@ -598,8 +731,8 @@ def vctrl_noise_deck(setup, loop):
               f"CFVAR fctrl 0 {loop.cload:.6g}"]
 
     # Oscillator at its operating point, VCTRL ideal
-    lines += oscillator_lines(setup, loop, [f"VC vctrl 0 dc {loop.vctrl:.6g} ac 1"])
-    lines += ["BGATE gate 0 v = (v(xcore.vgp) + v(xcore.vgn)) / 2",
+    lines += oscillator_lines(setup, loop, [f"VC vctrl 0 dc {loop.vctrl:.6g} ac 1"], oscillator)
+    lines += ["BGATE gate 0 v = (v({}) + v({})) / 2".format(*oscillator.varactor_gates),
               "HTAIL tailsense 0 VTAIL 1",
               ".control",
               spectrum_command("v(fctrl)", "VF"), *write_spectrum("noise_filter.txt"),
@@ -630,9 +763,9 @@ def pump_noise_deck(setup, loop):
     return "\n".join(lines) + "\n"
 
 
-def vctrl_noise(setup, loop):
+def vctrl_noise(setup, loop, oscillator):
     log("noise on VCTRL: filter resistor, varactor bias and tail current; pump with both switches on")
-    cpu = blocks.run_ngspice(setup, "noise_vctrl", vctrl_noise_deck(setup, loop))
+    cpu = blocks.run_ngspice(setup, "noise_vctrl", vctrl_noise_deck(setup, loop, oscillator))
     cpu += blocks.run_ngspice(setup, "noise_pump", pump_noise_deck(setup, loop))
     spectra = {name: read_spectrum(os.path.join(setup.directory, f"noise_{name}.txt"))
                for name in ("filter", "gate", "tail", "pump")}
@@ -811,20 +944,46 @@ class Table:
         figures = self.figures
         text = [f"Jitter estimate (schematic), {BAND[0] / 1e3:.0f} kHz to {BAND[1] / 1e6:.0f} MHz at "
                 f"{self.loop.output / 1e9:.4f} GHz, from simulated sensitivities and device noise, because "
-                f"ngspice has no periodic noise analysis. The reference's own noise and the supply's are left out.",
+                f"ngspice has no periodic noise analysis. The reference's own noise is left out. The supply term "
+                f"assumes {SUPPLY_NOISE * 1e9:.0f} nV/rtHz of white noise on the oscillator's VDD over the band, "
+                f"through the oscillator's pushing of {figures['pushing'] / 1e6:.1f} MHz/V alone.",
                 f"{'Source':38s} {'fs rms':>8s}"]
         text += [f"{TITLES[name]:38s} {value * 1e15:8.1f}" for name, value in self.rows.items()]
         text += [f"{'Total, root sum of squares':38s} {self.total * 1e15:8.1f}",
                  f"Free-running oscillator at 1 MHz: {figures['oscillator_1mhz']:.1f} dBc/Hz "
                  f"(Leeson F {figures['leeson_f']:.2f} with the coil Q {figures['coil_q']:g}); "
                  f"loop crossover {figures['crossover'] / 1e6:.2f} MHz; CPU {figures['cpu']:.0f} s",
+                 f"A supply tone of {figures['supply_tone'] * 1e3:.2f} mV at {figures['supply_tone_offset'] / 1e6:.2f}"
+                 f" MHz, the least at any offset, makes a {SIDEBAND_DBC:.0f} dBc sideband",
                  "Parts: " + ", ".join(f"{name} {value * 1e15:.0f} fs" for name, value in figures["details"].items())]
         return text
 
 
-def budget(setup, loop):
-    """Jitter budget at the setup's corner.  Returns the total rms jitter (s) and the table by source."""
+def supply_tone(offset, high, pushing, sideband_dbc=SIDEBAND_DBC):
+    """Least supply tone (V peak) over the offsets that makes a sideband of sideband_dbc, and its offset.
+
+    A tone of A at f moves the oscillator by pushing A, a modulation index of
+    pushing A / f, which the loop takes down by |1/(1+L)|; each sideband is
+    half the index.
+    """
+    offset, high = np.asarray(offset, dtype=float), np.asarray(high, dtype=float)
+    if offset.shape != high.shape or len(offset) < 2 or np.any(offset <= 0) or np.any(high <= 0):
+        raise NoiseError("offsets and the loop's shaping must be positive and match")
+    if not (np.isfinite(pushing) and pushing != 0):
+        raise NoiseError(f"the oscillator's pushing ({pushing!r} Hz/V) must be finite and not zero")
+    amplitude = 2 * 10 ** (sideband_dbc / 20) * offset / (abs(pushing) * np.sqrt(high))
+    index = int(np.argmin(amplitude))
+    return float(amplitude[index]), float(offset[index])
+
+
+def budget(setup, loop, pushing):
+    """Jitter budget at the setup's corner, with the oscillator's supply pushing (Hz/V).
+
+    Returns the total rms jitter (s) and the table by source.
+    """
     loop = Loop(loop)
+    if not (np.isfinite(pushing) and pushing != 0):
+        raise NoiseError(f"the oscillator's pushing ({pushing!r} Hz/V) must be finite and not zero")
     if abs(loop.fref - setup.fref) > 1e-6 * setup.fref:
         raise NoiseError(f"loop reference {loop.fref:g} Hz differs from the run's {setup.fref:g} Hz")
     os.makedirs(setup.directory, exist_ok=True)
@@ -832,9 +991,10 @@ def budget(setup, loop):
     log(f"noise budget at {setup.corner}, fref {setup.fref / 1e6:.3f} MHz, band {loop.band}, "
         f"VCTRL {loop.vctrl:.4f} V, Kvco {loop.kvco / 1e6:.0f} MHz/V")
 
-    sensitivity = impulse_sensitivity(setup, loop)
-    level, points_cpu = oscillator_noise(setup, loop, sensitivity)
-    spectra_in, vctrl_cpu = vctrl_noise(setup, loop)
+    oscillator = partition(setup)
+    sensitivity = impulse_sensitivity(setup, loop, oscillator)
+    level, points_cpu = oscillator_noise(setup, loop, sensitivity, oscillator)
+    spectra_in, vctrl_cpu = vctrl_noise(setup, loop, oscillator)
     variance, edge_cpu = edge_noise(setup)
 
     # Shape every source by the loop
@@ -848,23 +1008,26 @@ def budget(setup, loop):
         "varactor bias": loop.kvco ** 2 * interpolate_spectrum(*spectra_in["gate"], offset) / offset ** 2 * high,
         "tail current": sensitivity["push"] ** 2 * interpolate_spectrum(*spectra_in["tail"], offset)
         / offset ** 2 * high,
+        "supply": pushing ** 2 * SUPPLY_NOISE ** 2 / offset ** 2 * high,
     }
     spectra = {
         "oscillator": 2 * level / offset ** 2 * high,
         "pfd_pump": parts["pump current"] + parts["detector and pump edges"],
         "filter_resistor": loop.kvco ** 2 * interpolate_spectrum(*spectra_in["filter"], offset) / offset ** 2 * high,
         "dividers_reference_buffer": edge_phase_psd(variance["dividers_reference_buffer"], loop.fref) * low,
-        "bias_supply_kvco": parts["varactor bias"] + parts["tail current"],
+        "bias_supply_kvco": parts["varactor bias"] + parts["tail current"] + parts["supply"],
     }
     rows = {name: rms_jitter(offset, spectra[name], loop.output) for name in SOURCES}
     details = {name: rms_jitter(offset, value, loop.output) for name, value in parts.items()}
 
     f0 = 1 / sensitivity["period"]
-    leeson, coil_q = leeson_factor(setup, level, f0, sensitivity["swing"])
+    leeson, coil_q = leeson_factor(setup, level, f0, sensitivity["swing"], oscillator)
+    tone, tone_offset = supply_tone(offset, high, pushing)
     cpu = sensitivity["cpu"] + points_cpu + vctrl_cpu + edge_cpu + time.process_time() - started
     figures = {"oscillator_1mhz": 10 * np.log10(level / 1e12), "leeson_f": leeson, "coil_q": coil_q,
                "crossover": crossover(loop), "cpu": cpu, "free_running": f0, "push": sensitivity["push"],
-               "linearity": sensitivity["linearity"], "details": details}
+               "linearity": sensitivity["linearity"], "details": details, "pushing": pushing,
+               "supply_tone": tone, "supply_tone_offset": tone_offset}
     table = Table(loop, offset, spectra, rows, figures, 2 * level / offset ** 2)
     for line in table.lines():
         log(line)
@@ -901,10 +1064,92 @@ def plot(table, path, run=""):
     pyplot.close(figure)
 
 
+def supply_pushing(setup, band, vctrl):
+    """Oscillator frequency per volt of supply at fixed VCTRL, VDD stepped SUPPLY_STEP either side (Hz/V)."""
+    frequencies, cpu = [], 0.0
+    for sign, label in ((-1, "low"), (1, "high")):
+        stepped = blocks.Setup(setup.header, setup.netlist, setup.directory, setup.vdd + sign * SUPPLY_STEP,
+                               setup.fref, setup.corner)
+        run = blocks.settled_point(stepped, band, vctrl, name=f"supply_{label}_b{band}")
+        frequencies.append(run["frequency"])
+        cpu += run["cpu"]
+    pushing = (frequencies[1] - frequencies[0]) / (2 * SUPPLY_STEP)
+    log(f"  supply pushing at VCTRL {vctrl:.4f} V in band {band}: {pushing / 1e6:+.1f} MHz/V, CPU {cpu:.1f} s")
+    return pushing
+
+
+def bench():
+    """Blocks at the lock point on transistors, the supply pushing, then the noise budget."""
+    import behaviour
+
+    setup = blocks.Setup.from_environment()
+    os.makedirs(setup.directory, exist_ok=True)
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise blocks.SimulationError("not set: SIGNOFF_TEMP")
+    log(f"noise bench at {setup.corner}, fref {setup.fref / 1e6:.3f} MHz, vdd {setup.vdd:g} V")
+    measured = behaviour.ModelBench(setup, float(os.environ["SIGNOFF_TEMP"]))
+    try:
+        measured.measure_oscillator()
+    except blocks.NoFeedback as error:
+        log(f"no figure is given: the transistor divider gives no FB ({error})")
+        return
+    measured.measure_loop()
+
+    log(f"supply pushing, VDD {setup.vdd - SUPPLY_STEP:g} and {setup.vdd + SUPPLY_STEP:g} V")
+    pushing = supply_pushing(setup, measured.band, measured.vlock)
+    measured.clock.lap("pushing")
+
+    filter_values, pump = measured.filter, measured.pump
+    loop = {"icp": measured.lock["slope"], "r": filter_values["r"], "c1": filter_values["c1"],
+            "c2": filter_values["c2"] + filter_values["side"] + measured.cload, "cload": measured.cload,
+            "kvco": float(measured.band_curve(measured.band).slope(measured.vlock)), "n": blocks.DIVISION,
+            "fref": setup.fref, "band": measured.band, "vctrl": measured.vlock, "overlap": pump["overlap"],
+            "delay": measured.div_delay + pump["charge_delay"]}
+    jitter, table = budget(setup, loop, pushing)
+    measured.clock.lap("noise")
+    plot(table, os.path.join(setup.directory, "phase_noise.png"),
+         run=f"signoff sim signoff/txpll.toml noise --corner {setup.corner}, fref {setup.fref / 1e6:g} MHz,"
+             " loop and oscillator on the schematic blocks and the extracted divider")
+
+    figures = table.figures
+    print(f"jitter_ps = {jitter * 1e12:.3f}")
+    for name, value in table.rows.items():
+        print(f"jitter_{name}_fs = {value * 1e15:.1f}")
+    for name, value in figures["details"].items():
+        print(f"jitter_part_{name.replace(' ', '_')}_fs = {value * 1e15:.1f}")
+    print(f"oscillator_1mhz_dbc = {figures['oscillator_1mhz']:.2f}")
+    print(f"pushing_mhz_per_v = {pushing / 1e6:.1f}")
+    print(f"supply_noise_nv_per_rthz = {SUPPLY_NOISE * 1e9:.0f}")
+    print(f"supply_tone_mv = {figures['supply_tone'] * 1e3:.3f}")
+    print(f"supply_tone_offset_mhz = {figures['supply_tone_offset'] / 1e6:.2f}")
+    print(f"bw_mhz = {figures['crossover'] / 1e6:.3f}")
+    print(f"loop_delay_ps = {loop['delay'] * 1e12:.1f}")
+    print(f"band = {loop['band']}")
+    print(f"vctrl_v = {loop['vctrl']:.4f}")
+    print(f"kvco_mhz_per_v = {loop['kvco'] / 1e6:.1f}")
+    print(f"icp_ua = {loop['icp'] * 1e6:.2f}")
+    print(f"c2_total_ff = {loop['c2'] * 1e15:.1f}")
+    print(f"noise_cpu_s = {figures['cpu']:.1f}")
+    print(f"cpu_s = {measured.clock.total:.1f}")
+    log("CPU by stage: " + ", ".join(f"{name} {value:.1f} s" for name, value in measured.clock.stages.items()))
+
+
 def main(argv):
+    if argv[1:] == ["bench"]:
+        try:
+            bench()
+        except (NoiseError, blocks.SimulationError, measure.MeasureError, OSError) as error:
+            log(f"error: {error}")
+            return 1
+        return 0
+    return design_centre(argv)
+
+
+def design_centre(argv):
     import argparse
 
-    parser = argparse.ArgumentParser(description="txpll jitter budget at one corner, design-centre loop")
+    parser = argparse.ArgumentParser(description="txpll jitter budget at one corner, design-centre loop;"
+                                                 " 'noise.py bench' is the sign-off's noise bench")
     parser.add_argument("header")
     parser.add_argument("cells")
     parser.add_argument("folder")
@@ -933,7 +1178,7 @@ def main(argv):
             # Take the gain at the lock point from the band's parabola
             curve, slope, _ = np.polyfit(voltage, frequency, 2)
             loop["kvco"] = 2 * curve * vctrl + slope
-        jitter, table = budget(setup, loop)
+        jitter, table = budget(setup, loop, supply_pushing(setup, loop["band"], loop["vctrl"]))
         if arguments.plot:
             plot(table, arguments.plot, run=arguments.run or " ".join(["model/noise.py"] + argv[1:]))
     except (NoiseError, blocks.SimulationError, measure.MeasureError, OSError) as error:

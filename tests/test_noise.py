@@ -17,9 +17,10 @@ CARRIER = 7.5e9
 
 
 def first_order_loop():
-    """The filter reduced to its resistor: zero near 9 Hz, ripple pole near 9 THz."""
+    """The filter reduced to its resistor: zero near 9 Hz, ripple pole near 9 THz, sampled far above."""
     return noise.Loop({"icp": 100e-6, "r": 18e3, "c1": 1e-6, "c2": 1e-18, "cload": 0.0, "kvco": 413e6,
-                       "n": 32, "fref": 234.375e6, "band": 10, "vctrl": 0.644, "overlap": 127e-12})
+                       "n": 32, "fref": 2.34375e12, "band": 10, "vctrl": 0.644, "overlap": 127e-15,
+                       "delay": 0.0})
 
 
 # Integration
@@ -83,6 +84,19 @@ def test_architecture_loop_crossover_and_margin():
     margin = 180 + np.degrees(np.angle(noise.open_loop(loop, corner)))
     assert 3.3e6 < corner < 3.7e6
     assert 58 < margin < 63
+
+
+def test_shaping_is_the_sampled_loop_with_its_delay():
+    print("|1/(1+L)|^2 of the design-centre loop, L sampled at the reference with its delay")
+    loop = noise.Loop(noise.architecture_loop(234.375e6, 10, 0.644))
+    frequency = np.array([0.3e6, 3.5e6, 30e6])
+    high, low = noise.shaping(loop, frequency)
+    gain = loop_equations.sampled_open_loop(frequency, 100e-6, 18e3, 10e-12, 0.67e-12, 413e6, 32, 234.375e6, 0.8e-9)
+    assert high == pytest.approx(np.abs(1 / (1 + gain)) ** 2, rel=1e-12)
+    assert low == pytest.approx(np.abs(32 * gain / (1 + gain)) ** 2, rel=1e-12)
+    prompt = noise.Loop(dict(noise.architecture_loop(234.375e6, 10, 0.644), delay=0.0))
+    grid = np.linspace(2e6, 8e6, 200)
+    assert np.max(noise.shaping(loop, grid)[0]) > np.max(noise.shaping(prompt, grid)[0])
 
 
 def test_filter_impedance_limits():
@@ -244,10 +258,114 @@ def test_common_mode_noise_cancels():
 # Missing and garbled inputs
 
 def test_loop_missing_field_fails():
-    fields = noise.architecture_loop(234.375e6, 10, 0.644)
-    del fields["overlap"]
-    with pytest.raises(NoiseError, match="overlap"):
-        noise.Loop(fields)
+    for name in ("overlap", "delay"):
+        fields = noise.architecture_loop(234.375e6, 10, 0.644)
+        del fields[name]
+        with pytest.raises(NoiseError, match=name):
+            noise.Loop(fields)
+
+
+@pytest.mark.parametrize("delay", [-1e-12, 4.3e-9])
+def test_loop_delay_outside_a_period_fails(delay):
+    with pytest.raises(NoiseError, match="delay"):
+        noise.Loop(dict(noise.architecture_loop(234.375e6, 10, 0.644), delay=delay))
+
+
+# Supply
+
+def test_supply_tone_without_the_loop_rises_with_the_offset():
+    print("-280 MHz/V, no loop: 2 x 0.01 x f / 280 MHz/V, least at the lowest offset")
+    offset = np.array([1e6, 5e6, 10e6])
+    tone, at = noise.supply_tone(offset, np.ones(3), -280e6)
+    assert tone == pytest.approx(0.02 * 1e6 / 280e6, rel=1e-9) and at == 1e6
+    tone, at = noise.supply_tone(offset, np.ones(3), 50e6)
+    assert tone == pytest.approx(0.02 * 1e6 / 50e6, rel=1e-9)
+    tone, _ = noise.supply_tone(offset, np.ones(3), 50e6, -46.0206)
+    assert tone == pytest.approx(0.01 * 1e6 / 50e6, rel=1e-5)
+
+
+def test_supply_tone_finds_the_loops_peak_in_either_order():
+    print("a peak of 2 in |1/(1+L)|^2 at 4 MHz against the open 1 MHz, offsets in both orders")
+    offset = np.array([1e6, 4e6, 10e6])
+    high = np.array([1e-2, 2.0, 1.0])
+    for order in (slice(None), slice(None, None, -1)):
+        tone, at = noise.supply_tone(offset[order], high[order], 50e6)
+        assert at == 4e6 and tone == pytest.approx(0.02 * 4e6 / (50e6 * np.sqrt(2)), rel=1e-9)
+    tone, at = noise.supply_tone(offset, np.array([1.0, 2.0, 1.0]), 50e6)
+    assert at == 1e6 and tone == pytest.approx(0.02 * 1e6 / 50e6, rel=1e-9)
+
+
+def test_supply_tone_refuses_garbled_input():
+    for offset, high, pushing in (([1e6, 2e6], [1.0, 1.0], 0.0), ([1e6, 2e6], [1.0], 50e6),
+                                  ([1e6, -2e6], [1.0, 1.0], 50e6), ([1e6, 2e6], [1.0, 1.0], float("nan"))):
+        with pytest.raises(NoiseError):
+            noise.supply_tone(offset, high, pushing)
+
+
+# Oscillator partition
+
+TOP = """* top
+.subckt txpll_vco VCTRL B3 B2 B1 B0 EN CKP CKN IBVCO IBBUF VDD VSS
++ ltank=0.4n ltail=0.6n
+XVCO VCTRL B3 B2 B1 B0 EN TP TN TS IBVCO VDD VSS vco_core
+XLP VDD TP coil l={ltank}
+XLN VDD TN coil l={ltank}
+XLT TS VSS coil l={ltail}
+XW1 TP VSS cparasitic c=10f ; tank to buffer
+XBUF TP TN CKP CKN IBBUF VDD VSS vco_buf
+.ends txpll_vco
+"""
+
+CELLS = """* cells
+.subckt vco_core VCTRL B3 B2 B1 B0 EN TP TN TS IB VDD VSS
+.ends vco_core
+"""
+
+
+def partition_files(tmp_path, top=TOP, cells=CELLS):
+    (tmp_path / "top.spice").write_text(top)
+    (tmp_path / "cells.spice").write_text(cells)
+    return noise.Partition(str(tmp_path / "top.spice"), str(tmp_path / "cells.spice"))
+
+
+def test_partition_returns_its_tail_coil_through_a_port(tmp_path):
+    oscillator = partition_files(tmp_path)
+    lines = oscillator.text.splitlines()
+    assert lines[0] == ".subckt txpll_vco_sensed vctrl b3 b2 b1 b0 en ckp ckn ibvco ibbuf vdd vss tail" \
+                       " ltank=0.4n ltail=0.6n"
+    assert "xlt ts tail coil l={ltail}" in lines and "xlp vdd tp coil l={ltank}" in lines
+    assert oscillator.instance() == "XOSC vctrl b3 b2 b1 b0 en ckp ckn ibvco ibbuf vdd 0 tail txpll_vco_sensed"
+    assert oscillator.tank == ["xosc.tp", "xosc.tn"] and oscillator.common_source == "xosc.xvco.cs"
+    assert "xosc.ts" in oscillator.held and "xosc.xbuf.gp" in oscillator.held
+    assert oscillator.inductance("ltank") == pytest.approx(0.4e-9)
+
+
+def test_partition_takes_a_new_block_and_the_core_by_its_ports(tmp_path):
+    print("a reference cell added to the partition, and the core's ports in another order")
+    top = TOP.replace("XBUF TP", "XREG VDD VREF VSS tank_reference\nXBUF TP").replace(
+        "XVCO VCTRL B3 B2 B1 B0 EN TP TN TS IBVCO VDD VSS vco_core", "XCORE VREF VCTRL B3 B2 B1 B0 EN TA TB TT IBVCO VDD VSS vco_core"
+    ).replace("TP", "TA").replace("TN", "TB").replace("TS VSS coil", "TT VSS coil")
+    cells = CELLS.replace("VCTRL B3 B2 B1 B0 EN TP TN TS IB VDD VSS", "VB VCTRL B3 B2 B1 B0 EN TP TN TS IB VDD VSS")
+    oscillator = partition_files(tmp_path, top, cells)
+    assert "xreg vdd vref vss tank_reference" in oscillator.text.splitlines()
+    assert oscillator.tank == ["xosc.ta", "xosc.tb"] and oscillator.common_source == "xosc.xcore.cs"
+    assert "xlt tt tail coil l={ltail}" in oscillator.text.splitlines()
+
+
+@pytest.mark.parametrize("change", [("XLT TS VSS coil", "XLT TS VDD coil"), ("VDD VSS\n+", "VDD VSS VREG\n+"),
+                                    ("XBUF TP", "XVCO2 VCTRL B3 B2 B1 B0 EN TP TN TS IBVCO VDD VSS vco_core\nXBUF TP"),
+                                    ("ltail=0.6n", ""), (".ends txpll_vco", "")])
+def test_partition_refuses_what_it_cannot_wire(tmp_path, change):
+    with pytest.raises(NoiseError):
+        partition_files(tmp_path, TOP.replace(*change))
+
+
+def test_partition_of_the_project_top_level():
+    print("the top level's own txpll_vco against the project's vco_core")
+    cells = os.path.join(os.path.dirname(__file__), "..", "cells", "vco_core.spice")
+    oscillator = noise.Partition(blocks.TOP, cells)
+    assert oscillator.core == "xvco" and oscillator.buffer == "xbuf"
+    assert sum(" coil " in line for line in oscillator.text.splitlines()) == 3
 
 
 @pytest.mark.parametrize("name, value", [("icp", -1e-4), ("kvco", 0.0), ("band", 16), ("band", 2.5),
@@ -262,7 +380,14 @@ def test_loop_bad_field_fails(name, value):
 def test_budget_rejects_a_loop_of_another_reference(tmp_path):
     setup = blocks.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 225e6)
     with pytest.raises(NoiseError, match="reference"):
-        noise.budget(setup, noise.architecture_loop(234.375e6, 10, 0.644))
+        noise.budget(setup, noise.architecture_loop(234.375e6, 10, 0.644), -200e6)
+
+
+def test_budget_rejects_a_pushing_of_nothing(tmp_path):
+    setup = blocks.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 234.375e6)
+    for pushing in (0.0, float("nan")):
+        with pytest.raises(NoiseError, match="pushing"):
+            noise.budget(setup, noise.architecture_loop(234.375e6, 10, 0.644), pushing)
 
 
 def test_spectrum_that_misses_the_band_fails():
@@ -312,7 +437,7 @@ def test_budget_without_its_files_fails(tmp_path):
     print("budget on a header and cells that do not exist")
     setup = blocks.Setup(tmp_path / "absent_header.spice", tmp_path / "absent_cells.spice", tmp_path, 1.2, 234.375e6)
     with pytest.raises((blocks.SimulationError, NoiseError, OSError)):
-        noise.budget(setup, noise.architecture_loop(234.375e6, 10, 0.644))
+        noise.budget(setup, noise.architecture_loop(234.375e6, 10, 0.644), -200e6)
 
 
 # Plot
