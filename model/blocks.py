@@ -213,6 +213,19 @@ def reference_source(setup, delay):
             "RREF ref_s ref 50"]
 
 
+# Coil Q at the corners' junction temperatures.  The drift runs give the coils
+# the Q of the far temperature, because the header's Q is the corner's own.
+COIL_Q = {-40.0: 12.0, 25.0: 11.0, 125.0: 10.0}
+
+
+def coil_q_at(temperature):
+    """Q of the coils at a junction temperature, between the corners' and never beyond them."""
+    points = sorted(COIL_Q)
+    if not (np.isfinite(temperature) and points[0] <= temperature <= points[-1]):
+        raise SimulationError(f"no coil Q at {temperature!r} C, outside {points[0]:g} to {points[-1]:g} C")
+    return float(np.interp(temperature, points, [COIL_Q[point] for point in points]))
+
+
 def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=None, probes="", temperature=None,
                 enable=None):
     """Oscillator and divider of the top level, VCTRL held on the loop filter.
@@ -220,13 +233,15 @@ def tuning_deck(setup, name, band, vctrl, stop, reference_delay=None, control=No
     With a reference delay the deck also carries the reference buffer and the
     detector, so that REFCK and FBCK see the loads that they see in the loop.
     Other control lines replace the source and filter on VCTRL.  A temperature
-    replaces the corner's own, because the last .temp line of a deck wins.
+    replaces the corner's own and the coils' Q with it, because the last
+    .temp and .param lines of a deck win.
     Enable lines replace the static EN level and the initial state, so that
     the run starts from the operating point with EN low.
     """
     lines = preamble(setup, f"txpll oscillator tuning, band {band}, VCTRL {vctrl:.4g} V")
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
+        lines.append(f".param coil_q={coil_q_at(temperature):g}")
     if enable is None:
         lines += control_sources(setup, band)
     else:
@@ -282,14 +297,14 @@ def oscillator_point(setup, band, vctrl, settle=3e-9, window=2e-9):
     return frequency, mean
 
 
-def select_band(setup, window=2e-9):
+def select_band(setup, settle=3e-9, window=2e-9):
     """The band whose frequency at VMID lies nearest the target, searched MSB first."""
     vmid = setup.vdd / 2
     at_vmid = {}
 
     def frequency_at(band):
         if band not in at_vmid:
-            at_vmid[band] = oscillator_point(setup, band, vmid, window=window)
+            at_vmid[band] = oscillator_point(setup, band, vmid, settle, window)
         return at_vmid[band][0]
 
     # Search MSB first as the logic does, then take the nearer neighbour
@@ -605,9 +620,10 @@ def pump_table(setup, code=1, points=None, detector=True):
     currents from the pulse charges and on the flat top of the long pulses
     (A, both positive), and with the detector cycles the net charge of each
     cycle against FB skew, the skew of zero net charge and the charge's slope
-    there (C/s), and from the point nearest VMID the overlap pulse and the
-    delays from REFCK to UP and from FBCK to DN (s).  Without them the run is
-    about a third shorter.
+    there (C/s), and from the point nearest VMID the overlap pulse, the
+    delays from REFCK to UP and from FBCK to DN, and charge_delay, the
+    centroid after REFCK of the net charge that 40 ps more skew adds (s).
+    Without them the run is about a third shorter.
     """
     points = list(points or window_points(setup))
     skews = PUMP_SKEWS if detector else CURRENT_SKEWS
@@ -657,6 +673,8 @@ def pump_table(setup, code=1, points=None, detector=True):
             pulses.append(measure.detector_pulses(time, data["v(refck)"], data["v(fbck)"], data["v(up)"],
                                                   data["v(dn)"], threshold, reference[1] - PUMP_LEAD,
                                                   reference[1] + period - PUMP_LEAD))
+            pulses[-1]["charge_delay"], _ = measure.charge_delay(time, current, ref_edges[2], ref_edges[3],
+                                                                 PUMP_LEAD, period - PUMP_LEAD)
             text += f"  zero charge at {table['zero_skew'][-1] * 1e12:.2f} ps"
         log(text)
 
@@ -664,7 +682,8 @@ def pump_table(setup, code=1, points=None, detector=True):
         middle = int(np.argmin(np.abs(np.array(points) - setup.vdd / 2)))
         table.update(pulses[middle])
         log(f"  pfd    overlap {table['overlap'] * 1e12:.1f} ps  REFCK to UP {table['ref_delay'] * 1e12:.1f} ps"
-            f"  FBCK to DN {table['fb_delay'] * 1e12:.1f} ps")
+            f"  FBCK to DN {table['fb_delay'] * 1e12:.1f} ps  net charge of the skew {table['charge_delay'] * 1e12:.1f} ps"
+            " after REFCK")
     log(f"  pump   CPU {cpu:.1f} s")
     return table
 
@@ -720,9 +739,11 @@ def centred_slope(scan, zero_guess):
     """Slope over +-LOCK_SPAN about the zero-charge skew, from scans centred on it.
 
     scan takes a list of skews and returns the skews measured, the charges
-    and the CPU time.
+    and the CPU time.  The first scan's two cycles at +-LOCK_SPAN about the
+    guess give the zero on their secant, and a second scan is centred there
+    when it lies more than LOCK_CENTRING of the span away.
     """
-    skews, charges, cpu = scan([zero_guess - LOCK_SPAN, zero_guess, zero_guess + LOCK_SPAN])
+    skews, charges, cpu = scan([zero_guess - LOCK_SPAN, zero_guess + LOCK_SPAN])
     zero = measure.zero_crossing(skews, charges)
     if abs(zero - zero_guess) > LOCK_CENTRING * LOCK_SPAN:
         log(f"  lock   zero charge near {zero * 1e12:.2f} ps, {(zero - zero_guess) * 1e12:+.2f} ps from the guess,"
@@ -859,6 +880,7 @@ def divider_delay(setup, path, start=0.0):
 # 80 ns run within 0.5%, where the window at 3 to 5 ns reads 6% low.
 SETTLED_STOP = 8e-9
 SETTLED_FROM = 3e-9
+SETTLED_RETRY = 1.5
 
 # At slow cml2cmos starts switching some 6 ns after start-up, and the first FB
 # rising edge comes near 11 ns, so the run that gives the divider delay is longer
@@ -868,7 +890,7 @@ SETTLED_HOP = 0.5e-9
 EARLY_STOP = 5e-9
 
 
-def settled_point(setup, band, vctrl, temperature=None, stop=SETTLED_STOP):
+def settled_point(setup, band, vctrl, temperature=None, stop=SETTLED_STOP, name=None):
     """Settled frequency of one band at one control voltage, and the early reading.
 
     Returns a dict: frequency (settled), early (3 to 5 ns, as oscillator_point
@@ -876,16 +898,17 @@ def settled_point(setup, band, vctrl, temperature=None, stop=SETTLED_STOP):
     tau, divider delay and stage delays from the run's FB edges (None when FB
     has not risen), the table's path and the CPU time.
     """
-    name = f"settle_b{band}_v{round(vctrl * 1000)}"
+    name = name or f"settle_b{band}_v{round(vctrl * 1000)}"
     if temperature is not None:
         name += f"_t{round(temperature)}"
     try:
         return settled_run(setup, name, band, vctrl, temperature, stop)
     except measure.SettlingError as error:
-        # Run once more at twice the length, because a slow point (cold, at
-        # the window's top) can still be settling when the first run ends
-        log(f"  band {band:2d}  VCTRL {vctrl:.4f} V  {error}, run again for {2 * stop * 1e9:.0f} ns")
-        return settled_run(setup, name + "_long", band, vctrl, temperature, 2 * stop)
+        # Run once more at half as long again, because a slow point (cold, at
+        # the window's ends) can still be settling when the first run ends.
+        # 12 ns read the 0.3 V point at tt within 0.0003% of 16 ns.
+        log(f"  band {band:2d}  VCTRL {vctrl:.4f} V  {error}, run again for {SETTLED_RETRY * stop * 1e9:.0f} ns")
+        return settled_run(setup, name + "_long", band, vctrl, temperature, SETTLED_RETRY * stop)
 
 
 def settled_run(setup, name, band, vctrl, temperature, stop):

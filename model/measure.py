@@ -299,8 +299,8 @@ def lock_slope(skews, charges, half_width=5e-12, reach=0.1):
     """
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if skews.ndim != 1 or skews.shape != charges.shape or len(skews) < 3:
-        raise MeasureError("a charge scan needs three matching skews and charges or more")
+    if skews.ndim != 1 or skews.shape != charges.shape or len(skews) < 2:
+        raise MeasureError("a charge scan needs two matching skews and charges or more")
     if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
         raise MeasureError("charge scan is not finite")
     if half_width <= 0:
@@ -350,6 +350,30 @@ def detector_pulses(time, reference, feedback, up, down, threshold, start, stop)
         raise MeasureError("UP and DN are never high together")
     return {"overlap": float(overlap), "ref_delay": float(rises[2] - rises[0]),
             "fb_delay": float(rises[3] - rises[1]), "skew": float(rises[1] - rises[0])}
+
+
+def charge_delay(time, current, early, late, before, after, points=4001):
+    """Centroid of the charge that a later FB puts on VCTRL, from the reference edge.
+
+    early and late are the reference edges of two cycles whose FB skews
+    differ; the current of each is read from before ahead of its edge to
+    after it, and the earlier cycle's is taken from the later's.  The
+    common charge of the two (the overlap pulse, the switches' spikes)
+    cancels, and what is left is the net charge of the skew alone.  Returns
+    the delay of its centroid (s) and the charge (C).
+    """
+    time, current = _check_signal(time, current)
+    if not (before > 0 and after > 0):
+        raise MeasureError("the window must reach both sides of the edge")
+    for edge in (early, late):
+        if edge - before < time[0] or edge + after > time[-1]:
+            raise MeasureError(f"the window about {edge * 1e9:.3f} ns leaves the run")
+    grid = np.linspace(-before, after, points)
+    difference = np.interp(late + grid, time, current) - np.interp(early + grid, time, current)
+    charge = float(_trapezoid(difference, grid))
+    if charge == 0:
+        raise MeasureError("the two cycles carry the same charge")
+    return float(_trapezoid(difference * grid, grid) / charge), charge
 
 
 def filter_elements(frequency, current, zero_node):

@@ -86,6 +86,19 @@ def test_tuning_deck_temperature_follows_the_header(tmp_path):
     assert "v(xdiv.d16)" in deck
 
 
+def test_tuning_deck_gives_the_coils_the_q_of_its_temperature(tmp_path):
+    print("coil Q 12 at -40 C, 11 at 25 C, 10 at 125 C, after the header's own")
+    for temperature, q in ((-40, 12), (125, 10), (25, 11), (75, 10.5)):
+        lines = blocks.tuning_deck(setup_in(tmp_path), "tune", 10, 0.6, 8e-9, temperature=temperature).splitlines()
+        assert lines.index(f".param coil_q={q:g}") > max(index for index, line in enumerate(lines)
+                                                          if line.startswith(".include"))
+        assert sum(line.startswith(".param coil_q") for line in lines) == 1
+    assert "coil_q" not in blocks.tuning_deck(setup_in(tmp_path), "tune", 10, 0.6, 8e-9)
+    for temperature in (-41, 126, float("nan")):
+        with pytest.raises(blocks.SimulationError):
+            blocks.tuning_deck(setup_in(tmp_path), "tune", 10, 0.6, 8e-9, temperature=temperature)
+
+
 # Pump table from a synthetic detector and pump
 
 UP_CURRENT = 100e-6
@@ -132,6 +145,11 @@ def test_pump_table_known_currents(tmp_path, monkeypatch):
     assert table["down_flat"] == pytest.approx([DOWN_CURRENT] * 2, rel=1e-3)
     assert table["overlap"] == pytest.approx(OVERLAP, abs=1e-13)
     assert table["ref_delay"] == pytest.approx(DELAY, abs=1e-13)
+
+    # 40 ps more skew moves the DN pulse's start by 40 ps about the edge, and
+    # the mismatch's share 20 ps later at the reset
+    share = (UP_CURRENT - DOWN_CURRENT) / (UP_CURRENT + DOWN_CURRENT)
+    assert table["charge_delay"] == pytest.approx(DELAY + share * (OVERLAP + 10e-12), abs=0.3e-12)
 
     # The up current is larger, so FB must come early by the overlap's share
     expected = -(UP_CURRENT - DOWN_CURRENT) * OVERLAP / DOWN_CURRENT

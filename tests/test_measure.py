@@ -626,3 +626,53 @@ def test_overshoot_refuses_a_missing_step():
         measure.overshoot([5e-12])
     with pytest.raises(MeasureError):
         measure.overshoot([5e-12, np.nan, 1e-12])
+
+
+# Charge delay
+
+def two_cycles(extra_start=100e-12, extra_width=200e-12):
+    """Two cycles 4 ns apart with the same spike at each edge; the later adds a 50 uA block."""
+    time = np.linspace(0, 10e-9, 100001)
+    early, late = 2e-9, 6e-9
+    current = np.zeros_like(time)
+    for edge in (early, late):
+        current += 300e-6 * np.exp(-((time - edge - 40e-12) / 10e-12) ** 2)
+    block = (time >= late + extra_start) & (time < late + extra_start + extra_width)
+    current[block] += 50e-6
+    return time, current, early, late
+
+
+def test_charge_delay_of_a_known_block():
+    print("a 50 uA block from 100 to 300 ps after the later edge: centroid 200 ps, 10 fC")
+    time, current, early, late = two_cycles()
+    delay, charge = measure.charge_delay(time, current, early, late, 1.5e-9, 2.5e-9)
+    assert delay == pytest.approx(200e-12, abs=1e-12)
+    assert charge == pytest.approx(10e-15, rel=2e-3)
+
+
+def test_charge_delay_follows_the_block():
+    time, current, early, late = two_cycles(400e-12, 100e-12)
+    delay, _ = measure.charge_delay(time, current, early, late, 1.5e-9, 2.5e-9)
+    assert delay == pytest.approx(450e-12, abs=1e-12)
+
+
+def test_charge_delay_in_either_order():
+    time, current, early, late = two_cycles()
+    forward = measure.charge_delay(time, current, early, late, 1.5e-9, 2.5e-9)
+    backward = measure.charge_delay(time, current, late, early, 1.5e-9, 2.5e-9)
+    assert backward[0] == pytest.approx(forward[0], abs=1e-15)
+    assert backward[1] == pytest.approx(-forward[1], rel=1e-9)
+
+
+def test_charge_delay_refuses_a_window_off_the_run_or_no_difference():
+    time, current, early, late = two_cycles()
+    with pytest.raises(MeasureError):
+        measure.charge_delay(time, current, early, late, 2.5e-9, 2.5e-9)
+    with pytest.raises(MeasureError):
+        measure.charge_delay(time, current, early, late, 1.5e-9, 4.5e-9)
+    with pytest.raises(MeasureError):
+        measure.charge_delay(time, current, early, early, 1.5e-9, 2.5e-9)
+    garbled = current.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.charge_delay(time, garbled, early, late, 1.5e-9, 2.5e-9)
