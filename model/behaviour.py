@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import blocks  # noqa: E402
 import measure  # noqa: E402
-from loop_equations import crossover  # noqa: E402
+from loop_equations import crossover, sampled_crossover  # noqa: E402
 from blocks import ROOT, SimulationError, log  # noqa: E402
 
 DECK = os.path.join(ROOT, "model", "txpll_model.sp")
@@ -21,8 +21,15 @@ INCLUDE = "txpll_model.inc"
 TABLE = "model.txt"
 
 # Model edges and steps
-REFERENCE_EDGE = 1e-12
-PUMP_EDGE = 20e-12
+# The detector's bridges read an edge at the first time point past its
+# threshold, and ngspice puts points only at the ends of a source's edge.  A
+# 1 ps reference edge was read at its middle when FB's fine steps covered it
+# and at its end otherwise, so the detector's skew jumped by 0.5 ps near lock.
+# The pump's 20 ps ramps ended between time points up to 0.2 ns apart, so
+# each pulse's charge carried an error.  Both left a wander of some tenths of
+# a picosecond that a small phase step read as overshoot.
+REFERENCE_EDGE = 0.01e-12
+PUMP_EDGE = 2e-12
 KICK_EDGE = 1e-12
 FB_RISE = 30e-12
 OUTPUT_STEPS_PER_CYCLE = 16
@@ -269,20 +276,38 @@ def model_figures(parameters, table, stop):
 
 
 def loop_figures(parameters, icp_code, band, vctrl):
-    """The loop's equations at the lock point, for the ICP code that the logic set and for every code.
+    """Bandwidth and margin at the lock point, for the ICP code that the logic set and for every code.
 
     The detector and pump's gain is the long-pulse current of the code times
-    the slope's share of it, measured at the lock point.
+    the slope's share of it, measured at the lock point.  The loop is the
+    sampled one, its charge loop_delay after the edge that the divider's
+    delay and the detector and pump's put together; the continuous loop's
+    figures stand beside it.
     """
     icp = float(include_pump(parameters, icp_code, vctrl))
     kvco = float(include_curve(parameters, band).slope(vctrl))
     c2_total = parameters["c2"] + parameters["cload"]
     ratio = gain_ratio(parameters)
+    delay = loop_delay(parameters)
     loop = (parameters["r_filter"], parameters["c1"], c2_total, kvco, parameters["division"])
-    bandwidth, margin = crossover(icp * ratio, *loop)
-    codes = [crossover(float(include_pump(parameters, code, vctrl)) * ratio, *loop) for code in range(4)]
+
+    def sampled(gain):
+        return sampled_crossover(gain, *loop, parameters["fref"], delay)
+
+    gains = [float(include_pump(parameters, code, vctrl)) * ratio for code in range(4)]
+    bandwidth, margin = sampled(icp * ratio)
     return {"icp": icp, "gain": icp * ratio, "gain_ratio": ratio, "kvco": kvco, "c2_total": c2_total,
-            "bandwidth": bandwidth, "margin": margin, "codes": codes}
+            "delay": delay, "bandwidth": bandwidth, "margin": margin, "codes": [sampled(gain) for gain in gains],
+            "continuous": crossover(icp * ratio, *loop), "continuous_codes": [crossover(gain, *loop) for gain in gains]}
+
+
+def loop_delay(parameters):
+    """Delay from the oscillator's phase to the pump's net charge, from the include."""
+    delay = parameters.get("loop_delay")
+    if delay is None or not (np.isfinite(delay) and 0 <= delay < 1 / parameters["fref"]):
+        raise measure.MeasureError("the include gives no loop_delay within a reference period (divider and"
+                                   " detector and pump delays)")
+    return float(delay)
 
 
 def gain_ratio(parameters):
@@ -541,10 +566,12 @@ def pump_check_deck(parameters, vctrl, code, skews):
     return "\n".join(lines) + "\n", reference
 
 
-def model_charges(directory, parameters, vctrl, skews, code=ICP_DEFAULT):
+def model_charges(directory, parameters, vctrl, skews, code=ICP_DEFAULT, centroid=False):
     """Net charge into VCTRL of the model's pump in one cycle at each FB skew, VCTRL held at vctrl.
 
-    Returns the skews at the detector's inputs, the charges (C) and the CPU time.
+    Returns the skews at the detector's inputs, the charges (C) and the CPU
+    time, and with centroid the charge delay of the first two skews
+    (measure.charge_delay).
     """
     folder = os.path.join(os.path.abspath(directory), PUMP_CHECK)
     os.makedirs(folder, exist_ok=True)
@@ -581,7 +608,17 @@ def model_charges(directory, parameters, vctrl, skews, code=ICP_DEFAULT):
     period = 1 / parameters["fref"]
     charges = [measure.integral(time, table["i(vhold)"], start - blocks.PUMP_LEAD, start + period - blocks.PUMP_LEAD)
                for start in reference[1:]]
+    if centroid:
+        delay, _ = measure.charge_delay(time, table["i(vhold)"], ref_edges[1], ref_edges[2], blocks.PUMP_LEAD,
+                                        period - blocks.PUMP_LEAD)
+        return (fb_edges - ref_edges)[1:], np.array(charges), cpu, delay
     return (fb_edges - ref_edges)[1:], np.array(charges), cpu
+
+
+def model_charge_delay(directory, parameters, vctrl, code=ICP_DEFAULT):
+    """Centroid after REF of the model pump's net charge that 40 ps more skew adds, as pump_table reads it."""
+    *_, delay = model_charges(directory, parameters, vctrl, [-blocks.PUMP_NEAR, blocks.PUMP_NEAR], code, True)
+    return delay
 
 
 def model_lock_gain(directory, parameters, vctrl, code=ICP_DEFAULT):
@@ -626,6 +663,42 @@ def far_temperatures(temperature):
 
 def window(vdd):
     return 0.3, vdd - 0.3
+
+
+# The far temperature's VCTRL is found by two settled runs and the secant
+# through them: the first at the calibrated lock VCTRL, the second a Newton
+# step along the calibrated slope, which lands within about a tenth of the
+# drift.  Between them the curve's bow is under 0.1 mV, where a parabola
+# through three runs over the window misses by about a millivolt.  The second
+# run keeps FAR_SPACING from the first so that the secant stays well posed,
+# and both stay within FAR_REACH of the window.
+FAR_SPACING = 10e-3
+FAR_REACH = 0.1
+
+
+def far_voltage(settled, calibrated, target, limits):
+    """VCTRL at which a band reaches the target at another temperature, without a clamp.
+
+    settled(vctrl) runs the band at that temperature and returns a dict with
+    frequency (settled) and vctrl (its mean).  calibrated is the band's
+    curve at the calibration temperature, whose slope places the second run.
+    """
+    low, high = limits
+    start = float(np.clip(calibrated.voltage_for(target), low, high))
+    first = settled(start)
+    step = (target - first["frequency"]) / calibrated.slope(first["vctrl"])
+    if abs(step) < FAR_SPACING:
+        step = FAR_SPACING if (step >= 0) == (start + FAR_SPACING <= high) else -FAR_SPACING
+    second = settled(float(np.clip(first["vctrl"] + step, low, high)))
+    voltages = [first["vctrl"], second["vctrl"]]
+    frequencies = [first["frequency"], second["frequency"]]
+    if abs(voltages[1] - voltages[0]) < FAR_SPACING / 2 or frequencies[1] == frequencies[0]:
+        raise measure.MeasureError(f"the runs at {voltages[0]:.4f} and {voltages[1]:.4f} V give no slope")
+    slope = (frequencies[1] - frequencies[0]) / (voltages[1] - voltages[0])
+    if slope <= 0:
+        raise measure.MeasureError(f"the band falls with VCTRL between {voltages[0]:.4f} and {voltages[1]:.4f} V")
+    nearer = int(np.argmin(np.abs(np.array(frequencies) - target)))
+    return float(voltages[nearer] + (target - frequencies[nearer]) / slope)
 
 
 class ModelBench:
@@ -704,10 +777,10 @@ class ModelBench:
         calibrated = self.band_curve(band)
         results = []
         for temperature in far_temperatures(self.temperature):
-            log(f"tuning curve of band {band} at {temperature:g} C")
-            curve = blocks.settled_curve(setup, band, temperature=temperature, delay=False)
-            far = TuningCurve(curve["vctrl"], curve["frequency"], self.vmid)
-            margin, vctrl = track_margin(far, setup.target, self.low, self.high)
+            log(f"band {band} at {temperature:g} C, settled runs about the VCTRL it needs")
+            vctrl = far_voltage(lambda voltage: blocks.settled_point(setup, band, voltage, temperature),
+                                calibrated, setup.target, (self.low - FAR_REACH, self.high + FAR_REACH))
+            margin = float(min(vctrl - self.low, self.high - vctrl))
             drift = float(setup.target / calibrated.frequency(vctrl) - 1)
             log(f"  {temperature:g} C  needs VCTRL {vctrl:.4f} V  margin {margin * 1e3:+.1f} mV"
                 f"  model drift {100 * drift:+.3f}%")
@@ -724,6 +797,7 @@ class ModelBench:
                            "c2": self.filter["c2"] + self.filter["side"], "vmon_low": self.vmon[0],
                            "vmon_high": self.vmon[1], "div_delay": self.div_delay, "cload": self.cload})
         parameters["gain_ratio"] = self.gain_ratio
+        parameters["loop_delay"] = self.div_delay + self.pump["charge_delay"]
         parameters["kick_current"], parameters["kick_time"] = edge_charge(self.pump, self.vlock, self.lock["slope"])
 
         # Start FB low, 0.4 of a period before its first rising edge
@@ -839,6 +913,8 @@ def report(bench, drifts, ripple, blocks_cpu):
         print(f"bw_mhz = {result['bandwidth'] / 1e6:.3f}")
         print(f"pm_deg = {result['margin']:.2f}")
         print(f"lock_us = {result['lock'] * 1e6:.3f}")
+        print(f"equations_bw_mhz = {result['continuous'][0] / 1e6:.3f}")
+        print(f"equations_pm_deg = {result['continuous'][1]:.2f}")
     else:
         log("bw_mhz, pm_deg and lock_us are not given: LOCK did not rise, or the phase error did not settle,"
             " before the drift")
@@ -850,25 +926,15 @@ def report(bench, drifts, ripple, blocks_cpu):
         for code, (bandwidth, margin) in enumerate(result["codes"]):
             print(f"bw_code{code}_mhz = {bandwidth / 1e6:.3f}")
             print(f"pm_code{code}_deg = {margin:.2f}")
+        for code, (bandwidth, margin) in enumerate(result["continuous_codes"]):
+            print(f"equations_bw_code{code}_mhz = {bandwidth / 1e6:.3f}")
+            print(f"equations_pm_code{code}_deg = {margin:.2f}")
+    print(f"loop_delay_ps = {result['delay'] * 1e12:.1f}")
+    print(f"charge_delay_ps = {bench.pump['charge_delay'] * 1e12:.1f}")
     print(f"model_slope_fc_per_ps = {model_lock['slope'] * 1e3:.4f}")
     print(f"model_slope_share = {model_lock['slope'] / bench.lock['slope']:.3f}")
     kvco = float(bench.band_curve(bench.band).slope(bench.vlock))
     print(f"spur_dbc = {measure.spur_dbc(kvco, ripple, setup.fref):.2f}")
-    if setup.corner == "tt" and result["lock"] is None:
-        log("jitter_ps is not given: the model did not lock")
-    elif setup.corner == "tt":
-        loop = {"icp": result["gain"], "r": bench.filter["r"], "c1": bench.filter["c1"], "c2": result["c2_total"],
-                "cload": bench.cload, "kvco": result["kvco"], "n": blocks.DIVISION, "fref": setup.fref,
-                "band": result["band"], "vctrl": result["vctrl"], "overlap": bench.pump["overlap"]}
-        import noise
-        jitter, table = noise.budget(setup, loop)
-        print(f"jitter_ps = {jitter * 1e12:.3f}")
-        for name, value in table.rows.items():
-            print(f"jitter_{name}_fs = {value * 1e15:.1f}")
-        noise.plot(table, os.path.join(setup.directory, "phase_noise.png"),
-                   run=f"signoff sim signoff/txpll.toml model --corner {setup.corner}, fref {setup.fref / 1e6:g} MHz,"
-                       " loop fitted to the schematic blocks and the extracted divider")
-        bench.clock.lap("noise")
     worst = min(margin for _, margin, _, _ in drifts)
     if failures:
         log("the drift run lost lock (" + ", ".join(failures) + "), so track_margin_mv fails")

@@ -24,9 +24,11 @@ LAST_CYCLES = 50
 # Ten reference cycles on transistors, started in lock
 TRANSISTOR_CYCLES = 10
 
-# A 5 ps step from lock stays within the detector's linear region, so the
-# model's response to it is the small-signal loop that the rows describe
-SMALL_STEP = 5e-12
+# A 10 ps step from lock stays within the model pump's linear region (its
+# charge packets last 60 to 93 ps), so the model's response to it is the
+# small-signal loop that the rows describe, and it stands well above the
+# model's numerical wander of some hundredths of a picosecond
+SMALL_STEP = 10e-12
 
 # The closed loop's first FB edge is looked for up to a quarter of a reference
 # period (eight oscillator cycles) after the open-loop start run's
@@ -238,8 +240,11 @@ def bench_loop():
     setup = blocks.Setup.from_environment()
     os.makedirs(setup.directory, exist_ok=True)
     log(f"loop bench at {setup.corner}, fref {setup.fref / 1e6:.3f} MHz, vdd {setup.vdd:g} V")
+    clock = behaviour.StageClock()
     osdi = blocks.compile_oscillator(setup)
     fit, vctrl, first_edge, buffer_delay = start_point(setup)
+    divider_delay, _ = blocks.divider_delay(setup, os.path.join(setup.directory, "start.txt"))
+    clock.lap("band, curve, start and load")
 
     # Find the closed loop's own first FB edge. VCTRL floats on the filter while
     # the oscillator starts, so the CML divider's first edge can come a cycle or
@@ -249,6 +254,7 @@ def bench_loop():
     deck = loop_deck(setup, fit.band, vctrl, 2 * edge_stop, edge_stop, table="first")
     edge_cpu = blocks.run_ngspice(setup, "first", deck)
     closed_edge = first_fb_edge(setup, os.path.join(setup.directory, "first.txt"), edge_stop)
+    clock.lap("first edge")
     log(f"  first FB edge of the closed loop {closed_edge * 1e9:.3f} ns, open loop {first_edge * 1e9:.3f} ns,"
         f" CPU {edge_cpu:.0f} s")
 
@@ -259,6 +265,7 @@ def bench_loop():
     deck = loop_deck(setup, fit.band, vctrl, reference_delay, stop, probes="vout")
     transistor_cpu = blocks.run_ngspice(setup, "loop", deck)
     short = transistor_figures(setup, os.path.join(setup.directory, "loop.txt"), stop)
+    clock.lap("transistor run")
     error, counts = short["error"], short["counts"]
     fit.division = divider_ratio(counts)
     log(f"  CPU {transistor_cpu:.0f} s, step {error[0] * 1e12:.0f} ps, after {TRANSISTOR_CYCLES} cycles"
@@ -270,6 +277,7 @@ def bench_loop():
     deck = settling_deck(setup, fit, reference_delay_for(setup, fit.first_edge, buffer_delay, error[0]))
     settle_cpu = blocks.run_ngspice(setup, "settle", deck, osdi=[osdi])
     lock_error, settle_error = settling_figures(setup, os.path.join(setup.directory, "settle.txt"))
+    clock.lap("settling run")
     log(f"  CPU {settle_cpu:.0f} s, step {settle_error[0] * 1e12:.0f} ps, lock error "
         + (f"{lock_error * 1e12:.2f} ps" if lock_error is not None else "none, FB slips cycles"))
 
@@ -280,6 +288,7 @@ def bench_loop():
     pump = blocks.pump_table(setup, behaviour.ICP_DEFAULT, points)
     lock = blocks.lock_gain(setup, vctrl, float(np.interp(vctrl, pump["vctrl"], pump["zero_skew"])))
     filter_values = blocks.filter_values(setup)
+    clock.lap("pump, lock scan and filter")
     behaviour.compile_oscillator(setup.directory)
     parameters = behaviour.step_parameters(setup, fit, vctrl, error[0], pump, lock, filter_values, STOP)
     model_edges, model_error, model_cpu = behaviour.step_run(setup.directory, parameters)
@@ -300,14 +309,33 @@ def bench_loop():
     small = behaviour.step_parameters(setup, fit, settled["vctrl"], settled["error"] + SMALL_STEP, pump, lock,
                                       filter_values, STOP)
     _, small_error, small_cpu = behaviour.step_run(setup.directory, small)
-    equations = (lock["slope"], filter_values["r"], filter_values["c1"], small["c2"] + small["cload"], fit.gain,
-                 fit.division)
-    bandwidth, margin = loop_equations.crossover(*equations)
-    predicted = loop_equations.step_overshoot(*equations, fref=setup.fref)
     small_overshoot = measure.overshoot(step_response(small_error, base_error))
+
+    # Predict it from the model's own loop: its pump's slope and charge delay,
+    # its gain at the settled VCTRL, C2 with the varactors' load
+    model_delay = behaviour.model_charge_delay(setup.directory, parameters, lock["vctrl"])
+    model_gain = small["kvco"] + 2 * small["kvco_curve"] * (settled["vctrl"] - small["vmid"])
+    model_loop = (model_lock["slope"], small["r_filter"], small["c1"], small["c2"] + small["cload"], model_gain,
+                  fit.division)
+    predicted = loop_equations.step_overshoot(*model_loop, fref=setup.fref, delay=model_delay + small["div_delay"])
+    continuous = loop_equations.step_overshoot(*model_loop, fref=setup.fref)
     log(f"  model run of a {SMALL_STEP * 1e12:.0f} ps step less its baseline: overshoot {100 * small_overshoot:.1f}%,"
-        f" the loop's equations {100 * predicted:.1f}% at {bandwidth / 1e6:.2f} MHz and {margin:.1f} deg,"
-        f" baseline drift {1e12 * (base_error[-1] - base_error[0]):+.2f} ps, CPU {small_cpu + base_cpu:.0f} s")
+        f" its sampled loop {100 * predicted:.1f}% with {model_delay * 1e12:.1f} ps of delay, the continuous loop"
+        f" {100 * continuous:.1f}%, baseline drift {1e12 * (base_error[-1] - base_error[0]):+.2f} ps,"
+        f" CPU {small_cpu + base_cpu:.0f} s")
+
+    # Bandwidth and margin of the transistors' loop: their slope and gain, the
+    # divider's delay and the detector and pump's
+    transistor_loop = (lock["slope"], filter_values["r"], filter_values["c1"], small["c2"] + small["cload"], fit.gain,
+                       fit.division)
+    transistor_delay = divider_delay + pump["charge_delay"]
+    bandwidth, margin = loop_equations.sampled_crossover(*transistor_loop, setup.fref, transistor_delay)
+    equations_bandwidth, equations_margin = loop_equations.crossover(*transistor_loop)
+    log(f"  transistors' loop at {bandwidth / 1e6:.2f} MHz and {margin:.1f} deg, with the divider's"
+        f" {divider_delay * 1e12:.0f} ps and the detector and pump's {pump['charge_delay'] * 1e12:.0f} ps;"
+        f" continuous {equations_bandwidth / 1e6:.2f} MHz and {equations_margin:.1f} deg")
+
+    clock.lap("model runs")
 
     # Check that the two runs tell the same story
     difference = measure.trajectory_difference(error, settle_error, TRANSISTOR_CYCLES + 1)
@@ -339,13 +367,20 @@ def bench_loop():
     print(f"gain_ratio = {parameters['gain_ratio']:.3f}")
     print(f"small_step_overshoot_pct = {100 * small_overshoot:.1f}")
     print(f"predicted_overshoot_pct = {100 * predicted:.1f}")
-    print(f"equations_bw_mhz = {bandwidth / 1e6:.3f}")
-    print(f"equations_pm_deg = {margin:.2f}")
+    print(f"equations_overshoot_pct = {100 * continuous:.1f}")
+    print(f"model_delay_ps = {model_delay * 1e12:.1f}")
+    print(f"loop_bw_mhz = {bandwidth / 1e6:.3f}")
+    print(f"loop_pm_deg = {margin:.2f}")
+    print(f"loop_delay_ps = {transistor_delay * 1e12:.1f}")
+    print(f"equations_bw_mhz = {equations_bandwidth / 1e6:.3f}")
+    print(f"equations_pm_deg = {equations_margin:.2f}")
     print(f"model_slope_share = {model_lock['slope'] / lock['slope']:.3f}")
     print(f"model_cpu_s = {model_cpu + base_cpu + small_cpu:.1f}")
     print(f"pump_cpu_s = {pump['cpu'] + lock['cpu']:.1f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
     print(f"transistor_cpu_s = {transistor_cpu + edge_cpu:.1f}")
+    print(f"cpu_s = {clock.total:.1f}")
+    log("CPU by stage: " + ", ".join(f"{name} {value:.1f} s" for name, value in clock.stages.items()))
     if problems:
         log("lock_error_ps is not given: " + "; ".join(problems))
 

@@ -128,7 +128,7 @@ class SharedRuns:
 # step of the first reference that made it, at most 4% finer than its own.
 # The pump deck spaces its cycles by the reference period, and every charge
 # is read over one period, so its table does not depend on the spacing.
-SHARED = [(blocks, "oscillator_point"), (blocks, "settled_curve"), (blocks, "pump_table"),
+SHARED = [(blocks, "oscillator_point"), (blocks, "settled_curve"), (blocks, "settled_point"), (blocks, "pump_table"),
           (blocks, "filter_values"), (monitor, "thresholds")]
 
 

@@ -63,7 +63,8 @@ def test_crossover_rejects_a_missing_parameter(name):
 
 def design_include(ratio):
     parameters = {"vmid": 0.6, "fit_freq": 7.5e9, "kvco": 400e6, "kvco_curve": 0.0, "f10": 7.5e9,
-                  "r_filter": 18e3, "c1": 10e-12, "c2": 0.37e-12, "cload": 0.3e-12, "division": 32}
+                  "r_filter": 18e3, "c1": 10e-12, "c2": 0.37e-12, "cload": 0.3e-12, "division": 32, "fref": FREF,
+                  "loop_delay": 0.6e-9}
     parameters.update(behaviour.pump_parameters([0.3, 0.6, 0.9], [100e-6] * 3, [100e-6] * 3))
     if ratio is not None:
         parameters["gain_ratio"] = ratio
@@ -73,8 +74,10 @@ def design_include(ratio):
 def test_loop_figures_use_the_slope_at_lock():
     print("100 uA of long pulses with a slope of 8.6 times it: the loop of 860 uA")
     loop = behaviour.loop_figures(design_include(8.6), 1, 10, 0.6)
-    expected = loop_equations.crossover(860e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+    expected = loop_equations.sampled_crossover(860e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32, FREF, 0.6e-9)
     assert (loop["bandwidth"], loop["margin"]) == pytest.approx(expected, rel=1e-9)
+    continuous = loop_equations.crossover(860e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+    assert loop["continuous"] == pytest.approx(continuous, rel=1e-9)
     assert loop["icp"] == pytest.approx(100e-6) and loop["gain"] == pytest.approx(860e-6)
     plain = behaviour.loop_figures(design_include(1.0), 1, 10, 0.6)
     assert 3.0e6 < plain["bandwidth"] < 3.8e6
@@ -85,8 +88,12 @@ def test_loop_figures_of_every_code():
     print("codes 0 to 3 scale 100 uA by 0.75, 1, 1.25 and 1.5, each times the slope's share")
     loop = behaviour.loop_figures(design_include(1.2), 3, 10, 0.6)
     for code, scale in enumerate(behaviour.ICP_SCALE):
-        expected = loop_equations.crossover(100e-6 * scale * 1.2, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+        expected = loop_equations.sampled_crossover(100e-6 * scale * 1.2, 18e3, 10e-12, 0.67e-12, 400e6, 32,
+                                                    FREF, 0.6e-9)
         assert loop["codes"][code] == pytest.approx(expected, rel=1e-9)
+        continuous = loop_equations.crossover(100e-6 * scale * 1.2, 18e3, 10e-12, 0.67e-12, 400e6, 32)
+        assert loop["continuous_codes"][code] == pytest.approx(continuous, rel=1e-9)
+        assert loop["codes"][code][1] < continuous[1]
     assert (loop["bandwidth"], loop["margin"]) == pytest.approx(loop["codes"][3], rel=1e-9)
     bandwidths = [bandwidth for bandwidth, _ in loop["codes"]]
     assert bandwidths == sorted(bandwidths) and bandwidths[0] < bandwidths[3]
@@ -95,6 +102,17 @@ def test_loop_figures_of_every_code():
 def test_loop_figures_need_the_slope():
     with pytest.raises(measure.MeasureError):
         behaviour.loop_figures(design_include(None), 1, 10, 0.6)
+
+
+@pytest.mark.parametrize("delay", [None, -1e-12, 5e-9, float("nan")])
+def test_loop_figures_need_a_delay_within_a_period(delay):
+    parameters = design_include(1.2)
+    if delay is None:
+        del parameters["loop_delay"]
+    else:
+        parameters["loop_delay"] = delay
+    with pytest.raises(measure.MeasureError, match="loop_delay"):
+        behaviour.loop_figures(parameters, 1, 10, 0.6)
 
 
 # Tuning curves and temperature tracking
@@ -155,6 +173,56 @@ def test_far_temperatures():
     assert behaviour.far_temperatures(25) == [125, -40]
     assert behaviour.far_temperatures(125) == [-40]
     assert behaviour.far_temperatures(-40) == [125]
+
+
+def far_runs(curve, runs):
+    """A settled run of a known far curve, which records each VCTRL it is asked for."""
+    def settled(vctrl):
+        runs.append(vctrl)
+        return {"vctrl": vctrl + 0.2e-3, "frequency": float(curve.frequency(vctrl + 0.2e-3))}
+    return settled
+
+
+def test_far_voltage_of_a_known_curve_in_two_runs():
+    print("far curve 0.36% lower with 9% less gain and its own bow: the secant lands within 0.1 mV")
+    calibrated = linear_curve(7.5e9, 420e6, 70e6)
+    far = linear_curve(7.5e9 * (1 - 0.0036), 382e6, 80e6)
+    runs = []
+    found = behaviour.far_voltage(far_runs(far, runs), calibrated, 7.5e9, (0.2, 1.0))
+    expected = far.voltage_for(7.5e9)
+    print(f"  {found:.5f} V against {expected:.5f} V, runs at " + ", ".join(f"{v:.4f}" for v in runs))
+    assert len(runs) == 2 and runs[0] == pytest.approx(0.6, abs=1e-9)
+    assert found == pytest.approx(expected, abs=0.1e-3)
+    assert abs(found - 0.6) > 0.05
+
+
+def test_far_voltage_beyond_the_window_is_not_clamped():
+    calibrated = linear_curve(7.5e9, 420e6, 0.0)
+    far = linear_curve(7.5e9 * (1 - 0.02), 400e6, 0.0)
+    runs = []
+    found = behaviour.far_voltage(far_runs(far, runs), calibrated, 7.5e9, (0.2, 1.0))
+    assert found == pytest.approx(far.voltage_for(7.5e9), abs=1e-6) and found > 0.9
+    assert max(runs) <= 1.0
+
+
+def test_far_voltage_takes_a_second_run_apart_from_the_first():
+    calibrated = linear_curve(7.5e9, 420e6, 0.0)
+    runs = []
+    found = behaviour.far_voltage(far_runs(calibrated, runs), calibrated, 7.5e9, (0.2, 1.0))
+    assert abs(runs[1] - runs[0]) >= behaviour.FAR_SPACING * 0.9
+    assert found == pytest.approx(0.6, abs=1e-6)
+
+
+def test_far_voltage_refuses_a_falling_band():
+    calibrated = linear_curve(7.5e9, 420e6, 0.0)
+
+    class Falling:
+        @staticmethod
+        def frequency(vctrl):
+            return 7.49e9 - 420e6 * (vctrl - 0.6)
+
+    with pytest.raises(measure.MeasureError):
+        behaviour.far_voltage(far_runs(Falling, []), calibrated, 7.5e9, (0.2, 1.0))
 
 
 # Band table and search
