@@ -9,7 +9,7 @@ xc1c nz VSS cap_cmim w=40.8u l=40.8u  ; same
 xc1d nz VSS cap_cmim w=40.8u l=40.8u  ; same
 
 * ripple pole
-xc2 VCTRL VSS cap_cmim w=15u l=15u  ; 0.34 pF, so C2 is 0.67 pF at mid-window with the varactors' 0.24 to 0.44 pF on VCTRL
+xc2 VCTRL VSS cap_cmim w=10u l=10u  ; 0.16 pF, so C2 is 0.64 pF at lock with the varactors' 0.24 pF and the pump side's 0.25 pF, for 59 deg with the 0.8 to 1.0 ns loop delay
 
 * C1 force switch
 * Hold C1 on VMID while FORCE is high. Charged through the filter resistor

@@ -515,6 +515,41 @@ KLU on the transient runs
    3 to 4% less CPU (24.5 against 25.4 s on average, tt) with the same frequency to 1e-11, and the pump deck stayed
    at 35 s, because its circuit is small. Every transient runs on KLU, but it is not the cut that was hoped for.
 
+Small-step overshoot read from the model's numerical wander
+   The model's 5 ps step from its own lock overshot by 26.5% at tt and 27.2% at fast, where the loop's equations
+   give 18.6% and 21.5% (loop bench's small_step_overshoot_pct against predicted_overshoot_pct, clean-clone
+   ``.ci/run`` of commit be05890). Hand runs of the model deck from the loop bench's own small-step include at tt
+   (commit b7e7bad, schematic blocks) separated the causes. Steps of 1, 5 and 20 ps read 18.6, 26.5 and 21.5%,
+   and a tenth of the model's time step 18.4%, so the response was not the loop's. Removing the pump's charge
+   packets (26.0%) or the C2 loads (26.5%) changed nothing. Three numerical effects left a wander of some tenths
+   of a picosecond in each run: the detector's bridge read each FB edge at the first time point past it, up to
+   2 ps late; the 1 ps reference edge was read at its middle when FB's fine steps covered it and at its end
+   otherwise, so the detector's skew jumped by 0.5 ps near lock; and the pump's 20 ps ramps ended between time
+   points up to 0.21 ns apart. The model oscillator now steps to within 0.1 ps of each rising FB edge, the
+   reference edge is 0.01 ps and the pump's edges 2 ps, which leaves a wander under 0.06 ps, and the loop bench
+   takes a 10 ps step. The model then overshoots by 18.5% against 18.7% from its own sampled loop
+   (``signoff sim signoff/txpll.toml loop --corner tt``, commit de0acfc).
+
+Margin printed for the continuous loop
+   phase_margin came from the continuous R, C1, C2 loop, which leaves out that the detector acts once a
+   reference period and that its charge comes some 0.8 ns after the oscillator's phase: the divider's 505 ps and
+   the 288 ps after REFCK at which the pump puts the net charge of a skew (tt). Sampling alone costs 0.15 deg at
+   4 MHz, the delays about 1.1 deg. Bandwidth and margin now come from the sampled loop with the measured delays
+   (model bench at tt, commit de0acfc: 56.81 deg at 234.375 MHz against 58.01 deg continuous).
+
+Far temperature read from a parabola over the window
+   The drift runs fitted a parabola through settled runs at 0.3 V, VMID and vdd - 0.3 V, and read the VCTRL
+   that the band needs at the far temperature from it. Against 16 ns runs beside that VCTRL the parabola missed
+   by 9 mV at 125 C and 7 mV at -40 C (tt, band 10, 234.375 MHz), because the curve bends more than a parabola
+   over the window. Two settled runs beside the VCTRL, the second a Newton step from the first, now give it
+   within 2 mV, and the 0.3 V run, which often settled too slowly for 8 ns, is gone.
+
+Drift runs at the calibration corner's coil Q
+   The drift runs changed only the temperature, so at tt the coils kept Q 11 at 125 C and -40 C, and fast heated
+   to 125 C kept 12. The tuning deck now sets the far temperature's Q (10 at 125 C, 12 at -40 C). At tt and
+   234.375 MHz the VCTRL that band 10 needs moved from 0.7140 to 0.7000 V at 125 C and from 0.6341 to 0.6483 V
+   at -40 C, with the parabola of both runs (hand runs of ``blocks.settled_curve``, commit de0acfc).
+
 Start-up
 --------
 

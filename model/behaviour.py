@@ -668,10 +668,11 @@ def window(vdd):
 # The far temperature's VCTRL is found by two settled runs and the secant
 # through them: the first at the calibrated lock VCTRL, the second a Newton
 # step along the calibrated slope, which lands within about a tenth of the
-# drift.  Between them the curve's bow is under 0.1 mV, where a parabola
-# through three runs over the window misses by about a millivolt.  The second
-# run keeps FAR_SPACING from the first so that the secant stays well posed,
-# and both stay within FAR_REACH of the window.
+# drift.  A parabola through three runs over the window missed the VCTRL that
+# 16 ns runs beside it give by 9 mV at 125 C and 7 mV at -40 C (tt, band 10),
+# because the curve is no parabola there; the secant came within 2 mV.  The
+# second run keeps FAR_SPACING from the first so that the secant stays well
+# posed, and both stay within FAR_REACH of the window.
 FAR_SPACING = 10e-3
 FAR_REACH = 0.1
 
