@@ -682,8 +682,8 @@ def pump_table(setup, code=1, points=None, detector=True):
         middle = int(np.argmin(np.abs(np.array(points) - setup.vdd / 2)))
         table.update(pulses[middle])
         log(f"  pfd    overlap {table['overlap'] * 1e12:.1f} ps  REFCK to UP {table['ref_delay'] * 1e12:.1f} ps"
-            f"  FBCK to DN {table['fb_delay'] * 1e12:.1f} ps  net charge of the skew {table['charge_delay'] * 1e12:.1f} ps"
-            " after REFCK")
+            f"  FBCK to DN {table['fb_delay'] * 1e12:.1f} ps  net charge of the skew"
+            f" {table['charge_delay'] * 1e12:.1f} ps after REFCK")
     log(f"  pump   CPU {cpu:.1f} s")
     return table
 

@@ -546,7 +546,8 @@ def isf_deck(setup, loop, kick_times, kick_charges, push_at, stop, oscillator):
     lines += oscillator_lines(setup, loop, held_control(loop), oscillator)
     lines += [kick_source(kick_times, kick_charges, positive),
               f"IPUSH 0 {oscillator.common_source} pwl(0 0 {push_at:.6e} 0 {push_at + 20e-12:.6e} {PUSH_CURRENT:.6e})",
-              f".ic v({positive})={setup.vdd - blocks.KICK_VOLTS:.4g} v({negative})={setup.vdd + blocks.KICK_VOLTS:.4g}",
+              f".ic v({positive})={setup.vdd - blocks.KICK_VOLTS:.4g}"
+              f" v({negative})={setup.vdd + blocks.KICK_VOLTS:.4g}",
               blocks.TRANSIENT_OPTIONS,
               f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               ".control",

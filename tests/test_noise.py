@@ -343,7 +343,8 @@ def test_partition_returns_its_tail_coil_through_a_port(tmp_path):
 def test_partition_takes_a_new_block_and_the_core_by_its_ports(tmp_path):
     print("a reference cell added to the partition, and the core's ports in another order")
     top = TOP.replace("XBUF TP", "XREG VDD VREF VSS tank_reference\nXBUF TP").replace(
-        "XVCO VCTRL B3 B2 B1 B0 EN TP TN TS IBVCO VDD VSS vco_core", "XCORE VREF VCTRL B3 B2 B1 B0 EN TA TB TT IBVCO VDD VSS vco_core"
+        "XVCO VCTRL B3 B2 B1 B0 EN TP TN TS IBVCO VDD VSS vco_core",
+        "XCORE VREF VCTRL B3 B2 B1 B0 EN TA TB TT IBVCO VDD VSS vco_core"
     ).replace("TP", "TA").replace("TN", "TB").replace("TS VSS coil", "TT VSS coil")
     cells = CELLS.replace("VCTRL B3 B2 B1 B0 EN TP TN TS IB VDD VSS", "VB VCTRL B3 B2 B1 B0 EN TP TN TS IB VDD VSS")
     oscillator = partition_files(tmp_path, top, cells)
