@@ -3,13 +3,15 @@
 
 * zero
 xr VCTRL nz VSS rppd w=1u l=69.8u b=0  ; 18.0 kohm with its contacts, same strip width as the pump reference resistor
-xc1a nz VSS cap_cmim w=40.8u l=40.8u  ; 2.5 pF, four make C1 = 10 pF
+xc1a nz VSS cap_cmim w=40.8u l=40.8u  ; 2.5 pF, six make C1 = 15 pF for 58 deg or more with the sampling and 0.8 to 1.0 ns of loop delay
 xc1b nz VSS cap_cmim w=40.8u l=40.8u  ; same
 xc1c nz VSS cap_cmim w=40.8u l=40.8u  ; same
 xc1d nz VSS cap_cmim w=40.8u l=40.8u  ; same
+xc1e nz VSS cap_cmim w=40.8u l=40.8u  ; same
+xc1f nz VSS cap_cmim w=40.8u l=40.8u  ; same
 
 * ripple pole
-xc2 VCTRL VSS cap_cmim w=10u l=10u  ; 0.16 pF, so C2 is 0.64 pF at lock with the varactors' 0.24 pF and the pump side's 0.25 pF, for 59 deg with the 0.8 to 1.0 ns loop delay
+xc2 VCTRL VSS cap_cmim w=15u l=15u  ; 0.34 pF, so C2 is 0.84 pF at lock with the varactors' 0.24 pF and the pump side's 0.25 pF; it also holds VCTRL against the varactors' current at twice the carrier
 
 * C1 force switch
 * Hold C1 on VMID while FORCE is high. Charged through the filter resistor

@@ -550,6 +550,14 @@ Drift runs at the calibration corner's coil Q
    234.375 MHz the VCTRL that band 10 needs moved from 0.7140 to 0.7000 V at 125 C and from 0.6341 to 0.6483 V
    at -40 C, with the parabola of both runs (hand runs of ``blocks.settled_curve``, commit de0acfc).
 
+Smaller C2 moved the oscillator
+   A first retune for the sampled loop's margin cut the filter's C2 capacitor from 15 to 10 um square (0.36 to
+   0.17 pF). The margin rose to 60.9 deg at tt and 234.375 MHz, but the varactors' current at twice the carrier
+   then rippled VCTRL more, and in the model bench's tuning runs, which hold VCTRL on the filter, band 10 read
+   0.2% higher and its gain at VMID fell from 419 to 379 MHz/V (``signoff sim signoff/txpll.toml model
+   --corner tt`` on commit a4bc641). Kvco, the band steps' reach and the vco bench, whose own stand-in for C2 is
+   15 um, would all have moved with it. C2 is kept at 15 um and C1 grows from four to six 2.5 pF squares.
+
 Start-up
 --------
 
