@@ -40,6 +40,30 @@ The specification aims CI at 30 minutes, and the whole ``.ci/run`` should take a
        0.8 us settling run and the 2 ps charge scans were added.
      - 1 h 36 min 19 s of wall time and 18,836 s of CPU time for the whole ``.ci/run`` (spec check 2,631 s), with the release run of the sign-off beside it for its second half
      - ``.ci/run`` in a clean clone on 8 cores
+   * - 5
+     - The noise budget left the model bench for a bench of its own (noise, tt only). The drift's far
+       temperatures are read from two settled runs beside the VCTRL they need instead of three over the window,
+       the lock scan starts with two cycles instead of three, and a settled run that shows too little of its
+       settling runs again at 1.5 instead of 2 times its length. Reading the band search from 2.5 to 4 ns instead
+       of 3 to 5 ns was tried and dropped, because at tt and 234.375 MHz it moved the search result from band
+       10 to 11, whose curve then stood in for band 10's.
+     - Model bench, CPU s at 225 / 234.375 MHz: tt 442 / 495 before and 311 / 317 after, slow 281 / 287 and
+       254 / 244, fast 265 / 271 and 223 / 252; 2,042 s in all before and 1,601 s after. The noise bench adds
+       269 / 295 s at tt. Every block figure is unchanged except the far temperatures' VCTRL.
+     - ``signoff sim signoff/txpll.toml model --corner C`` at commits b7e7bad (tt, slow; fast from the sign-off
+       of commit af26058 on the same machine) and bf99ed9, and ``signoff sim signoff/txpll.toml noise --corner
+       tt`` at commit bf99ed9, each run one thread on a machine shared with other runs
+
+In attempt 5 the stages of the model bench at tt and 234.375 MHz took, before and after (CPU s): band search
+48 and 39, tuning curve 91 and 64, monitor 7 and 8, varactor load 14 and 13, pump table 29 and 34, lock scan 37
+and 39, drift 117 and 58, spur 20 and 16, model runs 34 and 35, builds 12 and 11, noise budget 85 and none. The
+same transistor run took 122 and 151 CPU s in two loop benches of that session, so a stage moves by up to a fifth
+between runs with no change to it. At tt the loop bench's printed runs took 403 CPU s before (band search and curve 56, first edge and
+transistor run 141, settling run 139, pump table and lock scan 64, model 2; its start and load runs printed no CPU),
+and the whole bench 467, 457 and 449 s at tt, slow and fast after (``signoff sim signoff/txpll.toml loop`` at commits
+b7e7bad and bf99ed9). Only its lock scan changed; its transistor
+run, settling run and first-edge run are what the lock and agreement rows need. Its second open-loop start run
+(about 25 CPU s), made when the first lands more than 0.1% off the target, is left as it is.
 
 The clean-clone ``.ci/run`` of commit be05890 took 1 h 3 min 59 s of wall time and 19,093 s of CPU time on 8
 cores, alone on the machine. Its spec check (1,934 s) runs 33 pump runs, six model runs of 530 to 930 CPU s, three

@@ -532,10 +532,12 @@ Small-step overshoot read from the model's numerical wander
 
 Margin printed for the continuous loop
    phase_margin came from the continuous R, C1, C2 loop, which leaves out that the detector acts once a
-   reference period and that its charge comes some 0.8 ns after the oscillator's phase: the divider's 505 ps and
-   the 288 ps after REFCK at which the pump puts the net charge of a skew (tt). Sampling alone costs 0.15 deg at
-   4 MHz, the delays about 1.1 deg. Bandwidth and margin now come from the sampled loop with the measured delays
-   (model bench at tt, commit de0acfc: 56.81 deg at 234.375 MHz against 58.01 deg continuous).
+   reference period and that its charge comes some 0.8 ns after the oscillator's phase: the divider's 506 ps and
+   the 288 ps after REFCK at which the pump puts the net charge of a skew (tt). Bandwidth and margin now come from
+   the sampled loop with the measured delays. At tt and 234.375 MHz it reads 60.31 deg against 61.51 deg
+   continuous: sampling takes 0.16 deg, the divider's delay 0.65 deg and the detector and pump's 0.39 deg
+   (``signoff sim signoff/txpll.toml model --corner tt``, commit bf99ed9, with C1 of 15 pF). With C1 of 10 pF the
+   sampled margin at slow and 234.375 MHz was 55.58 deg (commit de0acfc), so C1 was raised.
 
 Far temperature read from a parabola over the window
    The drift runs fitted a parabola through settled runs at 0.3 V, VMID and vdd - 0.3 V, and read the VCTRL
