@@ -1,6 +1,7 @@
 Detector, pump and filter static phase error and small-signal gain
 
-.param period=4.266667n skew=0 point=1 start=0.5n  ; 234.375 MHz reference
+.param period=4.266667n point=1 start=0.2n  ; 234.375 MHz reference
+.param ref_fall={start+period/2+50p}
 .param vhold={point==0 ? 0.3 : point==1 ? vdd/2 : vdd-0.3}
 
 * supply and logic inputs
@@ -21,9 +22,13 @@ xlbuf ibbuf ibbuf 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xldiv ibdiv ibdiv 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlc2c ibc2c ibc2c 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* clocks, each through 1 kohm and two inverters
-vref ref_src 0 pulse(0 {vdd} {start} 50p 50p {period/2-50p} {period})
-vfb fb_src 0 pulse(0 {vdd} {start+skew} 50p 50p {period/2-50p} {period})
+* Clocks with 50 ps ramps, each through 1 kohm and two inverters. The ramps are behavioural
+* sources with no breakpoints, so that every run keeps the same time grid while FB's edge moves. A
+* pulse source's breakpoints move the grid with the edge and scatter the charge by up to 0.05 fC
+* between skews 1 ps apart. FB's delay is the voltage of skew in picoseconds, set by alter.
+vskew skew 0 0
+bref ref_src 0 v = {vdd}*min(1, max(0, (time-{start})/50p))*min(1, max(0, ({ref_fall}-time)/50p))
+bfb fb_src 0 v = {vdd}*min(1, max(0, (time-{start}-1e-12*v(skew))/50p))*min(1, max(0, ({ref_fall}+1e-12*v(skew)-time)/50p))
 rref ref_src ref_in 1k
 rfb fb_src fb_in 1k
 xpr1 ref_mid ref_in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -65,16 +70,14 @@ vsense pump vctrl 0
 .control
 set num_threads=1
 
-* Each charge run holds one reference period after the detector's idle start, which reads within
-* 1% of a second period. Charge differences of 0.1 fC over a few picoseconds of skew need steps
-* of 4 ps or less; 10 ps steps read the slope 6% high.
+* Each charge run holds one reference cycle from the detector's idle start and stops once the
+* pump has settled, with the steps of the spe bench.
 * Values that outlive a run are kept as strings, because every run starts a new plot.
 * Check every measure and stop at the first one missing. A failed measure leaves no vector, and the
 * arithmetic after it would run on empty strings and stale values.
-set tstep = 4p
+set t_step = 2p
 set t_from = 0.05n
-set t_to = 4.316667n
-set t_stop = 4.4n
+set t_to = 1.3n
 
 foreach point 0 1 2
   echo "pump: control point $point"
@@ -83,8 +86,8 @@ foreach point 0 1 2
   * Measure the up and down currents on the flat tops of long single-sided pulses. The clocks
   * start later here, so that FB's edge comes after zero when it leads by 1.2 ns.
   alterparam start=1.3n
-  alterparam skew=1.2n
   reset
+  alter vskew dc = 1200
   tran 10p 2.4n
   meas tran i_up avg i(vsense) from=1.93n to=2.33n
   set found = "$?&i_up"
@@ -94,8 +97,7 @@ foreach point 0 1 2
   end
   set iup_$point = "$&i_up"
   set i_up = "$&i_up"
-  alterparam skew=-1.2n
-  reset
+  alter vskew dc = -1200
   tran 10p 1.2n
   meas tran i_dn avg i(vsense) from=0.73n to=1.13n
   set found = "$?&i_dn"
@@ -106,19 +108,19 @@ foreach point 0 1 2
   set idn_$point = "$&i_dn"
   let icp = (($i_up) - i_dn)/2
   set icp = "$&icp"
-  alterparam start=0.5n
-
-  * net charge at zero skew, and the overlap pulse at the middle point
-  alterparam skew=0
+  alterparam start=0.2n
   reset
-  tran $tstep $t_stop 0 $tstep
+
+  * Net charge at zero skew, and the overlap pulse at the middle point
+  set sa = "0"
+  alter vskew dc = $sa
+  tran $t_step $t_to 0 $t_step
   meas tran q_run integ i(vsense) from=$t_from to=$t_to
   set found = "$?&q_run"
   if $found = 0
-    echo "pump: charge run at skew 0 failed at point $point"
+    echo "pump: charge run at skew $sa failed at point $point"
     quit 1
   end
-  set sa = "0"
   set qa = "$&q_run"
   if $point = 1
     let half = v(vdd)[0]/2
@@ -144,65 +146,43 @@ foreach point 0 1 2
     set overlap = "$&overlap_time"
   end
 
-  * Bracket the zero of the net charge. The first try is where the long-pulse current would
-  * cancel the charge, at least 2 ps away; each further try doubles the distance.
-  let move = -($qa)/($icp)
-  let sense = 1
-  if move < 0
-    let sense = -1
+  * One step on the long-pulse current, then a secant step, put the zero of the net charge
+  * within a fraction of a picosecond
+  let move = -1e12*($qa)/(1.1*($icp))
+  if abs(move) > 50
+    echo "pump: no zero of the net charge at point $point"
+    quit 1
   end
-  if abs(move) < 2e-12
-    let move = 2e-12*sense
+  let sb = ($sa) + move
+  set sb = "$&sb"
+  alter vskew dc = $sb
+  tran $t_step $t_to 0 $t_step
+  meas tran q_run integ i(vsense) from=$t_from to=$t_to
+  set found = "$?&q_run"
+  if $found = 0
+    echo "pump: charge run at skew $sb failed at point $point"
+    quit 1
   end
-  if abs(move) > 50e-12
-    let move = 50e-12*sense
+  set qb = "$&q_run"
+  let slope = (($qb) - ($qa))/(($sb) - ($sa))
+  if slope <= 0
+    echo "pump: no zero of the net charge at point $point"
+    quit 1
   end
-  set move = "$&move"
-  set bracketed = 0
-  set tries = 0
-  while $bracketed = 0
-    let sb = ($sa) + ($move)
-    set sb = "$&sb"
-    alterparam skew=$sb
-    reset
-    tran $tstep $t_stop 0 $tstep
-    meas tran q_run integ i(vsense) from=$t_from to=$t_to
-    set found = "$?&q_run"
-    if $found = 0
-      echo "pump: charge run at skew $sb failed at point $point"
-      quit 1
-    end
-    set qb = "$&q_run"
-    let same = ($qa)*($qb)
-    if same <= 0
-      set bracketed = 1
-    else
-      set sa = "$sb"
-      set qa = "$qb"
-      let move = 2*($move)
-      set move = "$&move"
-    end
-    let tries = $tries + 1
-    set tries = "$&tries"
-    if $tries > 6
-      echo "pump: no zero of the net charge at point $point"
-      quit 1
-    end
-  end
+  let centre = ($sb) - ($qb)/slope
+  set centre = "$&centre"
 
-  * Refine by false position on the simulated curve. The runs 5 ps either side of the estimate
-  * give the slope, and while they bracket the zero they also give its final position.
-  set refined = 0
+  * The runs 5 ps either side give the slope. While they bracket the zero they also give its
+  * position; otherwise the pair moves to the zero they point at.
   set rounds = 0
-  while $refined = 0
-    let zero = ($sa) - ($qa)*(($sb) - ($sa))/(($qb) - ($qa))
-    let s_low = zero - 5e-12
-    let s_high = zero + 5e-12
+  set bracketed = 0
+  while $bracketed = 0
+    let s_low = ($centre) - 5
+    let s_high = ($centre) + 5
     set s_low = "$&s_low"
     set s_high = "$&s_high"
-    alterparam skew=$s_low
-    reset
-    tran $tstep $t_stop 0 $tstep
+    alter vskew dc = $s_low
+    tran $t_step $t_to 0 $t_step
     meas tran q_run integ i(vsense) from=$t_from to=$t_to
     set found = "$?&q_run"
     if $found = 0
@@ -210,9 +190,8 @@ foreach point 0 1 2
       quit 1
     end
     set q_low = "$&q_run"
-    alterparam skew=$s_high
-    reset
-    tran $tstep $t_stop 0 $tstep
+    alter vskew dc = $s_high
+    tran $t_step $t_to 0 $t_step
     meas tran q_run integ i(vsense) from=$t_from to=$t_to
     set found = "$?&q_run"
     if $found = 0
@@ -220,30 +199,27 @@ foreach point 0 1 2
       quit 1
     end
     set q_high = "$&q_run"
+    if $q_high <= $q_low
+      echo "pump: no zero of the net charge at point $point"
+      quit 1
+    end
+    let centre = ($s_low) - ($q_low)*10/(($q_high) - ($q_low))
+    set centre = "$&centre"
     let same = ($q_low)*($q_high)
     if same <= 0
-      set refined = 1
-    else
-      if $q_low > 0
-        set sb = "$s_low"
-        set qb = "$q_low"
-      else
-        set sa = "$s_high"
-        set qa = "$q_high"
-      end
+      set bracketed = 1
     end
     let rounds = $rounds + 1
     set rounds = "$&rounds"
-    if $rounds > 3
+    if $rounds > 2
       echo "pump: the zero of the net charge does not settle at point $point"
       quit 1
     end
   end
-  let zero = ($s_low) - ($q_low)*10e-12/(($q_high) - ($q_low))
-  set zero_$point = "$&zero"
+  set zero_$point = "$centre"
   let gain = (($q_high) - ($q_low))/10e-12/($icp)
   set gain_$point = "$&gain"
-  echo "pump: zero charge at $&zero s"
+  echo "pump: zero charge at $centre ps"
 end
 
 * gain at each point, the slope as a share of the mean long-pulse current
@@ -255,9 +231,9 @@ let gain_ratio = $gain_2
 print gain_ratio
 
 * static phase error, worst of the three points
-let spe_low_ps = $zero_0*1e12
-let spe_mid_ps = $zero_1*1e12
-let spe_high_ps = $zero_2*1e12
+let spe_low_ps = $zero_0
+let spe_mid_ps = $zero_1
+let spe_high_ps = $zero_2
 let spe_ps = abs(spe_low_ps)
 if abs(spe_mid_ps) > spe_ps
   let spe_ps = abs(spe_mid_ps)

@@ -17,44 +17,50 @@ EDGE = 20e-12
 
 # An ideal detector and pump: UP from the REF edge and DN from the FB edge, both
 # ending WIDTH after the later one, with linear edges, and a fixed packet that
-# puts the zero of the net charge at the point's skew. A fault term can be added
-# to the pump current and the height of UP changed to garble a point.
+# puts the zero of the net charge at the point's skew. FB's delay is the voltage
+# of skew in picoseconds, as in the benches. A fault term can be added to the
+# pump current and the height of UP changed to garble a point.
 CIRCUIT = """synthetic detector and pump
-.param period=4.266667n skew=0 point=1 start=0.5n
+.param period=4.266667n point=1 start=0.2n
 .param iu={up} id={down} w={width} edge={edge}
 .param z={{point==0 ? {z0} : point==1 ? {z1} : {z2}}}
 .param packet={packet}
-.param tr={{start}} tf={{start+skew}} tend={{max(start, start+skew)+w}} tp1={{start+2n}} tp2={{start+2.2n}}
+.param tp1={{start+0.6n}} tp2={{start+0.8n}} on={{start<1n ? 1 : 0}}
+vskew skew 0 0
 vdd vdd 0 1.2
 vctrl vctrl 0 0.6
 vsense pump vctrl 0
-bpump 0 pump i = {fault} + {{iu}}*min(1, max(0, (time-{{tr}})/{{edge}}))*min(1, max(0, ({{tend}}-time)/{{edge}}))
-+ - {{id}}*min(1, max(0, (time-{{tf}})/{{edge}}))*min(1, max(0, ({{tend}}-time)/{{edge}}))
-+ + {{packet/(200e-12-edge)}}*min(1, max(0, (time-{{tp1}})/{{edge}}))*min(1, max(0, ({{tp2}}-time)/{{edge}}))
-bup up 0 v = {up_level}*min(1, max(0, (time-{{tr}})/{{edge}}))*min(1, max(0, ({{tend}}-time)/{{edge}}))
-bdn dn 0 v = 1.2*min(1, max(0, (time-{{tf}})/{{edge}}))*min(1, max(0, ({{tend}}-time)/{{edge}}))
+bpump 0 pump i = {fault} + {{iu}}*min(1, max(0, (time-{{start}})/{{edge}}))
++ *min(1, max(0, (max({{start}}, {{start}}+1e-12*v(skew))+{{w}}-time)/{{edge}}))
++ - {{id}}*min(1, max(0, (time-{{start}}-1e-12*v(skew))/{{edge}}))
++ *min(1, max(0, (max({{start}}, {{start}}+1e-12*v(skew))+{{w}}-time)/{{edge}}))
++ + {{on*packet/(200e-12-edge)}}*min(1, max(0, (time-{{tp1}})/{{edge}}))*min(1, max(0, ({{tp2}}-time)/{{edge}}))
+bup up 0 v = {up_level}*min(1, max(0, (time-{{start}})/{{edge}}))
++ *min(1, max(0, (max({{start}}, {{start}}+1e-12*v(skew))+{{w}}-time)/{{edge}}))
+bdn dn 0 v = 1.2*min(1, max(0, (time-{{start}}-1e-12*v(skew))/{{edge}}))
++ *min(1, max(0, (max({{start}}, {{start}}+1e-12*v(skew))+{{w}}-time)/{{edge}}))
 rup up 0 1meg
 rdn dn 0 1meg
 """
 
+# Q(s) is (iu - id) (w - edge) plus iu s above zero skew or id s below it, so this packet puts its zero at z
+PACKET = "{-(iu-id)*(w-edge) - (z > 0 ? iu : id)*z}"
 
-def bench_control():
-    text = open(BENCH).read()
+
+def bench_control(bench):
+    text = open(bench).read()
     start, stop = text.index(".control"), text.index(".endc")
     return text[start:stop + len(".endc")]
 
 
-def run_bench(tmp_path, zeros, packet=None, up=UP, down=DOWN, fault="0", up_level="1.2"):
+def run_bench(tmp_path, zeros, bench=BENCH, packet=None, up=UP, down=DOWN, fault="0", up_level="1.2"):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     z0, z1, z2 = zeros
-
-    # Q(s) is (iu - id) (w - edge) plus iu s above zero skew or id s below it, so this packet puts its zero at z
-    packet = packet or "{-(iu-id)*(w-edge) - (z > 0 ? iu : id)*z}"
-    circuit = CIRCUIT.format(up=up, down=down, width=WIDTH, edge=EDGE, z0=z0, z1=z1, z2=z2, packet=packet,
-                             fault=fault, up_level=up_level)
+    circuit = CIRCUIT.format(up=up, down=down, width=WIDTH, edge=EDGE, z0=z0, z1=z1, z2=z2,
+                             packet=packet or PACKET, fault=fault, up_level=up_level)
     deck = tmp_path / "bench.sp"
-    deck.write_text(circuit + bench_control() + "\n.end\n")
+    deck.write_text(circuit + bench_control(bench) + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     output = result.stdout + result.stderr
     figures = {}
@@ -68,7 +74,8 @@ def run_bench(tmp_path, zeros, packet=None, up=UP, down=DOWN, fault="0", up_leve
 
 def test_gain_and_zero_at_each_point(tmp_path):
     print("100 uA up, 90 uA down, zeros at +20, -12 and +8 ps")
-    figures, output, _ = run_bench(tmp_path, (20e-12, -12e-12, 8e-12))
+    figures, output, status = run_bench(tmp_path, (20e-12, -12e-12, 8e-12))
+    assert status == 0, output[-2000:]
     assert "Error" not in output, output[-2000:]
 
     # Above zero skew the up pulse grows, below it the down pulse
@@ -107,7 +114,7 @@ def test_matched_pump_reads_one(tmp_path):
     assert status == 0, output[-2000:]
     assert "Error" not in output, output[-2000:]
 
-    # The 4 ps steps read a 1 fC charge difference to within 1%, against 5% for the 100/90 pump
+    # The 2 ps steps read a 1 fC charge difference to within 1%, against 5% for the 100/90 pump
     assert len(figures["gain_ratio"]) == 3
     for gain in figures["gain_ratio"]:
         assert gain == pytest.approx(1, abs=0.015)
@@ -126,13 +133,13 @@ BROKEN = "sqrt(-1)"
 GARBLED = [
     ("every charge run at point 2", {"fault": f"(point==2 && start<1n ? {BROKEN} : 0)"},
      r"charge run at skew 0 failed at point 2"),
-    ("charge runs with FB late at point 1", {"fault": f"(point==1 && start<1n && skew>0.5e-12 ? {BROKEN} : 0)"},
+    ("charge runs with FB late at point 1", {"fault": f"(point==1 && start<1n && v(skew)>0.5 ? {BROKEN} : 0)"},
      r"charge run at skew \d\S* failed at point 1"),
-    ("the upper refining run at point 0", {"fault": f"(point==0 && start<1n && skew>8e-12 ? {BROKEN} : 0)"},
+    ("the upper gain run at point 0", {"fault": f"(point==0 && start<1n && v(skew)>8 ? {BROKEN} : 0)"},
      r"charge run at skew \d\S* failed at point 0"),
-    ("long up pulse at point 0", {"fault": f"(point==0 && start>1n && skew>0 ? {BROKEN} : 0)"},
+    ("long up pulse at point 0", {"fault": f"(point==0 && start>1n && v(skew)>0 ? {BROKEN} : 0)"},
      r"up current run failed at point 0"),
-    ("long down pulse at point 1", {"fault": f"(point==1 && start>1n && skew<0 ? {BROKEN} : 0)"},
+    ("long down pulse at point 1", {"fault": f"(point==1 && start>1n && v(skew)<0 ? {BROKEN} : 0)"},
      r"down current run failed at point 1"),
     ("UP at 0.5 V at point 1", {"up_level": "{point==1 ? 0.5 : 1.2}"},
      r"overlap pulse edges not found at point 1"),
