@@ -21,7 +21,7 @@ xncs pg ICP1 ncc VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u p
 * settles too slowly at the slow corner for the long up pulse to match the sink.
 xppd pg pg VDD VDD sg13_lv_pmos w=320u l=4u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u  ; code current diode, 0.17 V overdrive at 100 uA, 4 um for output resistance
 xppu pu pg VDD VDD sg13_lv_pmos w=320u l=4u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u  ; up source, copies the diode and stays within 2% of it down to 0.27 V at fast
-xppn ndn pg VDD VDD sg13_lv_pmos w=307.3u l=4u ng=16 as=64.15p ad=58.39p ps=352.4u pd=313.4u  ; feeds the down reference, 4% narrow for its higher drain voltage, centres the match over the window
+xppn ndn pg VDD VDD sg13_lv_pmos w=309.8u l=4u ng=16 as=64.67p ad=58.86p ps=355.3u pd=315.9u  ; feeds the down reference, 3% narrow for its higher drain voltage, centres the match over the window
 xppc ncas pg VDD VDD sg13_lv_pmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u  ; quarter current for the cascode bias
 
 * cascode bias
@@ -29,23 +29,19 @@ xncb ncas ncas VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7
 
 * down reference and sink
 xndc ndn ncas ndm VSS sg13_lv_nmos w=128u l=1u ng=4 as=33.9p ad=24.3p ps=194u pd=130u  ; four cascode units
-xndm ndm ndn VSS VSS sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u  ; four units in twelve fingers, W/L 48 halves the overdrive to 0.11 V and flattens the sink at 0.3 V
+xndm ndm ndn VSS VSS sg13_lv_nmos w=192u l=4u ng=12 as=41.28p ad=36.48p ps=220.4u pd=195.1u  ; W/L 48 halves the overdrive to 0.11 V and flattens the sink at 0.3 V, 4 um for matching
 xnsc nd ncas nsm VSS sg13_lv_nmos w=128u l=1u ng=4 as=33.9p ad=24.3p ps=194u pd=130u  ; sink cascode, as the reference
-xnsm nsm ndn VSS VSS sg13_lv_nmos w=96u l=2u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u  ; sink main, as the reference
+xnsm nsm ndn VSS VSS sg13_lv_nmos w=192u l=4u ng=12 as=41.28p ad=36.48p ps=220.4u pd=195.1u  ; sink main, as the reference
 
 * force inverter
 xpfi forceb FORCE VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; stiff, so the enable NANDs' kicks leave forceb alone
 xnfi forceb FORCE VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; half the PMOS
 
-* Each pair of switches is driven through two paths from one NAND, three fast
-* inverters to one switch and two to the other, whose first inverter is slow,
-* so the pair hands over with about 10 ps of overlap at both ends of a pulse.
-* Both paths end in equal inverters, so both switches of a pair see equal edges
-* and the charge does not follow where the switch thresholds sit in the window.
-
-* The PMOS of the switch paths are 0.15 um long. At the minimum length a 2 nm
-* length error moves a PMOS threshold by about 2 mV, and the switch paths' PMOS
-* were the largest share of the zero-skew charge under mismatch.
+* Each pair of switches is driven by two equal drivers, one from a true copy of
+* the enable (inverter) and one from a complement (pass gate). The pre-driver
+* delays the edge that turns a switch off, so each pair makes before it breaks,
+* and a pulse's charge starts and ends on like edges of equal drivers. The up
+* and down pairs are built alike, so their on-times track over the corners.
 
 * up enable, UP and not FORCE
 xpua upin UP VDD VDD sg13_lv_pmos w=8u l=0.15u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 8u matches the rise to the series 6u fall
@@ -53,19 +49,23 @@ xpub upin forceb VDD VDD sg13_lv_pmos w=8u l=0.15u as=2.72p ad=2.72p ps=16.68u p
 xnua upin UP ux VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; UP next to the output, forceb holds ux low
 xnub ux forceb VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; NAND series pull-down
 
-* up dummy switch, three fast inverters
-xpu1 upa upin VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; fast stage
-xnu1 upa upin VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
-xpu2 upc upa VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; fast stage
-xnu2 upc upa VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
-xpu3 upt upc VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; switch driver, 30 ps edges on the 8u gate
-xnu3 upt upc VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
+* up true and complement
+xpuc upc upin VDD VDD sg13_lv_pmos w=11u l=0.15u as=3.74p ad=3.74p ps=22.68u pd=22.68u  ; stronger than the down copy, centres the zero-charge skew
+xnuc upc upin VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u  ; stronger than the down copy
+xpux upx VSS upin VDD sg13_lv_pmos w=2.3u l=0.15u as=0.782p ad=0.782p ps=5.28u pd=5.28u  ; pass gate, sized against the inverter to level the error over the window
+xnux upx VDD upin VSS sg13_lv_nmos w=1.15u l=0.13u as=0.391p ad=0.391p ps=2.98u pd=2.98u  ; pass gate
 
-* up output switch, slow inverter then driver
-xpu4 upon upin VDD VDD sg13_lv_pmos w=2.9u l=0.15u as=0.986p ad=0.986p ps=6.48u pd=6.48u  ; as slow as two fast stages
-xnu4 upon upin VSS VSS sg13_lv_nmos w=0.66u l=0.26u as=0.2244p ad=0.2244p ps=2u pd=2u  ; 0.26 um for matching, weaker than the down copy, centres the zero-charge skew
-xpu5 upb upon VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; switch driver, as xpu3
-xnu5 upb upon VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
+* up pre-drivers, late fall so that each PMOS switch turns off late
+xpup1 upo upx VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; fast rise
+xnup1 upo upx VSS VSS sg13_lv_nmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; slow fall, 0.26 um for matching
+xpup2 upd upc VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; as xpup1
+xnup2 upd upc VSS VSS sg13_lv_nmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; as xnup1
+
+* up drivers
+xpub1 upb upo VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; output switch driver, 30 ps edges on the 8u gate
+xnub1 upb upo VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; output switch driver
+xput1 upt upd VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; dummy switch driver, as the output's
+xnut1 upt upd VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; dummy switch driver
 
 * down enable, DN and not FORCE
 xpda dnoff DN VDD VDD sg13_lv_pmos w=8u l=0.15u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; same load on DN as on UP
@@ -73,19 +73,23 @@ xpdb dnoff forceb VDD VDD sg13_lv_pmos w=8u l=0.15u as=2.72p ad=2.72p ps=16.68u 
 xnda dnoff DN dx VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; as the up NAND
 xndb dx forceb VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; NAND series pull-down
 
-* down output switch, three fast inverters
-xpd1 dna dnoff VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; fast stage
-xnd1 dna dnoff VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
-xpd2 dnc dna VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; fast stage
-xnd2 dnc dna VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast stage
-xpd3 dnt dnc VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; switch driver
-xnd3 dnt dnc VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
+* down true and complement
+xpdc dnc dnoff VDD VDD sg13_lv_pmos w=4.6u l=0.15u as=1.564p ad=1.564p ps=9.88u pd=9.88u  ; true copy
+xndc2 dnc dnoff VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; true copy
+xpdx dnx VSS dnoff VDD sg13_lv_pmos w=2.3u l=0.15u as=0.782p ad=0.782p ps=5.28u pd=5.28u  ; pass gate, as the up one
+xndx dnx VDD dnoff VSS sg13_lv_nmos w=1.15u l=0.13u as=0.391p ad=0.391p ps=2.98u pd=2.98u  ; pass gate
 
-* down dummy switch, slow inverter then driver
-xpd4 dnon dnoff VDD VDD sg13_lv_pmos w=2.9u l=0.15u as=0.986p ad=0.986p ps=6.48u pd=6.48u  ; as slow as two fast stages
-xnd4 dnon dnoff VSS VSS sg13_lv_nmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; 0.26 um for matching, its late turn-on at the pulse end levels the error over the window
-xpd5 dnb dnon VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; switch driver
-xnd5 dnb dnon VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; switch driver
+* down pre-drivers, late rise so that each NMOS switch turns off late
+xpdp1 dno dnc VDD VDD sg13_lv_pmos w=4.5u l=0.15u as=1.53p ad=1.53p ps=9.68u pd=9.68u  ; slower rise than the NMOS's fall, sets the down pair's lag
+xndp1 dno dnc VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast fall
+xpdp2 dnd dnx VDD VDD sg13_lv_pmos w=4.5u l=0.15u as=1.53p ad=1.53p ps=9.68u pd=9.68u  ; as xpdp1
+xndp2 dnd dnx VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xndp1
+
+* down drivers
+xpdt1 dnt dno VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; output switch driver
+xndt1 dnt dno VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; output switch driver
+xpdb1 dnb dnd VDD VDD sg13_lv_pmos w=9.2u l=0.15u as=3.128p ad=3.128p ps=19.08u pd=19.08u  ; dummy switch driver
+xndb1 dnb dnd VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; dummy switch driver
 
 * steering switches
 xpso OUT upb pu VDD sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 0.2 um for matching, 8u keeps the up node within 0.15 V of OUT
