@@ -99,6 +99,37 @@ def test_worst_zero_in_either_order(tmp_path, zeros):
     assert len(figures["gain_ratio"]) == 3
 
 
+# Down current of each point, the worst mismatch at the first point or at the last
+DOWN_BY_POINT = [("{point==0 ? 90e-6 : point==1 ? 96e-6 : 100e-6}", 200 * 10 / 190),
+                 ("{point==0 ? 100e-6 : point==1 ? 96e-6 : 90e-6}", 200 * 10 / 190)]
+
+
+@pytest.mark.parametrize("down, worst", DOWN_BY_POINT)
+def test_worst_mismatch_in_either_order(tmp_path, down, worst):
+    print(f"100 uA up, down {down} A, worst mismatch {worst:.2f}%")
+    figures, output, status = run_bench(tmp_path, (6e-12, -4e-12, 11e-12), down=down)
+    assert status == 0, output[-2000:]
+    assert figures["mismatch_pct"] == pytest.approx([worst], rel=1e-3)
+    assert figures["idn_ua"] == pytest.approx([96], rel=1e-3)
+    assert figures["spe_ps"] == pytest.approx([11], abs=0.2)
+
+
+# Net charge that follows the cube root of the skew from a zero at 8 ps, on which secant steps run away
+def cube_root_charge(cancel):
+    window = "min(1, max(0, (time-{tp1})/{edge}))*min(1, max(0, ({tp2}-time)/{edge}))/({tp2}-{tp1}-{edge})"
+    return f"{{on}}*{window}*(0.11e-15*pwr(v(skew)-8, 1/3) - {cancel}*1e-16*v(skew))"
+
+
+def test_unsettled_zero_fails(tmp_path):
+    print("matched pump, net charge on the cube root of the skew")
+    figures, output, status = run_bench(tmp_path, (0, 0, 0), up=100e-6, down=100e-6, fault=cube_root_charge(1))
+    assert status != 0
+    assert re.search(r"^pump: the zero of the net charge does not settle at point 0$", output, re.MULTILINE), \
+        output[-2000:]
+    assert "gain_ratio" not in figures
+    assert "spe_ps" not in figures
+
+
 def test_no_zero_fails(tmp_path):
     print("100 fC of net charge at every skew, no zero to find")
     figures, output, status = run_bench(tmp_path, (0, 0, 0), packet="100f")

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from test_pump_bench import BROKEN, ROOT, run_bench
+from test_pump_bench import BROKEN, ROOT, cube_root_charge, run_bench
 
 BENCH = os.path.join(ROOT, "benches", "spe.sp")
 
@@ -62,6 +62,15 @@ def test_falling_charge_fails(tmp_path):
     figures, output, status = run_bench(tmp_path, (6e-12, 4e-12, 2e-12), bench=BENCH, fault=falling)
     assert status != 0
     assert re.search(r"^spe: net charge does not rise with skew at point 1$", output, re.MULTILINE), output[-2000:]
+    assert "spe_ps" not in figures
+
+
+def test_unsettled_search_fails(tmp_path):
+    print("net charge on the cube root of the skew alone")
+    figures, output, status = run_bench(tmp_path, (0, 0, 0), bench=BENCH, up=0, down=0, fault=cube_root_charge(0))
+    assert status != 0
+    assert re.search(r"^spe: zero of the net charge not found in 6 runs at point 0$", output, re.MULTILINE), \
+        output[-2000:]
     assert "spe_ps" not in figures
 
 
