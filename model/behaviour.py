@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import blocks  # noqa: E402
+import cosim  # noqa: E402
 import measure  # noqa: E402
 from loop_equations import crossover, sampled_crossover  # noqa: E402
 from blocks import ROOT, SimulationError, log  # noqa: E402
@@ -467,8 +468,7 @@ def build_logic(directory, corner):
     The phase window is the shortest delay of the kit's cell at the corner,
     because the model must show the lock time there.
     """
-    import logic_bench
-    logic_bench.build_logic(directory, logic_bench.phase_window_ps(corner))
+    cosim.build_logic(directory, cosim.phase_window_ps(corner))
 
 
 def child_cpu():

@@ -19,19 +19,18 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import behaviour  # noqa: E402
+import cosim  # noqa: E402
 import measure  # noqa: E402
 from blocks import log  # noqa: E402
+from cosim import BenchError, build_logic, phase_window_ps, run_logged  # noqa: E402,F401
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "model", "txpll_model.sp")
 OSCILLATOR = os.path.join(ROOT, "model", "vco.va")
 INCLUDE = os.path.join(ROOT, "model", "typical.inc")
-WRAPPER = os.path.join(ROOT, "model", "ctrl_cosim.sv")
 RESET_TEST = os.path.join(ROOT, "tb", "txpll_ctrl_reset_tb.sv")
 REGISTER_TEST = os.path.join(ROOT, "tb", "txpll_ctrl_register_tb.sv")
-RTL = os.path.join(ROOT, "rtl")
-LIBRARY = "txpll_ctrl_cosim"
 
 WORKERS = 4
 DIVISION = 32
@@ -59,28 +58,6 @@ OUT_STEP = 2e-9
 
 LOCK_LIMIT = 20e-6
 OSCILLATOR_STOPPED_GHZ = 8.64
-
-# Phase window of the logic in ps, the rise delay (A to X) of the kit's delay
-# cell sg13g2_dlygate4sd3_1 by the IHP SG13G2 standard cell libraries
-# sg13g2_stdcell_typ_1p20V_25C, sg13g2_stdcell_slow_1p08V_125C and
-# sg13g2_stdcell_fast_1p32V_m40C (revision 0.1.3), at the fastest input edge
-# (18.6 ps) and loads of 1.0 and 23.4 fF: 0.345051 to 0.422955 ns typical,
-# 0.538184 to 0.66318 ns slow and 0.240402 to 0.290725 ns fast. The shortest
-# is rounded down and the longest up to the Verilog model's 1 ps.
-PHASE_WINDOW_PS = {"tt": (345, 423), "slow": (538, 664), "fast": (240, 291)}
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def phase_window_ps(corner, longest=False):
-    """Phase window at a corner in ps, the shortest unless longest is set."""
-    if corner not in PHASE_WINDOW_PS:
-        raise BenchError(f"no phase window for corner {corner!r}")
-    shortest, longest_window = PHASE_WINDOW_PS[corner]
-    return longest_window if longest else shortest
-
 
 # Cases that must lock take the shortest window of their corner, and cases
 # that must not lock the longest. Most cases here must lock, and the typical
@@ -911,24 +888,12 @@ def fifth_setup(parameters):
 
 # Builds
 
-def run_logged(command, directory, name):
-    """Run a command, its output in name.log; return the output."""
-    started = clock.time()
-    result = subprocess.run(command, cwd=directory, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    with open(os.path.join(directory, name + ".log"), "w") as handle:
-        handle.write(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"{name} exited with {result.returncode}, see {name}.log")
-    log(f"{name}: done in {clock.time() - started:.1f} s")
-    return result.stdout
-
-
 def icarus_test(directory, testbench, name, figure):
     """Run one Icarus testbench of the logic and read its figure."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise BenchError(f"{tool} not found")
-    sources = [testbench] + rtl_sources()
+    sources = [testbench] + cosim.rtl_sources()
     run_logged(["iverilog", "-g2012", "-I", os.path.dirname(testbench), "-o", name + ".vvp"] + sources, directory,
                name + "_build")
     output = run_logged(["vvp", "-n", name + ".vvp"], directory, name + "_test")
@@ -941,56 +906,6 @@ def icarus_test(directory, testbench, name, figure):
 def reset_test(directory):
     """Icarus reset test; the count of outputs unknown after reset."""
     return icarus_test(directory, RESET_TEST, "reset", "reset_unknowns")
-
-
-def rtl_sources():
-    sources = sorted(os.path.join(RTL, name) for name in os.listdir(RTL) if name.endswith(".sv"))
-    if not sources:
-        raise BenchError(f"no SystemVerilog in {RTL}")
-    return sources
-
-
-# vlnggen's shim frees the VerilatedContext when Cosim_setup returns, and the
-# model keeps a dangling pointer to it. Once that memory is reused (the deck's
-# d_source does it), Verilator loses its time and every delayed assignment,
-# so the phase window never closes. This header, forced into every C++ file
-# of the build, makes the context's deleter do nothing.
-KEEP_CONTEXT = """#include <memory>
-class VerilatedContext;
-template <> struct std::default_delete<VerilatedContext> {
-    void operator()(VerilatedContext *) const {}
-};
-"""
-
-
-def build_logic(directory, window_ps):
-    """Verilator library for d_cosim with a phase window in ps, named after the wrapper."""
-    if not shutil.which("verilator"):
-        raise BenchError("verilator not found")
-    if not (isinstance(window_ps, int) and 100 <= window_ps <= 2000):
-        raise BenchError(f"phase window {window_ps!r} ps is not a whole number from 100 to 2000")
-    os.makedirs(directory, exist_ok=True)
-    if os.path.exists(os.path.join(directory, "inputs.h")):
-        raise BenchError("inputs.h in the run folder would spoil the build")
-    header = os.path.join(directory, "keep_context.h")
-    with open(header, "w") as handle:
-        handle.write(KEEP_CONTEXT)
-    library = os.path.join(directory, LIBRARY + ".so")
-    if os.path.exists(library):
-        os.remove(library)
-
-    # vlnggen names the library after its first .v argument. The Verilator
-    # model starts with every flop at 0, and --x-initial-edge turns that start
-    # into the falling edge of the internal reset.
-    shutil.copy(WRAPPER, os.path.join(directory, LIBRARY + ".v"))
-    command = ["ngspice", "--", "vlnggen", "--timing", "--x-initial-edge", "-CFLAGS", "-include", "-CFLAGS", header,
-               f"-GWINDOW_PS={window_ps}", "--top-module", LIBRARY, LIBRARY + ".v"] + rtl_sources()
-    log(f"logic: building with a {window_ps} ps phase window")
-    output = run_logged(command, directory, "logic_build")
-    # vlnggen exits 0 even when Verilator fails
-    if "%Error" in output or not os.path.exists(library):
-        raise BenchError("Verilator build failed, see logic_build.log")
-    return library
 
 
 def build_oscillator(directory):
@@ -1019,7 +934,7 @@ def run_case(case, parameters, directory, library, oscillator):
         handle.write(vectors)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi '{oscillator}'\n")
-    link = os.path.join(folder, LIBRARY + ".so")
+    link = os.path.join(folder, cosim.LIBRARY + ".so")
     if os.path.lexists(link):
         os.remove(link)
     os.symlink(library, link)
