@@ -51,11 +51,14 @@ loop:
 	signoff sim signoff/txpll.toml loop --corner tt | tee build/loop_tt.log
 	grep -E "^row (lock_typical|power|model_agreement)," build/loop_tt.log
 
-# Whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes)
-loop-full:
+# Whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes), and the model from the same
+# start: model_agreement is then read against the whole transistor loop
+loop-full: layout
 	mkdir -p build
-	signoff sim signoff/txpll.toml loop --corner $(CORNER) -D loop_run=full | tee build/loop_full_$(CORNER).log
-	grep -E "^row (lock_typical|lock_corners|power)," build/loop_full_$(CORNER).log
+	status=0; signoff sim signoff/txpll.toml loop --corner $(CORNER) -D loop_run=full --out build/loop_full/$(CORNER) \
+		> build/loop_full_$(CORNER).log 2>&1 || status=$$?; \
+	cat build/loop_full_$(CORNER).log; grep -q -E "^row (lock_typical|lock_corners)," build/loop_full_$(CORNER).log \
+		|| exit 1; exit $$status
 
 # Model over 16 references across the range at every corner, table in build/reference_sweep.csv
 # signoff writes each corner's header and cells, and the sweep runs two corners at a time.

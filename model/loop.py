@@ -386,7 +386,12 @@ def bench_loop():
 
 
 def bench_full():
-    """The whole transistor loop for 1.0 us, outside CI."""
+    """The whole transistor loop for 1.0 us, outside CI, and the model run from the same start.
+
+    The model starts from the same band, VCTRL and phase step, with the pump,
+    detector and filter measured at this corner, and its phase-error
+    trajectory is compared with the transistors' over every cycle of the run.
+    """
     setup = blocks.Setup.from_environment()
     os.makedirs(setup.directory, exist_ok=True)
     log(f"full transistor loop at {setup.corner}, fref {setup.fref / 1e6:.3f} MHz, vdd {setup.vdd:g} V")
@@ -398,11 +403,33 @@ def bench_full():
     lock_error, power, error = lock_figures(setup, os.path.join(setup.directory, "loop.txt"))
     log(f"  CPU {cpu:.0f} s, initial phase error {error[0] * 1e12:.0f} ps, last {error[-1] * 1e12:.1f} ps")
 
+    log(f"model run of the same step for {FULL_STOP * 1e6:.1f} us, pump and filter on transistors")
+    points = list(np.linspace(0.3, setup.vdd - 0.3, behaviour.PUMP_POINTS))
+    pump = blocks.pump_table(setup, behaviour.ICP_DEFAULT, points)
+    lock = blocks.lock_gain(setup, vctrl, float(np.interp(vctrl, pump["vctrl"], pump["zero_skew"])))
+    filter_values = blocks.filter_values(setup)
+    behaviour.compile_oscillator(setup.directory)
+    parameters = behaviour.step_parameters(setup, fit, vctrl, error[0], pump, lock, filter_values, FULL_STOP)
+    _, model_error, model_cpu = behaviour.step_run(setup.directory, parameters)
+    if len(model_error) < LAST_CYCLES:
+        raise SimulationError(f"model step run holds {len(model_error)} reference edges")
+    model_lock_error = float(np.max(np.abs(model_error[-LAST_CYCLES:])))
+    cycles = min(len(error), len(model_error))
+    agreement = measure.trajectory_difference(error, model_error, cycles)
+    log(f"  CPU {model_cpu:.0f} s, step {model_error[0] * 1e12:.0f} ps, {cycles} cycles compared")
+
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"band = {fit.band}")
     print(f"vctrl_v = {vctrl:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"step_ps = {error[0] * 1e12:.1f}")
+    print(f"model_step_ps = {model_error[0] * 1e12:.1f}")
+    print(f"compared_cycles = {cycles}")
+    print(f"agreement_pct = {100 * agreement:.1f}")
+    print(f"model_lock_error_ps = {model_lock_error * 1e12:.3f}")
+    print(f"lock_error_difference_ps = {(model_lock_error - lock_error) * 1e12:+.3f}")
+    print(f"transistor_cpu_s = {cpu:.1f}")
+    print(f"model_cpu_s = {model_cpu + pump['cpu'] + lock['cpu']:.1f}")
 
 
 def lock_figures(setup, path):
