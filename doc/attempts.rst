@@ -78,8 +78,14 @@ beyond CI's two hours.
 Static phase error under mismatch
 ---------------------------------
 
-The row takes the worst of 30 mismatch samples of the pump bench at tt against 25 ps. It is met since the second
-attempt.
+Two rows read the spe bench, which gives the worst zero-charge skew of 0.3 V, VDD/2 and VDD - 0.3 V for one
+mismatch sample. static_phase_error takes the worst of 30 samples at tt and static_phase_error_slow the worst of 30
+at slow, each against 25 ps. Both are met.
+
+At tt
+~~~~~
+
+The row was read from the 30 samples of the pump bench until commit 3795bd5, where attempts 1 and 2 were run.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +112,73 @@ attempt.
        three control points
      - ``signoff sim signoff/txpll.toml pump --corner tt -j 2``, and the clean-clone ``.ci/run`` of commit be05890
        with the same figures
+   * - 3
+     - The spe bench and the pump of commit 805b4f5, as in attempt 1 at slow below.
+     - 30 of 30 samples within 25 ps, 2.90 to 12.92 ps (sample 21; next 9.88 ps), 2.0 ps sigma
+     - ``signoff sim signoff/txpll.toml spe --corner tt,slow --samples 30 -j 2`` at commit ee374e3
+
+At slow
+~~~~~~~
+
+The row is met since its first attempt. The cells are those of that attempt. Attempts 2 to 4 aimed at the
+detector's reset overlap at slow, which read 229.7 ps against 121.1 ps at fast, and none was kept. Each ran on the
+cells of commit ee374e3 with the change given, through ``signoff sim signoff/txpll.toml pump --corner
+tt,slow,fast -j 2`` and ``signoff sim signoff/txpll.toml spe --corner slow --samples 30 -j 2``. An attempt was to
+be kept only if the worst sample at slow fell by 1 ps or more, with detector_gain at most 1.2185 at every corner
+and point (the margin that fast had), no other pump figure worse and the plan's 4% match held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 1
+     - The spe bench, which finds the zero-charge skew by secant steps on the slope that detector_gain holds, and a
+       pump whose two switch pairs are each driven alike from a true copy and a pass-gate complement of the
+       enable, with the sink mirror at four times the area. Before it, the nominal error at slow was 15.5 ps and
+       30 samples at slow read 3.7 to 34.2 ps, each worst at 0.3 V with one sign (pump bench before commit
+       805b4f5, the record names no command).
+     - At slow 4.19 to 19.96 ps (sample 21; next 16.26 ps), 3.3 ps sigma. At tt 2.90 to 12.92 ps, 2.0 ps sigma.
+       At fast 2.51 to 14.40 ps (sample 10010; next 13.78 ps), 3.45 ps sigma. Pump bench: overlap 164.7, 229.7
+       and 121.1 ps, gain_ratio 1.145 to 1.159, 1.115 to 1.124 and 1.204 to 1.219, spe_ps 4.09, 7.14 and 6.83 ps,
+       mismatch_pct 2.35, 3.75 and 2.23% at tt, slow and fast.
+     - Schematic, commits 3795bd5 and 805b4f5. ``signoff sim signoff/txpll.toml spe --corner tt,slow --samples
+       30 -j 2`` and ``signoff sim signoff/txpll.toml pump --corner tt,slow,fast -j 2`` at commit ee374e3. At fast,
+       outside CI, ``signoff sim signoff/txpll.toml spe --corner fast --samples 30 --seed 1 -j 2`` at commit
+       ee374e3.
+   * - 2
+     - A faster reset path: the UP and DN copies at 4/2 um, the reset NAND's NMOS at 4 um, the reset inverter at
+       12/6 um, and the UP and DN output NMOS at 6 um.
+     - Overlap 134.3, 187.4 and 98.8 ps. gain_ratio 1.543 to 1.719, 1.481 to 1.603 and 1.650 to 1.880 (detector_gain
+       missed). At slow 3.72 to 20.55 ps (sample 21; next 16.51 ps), 3.45 ps sigma. mismatch_pct 3.97% at slow.
+     - Schematic, cells of ee374e3 with the change
+   * - 3
+     - Attempt 2 with a 0.5/1.2 um rppd between the reset NAND and the reset inverter. The resistor's delay
+       follows the corner less than a gate's (about 1.14 times from fast to slow against 1.9), so the overlap at
+       fast is restored while slow stays shorter.
+     - Overlap 160.3, 214.4 and 122.9 ps. gain_ratio 1.169 to 1.191, 1.182 to 1.190 and 1.193 to 1.223 (1.2226 at
+       fast and 0.3 V, less margin than before). spe_ps 2.89, 4.32 and 7.40 ps. At slow 3.91 to 19.57 ps (sample
+       29; next 13.90 ps), 3.7 ps sigma. mismatch_pct 3.97% at slow.
+     - Schematic, cells of ee374e3 with the change
+   * - 4
+     - Attempt 3 with the rppd at 0.5/1.5 um.
+     - Overlap 165.8, 220.4 and 127.8 ps. gain_ratio 1.140 to 1.153, 1.147 to 1.156 and 1.153 to 1.212. spe_ps
+       3.56, 5.23 and 6.96 ps. At slow 4.00 to 19.69 ps (sample 29; next 13.99 ps), 3.63 ps sigma. mismatch_pct
+       2.45, 3.97 and 2.23%.
+     - Schematic, cells of ee374e3 with the change
+
+The overlap has a floor at each corner. As it shortens, the slope near zero skew rises steeply: at fast 1.20 times
+Icp at 121 ps, 1.36 at 112 ps and 1.98 at 99 ps, and at slow 1.13 at 230 ps, 1.22 at 212 ps and 1.56 at 187 ps
+(net charge 5 ps either side of zero skew at VMID over the long-pulse current, hand ngspice runs of the pump
+bench's slow and fast decks of commit ee374e3 with the changes of attempts 2 and 3). The floors at a slope of 1.22
+stand 1.8 times apart, close to the gate delays' 1.9, so a delay that follows the corner less than gates do leaves
+only about 15 ps to take at slow. Attempt 2 took 42 ps and the worst sample at slow rose by 0.59 ps, so the overlap
+is not what sets it. In attempts 3 and 4 the worst moved from sample 21 to sample 29. The larger copies and output
+NMOS of attempts 2 to 4 also start UP 14 ps later at slow, which is why mismatch_pct rose there (Design failures,
+section Detector and pump).
 
 Kvco over the corners
 ---------------------
@@ -125,10 +198,12 @@ Pump current mismatch
 ---------------------
 
 The plan matches the pump's up and down currents within 4%. The pump bench's mismatch_pct, the worst of 0.3 V,
-VMID and VDD - 0.3 V on the flat tops of 1.2 ns pulses, reads 2.01, 3.92 and 1.94% at tt, slow and fast
-(clean-clone ``.ci/run`` of commit be05890) and 4.39% at fast_hot (``make crossings BENCHES=pump`` at commit
-1b2f356). It stands in ``signoff/pending`` as pump_mismatch_pulses. Attempts 1 to 4 are recorded in Design
-failures, section Detector and pump. None has aimed at the fast_hot crossing yet.
+VMID and VDD - 0.3 V on the flat tops of 1.2 ns pulses, reads 2.35, 3.75 and 2.23% at tt, slow and fast on the
+pump of commit 805b4f5 (``signoff sim signoff/txpll.toml pump --corner tt,slow,fast -j 2`` at commit ee374e3,
+schematic). The pump before it read 2.01, 3.92 and 1.94% (clean-clone ``.ci/run`` of commit be05890) and 4.39% at
+fast_hot (``make crossings BENCHES=pump`` at commit 1b2f356). The crossings have not been run on the present pump.
+The item stands in ``signoff/pending`` as pump_mismatch_pulses. Attempts 1 to 4 are recorded in Design failures,
+section Detector and pump. None has aimed at the fast_hot crossing yet.
 
 .. list-table::
    :header-rows: 1

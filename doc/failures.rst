@@ -217,8 +217,9 @@ Buffer offset of -86 mV
 
 Static phase error of 50 to 58 ps
    One inverter drove each switch pair, so both gates crossed at mid-rail and both switches were off at every edge.
-   Even with equal UP and DN pulses the pump gave -8.7 fC a cycle. Cross-coupled NOR and NAND drivers now make each
-   pair hand over while both conduct, and one trim device centres the error.
+   Even with equal UP and DN pulses the pump gave -8.7 fC a cycle. Each pair is now driven by two equal drivers
+   whose pre-drivers delay the edge that turns a switch off, so the pair hands over while both conduct, and the
+   size of the up true copy centres the error.
 
 Pump currents read 30 uA low
    The source that held VCTRL also carried the buffer's input displacement current. The bench now reads the pump
@@ -250,8 +251,8 @@ Zero-skew charge under mismatch
    switch paths (a 2 nm length error moves such a PMOS by about 2 mV), the 0.63 um NMOS of the up path's slow
    inverter (13.6 mV of threshold spread) and the dummy buffer's input pairs. The current mismatch times the
    overlap gave only about 0.1 fC. The switches are now 0.2 um long, the switch-path PMOS 0.15 um and the
-   detector's reset and output PMOS 0.18 um, the two slow-inverter NMOS 0.26 um, and the buffer's NMOS pair is
-   twice as large.
+   detector's reset and output PMOS 0.18 um, the slow NMOS of the up pre-drivers 0.26 um, and the buffer's NMOS
+   pair is twice as large.
 
 Larger switches steepened the detector
    Switches of 16/0.26 um cut their share of the charge by half, but gain_ratio rose to 1.48 at tt and 0.3 V
@@ -273,8 +274,36 @@ Buffer offset over the window
 Error tilted over the window
    With the longer switches the zero-skew error at 0.3 V sat about 6 ps below the error at VMID and 0.9 V (tt),
    because there the NMOS switches work in triode and the PMOS switches saturate. A slower turn-on of the down
-   pair's dummy switch at the end of a pulse (the slow inverter's NMOS at 0.6/0.26 um) levels it to within 1.3 ps
-   at tt, and the up path's slow inverter then centres the whole window.
+   pair's dummy switch at the end of a pulse (the slow inverter's NMOS at 0.6/0.26 um) levelled it to within 1.3 ps
+   at tt. The slow inverters were later removed (see the next entry), and the pass gates, sized against the true
+   copies, now level the error over the window.
+
+Slow inverters at 125 C
+   The nominal static phase error at slow read 15.54 ps (clean-clone ``.ci/run`` of commit be05890), and 30 samples
+   at slow reached 3.7 to 34.2 ps, each worst at 0.3 V with one sign. The slow inverters' weak NMOS grew their delay
+   at 125 C, which moved the zero-charge skew by about 11 ps at slow. The samples and the 11 ps were recorded with
+   commit 805b4f5, without their runs. Both switch pairs are now driven alike from a true copy and a pass-gate
+   complement of the enable, and the sink mirror has four times the area. The pump bench then read 7.14 ps at slow,
+   and 30 samples at slow read 4.19 to 19.96 ps (``signoff sim signoff/txpll.toml pump --corner tt,slow,fast -j 2``
+   and ``signoff sim signoff/txpll.toml spe --corner tt,slow --samples 30 -j 2`` at commit ee374e3).
+
+Shorter overlap steepened the detector
+   A faster reset path (UP and DN copies at 4/2 um, reset NAND NMOS at 4 um, reset inverter at 12/6 um, UP and DN
+   output NMOS at 6 um) cut the overlap to 134, 187 and 99 ps at tt, slow and fast, and gain_ratio rose to 1.48 to
+   1.88, above the 1.25 of detector_gain at every corner (``signoff sim signoff/txpll.toml pump --corner
+   tt,slow,fast -j 2`` on the cells of commit ee374e3 with the change). The slope near zero skew rises steeply as
+   the overlap shortens, from 1.20 at 121 ps to 1.98 at 99 ps at fast and from 1.13 at 230 ps to 1.56 at 187 ps at
+   slow (VMID, hand ngspice runs of the pump bench's decks with each change), so the overlap cannot fall below about
+   121 ps at fast and 212 ps at slow without a slope above 1.22. The floor was not traced to a device. The reset
+   path keeps its sizes. With a 0.5/1.5 um rppd added after the reset NAND the slope at fast was restored, and only
+   9 ps of overlap were taken at slow (Attempts on open items, section Static phase error under mismatch).
+
+Detector load moved the long-pulse window
+   With the larger UP and DN copies and output NMOS, mismatch_pct at slow read 3.97% instead of 3.75%, although
+   no device of the pump changed. The larger gates load the detector's internal node, so UP starts 14 ps later, and
+   the pump bench's flat-top window (1.93 to 2.33 ns) then sits earlier in the up source's settling, where the up
+   current at 0.3 V reads 0.21 uA higher (hand ngspice runs of the pump bench's up current run at slow and 0.3 V, on
+   the cells of commit ee374e3 with and without the change). The detector's sizes were kept.
 
 Closed loop
 -----------
