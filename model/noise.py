@@ -789,9 +789,10 @@ def edge_nodes(vdd):
     must agree with its own drivers, or their noise lands on a node that
     nothing holds at the noise frequency.  Detector nodes and the pump's
     enable NANDs weigh 2, because the turn-off edges are taken to be as noisy
-    as the turn-on edges.  In the pump a pulse starts when its dummy switch
-    turns off and ends when its output switch turns off, so each of the two
-    paths from the NAND to a switch pair sets one edge and weighs 1.  The
+    as the turn-on edges.  In the pump each switch pair is driven from an
+    inverter copy and a pass-gate copy of its NAND, through a pre-driver and a
+    driver each, and a pulse starts and ends on the edges of both paths, so
+    each path's stages weigh 1; the pass gates are no switching nodes.  The
     first three divider stages are alike and weigh 3 as one.
     """
     half = vdd / 2
@@ -818,27 +819,27 @@ def edge_nodes(vdd):
         ("pfd_pump", "pfd DN", 2, pfd, {"{p}ref": 0, "{p}fb": vdd, **pump},
          {"x{p}pfd.fba": vdd, "x{p}pfd.fbb": 0, "x{p}pfd.refb": vdd}, ["{p}dn"], half),
         ("pfd_pump", "cp upin", 2, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump}, {}, ["x{p}cp.upin"], half),
-        ("pfd_pump", "cp upa", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
-         {"x{p}cp.upin": 0}, ["x{p}cp.upa"], half),
         ("pfd_pump", "cp upc", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
-         {"x{p}cp.upin": 0, "x{p}cp.upa": vdd}, ["x{p}cp.upc"], half),
+         {"x{p}cp.upin": 0}, ["x{p}cp.upc"], half),
+        ("pfd_pump", "cp upd", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
+         {"x{p}cp.upin": 0, "x{p}cp.upc": vdd}, ["x{p}cp.upd"], half),
         ("pfd_pump", "cp upt", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
-         {"x{p}cp.upin": 0, "x{p}cp.upa": vdd, "x{p}cp.upc": 0}, ["x{p}cp.upt"], half),
-        ("pfd_pump", "cp upon", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
-         {"x{p}cp.upin": 0}, ["x{p}cp.upon"], half),
+         {"x{p}cp.upin": 0, "x{p}cp.upc": vdd, "x{p}cp.upd": 0}, ["x{p}cp.upt"], half),
+        ("pfd_pump", "cp upo", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
+         {"x{p}cp.upin": 0, "x{p}cp.upx": 0}, ["x{p}cp.upo"], half),
         ("pfd_pump", "cp upb", 1, pfd[1:], {"{p}up": vdd, "{p}dn": 0, **pump},
-         {"x{p}cp.upin": 0, "x{p}cp.upon": vdd}, ["x{p}cp.upb"], half),
+         {"x{p}cp.upin": 0, "x{p}cp.upx": 0, "x{p}cp.upo": vdd}, ["x{p}cp.upb"], half),
         ("pfd_pump", "cp dnoff", 2, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump}, {}, ["x{p}cp.dnoff"], half),
-        ("pfd_pump", "cp dnon", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
-         {"x{p}cp.dnoff": 0}, ["x{p}cp.dnon"], half),
-        ("pfd_pump", "cp dnb", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
-         {"x{p}cp.dnoff": 0, "x{p}cp.dnon": vdd}, ["x{p}cp.dnb"], half),
-        ("pfd_pump", "cp dna", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
-         {"x{p}cp.dnoff": 0}, ["x{p}cp.dna"], half),
         ("pfd_pump", "cp dnc", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
-         {"x{p}cp.dnoff": 0, "x{p}cp.dna": vdd}, ["x{p}cp.dnc"], half),
+         {"x{p}cp.dnoff": 0}, ["x{p}cp.dnc"], half),
+        ("pfd_pump", "cp dno", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
+         {"x{p}cp.dnoff": 0, "x{p}cp.dnc": vdd}, ["x{p}cp.dno"], half),
         ("pfd_pump", "cp dnt", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
-         {"x{p}cp.dnoff": 0, "x{p}cp.dna": vdd, "x{p}cp.dnc": 0}, ["x{p}cp.dnt"], half),
+         {"x{p}cp.dnoff": 0, "x{p}cp.dnc": vdd, "x{p}cp.dno": 0}, ["x{p}cp.dnt"], half),
+        ("pfd_pump", "cp dnd", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
+         {"x{p}cp.dnoff": 0, "x{p}cp.dnx": 0}, ["x{p}cp.dnd"], half),
+        ("pfd_pump", "cp dnb", 1, pfd[1:], {"{p}up": 0, "{p}dn": vdd, **pump},
+         {"x{p}cp.dnoff": 0, "x{p}cp.dnx": 0, "x{p}cp.dnd": vdd}, ["x{p}cp.dnb"], half),
         (divider, "cml_div2 QP/QN", 1,
          ["X{p}D2 {p}ckp {p}ckn {p}qp {p}qn {p}ib vdd 0 cml_div2", "I{p}B vdd {p}ib 50u",
           "X{p}W1 {p}qp 0 cparasitic c=5f", "X{p}W2 {p}qn 0 cparasitic c=5f",
