@@ -60,6 +60,14 @@ loop-full: layout
 	cat build/loop_full_$(CORNER).log; grep -q -E "^row (lock_typical|lock_corners)," build/loop_full_$(CORNER).log \
 		|| exit 1; exit $$status
 
+# Static phase error of 30 mismatch samples at one corner, outside CI for the fast corner (about 400 CPU s)
+SPE_SEED ?= 1
+spe-samples:
+	mkdir -p build
+	status=0; signoff sim signoff/txpll.toml spe --corner $(CORNER) --samples 30 --seed $(SPE_SEED) \
+		--out build/spe_samples/$(CORNER)_$(SPE_SEED) > build/spe_samples_$(CORNER)_$(SPE_SEED).log 2>&1 || status=$$?; \
+	cat build/spe_samples_$(CORNER)_$(SPE_SEED).log; exit $$status
+
 # Model over 16 references across the range at every corner, table in build/reference_sweep.csv
 # signoff writes each corner's header and cells, and the sweep runs two corners at a time.
 SWEEP_CORNERS ?= tt slow fast
@@ -120,4 +128,4 @@ test:
 	signoff run signoff/txpll.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-.PHONY: all model-typical model-bench model-include logic logic-phase flow flow-plot loop loop-full startup crossings plots layout layout-plot test
+.PHONY: all model-typical model-bench model-include logic logic-phase flow flow-plot loop loop-full spe-samples startup crossings plots layout layout-plot test
