@@ -58,40 +58,40 @@
 .param pv0=0.3
 .param pv1=0.6
 .param pv2=0.9
-.param up0_0=76.17036279
-.param dn0_0=75.79465342
-.param up0_1=76.37059579
-.param dn0_1=76.08374242
-.param up0_2=76.52941206
-.param dn0_2=74.84272673
-.param up1_0=101.5604837
-.param dn1_0=101.0595379
-.param up1_1=101.8274611
-.param dn1_1=101.4449899
-.param up1_2=102.0392161
-.param dn1_2=99.79030231
-.param up2_0=126.9506046
-.param dn2_0=126.3244224
-.param up2_1=127.2843263
-.param dn2_1=126.8062374
-.param up2_2=127.5490201
-.param dn2_2=124.7378779
-.param up3_0=152.3407256
-.param dn3_0=151.5893068
-.param up3_1=152.7411916
-.param dn3_1=152.1674848
-.param up3_2=153.0588241
-.param dn3_2=149.6854535
-.param overlap=1.628330456e-10
+.param up0_0=76.17570366
+.param dn0_0=76.18358663
+.param up0_1=76.38887763
+.param dn0_1=76.50783538
+.param up0_2=76.51989195
+.param dn0_2=75.25827491
+.param up1_0=101.5676049
+.param dn1_0=101.5781155
+.param up1_1=101.8518368
+.param dn1_1=102.0104472
+.param up1_2=102.0265226
+.param dn1_2=100.3443665
+.param up2_0=126.9595061
+.param dn2_0=126.9726444
+.param up2_1=127.3147961
+.param dn2_1=127.513059
+.param up2_2=127.5331532
+.param dn2_2=125.4304582
+.param up3_0=152.3514073
+.param dn3_0=152.3671733
+.param up3_1=152.7777553
+.param dn3_1=153.0156708
+.param up3_2=153.0397839
+.param dn3_2=150.5165498
+.param overlap=1.620764231e-10
 .param r_filter=17996.87727
 .param c1=1.503926215e-11
-.param c2=6.058195825e-13
+.param c2=6.058182298e-13
 .param vmon_low=0.506726
 .param vmon_high=0.692713
 .param div_delay=5.058155982e-10
 .param cload=2.362465235e-13
-.param gain_ratio=1.186656432
-.param loop_delay=7.940471889e-10
-.param kick_current=1.894826859e-05
-.param kick_time=6.06217048e-11
+.param gain_ratio=1.193288359
+.param loop_delay=8.22234095e-10
+.param kick_current=1.96777145e-05
+.param kick_time=7.590916394e-11
 .param stop_time=2e-05
