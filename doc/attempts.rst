@@ -147,8 +147,8 @@ and point (the margin that fast had), no other pump figure worse and the plan's 
        mismatch_pct 2.35, 3.75 and 2.23% at tt, slow and fast.
      - Schematic, commits 3795bd5 and 805b4f5. ``signoff sim signoff/txpll.toml spe --corner tt,slow --samples
        30 -j 2`` and ``signoff sim signoff/txpll.toml pump --corner tt,slow,fast -j 2`` at commit ee374e3. At fast,
-       outside CI, ``signoff sim signoff/txpll.toml spe --corner fast --samples 30 --seed 1 -j 2`` at commit
-       ee374e3.
+       outside CI, ``make spe-samples CORNER=fast``, which runs ``signoff sim signoff/txpll.toml spe --corner fast
+       --samples 30 --seed 1``, at commit ee374e3.
    * - 2
      - A faster reset path: the UP and DN copies at 4/2 um, the reset NAND's NMOS at 4 um, the reset inverter at
        12/6 um, and the UP and DN output NMOS at 6 um.
@@ -478,3 +478,55 @@ but the model bench was not run. Attempt 3 restores the swing with 0.5 to 0.7 mW
 about 13% larger, which the bias current charges after EN. The new p-well to n-well junction carries VDD less CS,
 so it stays below VDD, and the bench does not print it. The isolbox outline is an estimate because the pair is not
 drawn.
+
+Model agreement at slow
+-----------------------
+
+model_agreement reads 20.2% at slow against 20% (loop bench, ``signoff sim signoff/txpll.toml loop --corner
+tt,slow,fast`` at commit ee374e3, schematic with the extracted divider). It read 19.8% in the clean-clone ``.ci/run``
+of commit be05890 and 19.3% at commit bf99ed9, so it has stood at the bar through every pump. The largest
+difference comes at the tenth transistor cycle, where the transistor run's phase error is -260 ps and the model's
+-174 ps, of a -427 ps step: the model corrects the step about a fifth faster. Against the settling run, which has
+the transistor pump and the fitted oscillator, it reads 15.4%, and the settling run leaves the transistor run by
+5.4% (a hand run of the model deck from the loop bench's own include at slow, same commit).
+
+Cause. Hand runs of the pump, filter, bias, pump amplifier and a 245 fF stand-in for the varactors at slow, with
+one 427 ps DN pulse and six cycles at zero skew, once with VCTRL held and once with VCTRL on its filter (decks made
+of the loop bench's pump deck at commit ee374e3, schematic), show that the transistor pump gives back part of a
+long pulse's charge. The pulse's cycle carries 36.8 fC held and 31.9 fC free, and the next six cycles carry 2.5,
+1.5, 0.6, -0.1, -0.7 and -1.0 fC more when free. The pump's current sources keep their drains on the dummy node
+while their switches are off, and the dummy node follows VCTRL through cp_amp and its 5 pF only slowly and with a
+ringing near 14 MHz: it stood 32.7, 19.4 and 7.5 mV above VCTRL at the next three cycles' start, and 2.5, 10.3 and
+15.5 mV below it after that. Each switch that turns on shares its drain's charge with VCTRL, some 65 to 82 fF
+times the difference per cycle. The pump of commit af26058 gives back the same within a fifth (6.3 fC over the
+seven cycles, against 7.7 fC). The model's pump has no dummy node. The same sharing happens in lock, so it is also
+a small-signal load on VCTRL: a series branch of about 1/(C_share fref), 53 kohm, and 0.1 to 0.3 pF, which the
+bandwidth and margin rows leave out (it stands in ``signoff/pending`` as margin_dummy_share).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - Attempt
+     - What was tried
+     - Figure
+     - Run
+   * - 1
+     - The dummy node held by a stiffer cp_amp: the class-A sink at 200 uA instead of 60 uA.
+     - Charge given back over the seven cycles 7.0 fC, against 7.7 fC; not taken
+     - Hand runs of the pump with VCTRL held and free at slow, cells of commit ee374e3 with the change
+   * - 2
+     - The dummy node's decoupling at 1 pF and at 20 pF instead of 5 pF, and 1 pF with the 200 uA sink.
+     - 5.4, 11.2 and 6.2 fC; the charge of the pulse's own cycle stays near 4.7 to 5.0 fC in each, because no
+       amplifier follows a 427 ps pulse; not taken
+     - As attempt 1
+   * - 3
+     - The sharing in the model, as a series branch from VCTRL of 1/(C_share fref) and C_share fref tau, with
+       C_share of 60 to 120 fF and tau, the dummy node's lag, of 8 to 16 ns.
+     - Agreement 12.7 to 17.8% against the transistor run (20.3% without the branch in the same hand runs). With
+       80 fF and 16 ns the continuous equations at slow and 234.375 MHz give 56.4 deg against 59.2 deg without it,
+       and a C1 of 25 pF would only bring it to 58.0 deg. Not taken, because the bandwidth and margin rows would
+       then need the branch in the sampled loop gain, measured at every corner, before the agreement row can be
+       read from it.
+     - Hand runs of a copy of the model deck from the loop bench's include at slow, commit ee374e3; the margins
+       are a hand calculation with the model bench's slow, 234.375 MHz loop values
