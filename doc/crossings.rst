@@ -252,37 +252,39 @@ pump (schematic)
      - ff_wcs
    * - static_phase_error_corners, spe_ps (ps)
      - at most 25
-     - 5.03
-     - 12.82
-     - 7.87
-     - 3.01
+     - 11.60
+     - 8.62
+     - 10.77
+     - 6.87
    * - detector_gain, gain_ratio at 0.3 V, VMID and vdd - 0.3 V
      - 0.8 to 1.25
-     - 1.052 to 1.092
-     - 1.119 to 1.216
-     - 1.085 to 1.113
-     - 1.123 to 1.198
+     - 1.068 to 1.091
+     - 1.225 to 1.275 (misses)
+     - 1.089 to 1.111
+     - 1.216 to 1.245
    * - overlap_ps (ps)
      - plan: at most 250 at slow
-     - 221
-     - 154
-     - 200
-     - 136
+     - 220
+     - 153
+     - 199
+     - 135
    * - iup_ua, idn_ua at VMID (uA)
      -
-     - 87.9, 87.7
-     - 109.0, 110.0
-     - 112.5, 111.4
-     - 95.9, 95.4
+     - 89.8, 87.8
+     - 109.7, 112.7
+     - 114.0, 111.9
+     - 96.4, 95.9
    * - mismatch_pct, flat tops of 1.2 ns pulses, worst of the three points (%)
      - plan: 4
-     - 1.41
-     - 4.39
-     - 2.05
-     - 1.84
+     - 3.05
+     - 6.53
+     - 2.82
+     - 2.11
 
-The pump figures come from ``make crossings BENCHES=pump`` at commit 1b2f356, on the detector and pump with the
-longer switches and the larger buffer pair (324 CPU s for the four runs).
+The pump figures come from ``make crossings BENCHES=pump`` at commit cde5005, on the detector and pump of commit
+805b4f5 (both switch pairs driven alike, sink mirror at four times the area), 183 CPU s for the four runs. On the
+pump before it (commit 1b2f356) every pump row was met at every crossing corner: spe_ps 5.03, 12.82, 7.87 and
+3.01 ps, gain_ratio up to 1.216 and mismatch_pct up to 4.39% (fast_hot).
 
 vctrl_mon (schematic)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -357,11 +359,13 @@ still had coil_q = 10, read 206.3 and 218.9 ns for the tank and 2,329 and 2,445 
 Findings
 --------
 
-Every row is met at every crossing corner. The following margins are thin, or miss a plan target that no row holds.
+Every row is met at every crossing corner except detector_gain at fast_hot on the present pump. The following
+margins are thin, or miss a plan target that no row holds.
 
-- The pump's up and down currents on the flat tops of 1.2 ns pulses differ by 4.39% at fast_hot (105.9 against
-  110.6 uA at vdd - 0.3 V), against the plan's 4%. No row holds it, and the static phase error there is 12.82 ps.
-  Before the switches and buffer were enlarged, the static phase error at fast_hot was 24.82 ps.
+- On the present pump detector_gain reads 1.225 to 1.275 at fast_hot against 1.25, and the up and down currents
+  on the flat tops of 1.2 ns pulses differ by 6.53% there, against the plan's 4%; the static phase error there is
+  8.62 ps (``make crossings BENCHES=pump`` at commit cde5005). On the pump of commit 1b2f356 they read at most
+  1.216 and 4.39%, with 12.82 ps. The finding stands in ``signoff/pending`` as pump_fast_hot.
 - The div bench's lowest division at fast_hot is 7.0 GHz (6.9375 GHz fails), while the oscillator's lowest
   frequency there is 7.002 GHz (band 0 at 0.3 V), so on the bench's 0.6 V drive there is no margin. At ss_bcs the
   bench divides down to 5.375 GHz against the oscillator's 7.085 GHz. Below the edge the latches rest balanced and

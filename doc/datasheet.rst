@@ -221,11 +221,12 @@ is one of these:
 - RTL or routed layout, for the logic.
 
 In a run, C stands for the corner of the column. Model rows give two figures at each corner, at 225 and at
-234.375 MHz. Jitter and spur figures are estimates from
-simulated sensitivities and device noise, and they leave out the reference's own noise and supply noise. The spur
-is the transistor detector, pump and filter ripple times the measured oscillator gain. Bandwidth means the
-open-loop unity-gain frequency, where the phase margin is read. A row that is not met is listed with its reason
-among the open items of the sign-off (``signoff/pending``) and in the known limitations below.
+234.375 MHz. Jitter and spur figures are estimates from simulated sensitivities and device noise, and they leave
+out the reference's own noise. The jitter includes a supply term for 100 nV/rtHz of white noise assumed on the
+oscillator's VDD. The spur is the transistor detector, pump and filter ripple times the measured oscillator gain.
+Bandwidth means the unity-gain frequency of the sampled loop gain (the detector's charge once a reference period, a
+measured delay after the oscillator's phase), where the phase margin is read. A row that is not met is listed with
+its reason among the open items of the sign-off (``signoff/pending``) and in the known limitations below.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +246,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - 6.578
      - 7.021
      - schematic
-     - ``signoff sim signoff/txpll.toml vco --corner C``
+     - ``signoff sim signoff/txpll.toml vco --corner C``, clean-clone ``.ci/run`` of be05890
      - met
    * - range_high, highest frequency of band 15 (GHz)
      - at least 7.5
@@ -253,7 +254,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - 7.816
      - 8.180
      - schematic
-     - ``signoff sim signoff/txpll.toml vco --corner C``
+     - ``signoff sim signoff/txpll.toml vco --corner C``, clean-clone ``.ci/run`` of be05890
      - met
    * - band_overlap, least overlap of adjacent bands (% of a step)
      - at least 20
@@ -261,7 +262,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - 183
      - 278
      - schematic
-     - ``signoff sim signoff/txpll.toml vco --corner C``
+     - ``signoff sim signoff/txpll.toml vco --corner C``, clean-clone ``.ci/run`` of be05890
      - met
    * - device_stress, largest gate-oxide voltage of the oscillator and buffer (V)
      - at most 1.65
@@ -269,23 +270,39 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - 1.271
      - 1.577
      - schematic
-     - ``signoff sim signoff/txpll.toml vco --corner C``
+     - ``signoff sim signoff/txpll.toml vco --corner C``, clean-clone ``.ci/run`` of be05890
      - met
-   * - loop_bandwidth (MHz)
+   * - device_soa, largest Vds, Vdb or Vsb of the oscillator and buffer (V)
+     - at most 1.6
+     -
+     -
+     -
+     - schematic
+     - vco bench
+     - not measured; open
+   * - supply_pushing, at fixed VCTRL (MHz/V)
+     - -50 to 50
+     -
+     -
+     -
+     - schematic
+     - vco bench
+     - not measured; open
+   * - loop_bandwidth, sampled loop (MHz)
      - 2.5 to 5
-     - 3.525, 4.079
-     - 3.727, 4.052
-     - 3.409, 4.093
+     - 3.593, 4.147
+     - 3.882, 4.221
+     - 3.578, 4.269
      - model
-     - model bench, ``signoff run signoff/txpll.toml``
+     - ``signoff sim signoff/txpll.toml model --corner C`` at ee374e3
      - met
-   * - phase_margin (deg)
+   * - phase_margin, sampled loop (deg)
      - at least 55
-     - 58.26, 58.09
-     - 57.95, 57.08
-     - 57.08, 57.46
+     - 61.14, 60.19
+     - 59.01, 57.63
+     - 61.32, 60.51
      - model
-     - model bench, ``signoff run signoff/txpll.toml``
+     - model bench at ee374e3
      - met
    * - lock_time, reset to lock with the band search (us)
      - at most 20
@@ -293,103 +310,111 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - 14.95, 12.99
      - 13.53, 12.99
      - model
-     - model bench, ``signoff run signoff/txpll.toml``
+     - model bench at ee374e3
      - met
    * - jitter, 10 kHz to 100 MHz (ps rms)
      - at most 1.5, tt only
-     - 0.286, 0.401
+     - 0.503, 0.760
      -
      -
      - model, estimate
-     - model bench, ``signoff run signoff/txpll.toml``
+     - ``signoff sim signoff/txpll.toml noise --corner tt`` at ee374e3
      - met
    * - jitter_stretch (ps rms)
      - at most 1.2, tt only, printed only
-     - 0.286, 0.401
+     - 0.503, 0.760
      -
      -
      - model, estimate
-     - model bench, ``signoff run signoff/txpll.toml``
+     - noise bench at ee374e3
      - met
    * - reference_spur (dBc)
      - at most -40
-     - -80.37, -75.82
-     - -70.27, -69.42
-     - -85.96, -80.28
+     - -76.07, -72.76
+     - -68.67, -67.82
+     - -82.90, -78.57
      - model, estimate
-     - model bench, ``signoff run signoff/txpll.toml``
+     - model bench at ee374e3
      - met
    * - reference_spur_stretch (dBc)
      - at most -45, printed only
-     - -80.37, -75.82
-     - -70.27, -69.42
-     - -85.96, -80.28
+     - -76.07, -72.76
+     - -68.67, -67.82
+     - -82.90, -78.57
      - model, estimate
-     - model bench, ``signoff run signoff/txpll.toml``
+     - model bench at ee374e3
      - met
    * - temperature_tracking, signed VCTRL margin at the far temperature (mV)
      - at least 0
-     - 219.4, 186.0
-     - 150.8, 161.3
-     - 207.4, 127.8
+     - 248.0, 208.4
+     - 210.9, 220.4
+     - 253.4, 184.7
      - model
-     - model bench, ``signoff run signoff/txpll.toml``
+     - model bench at ee374e3
      - met
-   * - static_phase_error, untrimmed, worst of 30 mismatch samples (ps)
+   * - static_phase_error, untrimmed, worst of 30 mismatch samples at tt (ps)
      - at most 25
-     - 16.00 (sample 27)
+     - 12.92 (sample 21)
      -
      -
      - schematic
-     - pump bench, ``signoff run signoff/txpll.toml``
+     - ``signoff sim signoff/txpll.toml spe --corner tt,slow --samples 30`` at ee374e3
+     - met
+   * - static_phase_error_slow, untrimmed, worst of 30 mismatch samples at slow (ps)
+     - at most 25
+     -
+     - 19.96 (sample 21)
+     -
+     - schematic
+     - spe bench at ee374e3
      - met
    * - static_phase_error_corners, untrimmed (ps)
      - at most 25
-     - 1.81
-     - 15.54
-     - 1.79
+     - 4.09
+     - 7.14
+     - 6.83
      - schematic
-     - pump bench, ``signoff run signoff/txpll.toml``
+     - ``signoff sim signoff/txpll.toml pump --corner C`` at ee374e3
      - met
    * - detector_gain, slope near zero skew over the long-pulse current, at 0.3 V, VMID and VDD - 0.3 V
      - 0.8 to 1.25
-     - 1.125, 1.157, 1.106
-     - 1.069, 1.085, 1.106
-     - 1.074, 1.139, 1.209
+     - 1.154, 1.145, 1.159
+     - 1.116, 1.115, 1.124
+     - 1.206, 1.219, 1.204
      - schematic
-     - pump bench, ``signoff run signoff/txpll.toml``
+     - pump bench at ee374e3
      - met
    * - lock_typical, lock error (ps)
      - at most 25, tt only
-     - 2.251
+     - 3.339
      -
      -
      - schematic, settling run
-     - loop bench, ``signoff run signoff/txpll.toml``
+     - ``signoff sim signoff/txpll.toml loop --corner C`` at ee374e3
      - met
    * - lock_corners, lock error (ps)
      - at most 25
-     - 2.251
-     - 12.58
-     - 6.350
+     - 3.339
+     - 7.985
+     - 9.073
      - schematic, settling run
-     - loop bench, ``signoff run signoff/txpll.toml``
+     - loop bench at ee374e3
      - met
    * - model_agreement, phase-step response (% of the step)
      - at most 20
-     - 14.4
-     - 19.8
-     - 8.8
+     - 15.3
+     - 20.2
+     - 9.2
      - model against schematic
-     - loop bench, ``signoff run signoff/txpll.toml``
-     - met
+     - loop bench at ee374e3
+     - not met at slow; open
    * - power, supply power in lock, analog blocks (mW)
      - at most 36, tt only
-     - 16.11
+     - 16.14
      -
      -
      - schematic, transistor run
-     - loop bench, ``signoff run signoff/txpll.toml``
+     - loop bench at ee374e3
      - met
    * - logic_bench, failed cases of 26
      - 0
@@ -397,7 +422,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      -
      -
      - RTL around the model
-     - logic bench, ``signoff run signoff/txpll.toml``
+     - ``signoff sim signoff/txpll.toml logic --corner tt`` at 558d667
      - met
    * - logic_reset, outputs unknown after reset
      - 0
@@ -405,7 +430,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      -
      -
      - RTL, Icarus
-     - logic bench, ``signoff run signoff/txpll.toml``
+     - logic bench as above
      - met
    * - logic_route, router and DRC violations
      - 0
@@ -413,7 +438,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      -
      -
      - routed layout
-     - ``signoff sim signoff/txpll.toml flow --corner tt``
+     - ``signoff sim signoff/txpll.toml flow --corner tt``, clean-clone ``.ci/run`` of be05890
      - met
    * - logic_setup_slow and logic_setup_fast, setup slack with 5% derate (ns)
      - at least 0
@@ -421,7 +446,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - 0.3897
      - 1.5594
      - routed layout
-     - ``signoff sim signoff/txpll.toml flow --corner tt``
+     - flow bench as above
      - met
    * - logic_hold_slow and logic_hold_fast, hold slack with 5% derate (ns)
      - at least 0
@@ -429,7 +454,7 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - 0.2728
      - 0.127
      - routed layout
-     - ``signoff sim signoff/txpll.toml flow --corner tt``
+     - flow bench as above
      - met
    * - divider_range, highest input divided by exactly 2 (GHz)
      - at least 8.8
@@ -437,22 +462,31 @@ among the open items of the sign-off (``signoff/pending``) and in the known limi
      - 9.625
      - 12
      - extracted layout
-     - ``signoff run signoff/cmldiv.toml``
+     - ``signoff run signoff/cmldiv.toml``, clean-clone ``.ci/run`` of be05890
      - met
 
-Every figure above comes from the clean-clone sign-off of commit be05890, whose values the clean-clone sign-off and the release run of commit 4e78bea repeated exactly, except the flow rows, which the flow bench
-printed in the same run and in ``signoff sim signoff/txpll.toml flow --corner tt`` with the same figures. The 30
-mismatch samples of the static phase error lie within 1.40 to 16.00 ps. The lock rows come from the loop bench's
-settling run, in which the reference buffer, detector, pump, filter, bias and VCTRL monitor stay on transistors
-while a Verilog-A model fitted at the same corner stands in for the oscillator, coils and dividers. Ten reference
-cycles of the whole transistor loop confirm the division by 32 and the sign of the correction. A divider figure of
-12 GHz is the top of the div bench's sweep, where the divider still divided. The flow runs once and times the routed
-logic itself at slow and fast.
+The vco, flow and divider rows come from the clean-clone ``.ci/run`` of commit be05890; the cells they simulate are
+unchanged since. Every other row comes from the run named, at commit ee374e3 (the logic bench at 558d667, with
+the typical include made from the model bench at ee374e3), whose cells are those of this design. The 30 mismatch
+samples of the static phase error lie within 2.90 to 12.92 ps at tt and 4.19 to 19.96 ps at slow; 30 samples at
+fast, outside the sign-off, lie within 2.51 to 14.40 ps (``make spe-samples CORNER=fast``). The lock rows come
+from the loop bench's settling run, in which the reference buffer, detector, pump, filter, bias and VCTRL monitor
+stay on transistors while a Verilog-A model fitted at the same corner stands in for the oscillator, coils and
+dividers. Ten reference cycles of the whole transistor loop confirm the division by 32 and the sign of the
+correction. The whole transistor loop for 1.0 us (``make loop-full CORNER=C``, outside CI) holds a lock error of
+13.09, 9.18 and 11.12 ps at tt, slow and fast. A divider figure of 12 GHz is the top of the div bench's sweep,
+where the divider still divided. The flow runs once and times the routed logic itself at slow and fast.
 
 The rows judge the model at the two ends of the reference range. ``make reference-sweep`` runs the same model
-over 16 references from 225 to 234.375 MHz at every corner (commit d04fc71). All 48 lock with VCTRL within 0.494
-to 0.697 V, and the least temperature-tracking margin is +115.4 mV (fast, 227.5 MHz). The Reference sweep document
-gives every reference.
+over 16 references from 225 to 234.375 MHz at every corner (commit d04fc71, before the present pump, filter and
+drift runs). All 48 locked with VCTRL within 0.494 to 0.697 V, and the least temperature-tracking margin was
++115.4 mV (fast, 227.5 MHz). The Reference sweep document gives every reference. It has not been run on this
+design.
+
+Supply ripple: at 234.375 MHz and tt a supply tone of 0.19 mV at 2.6 MHz makes a -40 dBc sideband, and 100 nV/rtHz
+of white supply noise adds 648 fs of the 760 fs jitter estimate (noise bench at ee374e3, from the oscillator's
+pushing of -418 MHz/V at the lock point, estimate). Keep the supply's ripple under 0.19 mV at any offset;
+other offsets need a larger tone.
 
 These figures are printed by the same benches but are held to no row.
 
@@ -509,10 +543,10 @@ Together they come to about 18.5 mW at tt, against the specification's 36 mW.
      - fast
      - Source, run
    * - Analog blocks in lock (mW)
-     - 16.11
-     - 12.55
-     - 20.30
-     - schematic, loop bench's transistor run, ``signoff run signoff/txpll.toml``
+     - 16.14
+     - 12.57
+     - 20.32
+     - schematic, loop bench's transistor run, ``signoff sim signoff/txpll.toml loop --corner C`` at ee374e3
    * - Oscillator core and buffer (mW)
      - 6.38, 5.59
      - 5.09, 4.05
@@ -553,18 +587,22 @@ Known limitations
 -----------------
 
 - The cross-coupled pair's drain reaches 1.81 V (tt) to 1.99 V (fast) against the substrate, above the 1.6 V that
-  the kit's model cards give for a junction. Every gate-oxide voltage is within the 1.65 V row and every
-  drain-source voltage under the 2.0 V breakdown. The lifetime under this stress has not been assessed.
+  the kit's model cards give for a junction (row device_soa, not measured yet). Every gate-oxide voltage is within
+  the 1.65 V row and every drain-source voltage under the 2.0 V breakdown. The lifetime under this stress has not
+  been assessed.
+- The oscillator moves by about -300 MHz/V of supply at fixed VCTRL (row supply_pushing, not measured yet), so keep
+  the supply's ripple under 0.19 mV at the oscillator (Results).
 - The oscillator gain at VMID is 471.3 MHz/V at slow and 347.8 MHz/V at fast against the 370 to 420 MHz/V planned,
   because nothing regulates the tank amplitude. The loop bandwidth moves with it.
 - The up and down currents on the flat tops of 1.2 ns pulses, the worst of the three control points, differ by
-  3.92% at slow and by 4.39% at the fast and hot crossing corner, both at the top of the control window, against
-  4% planned. At tt and fast they match within 2.1%.
-- After a 5 ps step from its own lock, the behavioural model overshoots by 1 to 8 points more than the loop's
-  continuous equations at the printed bandwidth and margin (26.5% against 18.6% at tt). The equations leave out
-  that the detector samples once a reference period.
-- The model's phase-step response agrees with the transistors' within 19.8% at slow, against the 20% of
-  model_agreement.
+  3.75% at slow against 4% planned. At tt and fast they match within 2.35%.
+- The model's phase-step response agrees with the transistors' within 20.2% at slow, against the 20% of
+  model_agreement. The transistor pump gives back about a fifth of a long pulse's charge over the next cycles,
+  through its dummy node, and the model's pump does not. In lock the same sharing loads VCTRL like a series branch
+  of about 53 kohm and 0.1 to 0.3 pF, which the bandwidth and margin leave out: 1 to 3 deg of margin at slow by a
+  hand calculation.
+- The whole transistor loop for 1.0 us settles 8.5 to 9.4 ps further from zero than the model, and at slow the
+  model's agreement with it is 37.6% of the step.
 - One of 30 mismatch samples of the vctrl_mon bench at tt stops with a time step too small at a comparator flip.
   No row holds the monitor's mismatch.
 - The logic bench and the bring-up runs use the typical parameter include of the model, made from the model bench
@@ -575,5 +613,5 @@ Known limitations
   stopped ctrl_clk as loss of lock.
 - A stopped oscillator does not stop FB, because the CML divider then runs free near 4 GHz and FB near 270 MHz.
   The logic sees a count far too high and flags loss of lock.
-- The whole sign-off takes about 1 h 4 min of wall time and 19,093 s of CPU time on 8 cores (commit be05890, alone on the machine), which matters if you
+- The whole sign-off takes over an hour of wall time on 8 cores (README, section Run times), which matters if you
   rerun it.

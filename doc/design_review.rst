@@ -368,3 +368,85 @@ and the logic. An item still open is named as it stands in ``signoff/pending``.
        1.85 us (slow) to 2.45 us (slow and cold). With C1 held on a stiffer VMID while FORCE is high it does so
        within 222 ns (tt, whole bench at commit 979aab0) and 301 ns (slow and cold, whole bench, ``make startup
        CORNER=slow_cold`` at commit d04fc71), schematic with the extracted divider.
+
+Review of the signed-off design
+-------------------------------
+
+After both sign-offs passed, the built design was read once more with short runs (V1 to V5), and the plan's
+section beyond the specification by reading and small calculations (W1 to W5). Each case is given as it stood when
+it was raised, its fix, and the runs that show where it stands now. Figures are from the schematic with the
+extracted divider unless a case says otherwise, and a case still open stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - V1
+     - The 30 mismatch samples ran at tt only, where the nominal static phase error was 1.8 ps. At slow the nominal
+       was 15.5 ps and 30 samples of the pump bench read 3.7 to 34.2 ps, one over 25 ps.
+     - high
+     - The bench spe, a short deck of the pump bench's netlist, loads and held VCTRL, finds the zero-charge skew
+       by secant steps on the slope that detector_gain holds, at 0.3 V, VDD/2 and VDD - 0.3 V. The row
+       static_phase_error_slow runs 30 samples of it at slow. Both switch pairs of the pump are driven alike from
+       an inverter and a pass-gate copy of their enable, and the sink mirror has four times the area. Three
+       shorter reset overlaps at slow were tried and none kept (Attempts on open items document, section Static
+       phase error under mismatch).
+     - Met. static_phase_error 2.90 to 12.92 ps at tt and static_phase_error_slow 4.19 to 19.96 ps at slow
+       (``signoff sim signoff/txpll.toml spe --corner tt,slow --samples 30`` at commit ee374e3); at fast, outside
+       CI, 2.51 to 14.40 ps (``make spe-samples CORNER=fast``, seed 1, same commit). The pump bench reads spe_ps
+       4.09, 7.14 and 6.83 ps and overlap 165, 230 and 121 ps at tt, slow and fast.
+   * - V2
+     - pm_deg came from the continuous R, C1, C2 loop, while the model's 5 ps step overshot by 26.5% (tt), where
+       those equations gave 18.6%.
+     - high
+     - The model's overshoot came from numerical wander in its edges (Design failures document, section
+       Model). The model now steps to within 0.1 ps of each FB edge. Bandwidth and margin come from the sampled
+       loop gain of ``model/loop_equations.py``: the detector's charge once a reference period, a measured delay
+       after the oscillator's phase (the divider's and the pump's), with known-answer tests (far below the
+       reference rate it reads the continuous margin; half a period of delay removes its phase). C1 grew from 10
+       to 15 pF.
+     - Met. phase_margin 57.63 to 61.32 deg and loop_bandwidth 3.578 to 4.269 MHz at every corner and reference
+       with code 1, codes 0 and 1 keep both rows everywhere (model bench, ``signoff sim signoff/txpll.toml model
+       --corner tt,slow,fast`` at commit ee374e3). The model's 10 ps step overshoots by 13.4, 13.7 and 15.9%
+       against 13.7, 13.9 and 15.5% from its own sampled loop (loop bench, same commit). Open: the pump's charge
+       shared with its dummy node each cycle, which the loop gain leaves out, about 1 to 3 deg by a hand
+       calculation at slow (margin_dummy_share).
+   * - V3
+     - The oscillator moved by about -280 MHz/V of supply at fixed VCTRL, and the pair's drain reached 1.81 to
+       1.99 V against the substrate.
+     - high
+     - Rows supply_pushing and device_soa.
+     - Open. The vco bench prints neither figure yet; the oscillator's work for them is not merged.
+   * - V4
+     - model_agreement compared the model with ten transistor cycles and with the settling run, whose oscillator
+       is fitted as the model's is.
+     - medium
+     - ``make loop-full`` runs the whole transistor loop for 1.0 us and the model from the same band, VCTRL and
+       step, and compares them over every cycle.
+     - Recorded at commit ee374e3: agreement 15.0% at tt, 37.6% at slow and 9.3% at fast over 232 to 234 cycles;
+       lock error 13.09, 9.18 and 11.12 ps on transistors against 3.68, 0.37 and 2.62 ps in the model. Slow is a
+       finding (loop_full_agreement), as is model_agreement at slow in the loop bench, 20.2% (Attempts on open
+       items document, section Model agreement at slow).
+   * - V5
+     - The drift runs kept the calibration corner's coil Q.
+     - medium
+     - The drift runs give the coils the far temperature's Q (10 at 125 C, 12 at -40 C).
+     - Met. temperature_tracking 184.7 to 253.4 mV at every corner and reference (model bench, commit ee374e3).
+       The reference sweep has not been run again.
+   * - W1
+     - CI's sign-off and faults took about 19,000 CPU s on 8 cores, past two hours on a 2-core machine.
+     - high
+     - The spe bench by secant steps, the pump bench trimmed to three runs, the noise budget moved to its own
+       bench at tt, the model bench's drift and lock scan shortened, and the phase-window fault caught by the
+       Icarus test of the phase condition in seconds instead of the logic bench.
+     - Open (ci_time). See the README, section Run times, for the table of runs and CPU s.
+   * - W2 to W5
+     - The fractional mode's pump offset, lock detection, spread spectrum at slow and the fraction's word.
+     - high
+     - None yet: the fractional mode is not built.
+     - Open (fractional_n and its four parts).

@@ -466,10 +466,12 @@ The loop bandwidth grows with the pump current, so the ICP code moves it. The ta
 and reference, whether the loop keeps both the bandwidth row (2.5 to 5 MHz) and the phase-margin row (at least
 55 deg).
 
-Each cell gives the bandwidth in MHz and the phase margin in degrees from the loop's equations, with the long-pulse
-pump current of the code times the detector and pump's measured slope ratio at the lock point, the filter and the
-loads on VCTRL at the corner (model bench, ``signoff sim signoff/txpll.toml model --corner C``, in the clean-clone
-sign-off of commit be05890). A figure outside 2.5 to 5 MHz or below 55 deg is marked.
+Each cell gives the bandwidth in MHz and the phase margin in degrees of the sampled loop gain: the detector's
+charge once a reference period, a measured delay after the oscillator's phase (the divider's and the pump's, 647 to
+1,075 ps over the corners), the long-pulse pump current of the code times the detector and pump's measured slope
+ratio at the lock point, and the filter and the loads on VCTRL at the corner (model bench, ``signoff sim
+signoff/txpll.toml model --corner tt,slow,fast`` at commit ee374e3, schematic blocks and extracted divider). A figure
+outside 2.5 to 5 MHz or below 55 deg is marked.
 
 .. list-table::
    :header-rows: 1
@@ -483,38 +485,40 @@ sign-off of commit be05890). A figure outside 2.5 to 5 MHz or below 55 deg is ma
      - fast 225
      - fast 234.375
    * - 0 (x0.75)
-     - 2.74, 58.2
-     - 3.18, 58.9
-     - 2.90, 59.4
-     - 3.16, 59.0
-     - 2.67, 55.7
-     - 3.19, 57.2
+     - 2.77, 62.7
+     - 3.21, 62.5
+     - 3.02, 62.0
+     - 3.29, 61.1
+     - 2.76, 61.8
+     - 3.30, 62.0
    * - 1 (x1)
-     - 3.53, 58.3
-     - 4.08, 58.1
-     - 3.73, 58.0
-     - 4.05, 57.1
-     - 3.41, 57.1
-     - 4.09, 57.5
+     - 3.59, 61.1
+     - 4.15, 60.2
+     - 3.88, 59.0
+     - 4.22, 57.6
+     - 3.58, 61.3
+     - 4.27, 60.5
    * - 2 (x1.25)
-     - 4.27, 57.2
-     - 4.93, 56.4
-     - 4.50, 55.9
-     - 4.88, 54.7 (margin out)
-     - 4.13, 57.0
-     - 4.96, 56.6
+     - 4.37, 58.9
+     - 5.03, 57.5 (bandwidth out)
+     - 4.69, 55.8
+     - 5.08, 54.2 (bandwidth out, margin out)
+     - 4.36, 59.9
+     - 5.19, 58.3 (bandwidth out)
    * - 3 (x1.5)
-     - 4.98, 55.7
-     - 5.74, 54.5 (bandwidth out, margin out)
-     - 5.22, 53.7 (bandwidth out, margin out)
-     - 5.65, 52.3 (bandwidth out, margin out)
-     - 4.83, 56.3
-     - 5.78, 55.2 (bandwidth out)
+     - 5.10, 56.5 (bandwidth out)
+     - 5.85, 54.7 (bandwidth out, margin out)
+     - 5.43, 52.8 (bandwidth out, margin out)
+     - 5.87, 51.0 (bandwidth out, margin out)
+     - 5.11, 58.0 (bandwidth out)
+     - 6.05, 56.0 (bandwidth out)
 
-Codes 0 and 1 keep both rows at every corner and at both ends of the reference range. Code 2 keeps them except at
-slow and 234.375 MHz, where its margin falls to 54.7 deg. Code 3 keeps them only at tt and fast at 225 MHz. Its
-bandwidth reaches 5.22 to 5.78 MHz elsewhere, and its margin falls to 52.3 deg at slow and 234.375 MHz.
+Codes 0 and 1 keep both rows at every corner and at both ends of the reference range. Code 2 keeps them at 225 MHz
+only: at 234.375 MHz its bandwidth reaches 5.03 to 5.19 MHz at every corner, and at slow its margin falls to
+54.2 deg. Code 3 keeps them nowhere, its bandwidth reaching 5.10 to 6.05 MHz. The sampled gain leaves out the
+pump's charge shared with its dummy node each cycle, which a hand calculation puts at 1 to 3 deg of margin at slow
+(txpll README, section Known weaknesses).
 
 Code 1 is the default. The pump runs it whenever CTRL.MANUAL_ICP is clear, and every row of the datasheet is
-measured with it. Keep code 1. Code 0 also keeps both rows everywhere, code 2 misses the margin at slow and
-234.375 MHz, and code 3 misses them at four of the six.
+measured with it. Keep code 1. Code 0 also keeps both rows everywhere, code 2 misses a row at all three corners
+at 234.375 MHz, and code 3 misses one everywhere.

@@ -38,16 +38,16 @@ monitor's flags), and VDD and VSS. The datasheet gives each port and those of `t
 
 ## Results
 
-Unless a row says otherwise, every figure was made by the whole sign-off, `signoff run signoff/txpll.toml`, run by
-`.ci/run` in a clean clone of commit be05890 on 8 cores, which ended green (exit 0) with SIGNOFF PASS for cmldiv
-and SIGNOFF PASS for txpll: 24 of 24 spec items passed and the faults check caught all three of its faults. The
-last clean-clone `.ci/run`, of commit 4e78bea with the benches as they are now (every MOS of the oscillator in the
-vco bench, 25 logic cases), ended green the same way, and its values table equals that of be05890 in every
-figure. Each row names its bench and whether its figure comes from the schematic or from the behavioural model
-fitted to the schematic blocks. The divider cml_div2 is the one drawn block, and every bench of `signoff/txpll.toml` simulates its extracted layout
-(capacitance only) beside the schematics of the other blocks, so "schematic" below means the schematic with the
-extracted divider. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section
-Results, gives every row with its limit and run in one table.
+Each row names its bench, the run that made it and whether its figure comes from the schematic or from the
+behavioural model fitted to the schematic blocks. The divider cml_div2 is the one drawn block, and every bench of
+`signoff/txpll.toml` simulates its extracted layout (capacitance only) beside the schematics of the other blocks, so
+"schematic" below means the schematic with the extracted divider. The pump, spe, model, noise and loop figures come
+from `signoff sim signoff/txpll.toml BENCH --corner tt,slow,fast` (with `--samples 30` for spe) at commit ee374e3,
+whose cells are those of the final design; the vco figures from the clean-clone `.ci/run` of commit be05890, whose
+oscillator cells are unchanged since. The clean-clone `.ci/run` at the end of Run times ran every bench again. The
+transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section Results, gives every row
+with its limit and run in one table. Rows not met stand in `signoff/pending`: device_soa and supply_pushing (the
+vco bench does not measure them yet), and model_agreement at slow (20.2% against 20%, see Known weaknesses).
 
 ### Transistor benches (schematic, extracted divider)
 
@@ -57,59 +57,82 @@ Results, gives every row with its limit and run in one table.
 | range_high, highest frequency of band 15 (GHz) | at least 7.5 | 8.012 | 7.816 | 8.180 | vco |
 | band_overlap, least overlap of adjacent bands (% of a step) | at least 20 | 225 | 183 | 278 | vco |
 | device_stress, stress_oxide_v (V) | at most 1.65 | 1.469 | 1.271 | 1.577 | vco |
+| device_soa, largest Vds, Vdb or Vsb (V) | at most 1.6 | not measured | not measured | not measured | vco |
+| supply_pushing, at fixed VCTRL (MHz/V) | -50 to 50 | not measured | not measured | not measured | vco |
 | reach_steps, least reach from VMID to a window edge (steps) | plan: 1.5 tt, 1.2 slow | 1.58 | 1.32 | 1.71 | vco |
 | kvco_mhz_per_v, band nearest 7.35 GHz at VMID | plan: 370 to 420 | 395 (band 8) | 471 (band 11) | 348 (band 5) | vco |
 | Oscillator core and buffer power (mW) | | 6.38, 5.59 | 5.09, 4.05 | 7.39, 7.19 | vco |
-| detector_gain, gain_ratio at 0.3 V, VMID and VDD - 0.3 V | 0.8 to 1.25 | 1.125, 1.157, 1.106 | 1.069, 1.085, 1.106 | 1.074, 1.139, 1.209 | pump |
-| static_phase_error_corners, spe_ps (ps) | at most 25 | 1.81 | 15.54 | 1.79 | pump |
-| static_phase_error, worst of 30 mismatch samples (ps) | at most 25 | 16.00 (sample 27; next 8.28) | | | pump |
-| PFD overlap pulse (ps) | plan: at most 250 at slow | 166 | 231 | 122 | pump |
-| Up and down current mismatch on the flat tops of 1.2 ns pulses, worst of 0.3 V, VMID and VDD - 0.3 V (%) | plan: 4 | 2.01 | 3.92 | 1.94 | pump |
-| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 2.251 | 12.58 | 6.350 | loop, settling run |
-| model_agreement, phase-step response (% of the step) | at most 20 | 14.4 | 19.8 | 8.8 | loop, model against both runs |
-| power, supply power over the ten cycles (mW) | at most 36 at tt | 16.11 | 12.55 | 20.30 | loop, transistor run |
+| detector_gain, gain_ratio at 0.3 V, VMID and VDD - 0.3 V | 0.8 to 1.25 | 1.154, 1.145, 1.159 | 1.116, 1.115, 1.124 | 1.206, 1.219, 1.204 | pump |
+| static_phase_error_corners, spe_ps (ps) | at most 25 | 4.09 | 7.14 | 6.83 | pump |
+| static_phase_error, worst of 30 mismatch samples at tt (ps) | at most 25 | 12.92 (sample 21; next 9.88) | | | spe |
+| static_phase_error_slow, worst of 30 mismatch samples at slow (ps) | at most 25 | | 19.96 (sample 21; next 16.26) | | spe |
+| Worst of 30 mismatch samples at fast, outside CI (ps) | | | | 14.40 (sample 10010; next 13.78) | spe, `make spe-samples CORNER=fast` |
+| PFD overlap pulse (ps) | plan: at most 250 at slow | 165 | 230 | 121 | pump |
+| Up and down current mismatch on the flat tops of 1.2 ns pulses, worst of 0.3 V, VMID and VDD - 0.3 V (%) | plan: 4 | 2.35 | 3.75 | 2.23 | pump |
+| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 3.339 | 7.985 | 9.073 | loop, settling run |
+| model_agreement, phase-step response (% of the step) | at most 20 | 15.3 | 20.2 (not met) | 9.2 | loop, model against both runs |
+| power, supply power over the ten cycles (mW) | at most 36 at tt | 16.14 | 12.57 | 20.32 | loop, transistor run |
 | FB periods of exactly 32 oscillator cycles | bench: every one | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
-| Phase step, and its share removed in ten cycles (ps, %) | | -427, 51 | -427, 39 | -427, 42 | loop, transistor run |
-| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 6.0 | 5.1 | 3.5 | loop, both runs |
-| Slope at the lock point over the long-pulse current | | 1.186 | 1.135 | 1.190 | loop |
-| Model overshoot after a 5 ps step, and the loop equations' (%) | | 26.5, 18.6 | 19.1, 17.9 | 27.2, 21.5 | loop, model step and equations |
-| Bandwidth and margin from the loop's equations at the lock point (MHz, deg) | | 3.89, 58.3 | 3.85, 57.7 | 3.58, 57.1 | loop |
+| Phase step, and its share removed in ten cycles (ps, %) | | -427, 49.5 | -427, 39.1 | -427, 42.1 | loop, transistor run |
+| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 6.1 | 5.4 | 3.6 | loop, both runs |
+| Slope at the lock point over the long-pulse current | | 1.193 | 1.168 | 1.255 | loop |
+| Model overshoot after a 10 ps step, and its own sampled loop's (%) | | 13.4, 13.7 | 13.7, 13.9 | 15.9, 15.5 | loop, model step and equations |
+| Bandwidth and margin of the transistors' sampled loop, with the divider's and pump's delay (MHz, deg) | | 3.96, 60.7 | 4.00, 58.6 | 3.78, 61.0 | loop |
+| The same without sampling or delay, the continuous loop (MHz, deg) | | 3.96, 61.9 | 4.00, 60.1 | 3.77, 61.9 | loop |
 
 The power row covers the analog blocks alone. The logic's flow estimates 2.34 mW more (see Logic flow), 18.5 mW in
-all at tt. The model's overshoot is taken from its 5 ps step run less the same run without the step, both from the
-model's own lock, so that what the model still settles is left out. It reads 1 to 8 points above the continuous loop
-equations. The detector samples the phase once a reference period, which the continuous equations leave out. By the
-usual estimate of half a period's delay this costs about 3 deg of margin at 3.9 MHz, which raises the overshoot by a
-few points. No run has separated that share from the rest. model_agreement at slow is 19.8% against 20%, the
-thinnest margin of the sign-off. There the model corrects the 427 ps step faster than the transistor run, whose
-first cycle moves the error 2.4 ps the wrong way.
+all at tt. The model's overshoot is taken from its 10 ps step run less the same run without the step, both from the
+model's own lock, so that what the model still settles is left out, and it reads within 0.4 points of its own
+sampled loop gain with the model's charge delay. model_agreement at slow reads 20.2% at the tenth transistor cycle:
+the model corrects the 427 ps step about a fifth faster than the transistors, because the transistor pump gives back
+part of a long pulse's charge through its dummy node (Known weaknesses).
+
+The whole transistor loop for 1.0 us, against the model run from the same band, VCTRL and step over every cycle
+(`make loop-full CORNER=C` at commit ee374e3, outside CI, schematic):
+
+| | tt | slow | fast |
+|---|---|---|---|
+| Phase step (ps) | -435.9 | -177.7 | -427.9 |
+| Cycles compared | 233 | 232 | 234 |
+| Model's agreement, largest difference as a share of the step (%) | 15.0 | 37.6 | 9.3 |
+| Lock error over the last 50 cycles, transistors (ps) | 13.09 | 9.18 | 11.12 |
+| Lock error over the last 50 cycles, model (ps) | 3.68 | 0.37 | 2.62 |
+| Power over the last 50 cycles (mW) | 16.14 | 12.61 | 20.35 |
+| CPU of the transistor run (s) | 2,262 | 2,189 | 2,419 |
+
+At slow the closed loop's first FB edge came later than in the open-loop start run, so the step was -178 ps rather
+than a tenth of a period. There the transistor loop first moves 8 ps the wrong way while the oscillator's amplitude
+settles from the run's start, and then corrects more slowly than the model. At every corner the transistor loop
+settles 8.5 to 9.4 ps further from zero than the model. Both stand in `signoff/pending` as loop_full_agreement, to
+be mended in the model.
 
 ### Behavioural model (fitted to the schematic blocks and the extracted divider at each corner)
 
-Every figure below comes from the model bench, `python3 model/loop.py model`, at the corner and reference named.
-Bandwidth and margin use the pump's long-pulse current times the slope ratio measured at the lock point (the
-gain_ratio row below), with the pump side's and varactors' load in C2.
+Every figure below comes from the model bench, `python3 model/loop.py model`, at the corner and reference named,
+except jitter, which comes from the noise bench, `python3 model/noise.py bench`, at tt. Bandwidth and margin come
+from the sampled loop gain with the divider's and the pump's measured delays (loop delay row below), the pump's
+long-pulse current times the slope ratio measured at the lock point, and the pump side's and varactors' load in C2.
 
 | Row | Limit | tt 225 | tt 234.375 | slow 225 | slow 234.375 | fast 225 | fast 234.375 |
 |---|---|---|---|---|---|---|---|
-| loop_bandwidth, open-loop unity gain (MHz) | 2.5 to 5 | 3.525 | 4.079 | 3.727 | 4.052 | 3.409 | 4.093 |
-| phase_margin (deg) | at least 55 | 58.26 | 58.09 | 57.95 | 57.08 | 57.08 | 57.46 |
+| loop_bandwidth, sampled loop's unity gain (MHz) | 2.5 to 5 | 3.593 | 4.147 | 3.882 | 4.221 | 3.578 | 4.269 |
+| phase_margin, sampled loop (deg) | at least 55 | 61.14 | 60.19 | 59.01 | 57.63 | 61.32 | 60.51 |
+| The continuous loop's margin, no sampling or delay (deg) | | 62.22 | 61.43 | 60.50 | 59.24 | 62.20 | 61.55 |
+| Loop delay, divider and pump (ps) | | 824 | 822 | 1,075 | 1,072 | 651 | 647 |
 | lock_time, reset to lock (us) | at most 20 | 13.82 | 13.26 | 14.95 | 12.99 | 13.53 | 12.99 |
-| reference_spur, estimate (dBc) | at most -40 (stretch -45) | -80.37 | -75.82 | -70.27 | -69.42 | -85.96 | -80.28 |
-| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.286 | 0.401 | | | | |
-| temperature_tracking, signed margin (mV) | at least 0 | 219.4 | 186.0 | 150.8 | 161.3 | 207.4 | 127.8 |
-| Slope at the lock point over the long-pulse current | | 1.178 | 1.187 | 1.133 | 1.133 | 1.189 | 1.207 |
-| Band, Kvco at the lock point (MHz/V), Icp (uA) | | 6, 364, 102 | 10, 426, 102 | 9, 438, 85 | 13, 483, 85 | 2, 318, 122 | 7, 386, 122 |
+| reference_spur, estimate (dBc) | at most -40 (stretch -45) | -76.07 | -72.76 | -68.67 | -67.82 | -82.90 | -78.57 |
+| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.503 | 0.760 | | | | |
+| temperature_tracking, signed margin (mV) | at least 0 | 248.0 | 208.4 | 210.9 | 220.4 | 253.4 | 184.7 |
+| Slope at the lock point over the long-pulse current | | 1.191 | 1.193 | 1.167 | 1.167 | 1.250 | 1.254 |
+| Band, Kvco at the lock point (MHz/V), Icp (uA) | | 6, 364, 102 | 10, 426, 102 | 9, 438, 86 | 13, 483, 86 | 2, 318, 122 | 7, 386, 122 |
 | C2 in total, with the varactors' and pump side's load (fF) | | 870 | 842 | 886 | 889 | 858 | 836 |
 | Phase window of the corner's Liberty, shortest to longest (ps) | | 345 to 423 | | 538 to 664 | | 240 to 291 | |
 
 The bandwidth and margin of every ICP code are in the register map, section ICP codes: codes 0 and 1 keep both rows
-at every corner and reference, code 2 leaves the margin row at slow and 234.375 MHz (54.69 deg), and code 3 keeps
-both only at tt and fast at 225 MHz. The lock times use the corner's phase window. With the fast window the logic
-bench's lock_fast_window case locks in 13.83 us at 225 MHz, as lock_225 does with the typical one, and
-lock_fast_window_234.375 in 13.28 us at 234.375 MHz. With the slow window the held_0.05_slow_window case never sets
-LOCK, and held_0.05_locked_slow_window, locked first, loses LOCK at 51.09 us against its deadline of 51.13 us
-(`signoff sim signoff/txpll.toml logic --corner tt` on the logic bench of commit 69eed14).
+at every corner and reference, code 2 keeps them at 225 MHz only, and code 3 nowhere. The drift runs give the coils
+the far temperature's Q. The lock times use the corner's phase window. With the slow window the logic bench's
+held_0.05_slow_window case never sets LOCK, and held_0.05_locked_slow_window, locked first, loses LOCK before its
+deadline (logic bench, Control logic below).
 
 ### Control logic
 
@@ -162,7 +185,8 @@ from 60, 75 and 75 minutes after this run, in which the model run at tt and 234.
 ## The loop bench
 
 The whole transistor loop for 1.0 us took 1,349 to 1,445 CPU s on this machine, in the loop bench's runs before
-commit 3bc3e95 replaced that run, and 544 CPU s at tt in another machine's run of the same deck. A machine five
+commit 3bc3e95 replaced that run, 544 CPU s at tt in another machine's run of the same deck, and 2,189 to 2,419 CPU s
+in `make loop-full` at commit ee374e3, three runs beside other work on 8 cores. A machine five
 times slower would run past 30 minutes a corner. The loop bench therefore runs two runs in its place, as the
 specification allows, and both must agree before the lock rows get a figure.
 
@@ -185,14 +209,17 @@ specification allows, and both must agree before the lock rows get a figure.
 5. The behavioural model runs the same step from the same band and VCTRL, with the pump's up and down currents and
    its slope at the lock point taken from transistor pump runs at this corner. Its largest difference from the
    transistor run over ten cycles and from the settling run over 0.8 us, as a share of the step, is agreement_pct.
-6. From the model's own lock at the end of that run, the model runs twice more for 0.8 us, once with a 5 ps step
-   and once without. The overshoot of their difference is printed beside the overshoot that the loop's equations
-   give at the lock point (small_step_overshoot_pct and predicted_overshoot_pct, no row).
+6. From the model's own lock at the end of that run, the model runs twice more for 0.8 us, once with a 10 ps step
+   and once without. The overshoot of their difference is printed beside the overshoot of the model's own sampled
+   loop gain with its charge delay (small_step_overshoot_pct and predicted_overshoot_pct, no row). The bench also
+   prints the transistors' sampled loop: their slope at the lock point, the divider's delay and the delay of the
+   pump's net charge after REFCK (loop_bw_mhz, loop_pm_deg).
 
 The lock figure is withheld, and the lock rows fail, when the transistor divider does not hold one ratio, when the
 transistor run corrects the step with the wrong sign, or when the settling run leaves the transistor run by more
 than 20% of the step over the ten cycles. `make loop-full CORNER=slow` runs the whole transistor loop for 1.0 us at
-one corner outside CI, in about 25 CPU minutes here.
+one corner outside CI, in 2,189 to 2,419 CPU s here (commit ee374e3), and then the model from the same band, VCTRL
+and step; its model_agreement and lock rows are then read against the whole transistor loop (Results).
 
 ## The behavioural model
 
@@ -214,19 +241,30 @@ detector's overlap, the net charge against skew within ±5 ps of the zero-charge
 divider delay, the filter and the pump side's load at the corner, the monitor's thresholds, the spur and, for
 temperature tracking, the locked band's settled curve at the far end of -40 to 125 C. It writes these into a
 parameter include in its run folder, runs the model for 21 us from reset with CTRL set to enable and auto-recal,
-and then drifts the oscillator to the far curve. Bandwidth and phase margin come from the loop's equations
-(`model/loop_equations.py`) with the long-pulse pump current times the measured slope ratio, the filter at the
-corner and C2 with the varactors' and pump side's load. The same equations print the bandwidth and margin of every
-ICP code. The lock time runs from the reset release to the later of LOCK and the phase error's last entry into
+and then drifts the oscillator to the far curve, whose coils take the far temperature's Q (10 at 125 C, 12 at
+-40 C). Bandwidth and phase margin come from the sampled loop gain of `model/loop_equations.py`: the detector acts
+once a reference period, and its net charge reaches the filter a measured delay after the oscillator's phase, the
+divider's delay plus the time after REFCK at which the pump delivers the net charge of a skew (647 to 1,075 ps over
+the corners). The gain uses the long-pulse pump current times the slope ratio measured within ±5 ps of the
+zero-charge skew, the filter at the corner and C2 with the varactors' and pump side's load. The continuous R, C1,
+C2 loop without sampling or delay is printed beside it (equations_bw_mhz, equations_pm_deg) and reads 0.9 to 1.6 deg
+more margin. Known-answer tests hold the sampled gain to the continuous loop far below the reference rate, and show
+that half a period of delay removes its phase. The same gain gives the bandwidth and margin of every ICP code. The
+jitter rows and the noise budget are the bench noise (`model/noise.py bench`, tt, both references), which measures
+what the budget needs (band, tuning curve, pump slope, filter and varactor load on transistors, the oscillator's
+impulse sensitivity and device noise, its supply pushing) and prints the estimate by source. The lock time runs from the reset release to the later of LOCK and the phase error's last entry into
 ±25 ps. The temperature-tracking margin is the VCTRL that the locked band needs at the far temperature, read without
 a clamp from its curve there, less the nearer window edge. A drift run that drops LOCK, sets the flag or leaves the
 window gives a failing value instead.
 
 `make` runs the model from reset at typical from the committed `model/typical.inc`, which `make model-include`
-regenerates from a model bench at tt. The pictures below come from `make plots` at commit d04fc71, whose model run
-(`signoff sim signoff/txpll.toml model --corner tt`, fitted to the schematic blocks and the extracted divider) gave
-the same figures as the clean-clone CI run: band 10, lock in 13.26 us, 4.079 MHz and 58.09 deg at 234.375 MHz. The
-phase noise is an estimate by source, 0.401 ps of jitter in all.
+regenerates from a model bench at tt (last at commit 558d667, from the model bench at tt of commit ee374e3). The
+pictures below come from `make plots` on the model, noise and loop runs at tt of commit ee374e3 (`python3
+model/model_plots.py --reuse` and `python3 model/plots.py --reuse` on those run folders): band 10, lock in
+13.26 us, 4.147 MHz and 60.19 deg at 234.375 MHz. The phase noise is an estimate by source, 0.760 ps of jitter in
+all, of which 648 fs is the supply term: 100 nV/rtHz of white noise assumed on the oscillator's VDD, through its
+pushing of -418 MHz/V at the lock point. By the same pushing a supply tone of 0.19 mV at 2.6 MHz makes a -40 dBc
+sideband (noise bench, estimate).
 
 ![Model from reset at tt and 234.375 MHz](doc/plots/model_lock_tt.png)
 
@@ -342,10 +380,11 @@ two oscillator runs.
 
 `make crossings` runs the vco, div, pump and vctrl_mon benches at four corners that cross the specification's: slow
 and cold, fast and hot at low supply, and slow devices with bcs passives and fast devices with wcs passives. Every
-row that these benches print is met at every crossing corner (Crossing corners document, section Results). The
-thinnest is the divider's lower edge at fast and hot with the bench's 0.6 V drive. The pump's static phase error
-there reads 12.82 ps on the current pump (pump runs of commit 1b2f356), and its up and down currents differ by 4.39%
-against the plan's 4%.
+row that these benches print is met at every crossing corner except detector_gain at fast and hot on the present
+pump, 1.275 against 1.25, where its up and down currents also differ by 6.53% against the plan's 4% (`make
+crossings BENCHES=pump` at commit cde5005; the vco, div and vctrl_mon runs are older, on the same cells; Crossing
+corners document, section Results). The pump before commit 805b4f5 read at most 1.216 and 4.39%
+there. The thinnest other margin is the divider's lower edge at fast and hot with the bench's 0.6 V drive.
 
 `make reference-sweep` runs the model over 16 references from 225 to 234.375 MHz at every corner. All 48 lock with
 VCTRL inside the window, from 0.494 to 0.697 V, and keep a positive temperature-tracking margin, the least
@@ -411,18 +450,25 @@ Every gate-oxide voltage is within 1.65 V, and every Vds within the breakdown. T
 
 ## Known weaknesses
 
-- The up and down currents on the flat tops of 1.2 ns pulses differ by 3.92% at slow, near the 4% planned, and by
-  4.39% at the fast and hot crossing, both at the top of the control window. At tt and fast they match within 2.1%.
+- model_agreement reads 20.2% at slow against 20%. The transistor pump keeps its current sources' drains on the
+  dummy node while their switches are off, and the dummy node follows VCTRL through cp_amp and its 5 pF slowly and
+  with a ringing near 14 MHz. After a long pulse moves VCTRL, each switch that turns on shares 65 to 82 fF times
+  the difference with VCTRL, so the pump gives back about a fifth of the pulse's charge over the next cycles (hand
+  runs of the pump with VCTRL free, commit ee374e3). The model's pump has no dummy node and corrects a large step
+  about a fifth faster (Attempts on open items document, section Model agreement at slow).
+- The same sharing acts in lock as a series branch of about 53 kohm and 0.1 to 0.3 pF on VCTRL, which the sampled
+  loop gain of the bandwidth and margin rows leaves out. A hand calculation with the continuous equations puts it
+  at 1 to 3 deg of margin at slow and 234.375 MHz, where the row reads 57.63 deg.
+- The whole transistor loop for 1.0 us settles 8.5 to 9.4 ps further from zero than the model at every corner, and
+  at slow the model's agreement with it is 37.6% of the step (Results).
+- device_soa and supply_pushing are not measured yet. The pair's drain reaches 1.99 V against the bulk at fast,
+  above the model cards' 1.6 V junction limit, and the oscillator moves by about -300 MHz/V of supply at fixed
+  VCTRL, so supply noise is the largest term of the jitter estimate (648 fs of 760 at 234.375 MHz, assuming
+  100 nV/rtHz on VDD) and a 0.19 mV supply tone at 2.6 MHz makes a -40 dBc sideband.
+- The up and down currents on the flat tops of 1.2 ns pulses differ by 3.75% at slow, near the 4% planned. At tt
+  and fast they match within 2.35%.
 - Kvco varies from 348 to 471 MHz/V over the corners (346 to 440 at the crossing corners), because nothing
   regulates the tank's amplitude.
-- model_agreement is met by a thin margin at slow (19.8% against 20%).
-- The pair's drain reaches 1.99 V against the bulk at fast, above the model cards' 1.6 V junction limit. In trials
-  of the vco bench the pair in an isolated p-well on its common source meets it (1.37 V at fast), but it is not
-  taken yet, because the model, the loop, the logic's include and the start-up must run again on that oscillator
-  (Attempts on open items document, section Pair junction voltage).
-- At 234.375 MHz the tail current's noise, through the oscillator's pushing, is the largest single term of the
-  jitter estimate (316 fs against the pump current's 191 fs). At 225 MHz the pump current's 184 fs leads the
-  tail's 161 fs (model bench at tt, its "Parts:" line). Filtering the tail gate would cut the tail's share.
 - At the fast and hot crossing the div bench, driven at 0.6 V, divides only from 7.0 GHz, against the lowest
   band's 7.002 GHz there. At the tank's own swing it divides from 4.25 GHz. The VCTRL monitor's hysteresis falls to
   1.7 mV there.
@@ -436,10 +482,12 @@ You need the tools listed below on PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp
 | Command | What it does |
 |---|---|
 | `make` | runs the behavioural model from reset at typical from `model/typical.inc` and prints its lock time, band, bandwidth and phase margin (about a minute) |
-| `make model-bench CORNER=slow` | runs the model bench at one corner and both references, block runs included (7 to 11 CPU minutes a reference) |
-| `make logic` | runs the logic bench with its register and reset tests (about 20 CPU minutes in 4 workers) |
-| `make loop` | runs the loop bench at typical and prints its lock, power and agreement rows (about 13 CPU minutes) |
-| `make loop-full CORNER=tt` | runs the whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes) |
+| `make model-bench CORNER=slow` | runs the model bench at one corner and both references, block runs included (about 4 CPU minutes a reference) |
+| `make logic` | runs the logic bench with its register and reset tests (about 15 CPU minutes in 4 workers) |
+| `make loop` | runs the loop bench at typical and prints its lock, power and agreement rows (about 8 CPU minutes) |
+| `make logic-phase` | runs the Icarus test of LOCK's phase condition with detector pulses inside and beyond the window (seconds) |
+| `make loop-full CORNER=tt` | runs the whole transistor loop for 1.0 us at one corner outside CI, and the model from the same start, and prints the lock error and the model's agreement with it (about 40 CPU minutes) |
+| `make spe-samples CORNER=fast` | runs 30 mismatch samples of the spe bench at one corner, outside CI for fast (about 400 CPU s) |
 | `make flow` | routes the logic through the kit's OpenROAD flow and prints violations and slack (about 13 CPU minutes) |
 | `make bringup`, `make bringup-runs` | builds the bring-up program and runs its cases in the typical model (about 5 CPU minutes) |
 | `make startup CORNER=slow` | runs the start-up bench at one corner, `slow_cold` included (about 36 CPU minutes at tt) |
@@ -457,15 +505,17 @@ Netgen, OpenROAD, Yosys and signoff are on PATH, and then calls `make test`.
 
 ## Sign-off
 
-`signoff` is a tool the project needs: it runs the benches at the typical, slow and fast corners, with a 30-sample
-mismatch run for the static phase error, and holds each figure to the specification's locked limits in
+`signoff` is a tool the project needs: it runs the benches at the typical, slow and fast corners, with 30-sample
+mismatch runs of the spe bench at tt and at slow for the static phase error, and holds each figure to the specification's locked limits in
 `signoff/txpll.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built
 yet, with its reason. `signoff/cmldiv.toml` signs off the drawn divider on its own, with its locked row in
 `signoff/cmldiv.limits.toml`.
 
-`signoff run signoff/txpll.toml --release` was run at the end, in a clean clone of commit 4e78bea beside the
-clean-clone `.ci/run` of the same commit. Nothing may be open in a release. It printed these lines:
+`signoff run signoff/txpll.toml --release` was run in a clean clone of commit 4e78bea beside the clean-clone
+`.ci/run` of the same commit, before the rows of the fourth design review (device_soa, supply_pushing,
+static_phase_error_slow) were added. Nothing may be open in a release, and rows stand open now, so no release run
+has been made since. It printed these lines:
 
 ```
 PASS  spec         24 of 24 items passed, 3012 s
@@ -475,16 +525,16 @@ SIGNOFF PASS txpll: 3 passed; not applicable: logic, liberty, arcs, reference, r
 
 It took 1 h 19 min 29 s of wall time and 17,662 s of CPU time, the two runs sharing the 8 cores. Every figure of its
 spec check equals that of the CI runs of commits be05890 and 4e78bea (the values tables are identical). An earlier
-release run, on commit 0343a74, printed the same verdict. Commits after 4e78bea change documents alone.
+release run, on commit 0343a74, printed the same verdict.
 
-The sign-offs also plant five faults, each in a copy of the project, and each must fail its row or check.
+The sign-offs also plant five faults, each in a copy of the project, and each must fail its row, check or test.
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | `tests/faults/fault_pump_mirror.patch` | the pump's reference device drawn two units wide, so Icp is about half | loop_bandwidth (model) |
 | `tests/faults/fault_pump_reference.patch` | the bias block's supply reference resistor drawn at half the filter's strip width, so every bias output loses half its supply share and the divider slows | divider_range (div, `signoff/cmldiv.toml`) |
 | `tests/faults/fault_divider_tap.patch` | the last TSPC stage clocked from the wrong tap, so FB is the oscillator divided by 16 | lock_typical (loop) |
-| `tests/faults/fault_logic_phase_window.patch` | the pulse-width check ANDs up and dn, so LOCK no longer needs the phase condition | logic_bench (logic) |
+| `tests/faults/fault_logic_phase_window.patch` | the pulse-width check ANDs up and dn, so LOCK no longer needs the phase condition | `make logic-phase`, the Icarus test of the phase condition with pulses of 50 and 400 ps, which prints FAIL: LOCK (seconds, where the logic bench takes some 800 CPU s) |
 | `tests/faults/fault_layout_cross_via.patch` | the layout script leaves out the via stack from a cross pair's upper gate strap to its output column, so the gates of xmxp and xsxp float on a strap of their own | lvs of `signoff/cmldiv.toml` |
 
 The benches are:
@@ -493,10 +543,12 @@ The benches are:
 |---|---|---|
 | div (`benches/div.sp`, in `signoff/cmldiv.toml`) | cml_div2 driven by vco_buf from a sine source, loaded by cml2cmos, biased by the bias block, 2 to 12 GHz | fmax_ghz, fmin_ghz, power_mw |
 | vco (`benches/vco.sp`) | vco_core with its coils, vco_buf, cml_div2 as the divider load, 100 fF a side of output load, bias; every band at five control voltages | fmin_ghz, fmax_ghz, overlap_pct, reach_steps, kvco_mhz_per_v, vctrl_load_ff, stress_oxide_v and stress_*_v |
-| pump (`benches/pump.sp`) | pfd, cp, cp_amp, lpf, phase_buf with the logic's load, and bias, clocks through inverters | spe_ps (worst of 0.3 V, vdd/2, vdd - 0.3 V), gain_ratio at each point, overlap_ps, mismatch_pct |
+| pump (`benches/pump.sp`) | pfd, cp, cp_amp, lpf, phase_buf with the logic's load, and bias, clocks through inverters; the zero-charge skew by secant steps on the slope that detector_gain holds | spe_ps (worst of 0.3 V, vdd/2, vdd - 0.3 V), gain_ratio at each point, overlap_ps, mismatch_pct |
+| spe (`benches/spe.sp`) | the pump bench's netlist, loads and held VCTRL, static phase error alone, for the 30 mismatch samples at tt and at slow | spe_ps and its value at each point |
 | vctrl_mon (`benches/vctrl_mon.sp`) | vctrl_mon with VCTRL ramped over the window and back, outputs into the logic's synchroniser flip-flops; no row uses it, so the sign-off does not run it | vhigh_v, vlow_v, hysteresis, supply and VCTRL loading |
 | startup (`model/startup.py`) | start-up from EN low; no row uses it, so the sign-off does not run it | times to amplitude, to FB, and of VCTRL under FORCE |
-| model (`model/loop.py model`) | block runs at the corner, the behavioural model from reset to lock, the temperature drift, and the noise budget at tt | bw_mhz, pm_deg, bw and pm of every ICP code, lock_us, spur_dbc, jitter_ps, track_margin_mv and the fitted values |
+| model (`model/loop.py model`) | block runs at the corner, the behavioural model from reset to lock, and the temperature drift | bw_mhz, pm_deg (sampled loop with the measured delays), bw and pm of every ICP code, the continuous loop's figures, lock_us, spur_dbc, track_margin_mv and the fitted values |
+| noise (`model/noise.py bench`) | band, tuning curve, pump slope, filter and varactor load on transistors at the lock point, the oscillator's impulse sensitivity and .noise runs, its supply pushing, and the jitter estimate by source, tt at both references | jitter_ps, its parts, supply pushing, the supply tone that makes a -40 dBc sideband |
 | logic (`model/logic_bench.py`) | the RTL in d_cosim around the typical model, the cases of its table, and the Icarus register and reset tests | failures, reset_unknowns |
 | flow (`flow/bench.py`) | the logic through the kit's OpenROAD flow, DRC, timing at slow and fast | violations, setup and hold slack at slow and fast, power, cells |
 | loop (`model/loop.py loop`) | block runs, the first-edge run, ten cycles of the whole transistor loop, the 0.8 us settling run with the fitted oscillator and dividers, and the model's run of the same step | lock_error_ps, power_mw, agreement_pct, division, count_errors, correction_pct, early_difference_pct, CPU times |
@@ -520,7 +572,7 @@ builds with `--x-initial-edge` so that the logic resets at t = 0.
 | rtl/ | the control logic, one module a file |
 | flow/ | the OpenROAD flow's script, configuration, SDC, bench and plot |
 | bringup/ | the C++ bring-up program, its Makefile and its cases |
-| tb/ | the Icarus register and reset tests and an RTL testbench of the logic |
+| tb/ | the Icarus register, reset and phase-condition tests and an RTL testbench of the logic |
 | model/ | the loop, model, start-up and sweep benches, the model deck and its Verilog-A oscillator, the logic bench and its d_cosim wrapper, the loop's equations, the noise budget, block measurements, measurement code and plots |
 | tests/ | unit tests, in tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations, their locked limits, the crossings configuration and the pending list |
