@@ -87,6 +87,13 @@ sampled loop gain with the model's charge delay. model_agreement at slow reads 2
 the model corrects the 427 ps step about a fifth faster than the transistors, because the transistor pump gives back
 part of a long pulse's charge through its dummy node (Known weaknesses).
 
+The tuning curves at tt and the loop bench's step at tt, from `python3 model/plots.py --reuse` on the loop bench's
+run at commit ee374e3 (the tuning sweep runs the vco decks on that run's header and cells):
+
+![Tuning curves of the 16 bands at tt](doc/plots/tuning_tt.png)
+
+![Loop bench at tt: transistor run and settling run after the step](doc/plots/lock_tt.png)
+
 The whole transistor loop for 1.0 us, against the model run from the same band, VCTRL and step over every cycle
 (`make loop-full CORNER=C` at commit ee374e3, outside CI, schematic):
 
@@ -101,8 +108,9 @@ The whole transistor loop for 1.0 us, against the model run from the same band, 
 | CPU of the transistor run (s) | 2,262 | 2,189 | 2,419 |
 
 At slow the closed loop's first FB edge came later than in the open-loop start run, so the step was -178 ps rather
-than a tenth of a period. There the transistor loop first moves 8 ps the wrong way while the oscillator's amplitude
-settles from the run's start, and then corrects more slowly than the model. At every corner the transistor loop
+than a tenth of a period. There the transistor loop first moves 8 ps the wrong way over three cycles, and then corrects more slowly than the
+model. The run starts the oscillator from a kick, and its amplitude settles over about 120 ns at slow (start-up
+bench), which may account for the first cycles; no run has separated it. At every corner the transistor loop
 settles 8.5 to 9.4 ps further from zero than the model. Both stand in `signoff/pending` as loop_full_agreement, to
 be mended in the model.
 
@@ -349,7 +357,8 @@ in the model):
 | 234.375 MHz, reference stopped after lock | locked at 13.266 us, CTRL_CLK stop reported at 14.913 us | 5 |
 
 These runs use the committed `model/typical.inc`, made by `make model-include` from the model bench at tt on the
-current design (commit 1b2f356). References from about 220 to 244 MHz lock at every corner by the vco bench's band
+current design (commit 558d667, from the model bench of commit ee374e3), and were run again with it by `make
+bringup-runs` at commit f0ac6ee with the same figures as on the earlier pump and filter. References from about 220 to 244 MHz lock at every corner by the vco bench's band
 tables. The 234.375, 225 and 190 MHz cases also run in `make test` (`tests/test_bringup.py`), which checks the exit
 status, the band, the count, the lock time against 20 us and that LOCK holds to the end of the run.
 
