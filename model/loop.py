@@ -243,7 +243,14 @@ def bench_loop():
     clock = behaviour.StageClock()
     osdi = blocks.compile_oscillator(setup)
     fit, vctrl, first_edge, buffer_delay = start_point(setup)
-    divider_delay, _ = blocks.divider_delay(setup, os.path.join(setup.directory, "start.txt"))
+    # A divider whose stages cannot be traced back to the oscillator divides
+    # wrongly: that is a design failure that the transistor run's count shows,
+    # so the bench goes on and gives no lock figure, rather than stopping here.
+    try:
+        divider_delay, _ = blocks.divider_delay(setup, os.path.join(setup.directory, "start.txt"))
+    except measure.MeasureError as failure:
+        divider_delay = None
+        log(f"  div    the stages cannot be traced back to the oscillator: {failure}")
     clock.lap("band, curve, start and load")
 
     # Find the closed loop's own first FB edge. VCTRL floats on the filter while
@@ -328,20 +335,25 @@ def bench_loop():
     # divider's delay and the detector and pump's
     transistor_loop = (lock["slope"], filter_values["r"], filter_values["c1"], small["c2"] + small["cload"], fit.gain,
                        fit.division)
-    transistor_delay = divider_delay + pump["charge_delay"]
-    bandwidth, margin = loop_equations.sampled_crossover(*transistor_loop, setup.fref, transistor_delay)
     equations_bandwidth, equations_margin = loop_equations.crossover(*transistor_loop)
-    log(f"  transistors' loop at {bandwidth / 1e6:.2f} MHz and {margin:.1f} deg, with the divider's"
-        f" {divider_delay * 1e12:.0f} ps and the detector and pump's {pump['charge_delay'] * 1e12:.0f} ps;"
-        f" continuous {equations_bandwidth / 1e6:.2f} MHz and {equations_margin:.1f} deg")
+    if divider_delay is not None:
+        transistor_delay = divider_delay + pump["charge_delay"]
+        bandwidth, margin = loop_equations.sampled_crossover(*transistor_loop, setup.fref, transistor_delay)
+        log(f"  transistors' loop at {bandwidth / 1e6:.2f} MHz and {margin:.1f} deg, with the divider's"
+            f" {divider_delay * 1e12:.0f} ps and the detector and pump's {pump['charge_delay'] * 1e12:.0f} ps;"
+            f" continuous {equations_bandwidth / 1e6:.2f} MHz and {equations_margin:.1f} deg")
 
     clock.lap("model runs")
 
     # Check that the two runs tell the same story
     difference = measure.trajectory_difference(error, settle_error, TRANSISTOR_CYCLES + 1)
     problems = []
+    if divider_delay is None:
+        problems.append("the transistor divider's stages cannot be traced")
     if np.any(counts != fit.division) or short["missing"]:
         problems.append("the transistor divider does not hold one ratio")
+    elif fit.division != blocks.DIVISION:
+        problems.append(f"the transistor divider divides by {fit.division}, not {blocks.DIVISION}")
     if not short["right_sign"]:
         problems.append("the transistor run corrects with the wrong sign")
     if difference > FOLLOW_SHARE:
@@ -369,9 +381,10 @@ def bench_loop():
     print(f"predicted_overshoot_pct = {100 * predicted:.1f}")
     print(f"equations_overshoot_pct = {100 * continuous:.1f}")
     print(f"model_delay_ps = {model_delay * 1e12:.1f}")
-    print(f"loop_bw_mhz = {bandwidth / 1e6:.3f}")
-    print(f"loop_pm_deg = {margin:.2f}")
-    print(f"loop_delay_ps = {transistor_delay * 1e12:.1f}")
+    if divider_delay is not None:
+        print(f"loop_bw_mhz = {bandwidth / 1e6:.3f}")
+        print(f"loop_pm_deg = {margin:.2f}")
+        print(f"loop_delay_ps = {transistor_delay * 1e12:.1f}")
     print(f"equations_bw_mhz = {equations_bandwidth / 1e6:.3f}")
     print(f"equations_pm_deg = {equations_margin:.2f}")
     print(f"model_slope_share = {model_lock['slope'] / lock['slope']:.3f}")
