@@ -478,10 +478,9 @@ correction. The whole transistor loop for 1.0 us (``make loop-full CORNER=C``, o
 where the divider still divided. The flow runs once and times the routed logic itself at slow and fast.
 
 The rows judge the model at the two ends of the reference range. ``make reference-sweep`` runs the same model
-over 16 references from 225 to 234.375 MHz at every corner (commit d04fc71, before the present pump, filter and
-drift runs). All 48 locked with VCTRL within 0.494 to 0.697 V, and the least temperature-tracking margin was
-+115.4 mV (fast, 227.5 MHz). The Reference sweep document gives every reference. It has not been run on this
-design.
+over 16 references from 225 to 234.375 MHz at every corner (commit f0ac6ee, this design). All 48 lock with VCTRL
+within 0.494 to 0.697 V, and the least temperature-tracking margin is +171.8 mV (fast, 227.5 MHz). The Reference
+sweep document gives every reference.
 
 Supply ripple: at 234.375 MHz and tt a supply tone of 0.19 mV at 2.6 MHz makes a -40 dBc sideband, and 100 nV/rtHz
 of white supply noise adds 648 fs of the 760 fs jitter estimate (noise bench at ee374e3, from the oscillator's

@@ -437,7 +437,8 @@ extracted divider unless a case says otherwise, and a case still open stands in 
      - medium
      - The drift runs give the coils the far temperature's Q (10 at 125 C, 12 at -40 C).
      - Met. temperature_tracking 184.7 to 253.4 mV at every corner and reference (model bench, commit ee374e3).
-       The reference sweep has not been run again.
+       ``make reference-sweep`` at commit f0ac6ee: all 48 references lock inside the window, least margin
+       +171.8 mV (fast, 227.5 MHz).
    * - W1
      - CI's sign-off and faults took about 19,000 CPU s on 8 cores, past two hours on a 2-core machine.
      - high

@@ -632,6 +632,15 @@ Bias reference fault hidden by the oscillator gain
    faults check loop_bandwidth read 2.07 to 2.502 MHz, five of the six values outside the row, and the fault was
    caught.
 
+Divider-tap fault stopped the loop bench instead of failing its row
+   The loop bench gained a trace of the divider's stages back to the oscillator, for the delay of the transistors'
+   sampled loop. With the last TSPC stage clocked from the wrong tap the trace found no edge before a mark and the
+   bench stopped with an error, so lock_typical got no figure and the faults check did not count the fault as
+   caught (clean-clone ``.ci/run`` of commit f0ac6ee). A divider that cannot be traced is a design failure: the bench
+   now goes on, leaves the transistors' sampled loop out and withholds the lock figure, as it does when the
+   divider holds a ratio other than 32 (``signoff run`` of a configuration holding that fault alone, ``--only
+   faults``).
+
 Measurements
 ------------
 

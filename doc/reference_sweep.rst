@@ -103,18 +103,17 @@ Results
 
 The figures below come from the model fitted to the schematic blocks with the extracted divider (``cml_div2``
 from ``build/layout/cml_div2.gds``) at tt (1.2 V, 25 C), slow (1.14 V, 125 C) and fast (1.26 V, -40 C). They were
-made by one run of the sweep on commit d04fc71 (``make reference-sweep``'s steps with the three corners run side by
-side), on the present detector, pump and filter. It exited with status 0. Every one of the 48 references locked
-before the drift with VCTRL inside the window, held lock through the drift and kept a positive tracking margin. The
-lock VCTRL stays within 0.494 and 0.697 V, because the centring step moves the band whenever VCTRL settles beyond
-the monitor's thresholds. The lock times lie from 12.96 to 15.27 us, and the longest are the references where the
-centring step moved the band.
+made by one run of ``make reference-sweep`` at commit f0ac6ee, on the detector and pump of commit 805b4f5, the
+filter with C1 at 15 pF, and drift runs that give the coils the far temperature's Q. It exited with status 0. Every
+one of the 48 references locked before the drift with VCTRL inside the window, held lock through the drift and kept
+a positive tracking margin. The lock VCTRL stays within 0.494 and 0.697 V, because the centring step moves the band
+whenever VCTRL settles beyond the monitor's thresholds. The lock times lie from 12.96 to 15.38 us, and the longest
+are the references where the centring step moved the band.
 
-The least tracking margin is +115.4 mV, at fast and 227.5 MHz. There band 3 locks at 0.690 V, and at 125 C it
-needs 0.845 V, against the window's top of 0.96 V. At tt the top edge at 125 C is the nearer one as well (least
-+148.3 mV, 230.625 MHz, band 8 at 0.688 V), and at slow it is the bottom edge at -40 C (least +131.0 mV,
-226.875 MHz, band 10 at 0.494 V). The earlier run on commit 9a8641b, before the pump and filter of commit 122ef60,
-read a least margin of +78.7 mV (fast, 226.25 MHz).
+The least tracking margin is +171.8 mV, at fast and 227.5 MHz, where band 3 locks at 0.690 V. At tt the least is
++175.0 mV (230.625 MHz, band 8 at 0.688 V), and at slow +188.5 mV (226.875 MHz, band 10 at 0.494 V). The run on
+commit d04fc71, before the present pump and filter and with the coils at the calibration corner's Q in the drift,
+read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641b +78.7 mV (fast, 226.25 MHz).
 
 .. list-table:: Reference sweep at tt (model, schematic blocks, extracted divider)
    :header-rows: 1
@@ -130,97 +129,97 @@ read a least margin of +78.7 mV (fast, 226.25 MHz).
      - 0.5408
      - yes
      - 13.82
-     - +219.4
+     - +248.0
    * - 225.625
      - 6
      - 0.5952
      - yes
      - 13.49
-     - +236.5
+     - +250.8
    * - 226.250
      - 6
      - 0.6485
      - yes
      - 13.74
-     - +181.6
+     - +203.6
    * - 226.875
      - 7
      - 0.5462
      - yes
      - 14.83
-     - +229.3
+     - +255.2
    * - 227.500
      - 7
      - 0.5985
      - yes
      - 13.66
-     - +239.7
+     - +250.6
    * - 228.125
      - 7
      - 0.6497
      - yes
      - 13.06
-     - +186.4
+     - +205.4
    * - 228.750
      - 8
      - 0.5364
      - yes
      - 15.27
-     - +214.2
+     - +249.4
    * - 229.375
      - 8
      - 0.5883
      - yes
      - 13.55
-     - +253.4
+     - +264.0
    * - 230.000
      - 8
      - 0.6392
      - yes
      - 13.52
-     - +200.3
+     - +221.7
    * - 230.625
      - 8
      - 0.6878
      - yes
      - 13.48
-     - +148.3
+     - +175.0
    * - 231.250
      - 9
      - 0.5787
      - yes
      - 13.44
-     - +256.4
+     - +274.7
    * - 231.875
      - 9
      - 0.6282
      - yes
      - 13.40
-     - +209.9
+     - +232.6
    * - 232.500
      - 9
      - 0.6740
      - yes
      - 13.37
-     - +159.5
+     - +186.3
    * - 233.125
      - 10
      - 0.5551
      - yes
      - 13.06
-     - +240.6
+     - +268.5
    * - 233.750
      - 10
      - 0.6034
      - yes
      - 13.30
-     - +233.5
+     - +252.2
    * - 234.375
      - 10
      - 0.6509
      - yes
      - 12.99
-     - +183.8
+     - +208.4
 
 .. list-table:: Reference sweep at slow (model, schematic blocks, extracted divider)
    :header-rows: 1
@@ -236,97 +235,97 @@ read a least margin of +78.7 mV (fast, 226.25 MHz).
      - 0.5210
      - yes
      - 14.95
-     - +150.8
+     - +210.9
    * - 225.625
      - 9
      - 0.5674
      - yes
-     - 13.78
-     - +194.3
+     - 13.49
+     - +260.5
    * - 226.250
      - 9
      - 0.6153
      - yes
      - 13.17
-     - +240.0
+     - +225.0
    * - 226.875
      - 10
      - 0.4937
      - yes
      - 13.42
-     - +131.0
+     - +188.5
    * - 227.500
      - 10
      - 0.5382
      - yes
      - 13.38
-     - +172.0
+     - +236.0
    * - 228.125
      - 10
      - 0.5840
      - yes
      - 13.35
-     - +214.9
+     - +254.5
    * - 228.750
      - 10
      - 0.6312
      - yes
      - 13.59
-     - +260.2
+     - +215.4
    * - 229.375
      - 11
      - 0.5114
      - yes
      - 14.95
-     - +146.3
+     - +207.9
    * - 230.000
      - 11
      - 0.5553
      - yes
      - 12.96
-     - +186.1
+     - +253.1
    * - 230.625
      - 11
      - 0.6005
      - yes
      - 13.20
-     - +228.1
+     - +244.0
    * - 231.250
      - 11
      - 0.6463
      - yes
      - 13.16
-     - +267.2
+     - +202.1
    * - 231.875
      - 12
      - 0.5185
      - yes
      - 13.40
-     - +157.6
+     - +219.0
    * - 232.500
      - 12
      - 0.5618
      - yes
      - 13.09
-     - +196.9
+     - +261.9
    * - 233.125
      - 12
      - 0.6065
      - yes
      - 13.06
-     - +238.4
+     - +239.1
    * - 233.750
      - 12
      - 0.6524
      - yes
      - 13.02
-     - +257.6
+     - +197.4
    * - 234.375
      - 13
      - 0.5219
      - yes
-     - 13.26
-     - +161.3
+     - 12.99
+     - +220.4
 
 .. list-table:: Reference sweep at fast (model, schematic blocks, extracted divider)
    :header-rows: 1
@@ -342,98 +341,97 @@ read a least margin of +78.7 mV (fast, 226.25 MHz).
      - 0.5995
      - yes
      - 13.53
-     - +207.4
+     - +253.4
    * - 225.625
      - 2
      - 0.6614
      - yes
      - 13.78
-     - +141.3
+     - +195.3
    * - 226.250
      - 3
      - 0.5718
      - yes
-     - 13.74
-     - +243.3
+     - 14.02
+     - +284.0
    * - 226.875
      - 3
      - 0.6330
      - yes
      - 13.14
-     - +178.3
+     - +228.2
    * - 227.500
      - 3
      - 0.6896
      - yes
-     - 13.66
-     - +115.4
+     - 13.38
+     - +171.8
    * - 228.125
      - 4
      - 0.6010
      - yes
      - 13.91
-     - +217.1
+     - +263.5
    * - 228.750
      - 4
      - 0.6600
      - yes
      - 13.59
-     - +154.1
+     - +207.5
    * - 229.375
      - 5
      - 0.5661
      - yes
-     - 13.55
-     - +262.5
+     - 13.83
+     - +301.3
    * - 230.000
      - 5
      - 0.6250
      - yes
      - 13.24
-     - +199.6
+     - +246.2
    * - 230.625
      - 5
      - 0.6809
      - yes
      - 13.48
-     - +138.9
+     - +192.0
    * - 231.250
      - 6
      - 0.5795
      - yes
-     - 14.82
-     - +253.4
+     - 15.38
+     - +294.6
    * - 231.875
      - 6
      - 0.6367
      - yes
      - 13.68
-     - +192.2
+     - +241.0
    * - 232.500
      - 6
      - 0.6915
      - yes
      - 13.37
-     - +133.2
+     - +187.8
    * - 233.125
      - 7
      - 0.5935
      - yes
      - 13.61
-     - +244.1
+     - +285.3
    * - 233.750
      - 7
      - 0.6481
      - yes
      - 13.30
-     - +184.6
+     - +235.3
    * - 234.375
      - 7
      - 0.6966
      - yes
      - 12.99
-     - +127.2
-
+     - +184.5
 
 An earlier run of the sweep on commit 282517c stopped at three references at fast (226.875, 230.0 and 231.875 MHz)
 with "the net charge does not grow as FB comes later" from the slope measurement at the lock point. Its charge
@@ -454,9 +452,10 @@ must run the sweep again before these results stand for the new design.
 Run time
 --------
 
-The sweep above took 9,265 CPU s (2.6 CPU hours, user and system) and 54 min 4 s of wall time, with the three
-corners side by side on a machine shared with other runs. The run on commit 9a8641b took 10,009 CPU s, and an
-earlier two-at-a-time run took 7,854 CPU s before the scans near zero skew moved to 2 ps steps.
+The sweep above took 5,855 CPU s (1.6 CPU hours) and 1 h 2 min 25 s of wall time, two corners at a time, on a
+machine shared with other runs. The run on commit d04fc71 took 9,265 CPU s with the three corners side by side, the
+run on commit 9a8641b 10,009 CPU s, and an earlier two-at-a-time run 7,854 CPU s before the scans near zero skew
+moved to 2 ps steps.
 
 .. list-table::
    :header-rows: 1
@@ -467,16 +466,16 @@ earlier two-at-a-time run took 7,854 CPU s before the scans near zero skew moved
      - Wall (s)
      - Exit status
    * - tt
-     - 3,194
-     - 3,243
+     - 2,111
+     - 2,111
      - 0
    * - slow
-     - 2,940
-     - 2,988
+     - 1,733
+     - 1,733
      - 0
    * - fast
-     - 3,130
-     - 3,181
+     - 2,011
+     - 2,011
      - 0
 
 In the earlier run the first reference of a corner cost 340 to 440 CPU s, because it makes the pump table, the filter and monitor

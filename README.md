@@ -223,9 +223,10 @@ specification allows, and both must agree before the lock rows get a figure.
    prints the transistors' sampled loop: their slope at the lock point, the divider's delay and the delay of the
    pump's net charge after REFCK (loop_bw_mhz, loop_pm_deg).
 
-The lock figure is withheld, and the lock rows fail, when the transistor divider does not hold one ratio, when the
-transistor run corrects the step with the wrong sign, or when the settling run leaves the transistor run by more
-than 20% of the step over the ten cycles. `make loop-full CORNER=slow` runs the whole transistor loop for 1.0 us at
+The lock figure is withheld, and the lock rows fail, when the transistor divider does not hold one ratio or holds
+one other than 32, when its stages cannot be traced back to the oscillator, when the transistor run corrects the
+step with the wrong sign, or when the settling run leaves the transistor run by more than 20% of the step over the
+ten cycles. `make loop-full CORNER=slow` runs the whole transistor loop for 1.0 us at
 one corner outside CI, in 2,189 to 2,419 CPU s here (commit ee374e3), and then the model from the same band, VCTRL
 and step; its model_agreement and lock rows are then read against the whole transistor loop (Results).
 
@@ -371,19 +372,20 @@ cold corner is in `signoff/crossings.toml`.
 
 | Corner | Band 8 tank within 10% (ns) | FB at 32 (ns) | Band 0 tank within 10% (ns) | VCTRL within 5 mV of VMID from 0 V / VDD (ns) |
 |---|---|---|---|---|
-| tt | 97.9 | 83.9 | 99.8 | 222 / 218 |
+| tt | 97.9 | 83.9 | 99.8 | 316 / 318 |
 | slow | 122.0 | 116.0 | 123.7 | 277 / 276 |
 | slow and cold | 179.5 | 153.9 | 184.1 | 293 / 301 |
 | fast | 65.7 | 49.4 | 65.9 | 187 / 167 |
 
 The oscillator, buffer and divider are ready within 189 ns at the slowest (band 0's FB at slow and cold), 20% of
 the wait. While FORCE is high a transmission gate in lpf holds C1 on VMID, and VMID comes from a 3.75 kohm string
-(80 uA), so VCTRL comes within 5 mV of VMID within 301 ns, 31% of the wait, and sits within 0.03 mV of it when the
-first trial counts. The tt row is the whole bench (`signoff sim signoff/txpll.toml startup --corner tt`, commit
-979aab0). The slow, slow-and-cold and fast rows are the whole bench as well, `make startup CORNER=slow`,
-`CORNER=slow_cold` and `CORNER=fast` on commit d04fc71, whose cells equal those of 979aab0. Every row is from the
-schematic with the extracted divider. Each of those three runs took 2,000 to 2,200 CPU s, almost all of it in the
-two oscillator runs.
+(80 uA). With C1 at 15 pF, VCTRL comes within 5 mV of VMID within 318 ns at tt, 33% of the wait, and sits within
+0.05 mV of it when the first trial counts (`make startup CORNER=tt` at commit f0ac6ee, 1,027 CPU s). The slow,
+slow-and-cold and fast rows are the whole bench, `make startup CORNER=slow`, `CORNER=slow_cold` and `CORNER=fast`
+on commit d04fc71, with C1 at 10 pF; they have not been run with 15 pF. Their VCTRL times, 167 to 301 ns, would grow
+with C1 about as tt's did (222 to 318 ns), to some 430 ns at the most, 45% of the wait, an estimate. Every row is
+from the schematic with the extracted divider. Each of those three runs took 2,000 to 2,200 CPU s, almost all of it
+in the two oscillator runs.
 
 ## Crossings and the reference sweep
 
@@ -397,8 +399,8 @@ there. The thinnest other margin is the divider's lower edge at fast and hot wit
 
 `make reference-sweep` runs the model over 16 references from 225 to 234.375 MHz at every corner. All 48 lock with
 VCTRL inside the window, from 0.494 to 0.697 V, and keep a positive temperature-tracking margin, the least
-+115.4 mV at fast and 227.5 MHz in band 3 (model, schematic blocks, extracted divider, commit d04fc71 on the present
-pump and filter; Reference sweep document, section Results).
++171.8 mV at fast and 227.5 MHz in band 3 (model, schematic blocks, extracted divider, `make reference-sweep` at
+commit f0ac6ee on the present pump and filter, 5,855 CPU s; Reference sweep document, section Results).
 
 ## The drawn divider
 
