@@ -53,6 +53,16 @@ The specification aims CI at 30 minutes, and the whole ``.ci/run`` should take a
      - ``signoff sim signoff/txpll.toml model --corner C`` at commits b7e7bad (tt, slow; fast from the sign-off
        of commit af26058 on the same machine) and bf99ed9, and ``signoff sim signoff/txpll.toml noise --corner
        tt`` at commit bf99ed9, each run one thread on a machine shared with other runs
+   * - 6
+     - The pump bench's zero-charge search by secant steps on the slope that detector_gain holds, in 3 runs; the
+       30 mismatch samples in the short spe bench (60 runs with the new row at slow); the noise budget in its own
+       bench at tt; the phase-window fault caught by the Icarus test of the phase condition (``make
+       logic-phase``) instead of the logic bench; the cuts of attempt 5 in the model bench.
+     - 8,856 s of CPU time and 1 h 7 min 21 s of wall time on three cores for the whole ``.ci/run``, against
+       11,151 s and 1 h 25 min 6 s for the same sign-off of commit af26058 on the same three cores: 79%, against
+       the 60% aimed at. The table by bench and fault is in the README, section Run times.
+     - ``.ci/run`` in a clean clone of commit a7a291e, and ``pytest``, the layout and both ``signoff run`` at ``-j
+       3`` in a clean clone of commit af26058, both pinned to three cores of this machine
 
 In attempt 5 the stages of the model bench at tt and 234.375 MHz took, before and after (CPU s): band search
 48 and 39, tuning curve 91 and 64, monitor 7 and 8, varactor load 14 and 13, pump table 29 and 34, lock scan 37
@@ -73,7 +83,11 @@ clean-clone ``.ci/run`` of commit 4e78bea, with two more logic cases and the bri
 took 18,613 s of CPU time (1 h 28 min 55 s of wall time beside the release run). That is about three times the
 6,000 CPU s aimed at, so the 30-minute aim cannot be met without dropping runs that the rows and faults need, and
 the item stays in ``signoff/pending`` as ci_time. On a machine with 2 cores such a run would take about 2.6 hours,
-beyond CI's two hours.
+beyond CI's two hours. After attempt 6 the whole run takes 8,856 s of CPU time on three cores here, about 1.5
+times the 6,000 CPU s aimed at and 79% of the same sign-off of commit af26058 on the same cores, and at least 74
+minutes on a 2-core machine. The largest parts left are the loop bench (1,292 s) with the divider-tap fault's loop
+run (498 s), the model bench (1,371 s) with the pump-mirror fault's six model runs (1,451 s), the logic bench
+(908 s) and the vco bench (857 s).
 
 Static phase error under mismatch
 ---------------------------------

@@ -445,7 +445,9 @@ extracted divider unless a case says otherwise, and a case still open stands in 
      - The spe bench by secant steps, the pump bench trimmed to three runs, the noise budget moved to its own
        bench at tt, the model bench's drift and lock scan shortened, and the phase-window fault caught by the
        Icarus test of the phase condition in seconds instead of the logic bench.
-     - Open (ci_time). See the README, section Run times, for the table of runs and CPU s.
+     - Open (ci_time): the clean-clone ``.ci/run`` of commit a7a291e took 8,856 CPU s on three cores, 79% of
+       the 11,151 CPU s of commit af26058's sign-off on the same cores, against 60%. The README, section Run
+       times, gives the table of runs and CPU s.
    * - W2 to W5
      - The fractional mode's pump offset, lock detection, spread spectrum at slow and the fraction's word.
      - high

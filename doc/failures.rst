@@ -589,6 +589,14 @@ Smaller C2 moved the oscillator
    --corner tt`` on commit a4bc641). Kvco, the band steps' reach and the vco bench, whose own stand-in for C2 is
    15 um, would all have moved with it. C2 is kept at 15 um and C1 grows from four to six 2.5 pF squares.
 
+Model faster than the transistors after a large step
+   With the pump of commit 805b4f5 model_agreement at slow read 20.2% against 20% (loop bench at commit ee374e3),
+   from 19.3% before. Hand runs of the pump with VCTRL on its filter showed the cause: the current sources' drains
+   rest on the dummy node while their switches are off, the dummy node follows VCTRL slowly, and each switch that
+   turns on after a long pulse shares 65 to 82 fF times the difference with VCTRL, giving back about a fifth of the
+   pulse's charge. The model's pump has no dummy node. Not mended yet: the three attempts are in the Attempts on open
+   items document, section Model agreement at slow, and the row stands in ``signoff/pending``.
+
 Start-up
 --------
 

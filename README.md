@@ -44,8 +44,8 @@ behavioural model fitted to the schematic blocks. The divider cml_div2 is the on
 "schematic" below means the schematic with the extracted divider. The pump, spe, model, noise and loop figures come
 from `signoff sim signoff/txpll.toml BENCH --corner tt,slow,fast` (with `--samples 30` for spe) at commit ee374e3,
 whose cells are those of the final design; the vco figures from the clean-clone `.ci/run` of commit be05890, whose
-oscillator cells are unchanged since. The clean-clone `.ci/run` at the end of Run times ran every bench again. The
-transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section Results, gives every row
+oscillator cells are unchanged since. The clean-clone `.ci/run` of commit a7a291e (Run times) ran every bench
+again and printed the same figures. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section Results, gives every row
 with its limit and run in one table. Rows not met stand in `signoff/pending`: device_soa and supply_pushing (the
 vco bench does not measure them yet), and model_agreement at slow (20.2% against 20%, see Known weaknesses).
 
@@ -166,29 +166,48 @@ SIGNOFF PASS. A figure of 12 GHz or 2 GHz is the end of the bench's sweep, where
 
 ### Run times
 
-Each run is one thread. The clean-clone `.ci/run` of commit be05890 took 1 h 3 min 59 s of wall time on 8 cores and
-19,093 s of CPU time in all (user and system), alone on the machine. That of commit 4e78bea took 1 h 28 min 55 s
-and 18,613 s of CPU time, with the release run beside it on the same 8 cores, and its logic bench (25 cases) took
-1,132 CPU s and 441 s of wall time. The table gives the runs of be05890. CPU figures are the runs' own counts where the bench prints
-them; the others are wall times from the run folders.
+Each run is one thread. CPU is user and system time. The whole clean-clone `.ci/run` of commit a7a291e, pinned to
+three cores of this machine, took 8,856 s of CPU time and 1 h 7 min 21 s of wall time and ended green (exit 0):
+SIGNOFF PASS for cmldiv, and SIGNOFF OPEN for txpll, with 24 of 27 spec items passed, the three that failed all in
+`signoff/pending`, and the faults check catching all three of its faults. Its values table equals, figure for
+figure, that of the clean-clone `.ci/run` of commit f0ac6ee, whose divider-tap fault stopped the loop bench (Design
+failures document, section Planted faults). The same sign-off of commit af26058 (`pytest`, the layout and both
+`signoff run` at `-j 3` in a clean clone) took 11,151 s of CPU time and 1 h 25 min 6 s on the same three cores of
+the same machine, so this run takes 79% of it, against the 60% aimed at. The table gives each bench's and fault's
+runs and CPU s in both: the model, noise and loop benches' own printed CPU, the logic bench's CPU of its child
+processes, and for the decks and the flow the wall time of each run folder, which at one run a core is close to its
+CPU time.
 
-| Bench | Runs | tt | slow | fast |
-|---|---|---|---|---|
-| div, in the divider's sign-off (wall s) | 3 | 169 | 210 | 159 |
-| vco, wall time of the run (s) | 3 | 674 | 721 | 716 |
-| pump, wall time of a run (s) | 33 | 97 (30 samples, 79 to 119) | 93 | 92 |
-| model at 225 / 234.375 MHz, CPU (s) | 6 | 810 / 931 | 556 / 555 | 528 / 549 |
-| loop: first edge and transistor run, settling run, pump and lock scan, model steps (CPU s) | 3 | 287, 218, 102, 3 | 320, 210, 105, 3 | 272, 227, 78, 4 |
-| logic, 23 cases in 4 workers and the Icarus tests (CPU s, wall s) | 1 | 1,093, 322 | | |
-| flow (CPU s, wall s) | 1 | 786, 525 | | |
+| Check | Bench or fault | af26058: runs, CPU s | a7a291e: runs, CPU s |
+|---|---|---|---|
+| unit tests | pytest (439 and 492 tests, wall) | 143 | 92 |
+| cmldiv spec | div | 3, 374 | 3, 257 |
+| cmldiv faults | supply-reference fault, div | 3, 597 | 3, 413 |
+| txpll spec | vco | 3, 1,164 | 3, 857 |
+| | pump | 33, 1,457 (30 mismatch samples at tt and the corners) | 3, 88 |
+| | spe | none | 60, 826 (30 samples at tt and 30 at slow) |
+| | model | 6, 1,992 (noise budget included) | 6, 1,371 |
+| | noise | none | 2, 488 |
+| | loop | 3, 1,284 (wall) | 3, 1,292 |
+| | logic | 1, 774 | 1, 908 |
+| | flow (wall) | 1, 468 | 1, 487 |
+| txpll faults | pump-mirror fault, model (loop_bandwidth) | 6, 1,815 | 6, 1,451 |
+| | phase-window fault | logic bench, 772 | `make logic-phase`, Icarus, seconds |
+| | divider-tap fault, loop at tt | 1, 730 (wall) | 1, 498 |
+| total | `/usr/bin/time` of the whole run | 11,151 | 8,856 |
 
-The faults check then reruns the model bench for the pump-mirror fault, the logic bench for the phase-window fault
-and the loop bench at tt for the divider-tap fault. The spec check took 1,934 s and the faults check 1,396 s of wall
-time. CI stays longer than the 30 minutes aimed at, and its CPU total is about three times the 6,000 s aimed at.
-This stands in `signoff/pending` as ci_time, with the attempts in the Attempts on open items document, section CI
-time. Every run stays within its time-out on a machine five times slower: 80 minutes for a vco run, 60 for the logic
-bench, 100 for a model run, 90 for a loop run and 90 for the flow. The vco, model and loop time-outs were raised
-from 60, 75 and 75 minutes after this run, in which the model run at tt and 234.375 MHz took 931 CPU s.
+The cuts came from the pump bench's zero-charge search by secant steps (33 runs of about 44 s to 3 runs of about
+29 s and 60 spe runs of about 14 s), the phase-window fault caught by the Icarus test of the phase condition
+instead of the logic bench, and the model bench's shorter drift and lock scan with the noise budget moved to its
+own bench at tt. The vco and div benches, whose decks and cells are the same in both runs, took 26 to 31% less
+CPU in the run of a7a291e, while the loop and flow took about the same. The run of af26058 shared the machine with
+other simulations, so a part of the difference is the machine's load rather than the cuts, and the ratio is
+uncertain by some tens of percent. Against 6,000 CPU s and 30 minutes the run stays long: on a 2-core machine it
+would take at least 74 minutes of the two hours. This stands in `signoff/pending` as ci_time, with its attempts in the
+Attempts on open items document, section CI time. Every run stays within its time-out on a machine five times
+slower: 80 minutes for a vco run (about 5 minutes here), 100 for a model run (about 5), 60 for a noise run (about
+4), 90 for a loop run (about 8), 60 for the logic bench (about 7 of wall time) and 90 for the flow (about 8); the
+pump and spe decks take under a minute.
 
 ## The loop bench
 
