@@ -51,7 +51,7 @@ loop:
 	signoff sim signoff/txpll.toml loop --corner tt | tee build/loop_tt.log
 	grep -E "^row (lock_typical|power|model_agreement)," build/loop_tt.log
 
-# Whole transistor loop for 1.0 us at one corner, outside CI (about 25 CPU minutes), and the model from the same
+# Whole transistor loop for 1.0 us at one corner, outside CI (about 40 CPU minutes), and the model from the same
 # start: model_agreement is then read against the whole transistor loop
 loop-full: layout
 	mkdir -p build

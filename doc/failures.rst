@@ -305,6 +305,12 @@ Detector load moved the long-pulse window
    current at 0.3 V reads 0.21 uA higher (hand ngspice runs of the pump bench's up current run at slow and 0.3 V, on
    the cells of commit ee374e3 with and without the change). The detector's sizes were kept.
 
+Detector gain over the bar at the fast and hot crossing
+   With both switch pairs driven alike and the sink mirror at four times the area (commit 805b4f5), detector_gain
+   reads 1.225 to 1.275 at fast_hot against 1.25, and the flat-top currents differ by 6.53%, where the pump before
+   it read at most 1.216 and 4.39% (``make crossings BENCHES=pump`` at commit cde5005). The specification's corners
+   keep the row (1.115 to 1.219). Not mended yet; it stands in ``signoff/pending`` as pump_fast_hot.
+
 Closed loop
 -----------
 
@@ -596,6 +602,12 @@ Model faster than the transistors after a large step
    turns on after a long pulse shares 65 to 82 fF times the difference with VCTRL, giving back about a fifth of the
    pulse's charge. The model's pump has no dummy node. Not mended yet: the three attempts are in the Attempts on open
    items document, section Model agreement at slow, and the row stands in ``signoff/pending``.
+
+Noise budget on the old pump's stage names
+   The noise bench forced the pump's driver stages by name (upa, upon, dna, dnon), which the pump of commit
+   805b4f5 no longer has, so the forced node carried no device and the bench stopped with "switching node out of
+   range" (``signoff sim signoff/txpll.toml noise --corner tt`` at commit ee374e3). The stages now follow the pump
+   as drawn: the inverter and pass-gate copies of each enable, the pre-drivers and the drivers.
 
 Start-up
 --------

@@ -745,6 +745,20 @@ class ModelBench:
     def band_curve(self, band):
         return self.curve.moved_to(self.table[band])
 
+    def measure_blocks(self):
+        """The oscillator, then the load, pump, lock slope and filter at the lock point; False without FB.
+
+        A divider that gives no FB is a design failure, not a failed run: the
+        bench then gives no figure, so every row of the bench fails.
+        """
+        try:
+            self.measure_oscillator()
+        except blocks.NoFeedback as error:
+            log(f"no figure is given: the transistor divider gives no FB ({error})")
+            return False
+        self.measure_loop()
+        return True
+
     def measure_loop(self):
         setup = self.setup
         # Keep the load run's 0.1 V ramp inside the window
@@ -872,15 +886,8 @@ def bench_model():
     log(f"model bench at {setup.corner}, fref {setup.fref / 1e6:.3f} MHz, vdd {setup.vdd:g} V, {temperature:g} C")
     bench = ModelBench(setup, temperature)
 
-    # Measure the transistor blocks. A divider that gives no FB is a design
-    # failure, not a failed run: the bench then gives no figure, so every row
-    # of the bench fails.
-    try:
-        bench.measure_oscillator()
-    except blocks.NoFeedback as error:
-        log(f"no figure is given: the transistor divider gives no FB ({error})")
+    if not bench.measure_blocks():
         return
-    bench.measure_loop()
     drifts = bench.measure_drift(bench.band)
     # Start the spur runs at the zero charge and slope of the lock scan, so that
     # the first run lands near zero charge and no third run is needed

@@ -235,6 +235,22 @@ def reference_delay_for(setup, first_edge, buffer_delay, step=None):
     return delay
 
 
+def loop_blocks(setup, vctrl):
+    """Pump table over the window, the detector and pump's slope at the lock VCTRL, and the filter, on transistors."""
+    points = list(np.linspace(0.3, setup.vdd - 0.3, behaviour.PUMP_POINTS))
+    pump = blocks.pump_table(setup, behaviour.ICP_DEFAULT, points)
+    lock = blocks.lock_gain(setup, vctrl, float(np.interp(vctrl, pump["vctrl"], pump["zero_skew"])))
+    return pump, lock, blocks.filter_values(setup)
+
+
+def model_step(setup, fit, vctrl, step, pump, lock, filter_values, stop):
+    """The model run of a phase step from the transistors' band and VCTRL: its parameters, edges, errors and CPU."""
+    behaviour.compile_oscillator(setup.directory)
+    parameters = behaviour.step_parameters(setup, fit, vctrl, step, pump, lock, filter_values, stop)
+    edges, error, cpu = behaviour.step_run(setup.directory, parameters)
+    return parameters, edges, error, cpu
+
+
 def bench_loop():
     """Ten cycles on transistors, then the settling run with the fitted oscillator and dividers."""
     setup = blocks.Setup.from_environment()
@@ -291,14 +307,10 @@ def bench_loop():
     # Run the same step on the model, from the same band and VCTRL, with the
     # pump, detector and filter measured here
     log("model run of the same step, pump and filter on transistors")
-    points = list(np.linspace(0.3, setup.vdd - 0.3, behaviour.PUMP_POINTS))
-    pump = blocks.pump_table(setup, behaviour.ICP_DEFAULT, points)
-    lock = blocks.lock_gain(setup, vctrl, float(np.interp(vctrl, pump["vctrl"], pump["zero_skew"])))
-    filter_values = blocks.filter_values(setup)
+    pump, lock, filter_values = loop_blocks(setup, vctrl)
     clock.lap("pump, lock scan and filter")
-    behaviour.compile_oscillator(setup.directory)
-    parameters = behaviour.step_parameters(setup, fit, vctrl, error[0], pump, lock, filter_values, STOP)
-    model_edges, model_error, model_cpu = behaviour.step_run(setup.directory, parameters)
+    parameters, model_edges, model_error, model_cpu = model_step(setup, fit, vctrl, error[0], pump, lock,
+                                                                 filter_values, STOP)
     settled = model_lock_state(setup, model_edges, model_error)
     log(f"  CPU {model_cpu:.0f} s, step {model_error[0] * 1e12:.0f} ps")
     model_lock = behaviour.model_lock_gain(setup.directory, parameters, vctrl)
@@ -417,13 +429,8 @@ def bench_full():
     log(f"  CPU {cpu:.0f} s, initial phase error {error[0] * 1e12:.0f} ps, last {error[-1] * 1e12:.1f} ps")
 
     log(f"model run of the same step for {FULL_STOP * 1e6:.1f} us, pump and filter on transistors")
-    points = list(np.linspace(0.3, setup.vdd - 0.3, behaviour.PUMP_POINTS))
-    pump = blocks.pump_table(setup, behaviour.ICP_DEFAULT, points)
-    lock = blocks.lock_gain(setup, vctrl, float(np.interp(vctrl, pump["vctrl"], pump["zero_skew"])))
-    filter_values = blocks.filter_values(setup)
-    behaviour.compile_oscillator(setup.directory)
-    parameters = behaviour.step_parameters(setup, fit, vctrl, error[0], pump, lock, filter_values, FULL_STOP)
-    _, model_error, model_cpu = behaviour.step_run(setup.directory, parameters)
+    pump, lock, filter_values = loop_blocks(setup, vctrl)
+    _, _, model_error, model_cpu = model_step(setup, fit, vctrl, error[0], pump, lock, filter_values, FULL_STOP)
     if len(model_error) < LAST_CYCLES:
         raise SimulationError(f"model step run holds {len(model_error)} reference edges")
     model_lock_error = float(np.max(np.abs(model_error[-LAST_CYCLES:])))

@@ -1090,12 +1090,8 @@ def bench():
         raise blocks.SimulationError("not set: SIGNOFF_TEMP")
     log(f"noise bench at {setup.corner}, fref {setup.fref / 1e6:.3f} MHz, vdd {setup.vdd:g} V")
     measured = behaviour.ModelBench(setup, float(os.environ["SIGNOFF_TEMP"]))
-    try:
-        measured.measure_oscillator()
-    except blocks.NoFeedback as error:
-        log(f"no figure is given: the transistor divider gives no FB ({error})")
+    if not measured.measure_blocks():
         return
-    measured.measure_loop()
 
     log(f"supply pushing, VDD {setup.vdd - SUPPLY_STEP:g} and {setup.vdd + SUPPLY_STEP:g} V")
     pushing = supply_pushing(setup, measured.band, measured.vlock)
