@@ -33,6 +33,9 @@ REFERENCE_EDGE = 0.01e-12
 PUMP_EDGE = 2e-12
 KICK_EDGE = 1e-12
 FB_RISE = 30e-12
+
+# The pump's switch nodes reach VCTRL within a few join times of a join
+JOIN_TIME = 10e-12
 OUTPUT_STEPS_PER_CYCLE = 16
 MAX_STEPS_PER_CYCLE = 20
 
@@ -282,18 +285,19 @@ def loop_figures(parameters, icp_code, band, vctrl):
     The detector and pump's gain is the long-pulse current of the code times
     the slope's share of it, measured at the lock point.  The loop is the
     sampled one, its charge loop_delay after the edge that the divider's
-    delay and the detector and pump's put together; the continuous loop's
-    figures stand beside it.
+    delay and the detector and pump's put together, with the pump's
+    switch-node sharing; the continuous loop's figures stand beside it.
     """
     icp = float(include_pump(parameters, icp_code, vctrl))
     kvco = float(include_curve(parameters, band).slope(vctrl))
     c2_total = parameters["c2"] + parameters["cload"]
     ratio = gain_ratio(parameters)
     delay = loop_delay(parameters)
+    share, dummy = switch_share(parameters)
     loop = (parameters["r_filter"], parameters["c1"], c2_total, kvco, parameters["division"])
 
     def sampled(gain):
-        return sampled_crossover(gain, *loop, parameters["fref"], delay)
+        return sampled_crossover(gain, *loop, parameters["fref"], delay, share, dummy)
 
     gains = [float(include_pump(parameters, code, vctrl)) * ratio for code in range(4)]
     bandwidth, margin = sampled(icp * ratio)
@@ -309,6 +313,20 @@ def loop_delay(parameters):
         raise measure.MeasureError("the include gives no loop_delay within a reference period (divider and"
                                    " detector and pump delays)")
     return float(delay)
+
+
+def switch_share(parameters):
+    """The pump's switch-node share (F) and the dummy node's natural frequency (Hz) and damping, from the include."""
+    values = [parameters.get(name) for name in ("share", "dummy_fn", "dummy_zeta")]
+    if any(value is None or not (np.isfinite(value) and value > 0) for value in values):
+        raise measure.MeasureError("the include gives no positive share, dummy_fn and dummy_zeta (the pump's"
+                                   " switch-node sharing and the dummy node's response)")
+    return float(values[0]), (float(values[1]), float(values[2]))
+
+
+def share_parameters(share):
+    """Include values of a switch_share measurement."""
+    return {"share": share["share"], "dummy_fn": share["fn"], "dummy_zeta": share["damping"]}
 
 
 def gain_ratio(parameters):
@@ -631,6 +649,21 @@ def model_lock_gain(directory, parameters, vctrl, code=ICP_DEFAULT):
     return blocks.centred_slope(lambda skews: model_charges(directory, parameters, vctrl, skews, code), guess)
 
 
+def match_zero(directory, parameters, lock, code=ICP_DEFAULT):
+    """Set skew_offset so that the model's pump has its zero net charge at the transistors' skew.
+
+    The model's own zero comes from its current tables and charge packet
+    alone; the transistors' also holds the switches' and drivers' charge
+    injection, some picoseconds at slow.
+    """
+    parameters["skew_offset"] = 0.0
+    own = model_lock_gain(directory, parameters, lock["vctrl"], code)
+    parameters["skew_offset"] = float(lock["zero_skew"] - own["zero_skew"])
+    log(f"  model  zero charge at {own['zero_skew'] * 1e12:.2f} ps of its own, held back by"
+        f" {parameters['skew_offset'] * 1e12:+.2f} ps to the transistors' {lock['zero_skew'] * 1e12:.2f} ps")
+    return parameters
+
+
 def base_parameters(vdd, fref):
     parameters = {"vdd": vdd, "fref": fref, "ref_delay": 1e-9, "ref_edge": REFERENCE_EDGE,
                   "pump_edge": PUMP_EDGE, "kick_edge": KICK_EDGE, "guard": GUARD, "vmid": vdd / 2,
@@ -638,7 +671,7 @@ def base_parameters(vdd, fref):
                   "out_step": 1 / (OUTPUT_STEPS_PER_CYCLE * fref), "max_step": 1 / (MAX_STEPS_PER_CYCLE * fref),
                   "logic": 1, "fixed_b3": 0, "fixed_b2": 0, "fixed_b1": 0, "fixed_b0": 0,
                   "fixed_icp1": ICP_DEFAULT >> 1, "fixed_icp0": ICP_DEFAULT & 1,
-                  "vctrl_start": vdd / 2, "phase_start": -0.4}
+                  "vctrl_start": vdd / 2, "phase_start": -0.4, "join_time": JOIN_TIME, "skew_offset": 0.0}
     parameters.update(stimulus_idle())
     return parameters
 
@@ -769,6 +802,9 @@ class ModelBench:
         self.pump = blocks.pump_table(setup, ICP_DEFAULT, [self.low, self.vmid, self.high])
         self.clock.lap("pump")
         self.measure_lock_gain()
+        log(f"pump switch-node sharing at the lock point, VCTRL {self.vlock:.4f} V")
+        self.share = blocks.switch_share(setup, self.vlock)
+        self.clock.lap("share")
         log("filter")
         self.filter = blocks.filter_values(setup)
         self.clock.lap("filter")
@@ -812,6 +848,7 @@ class ModelBench:
                            "c2": self.filter["c2"] + self.filter["side"], "vmon_low": self.vmon[0],
                            "vmon_high": self.vmon[1], "div_delay": self.div_delay, "cload": self.cload})
         parameters["gain_ratio"] = self.gain_ratio
+        parameters.update(share_parameters(self.share))
         parameters["loop_delay"] = self.div_delay + self.pump["charge_delay"]
         parameters["kick_current"], parameters["kick_time"] = edge_charge(self.pump, self.vlock, self.lock["slope"])
 
@@ -823,7 +860,7 @@ class ModelBench:
         return parameters
 
     def run(self, drifts):
-        parameters = self.parameters(drifts)
+        parameters = match_zero(self.setup.directory, self.parameters(drifts), self.lock)
         comments = [f"txpll model at {self.setup.corner}, {self.setup.fref / 1e6:.3f} MHz,"
                     f" written by model/behaviour.py"]
         log(f"model from reset, {parameters['stop_time'] * 1e6:.1f} us, drift after {DRIFT_START * 1e6:.0f} us")
@@ -930,6 +967,10 @@ def report(bench, drifts, ripple, blocks_cpu):
     print(f"gain_ratio = {bench.gain_ratio:.3f}")
     print(f"zero_skew_ps = {bench.lock['zero_skew'] * 1e12:.2f}")
     print(f"long_pulse_ua = {bench.long_current * 1e6:.2f}")
+    print(f"share_ff = {bench.share['share'] * 1e15:.1f}")
+    print(f"dummy_fn_mhz = {bench.share['fn'] / 1e6:.1f}")
+    print(f"dummy_zeta = {bench.share['damping']:.2f}")
+    print(f"dummy_offset_mv = {bench.share['offset'] * 1e3:.2f}")
     if result["lock"] is not None:
         for code, (bandwidth, margin) in enumerate(result["codes"]):
             print(f"bw_code{code}_mhz = {bandwidth / 1e6:.3f}")
@@ -941,6 +982,8 @@ def report(bench, drifts, ripple, blocks_cpu):
     print(f"charge_delay_ps = {bench.pump['charge_delay'] * 1e12:.1f}")
     print(f"model_slope_fc_per_ps = {model_lock['slope'] * 1e3:.4f}")
     print(f"model_slope_share = {model_lock['slope'] / bench.lock['slope']:.3f}")
+    print(f"model_zero_skew_ps = {model_lock['zero_skew'] * 1e12:.2f}")
+    print(f"skew_offset_ps = {bench.parameters_used['skew_offset'] * 1e12:.2f}")
     kvco = float(bench.band_curve(bench.band).slope(bench.vlock))
     print(f"spur_dbc = {measure.spur_dbc(kvco, ripple, setup.fref):.2f}")
     worst = min(margin for _, margin, _, _ in drifts)
@@ -971,13 +1014,14 @@ def report(bench, drifts, ripple, blocks_cpu):
 
 # Phase step from lock, for the loop bench
 
-def step_parameters(setup, fit, vctrl, step, pump, lock, filter_values, stop):
+def step_parameters(setup, fit, vctrl, step, pump, lock, share, filter_values, stop):
     """The model with the band and ICP code fixed, started at VCTRL with FB leading or lagging by the step.
 
     The fitted oscillator's curve is written about VMID for every band, and
     FB starts 0.4 of its period before its first rising edge, which the
     reference then follows by minus the step. The pump's charge packet
-    takes the slope at the lock point from lock (lock_gain).
+    takes the slope at the lock point from lock (lock_gain), and its
+    switch nodes the share (blocks.switch_share).
     """
     vmid = setup.vdd / 2
     offset = fit.vfit - vmid
@@ -994,6 +1038,7 @@ def step_parameters(setup, fit, vctrl, step, pump, lock, filter_values, stop):
     parameters.update(pump_parameters(pump["vctrl"], pump["up"], pump["down"]))
     parameters["gain_ratio"] = lock["slope"] / long_pulse_current(pump, lock["vctrl"])
     parameters["kick_current"], parameters["kick_time"] = edge_charge(pump, lock["vctrl"], lock["slope"])
+    parameters.update(share_parameters(share))
     first_edge = -parameters["phase_start"] * fit.division / model_frequency(parameters, vctrl)
     parameters["ref_delay"] = first_edge - step - REFERENCE_EDGE / 2
     if parameters["ref_delay"] <= 0:

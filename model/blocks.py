@@ -716,10 +716,13 @@ def charge_scan(setup, vctrl, skews, code=1):
 # gain is the charge's slope there.  The slope is read over +-5 ps about the
 # zero-charge skew, as the detector_gain row reads it.  The first scan is
 # centred on the pump table's zero, which is interpolated over a curve that
-# is far from straight, so when the first scan's zero lies more than a tenth
-# of the span from it, a second scan adds cycles at +-5 ps about that zero.
+# is far from straight, so when the first scan's zero, +-5 ps, leaves the
+# skews measured by more than 0.08 of the span (inside the tenth that
+# measure.lock_slope allows), a second scan adds cycles at +-5 ps about it.
+# The test is on the measured skews, which differ from the set ones by the
+# edges' own timing.
 LOCK_SPAN = 5e-12
-LOCK_CENTRING = 0.1
+LOCK_CENTRING = 0.08
 
 
 def lock_gain(setup, vctrl, zero_guess, code=1):
@@ -741,11 +744,13 @@ def centred_slope(scan, zero_guess):
     scan takes a list of skews and returns the skews measured, the charges
     and the CPU time.  The first scan's two cycles at +-LOCK_SPAN about the
     guess give the zero on their secant, and a second scan is centred there
-    when it lies more than LOCK_CENTRING of the span away.
+    when the span about it leaves the measured skews by more than
+    LOCK_CENTRING of the span.
     """
     skews, charges, cpu = scan([zero_guess - LOCK_SPAN, zero_guess + LOCK_SPAN])
     zero = measure.zero_crossing(skews, charges)
-    if abs(zero - zero_guess) > LOCK_CENTRING * LOCK_SPAN:
+    margin = LOCK_CENTRING * LOCK_SPAN
+    if zero - LOCK_SPAN < min(skews) - margin or zero + LOCK_SPAN > max(skews) + margin:
         log(f"  lock   zero charge near {zero * 1e12:.2f} ps, {(zero - zero_guess) * 1e12:+.2f} ps from the guess,"
             " scan again at +-5 ps about it")
         more_skews, more_charges, more = scan([zero - LOCK_SPAN, zero + LOCK_SPAN])
@@ -755,6 +760,106 @@ def centred_slope(scan, zero_guess):
     zero, slope = measure.lock_slope(skews, charges, LOCK_SPAN)
     return {"zero_skew": zero, "slope": slope, "skews": [float(value) for value in skews],
             "charges": [float(value) for value in charges], "cpu": cpu}
+
+
+# Switch-node sharing
+# Each cycle the pump's switches join its current sources' drains, which rest
+# on the dummy node while the switches are off, to VCTRL.  Two runs with
+# VCTRL held, one of them stepped up, down and up again by SHARE_STEP, each
+# time just before a cycle's pulses, give the charge that each join moves
+# per volt between the dummy node and VCTRL, and the dummy node's response
+# to VCTRL.  A dummy node that follows within a cycle is off VCTRL at only
+# the first join after each step, so three steps give three such joins.
+SHARE_STEP = 0.02
+SHARE_RAMP = 0.2e-9
+SHARE_BEFORE = 3
+SHARE_STEPS = 3
+SHARE_HOLD = 6
+SHARE_LEAD = 0.6e-9
+SHARE_WINDOW = (-0.3e-9, 0.9e-9)
+SHARE_MAX_STEP = 20e-12
+
+
+def share_deck(setup, name, vctrl, code=1):
+    period = 1 / setup.fref
+    cycles = SHARE_BEFORE + SHARE_STEPS * SHARE_HOLD
+    reference = [PUMP_START + index * period for index in range(cycles)]
+    stop = reference[-1] + period - PUMP_LEAD
+    steps = [(reference[SHARE_BEFORE + index * SHARE_HOLD] - SHARE_LEAD, SHARE_STEP * (-1) ** index)
+             for index in range(SHARE_STEPS)]
+    held = [(0.0, vctrl)]
+    for time, size in steps:
+        held += [(time, held[-1][1]), (time + SHARE_RAMP, held[-1][1] + size)]
+    source = " ".join(f"{time:.9g} {{{vctrl:.6g}+step*{(level - vctrl) / SHARE_STEP:.0f}}}" for time, level in held)
+    lines = preamble(setup, f"txpll pump switch-node sharing, ICP code {code}")
+    lines += logic_sources(setup, {"en": 1, "force": 0, **icp_bits(code)})
+    lines += ["XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias"] + BIAS_LOADS
+    lines += detector_front(setup, reference, reference, stop, FEEDBACK_HIGH / setup.fref)
+    lines += ["XCP up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp",
+              "VSENSE pump vctrl 0",
+              ".param step=0",
+              f"VHOLD vctrl 0 pwl({source})",
+              "XAMP vctrl dummy ibamp vdd 0 cp_amp",
+              "XLPF vctrl force vmid vdd 0 lpf",
+              "XW2 vctrl 0 cparasitic c=5f",
+              ".ic v(up)=0 v(dn)=0",
+              TRANSIENT_OPTIONS,
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames"]
+    for index, step in enumerate([0.0, SHARE_STEP]):
+        lines += [f"alterparam step={step:g}",
+                  "reset",
+                  f"tran {PUMP_STEP:.3g} {stop:.6g} 0 {SHARE_MAX_STEP:.3g}",
+                  f"wrdata {name}_{index}.txt v(up) v(dummy) v(vctrl) i(vsense)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", reference, steps
+
+
+def switch_share(setup, vctrl, code=1):
+    """Charge that the pump's switches move per volt of dummy node offset, and the dummy node's response.
+
+    Returns a dict: share (F), fn (Hz) and damping of the dummy node's step
+    response to VCTRL, offset (V, the dummy node less VCTRL before the step)
+    and the CPU time.
+    """
+    name = f"share_v{round(vctrl * 1000)}"
+    deck, reference, steps = share_deck(setup, name, vctrl, code)
+    clear_outputs(setup, *[f"{name}_{index}.txt" for index in range(2)])
+    cpu = run_ngspice(setup, name, deck)
+    names = ["v(up)", "v(dummy)", "v(vctrl)", "i(vsense)"]
+    held, stepped = (measure.read_table(os.path.join(setup.directory, f"{name}_{index}.txt"), names)
+                     for index in range(2))
+
+    # Differences of the stepped run from the held one
+    time = held["time"]
+    start = steps[0][0]
+    late = time >= start
+
+    def difference(signal):
+        return np.interp(time, stepped["time"], stepped[signal]) - held[signal]
+
+    dummy, control, current = difference("v(dummy)"), difference("v(vctrl)"), difference("i(vsense)")
+    final = sum(size for _, size in steps)
+    if abs(control[-1] - final) > 0.01 * SHARE_STEP:
+        raise SimulationError(f"{name}: VCTRL moved {control[-1] * 1e3:.2f} mV, {final * 1e3:g} mV expected")
+    fn, damping = measure.second_order_fit(time[late], dummy[late] / SHARE_STEP,
+                                           [(when + SHARE_RAMP / 2, size / SHARE_STEP) for when, size in steps])
+
+    # Charge of each join after the step against the offset as the switches close
+    joins = measure.edges(time, held["v(up)"], setup.vdd / 2, "rise")
+    charges, offsets = [], []
+    for edge in reference[SHARE_BEFORE:]:
+        closing = joins[(joins > edge - 0.2e-9) & (joins < edge + 0.5e-9)]
+        if len(closing) != 1:
+            raise SimulationError(f"{name}: {len(closing)} UP edges near the reference edge at {edge * 1e9:.2f} ns")
+        charges.append(measure.integral(time, current, edge + SHARE_WINDOW[0], edge + SHARE_WINDOW[1]))
+        offsets.append(float(np.interp(closing[0], time, dummy - control)))
+    share = measure.share_capacitance(charges, offsets)
+    offset = float(np.interp(start, time, held["v(dummy)"] - held["v(vctrl)"]))
+    log(f"  share  VCTRL {vctrl:.4f} V  {share * 1e15:.1f} fF a join  dummy node {fn / 1e6:.1f} MHz,"
+        f" damping {damping:.2f}, {offset * 1e3:+.2f} mV off VCTRL  CPU {cpu:.1f} s")
+    return {"share": share, "fn": fn, "damping": damping, "offset": offset, "cpu": cpu}
 
 
 # Loop filter, read over two decades about the loop bandwidth

@@ -236,17 +236,19 @@ def reference_delay_for(setup, first_edge, buffer_delay, step=None):
 
 
 def loop_blocks(setup, vctrl):
-    """Pump table over the window, the detector and pump's slope at the lock VCTRL, and the filter, on transistors."""
+    """Pump table over the window, the detector and pump's slope and switch-node sharing at the lock VCTRL, and the
+    filter, on transistors."""
     points = list(np.linspace(0.3, setup.vdd - 0.3, behaviour.PUMP_POINTS))
     pump = blocks.pump_table(setup, behaviour.ICP_DEFAULT, points)
     lock = blocks.lock_gain(setup, vctrl, float(np.interp(vctrl, pump["vctrl"], pump["zero_skew"])))
-    return pump, lock, blocks.filter_values(setup)
+    return pump, lock, blocks.switch_share(setup, vctrl), blocks.filter_values(setup)
 
 
-def model_step(setup, fit, vctrl, step, pump, lock, filter_values, stop):
+def model_step(setup, fit, vctrl, step, pump, lock, share, filter_values, stop):
     """The model run of a phase step from the transistors' band and VCTRL: its parameters, edges, errors and CPU."""
     behaviour.compile_oscillator(setup.directory)
-    parameters = behaviour.step_parameters(setup, fit, vctrl, step, pump, lock, filter_values, stop)
+    parameters = behaviour.step_parameters(setup, fit, vctrl, step, pump, lock, share, filter_values, stop)
+    behaviour.match_zero(setup.directory, parameters, lock)
     edges, error, cpu = behaviour.step_run(setup.directory, parameters)
     return parameters, edges, error, cpu
 
@@ -307,9 +309,9 @@ def bench_loop():
     # Run the same step on the model, from the same band and VCTRL, with the
     # pump, detector and filter measured here
     log("model run of the same step, pump and filter on transistors")
-    pump, lock, filter_values = loop_blocks(setup, vctrl)
-    clock.lap("pump, lock scan and filter")
-    parameters, model_edges, model_error, model_cpu = model_step(setup, fit, vctrl, error[0], pump, lock,
+    pump, lock, share, filter_values = loop_blocks(setup, vctrl)
+    clock.lap("pump, lock scan, sharing and filter")
+    parameters, model_edges, model_error, model_cpu = model_step(setup, fit, vctrl, error[0], pump, lock, share,
                                                                  filter_values, STOP)
     settled = model_lock_state(setup, model_edges, model_error)
     log(f"  CPU {model_cpu:.0f} s, step {model_error[0] * 1e12:.0f} ps")
@@ -323,10 +325,13 @@ def bench_loop():
     # The same run without the step is the baseline: what the model still
     # settles at the end of its step run is in both, so their difference is
     # the response to the small step alone.
-    base = behaviour.step_parameters(setup, fit, settled["vctrl"], settled["error"], pump, lock, filter_values, STOP)
+    base = behaviour.step_parameters(setup, fit, settled["vctrl"], settled["error"], pump, lock, share,
+                                     filter_values, STOP)
+    base["skew_offset"] = parameters["skew_offset"]
     _, base_error, base_cpu = behaviour.step_run(setup.directory, base)
     small = behaviour.step_parameters(setup, fit, settled["vctrl"], settled["error"] + SMALL_STEP, pump, lock,
-                                      filter_values, STOP)
+                                      share, filter_values, STOP)
+    small["skew_offset"] = parameters["skew_offset"]
     _, small_error, small_cpu = behaviour.step_run(setup.directory, small)
     small_overshoot = measure.overshoot(step_response(small_error, base_error))
 
@@ -336,7 +341,9 @@ def bench_loop():
     model_gain = small["kvco"] + 2 * small["kvco_curve"] * (settled["vctrl"] - small["vmid"])
     model_loop = (model_lock["slope"], small["r_filter"], small["c1"], small["c2"] + small["cload"], model_gain,
                   fit.division)
-    predicted = loop_equations.step_overshoot(*model_loop, fref=setup.fref, delay=model_delay + small["div_delay"])
+    share_values, dummy = behaviour.switch_share(small)
+    predicted = loop_equations.step_overshoot(*model_loop, fref=setup.fref, delay=model_delay + small["div_delay"],
+                                              share=share_values, dummy=dummy)
     continuous = loop_equations.step_overshoot(*model_loop, fref=setup.fref)
     log(f"  model run of a {SMALL_STEP * 1e12:.0f} ps step less its baseline: overshoot {100 * small_overshoot:.1f}%,"
         f" its sampled loop {100 * predicted:.1f}% with {model_delay * 1e12:.1f} ps of delay, the continuous loop"
@@ -350,7 +357,8 @@ def bench_loop():
     equations_bandwidth, equations_margin = loop_equations.crossover(*transistor_loop)
     if divider_delay is not None:
         transistor_delay = divider_delay + pump["charge_delay"]
-        bandwidth, margin = loop_equations.sampled_crossover(*transistor_loop, setup.fref, transistor_delay)
+        bandwidth, margin = loop_equations.sampled_crossover(*transistor_loop, setup.fref, transistor_delay,
+                                                             share_values, dummy)
         log(f"  transistors' loop at {bandwidth / 1e6:.2f} MHz and {margin:.1f} deg, with the divider's"
             f" {divider_delay * 1e12:.0f} ps and the detector and pump's {pump['charge_delay'] * 1e12:.0f} ps;"
             f" continuous {equations_bandwidth / 1e6:.2f} MHz and {equations_margin:.1f} deg")
@@ -389,6 +397,9 @@ def bench_loop():
     print(f"agreement_pct = {100 * agreement:.1f}")
     print(f"slope_fc_per_ps = {lock['slope'] * 1e3:.4f}")
     print(f"gain_ratio = {parameters['gain_ratio']:.3f}")
+    print(f"share_ff = {share['share'] * 1e15:.1f}")
+    print(f"dummy_fn_mhz = {share['fn'] / 1e6:.1f}")
+    print(f"dummy_zeta = {share['damping']:.2f}")
     print(f"small_step_overshoot_pct = {100 * small_overshoot:.1f}")
     print(f"predicted_overshoot_pct = {100 * predicted:.1f}")
     print(f"equations_overshoot_pct = {100 * continuous:.1f}")
@@ -400,6 +411,9 @@ def bench_loop():
     print(f"equations_bw_mhz = {equations_bandwidth / 1e6:.3f}")
     print(f"equations_pm_deg = {equations_margin:.2f}")
     print(f"model_slope_share = {model_lock['slope'] / lock['slope']:.3f}")
+    print(f"model_zero_skew_ps = {model_lock['zero_skew'] * 1e12:.2f}")
+    print(f"zero_skew_ps = {lock['zero_skew'] * 1e12:.2f}")
+    print(f"model_settled_error_ps = {settled['error'] * 1e12:.2f}")
     print(f"model_cpu_s = {model_cpu + base_cpu + small_cpu:.1f}")
     print(f"pump_cpu_s = {pump['cpu'] + lock['cpu']:.1f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
@@ -429,8 +443,9 @@ def bench_full():
     log(f"  CPU {cpu:.0f} s, initial phase error {error[0] * 1e12:.0f} ps, last {error[-1] * 1e12:.1f} ps")
 
     log(f"model run of the same step for {FULL_STOP * 1e6:.1f} us, pump and filter on transistors")
-    pump, lock, filter_values = loop_blocks(setup, vctrl)
-    _, _, model_error, model_cpu = model_step(setup, fit, vctrl, error[0], pump, lock, filter_values, FULL_STOP)
+    pump, lock, share, filter_values = loop_blocks(setup, vctrl)
+    _, _, model_error, model_cpu = model_step(setup, fit, vctrl, error[0], pump, lock, share, filter_values,
+                                              FULL_STOP)
     if len(model_error) < LAST_CYCLES:
         raise SimulationError(f"model step run holds {len(model_error)} reference edges")
     model_lock_error = float(np.max(np.abs(model_error[-LAST_CYCLES:])))

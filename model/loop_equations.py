@@ -71,10 +71,17 @@ def impulse_terms(icp, r, c1, c2, kvco, division):
     return slope, offset, -offset, pole
 
 
-def sampled_open_loop(frequency, icp, r, c1, c2, kvco, division, fref, delay=0.0):
-    """L(z) on the unit circle, z = exp(j 2 pi f / fref), of the sampled loop with a charge delay."""
+def sampled_open_loop(frequency, icp, r, c1, c2, kvco, division, fref, delay=0.0, share=0.0, dummy=None):
+    """L(z) on the unit circle, z = exp(j 2 pi f / fref), of the sampled loop with a charge delay.
+
+    With a share (F) and the dummy node's response (natural frequency in Hz,
+    damping) the pump's switch nodes join VCTRL once a cycle, as
+    share_system sets out.
+    """
     if not (np.isfinite(fref) and fref > 0) or not (np.isfinite(delay) and delay >= 0):
         raise measure.MeasureError(f"reference {fref!r} Hz or delay {delay!r} s out of range")
+    if share:
+        return share_open_loop(frequency, icp, r, c1, c2, kvco, division, fref, delay, share, dummy)
     slope, offset, decay, pole = impulse_terms(icp, r, c1, c2, kvco, division)
     period = 1 / fref
     whole = int(np.floor(delay * fref + 1e-12))
@@ -87,19 +94,80 @@ def sampled_open_loop(frequency, icp, r, c1, c2, kvco, division, fref, delay=0.0
     return period * w ** whole * (ramp + step + tail)
 
 
-def sampled_crossover(icp, r, c1, c2, kvco, division, fref, delay=0.0):
+# Switch-node sharing
+# While its switch is off, each of the pump's current sources keeps its
+# drain on the dummy node, which cp_amp holds near VCTRL but follows only
+# with its own dynamics.  Once a cycle the switches join the drains to
+# VCTRL: share, the charge that one volt between the dummy node and VCTRL
+# moves at that join (the drains' capacitance and the switch pairs'
+# make-before-break), comes onto VCTRL, and the drains leave again with
+# their part of the pulse's charge.  The dummy node follows VCTRL as a
+# second-order response of natural frequency fn and damping zeta.  The
+# states are the C1 node, VCTRL, the FB phase (s), the dummy node and its
+# rate; at each join
+#   V_c <- (c2 V_c + share V_d + Q) / (c2 + share).
+
+def share_system(icp, r, c1, c2, kvco, division, fref, delay, share, dummy):
+    """One reference period of the sampled loop with switch-node sharing, as x' = M x + B e.
+
+    Returns M, B (for a unit phase error, in seconds), the output row that
+    reads the FB phase, and the whole periods of the delay.
+    """
+    from scipy.linalg import expm
+
+    check_loop(icp, r, c1, c2, kvco, division)
+    natural, damping = dummy if dummy is not None else (float("nan"), float("nan"))
+    if not all(np.isfinite(value) and value > 0 for value in (share, natural, damping)):
+        raise measure.MeasureError(f"switch-node share {share!r} F or dummy response {dummy!r} is not positive")
+    period = 1 / fref
+    omega = 2 * np.pi * natural
+    system = np.zeros((5, 5))
+    system[0, :2] = [-1 / (r * c1), 1 / (r * c1)]
+    system[1, :2] = [1 / (r * c2), -1 / (r * c2)]
+    system[2, 1] = kvco / (division * fref)
+    system[3, 4] = 1.0
+    system[4, [1, 3, 4]] = [omega ** 2, -omega ** 2, -2 * damping * omega]
+    whole = int(np.floor(delay * fref + 1e-12))
+    part = max(delay - whole * period, 0.0)
+    join = np.eye(5)
+    join[1, 1] = c2 / (c2 + share)
+    join[1, 3] = share / (c2 + share)
+    charge = np.zeros(5)
+    charge[1] = icp / (c2 + share)
+    after = expm(system * (period - part))
+    output = np.zeros(5)
+    output[2] = 1.0
+    return after @ join @ expm(system * part), after @ charge, output, whole
+
+
+def share_open_loop(frequency, icp, r, c1, c2, kvco, division, fref, delay, share, dummy):
+    """L(z) of the sampled loop with switch-node sharing: z^-whole c (zI - M)^-1 B."""
+    step, charge, output, whole = share_system(icp, r, c1, c2, kvco, division, fref, delay, share, dummy)
+    frequency = np.asarray(frequency, dtype=float)
+    values = []
+    for point in np.atleast_1d(frequency):
+        z = np.exp(2j * np.pi * point / fref)
+        values.append(z ** -whole * output @ np.linalg.solve(z * np.eye(5) - step, charge))
+    values = np.array(values)
+    return values if frequency.ndim else values[0]
+
+
+def sampled_crossover(icp, r, c1, c2, kvco, division, fref, delay=0.0, share=0.0, dummy=None):
     """Unity-gain frequency of the sampled loop and the phase margin there, below half the reference."""
-    frequency = unity_crossing(lambda f: sampled_open_loop(f, icp, r, c1, c2, kvco, division, fref, delay),
-                               1e3, 0.49 * fref)
-    margin = 180 + np.degrees(np.angle(sampled_open_loop(frequency, icp, r, c1, c2, kvco, division, fref, delay)))
+    def gain(f):
+        return sampled_open_loop(f, icp, r, c1, c2, kvco, division, fref, delay, share, dummy)
+
+    frequency = unity_crossing(gain, 1e3, 0.49 * fref)
+    margin = 180 + np.degrees(np.angle(gain(frequency)))
     return float(frequency), float(margin)
 
 
-def sampled_step_error(icp, r, c1, c2, kvco, division, fref, delay=0.0, cycles=400):
+def sampled_step_error(icp, r, c1, c2, kvco, division, fref, delay=0.0, cycles=400, share=0.0, dummy=None):
     """Phase error at each reference edge after a unit step of the reference, the sampled loop.
 
     The filter and oscillator are integrated exactly between the charges:
-    the states are the C1 node, VCTRL and the FB phase in seconds.
+    the states are the C1 node, VCTRL and the FB phase in seconds, and with
+    a share the dummy node and its rate (share_system).
     """
     from scipy.linalg import expm
 
@@ -107,13 +175,22 @@ def sampled_step_error(icp, r, c1, c2, kvco, division, fref, delay=0.0, cycles=4
     period = 1 / fref
     if not 0 <= delay < cycles * period:
         raise measure.MeasureError(f"delay {delay!r} s out of range")
+    if share:
+        step, charge, output, whole = share_system(icp, r, c1, c2, kvco, division, fref, delay, share, dummy)
+        state = np.zeros(5)
+        pending = [0.0] * whole
+        error = np.empty(cycles)
+        for cycle in range(cycles):
+            error[cycle] = 1.0 - output @ state
+            pending.append(error[cycle])
+            state = step @ state + charge * pending.pop(0)
+        return error
     system = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0],
                        [1 / (r * c2), -1 / (r * c2), 0.0],
                        [0.0, kvco / (division * fref), 0.0]])
     whole = int(np.floor(delay * fref + 1e-12))
     part = max(delay - whole * period, 0.0)
     before, after = expm(system * part), expm(system * (period - part))
-    full = expm(system * period)
     state = np.zeros(3)
     pending = [0.0] * whole
     error = np.empty(cycles)
@@ -127,7 +204,8 @@ def sampled_step_error(icp, r, c1, c2, kvco, division, fref, delay=0.0, cycles=4
     return error
 
 
-def step_overshoot(icp, r, c1, c2, kvco, division, cycles=400, fref=234.375e6, delay=None):
+def step_overshoot(icp, r, c1, c2, kvco, division, cycles=400, fref=234.375e6, delay=None, share=0.0,
+                   dummy=None):
     """Peak overshoot of the phase error after a reference phase step, as a share of the step.
 
     Without a delay the error follows 1 / (1 + G(s)) of the continuous loop;
@@ -135,7 +213,7 @@ def step_overshoot(icp, r, c1, c2, kvco, division, cycles=400, fref=234.375e6, d
     edges.
     """
     if delay is not None:
-        error = sampled_step_error(icp, r, c1, c2, kvco, division, fref, delay, cycles)
+        error = sampled_step_error(icp, r, c1, c2, kvco, division, fref, delay, cycles, share, dummy)
         return float(max(0.0, -np.min(error)))
     from scipy import signal
 

@@ -603,3 +603,71 @@ def steady_from(counts, expected, minimum):
     if len(counts) - first < minimum:
         raise MeasureError(f"only {len(counts) - first} counts of {expected} close the list, {minimum} needed")
     return first
+
+
+def second_order_fit(times, response, start=0.0):
+    """Natural frequency (Hz) and damping of a unit step response 1 - exp(-z w t)(cos + sin), by least squares.
+
+    start is the step's time, or a list of (time, size) of steps whose
+    responses add.  The fit fails when the response does not rise to half
+    the first step, or when its misfit is more than 0.08 of it (rms).
+    """
+    from scipy.optimize import least_squares
+
+    times = np.asarray(times, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if len(times) < 20 or times.shape != response.shape or np.any(np.diff(times) <= 0):
+        raise MeasureError("a step response fit needs twenty increasing points or more")
+    steps = [(float(start), 1.0)] if np.isscalar(start) else [(float(time), float(size)) for time, size in start]
+    if not steps or steps[0][1] == 0:
+        raise MeasureError("no step to fit")
+    first = (times >= steps[0][0]) & (times < (steps[1][0] if len(steps) > 1 else np.inf))
+    if not np.all(np.isfinite(response)) or np.max(response[first] / steps[0][1]) < 0.5:
+        raise MeasureError("the response does not rise to half its step")
+
+    def model(values):
+        return sum(size * unit(values, np.maximum(times - time, 0.0)) for time, size in steps)
+
+    def unit(values, elapsed):
+        omega, damping = values[0] * 1e8, values[1]
+        if damping < 1:
+            ringing = omega * np.sqrt(1 - damping ** 2)
+            shape = np.cos(ringing * elapsed) + damping * omega / ringing * np.sin(ringing * elapsed)
+            return 1 - np.exp(-damping * omega * elapsed) * shape
+        if damping == 1:
+            return 1 - np.exp(-omega * elapsed) * (1 + omega * elapsed)
+
+        # Overdamped: two real poles, written so that neither term overflows
+        root = omega * np.sqrt(damping ** 2 - 1)
+        slow, fast = damping * omega - root, damping * omega + root
+        return 1 - (fast * np.exp(-slow * elapsed) - slow * np.exp(-fast * elapsed)) / (fast - slow)
+
+    span = times[-1] - steps[0][0]
+    starts = [(2 * np.pi / (span * share) / 1e8, damping) for share in (0.05, 0.2, 0.8) for damping in (0.2, 0.7)]
+    fits = [least_squares(lambda values: model(values) - response, guess, bounds=([1e-4, 0.02], [1e3, 5.0]))
+            for guess in starts]
+    best = min(fits, key=lambda fit: fit.cost)
+    misfit = float(np.sqrt(np.mean(best.fun ** 2)) / abs(steps[0][1]))
+    if misfit > 0.08:
+        raise MeasureError(f"a second-order step response misses the run by {misfit:.3f} of the step (rms)")
+    return float(best.x[0] * 1e8 / (2 * np.pi)), float(best.x[1])
+
+
+def share_capacitance(charges, offsets, least=2e-3):
+    """Charge moved per volt between the dummy node and VCTRL, fitted through zero over the cycles.
+
+    Only cycles whose offset is at least least (V) count; two or more are needed.
+    """
+    charges = np.asarray(charges, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if charges.shape != offsets.shape or charges.ndim != 1:
+        raise MeasureError("charges and offsets must match")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(offsets))):
+        raise MeasureError("charges or offsets are not finite")
+    used = np.abs(offsets) >= least
+    if np.count_nonzero(used) < 2:
+        raise MeasureError(f"fewer than two cycles with the dummy node {least * 1e3:g} mV or more off VCTRL")
+    share = float(np.dot(charges[used], offsets[used]) / np.dot(offsets[used], offsets[used]))
+    if share <= 0:
+        raise MeasureError(f"the shared charge does not follow the dummy node's offset ({share:g} F)")
+    return share

@@ -89,7 +89,10 @@ LOOP_FIELDS = {"icp": "detector and pump gain, the slope of the net charge again
                "c2": "capacitance on VCTRL in total (F)", "cload": "varactor load on VCTRL (F)",
                "kvco": "oscillator gain (Hz/V)", "n": "division", "fref": "reference frequency (Hz)",
                "band": "band code", "vctrl": "lock VCTRL (V)", "overlap": "PFD overlap pulse (s)",
-               "delay": "delay from the oscillator's phase to the pump's net charge (s)"}
+               "delay": "delay from the oscillator's phase to the pump's net charge (s)",
+               "share": "charge of the pump's switch nodes' join per volt of dummy node offset (F), 0 for none",
+               "dummy_fn": "natural frequency of the dummy node's response to VCTRL (Hz)",
+               "dummy_zeta": "damping of the dummy node's response to VCTRL"}
 
 
 class NoiseError(RuntimeError):
@@ -116,6 +119,8 @@ class Loop:
                 raise NoiseError(f"loop field {name} must be positive, not {values[name]:g}")
         if not 0 <= values["delay"] * values["fref"] < 1:
             raise NoiseError("the loop delay must lie within a reference period")
+        if values["share"] < 0 or values["dummy_fn"] <= 0 or values["dummy_zeta"] <= 0:
+            raise NoiseError("the switch-node share must not be negative, and the dummy node's response positive")
         if not 0 <= values["cload"] < values["c2"]:
             raise NoiseError("the varactor load must lie between 0 and the total C2")
         if values["overlap"] * values["fref"] >= 0.5:
@@ -133,7 +138,8 @@ class Loop:
 def architecture_loop(fref, band, vctrl):
     """Design-centre loop of the architecture, for runs before the model measures its own."""
     return {"icp": 100e-6, "r": 18e3, "c1": 10e-12, "c2": 0.67e-12, "cload": 287e-15, "kvco": 413e6,
-            "n": blocks.DIVISION, "fref": fref, "band": band, "vctrl": vctrl, "overlap": 127e-12, "delay": 0.8e-9}
+            "n": blocks.DIVISION, "fref": fref, "band": band, "vctrl": vctrl, "overlap": 127e-12, "delay": 0.8e-9,
+            "share": 0.0, "dummy_fn": 1e9, "dummy_zeta": 1.0}
 
 
 # Loop transfer functions
@@ -141,7 +147,7 @@ def architecture_loop(fref, band, vctrl):
 def open_loop(loop, frequency):
     """The sampled open loop with its delay, as the model bench's rows take it."""
     return loop_equations.sampled_open_loop(frequency, loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n,
-                                            loop.fref, loop.delay)
+                                            loop.fref, loop.delay, loop.share, (loop.dummy_fn, loop.dummy_zeta))
 
 
 def shaping(loop, frequency):
@@ -155,7 +161,7 @@ def shaping(loop, frequency):
 def crossover(loop):
     """Open-loop unity-gain frequency, as the model bench finds it."""
     return loop_equations.sampled_crossover(loop.icp, loop.r, loop.c1, loop.c2, loop.kvco, loop.n, loop.fref,
-                                            loop.delay)[0]
+                                            loop.delay, loop.share, (loop.dummy_fn, loop.dummy_zeta))[0]
 
 
 def offset_grid(points=GRID_POINTS):
@@ -1102,7 +1108,8 @@ def bench():
             "c2": filter_values["c2"] + filter_values["side"] + measured.cload, "cload": measured.cload,
             "kvco": float(measured.band_curve(measured.band).slope(measured.vlock)), "n": blocks.DIVISION,
             "fref": setup.fref, "band": measured.band, "vctrl": measured.vlock, "overlap": pump["overlap"],
-            "delay": measured.div_delay + pump["charge_delay"]}
+            "delay": measured.div_delay + pump["charge_delay"], "share": measured.share["share"],
+            "dummy_fn": measured.share["fn"], "dummy_zeta": measured.share["damping"]}
     jitter, table = budget(setup, loop, pushing)
     measured.clock.lap("noise")
     plot(table, os.path.join(setup.directory, "phase_noise.png"),

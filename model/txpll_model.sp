@@ -103,7 +103,7 @@ VRD7 rd7 0 0
 .endif
 
 * Start: VCTRL on the filter, FB low
-.ic v(vctrl)={vctrl_start} v(nz)={vctrl_start} v(phase)={phase_start}
+.ic v(vctrl)={vctrl_start} v(nz)={vctrl_start} v(phase)={phase_start} v(dummy_c)={vctrl_start} v(drains)={vctrl_start}
 
 .options method=trap interp
 .tran {out_step} {stop_time} 0 {max_step}

@@ -1,9 +1,11 @@
 * txpll detector and pump model
 
 * Detector inputs
-AREF [refck] [refd] clock_in
-AFB [fb] [fbd] clock_in
-.model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
+* One input is held back by skew_offset, so that the net charge is zero at the transistors' skew
+AREF [refck] [refd] ref_in
+AFB [fb] [fbd] fb_in
+.model ref_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={1e-12 + max(skew_offset, 0)} fall_delay=1e-12
+.model fb_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={1e-12 + max(-skew_offset, 0)} fall_delay=1e-12
 
 * Tri-state detector: both flip-flops clear one overlap pulse after both are set
 AHIGH high pullup
@@ -58,3 +60,16 @@ BPUMP 0 vctrl i = 1e-6*(1 - v(force))*({kick_current*1e6}*(v(upkick) - v(dnkick)
 + + (1 - v(icp1))*v(icp0)*(v(up)*v(up1) - v(dn)*v(dn1))
 + + v(icp1)*(1 - v(icp0))*(v(up)*v(up2) - v(dn)*v(dn2))
 + + v(icp1)*v(icp0)*(v(up)*v(up3) - v(dn)*v(dn3)))
+
+* Switch nodes: the current sources' drains, lumped, join VCTRL while UP or DN is high and rest on the dummy node
+* while both are low.  The dummy node follows VCTRL as cp_amp does, a second-order response of dummy_fn and
+* dummy_zeta; it starts on VCTRL.
+EDUMMY dummy_in 0 vctrl 0 1
+RDUMMY dummy_in dummy_l {2*dummy_zeta/(2*3.141592653589793*dummy_fn*1e-12)}
+LDUMMY dummy_l dummy_c {1/((2*3.141592653589793*dummy_fn)**2*1e-12)}
+CDUMMY dummy_c 0 1p
+EDUMMYOUT dummy 0 dummy_c 0 1
+CDRAINS drains 0 {share}
+BJOIN 0 drains i = {share/join_time}*(max(v(up), v(dn))*(v(vctrl) - v(drains))
++ + (1 - max(v(up), v(dn)))*(v(dummy) - v(drains)))
+BJOINED vctrl 0 i = {share/join_time}*max(v(up), v(dn))*(v(vctrl) - v(drains))

@@ -61,10 +61,14 @@ def test_crossover_rejects_a_missing_parameter(name):
         loop_equations.crossover(values["icp"], values["r"], values["c1"], values["c2"], values["kvco"], 32)
 
 
+SHARE = 110e-15
+DUMMY = (19e6, 0.16)
+
+
 def design_include(ratio):
     parameters = {"vmid": 0.6, "fit_freq": 7.5e9, "kvco": 400e6, "kvco_curve": 0.0, "f10": 7.5e9,
                   "r_filter": 18e3, "c1": 10e-12, "c2": 0.37e-12, "cload": 0.3e-12, "division": 32, "fref": FREF,
-                  "loop_delay": 0.6e-9}
+                  "loop_delay": 0.6e-9, "share": SHARE, "dummy_fn": DUMMY[0], "dummy_zeta": DUMMY[1]}
     parameters.update(behaviour.pump_parameters([0.3, 0.6, 0.9], [100e-6] * 3, [100e-6] * 3))
     if ratio is not None:
         parameters["gain_ratio"] = ratio
@@ -74,7 +78,8 @@ def design_include(ratio):
 def test_loop_figures_use_the_slope_at_lock():
     print("100 uA of long pulses with a slope of 8.6 times it: the loop of 860 uA")
     loop = behaviour.loop_figures(design_include(8.6), 1, 10, 0.6)
-    expected = loop_equations.sampled_crossover(860e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32, FREF, 0.6e-9)
+    expected = loop_equations.sampled_crossover(860e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32, FREF, 0.6e-9, SHARE,
+                                                DUMMY)
     assert (loop["bandwidth"], loop["margin"]) == pytest.approx(expected, rel=1e-9)
     continuous = loop_equations.crossover(860e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32)
     assert loop["continuous"] == pytest.approx(continuous, rel=1e-9)
@@ -89,7 +94,7 @@ def test_loop_figures_of_every_code():
     loop = behaviour.loop_figures(design_include(1.2), 3, 10, 0.6)
     for code, scale in enumerate(behaviour.ICP_SCALE):
         expected = loop_equations.sampled_crossover(100e-6 * scale * 1.2, 18e3, 10e-12, 0.67e-12, 400e6, 32,
-                                                    FREF, 0.6e-9)
+                                                    FREF, 0.6e-9, SHARE, DUMMY)
         assert loop["codes"][code] == pytest.approx(expected, rel=1e-9)
         continuous = loop_equations.crossover(100e-6 * scale * 1.2, 18e3, 10e-12, 0.67e-12, 400e6, 32)
         assert loop["continuous_codes"][code] == pytest.approx(continuous, rel=1e-9)
@@ -102,6 +107,25 @@ def test_loop_figures_of_every_code():
 def test_loop_figures_need_the_slope():
     with pytest.raises(measure.MeasureError):
         behaviour.loop_figures(design_include(None), 1, 10, 0.6)
+
+
+@pytest.mark.parametrize("name", ["share", "dummy_fn", "dummy_zeta"])
+def test_loop_figures_need_the_switch_nodes(name):
+    parameters = design_include(1.2)
+    del parameters[name]
+    with pytest.raises(measure.MeasureError, match="share"):
+        behaviour.loop_figures(parameters, 1, 10, 0.6)
+    parameters[name] = 0.0
+    with pytest.raises(measure.MeasureError, match="share"):
+        behaviour.loop_figures(parameters, 1, 10, 0.6)
+
+
+def test_switch_nodes_take_margin_from_a_ringing_dummy_node():
+    print("110 fF a join and a dummy node at 19 MHz, damping 0.16, against none")
+    parameters = design_include(1.2)
+    loop = behaviour.loop_figures(parameters, 1, 10, 0.6)
+    none = loop_equations.sampled_crossover(120e-6, 18e3, 10e-12, 0.67e-12, 400e6, 32, FREF, 0.6e-9)
+    assert loop["margin"] < none[1] - 1
 
 
 @pytest.mark.parametrize("delay", [None, -1e-12, 5e-9, float("nan")])
@@ -470,7 +494,8 @@ def test_gain_ratio_must_be_in_the_include():
 def pump_model_parameters(up=100e-6, down=100e-6, kick_current=0.0, kick_time=1e-12):
     parameters = behaviour.base_parameters(VDD, FREF)
     parameters.update(behaviour.pump_parameters([0.3, 0.6, 0.9], [up] * 3, [down] * 3))
-    parameters.update({"overlap": 127e-12, "kick_current": kick_current, "kick_time": kick_time})
+    parameters.update({"overlap": 127e-12, "kick_current": kick_current, "kick_time": kick_time, "share": SHARE,
+                       "dummy_fn": DUMMY[0], "dummy_zeta": DUMMY[1]})
     return parameters
 
 
@@ -524,3 +549,16 @@ def test_drift_run_failures_are_each_seen():
     assert drift_case(slip=True) == ["the phase error left a quarter period"]
     assert drift_case(vctrl_top=0.91) == ["VCTRL ran out of the window"]
     assert drift_case(vctrl_top=0.9) == []
+
+
+@pytest.mark.parametrize("target", [-4.95e-12, 3.0e-12])
+def test_model_pump_zero_moved_to_the_transistors(tmp_path, target):
+    print(f"100 uA up and 90 uA down, zero near -14.1 ps of its own, moved to {target * 1e12:+.2f} ps")
+    parameters = pump_model_parameters(down=90e-6)
+    own = behaviour.model_lock_gain(tmp_path, parameters, 0.6)
+    assert own["zero_skew"] == pytest.approx(-10e-6 * 127e-12 / 90e-6, abs=0.1e-12)
+    behaviour.match_zero(tmp_path, parameters, {"vctrl": 0.6, "zero_skew": target})
+    assert parameters["skew_offset"] == pytest.approx(target - own["zero_skew"], abs=1e-15)
+    moved = behaviour.model_lock_gain(tmp_path, parameters, 0.6)
+    assert moved["zero_skew"] == pytest.approx(target, abs=0.1e-12)
+    assert moved["slope"] == pytest.approx(own["slope"], rel=0.02)

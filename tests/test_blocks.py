@@ -212,6 +212,21 @@ def test_lock_gain_keeps_a_centred_scan():
     assert result["slope"] == pytest.approx(100e-6, rel=1e-9)
 
 
+def test_lock_gain_scans_again_when_the_measured_skews_fall_short():
+    print("set skews +-5 ps, measured 0.1 ps inside them, zero 0.45 ps off the guess")
+    scans = []
+
+    def scan(skews):
+        scans.append(list(skews))
+        measured = np.asarray(skews) * 0.98
+        return measured, 100e-6 * (measured + 0.45e-12), 1.0
+
+    result = blocks.centred_slope(scan, 0.0)
+    assert len(scans) == 2
+    assert result["zero_skew"] == pytest.approx(-0.45e-12, abs=1e-16)
+    assert result["slope"] == pytest.approx(100e-6, rel=1e-9)
+
+
 def test_lock_gain_of_ideal_pump(tmp_path, monkeypatch):
     print("ideal pump of 100 and 90 uA with 130 ps overlap, read at the lock point")
     monkeypatch.setattr(blocks, "run_ngspice", fake_pump_run)
@@ -395,3 +410,57 @@ def test_settled_curve_without_feedback_runs_again_then_fails(tmp_path, monkeypa
         blocks.settled_curve(setup_in(tmp_path), 10)
     assert stops.count(blocks.DELAY_STOP) == 1 and stops.count(2 * blocks.DELAY_STOP) == 1
     assert stops.count(blocks.SETTLED_STOP) == 2
+
+
+# Switch-node sharing
+
+SHARE = 110e-15
+DUMMY_FN, DUMMY_ZETA = 150e6, 1.3
+
+
+def dummy_step(time, start):
+    omega = 2 * np.pi * DUMMY_FN
+    root = omega * np.sqrt(DUMMY_ZETA ** 2 - 1)
+    slow, fast = DUMMY_ZETA * omega - root, DUMMY_ZETA * omega + root
+    elapsed = np.maximum(time - start, 0.0)
+    return 1 - (fast * np.exp(-slow * elapsed) - slow * np.exp(-fast * elapsed)) / (fast - slow)
+
+
+def fake_share_run(setup, name, deck):
+    """Held and stepped runs of a pump whose joins move SHARE times the dummy node's offset, 100 ps after REF."""
+    period = 1 / FREF
+    cycles = blocks.SHARE_BEFORE + blocks.SHARE_STEPS * blocks.SHARE_HOLD
+    reference = blocks.PUMP_START + np.arange(cycles) * period
+    stop = reference[-1] + period - blocks.PUMP_LEAD
+    time = np.linspace(0, stop, 200001)
+    joins = reference + 100e-12
+    up = trapezoid(time, joins, 150e-12)
+    steps = [(reference[blocks.SHARE_BEFORE + index * blocks.SHARE_HOLD] - blocks.SHARE_LEAD,
+              blocks.SHARE_STEP * (-1) ** index) for index in range(blocks.SHARE_STEPS)]
+    assert f"tran {blocks.PUMP_STEP:.3g} " in deck and deck.count("alterparam step=") == 2
+    for index, scale in enumerate([0.0, 1.0]):
+        control = 0.6 + scale * sum(size * np.clip((time - start) / blocks.SHARE_RAMP, 0, 1) for start, size in steps)
+        dummy = 0.6 + scale * sum(size * dummy_step(time, start + blocks.SHARE_RAMP / 2) for start, size in steps)
+        current = np.zeros_like(time)
+        for join in joins:
+            offset = np.interp(join, time, dummy - control)
+            current += SHARE * offset / 20e-12 * np.clip(1 - np.abs(time - join - 10e-12) / 10e-12, 0, None)
+        write_columns(os.path.join(setup.directory, f"{name}_{index}.txt"),
+                      {"time": time, "v(up)": up, "v(dummy)": dummy, "v(vctrl)": control, "i(vsense)": current})
+    return 1.0
+
+
+def test_switch_share_of_a_known_pump(tmp_path, monkeypatch):
+    print("110 fF a join, dummy node at 150 MHz with damping 1.3, three 20 mV steps")
+    monkeypatch.setattr(blocks, "run_ngspice", fake_share_run)
+    result = blocks.switch_share(setup_in(tmp_path), 0.6)
+    assert result["share"] == pytest.approx(SHARE, rel=0.03)
+    assert result["fn"] == pytest.approx(DUMMY_FN, rel=0.03)
+    assert result["damping"] == pytest.approx(DUMMY_ZETA, rel=0.03)
+    assert result["offset"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_switch_share_fails_without_its_tables(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run_ngspice", lambda setup, name, deck: 1.0)
+    with pytest.raises(measure.MeasureError):
+        blocks.switch_share(setup_in(tmp_path), 0.6)

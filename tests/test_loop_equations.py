@@ -147,3 +147,65 @@ def test_sampled_loop_refuses_bad_input():
         loop_equations.sampled_crossover(0.0, *DESIGN[1:], FREF)
     with pytest.raises(MeasureError):
         loop_equations.sampled_step_error(*DESIGN, FREF, float("nan"))
+
+
+# Switch-node sharing
+
+def continuous_share_loop(frequency, icp, r, c1, c2, kvco, division, fref, share, dummy):
+    """The sharing far below the reference: the pump gain times c2/(c2+share), and fref share c2/(c2+share)
+    times (1 - H) across the filter, H the dummy node's second-order response."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    scale = c2 / (c2 + share)
+    omega = 2 * np.pi * dummy[0]
+    follow = omega ** 2 / (s ** 2 + 2 * dummy[1] * omega * s + omega ** 2)
+    admittance = 1 / loop_equations.filter_impedance(frequency, r, c1, c2) + fref * share * scale * (1 - follow)
+    return icp * scale * kvco / (division * s * admittance)
+
+
+def test_sharing_far_below_the_reference_reads_the_continuous_branch():
+    print("a 3.3 MHz loop sampled at 20 GHz, 1.25 fF a join, dummy node at 13 MHz with damping 0.19")
+    loop = (100e-6, 18e3, 15e-12, 0.9e-12, 400e6, 32)
+    fref, share, dummy = 20e9, 1.25e-15, (13e6, 0.19)
+    frequency = loop_equations.unity_crossing(
+        lambda f: continuous_share_loop(f, *loop, fref, share, dummy), 1e3, 1e9)
+    margin = 180 + np.degrees(np.angle(continuous_share_loop(frequency, *loop, fref, share, dummy)))
+    found = loop_equations.sampled_crossover(*loop, fref, 0.0, share, dummy)
+    assert found[0] == pytest.approx(frequency, rel=2e-3)
+    assert found[1] == pytest.approx(margin, abs=0.05)
+    plain = loop_equations.crossover(*loop)
+    assert found[1] < plain[1] - 2
+
+
+def test_sharing_with_a_dummy_node_on_vctrl_only_scales_the_pump():
+    print("a dummy node at 20 GHz follows VCTRL within a cycle: the pump gain times c2 / (c2 + share)")
+    loop = (100e-6, 18e3, 15e-12, 0.9e-12, 400e6, 32)
+    found = loop_equations.sampled_crossover(*loop, FREF, 1e-9, 100e-15, (20e9, 1.0))
+    scaled = loop_equations.sampled_crossover(100e-6 * 0.9 / 1.0, *loop[1:], FREF, 1e-9)
+    assert found == pytest.approx(scaled, rel=1e-3)
+
+
+def test_sharing_of_nothing_is_the_plain_sampled_loop():
+    found = loop_equations.sampled_open_loop([1e6, 4e6], *DESIGN, FREF, 1e-9, 1e-24, (13e6, 0.19))
+    plain = loop_equations.sampled_open_loop([1e6, 4e6], *DESIGN, FREF, 1e-9)
+    assert found == pytest.approx(plain, rel=1e-6)
+    error = loop_equations.sampled_step_error(*DESIGN, FREF, 1e-9, 80, 1e-24, (13e6, 0.19))
+    assert error == pytest.approx(loop_equations.sampled_step_error(*DESIGN, FREF, 1e-9, 80), abs=1e-6)
+
+
+def test_sharing_step_error_answers_its_open_loop():
+    print("the step error of the loop with sharing against 1 / (1 + L) at one frequency")
+    share, dummy = 110e-15, (19e6, 0.16)
+    error = loop_equations.sampled_step_error(*DESIGN, FREF, 1e-9, 4000, share, dummy)
+    impulse = np.diff(np.concatenate([[0.0], error]))
+    frequency = 2e6
+    z = np.exp(2j * np.pi * frequency / FREF)
+    found = np.sum(impulse * z ** -np.arange(len(impulse)))
+    expected = 1 / (1 + loop_equations.sampled_open_loop(frequency, *DESIGN, FREF, 1e-9, share, dummy))
+    assert found == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("share, dummy", [(-1e-15, (13e6, 0.19)), (100e-15, None), (100e-15, (0.0, 0.2)),
+                                          (100e-15, (13e6, float("nan")))])
+def test_sharing_refuses_bad_input(share, dummy):
+    with pytest.raises(MeasureError):
+        loop_equations.sampled_crossover(*DESIGN, FREF, 1e-9, share, dummy)

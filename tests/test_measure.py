@@ -676,3 +676,73 @@ def test_charge_delay_refuses_a_window_off_the_run_or_no_difference():
     garbled[10] = np.nan
     with pytest.raises(MeasureError):
         measure.charge_delay(time, garbled, early, late, 1.5e-9, 2.5e-9)
+
+
+# Dummy node's step response and switch-node sharing
+
+def step_response(time, natural, damping, start):
+    omega = 2 * np.pi * natural
+    elapsed = np.maximum(time - start, 0.0)
+    ringing = omega * np.sqrt(1 - damping ** 2)
+    return 1 - np.exp(-damping * omega * elapsed) * (np.cos(ringing * elapsed)
+                                                      + damping * omega / ringing * np.sin(ringing * elapsed))
+
+
+@pytest.mark.parametrize("natural, damping", [(13e6, 0.19), (80e6, 0.7), (27e6, 0.12)])
+def test_second_order_fit_reads_a_known_response(natural, damping):
+    print(f"a step response of {natural / 1e6:g} MHz and damping {damping}, 77 ns from 10 ns")
+    time = np.linspace(10e-9, 87e-9, 3000)
+    found = measure.second_order_fit(time, step_response(time, natural, damping, 10.1e-9), 10.1e-9)
+    assert found == pytest.approx((natural, damping), rel=1e-3)
+
+
+def test_second_order_fit_of_an_overdamped_response():
+    time = np.linspace(0, 80e-9, 2000)
+    omega, damping = 2 * np.pi * 40e6, 1.6
+    root = omega * np.sqrt(damping ** 2 - 1)
+    response = 1 - np.exp(-damping * omega * time) * (np.cosh(root * time) + damping * omega / root * np.sinh(root * time))
+    assert measure.second_order_fit(time, response) == pytest.approx((40e6, 1.6), rel=1e-3)
+
+
+def test_second_order_fit_refuses_what_is_not_a_response():
+    time = np.linspace(0, 80e-9, 2000)
+    with pytest.raises(measure.MeasureError, match="half"):
+        measure.second_order_fit(time, 0.3 * step_response(time, 20e6, 0.5, 0.0))
+    with pytest.raises(measure.MeasureError, match="misses"):
+        measure.second_order_fit(time, step_response(time, 20e6, 0.5, 0.0) + 0.3 * np.sin(2 * np.pi * 300e6 * time))
+    with pytest.raises(measure.MeasureError):
+        measure.second_order_fit(time[:10], step_response(time[:10], 20e6, 0.5, 0.0))
+
+
+def test_share_capacitance_through_zero():
+    print("105 fF a join over offsets of both signs, two cycles too small to count")
+    offsets = np.array([-0.014, -0.009, 0.001, 0.006, 0.011, -0.0015])
+    charges = 105e-15 * offsets + np.array([1e-18, -1e-18, 5e-17, 0.0, 0.0, -5e-17])
+    assert measure.share_capacitance(charges, offsets) == pytest.approx(105e-15, rel=1e-3)
+
+
+def test_share_capacitance_refuses_too_few_cycles_and_a_wrong_sign():
+    with pytest.raises(measure.MeasureError, match="fewer than two"):
+        measure.share_capacitance([1e-15, 2e-15], [0.01, 0.001])
+    with pytest.raises(measure.MeasureError, match="does not follow"):
+        measure.share_capacitance([-1e-15, -2e-15], [0.01, 0.02])
+    with pytest.raises(measure.MeasureError):
+        measure.share_capacitance([1e-15, float("nan")], [0.01, 0.02])
+
+
+def test_second_order_fit_of_three_steps():
+    print("steps up, down and up at 10, 36 and 62 ns through a 150 MHz, damping 1.3 response")
+    time = np.linspace(10e-9, 88e-9, 4000)
+    omega, damping = 2 * np.pi * 150e6, 1.3
+    root = omega * np.sqrt(damping ** 2 - 1)
+    slow, fast = damping * omega - root, damping * omega + root
+
+    def unit(start):
+        elapsed = np.maximum(time - start, 0.0)
+        return 1 - (fast * np.exp(-slow * elapsed) - slow * np.exp(-fast * elapsed)) / (fast - slow)
+
+    response = 0.02 * (unit(10.1e-9) - unit(36.1e-9) + unit(62.1e-9))
+    steps = [(10.1e-9, 0.02), (36.1e-9, -0.02), (62.1e-9, 0.02)]
+    assert measure.second_order_fit(time, response, steps) == pytest.approx((150e6, 1.3), rel=1e-3)
+    with pytest.raises(measure.MeasureError, match="half"):
+        measure.second_order_fit(time, response, [(10.1e-9, -0.02), (36.1e-9, 0.02), (62.1e-9, -0.02)])

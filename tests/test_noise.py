@@ -20,7 +20,7 @@ def first_order_loop():
     """The filter reduced to its resistor: zero near 9 Hz, ripple pole near 9 THz, sampled far above."""
     return noise.Loop({"icp": 100e-6, "r": 18e3, "c1": 1e-6, "c2": 1e-18, "cload": 0.0, "kvco": 413e6,
                        "n": 32, "fref": 2.34375e12, "band": 10, "vctrl": 0.644, "overlap": 127e-15,
-                       "delay": 0.0})
+                       "delay": 0.0, "share": 0.0, "dummy_fn": 1e9, "dummy_zeta": 1.0})
 
 
 # Integration
