@@ -102,6 +102,6 @@ xnf OUT FORCE VMID VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 xpf OUT forceb VMID VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; twice the NMOS for the PMOS mobility
 
 * dummy decoupling
-xcd DUMMY VSS cap_cmim w=58u l=58u  ; 5 pF, a 1.2 ns pulse moves the dummy by 24 mV instead of 0.4 V
+xcd DUMMY VSS cap_cmim w=36.5u l=36.5u  ; 2 pF, a 1.2 ns pulse moves the dummy by 60 mV instead of 0.4 V, and cp_amp's output pole stays fast
 
 .ends cp
