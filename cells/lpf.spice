@@ -2,8 +2,8 @@
 .subckt lpf VCTRL FORCE VMID VDD VSS
 
 * zero
-xr VCTRL nz VSS rppd w=1u l=69.8u b=0  ; 18.0 kohm with its contacts, same strip width as the pump reference resistor
-xc1a nz VSS cap_cmim w=40.8u l=40.8u  ; 2.5 pF, six make C1 = 15 pF for 58 deg or more with the sampling and 0.8 to 1.0 ns of loop delay
+xr VCTRL nz VSS rppd w=1u l=62.8u b=0  ; 16.2 kohm with its contacts, same strip width as the pump reference resistor; Icp R 10% below 18 kohm's wins back the margin that the pump's switch-node sharing takes
+xc1a nz VSS cap_cmim w=40.8u l=40.8u  ; 2.5 pF, six make C1 = 15 pF for the margin with the sampling, 0.8 to 1.0 ns of loop delay and the switch-node sharing
 xc1b nz VSS cap_cmim w=40.8u l=40.8u  ; same
 xc1c nz VSS cap_cmim w=40.8u l=40.8u  ; same
 xc1d nz VSS cap_cmim w=40.8u l=40.8u  ; same
