@@ -57,7 +57,8 @@ VHD2 host_d2 0 dc 0 external
 VHD1 host_d1 0 dc 0 external
 VHD0 host_d0 0 dc 0 external
 AHOST [host_rst_n host_write host_a3 host_a2 host_a1 host_a0 host_d7 host_d6 host_d5 host_d4 host_d3 host_d2
-+ host_d1 host_d0] [rst_n bus_write a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] clock_in
++ host_d1 host_d0] [rst_n bus_write a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] host_in
+.model host_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 AHOSTCLK [ctrl_clk] [host_clk] flag_level
 
 .endif

@@ -23,7 +23,9 @@
 .param fixed_icp1=0
 .param fixed_icp0=1
 .param vctrl_start=0.6
-.param phase_start=-0.2814494692
+.param phase_start=-0.2814493863
+.param join_time=1e-11
+.param skew_offset=-7.672224662e-12
 .param hold_ghz=0
 .param hold_start=0
 .param hold_stop=0
@@ -36,62 +38,65 @@
 .param drift_t3=3
 .param drift_t4=4
 .param drift_t5=5
-.param f0=6876695823
-.param f1=6930478296
-.param f2=6985542729
-.param f3=7041940873
-.param f4=7099727451
-.param f5=7158960383
-.param f6=7219701030
-.param f7=7282014458
-.param f8=7346370164
-.param f9=7411640251
-.param f10=7478568565
-.param f11=7547807904
-.param f12=7620523984
-.param f13=7693114652
-.param f14=7768640426
-.param f15=7846435170
-.param fit_freq=7478568565
-.param kvco=418710040.9
-.param kvco_curve=68588542.19
+.param f0=6876756098
+.param f1=6930533749
+.param f2=6985593115
+.param f3=7041985935
+.param f4=7099766914
+.param f5=7158993956
+.param f6=7219728402
+.param f7=7282035297
+.param f8=7346384410
+.param f9=7411646939
+.param f10=7478566745
+.param f11=7547799291
+.param f12=7620506421
+.param f13=7693087949
+.param f14=7768604128
+.param f15=7846388704
+.param fit_freq=7478566745
+.param kvco=418657592.1
+.param kvco_curve=68696076.94
 .param pv0=0.3
 .param pv1=0.6
 .param pv2=0.9
-.param up0_0=76.17570366
-.param dn0_0=76.18358663
-.param up0_1=76.38887763
-.param dn0_1=76.50783538
-.param up0_2=76.51989195
-.param dn0_2=75.25827491
-.param up1_0=101.5676049
-.param dn1_0=101.5781155
-.param up1_1=101.8518368
-.param dn1_1=102.0104472
-.param up1_2=102.0265226
-.param dn1_2=100.3443665
-.param up2_0=126.9595061
-.param dn2_0=126.9726444
-.param up2_1=127.3147961
-.param dn2_1=127.513059
-.param up2_2=127.5331532
-.param dn2_2=125.4304582
-.param up3_0=152.3514073
-.param dn3_0=152.3671733
-.param up3_1=152.7777553
-.param dn3_1=153.0156708
-.param up3_2=153.0397839
-.param dn3_2=150.5165498
-.param overlap=1.620764231e-10
-.param r_filter=17996.87727
-.param c1=1.503926215e-11
-.param c2=6.058182298e-13
+.param up0_0=73.18506759
+.param dn0_0=77.8095899
+.param up0_1=74.12490652
+.param dn0_1=76.80163132
+.param up0_2=74.98613478
+.param dn0_2=72.93176741
+.param up1_0=97.58009012
+.param dn1_0=103.7461199
+.param up1_1=98.83320869
+.param dn1_1=102.4021751
+.param up1_2=99.98151305
+.param dn1_2=97.24235655
+.param up2_0=121.9751127
+.param dn2_0=129.6826498
+.param up2_1=123.5415109
+.param dn2_1=128.0027189
+.param up2_2=124.9768913
+.param dn2_2=121.5529457
+.param up3_0=146.3701352
+.param dn3_0=155.6191798
+.param up3_1=148.249813
+.param dn3_1=153.6032626
+.param up3_2=149.9722696
+.param dn3_2=145.8635348
+.param overlap=1.620764233e-10
+.param r_filter=16199.06437
+.param c1=1.503877099e-11
+.param c2=6.062168253e-13
 .param vmon_low=0.506726
 .param vmon_high=0.692713
-.param div_delay=5.058155982e-10
-.param cload=2.362465235e-13
-.param gain_ratio=1.193288359
-.param loop_delay=8.22234095e-10
-.param kick_current=1.96777145e-05
-.param kick_time=7.590916394e-11
+.param div_delay=5.058159516e-10
+.param cload=2.362429071e-13
+.param gain_ratio=1.202100675
+.param share=1.074450575e-13
+.param dummy_fn=57399872.91
+.param dummy_zeta=0.9140930792
+.param loop_delay=8.223748248e-10
+.param kick_current=2.026629924e-05
+.param kick_time=5.149665371e-11
 .param stop_time=2e-05
