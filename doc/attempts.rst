@@ -496,7 +496,11 @@ drawn.
 Model agreement at slow
 -----------------------
 
-model_agreement reads 20.2% at slow against 20% (loop bench, ``signoff sim signoff/txpll.toml loop --corner
+Met by attempt 4: model_agreement reads 6.7, 8.0 and 3.9% at tt, slow and fast (loop bench, ``signoff sim
+signoff/txpll.toml loop --corner tt,slow,fast`` at commit ce50350, schematic with the extracted divider). The
+history follows.
+
+model_agreement read 20.2% at slow against 20% (loop bench, ``signoff sim signoff/txpll.toml loop --corner
 tt,slow,fast`` at commit ee374e3, schematic with the extracted divider). It read 19.8% in the clean-clone ``.ci/run``
 of commit be05890 and 19.3% at commit bf99ed9, so it has stood at the bar through every pump. The largest
 difference comes at the tenth transistor cycle, where the transistor run's phase error is -260 ps and the model's
@@ -544,3 +548,17 @@ bandwidth and margin rows leave out (it stands in ``signoff/pending`` as margin_
        read from it.
      - Hand runs of a copy of the model deck from the loop bench's include at slow, commit ee374e3; the margins
        are a hand calculation with the model bench's slow, 234.375 MHz loop values
+   * - 4
+     - The sharing measured and built in. The model bench and the loop bench measure, at the lock VCTRL, the
+       charge per volt of the dummy node's offset that the pump's switches move onto VCTRL (three 20 mV steps of a
+       held VCTRL, ``blocks.switch_share``) and the dummy node's second-order response; the model's pump gets a
+       lumped switch node that joins VCTRL while UP or DN is high and rests on a dummy node that follows VCTRL,
+       and the sampled loop gain gets the same join once a cycle. The model's detector input is held back so that
+       its zero-charge skew is the transistors'. With cp_amp as it was, the margin at slow and 234.375 MHz fell to
+       54.51 deg, so cp_amp became a fast damped follower (commit 6894fa5) and the filter resistor 16.2 kohm
+       (commit ce50350).
+     - Agreement 11.9, 10.2 and 6.0% at slow, tt and fast with cp_amp as it was (103.3 fF, dummy node 12.5 MHz,
+       damping 0.15 at slow); 8.0, 6.7 and 3.9% on the final cells, margin 57.98 deg at slow and 234.375 MHz.
+       Taken.
+     - Loop bench, ``signoff sim signoff/txpll.toml loop --corner tt,slow,fast``, with the model of commit e6e9966
+       on the cells of commit 7c9e7d6, and at commit ce50350; model bench at slow on each

@@ -252,16 +252,16 @@ pump (schematic)
      - ff_wcs
    * - static_phase_error_corners, spe_ps (ps)
      - at most 25
-     - 11.60
-     - 8.62
-     - 10.77
-     - 6.87
+     - 11.40
+     - 4.28
+     - 10.71
+     - 6.95
    * - detector_gain, gain_ratio at 0.3 V, VMID and vdd - 0.3 V
      - 0.8 to 1.25
-     - 1.068 to 1.091
-     - 1.225 to 1.275 (misses)
-     - 1.089 to 1.111
-     - 1.216 to 1.245
+     - 1.071 to 1.100
+     - 1.263 to 1.279 (misses)
+     - 1.091 to 1.117
+     - 1.224 to 1.255 (misses)
    * - overlap_ps (ps)
      - plan: at most 250 at slow
      - 220
@@ -276,13 +276,16 @@ pump (schematic)
      - 96.4, 95.9
    * - mismatch_pct, flat tops of 1.2 ns pulses, worst of the three points (%)
      - plan: 4
-     - 3.05
-     - 6.53
-     - 2.82
-     - 2.11
+     - 3.03
+     - 5.35
+     - 2.81
+     - 2.07
 
-The pump figures come from ``make crossings BENCHES=pump`` at commit cde5005, on the detector and pump of commit
-805b4f5 (both switch pairs driven alike, sink mirror at four times the area), 183 CPU s for the four runs. On the
+The pump figures come from ``make crossings BENCHES=pump`` at commit ce50350, on the detector and pump of commit
+805b4f5 (both switch pairs driven alike, sink mirror at four times the area) with the pump amplifier of commit
+6894fa5 and the filter of commit ce50350, 179 CPU s for the four runs. On the pump amplifier before it (commit
+cde5005) detector_gain read 1.225 to 1.275 at fast_hot and 1.216 to 1.245 at ff_wcs, mismatch_pct 6.53% at
+fast_hot and spe_ps 8.62 ps there. On the
 pump before it (commit 1b2f356) every pump row was met at every crossing corner: spe_ps 5.03, 12.82, 7.87 and
 3.01 ps, gain_ratio up to 1.216 and mismatch_pct up to 4.39% (fast_hot).
 
@@ -359,13 +362,14 @@ still had coil_q = 10, read 206.3 and 218.9 ns for the tank and 2,329 and 2,445 
 Findings
 --------
 
-Every row is met at every crossing corner except detector_gain at fast_hot on the present pump. The following
-margins are thin, or miss a plan target that no row holds.
+Every row is met at every crossing corner except detector_gain at fast_hot and ff_wcs on the present pump. The
+following margins are thin, or miss a plan target that no row holds.
 
-- On the present pump detector_gain reads 1.225 to 1.275 at fast_hot against 1.25, and the up and down currents
-  on the flat tops of 1.2 ns pulses differ by 6.53% there, against the plan's 4%; the static phase error there is
-  8.62 ps (``make crossings BENCHES=pump`` at commit cde5005). On the pump of commit 1b2f356 they read at most
-  1.216 and 4.39%, with 12.82 ps. The finding stands in ``signoff/pending`` as pump_fast_hot.
+- On the present pump detector_gain reads 1.263 to 1.279 at fast_hot and 1.224 to 1.255 at ff_wcs against 1.25,
+  and the up and down currents on the flat tops of 1.2 ns pulses differ by 5.35% at fast_hot, against the plan's
+  4%; the static phase error there is 4.28 ps (``make crossings BENCHES=pump`` at commit ce50350). On the pump of
+  commit 1b2f356 they read at most 1.216 and 4.39%, with 12.82 ps. The finding stands in ``signoff/pending`` as
+  pump_fast_hot.
 - The div bench's lowest division at fast_hot is 7.0 GHz (6.9375 GHz fails), while the oscillator's lowest
   frequency there is 7.002 GHz (band 0 at 0.3 V), so on the bench's 0.6 V drive there is no margin. At ss_bcs the
   bench divides down to 5.375 GHz against the oscillator's 7.085 GHz. Below the edge the latches rest balanced and

@@ -290,131 +290,131 @@ its reason among the open items of the sign-off (``signoff/pending``) and in the
      - not measured; open
    * - loop_bandwidth, sampled loop (MHz)
      - 2.5 to 5
-     - 3.593, 4.147
-     - 3.882, 4.221
-     - 3.578, 4.269
+     - 3.047, 3.511
+     - 3.308, 3.599
+     - 3.041, 3.585
      - model
-     - ``signoff sim signoff/txpll.toml model --corner C`` at ee374e3
+     - ``signoff sim signoff/txpll.toml model --corner C`` at ce50350
      - met
    * - phase_margin, sampled loop (deg)
      - at least 55
-     - 61.14, 60.19
-     - 59.01, 57.63
-     - 61.32, 60.51
+     - 61.01, 60.54
+     - 59.12, 57.98
+     - 60.70, 60.67
      - model
-     - model bench at ee374e3
+     - model bench at ce50350
      - met
    * - lock_time, reset to lock with the band search (us)
      - at most 20
-     - 13.82, 13.26
-     - 14.95, 12.99
-     - 13.53, 12.99
+     - 14.10, 13.26
+     - 15.24, 12.99
+     - 13.82, 12.99
      - model
-     - model bench at ee374e3
+     - model bench at ce50350
      - met
    * - jitter, 10 kHz to 100 MHz (ps rms)
      - at most 1.5, tt only
-     - 0.503, 0.760
+     - 0.533, 0.812
      -
      -
      - model, estimate
-     - ``signoff sim signoff/txpll.toml noise --corner tt`` at ee374e3
+     - ``signoff sim signoff/txpll.toml noise --corner tt`` at ce50350
      - met
    * - jitter_stretch (ps rms)
      - at most 1.2, tt only, printed only
-     - 0.503, 0.760
+     - 0.533, 0.812
      -
      -
      - model, estimate
-     - noise bench at ee374e3
+     - noise bench at ce50350
      - met
    * - reference_spur (dBc)
      - at most -40
-     - -76.07, -72.76
-     - -68.67, -67.82
-     - -82.90, -78.57
+     - -76.06, -72.88
+     - -68.79, -67.92
+     - -82.66, -78.58
      - model, estimate
-     - model bench at ee374e3
+     - model bench at ce50350
      - met
    * - reference_spur_stretch (dBc)
      - at most -45, printed only
-     - -76.07, -72.76
-     - -68.67, -67.82
-     - -82.90, -78.57
+     - -76.06, -72.88
+     - -68.79, -67.92
+     - -82.66, -78.58
      - model, estimate
-     - model bench at ee374e3
+     - model bench at ce50350
      - met
    * - temperature_tracking, signed VCTRL margin at the far temperature (mV)
      - at least 0
-     - 248.0, 208.4
-     - 210.9, 220.4
-     - 253.4, 184.7
+     - 247.9, 208.4
+     - 210.8, 220.4
+     - 253.5, 184.8
      - model
-     - model bench at ee374e3
+     - model bench at ce50350
      - met
    * - static_phase_error, untrimmed, worst of 30 mismatch samples at tt (ps)
      - at most 25
-     - 12.92 (sample 21)
+     - 14.59 (sample 21)
      -
      -
      - schematic
-     - ``signoff sim signoff/txpll.toml spe --corner tt,slow --samples 30`` at ee374e3
+     - ``signoff sim signoff/txpll.toml spe --corner tt,slow --samples 30`` at ce50350
      - met
    * - static_phase_error_slow, untrimmed, worst of 30 mismatch samples at slow (ps)
      - at most 25
      -
-     - 19.96 (sample 21)
+     - 15.75 (sample 21)
      -
      - schematic
-     - spe bench at ee374e3
+     - spe bench at ce50350
      - met
    * - static_phase_error_corners, untrimmed (ps)
      - at most 25
-     - 4.09
-     - 7.14
-     - 6.83
+     - 4.11
+     - 7.42
+     - 6.94
      - schematic
-     - ``signoff sim signoff/txpll.toml pump --corner C`` at ee374e3
+     - ``signoff sim signoff/txpll.toml pump --corner C`` at ce50350
      - met
    * - detector_gain, slope near zero skew over the long-pulse current, at 0.3 V, VMID and VDD - 0.3 V
      - 0.8 to 1.25
-     - 1.154, 1.145, 1.159
-     - 1.116, 1.115, 1.124
-     - 1.206, 1.219, 1.204
+     - 1.148 to 1.166
+     - 1.115 to 1.129
+     - 1.214 to 1.225
      - schematic
-     - pump bench at ee374e3
+     - pump bench at ce50350
      - met
    * - lock_typical, lock error (ps)
      - at most 25, tt only
-     - 3.339
+     - 4.973
      -
      -
      - schematic, settling run
-     - ``signoff sim signoff/txpll.toml loop --corner C`` at ee374e3
+     - ``signoff sim signoff/txpll.toml loop --corner C`` at ce50350
      - met
    * - lock_corners, lock error (ps)
      - at most 25
-     - 3.339
-     - 7.985
-     - 9.073
+     - 4.973
+     - 8.246
+     - 8.190
      - schematic, settling run
-     - loop bench at ee374e3
+     - loop bench at ce50350
      - met
    * - model_agreement, phase-step response (% of the step)
      - at most 20
-     - 15.3
-     - 20.2
-     - 9.2
+     - 6.7
+     - 8.0
+     - 3.9
      - model against schematic
-     - loop bench at ee374e3
-     - not met at slow; open
+     - loop bench at ce50350
+     - met
    * - power, supply power in lock, analog blocks (mW)
      - at most 36, tt only
-     - 16.14
+     - 16.38
      -
      -
      - schematic, transistor run
-     - loop bench at ee374e3
+     - loop bench at ce50350
      - met
    * - logic_bench, failed cases of 26
      - 0
@@ -422,7 +422,7 @@ its reason among the open items of the sign-off (``signoff/pending``) and in the
      -
      -
      - RTL around the model
-     - ``signoff sim signoff/txpll.toml logic --corner tt`` at 558d667
+     - ``signoff sim signoff/txpll.toml logic --corner tt`` at 8cc778e
      - met
    * - logic_reset, outputs unknown after reset
      - 0
@@ -466,25 +466,25 @@ its reason among the open items of the sign-off (``signoff/pending``) and in the
      - met
 
 The vco, flow and divider rows come from the clean-clone ``.ci/run`` of commit be05890; the cells they simulate are
-unchanged since. Every other row comes from the run named, at commit ee374e3 (the logic bench at 558d667, with
-the typical include made from the model bench at ee374e3), whose cells are those of this design. The 30 mismatch
-samples of the static phase error lie within 2.90 to 12.92 ps at tt and 4.19 to 19.96 ps at slow; 30 samples at
-fast, outside the sign-off, lie within 2.51 to 14.40 ps (``make spe-samples CORNER=fast``). The lock rows come
+unchanged since. Every other row comes from the run named, at commit ce50350 (the logic bench at 8cc778e, with
+the typical include made from the model bench at ce50350), whose cells are those of this design. The 30 mismatch
+samples of the static phase error lie within 3.06 to 14.59 ps at tt and 2.73 to 15.75 ps at slow; 30 samples at
+fast, outside the sign-off, lie within 2.19 to 15.01 ps (``make spe-samples CORNER=fast``). The lock rows come
 from the loop bench's settling run, in which the reference buffer, detector, pump, filter, bias and VCTRL monitor
 stay on transistors while a Verilog-A model fitted at the same corner stands in for the oscillator, coils and
 dividers. Ten reference cycles of the whole transistor loop confirm the division by 32 and the sign of the
 correction. The whole transistor loop for 1.0 us (``make loop-full CORNER=C``, outside CI) holds a lock error of
-13.09, 9.18 and 11.12 ps at tt, slow and fast. A divider figure of 12 GHz is the top of the div bench's sweep,
+13.61, 9.05 and 11.15 ps at tt, slow and fast. A divider figure of 12 GHz is the top of the div bench's sweep,
 where the divider still divided. The flow runs once and times the routed logic itself at slow and fast.
 
 The rows judge the model at the two ends of the reference range. ``make reference-sweep`` runs the same model
-over 16 references from 225 to 234.375 MHz at every corner (commit f0ac6ee, this design). All 48 lock with VCTRL
-within 0.494 to 0.697 V, and the least temperature-tracking margin is +171.8 mV (fast, 227.5 MHz). The Reference
+over 16 references from 225 to 234.375 MHz at every corner (commit ce50350, this design). All 48 lock with VCTRL
+within 0.494 to 0.697 V, and the least temperature-tracking margin is +171.9 mV (fast, 227.5 MHz). The Reference
 sweep document gives every reference.
 
-Supply ripple: at 234.375 MHz and tt a supply tone of 0.19 mV at 2.6 MHz makes a -40 dBc sideband, and 100 nV/rtHz
-of white supply noise adds 648 fs of the 760 fs jitter estimate (noise bench at ee374e3, from the oscillator's
-pushing of -418 MHz/V at the lock point, estimate). Keep the supply's ripple under 0.19 mV at any offset;
+Supply ripple: at 234.375 MHz and tt a supply tone of 0.16 mV at 2.1 MHz makes a -40 dBc sideband, and 100 nV/rtHz
+of white supply noise adds 696 fs of the 812 fs jitter estimate (noise bench at ce50350, from the oscillator's
+pushing of -418 MHz/V at the lock point, estimate). Keep the supply's ripple under 0.16 mV at any offset;
 other offsets need a larger tone.
 
 These figures are printed by the same benches but are held to no row.
@@ -530,7 +530,7 @@ Power and area
 --------------
 
 The power row covers the analog blocks alone. The logic's power comes from its flow and is not part of that row.
-Together they come to about 18.5 mW at tt, against the specification's 36 mW.
+Together they come to about 18.7 mW at tt, against the specification's 36 mW.
 
 .. list-table::
    :header-rows: 1
@@ -542,10 +542,10 @@ Together they come to about 18.5 mW at tt, against the specification's 36 mW.
      - fast
      - Source, run
    * - Analog blocks in lock (mW)
-     - 16.14
-     - 12.57
-     - 20.32
-     - schematic, loop bench's transistor run, ``signoff sim signoff/txpll.toml loop --corner C`` at ee374e3
+     - 16.38
+     - 12.75
+     - 20.62
+     - schematic, loop bench's transistor run, ``signoff sim signoff/txpll.toml loop --corner C`` at ce50350
    * - Oscillator core and buffer (mW)
      - 6.38, 5.59
      - 5.09, 4.05
@@ -590,18 +590,15 @@ Known limitations
   the 1.65 V row and every drain-source voltage under the 2.0 V breakdown. The lifetime under this stress has not
   been assessed.
 - The oscillator moves by about -300 MHz/V of supply at fixed VCTRL (row supply_pushing, not measured yet), so keep
-  the supply's ripple under 0.19 mV at the oscillator (Results).
+  the supply's ripple under 0.16 mV at the oscillator (Results).
 - The oscillator gain at VMID is 471.3 MHz/V at slow and 347.8 MHz/V at fast against the 370 to 420 MHz/V planned,
   because nothing regulates the tank amplitude. The loop bandwidth moves with it.
 - The up and down currents on the flat tops of 1.2 ns pulses, the worst of the three control points, differ by
-  3.75% at slow against 4% planned. At tt and fast they match within 2.35%.
-- The model's phase-step response agrees with the transistors' within 20.2% at slow, against the 20% of
-  model_agreement. The transistor pump gives back about a fifth of a long pulse's charge over the next cycles,
-  through its dummy node, and the model's pump does not. In lock the same sharing loads VCTRL like a series branch
-  of about 53 kohm and 0.1 to 0.3 pF, which the bandwidth and margin leave out: 1 to 3 deg of margin at slow by a
-  hand calculation.
-- The whole transistor loop for 1.0 us settles 8.5 to 9.4 ps further from zero than the model, and at slow the
-  model's agreement with it is 37.6% of the step.
+  3.70% at slow against 4% planned. At tt and fast they match within 2.34%.
+- The phase margin at slow and 234.375 MHz is 57.98 deg, 3 deg above the row. It includes the charge that the
+  pump's switches share each cycle between their dummy node and VCTRL.
+- The whole transistor loop for 1.0 us settles 4.0 to 10.3 ps further from zero than the model, and at slow the
+  model's agreement with it is 23.1% of the step.
 - One of 30 mismatch samples of the vctrl_mon bench at tt stops with a time step too small at a comparator flip.
   No row holds the monitor's mismatch.
 - The logic bench and the bring-up runs use the typical parameter include of the model, made from the model bench

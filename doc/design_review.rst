@@ -353,10 +353,10 @@ and the logic. An item still open is named as it stands in ``signoff/pending``.
      - medium
      - The model bench prints bw_codeN_mhz and pm_codeN_deg for every code at its corner and reference, and the
        register map says which codes keep the rows.
-     - ICP table in the register map, from the model bench at each corner: codes 0 and 1 keep both rows at every
-       corner and reference (2.67 to 4.09 MHz, at least 55.7 deg).
-       Code 2 reads 54.7 deg at slow and 234.375 MHz, and code 3 misses a row at four of the six (up to 5.78 MHz,
-       down to 52.3 deg). The register map says so.
+     - ICP table in the register map, from the model bench at each corner (commit ce50350): codes 1 and 2 keep
+       both rows at every corner and reference (3.04 to 4.37 MHz, at least 55.2 deg). Code 0 reads 2.36 MHz at
+       225 MHz at tt and fast, and code 3 misses a row at three of the six (up to 5.12 MHz, down to 52.6 deg). The
+       register map says so.
    * - U8
      - Start-up from EN low was never run on transistors.
      - medium
@@ -396,10 +396,10 @@ extracted divider unless a case says otherwise, and a case still open stands in 
        an inverter and a pass-gate copy of their enable, and the sink mirror has four times the area. Three
        shorter reset overlaps at slow were tried and none kept (Attempts on open items document, section Static
        phase error under mismatch).
-     - Met. static_phase_error 2.90 to 12.92 ps at tt and static_phase_error_slow 4.19 to 19.96 ps at slow
-       (``signoff sim signoff/txpll.toml spe --corner tt,slow --samples 30`` at commit ee374e3); at fast, outside
-       CI, 2.51 to 14.40 ps (``make spe-samples CORNER=fast``, seed 1, same commit). The pump bench reads spe_ps
-       4.09, 7.14 and 6.83 ps and overlap 165, 230 and 121 ps at tt, slow and fast.
+     - Met. static_phase_error 3.06 to 14.59 ps at tt and static_phase_error_slow 2.73 to 15.75 ps at slow
+       (``signoff sim signoff/txpll.toml spe --corner tt,slow --samples 30`` at commit ce50350); at fast, outside
+       CI, 2.19 to 15.01 ps (``make spe-samples CORNER=fast``, seed 1, same commit). The pump bench reads spe_ps
+       4.11, 7.42 and 6.94 ps and overlap 165, 230 and 121 ps at tt, slow and fast.
    * - V2
      - pm_deg came from the continuous R, C1, C2 loop, while the model's 5 ps step overshot by 26.5% (tt), where
        those equations gave 18.6%.
@@ -409,13 +409,15 @@ extracted divider unless a case says otherwise, and a case still open stands in 
        loop gain of ``model/loop_equations.py``: the detector's charge once a reference period, a measured delay
        after the oscillator's phase (the divider's and the pump's), with known-answer tests (far below the
        reference rate it reads the continuous margin; half a period of delay removes its phase). C1 grew from 10
-       to 15 pF.
-     - Met. phase_margin 57.63 to 61.32 deg and loop_bandwidth 3.578 to 4.269 MHz at every corner and reference
-       with code 1, codes 0 and 1 keep both rows everywhere (model bench, ``signoff sim signoff/txpll.toml model
-       --corner tt,slow,fast`` at commit ee374e3). The model's 10 ps step overshoots by 13.4, 13.7 and 15.9%
-       against 13.7, 13.9 and 15.5% from its own sampled loop (loop bench, same commit). Open: the pump's charge
-       shared with its dummy node each cycle, which the loop gain leaves out, about 1 to 3 deg by a hand
-       calculation at slow (margin_dummy_share).
+       to 15 pF. The pump's switches join their current sources' drains, which rest on the dummy node, to VCTRL
+       once a cycle; the bench measures that capacitance and the dummy node's response, and both enter the model's
+       pump and the sampled gain. cp_amp became a fast damped follower and the filter resistor 16.2 kohm for the
+       margin that the sharing takes (Design failures document, section Detector and pump, Dummy node rang
+       behind VCTRL).
+     - Met. phase_margin 57.98 to 61.01 deg and loop_bandwidth 3.041 to 3.599 MHz at every corner and reference
+       with code 1; codes 1 and 2 keep both rows everywhere (model bench, ``signoff sim signoff/txpll.toml model
+       --corner tt,slow,fast`` at commit ce50350). The model's 10 ps step overshoots by 16.4, 18.9 and 17.9%
+       against 15.6, 15.4 and 17.9% from its own sampled loop (loop bench, same commit); at slow 3.5 points apart.
    * - V3
      - The oscillator moved by about -280 MHz/V of supply at fixed VCTRL, and the pair's drain reached 1.81 to
        1.99 V against the substrate.
@@ -428,17 +430,18 @@ extracted divider unless a case says otherwise, and a case still open stands in 
      - medium
      - ``make loop-full`` runs the whole transistor loop for 1.0 us and the model from the same band, VCTRL and
        step, and compares them over every cycle.
-     - Recorded at commit ee374e3: agreement 15.0% at tt, 37.6% at slow and 9.3% at fast over 232 to 234 cycles;
-       lock error 13.09, 9.18 and 11.12 ps on transistors against 3.68, 0.37 and 2.62 ps in the model. Slow is a
-       finding (loop_full_agreement), as is model_agreement at slow in the loop bench, 20.2% (Attempts on open
-       items document, section Model agreement at slow).
+     - Recorded at commit ce50350: agreement 11.6% at tt, 23.1% at slow and 9.5% at fast over 232 to 234
+       cycles; lock error 13.61, 9.05 and 11.15 ps on transistors against 3.33, 5.07 and 4.11 ps in the model
+       (at commit ee374e3, before the sharing entered the model: 15.0, 37.6 and 9.3%). Slow is a finding
+       (loop_full_agreement). model_agreement in the loop bench reads 6.7, 8.0 and 3.9% (Attempts on open items
+       document, section Model agreement at slow).
    * - V5
      - The drift runs kept the calibration corner's coil Q.
      - medium
      - The drift runs give the coils the far temperature's Q (10 at 125 C, 12 at -40 C).
-     - Met. temperature_tracking 184.7 to 253.4 mV at every corner and reference (model bench, commit ee374e3).
-       ``make reference-sweep`` at commit f0ac6ee: all 48 references lock inside the window, least margin
-       +171.8 mV (fast, 227.5 MHz).
+     - Met. temperature_tracking 184.8 to 253.5 mV at every corner and reference (model bench, commit ce50350).
+       ``make reference-sweep`` at commit ce50350: all 48 references lock inside the window, least margin
+       +171.9 mV (fast, 227.5 MHz).
    * - W1
      - CI's sign-off and faults took about 19,000 CPU s on 8 cores, past two hours on a 2-core machine.
      - high

@@ -311,6 +311,26 @@ Detector gain over the bar at the fast and hot crossing
    it read at most 1.216 and 4.39% (``make crossings BENCHES=pump`` at commit cde5005). The specification's corners
    keep the row (1.115 to 1.219). Not mended yet; it stands in ``signoff/pending`` as pump_fast_hot.
 
+Dummy node rang behind VCTRL
+   The pump's current sources rest on the dummy node while their switches are off, and each switch that turns on
+   joins its source's drain to VCTRL, so each cycle moves 103 to 190 fF times the dummy node's offset from VCTRL
+   onto VCTRL (least squares over six joins after each of three 20 mV steps of a held VCTRL,
+   ``blocks.switch_share`` at 0.3 V, VDD/2 and VDD - 0.3 V, schematic). cp_amp held the dummy node on 5 pF with its
+   output pole below its unity gain, and the dummy node followed a step of VCTRL at 10.4 to 12.5 MHz with damping
+   0.15 to 0.48 at slow, 14.6 to 18.5 MHz at tt and 20.5 to 27.1 MHz at fast, damping 0.11 to 0.29 (hand runs on
+   the cells of commit 7c9e7d6). With the sharing in the sampled loop gain the margin at slow and 234.375 MHz read
+   54.51 deg against 55 (model bench at slow, model of commit e6e9966 on the cells of commit 7c9e7d6). The output
+   stage now runs at 180 uA with a 150 um PMOS whose gate sits level with the load diode, the NMOS pair's load
+   mirror and the folded mirror are half as long, the Miller capacitor is 1.3 pF behind 3 kohm, and the dummy
+   node's capacitor is 2 pF (commit 6894fa5). The dummy node now follows at 33.8 to 43.3 MHz at slow, 47.8 to
+   68.2 MHz at tt and 63.8 to 83.5 MHz at fast, damping 0.72 to 1.76, within 2.0 mV of VCTRL (the same hand runs
+   on the cells of commit 6894fa5). On the way, a 120 um output PMOS left its gate 41 mV below the load diode and
+   the follower 11 mV low at 0.84 V and slow, and the PMOS pair at 2 um with the folded mirror at 1 um, faster
+   still, spread the static phase error at 0.3 V until 30 samples at tt read up to 17.67 ps against 12.92 (spe
+   bench on those trial cells); the pair stays at 4 um and the folded mirror at 2 um. The faster dummy node gave
+   55.51 deg at slow and 234.375 MHz (model bench on commit 6894fa5), so the filter resistor went from 18.0 to
+   16.2 kohm (commit ce50350), which gives 57.98 deg.
+
 Closed loop
 -----------
 
@@ -541,6 +561,14 @@ First lock scans off the zero
    at tt, because the table's zero is interpolated between control points 0.3 V apart. When the miss exceeds 0.5 ps
    the bench adds two cycles at +-5 ps about the zero that the first scan found.
 
+Lock scan short of its own span
+   At slow and 234.375 MHz the first scan's zero lay 0.5 ps from the guess, inside the rescan test, while the skews
+   measured at the FB and REFCK edges stood a little inside the ones set, so the slope's end at the zero plus 5 ps
+   lay past the reach that ``measure.lock_slope`` allows and the model bench stopped ("the scan does not reach
+   -0.10 ps", model bench at slow on trial cells of the pump amplifier, with the model of commit e6e9966 before the fix). The rescan test now asks the slope's own
+   question on the measured skews: it scans again when the zero's +-5 ps leave them by more than 0.4 ps, inside the
+   0.5 ps reach.
+
 Coarser model step
    A model step of a tenth of a reference period instead of a twentieth was tried to cut the model run's CPU time.
    The run took 39 s instead of 33 s (typical include, same lock time), so the step was kept.
@@ -600,8 +628,25 @@ Model faster than the transistors after a large step
    from 19.3% before. Hand runs of the pump with VCTRL on its filter showed the cause: the current sources' drains
    rest on the dummy node while their switches are off, the dummy node follows VCTRL slowly, and each switch that
    turns on after a long pulse shares 65 to 82 fF times the difference with VCTRL, giving back about a fifth of the
-   pulse's charge. The model's pump has no dummy node. Not mended yet: the three attempts are in the Attempts on open
-   items document, section Model agreement at slow, and the row stands in ``signoff/pending``.
+   pulse's charge. The model's pump had no dummy node. Mended in the fourth attempt (Attempts on open items document,
+   section Model agreement at slow): the model's pump joins a lumped switch node, of the capacitance the bench
+   measures, to VCTRL while UP or DN is high and rests it on a dummy node that follows VCTRL as the transistors'
+   does, and the sampled loop gain has the same join. model_agreement reads 6.7, 8.0 and 3.9% at tt, slow and fast
+   (loop bench at commit ce50350).
+
+Model's zero-charge skew off the transistors'
+   The model's detector and pump reached zero net charge at -0.54 ps of skew at slow and 234.375 MHz, the
+   transistors at -5.24 ps, so a locked model sat about 5 ps from where the transistor loop sits (loop bench at
+   slow, model of commit e6e9966 before the fix, on the cells of commit 7c9e7d6). The model's switch node moves
+   its own zero further, to +8.14 ps at slow and 225 MHz. The bench now scans the model's own pump at the lock
+   VCTRL and holds one detector input back by the difference (skew_offset), so that both zeros agree: -5.20 ps for
+   both at slow and 225 MHz (model bench at commit ce50350).
+
+Host bus without its input model
+   When the model's detector inputs took models of their own (ref_in and fb_in, so that one input can be held back
+   to the transistors' zero-charge skew), the host program's register bus still named the detector's old input
+   model, and libngspice would not load the deck ("unable to find definition of model clock_in", ``pytest
+   tests/test_bringup.py`` on the model of commit e6e9966). The host bus has its own input model, host_in.
 
 Noise budget on the old pump's stage names
    The noise bench forced the pump's driver stages by name (upa, upon, dna, dnon), which the pump of commit

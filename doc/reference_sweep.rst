@@ -103,17 +103,20 @@ Results
 
 The figures below come from the model fitted to the schematic blocks with the extracted divider (``cml_div2``
 from ``build/layout/cml_div2.gds``) at tt (1.2 V, 25 C), slow (1.14 V, 125 C) and fast (1.26 V, -40 C). They were
-made by one run of ``make reference-sweep`` at commit f0ac6ee, on the detector and pump of commit 805b4f5, the
-filter with C1 at 15 pF, and drift runs that give the coils the far temperature's Q. It exited with status 0. Every
-one of the 48 references locked before the drift with VCTRL inside the window, held lock through the drift and kept
-a positive tracking margin. The lock VCTRL stays within 0.494 and 0.697 V, because the centring step moves the band
-whenever VCTRL settles beyond the monitor's thresholds. The lock times lie from 12.96 to 15.38 us, and the longest
-are the references where the centring step moved the band.
+made by one run of ``make reference-sweep`` at commit ce50350, on the detector and pump of commit 805b4f5, the pump
+amplifier of commit 6894fa5, the filter with C1 at 15 pF and R at 16.2 kohm, a model whose pump shares charge
+through its switch nodes, and drift runs that give the coils the far temperature's Q. It exited with status 0.
+Every one of the 48 references locked before the drift with VCTRL inside the window, held lock through the drift
+and kept a positive tracking margin. The lock VCTRL stays within 0.494 and 0.697 V, because the centring step moves
+the band whenever VCTRL settles beyond the monitor's thresholds. The lock times lie from 12.78 to 15.55 us, and the
+longest are the references where the centring step moved the band.
 
-The least tracking margin is +171.8 mV, at fast and 227.5 MHz, where band 3 locks at 0.690 V. At tt the least is
+The least tracking margin is +171.9 mV, at fast and 227.5 MHz, where band 3 locks at 0.690 V. At tt the least is
 +175.0 mV (230.625 MHz, band 8 at 0.688 V), and at slow +188.5 mV (226.875 MHz, band 10 at 0.494 V). The run on
-commit d04fc71, before the present pump and filter and with the coils at the calibration corner's Q in the drift,
-read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641b +78.7 mV (fast, 226.25 MHz).
+commit f0ac6ee, on the pump amplifier and filter before, read +171.8, +175.0 and +188.5 mV at the same references.
+The run on commit d04fc71, before the present pump and filter and with the coils at the calibration corner's Q in
+the drift, read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641b +78.7 mV (fast,
+226.25 MHz).
 
 .. list-table:: Reference sweep at tt (model, schematic blocks, extracted divider)
    :header-rows: 1
@@ -126,34 +129,34 @@ read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641
      - Margin (mV)
    * - 225.000
      - 6
-     - 0.5408
+     - 0.5407
      - yes
-     - 13.82
-     - +248.0
+     - 14.10
+     - +247.9
    * - 225.625
      - 6
-     - 0.5952
+     - 0.5951
      - yes
      - 13.49
      - +250.8
    * - 226.250
      - 6
-     - 0.6485
+     - 0.6484
      - yes
      - 13.74
      - +203.6
    * - 226.875
      - 7
-     - 0.5462
+     - 0.5461
      - yes
      - 14.83
-     - +255.2
+     - +255.1
    * - 227.500
      - 7
      - 0.5985
      - yes
      - 13.66
-     - +250.6
+     - +250.7
    * - 228.125
      - 7
      - 0.6497
@@ -162,21 +165,21 @@ read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641
      - +205.4
    * - 228.750
      - 8
-     - 0.5364
+     - 0.5363
      - yes
-     - 15.27
-     - +249.4
+     - 15.55
+     - +249.3
    * - 229.375
      - 8
-     - 0.5883
+     - 0.5882
      - yes
      - 13.55
-     - +264.0
+     - +263.9
    * - 230.000
      - 8
-     - 0.6392
+     - 0.6391
      - yes
-     - 13.52
+     - 13.79
      - +221.7
    * - 230.625
      - 8
@@ -188,7 +191,7 @@ read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641
      - 9
      - 0.5787
      - yes
-     - 13.44
+     - 13.72
      - +274.7
    * - 231.875
      - 9
@@ -201,13 +204,13 @@ read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641
      - 0.6740
      - yes
      - 13.37
-     - +186.3
+     - +186.2
    * - 233.125
      - 10
      - 0.5551
      - yes
      - 13.06
-     - +268.5
+     - +267.6
    * - 233.750
      - 10
      - 0.6034
@@ -218,8 +221,8 @@ read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641
      - 10
      - 0.6509
      - yes
-     - 12.99
-     - +208.4
+     - 13.26
+     - +208.3
 
 .. list-table:: Reference sweep at slow (model, schematic blocks, extracted divider)
    :header-rows: 1
@@ -234,20 +237,20 @@ read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641
      - 9
      - 0.5210
      - yes
-     - 14.95
-     - +210.9
+     - 15.24
+     - +210.8
    * - 225.625
      - 9
      - 0.5674
      - yes
-     - 13.49
+     - 13.78
      - +260.5
    * - 226.250
      - 9
      - 0.6153
      - yes
      - 13.17
-     - +225.0
+     - +225.1
    * - 226.875
      - 10
      - 0.4937
@@ -271,10 +274,10 @@ read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641
      - 0.6312
      - yes
      - 13.59
-     - +215.4
+     - +215.3
    * - 229.375
      - 11
-     - 0.5114
+     - 0.5115
      - yes
      - 14.95
      - +207.9
@@ -295,7 +298,7 @@ read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641
      - 0.6463
      - yes
      - 13.16
-     - +202.1
+     - +202.0
    * - 231.875
      - 12
      - 0.5185
@@ -304,27 +307,27 @@ read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641
      - +219.0
    * - 232.500
      - 12
-     - 0.5618
+     - 0.5619
      - yes
      - 13.09
-     - +261.9
+     - +262.0
    * - 233.125
      - 12
      - 0.6065
      - yes
-     - 13.06
+     - 13.33
      - +239.1
    * - 233.750
      - 12
-     - 0.6524
+     - 0.6525
      - yes
      - 13.02
-     - +197.4
+     - +197.3
    * - 234.375
      - 13
-     - 0.5219
+     - 0.5220
      - yes
-     - 12.99
+     - 13.26
      - +220.4
 
 .. list-table:: Reference sweep at fast (model, schematic blocks, extracted divider)
@@ -338,100 +341,100 @@ read a least margin of +115.4 mV (fast, 227.5 MHz), and the run on commit 9a8641
      - Margin (mV)
    * - 225.000
      - 2
-     - 0.5995
+     - 0.5993
      - yes
-     - 13.53
-     - +253.4
+     - 13.82
+     - +253.5
    * - 225.625
      - 2
-     - 0.6614
+     - 0.6613
      - yes
      - 13.78
-     - +195.3
+     - +195.4
    * - 226.250
      - 3
-     - 0.5718
+     - 0.5716
      - yes
      - 14.02
-     - +284.0
+     - +284.2
    * - 226.875
      - 3
-     - 0.6330
+     - 0.6328
      - yes
-     - 13.14
-     - +228.2
+     - 13.98
+     - +228.3
    * - 227.500
      - 3
-     - 0.6896
+     - 0.6895
      - yes
-     - 13.38
-     - +171.8
+     - 13.66
+     - +171.9
    * - 228.125
      - 4
-     - 0.6010
+     - 0.6008
      - yes
      - 13.91
      - +263.5
    * - 228.750
      - 4
-     - 0.6600
+     - 0.6599
      - yes
      - 13.59
      - +207.5
    * - 229.375
      - 5
-     - 0.5661
+     - 0.5660
      - yes
      - 13.83
      - +301.3
    * - 230.000
      - 5
-     - 0.6250
+     - 0.6249
      - yes
      - 13.24
-     - +246.2
+     - +246.4
    * - 230.625
      - 5
-     - 0.6809
+     - 0.6808
      - yes
      - 13.48
-     - +192.0
+     - +192.1
    * - 231.250
      - 6
      - 0.5795
      - yes
      - 15.38
-     - +294.6
+     - +294.7
    * - 231.875
      - 6
-     - 0.6367
+     - 0.6366
      - yes
      - 13.68
      - +241.0
    * - 232.500
      - 6
-     - 0.6915
+     - 0.6914
      - yes
      - 13.37
      - +187.8
    * - 233.125
      - 7
-     - 0.5935
+     - 0.5933
      - yes
-     - 13.61
+     - 12.78
      - +285.3
    * - 233.750
      - 7
-     - 0.6481
+     - 0.6480
      - yes
      - 13.30
      - +235.3
    * - 234.375
      - 7
-     - 0.6966
+     - 0.6965
      - yes
      - 12.99
-     - +184.5
+     - +184.6
 
 An earlier run of the sweep on commit 282517c stopped at three references at fast (226.875, 230.0 and 231.875 MHz)
 with "the net charge does not grow as FB comes later" from the slope measurement at the lock point. Its charge
@@ -452,10 +455,11 @@ must run the sweep again before these results stand for the new design.
 Run time
 --------
 
-The sweep above took 5,855 CPU s (1.6 CPU hours) and 1 h 2 min 25 s of wall time, two corners at a time, on a
-machine shared with other runs. The run on commit d04fc71 took 9,265 CPU s with the three corners side by side, the
-run on commit 9a8641b 10,009 CPU s, and an earlier two-at-a-time run 7,854 CPU s before the scans near zero skew
-moved to 2 ps steps.
+The sweep above took 7,899 CPU s (2.2 CPU hours) and 1 h 25 min 41 s of wall time, two corners at a time, on a
+machine shared with other runs; each model run now also measures the pump's switch-node sharing. The run on commit
+f0ac6ee took 5,855 CPU s, the run on commit d04fc71 9,265 CPU s with the three corners side by side, the run on
+commit 9a8641b 10,009 CPU s, and an earlier two-at-a-time run 7,854 CPU s before the scans near zero skew moved to
+2 ps steps.
 
 .. list-table::
    :header-rows: 1
@@ -466,16 +470,16 @@ moved to 2 ps steps.
      - Wall (s)
      - Exit status
    * - tt
-     - 2,111
-     - 2,111
+     - 2,869
+     - 3,001
      - 0
    * - slow
-     - 1,733
-     - 1,733
+     - 2,523
+     - 2,652
      - 0
    * - fast
-     - 2,011
-     - 2,011
+     - 2,507
+     - 2,489
      - 0
 
 In the earlier run the first reference of a corner cost 340 to 440 CPU s, because it makes the pump table, the filter and monitor

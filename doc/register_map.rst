@@ -469,9 +469,10 @@ and reference, whether the loop keeps both the bandwidth row (2.5 to 5 MHz) and 
 Each cell gives the bandwidth in MHz and the phase margin in degrees of the sampled loop gain: the detector's
 charge once a reference period, a measured delay after the oscillator's phase (the divider's and the pump's, 647 to
 1,075 ps over the corners), the long-pulse pump current of the code times the detector and pump's measured slope
-ratio at the lock point, and the filter and the loads on VCTRL at the corner (model bench, ``signoff sim
-signoff/txpll.toml model --corner tt,slow,fast`` at commit ee374e3, schematic blocks and extracted divider). A figure
-outside 2.5 to 5 MHz or below 55 deg is marked.
+ratio at the lock point, the charge that the pump's switch nodes share with VCTRL each cycle as the dummy node
+follows it, and the filter and the loads on VCTRL at the corner (model bench, ``signoff sim signoff/txpll.toml
+model --corner tt,slow,fast`` at commit ce50350, schematic blocks and extracted divider). A figure outside 2.5 to
+5 MHz or below 55 deg is marked.
 
 .. list-table::
    :header-rows: 1
@@ -485,40 +486,39 @@ outside 2.5 to 5 MHz or below 55 deg is marked.
      - fast 225
      - fast 234.375
    * - 0 (x0.75)
-     - 2.77, 62.7
-     - 3.21, 62.5
-     - 3.02, 62.0
-     - 3.29, 61.1
-     - 2.76, 61.8
-     - 3.30, 62.0
+     - 2.36, 61.3 (bandwidth out)
+     - 2.72, 61.6
+     - 2.57, 61.1
+     - 2.81, 60.5
+     - 2.36, 59.8 (bandwidth out)
+     - 2.77, 60.7
    * - 1 (x1)
-     - 3.59, 61.1
-     - 4.15, 60.2
-     - 3.88, 59.0
-     - 4.22, 57.6
-     - 3.58, 61.3
-     - 4.27, 60.5
+     - 3.05, 61.0
+     - 3.51, 60.5
+     - 3.31, 59.1
+     - 3.60, 58.0
+     - 3.04, 60.7
+     - 3.58, 60.7
    * - 2 (x1.25)
-     - 4.37, 58.9
-     - 5.03, 57.5 (bandwidth out)
-     - 4.69, 55.8
-     - 5.08, 54.2 (bandwidth out, margin out)
-     - 4.36, 59.9
-     - 5.19, 58.3 (bandwidth out)
+     - 3.71, 59.7
+     - 4.27, 58.6
+     - 4.00, 56.7
+     - 4.33, 55.2
+     - 3.71, 60.3
+     - 4.37, 59.5
    * - 3 (x1.5)
-     - 5.10, 56.5 (bandwidth out)
-     - 5.85, 54.7 (bandwidth out, margin out)
-     - 5.43, 52.8 (bandwidth out, margin out)
-     - 5.87, 51.0 (bandwidth out, margin out)
-     - 5.11, 58.0 (bandwidth out)
-     - 6.05, 56.0 (bandwidth out)
+     - 4.34, 58.0
+     - 4.98, 56.5
+     - 4.64, 54.2 (margin out)
+     - 5.01, 52.6 (bandwidth out, margin out)
+     - 4.36, 59.3
+     - 5.12, 57.9 (bandwidth out)
 
-Codes 0 and 1 keep both rows at every corner and at both ends of the reference range. Code 2 keeps them at 225 MHz
-only: at 234.375 MHz its bandwidth reaches 5.03 to 5.19 MHz at every corner, and at slow its margin falls to
-54.2 deg. Code 3 keeps them nowhere, its bandwidth reaching 5.10 to 6.05 MHz. The sampled gain leaves out the
-pump's charge shared with its dummy node each cycle, which a hand calculation puts at 1 to 3 deg of margin at slow
-(txpll README, section Known weaknesses).
+Codes 1 and 2 keep both rows at every corner and at both ends of the reference range. Code 0 keeps them at
+234.375 MHz and at slow; at 225 MHz its bandwidth falls to 2.36 MHz at tt and at fast. Code 3 keeps them at tt and
+at fast and 225 MHz; at slow its margin falls to 54.2 and 52.6 deg, and at 234.375 MHz its bandwidth reaches
+5.01 MHz at slow and 5.12 MHz at fast.
 
 Code 1 is the default. The pump runs it whenever CTRL.MANUAL_ICP is clear, and every row of the datasheet is
-measured with it. Keep code 1. Code 0 also keeps both rows everywhere, code 2 misses a row at all three corners
-at 234.375 MHz, and code 3 misses one everywhere.
+measured with it. Keep code 1. Code 2 also keeps both rows everywhere, code 0 misses the bandwidth row at 225 MHz
+at tt and fast, and code 3 misses a row at slow and at fast and 234.375 MHz.

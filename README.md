@@ -42,12 +42,12 @@ Each row names its bench, the run that made it and whether its figure comes from
 behavioural model fitted to the schematic blocks. The divider cml_div2 is the one drawn block, and every bench of
 `signoff/txpll.toml` simulates its extracted layout (capacitance only) beside the schematics of the other blocks, so
 "schematic" below means the schematic with the extracted divider. The pump, spe, model, noise and loop figures come
-from `signoff sim signoff/txpll.toml BENCH --corner tt,slow,fast` (with `--samples 30` for spe) at commit ee374e3,
-whose cells are those of the final design; the vco figures from the clean-clone `.ci/run` of commit be05890, whose
+from `signoff sim signoff/txpll.toml BENCH --corner tt,slow,fast` (with `--samples 30` for spe) at commit ce50350,
+whose cells and model are those of the final design; the vco figures from the clean-clone `.ci/run` of commit be05890, whose
 oscillator cells are unchanged since. The clean-clone `.ci/run` of commit a7a291e (Run times) ran every bench
-again and printed the same figures. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section Results, gives every row
+of the design before the pump amplifier's and filter's change of commits 6894fa5 and ce50350. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section Results, gives every row
 with its limit and run in one table. Rows not met stand in `signoff/pending`: device_soa and supply_pushing (the
-vco bench does not measure them yet), and model_agreement at slow (20.2% against 20%, see Known weaknesses).
+vco bench does not measure them yet).
 
 ### Transistor benches (schematic, extracted divider)
 
@@ -62,56 +62,60 @@ vco bench does not measure them yet), and model_agreement at slow (20.2% against
 | reach_steps, least reach from VMID to a window edge (steps) | plan: 1.5 tt, 1.2 slow | 1.58 | 1.32 | 1.71 | vco |
 | kvco_mhz_per_v, band nearest 7.35 GHz at VMID | plan: 370 to 420 | 395 (band 8) | 471 (band 11) | 348 (band 5) | vco |
 | Oscillator core and buffer power (mW) | | 6.38, 5.59 | 5.09, 4.05 | 7.39, 7.19 | vco |
-| detector_gain, gain_ratio at 0.3 V, VMID and VDD - 0.3 V | 0.8 to 1.25 | 1.154, 1.145, 1.159 | 1.116, 1.115, 1.124 | 1.206, 1.219, 1.204 | pump |
-| static_phase_error_corners, spe_ps (ps) | at most 25 | 4.09 | 7.14 | 6.83 | pump |
-| static_phase_error, worst of 30 mismatch samples at tt (ps) | at most 25 | 12.92 (sample 21; next 9.88) | | | spe |
-| static_phase_error_slow, worst of 30 mismatch samples at slow (ps) | at most 25 | | 19.96 (sample 21; next 16.26) | | spe |
-| Worst of 30 mismatch samples at fast, outside CI (ps) | | | | 14.40 (sample 10010; next 13.78) | spe, `make spe-samples CORNER=fast` |
+| detector_gain, gain_ratio at 0.3 V, VMID and VDD - 0.3 V | 0.8 to 1.25 | 1.148 to 1.166 | 1.115 to 1.129 | 1.214 to 1.225 | pump |
+| static_phase_error_corners, spe_ps (ps) | at most 25 | 4.11 | 7.42 | 6.94 | pump |
+| static_phase_error, worst of 30 mismatch samples at tt (ps) | at most 25 | 14.59 (sample 21; next 11.27) | | | spe |
+| static_phase_error_slow, worst of 30 mismatch samples at slow (ps) | at most 25 | | 15.75 (sample 21; next 12.89) | | spe |
+| Worst of 30 mismatch samples at fast, outside CI (ps) | | | | 15.01 (sample 10022; next 14.74) | spe, `make spe-samples CORNER=fast` |
 | PFD overlap pulse (ps) | plan: at most 250 at slow | 165 | 230 | 121 | pump |
-| Up and down current mismatch on the flat tops of 1.2 ns pulses, worst of 0.3 V, VMID and VDD - 0.3 V (%) | plan: 4 | 2.35 | 3.75 | 2.23 | pump |
-| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 3.339 | 7.985 | 9.073 | loop, settling run |
-| model_agreement, phase-step response (% of the step) | at most 20 | 15.3 | 20.2 (not met) | 9.2 | loop, model against both runs |
-| power, supply power over the ten cycles (mW) | at most 36 at tt | 16.14 | 12.57 | 20.32 | loop, transistor run |
+| Up and down current mismatch on the flat tops of 1.2 ns pulses, worst of 0.3 V, VMID and VDD - 0.3 V (%) | plan: 4 | 2.34 | 3.70 | 2.20 | pump |
+| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 4.973 | 8.246 | 8.190 | loop, settling run |
+| model_agreement, phase-step response (% of the step) | at most 20 | 6.7 | 8.0 | 3.9 | loop, model against both runs |
+| power, supply power over the ten cycles (mW) | at most 36 at tt | 16.38 | 12.75 | 20.62 | loop, transistor run |
 | FB periods of exactly 32 oscillator cycles | bench: every one | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
-| Phase step, and its share removed in ten cycles (ps, %) | | -427, 49.5 | -427, 39.1 | -427, 42.1 | loop, transistor run |
-| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 6.1 | 5.4 | 3.6 | loop, both runs |
-| Slope at the lock point over the long-pulse current | | 1.193 | 1.168 | 1.255 | loop |
-| Model overshoot after a 10 ps step, and its own sampled loop's (%) | | 13.4, 13.7 | 13.7, 13.9 | 15.9, 15.5 | loop, model step and equations |
-| Bandwidth and margin of the transistors' sampled loop, with the divider's and pump's delay (MHz, deg) | | 3.96, 60.7 | 4.00, 58.6 | 3.78, 61.0 | loop |
-| The same without sampling or delay, the continuous loop (MHz, deg) | | 3.96, 61.9 | 4.00, 60.1 | 3.77, 61.9 | loop |
+| Phase step, and its share removed in ten cycles (ps, %) | | -427, 50.5 | -427, 42.6 | -427, 42.3 | loop, transistor run |
+| Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 5.4 | 4.8 | 3.8 | loop, both runs |
+| Slope at the lock point over the long-pulse current | | 1.202 | 1.181 | 1.284 | loop |
+| Switch-node share a join (fF), the dummy node's natural frequency (MHz) and damping, at the lock point | | 107.9, 57.5, 0.91 | 103.5, 40.2, 1.02 | 109.4, 76.8, 0.71 | loop |
+| Model overshoot after a 10 ps step, and its own sampled loop's (%) | | 16.4, 15.6 | 18.9, 15.4 | 17.9, 17.9 | loop, model step and equations |
+| Bandwidth and margin of the transistors' sampled loop, with the divider's and pump's delay and the switch-node sharing (MHz, deg) | | 3.35, 60.8 | 3.41, 58.7 | 3.23, 60.7 | loop |
+| The same without sampling, delay or sharing, the continuous loop (MHz, deg) | | 3.62, 63.4 | 3.72, 62.3 | 3.46, 62.5 | loop |
 
-The power row covers the analog blocks alone. The logic's flow estimates 2.34 mW more (see Logic flow), 18.5 mW in
-all at tt. The model's overshoot is taken from its 10 ps step run less the same run without the step, both from the
-model's own lock, so that what the model still settles is left out, and it reads within 0.4 points of its own
-sampled loop gain with the model's charge delay. model_agreement at slow reads 20.2% at the tenth transistor cycle:
-the model corrects the 427 ps step about a fifth faster than the transistors, because the transistor pump gives back
-part of a long pulse's charge through its dummy node (Known weaknesses).
+The power row covers the analog blocks alone. The logic's flow estimates 2.34 mW more (see Logic flow), 18.7 mW in
+all at tt. Each cycle the pump's switches join its current sources' drains, which rest on the dummy node while the
+switches are off, to VCTRL; the loop bench measures that capacitance and the dummy node's step response with VCTRL
+held, and both enter the model's pump and the sampled loop gain. The model's overshoot is taken from its 10 ps step
+run less the same run without the step, both from the model's own lock, so that what the model still settles is
+left out; it reads 0.0 to 3.5 points above its own sampled loop gain with the model's charge delay, the most at
+slow.
 
 The tuning curves at tt and the loop bench's step at tt, from `python3 model/plots.py --reuse` on the loop bench's
-run at commit ee374e3 (the tuning sweep runs the vco decks on that run's header and cells):
+run at commit ce50350 (the tuning sweep runs the vco decks on that run's header and cells):
 
 ![Tuning curves of the 16 bands at tt](doc/plots/tuning_tt.png)
 
 ![Loop bench at tt: transistor run and settling run after the step](doc/plots/lock_tt.png)
 
 The whole transistor loop for 1.0 us, against the model run from the same band, VCTRL and step over every cycle
-(`make loop-full CORNER=C` at commit ee374e3, outside CI, schematic):
+(`make loop-full CORNER=C` at commit ce50350, outside CI, schematic):
 
 | | tt | slow | fast |
 |---|---|---|---|
-| Phase step (ps) | -435.9 | -177.7 | -427.9 |
+| Phase step (ps) | -435.9 | -177.5 | -427.9 |
 | Cycles compared | 233 | 232 | 234 |
-| Model's agreement, largest difference as a share of the step (%) | 15.0 | 37.6 | 9.3 |
-| Lock error over the last 50 cycles, transistors (ps) | 13.09 | 9.18 | 11.12 |
-| Lock error over the last 50 cycles, model (ps) | 3.68 | 0.37 | 2.62 |
-| Power over the last 50 cycles (mW) | 16.14 | 12.61 | 20.35 |
-| CPU of the transistor run (s) | 2,262 | 2,189 | 2,419 |
+| Model's agreement, largest difference as a share of the step (%) | 11.6 | 23.1 | 9.5 |
+| Lock error over the last 50 cycles, transistors (ps) | 13.61 | 9.05 | 11.15 |
+| Lock error over the last 50 cycles, model (ps) | 3.33 | 5.07 | 4.11 |
+| Power over the last 50 cycles (mW) | 16.37 | 12.79 | 20.63 |
+| CPU of the transistor run (s) | 2,418 | 2,352 | 2,558 |
 
-At slow the closed loop's first FB edge came later than in the open-loop start run, so the step was -178 ps rather
-than a tenth of a period. There the transistor loop first moves 8 ps the wrong way over three cycles, and then corrects more slowly than the
+On the pump amplifier and filter before commits 6894fa5 and ce50350, with a model whose pump had no switch-node
+sharing, the same runs read 15.0, 37.6 and 9.3% (commit ee374e3). At slow the closed loop's first FB edge comes
+later than in the open-loop start run, so the step is -178 ps rather than a tenth of a period, and 23.1% of it is
+41 ps. There the transistor loop first moves 9 ps the wrong way over two cycles, and then corrects more slowly than the
 model. The run starts the oscillator from a kick, and its amplitude settles over about 120 ns at slow (start-up
 bench), which may account for the first cycles; no run has separated it. At every corner the transistor loop
-settles 8.5 to 9.4 ps further from zero than the model. Both stand in `signoff/pending` as loop_full_agreement, to
+settles 4.0 to 10.3 ps further from zero than the model. Both stand in `signoff/pending` as loop_full_agreement, to
 be mended in the model.
 
 ### Behavioural model (fitted to the schematic blocks and the extracted divider at each corner)
@@ -119,25 +123,28 @@ be mended in the model.
 Every figure below comes from the model bench, `python3 model/loop.py model`, at the corner and reference named,
 except jitter, which comes from the noise bench, `python3 model/noise.py bench`, at tt. Bandwidth and margin come
 from the sampled loop gain with the divider's and the pump's measured delays (loop delay row below), the pump's
-long-pulse current times the slope ratio measured at the lock point, and the pump side's and varactors' load in C2.
+long-pulse current times the slope ratio measured at the lock point, the pump side's and varactors' load in C2, and
+the switch-node sharing with the dummy node's response measured at the lock point.
 
 | Row | Limit | tt 225 | tt 234.375 | slow 225 | slow 234.375 | fast 225 | fast 234.375 |
 |---|---|---|---|---|---|---|---|
-| loop_bandwidth, sampled loop's unity gain (MHz) | 2.5 to 5 | 3.593 | 4.147 | 3.882 | 4.221 | 3.578 | 4.269 |
-| phase_margin, sampled loop (deg) | at least 55 | 61.14 | 60.19 | 59.01 | 57.63 | 61.32 | 60.51 |
-| The continuous loop's margin, no sampling or delay (deg) | | 62.22 | 61.43 | 60.50 | 59.24 | 62.20 | 61.55 |
+| loop_bandwidth, sampled loop's unity gain (MHz) | 2.5 to 5 | 3.047 | 3.511 | 3.308 | 3.599 | 3.041 | 3.585 |
+| phase_margin, sampled loop (deg) | at least 55 | 61.01 | 60.54 | 59.12 | 57.98 | 60.70 | 60.67 |
+| The continuous loop's margin, no sampling, delay or sharing (deg) | | 63.37 | 63.10 | 62.54 | 61.57 | 62.56 | 62.65 |
 | Loop delay, divider and pump (ps) | | 824 | 822 | 1,075 | 1,072 | 651 | 647 |
-| lock_time, reset to lock (us) | at most 20 | 13.82 | 13.26 | 14.95 | 12.99 | 13.53 | 12.99 |
-| reference_spur, estimate (dBc) | at most -40 (stretch -45) | -76.07 | -72.76 | -68.67 | -67.82 | -82.90 | -78.57 |
-| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.503 | 0.760 | | | | |
-| temperature_tracking, signed margin (mV) | at least 0 | 248.0 | 208.4 | 210.9 | 220.4 | 253.4 | 184.7 |
-| Slope at the lock point over the long-pulse current | | 1.191 | 1.193 | 1.167 | 1.167 | 1.250 | 1.254 |
-| Band, Kvco at the lock point (MHz/V), Icp (uA) | | 6, 364, 102 | 10, 426, 102 | 9, 438, 86 | 13, 483, 86 | 2, 318, 122 | 7, 386, 122 |
-| C2 in total, with the varactors' and pump side's load (fF) | | 870 | 842 | 886 | 889 | 858 | 836 |
+| Switch-node share a join (fF), the dummy node's natural frequency (MHz) and damping | | 110, 58, 0.90 | 107, 57, 0.91 | 104, 40, 1.02 | 104, 40, 1.02 | 119, 77, 0.72 | 122, 76, 0.73 |
+| lock_time, reset to lock (us) | at most 20 | 14.10 | 13.26 | 15.24 | 12.99 | 13.82 | 12.99 |
+| reference_spur, estimate (dBc) | at most -40 (stretch -45) | -76.06 | -72.88 | -68.79 | -67.92 | -82.66 | -78.58 |
+| jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.533 | 0.812 | | | | |
+| temperature_tracking, signed margin (mV) | at least 0 | 247.9 | 208.4 | 210.8 | 220.4 | 253.5 | 184.8 |
+| Slope at the lock point over the long-pulse current | | 1.198 | 1.202 | 1.181 | 1.182 | 1.285 | 1.280 |
+| Band, Kvco at the lock point (MHz/V), Icp (uA) | | 6, 364, 100 | 10, 426, 100 | 9, 438, 85 | 13, 483, 85 | 2, 318, 118 | 7, 386, 118 |
+| C2 in total, with the varactors' and pump side's load (fF) | | 871 | 843 | 887 | 890 | 858 | 836 |
 | Phase window of the corner's Liberty, shortest to longest (ps) | | 345 to 423 | | 538 to 664 | | 240 to 291 | |
 
-The bandwidth and margin of every ICP code are in the register map, section ICP codes: codes 0 and 1 keep both rows
-at every corner and reference, code 2 keeps them at 225 MHz only, and code 3 nowhere. The drift runs give the coils
+The bandwidth and margin of every ICP code are in the register map, section ICP codes: codes 1 and 2 keep both rows
+at every corner and reference, code 0 keeps them at 234.375 MHz and at slow, and code 3 at tt and at fast and
+225 MHz. The drift runs give the coils
 the far temperature's Q. The lock times use the corner's phase window. With the slow window the logic bench's
 held_0.05_slow_window case never sets LOCK, and held_0.05_locked_slow_window, locked first, loses LOCK before its
 deadline (logic bench, Control logic below).
@@ -213,7 +220,8 @@ pump and spe decks take under a minute.
 
 The whole transistor loop for 1.0 us took 1,349 to 1,445 CPU s on this machine, in the loop bench's runs before
 commit 3bc3e95 replaced that run, 544 CPU s at tt in another machine's run of the same deck, and 2,189 to 2,419 CPU s
-in `make loop-full` at commit ee374e3, three runs beside other work on 8 cores. A machine five
+in `make loop-full` at commit ee374e3 and 2,352 to 2,558 CPU s at commit ce50350, three runs beside other work on
+8 cores. A machine five
 times slower would run past 30 minutes a corner. The loop bench therefore runs two runs in its place, as the
 specification allows, and both must agree before the lock rows get a figure.
 
@@ -246,7 +254,7 @@ The lock figure is withheld, and the lock rows fail, when the transistor divider
 one other than 32, when its stages cannot be traced back to the oscillator, when the transistor run corrects the
 step with the wrong sign, or when the settling run leaves the transistor run by more than 20% of the step over the
 ten cycles. `make loop-full CORNER=slow` runs the whole transistor loop for 1.0 us at
-one corner outside CI, in 2,189 to 2,419 CPU s here (commit ee374e3), and then the model from the same band, VCTRL
+one corner outside CI, in 2,352 to 2,558 CPU s here (commit ce50350), and then the model from the same band, VCTRL
 and step; its model_agreement and lock rows are then read against the whole transistor loop (Results).
 
 ## The behavioural model
@@ -274,9 +282,11 @@ and then drifts the oscillator to the far curve, whose coils take the far temper
 once a reference period, and its net charge reaches the filter a measured delay after the oscillator's phase, the
 divider's delay plus the time after REFCK at which the pump delivers the net charge of a skew (647 to 1,075 ps over
 the corners). The gain uses the long-pulse pump current times the slope ratio measured within ±5 ps of the
-zero-charge skew, the filter at the corner and C2 with the varactors' and pump side's load. The continuous R, C1,
-C2 loop without sampling or delay is printed beside it (equations_bw_mhz, equations_pm_deg) and reads 0.9 to 1.6 deg
-more margin. Known-answer tests hold the sampled gain to the continuous loop far below the reference rate, and show
+zero-charge skew, the filter at the corner and C2 with the varactors' and pump side's load, and once a cycle the
+pump's switch nodes join VCTRL: their capacitance, measured as charge per volt of the dummy node's offset after
+steps of a held VCTRL, shares charge with VCTRL, and the dummy node follows VCTRL as the second-order response
+fitted to the same runs. The continuous R, C1, C2 loop without sampling, delay or sharing is printed beside it
+(equations_bw_mhz, equations_pm_deg) and reads 1.9 to 3.6 deg more margin. Known-answer tests hold the sampled gain to the continuous loop far below the reference rate, and show
 that half a period of delay removes its phase. The same gain gives the bandwidth and margin of every ICP code. The
 jitter rows and the noise budget are the bench noise (`model/noise.py bench`, tt, both references), which measures
 what the budget needs (band, tuning curve, pump slope, filter and varactor load on transistors, the oscillator's
@@ -286,12 +296,12 @@ a clamp from its curve there, less the nearer window edge. A drift run that drop
 window gives a failing value instead.
 
 `make` runs the model from reset at typical from the committed `model/typical.inc`, which `make model-include`
-regenerates from a model bench at tt (last at commit 558d667, from the model bench at tt of commit ee374e3). The
-pictures below come from `make plots` on the model, noise and loop runs at tt of commit ee374e3 (`python3
+regenerates from a model bench at tt (last at commit 8cc778e, from the model bench at tt of commit ce50350). The
+pictures below come from `make plots` on the model, noise and loop runs at tt of commit ce50350 (`python3
 model/model_plots.py --reuse` and `python3 model/plots.py --reuse` on those run folders): band 10, lock in
-13.26 us, 4.147 MHz and 60.19 deg at 234.375 MHz. The phase noise is an estimate by source, 0.760 ps of jitter in
-all, of which 648 fs is the supply term: 100 nV/rtHz of white noise assumed on the oscillator's VDD, through its
-pushing of -418 MHz/V at the lock point. By the same pushing a supply tone of 0.19 mV at 2.6 MHz makes a -40 dBc
+13.26 us, 3.511 MHz and 60.54 deg at 234.375 MHz. The phase noise is an estimate by source, 0.812 ps of jitter in
+all, of which 696 fs is the supply term: 100 nV/rtHz of white noise assumed on the oscillator's VDD, through its
+pushing of -418 MHz/V at the lock point. By the same pushing a supply tone of 0.16 mV at 2.1 MHz makes a -40 dBc
 sideband (noise bench, estimate).
 
 ![Model from reset at tt and 234.375 MHz](doc/plots/model_lock_tt.png)
@@ -377,8 +387,8 @@ in the model):
 | 234.375 MHz, reference stopped after lock | locked at 13.266 us, CTRL_CLK stop reported at 14.913 us | 5 |
 
 These runs use the committed `model/typical.inc`, made by `make model-include` from the model bench at tt on the
-current design (commit 558d667, from the model bench of commit ee374e3), and were run again with it by `make
-bringup-runs` at commit f0ac6ee with the same figures as on the earlier pump and filter. References from about 220 to 244 MHz lock at every corner by the vco bench's band
+current design (commit 8cc778e, from the model bench of commit ce50350), and were run again with it by `make
+bringup-runs` at commit 8cc778e with the same figures as on the earlier pump amplifier and filter. References from about 220 to 244 MHz lock at every corner by the vco bench's band
 tables. The 234.375, 225 and 190 MHz cases also run in `make test` (`tests/test_bringup.py`), which checks the exit
 status, the band, the count, the lock time against 20 us and that LOCK holds to the end of the run.
 
@@ -391,17 +401,19 @@ cold corner is in `signoff/crossings.toml`.
 
 | Corner | Band 8 tank within 10% (ns) | FB at 32 (ns) | Band 0 tank within 10% (ns) | VCTRL within 5 mV of VMID from 0 V / VDD (ns) |
 |---|---|---|---|---|
-| tt | 97.9 | 83.9 | 99.8 | 316 / 318 |
+| tt | 97.9 | 83.6 | 99.8 | 312 / 319 |
 | slow | 122.0 | 116.0 | 123.7 | 277 / 276 |
 | slow and cold | 179.5 | 153.9 | 184.1 | 293 / 301 |
 | fast | 65.7 | 49.4 | 65.9 | 187 / 167 |
 
 The oscillator, buffer and divider are ready within 189 ns at the slowest (band 0's FB at slow and cold), 20% of
 the wait. While FORCE is high a transmission gate in lpf holds C1 on VMID, and VMID comes from a 3.75 kohm string
-(80 uA). With C1 at 15 pF, VCTRL comes within 5 mV of VMID within 318 ns at tt, 33% of the wait, and sits within
-0.05 mV of it when the first trial counts (`make startup CORNER=tt` at commit f0ac6ee, 1,027 CPU s). The slow,
+(80 uA). With C1 at 15 pF, VCTRL comes within 5 mV of VMID within 319 ns at tt, 33% of the wait, and sits within
+0.05 mV of it when the first trial counts (`make startup CORNER=tt` at commit ce50350, on the present pump
+amplifier and filter, 997 CPU s). The slow,
 slow-and-cold and fast rows are the whole bench, `make startup CORNER=slow`, `CORNER=slow_cold` and `CORNER=fast`
-on commit d04fc71, with C1 at 10 pF; they have not been run with 15 pF. Their VCTRL times, 167 to 301 ns, would grow
+on commit d04fc71, with C1 at 10 pF and the pump amplifier and filter resistor before commits 6894fa5 and
+ce50350; they have not been run on the present design. Their VCTRL times, 167 to 301 ns, would grow
 with C1 about as tt's did (222 to 318 ns), to some 430 ns at the most, 45% of the wait, an estimate. Every row is
 from the schematic with the extracted divider. Each of those three runs took 2,000 to 2,200 CPU s, almost all of it
 in the two oscillator runs.
@@ -410,16 +422,17 @@ in the two oscillator runs.
 
 `make crossings` runs the vco, div, pump and vctrl_mon benches at four corners that cross the specification's: slow
 and cold, fast and hot at low supply, and slow devices with bcs passives and fast devices with wcs passives. Every
-row that these benches print is met at every crossing corner except detector_gain at fast and hot on the present
-pump, 1.275 against 1.25, where its up and down currents also differ by 6.53% against the plan's 4% (`make
-crossings BENCHES=pump` at commit cde5005; the vco, div and vctrl_mon runs are older, on the same cells; Crossing
-corners document, section Results). The pump before commit 805b4f5 read at most 1.216 and 4.39%
+row that these benches print is met at every crossing corner except detector_gain at fast and hot, 1.279 against
+1.25, where its up and down currents also differ by 5.35% against the plan's 4%, and at fast devices with wcs
+passives, 1.255 (`make crossings BENCHES=pump` at commit ce50350; the vco, div and vctrl_mon runs are older, on the
+same cells; Crossing corners document, section Results). The pump before commit 805b4f5 read at most 1.216 and 4.39%
 there. The thinnest other margin is the divider's lower edge at fast and hot with the bench's 0.6 V drive.
 
 `make reference-sweep` runs the model over 16 references from 225 to 234.375 MHz at every corner. All 48 lock with
 VCTRL inside the window, from 0.494 to 0.697 V, and keep a positive temperature-tracking margin, the least
-+171.8 mV at fast and 227.5 MHz in band 3 (model, schematic blocks, extracted divider, `make reference-sweep` at
-commit f0ac6ee on the present pump and filter, 5,855 CPU s; Reference sweep document, section Results).
++171.9 mV at fast and 227.5 MHz in band 3 (model, schematic blocks, extracted divider, `make reference-sweep` at
+commit ce50350 on the present pump, pump amplifier and filter, 7,899 CPU s; Reference sweep document, section
+Results).
 
 ## The drawn divider
 
@@ -480,23 +493,18 @@ Every gate-oxide voltage is within 1.65 V, and every Vds within the breakdown. T
 
 ## Known weaknesses
 
-- model_agreement reads 20.2% at slow against 20%. The transistor pump keeps its current sources' drains on the
-  dummy node while their switches are off, and the dummy node follows VCTRL through cp_amp and its 5 pF slowly and
-  with a ringing near 14 MHz. After a long pulse moves VCTRL, each switch that turns on shares 65 to 82 fF times
-  the difference with VCTRL, so the pump gives back about a fifth of the pulse's charge over the next cycles (hand
-  runs of the pump with VCTRL free, commit ee374e3). The model's pump has no dummy node and corrects a large step
-  about a fifth faster (Attempts on open items document, section Model agreement at slow).
-- The same sharing acts in lock as a series branch of about 53 kohm and 0.1 to 0.3 pF on VCTRL, which the sampled
-  loop gain of the bandwidth and margin rows leaves out. A hand calculation with the continuous equations puts it
-  at 1 to 3 deg of margin at slow and 234.375 MHz, where the row reads 57.63 deg.
-- The whole transistor loop for 1.0 us settles 8.5 to 9.4 ps further from zero than the model at every corner, and
-  at slow the model's agreement with it is 37.6% of the step (Results).
+- The margin at slow and 234.375 MHz is 57.98 deg, 3 deg above the row. Each cycle the pump's switches share
+  103 to 190 fF, times the dummy node's offset from VCTRL, with VCTRL; the dummy node follows VCTRL through cp_amp
+  at 34 to 84 MHz over the corners and the window (hand runs of `blocks.switch_share` on the cells of commit
+  6894fa5, schematic), and the sampled loop gain includes it (model bench at commit ce50350).
+- The whole transistor loop for 1.0 us settles 4.0 to 10.3 ps further from zero than the model at every corner, and
+  at slow the model's agreement with it is 23.1% of the step (Results).
 - device_soa and supply_pushing are not measured yet. The pair's drain reaches 1.99 V against the bulk at fast,
   above the model cards' 1.6 V junction limit, and the oscillator moves by about -300 MHz/V of supply at fixed
-  VCTRL, so supply noise is the largest term of the jitter estimate (648 fs of 760 at 234.375 MHz, assuming
-  100 nV/rtHz on VDD) and a 0.19 mV supply tone at 2.6 MHz makes a -40 dBc sideband.
-- The up and down currents on the flat tops of 1.2 ns pulses differ by 3.75% at slow, near the 4% planned. At tt
-  and fast they match within 2.35%.
+  VCTRL, so supply noise is the largest term of the jitter estimate (696 fs of 812 at 234.375 MHz, assuming
+  100 nV/rtHz on VDD) and a 0.16 mV supply tone at 2.1 MHz makes a -40 dBc sideband.
+- The up and down currents on the flat tops of 1.2 ns pulses differ by 3.70% at slow, near the 4% planned. At tt
+  and fast they match within 2.34%.
 - Kvco varies from 348 to 471 MHz/V over the corners (346 to 440 at the crossing corners), because nothing
   regulates the tank's amplitude.
 - At the fast and hot crossing the div bench, driven at 0.6 V, divides only from 7.0 GHz, against the lowest
