@@ -585,18 +585,15 @@ def detector_front(setup, reference, feedback, stop, feedback_high=None):
             "XPFD refck fbck up dn vdd 0 pfd"] + detector_tap()
 
 
-def pump_deck(setup, name, code, points, skews, step=PUMP_STEP):
-    period = 1 / setup.fref
-    reference = [PUMP_START + index * period for index in range(len(skews))]
-    feedback = [time + skew for time, skew in zip(reference, skews)]
-    stop = reference[-1] + period - PUMP_LEAD + 0.1e-9
-    lines = preamble(setup, f"txpll pump current, ICP code {code}")
+def held_pump_lines(setup, title, code, reference, feedback, stop, *hold):
+    """Deck lines up to .control of the detector and pump with VCTRL held by the hold lines, its current in VSENSE."""
+    lines = preamble(setup, title)
     lines += logic_sources(setup, {"en": 1, "force": 0, **icp_bits(code)})
     lines += ["XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias"] + BIAS_LOADS
     lines += detector_front(setup, reference, feedback, stop, FEEDBACK_HIGH / setup.fref)
     lines += ["XCP up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp",
               "VSENSE pump vctrl 0",
-              f"VHOLD vctrl 0 {points[0]:.6g}",
+              *hold,
               "XAMP vctrl dummy ibamp vdd 0 cp_amp",
               "XLPF vctrl force vmid vdd 0 lpf",
               "XW2 vctrl 0 cparasitic c=5f",
@@ -605,6 +602,16 @@ def pump_deck(setup, name, code, points, skews, step=PUMP_STEP):
               ".control",
               "set wr_singlescale",
               "set wr_vecnames"]
+    return lines
+
+
+def pump_deck(setup, name, code, points, skews, step=PUMP_STEP):
+    period = 1 / setup.fref
+    reference = [PUMP_START + index * period for index in range(len(skews))]
+    feedback = [time + skew for time, skew in zip(reference, skews)]
+    stop = reference[-1] + period - PUMP_LEAD + 0.1e-9
+    lines = held_pump_lines(setup, f"txpll pump current, ICP code {code}", code, reference, feedback, stop,
+                            f"VHOLD vctrl 0 {points[0]:.6g}")
     for index, vctrl in enumerate(points):
         lines += [f"alter vhold dc={vctrl:.6g}",
                   f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
@@ -791,22 +798,8 @@ def share_deck(setup, name, vctrl, code=1):
     for time, size in steps:
         held += [(time, held[-1][1]), (time + SHARE_RAMP, held[-1][1] + size)]
     source = " ".join(f"{time:.9g} {{{vctrl:.6g}+step*{(level - vctrl) / SHARE_STEP:.0f}}}" for time, level in held)
-    lines = preamble(setup, f"txpll pump switch-node sharing, ICP code {code}")
-    lines += logic_sources(setup, {"en": 1, "force": 0, **icp_bits(code)})
-    lines += ["XBIAS en ibvco ibbuf ibdiv ibc2c ibamp iref vmid vdd 0 bias"] + BIAS_LOADS
-    lines += detector_front(setup, reference, reference, stop, FEEDBACK_HIGH / setup.fref)
-    lines += ["XCP up dn icp1 icp0 force vmid pump dummy iref vdd 0 cp",
-              "VSENSE pump vctrl 0",
-              ".param step=0",
-              f"VHOLD vctrl 0 pwl({source})",
-              "XAMP vctrl dummy ibamp vdd 0 cp_amp",
-              "XLPF vctrl force vmid vdd 0 lpf",
-              "XW2 vctrl 0 cparasitic c=5f",
-              ".ic v(up)=0 v(dn)=0",
-              TRANSIENT_OPTIONS,
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames"]
+    lines = held_pump_lines(setup, f"txpll pump switch-node sharing, ICP code {code}", code, reference, reference,
+                            stop, ".param step=0", f"VHOLD vctrl 0 pwl({source})")
     for index, step in enumerate([0.0, SHARE_STEP]):
         lines += [f"alterparam step={step:g}",
                   "reset",
