@@ -87,7 +87,9 @@ beyond CI's two hours. After attempt 6 the whole run takes 8,856 s of CPU time o
 times the 6,000 CPU s aimed at and 79% of the same sign-off of commit af26058 on the same cores, and at least 74
 minutes on a 2-core machine. The largest parts left are the loop bench (1,292 s) with the divider-tap fault's loop
 run (498 s), the model bench (1,371 s) with the pump-mirror fault's six model runs (1,451 s), the logic bench
-(908 s) and the vco bench (857 s).
+(908 s) and the vco bench (857 s). The clean-clone ``.ci/run`` of commit b1204b0, whose model and loop benches also
+measure the pump's switch-node sharing, took 9,702 s of CPU time and 39 min 51 s of wall time on six cores, 87% of
+commit af26058's 11,151 s (README, section Run times); no attempt at CI time was made with it.
 
 Static phase error under mismatch
 ---------------------------------

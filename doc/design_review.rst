@@ -448,8 +448,9 @@ extracted divider unless a case says otherwise, and a case still open stands in 
      - The spe bench by secant steps, the pump bench trimmed to three runs, the noise budget moved to its own
        bench at tt, the model bench's drift and lock scan shortened, and the phase-window fault caught by the
        Icarus test of the phase condition in seconds instead of the logic bench.
-     - Open (ci_time): the clean-clone ``.ci/run`` of commit a7a291e took 8,856 CPU s on three cores, 79% of
-       the 11,151 CPU s of commit af26058's sign-off on the same cores, against 60%. The README, section Run
+     - Open (ci_time): the clean-clone ``.ci/run`` of commit b1204b0 took 9,702 CPU s on six cores, 87% of the
+       11,151 CPU s of commit af26058's sign-off on three cores, against 60%; commit a7a291e, before the pump's
+       switch-node sharing entered the model, took 8,856 CPU s on three cores (79%). The README, section Run
        times, gives the table of runs and CPU s.
    * - W2 to W5
      - The fractional mode's pump offset, lock detection, spread spectrum at slow and the fraction's word.

@@ -173,35 +173,37 @@ SIGNOFF PASS. A figure of 12 GHz or 2 GHz is the end of the bench's sweep, where
 
 ### Run times
 
-Each run is one thread. CPU is user and system time. The whole clean-clone `.ci/run` of commit a7a291e, pinned to
-three cores of this machine, took 8,856 s of CPU time and 1 h 7 min 21 s of wall time and ended green (exit 0):
-SIGNOFF PASS for cmldiv, and SIGNOFF OPEN for txpll, with 24 of 27 spec items passed, the three that failed all in
-`signoff/pending`, and the faults check catching all three of its faults. Its values table equals, figure for
-figure, that of the clean-clone `.ci/run` of commit f0ac6ee, whose divider-tap fault stopped the loop bench (Design
-failures document, section Planted faults). The same sign-off of commit af26058 (`pytest`, the layout and both
-`signoff run` at `-j 3` in a clean clone) took 11,151 s of CPU time and 1 h 25 min 6 s on the same three cores of
-the same machine, so this run takes 79% of it, against the 60% aimed at. The table gives each bench's and fault's
-runs and CPU s in both: the model, noise and loop benches' own printed CPU, the logic bench's CPU of its child
-processes, and for the decks and the flow the wall time of each run folder, which at one run a core is close to its
-CPU time.
+Each run is one thread. CPU is user and system time. The whole clean-clone `.ci/run` of commit b1204b0, pinned to
+six cores of this machine with an empty HOME, took 9,702 s of CPU time and 39 min 51 s of wall time and ended green
+(exit 0): SIGNOFF PASS for cmldiv, and SIGNOFF OPEN for txpll, with 25 of 27 spec items passed, the two that failed
+(device_soa and supply_pushing) in `signoff/pending`, and the faults check catching all three of its faults. Every
+figure it printed equals the run named in Results. The clean-clone `.ci/run` of commit a7a291e, on the pump
+amplifier and filter before, took 8,856 s of CPU time and 1 h 7 min 21 s pinned to three cores. The same sign-off
+of commit af26058 (`pytest`, the layout and both `signoff run` at `-j 3` in a clean clone) took 11,151 s of CPU time
+and 1 h 25 min 6 s on the same three cores of the same machine, so the run of b1204b0 takes 87% of it, against the
+60% aimed at; it ran on six cores rather than three, so the ratio also holds the machine's different load. The
+model bench and the loop bench now also measure the pump's switch-node sharing (about 30 CPU s a run). The table
+gives each bench's and fault's runs and CPU s: the model, noise and loop benches' own printed CPU, the logic
+bench's CPU of its child processes, and for the decks and the flow the wall time of each run folder, which at one
+run a core is close to its CPU time.
 
-| Check | Bench or fault | af26058: runs, CPU s | a7a291e: runs, CPU s |
-|---|---|---|---|
-| unit tests | pytest (439 and 492 tests, wall) | 143 | 92 |
-| cmldiv spec | div | 3, 374 | 3, 257 |
-| cmldiv faults | supply-reference fault, div | 3, 597 | 3, 413 |
-| txpll spec | vco | 3, 1,164 | 3, 857 |
-| | pump | 33, 1,457 (30 mismatch samples at tt and the corners) | 3, 88 |
-| | spe | none | 60, 826 (30 samples at tt and 30 at slow) |
-| | model | 6, 1,992 (noise budget included) | 6, 1,371 |
-| | noise | none | 2, 488 |
-| | loop | 3, 1,284 (wall) | 3, 1,292 |
-| | logic | 1, 774 | 1, 908 |
-| | flow (wall) | 1, 468 | 1, 487 |
-| txpll faults | pump-mirror fault, model (loop_bandwidth) | 6, 1,815 | 6, 1,451 |
-| | phase-window fault | logic bench, 772 | `make logic-phase`, Icarus, seconds |
-| | divider-tap fault, loop at tt | 1, 730 (wall) | 1, 498 |
-| total | `/usr/bin/time` of the whole run | 11,151 | 8,856 |
+| Check | Bench or fault | af26058: runs, CPU s | a7a291e: runs, CPU s | b1204b0: runs, CPU s |
+|---|---|---|---|---|
+| unit tests | pytest (439, 492 and 517 tests, wall) | 143 | 92 | 120 |
+| cmldiv spec | div | 3, 374 | 3, 257 | 3, 275 |
+| cmldiv faults | supply-reference fault, div | 3, 597 | 3, 413 | 3, 271 |
+| txpll spec | vco | 3, 1,164 | 3, 857 | 3, 847 |
+| | pump | 33, 1,457 (30 mismatch samples at tt and the corners) | 3, 88 | 3, 99 |
+| | spe | none | 60, 826 (30 samples at tt and 30 at slow) | 60, 813 |
+| | model | 6, 1,992 (noise budget included) | 6, 1,371 | 6, 1,607 |
+| | noise | none | 2, 488 | 2, 513 |
+| | loop | 3, 1,284 (wall) | 3, 1,292 | 3, 1,416 |
+| | logic | 1, 774 | 1, 908 | 1, 1,070 |
+| | flow (wall) | 1, 468 | 1, 487 | 1, 420 |
+| txpll faults | pump-mirror fault, model (loop_bandwidth) | 6, 1,815 | 6, 1,451 | 6, 1,652 |
+| | phase-window fault | logic bench, 772 | `make logic-phase`, Icarus, seconds | the same |
+| | divider-tap fault, loop at tt | 1, 730 (wall) | 1, 498 | 1, 534 |
+| total | `/usr/bin/time` of the whole run | 11,151 | 8,856 | 9,702 |
 
 The cuts came from the pump bench's zero-charge search by secant steps (33 runs of about 44 s to 3 runs of about
 29 s and 60 spe runs of about 14 s), the phase-window fault caught by the Icarus test of the phase condition
@@ -209,11 +211,11 @@ instead of the logic bench, and the model bench's shorter drift and lock scan wi
 own bench at tt. The vco and div benches, whose decks and cells are the same in both runs, took 26 to 31% less
 CPU in the run of a7a291e, while the loop and flow took about the same. The run of af26058 shared the machine with
 other simulations, so a part of the difference is the machine's load rather than the cuts, and the ratio is
-uncertain by some tens of percent. Against 6,000 CPU s and 30 minutes the run stays long: on a 2-core machine it
-would take at least 74 minutes of the two hours. This stands in `signoff/pending` as ci_time, with its attempts in the
+uncertain by some tens of percent. Against 6,000 CPU s and 30 minutes the run stays long: on a 2-core machine the
+run of b1204b0 would take at least 81 minutes of the two hours. This stands in `signoff/pending` as ci_time, with its attempts in the
 Attempts on open items document, section CI time. Every run stays within its time-out on a machine five times
 slower: 80 minutes for a vco run (about 5 minutes here), 100 for a model run (about 5), 60 for a noise run (about
-4), 90 for a loop run (about 8), 60 for the logic bench (about 7 of wall time) and 90 for the flow (about 8); the
+5), 90 for a loop run (about 9), 60 for the logic bench (about 7 of wall time) and 90 for the flow (about 8); the
 pump and spe decks take under a minute.
 
 ## The loop bench
