@@ -44,8 +44,8 @@ behavioural model fitted to the schematic blocks. The divider cml_div2 is the on
 "schematic" below means the schematic with the extracted divider. The pump, spe, model, noise and loop figures come
 from `signoff sim signoff/txpll.toml BENCH --corner tt,slow,fast` (with `--samples 30` for spe) at commit ce50350,
 whose cells and model are those of the final design; the vco figures from the clean-clone `.ci/run` of commit be05890, whose
-oscillator cells are unchanged since. The clean-clone `.ci/run` of commit a7a291e (Run times) ran every bench
-of the design before the pump amplifier's and filter's change of commits 6894fa5 and ce50350. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section Results, gives every row
+oscillator cells are unchanged since. The clean-clone `.ci/run` of commit b1204b0 (Run times) ran every bench
+again on the final design and printed the same figures. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section Results, gives every row
 with its limit and run in one table. Rows not met stand in `signoff/pending`: device_soa and supply_pushing (the
 vco bench does not measure them yet).
 
