@@ -92,7 +92,7 @@ bringup-runs: bringup
 
 .PHONY: bringup bringup-runs
 
-# Start-up from EN low at one corner, bands 8 and 0 and VCTRL from either rail
+# Start-up from EN low at one corner, bands 8 and 0, VCTRL from either rail and the pump's bias
 # The crossing corner slow_cold is in signoff/crossings.toml.
 STARTUP_CONFIG = $(if $(filter slow_cold,$(CORNER)),signoff/crossings.toml,signoff/txpll.toml)
 startup:

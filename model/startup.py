@@ -61,6 +61,24 @@ COUNT_START = (WAIT_CYCLES + 16) * 2 / FREF_TOP
 COUNT_STOP = COUNT_START + 256 * 2 / FREF_TOP
 HOLD_SHARE = 0.25
 
+# Pump bias runs: txpll_pump from no operating point, the supply up in 1 ns, REF and FBCK idle,
+# FORCE low, ICP code 1 and VCTRL held at vdd/2.  EN rises 1 us after the supply ("late"), as the
+# logic raises it after reset, or with the supply ("tied").  The pump is read at the end of the wait.
+SUPPLY_EDGE = 1e-9
+BIAS_CASES = {"late": 1e-6, "tied": 0.0}
+BIAS_CODE = 1
+BIAS_STEP = 2e-9
+BIAS_TAIL = 50e-9
+
+# The up source, the sink main and the bias's copy of the pump reference (xpass matches xiref)
+UP_SOURCE = "@n.xpump.xcp.xppu.nsg13_lv_pmos[ids]"
+SINK = "@n.xpump.xcp.xnsm.nsg13_lv_nmos[ids]"
+REFERENCE = "@n.xpump.xbias.xpass.nsg13_lv_pmos[ids]"
+
+# Running means both currents at 90% of the code's units of the reference or more.  The loop's
+# bandwidth follows Icp, and at 90% it stays inside 2.5 to 5 MHz at every corner.
+RUNNING_SHARE = 0.9
+
 # VCTRL error allowed at the end of the wait, 5 mV.  At the largest oscillator gain of
 # the vco bench (523 MHz/V, slow) that is 2.6 MHz, a tenth of one count of a search
 # window (0.39% of 7.35 GHz) and 3% of a band step.
@@ -118,6 +136,133 @@ def pump_deck(setup, name, start_level, stop=PUMP_STOP):
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def code_units(code):
+    """Reference units of the pump current: three, one for ICP0 and two for ICP1."""
+    bits = blocks.icp_bits(code)
+    return 3 + bits["icp0"] + 2 * bits["icp1"]
+
+
+def bias_deck(setup, name, enable_at, stop):
+    """txpll_pump from no operating point, the supply and the logic levels up in SUPPLY_EDGE, EN at enable_at."""
+    vdd = setup.vdd
+    bits = blocks.icp_bits(BIAS_CODE)
+    if enable_at > 0:
+        low, high = enable_at - EN_EDGE / 2, enable_at + EN_EDGE / 2
+        enable = f"pwl(0 0 {low:.6g} 0 {high:.6g} {vdd:g})"
+    else:
+        enable = f"pwl(0 0 {SUPPLY_EDGE:.6g} {vdd:g})"
+    lines = [f"* txpll pump bias start-up, EN at {enable_at * 1e6:g} us",
+             f".include {setup.header}",
+             f".include {setup.netlist}",
+             f".include {blocks.TOP}",
+             f"VDD vdd 0 pwl(0 0 {SUPPLY_EDGE:.6g} {vdd:g})",
+             f"VEN en_s 0 {enable}",
+             "REN en_s en 1k"]
+    for net, level in {"force": 0, **bits}.items():
+        lines += [f"V{net} {net}_s 0 pwl(0 0 {SUPPLY_EDGE:.6g} {level * vdd:g})",
+                  f"R{net} {net}_s {net} 1k"]
+    lines += ["VREF ref_s 0 0",
+              "RREF ref_s ref 50",
+              "VFB fb_s 0 0",
+              "RFB fb_s fbck 1k",
+              f"VCTRL vctrl 0 pwl(0 0 {SUPPLY_EDGE:.6g} {vdd / 2:g})",
+              "XPUMP ref en icp1 icp0 force fbck refck vctrl vhigh vlow upo dno ibvco ibbuf ibdiv ibc2c vdd 0 txpll_pump"]
+    lines += blocks.phase_loads("upo", "dno")
+    lines += blocks.BIAS_LOADS
+    probes = f"{UP_SOURCE} {SINK} {REFERENCE}"
+    lines += ["CFB fbck 0 5f",
+              f".save v(en) {probes}",
+              ".options method=trap",
+              f".tran {BIAS_STEP:.3g} {stop:.4g} 0 {BIAS_STEP:.3g} uic",
+              ".control",
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {name}.txt v(en) {probes}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_share(time, up, down, reference, units, at):
+    """The smaller of the up and down currents at time at, as a share of units times the reference."""
+    if not time[0] <= at <= time[-1]:
+        raise measure.MeasureError(f"read-out at {at * 1e9:.1f} ns outside the run")
+    expected = units * float(np.interp(at, time, reference))
+    if expected <= 0:
+        raise measure.MeasureError("no reference current at the read-out")
+    return min(float(np.interp(at, time, up)), float(np.interp(at, time, down))) / expected
+
+
+def running_time(time, up, down, reference, units, start):
+    """Time after start from which both currents hold RUNNING_SHARE of units times the reference."""
+    short = np.nonzero(np.minimum(up, down) < RUNNING_SHARE * units * reference)[0]
+    if len(short) == 0:
+        return 0.0
+    if short[-1] == len(time) - 1:
+        raise measure.MeasureError(f"pump below {RUNNING_SHARE:.0%} of its current at the end of the run")
+    return max(float(time[short[-1] + 1]) - start, 0.0)
+
+
+def bias_run(setup, which):
+    """One pump bias case; currents at the end of the wait after EN, and the time the pump runs from."""
+    enable_at = BIAS_CASES[which]
+    stop = enable_at + WAIT + BIAS_TAIL
+    name = f"pump_bias_{which}"
+    blocks.clear_outputs(setup, name + ".txt")
+    cpu = blocks.run_ngspice(setup, name, bias_deck(setup, name, enable_at, stop))
+    table = measure.read_table(os.path.join(setup.directory, name + ".txt"), ["v(en)", UP_SOURCE, SINK, REFERENCE])
+    time = table["time"]
+    if time[-1] < 0.999 * stop:
+        raise SimulationError(f"{name}: run stopped at {time[-1] * 1e9:.1f} ns")
+    up, down, reference = table[UP_SOURCE.lower()], table[SINK.lower()], table[REFERENCE.lower()]
+    units = code_units(BIAS_CODE)
+    start = enable_time(time, table["v(en)"], setup.vdd) if enable_at > 0 else 0.0
+    at = start + WAIT
+    share = pump_share(time, up, down, reference, units, at)
+    result = {"share": share, "up": float(np.interp(at, time, up)), "down": float(np.interp(at, time, down)),
+              "reference": float(np.interp(at, time, reference)), "cpu": cpu}
+    try:
+        result["running"] = running_time(time, up, down, reference, units, start)
+    except measure.MeasureError as error:
+        log(f"  {error}")
+    running = f"running from {result['running'] * 1e9:.0f} ns" if "running" in result else "not running"
+    log(f"  EN {which}  at the end of the wait: up {result['up'] * 1e6:.2f} uA, down {result['down'] * 1e6:.2f} uA,"
+        f"  {share:.1%} of {units} x {result['reference'] * 1e6:.2f} uA,  {running},  CPU {cpu:.1f} s")
+    return result
+
+
+def bias_bench(setup):
+    """Both pump bias cases, each printing its figures.
+
+    Returns the running times, the cases whose run or measurement failed and
+    the cases in which the pump was not running at the end of the run.
+    """
+    times, failures, idle, shares = [], [], [], []
+    for which in BIAS_CASES:
+        log(f"pump bias, EN {which}, from no operating point")
+        try:
+            result = bias_run(setup, which)
+        except (SimulationError, measure.MeasureError) as error:
+            log(f"  error: {error}")
+            failures.append(f"pump bias {which}")
+            continue
+        print(f"{which}_share_pct = {100 * result['share']:.2f}")
+        print(f"{which}_up_ua = {result['up'] * 1e6:.3f}")
+        print(f"{which}_down_ua = {result['down'] * 1e6:.3f}")
+        print(f"{which}_reference_ua = {result['reference'] * 1e6:.3f}")
+        print(f"cpu_bias_{which}_s = {result['cpu']:.1f}")
+        shares.append(result["share"])
+        if "running" in result:
+            print(f"{which}_running_ns = {result['running'] * 1e9:.1f}")
+            times.append(result["running"])
+        else:
+            idle.append(f"pump bias {which}")
+    if len(shares) == len(BIAS_CASES):
+        print(f"share_pct = {100 * min(shares):.2f}")
+    return times, failures, idle
 
 
 def enable_time(time, enable, vdd):
@@ -263,17 +408,41 @@ def bench():
         print(f"cpu_vctrl_{which}_s = {result['cpu']:.1f}")
         times.append(result["settled"])
 
+    # Read the pump's currents after EN
+    bias_times, bias_failures, idle = bias_bench(setup)
+    times += bias_times
+    failures += bias_failures
+
     # Compare the latest with the wait, only when every figure was measured
     print(f"wait_ns = {WAIT * 1e9:.1f}")
-    if failures:
-        raise SimulationError("no figure from " + ", ".join(failures) + ", so no worst case")
+    if idle:
+        log("pump not running at the end of the run: " + ", ".join(idle))
+    if failures or idle:
+        raise SimulationError("no figure from " + ", ".join(failures + idle) + ", so no worst case")
     print(f"worst_ns = {max(times) * 1e9:.1f}")
     print(f"worst_share_pct = {100 * max(times) / WAIT:.1f}")
 
 
-def main():
+def pump_bench():
+    """The pump bias cases alone; a pump that is not running still prints its share."""
+    os.environ.setdefault("SIGNOFF_FREF_MHZ", f"{FREF_TOP / 1e6:g}")
+    setup = blocks.Setup.from_environment()
+    os.makedirs(setup.directory, exist_ok=True)
+    log(f"pump bias start-up at {setup.corner}, vdd {setup.vdd:g} V, read {WAIT * 1e9:.1f} ns after EN")
+    _, failures, idle = bias_bench(setup)
+    if idle:
+        log("pump not running at the end of the run: " + ", ".join(idle))
+    if failures:
+        raise SimulationError("no figure from " + ", ".join(failures))
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["pump"]):
+        log("usage: startup.py [pump]")
+        return 2
     try:
-        bench()
+        pump_bench() if arguments else bench()
     except (SimulationError, measure.MeasureError, OSError) as error:
         log(f"error: {error}")
         return 1

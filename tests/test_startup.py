@@ -172,6 +172,70 @@ def test_enable_time_needs_one_rise():
         startup.enable_time(time, np.zeros_like(time), VDD)
 
 
+def pump_ramp(time, start, tau, final):
+    """A current rising as 1 - exp(-(t - start) / tau) from start."""
+    return final * np.clip(1 - np.exp(-(time - start) / tau), 0, None)
+
+
+def test_pump_share_takes_the_smaller_current():
+    print("up 98 uA and down 102 uA against 4 x 25 uA, both orders")
+    time = np.linspace(0, 2e-6, 2001)
+    reference = np.full_like(time, 25e-6)
+    low, high = np.full_like(time, 98e-6), np.full_like(time, 102e-6)
+    assert startup.pump_share(time, low, high, reference, 4, 1.5e-6) == pytest.approx(0.98)
+    assert startup.pump_share(time, high, low, reference, 4, 1.5e-6) == pytest.approx(0.98)
+    assert startup.pump_share(time, high, low, reference, 6, 1.5e-6) == pytest.approx(98 / 150)
+    assert startup.pump_share(time, high, low, 2 * reference, 4, 1.5e-6) == pytest.approx(0.49)
+
+
+def test_pump_share_reads_at_the_given_time():
+    print("a pump starting 300 ns after EN, read before and after")
+    time = np.linspace(0, 2e-6, 20001)
+    reference = np.full_like(time, 25e-6)
+    up = pump_ramp(time, 1.3e-6, 50e-9, 100e-6)
+    share = startup.pump_share(time, up, up, reference, 4, 1.4e-6)
+    assert share == pytest.approx(1 - np.exp(-2), rel=1e-4)
+    assert startup.pump_share(time, up, up, reference, 4, 1.2e-6) == 0.0
+
+
+def test_pump_share_fails_without_a_reference_or_outside_the_run():
+    time = np.linspace(0, 1e-6, 101)
+    current = np.full_like(time, 100e-6)
+    with pytest.raises(MeasureError):
+        startup.pump_share(time, current, current, np.zeros_like(time), 4, 0.5e-6)
+    with pytest.raises(MeasureError):
+        startup.pump_share(time, current, current, np.full_like(time, 25e-6), 4, 1.5e-6)
+
+
+def test_running_time_of_a_known_start():
+    print("both currents rising with 40 ns, the down one 100 ns later")
+    time = np.linspace(0, 2e-6, 20001)
+    reference = np.full_like(time, 25e-6)
+    start, tau = 1e-6, 40e-9
+    early, late = pump_ramp(time, start, tau, 100e-6), pump_ramp(time, start + 100e-9, tau, 100e-6)
+    expected = 100e-9 + tau * np.log(10)
+    assert startup.running_time(time, early, late, reference, 4, start) == pytest.approx(expected, abs=2e-10)
+    assert startup.running_time(time, late, early, reference, 4, start) == pytest.approx(expected, abs=2e-10)
+    assert startup.running_time(time, late, early, reference / 2, 8, start) == pytest.approx(expected, abs=2e-10)
+
+
+def test_running_time_fails_for_a_pump_that_stays_off():
+    time = np.linspace(0, 2e-6, 2001)
+    reference = np.full_like(time, 25e-6)
+    off = np.full_like(time, 0.05e-6)
+    assert startup.running_time(time, reference * 4, reference * 4, reference, 4, 0.0) == 0.0
+    with pytest.raises(MeasureError):
+        startup.running_time(time, off, reference * 4, reference, 4, 1e-6)
+    with pytest.raises(MeasureError):
+        startup.running_time(time, reference * 4, 0.85 * reference * 4, reference, 4, 1e-6)
+
+
+def test_code_units():
+    assert [startup.code_units(code) for code in range(4)] == [3, 4, 5, 6]
+    with pytest.raises(ValueError):
+        startup.code_units(4)
+
+
 # Decks
 
 def test_oscillator_deck_starts_from_en_low(tmp_path):
@@ -191,12 +255,56 @@ def test_pump_deck_forces_from_the_rail(tmp_path):
     assert "txpll_vco" not in deck and "txpll_div" not in deck
 
 
+def test_bias_deck_starts_without_an_operating_point(tmp_path):
+    late = startup.bias_deck(setup_in(tmp_path), "pump_bias_late", 1e-6, 2e-6)
+    assert late.startswith("* txpll pump bias start-up, EN at 1 us")
+    assert "VDD vdd 0 pwl(0 0 1e-09 1.14)" in late and " uic" in late and ".ic" not in late
+    assert "VEN en_s 0 pwl(0 0 9.9995e-07 0 1.00005e-06 1.14)" in late and "REN en_s en 1k" in late
+    assert "Vforce force_s 0 pwl(0 0 1e-09 0)" in late and "Vicp0 icp0_s 0 pwl(0 0 1e-09 1.14)" in late
+    assert "Vicp1 icp1_s 0 pwl(0 0 1e-09 0)" in late and "VCTRL vctrl 0 pwl(0 0 1e-09 0.57)" in late
+    assert "txpll_pump" in late and "txpll_vco" not in late and "XLVCO ibvco ibvco" in late
+    for probe in (startup.UP_SOURCE, startup.SINK, startup.REFERENCE):
+        assert probe in late.split(".save")[1].splitlines()[0]
+    tied = startup.bias_deck(setup_in(tmp_path), "pump_bias_tied", 0.0, 1e-6)
+    assert "VEN en_s 0 pwl(0 0 1e-09 1.14)" in tied
+
+
+def test_pump_bench_prints_the_share_of_a_pump_that_stays_off(tmp_path, monkeypatch, capsys):
+    print("a pump bench whose up current stays off after EN")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+
+    def table(setup, name, deck, osdi=()):
+        enable_at = startup.BIAS_CASES[name.split("_")[-1]]
+        stop = enable_at + startup.WAIT + startup.BIAS_TAIL
+        time = np.linspace(0, stop, 4001)
+        reference = np.full_like(time, 25e-6)
+        write_columns(os.path.join(setup.directory, name + ".txt"),
+                      {"time": time, "v(en)": VDD * (time >= enable_at),
+                       startup.UP_SOURCE: 0.1 * reference if enable_at else 4.1 * reference,
+                       startup.SINK: 4.0 * reference, startup.REFERENCE: reference})
+        return 1.0
+
+    monkeypatch.setattr(blocks, "run_ngspice", table)
+    assert startup.main(["pump"]) == 0
+    output = capsys.readouterr().out
+    assert "late_share_pct = 2.50" in output and "late_running_ns" not in output
+    assert "tied_share_pct = 100.00" in output and "tied_running_ns = 0.0" in output
+    assert "share_pct = 2.50" in output.splitlines()
+
+
+def test_main_rejects_unknown_arguments():
+    assert startup.main(["pumps"]) == 2
+
+
 def test_bench_fails_without_a_figure(tmp_path, monkeypatch, capsys):
     print("an oscillator run that writes no table")
     for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]:
         monkeypatch.setenv(name, str(tmp_path) if name == "SIGNOFF_DIR" else "1.14")
     monkeypatch.setattr(blocks, "run_ngspice", lambda setup, name, deck, osdi=(): 1.0)
-    assert startup.main() == 1
+    assert startup.main([]) == 1
     output = capsys.readouterr().out
     assert "worst_share_pct" not in output and "tank_b8_ns" not in output
 

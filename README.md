@@ -47,7 +47,8 @@ whose cells and model are those of the final design; the vco figures from the cl
 oscillator cells are unchanged since. The clean-clone `.ci/run` of commit b1204b0 (Run times) ran every bench
 again on the final design and printed the same figures. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section Results, gives every row
 with its limit and run in one table. Rows not met stand in `signoff/pending`: device_soa and supply_pushing (the
-vco bench does not measure them yet).
+vco bench does not measure them yet), and the project's rows pump_start and pump_start_cold (the pump's bias has no
+start-up path yet).
 
 ### Transistor benches (schematic, extracted divider)
 
@@ -586,7 +587,8 @@ The benches are:
 | pump (`benches/pump.sp`) | pfd, cp, cp_amp, lpf, phase_buf with the logic's load, and bias, clocks through inverters; the zero-charge skew by secant steps on the slope that detector_gain holds | spe_ps (worst of 0.3 V, vdd/2, vdd - 0.3 V), gain_ratio at each point, overlap_ps, mismatch_pct |
 | spe (`benches/spe.sp`) | the pump bench's netlist, loads and held VCTRL, static phase error alone, for the 30 mismatch samples at tt and at slow | spe_ps and its value at each point |
 | vctrl_mon (`benches/vctrl_mon.sp`) | vctrl_mon with VCTRL ramped over the window and back, outputs into the logic's synchroniser flip-flops; no row uses it, so the sign-off does not run it | vhigh_v, vlow_v, hysteresis, supply and VCTRL loading |
-| startup (`model/startup.py`) | start-up from EN low; no row uses it, so the sign-off does not run it | times to amplitude, to FB, and of VCTRL under FORCE |
+| startup (`model/startup.py`) | start-up from EN low, and the runs of pump_start; no row uses it, so the sign-off does not run it | times to amplitude, to FB, of VCTRL under FORCE and of the pump's currents |
+| pump_start (`model/startup.py pump`) | txpll_pump from no operating point, the supply up in 1 ns, EN with it and 1 us later, REF and FBCK idle, FORCE low, ICP code 1, VCTRL held at vdd/2; the pump's up and down currents at the end of the start-up wait after EN | share_pct (the smaller of both cases), each case's share, currents and the time the pump runs from |
 | model (`model/loop.py model`) | block runs at the corner, the behavioural model from reset to lock, and the temperature drift | bw_mhz, pm_deg (sampled loop with the measured delays), bw and pm of every ICP code, the continuous loop's figures, lock_us, spur_dbc, track_margin_mv and the fitted values |
 | noise (`model/noise.py bench`) | band, tuning curve, pump slope, filter and varactor load on transistors at the lock point, the oscillator's impulse sensitivity and .noise runs, its supply pushing, and the jitter estimate by source, tt at both references | jitter_ps, its parts, supply pushing, the supply tone that makes a -40 dBc sideband |
 | logic (`model/logic_bench.py`) | the RTL in d_cosim around the typical model, the cases of its table, and the Icarus register and reset tests | failures, reset_unknowns |
