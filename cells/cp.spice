@@ -5,6 +5,12 @@
 xnrm nrm IREF VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; 25 uA unit from IREF, 2 um for matching
 xnrc IREF ncas nrm VSS sg13_lv_nmos w=32u l=1u as=10.9p ad=10.9p ps=64.7u pd=64.7u  ; cascode unit, 1 um for output resistance
 
+* start-up
+* The cascode bias has a second state with ncas low, every cascode off and IREF at VDD.
+* There this diode from IREF carries the reference current into ncas until the cascodes
+* take it. Running, IREF sits at most 70 mV above ncas and the diode is off.
+xnsu IREF IREF ncas VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 um, at most 22 nA running (fast and hot, code 0)
+
 * code current, 3 units plus ICP0 plus 2 ICP1
 xnam nam IREF VSS VSS sg13_lv_nmos w=24u l=2u ng=3 as=5.76p ad=5.76p ps=33.4u pd=33.4u  ; three units, always on
 xnac nac ncas nam VSS sg13_lv_nmos w=96u l=1u ng=3 as=23p ad=23p ps=129u pd=129u  ; cascodes of the three units

@@ -25,7 +25,7 @@
 .param vctrl_start=0.6
 .param phase_start=-0.2814493863
 .param join_time=1e-11
-.param skew_offset=-7.672224662e-12
+.param skew_offset=-7.672192868e-12
 .param hold_ghz=0
 .param hold_start=0
 .param hold_stop=0
@@ -60,31 +60,31 @@
 .param pv0=0.3
 .param pv1=0.6
 .param pv2=0.9
-.param up0_0=73.18506759
-.param dn0_0=77.8095899
-.param up0_1=74.12490652
-.param dn0_1=76.80163132
-.param up0_2=74.98613478
-.param dn0_2=72.93176741
-.param up1_0=97.58009012
-.param dn1_0=103.7461199
-.param up1_1=98.83320869
-.param dn1_1=102.4021751
-.param up1_2=99.98151305
-.param dn1_2=97.24235655
-.param up2_0=121.9751127
-.param dn2_0=129.6826498
-.param up2_1=123.5415109
-.param dn2_1=128.0027189
-.param up2_2=124.9768913
-.param dn2_2=121.5529457
-.param up3_0=146.3701352
-.param dn3_0=155.6191798
-.param up3_1=148.249813
-.param dn3_1=153.6032626
-.param up3_2=149.9722696
-.param dn3_2=145.8635348
-.param overlap=1.620764233e-10
+.param up0_0=73.18485478
+.param dn0_0=77.80943057
+.param up0_1=74.12478788
+.param dn0_1=76.80150497
+.param up0_2=74.9860944
+.param dn0_2=72.93170037
+.param up1_0=97.57980638
+.param dn1_0=103.7459074
+.param up1_1=98.83305051
+.param dn1_1=102.4020066
+.param up1_2=99.98145919
+.param dn1_2=97.24226716
+.param up2_0=121.974758
+.param dn2_0=129.6823843
+.param up2_1=123.5413131
+.param dn2_1=128.0025083
+.param up2_2=124.976824
+.param dn2_2=121.5528339
+.param up3_0=146.3697096
+.param dn3_0=155.6188611
+.param up3_1=148.2495758
+.param dn3_1=153.6030099
+.param up3_2=149.9721888
+.param dn3_2=145.8634007
+.param overlap=1.620763627e-10
 .param r_filter=16199.06437
 .param c1=1.503877099e-11
 .param c2=6.062168253e-13
@@ -92,11 +92,11 @@
 .param vmon_high=0.692713
 .param div_delay=5.058159516e-10
 .param cload=2.362429071e-13
-.param gain_ratio=1.202100675
-.param share=1.074450575e-13
-.param dummy_fn=57399872.91
-.param dummy_zeta=0.9140930792
-.param loop_delay=8.223748248e-10
-.param kick_current=2.026629924e-05
-.param kick_time=5.149665371e-11
+.param gain_ratio=1.202103683
+.param share=1.074458326e-13
+.param dummy_fn=57399920.7
+.param dummy_zeta=0.914093831
+.param loop_delay=8.223748631e-10
+.param kick_current=2.0266571e-05
+.param kick_time=5.149746375e-11
 .param stop_time=2e-05

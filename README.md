@@ -47,8 +47,7 @@ whose cells and model are those of the final design; the vco figures from the cl
 oscillator cells are unchanged since. The clean-clone `.ci/run` of commit b1204b0 (Run times) ran every bench
 again on the final design and printed the same figures. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section Results, gives every row
 with its limit and run in one table. Rows not met stand in `signoff/pending`: device_soa and supply_pushing (the
-vco bench does not measure them yet), and the project's rows pump_start and pump_start_cold (the pump's bias has no
-start-up path yet).
+vco bench does not measure them yet).
 
 ### Transistor benches (schematic, extracted divider)
 
