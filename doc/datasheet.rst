@@ -384,6 +384,15 @@ its reason among the open items of the sign-off (``signoff/pending``) and in the
      - schematic
      - pump bench at ce50350
      - met
+   * - pump_start and pump_start_cold (project rows), pump current at the end of the start-up wait after EN, EN with
+       the supply or 1 us after it (% of the ICP code's units of the pump reference)
+     - at least 90
+     - 100.81
+     - 100.17, and 98.75 at -40 C
+     - 101.76
+     - schematic
+     - pump_start bench at a071525
+     - met
    * - lock_typical, lock error (ps)
      - at most 25, tt only
      - 4.973

@@ -442,6 +442,11 @@ extracted divider unless a case says otherwise, and a case still open stands in 
      - Met. temperature_tracking 184.8 to 253.5 mV at every corner and reference (model bench, commit ce50350).
        ``make reference-sweep`` at commit ce50350: all 48 references lock inside the window, least margin
        +171.9 mV (fast, 227.5 MHz).
+   * - V6
+     - After EN the pump's cascode bias could rest at zero current, so the loop stayed open (slow, -40 C).
+     - high
+     - Start-up diode xnsu from IREF to ncas.
+     - Met: pump_start and pump_start_cold read 98.75 to 101.76% (commit a071525).
    * - W1
      - CI's sign-off and faults took about 19,000 CPU s on 8 cores, past two hours on a 2-core machine.
      - high

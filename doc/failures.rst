@@ -677,6 +677,22 @@ VCTRL still off VMID at the end of the wait
    tt figures come from the whole start-up bench at commit 979aab0 with the extracted divider, and the others from
    the bench's two VCTRL runs alone (``pump_run`` of ``model/startup.py``) on the cells of commit 1b2f356.
 
+Pump bias resting at zero current
+   The pump's cascode bias had a second operating state with no current, and nothing left it. ncas came only from
+   xppc, a copy of the code current's PMOS diode, and that current flows only through the cascodes that ncas
+   gates, while IREF's reference current also passes a cascode gated by ncas. With ncas low, every cascode was off,
+   pg rested at VDD and IREF rose to VDD. From a 1 ns supply ramp with no operating point and EN 1 us later, the
+   pump carried 0.02% of its current at the end of the start-up wait at tt, 28.57% at slow and 0% at fast, and 0%
+   at slow devices, 1.14 V and -40 C with EN late or tied to the supply (pump_start bench, ``signoff sim
+   signoff/txpll.toml pump_start --corner tt,slow,fast`` on the cells of commit 479ce92, schematic). Where it did
+   start, junction leakage started it, 2.4 us after EN at tt in a hand ngspice run of txpll_pump from the same start, and the benches that
+   start from an operating point with EN high had landed on the running state. An NMOS diode from IREF to ncas
+   (xnsu, 1/1 um) now carries the reference current into ncas while the cascodes are off. Running, IREF sits at
+   most 70 mV above ncas and the diode carries at most 22 nA (fast and hot, code 0, hand runs). The pump now runs
+   at 90% of its current within 290 ns of EN at every corner and crossing corner, and pump_start reads 98.75 to
+   101.76% (the same bench at the specification's corners and at slow and -40 C, and ``signoff sim
+   signoff/crossings.toml pump_start`` at its four corners, on commit a071525, schematic).
+
 Planted faults
 --------------
 

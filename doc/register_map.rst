@@ -328,10 +328,12 @@ Start-up and lock detection
 ---------------------------
 
 After reset, or after ENABLE or RESTART, the logic raises EN and waits 112 control cycles (0.96 us at
-234.375 MHz, 1.0 us at 225 MHz) for the bias, oscillator and dividers. The start-up bench found the oscillator and
-dividers ready within 189 ns of EN at slow and cold, the slowest corner run, and VCTRL under FORCE within 5 mV of
+234.375 MHz, 1.0 us at 225 MHz) for the bias, pump, oscillator and dividers. The start-up bench found the oscillator
+and dividers ready within 189 ns of EN at slow and cold, the slowest corner run, and VCTRL under FORCE within 5 mV of
 VMID within 301 ns, also well inside the wait (schematic with the extracted divider, ``make startup
-CORNER=slow_cold`` on commit d04fc71).
+CORNER=slow_cold`` on commit d04fc71). The pump carries 90% of its current within 290 ns of EN at every corner, the
+latest at slow devices, 1.14 V and -40 C, whether EN rises with the supply or 1 us after it (pump_start bench,
+``signoff sim`` on commit a071525, schematic).
 
 The band search is binary, MSB first, with VCTRL at VMID and the pump off. Each trial counts FB/2 over 256 control
 cycles after 16 cycles of settling. Both neighbours of the result are counted (band 0 in a fifth window when every

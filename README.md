@@ -420,6 +420,23 @@ with C1 about as tt's did (222 to 318 ns), to some 430 ns at the most, 45% of th
 from the schematic with the extracted divider. Each of those three runs took 2,000 to 2,200 CPU s, almost all of it
 in the two oscillator runs.
 
+The pump's bias has a start-up diode, and the pump_start bench (rows pump_start and pump_start_cold) reads it from a
+1 ns supply ramp with no operating point, with EN rising 1 us after the supply and with EN tied to it. The share is
+the smaller of the up and down currents at the end of the wait, against the ICP code's units of the bias's pump
+reference, and the pump runs once both stay at 90% or more (`signoff sim signoff/txpll.toml pump_start --corner
+tt,slow,fast` and `signoff sim signoff/crossings.toml pump_start` at commit a071525, schematic, about 13 CPU s a
+corner).
+
+| Corner | Share, EN 1 us late (%) | Runs after EN (ns) | Share, EN with the supply (%) | Runs after the supply (ns) |
+|---|---|---|---|---|
+| tt | 100.81 | 210 | 100.81 | 205 |
+| slow | 100.17 | 266 | 100.17 | 260 |
+| slow devices, 1.14 V, -40 C | 98.75 | 290 | 98.75 | 288 |
+| fast | 101.76 | 155 | 101.76 | 150 |
+| fast_hot | 101.74 | 176 | 101.74 | 178 |
+| ss_bcs | 99.36 | 231 | 99.36 | 226 |
+| ff_wcs | 102.08 | 185 | 102.08 | 179 |
+
 ## Crossings and the reference sweep
 
 `make crossings` runs the vco, div, pump and vctrl_mon benches at four corners that cross the specification's: slow
