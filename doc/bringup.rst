@@ -146,9 +146,9 @@ Results in the model
 
 Every figure below comes from the behavioural model with ``model/typical.inc``, which ``make model-include``
 writes from the model bench at tt and 234.375 MHz, so each figure is a typical one. They were made by
-``make bringup-runs`` (``bringup/cases.sh``), whose logs are in ``build/bringup``, last at commit 8cc778e with the
-include that it made from the model bench at tt of commit ce50350; every figure equals that of the run before it,
-on the earlier pump amplifier and filter. Lock time runs from the reset
+``make bringup-runs`` (``bringup/cases.sh``), whose logs are in ``build/bringup``, last at commit 3e43ea2 with the
+include made from the model bench at tt on the cells of commit a071525, which have the pump's start-up diode;
+every figure equals that of the run before it, at commit 8cc778e. Lock time runs from the reset
 release to the STATUS poll that first shows LOCK. A run at 225 MHz here uses the band table and pump of the
 234.375 MHz bench, so its lock time differs from the model bench's own run at 225 MHz.
 

@@ -252,7 +252,7 @@ pump (schematic)
      - ff_wcs
    * - static_phase_error_corners, spe_ps (ps)
      - at most 25
-     - 11.40
+     - 11.41
      - 4.28
      - 10.71
      - 6.95
@@ -281,9 +281,11 @@ pump (schematic)
      - 2.81
      - 2.07
 
-The pump figures come from ``make crossings BENCHES=pump`` at commit ce50350, on the detector and pump of commit
-805b4f5 (both switch pairs driven alike, sink mirror at four times the area) with the pump amplifier of commit
-6894fa5 and the filter of commit ce50350, 179 CPU s for the four runs. On the pump amplifier before it (commit
+The pump figures come from ``make crossings BENCHES=pump`` at commit 3e43ea2, on the detector and pump of commit
+805b4f5 (both switch pairs driven alike, sink mirror at four times the area) with the start-up diode of commit
+a071525, the pump amplifier of commit 6894fa5 and the filter of commit ce50350, 275 CPU s for the four runs on
+another machine. The same command at commit ce50350, without the diode, printed the same figures to the table's
+last digit but 11.40 ps at slow_cold. On the pump amplifier before it (commit
 cde5005) detector_gain read 1.225 to 1.275 at fast_hot and 1.216 to 1.245 at ff_wcs, mismatch_pct 6.53% at
 fast_hot and spe_ps 8.62 ps there. On the
 pump before it (commit 1b2f356) every pump row was met at every crossing corner: spe_ps 5.03, 12.82, 7.87 and
@@ -367,7 +369,7 @@ following margins are thin, or miss a plan target that no row holds.
 
 - On the present pump detector_gain reads 1.263 to 1.279 at fast_hot and 1.224 to 1.255 at ff_wcs against 1.25,
   and the up and down currents on the flat tops of 1.2 ns pulses differ by 5.35% at fast_hot, against the plan's
-  4%; the static phase error there is 4.28 ps (``make crossings BENCHES=pump`` at commit ce50350). On the pump of
+  4%; the static phase error there is 4.28 ps (``make crossings BENCHES=pump`` at commit 3e43ea2). On the pump of
   commit 1b2f356 they read at most 1.216 and 4.39%, with 12.82 ps. The finding stands in ``signoff/pending`` as
   pump_fast_hot.
 - The div bench's lowest division at fast_hot is 7.0 GHz (6.9375 GHz fails), while the oscillator's lowest

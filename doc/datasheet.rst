@@ -331,18 +331,18 @@ its reason among the open items of the sign-off (``signoff/pending``) and in the
    * - reference_spur (dBc)
      - at most -40
      - -76.06, -72.88
-     - -68.79, -67.92
+     - -68.79, -67.93
      - -82.66, -78.58
      - model, estimate
-     - model bench at ce50350
+     - model bench at 3e43ea2
      - met
    * - reference_spur_stretch (dBc)
      - at most -45, printed only
      - -76.06, -72.88
-     - -68.79, -67.92
+     - -68.79, -67.93
      - -82.66, -78.58
      - model, estimate
-     - model bench at ce50350
+     - model bench at 3e43ea2
      - met
    * - temperature_tracking, signed VCTRL margin at the far temperature (mV)
      - at least 0
@@ -354,19 +354,19 @@ its reason among the open items of the sign-off (``signoff/pending``) and in the
      - met
    * - static_phase_error, untrimmed, worst of 30 mismatch samples at tt (ps)
      - at most 25
-     - 14.59 (sample 21)
+     - 10.35 (sample 26)
      -
      -
      - schematic
-     - ``signoff sim signoff/txpll.toml spe --corner tt,slow --samples 30`` at ce50350
+     - spe bench, clean-clone ``.ci/run`` of 3e43ea2
      - met
    * - static_phase_error_slow, untrimmed, worst of 30 mismatch samples at slow (ps)
      - at most 25
      -
-     - 15.75 (sample 21)
+     - 16.59 (sample 26)
      -
      - schematic
-     - spe bench at ce50350
+     - spe bench at 3e43ea2
      - met
    * - static_phase_error_corners, untrimmed (ps)
      - at most 25
@@ -405,9 +405,9 @@ its reason among the open items of the sign-off (``signoff/pending``) and in the
      - at most 25
      - 4.973
      - 8.246
-     - 8.190
+     - 8.102
      - schematic, settling run
-     - loop bench at ce50350
+     - loop bench at 3e43ea2
      - met
    * - model_agreement, phase-step response (% of the step)
      - at most 20
@@ -475,19 +475,24 @@ its reason among the open items of the sign-off (``signoff/pending``) and in the
      - met
 
 The vco, flow and divider rows come from the clean-clone ``.ci/run`` of commit be05890; the cells they simulate are
-unchanged since. Every other row comes from the run named, at commit ce50350 (the logic bench at 8cc778e, with
-the typical include made from the model bench at ce50350), whose cells are those of this design. The 30 mismatch
-samples of the static phase error lie within 3.06 to 14.59 ps at tt and 2.73 to 15.75 ps at slow; 30 samples at
-fast, outside the sign-off, lie within 2.19 to 15.01 ps (``make spe-samples CORNER=fast``). The lock rows come
+unchanged since. Every other row comes from the run named. A row at commit ce50350 (the logic bench at 8cc778e,
+with the typical include made from the model bench at ce50350) predates the pump's start-up diode of commit
+a071525, and the clean-clone ``.ci/run`` of commit 3e43ea2 printed the same figure for it on this design. The rows
+named at 3e43ea2 are those that the diode moved. The 30 mismatch samples of the static phase error lie within 2.88
+to 10.35 ps at tt and 2.62 to 16.59 ps at slow. The diode takes mismatch draws of its own, which changes the draws
+of the devices after it, so these are a new set of samples (14.59 and 15.75 ps at worst before it). 30 samples at
+fast, outside the sign-off, lie within 2.97 to 16.93 ps (``make spe-samples CORNER=fast`` at 3e43ea2). The lock rows come
 from the loop bench's settling run, in which the reference buffer, detector, pump, filter, bias and VCTRL monitor
 stay on transistors while a Verilog-A model fitted at the same corner stands in for the oscillator, coils and
 dividers. Ten reference cycles of the whole transistor loop confirm the division by 32 and the sign of the
-correction. The whole transistor loop for 1.0 us (``make loop-full CORNER=C``, outside CI) holds a lock error of
+correction. The whole transistor loop for 1.0 us (``make loop-full CORNER=C`` at commit ce50350, before the
+diode, outside CI) holds a lock error of
 13.61, 9.05 and 11.15 ps at tt, slow and fast. A divider figure of 12 GHz is the top of the div bench's sweep,
 where the divider still divided. The flow runs once and times the routed logic itself at slow and fast.
 
 The rows judge the model at the two ends of the reference range. ``make reference-sweep`` runs the same model
-over 16 references from 225 to 234.375 MHz at every corner (commit ce50350, this design). All 48 lock with VCTRL
+over 16 references from 225 to 234.375 MHz at every corner (commit ce50350, before the pump's start-up diode,
+which moved no model bench figure at the six points of the sign-off but one spur by 0.01 dB). All 48 lock with VCTRL
 within 0.494 to 0.697 V, and the least temperature-tracking margin is +171.9 mV (fast, 227.5 MHz). The Reference
 sweep document gives every reference.
 

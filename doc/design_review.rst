@@ -396,9 +396,9 @@ extracted divider unless a case says otherwise, and a case still open stands in 
        an inverter and a pass-gate copy of their enable, and the sink mirror has four times the area. Three
        shorter reset overlaps at slow were tried and none kept (Attempts on open items document, section Static
        phase error under mismatch).
-     - Met. static_phase_error 3.06 to 14.59 ps at tt and static_phase_error_slow 2.73 to 15.75 ps at slow
-       (``signoff sim signoff/txpll.toml spe --corner tt,slow --samples 30`` at commit ce50350); at fast, outside
-       CI, 2.19 to 15.01 ps (``make spe-samples CORNER=fast``, seed 1, same commit). The pump bench reads spe_ps
+     - Met. static_phase_error 2.88 to 10.35 ps at tt and static_phase_error_slow 2.62 to 16.59 ps at slow
+       (clean-clone ``.ci/run`` of commit 3e43ea2, whose start-up diode in cp changed the samples' draws); at
+       fast, outside CI, 2.97 to 16.93 ps (``make spe-samples CORNER=fast``, seed 1, same commit). The pump bench reads spe_ps
        4.11, 7.42 and 6.94 ps and overlap 165, 230 and 121 ps at tt, slow and fast.
    * - V2
      - pm_deg came from the continuous R, C1, C2 loop, while the model's 5 ps step overshot by 26.5% (tt), where
@@ -416,8 +416,9 @@ extracted divider unless a case says otherwise, and a case still open stands in 
        behind VCTRL).
      - Met. phase_margin 57.98 to 61.01 deg and loop_bandwidth 3.041 to 3.599 MHz at every corner and reference
        with code 1; codes 1 and 2 keep both rows everywhere (model bench, ``signoff sim signoff/txpll.toml model
-       --corner tt,slow,fast`` at commit ce50350). The model's 10 ps step overshoots by 16.4, 18.9 and 17.9%
-       against 15.6, 15.4 and 17.9% from its own sampled loop (loop bench, same commit); at slow 3.5 points apart.
+       --corner tt,slow,fast`` at commit ce50350). The model's 10 ps step overshoots by 16.5, 18.5 and 17.9%
+       against 15.6, 15.4 and 17.9% from its own sampled loop (loop bench, clean-clone ``.ci/run`` of commit
+       3e43ea2); at slow 3.1 points apart.
    * - V3
      - The oscillator moved by about -280 MHz/V of supply at fixed VCTRL, and the pair's drain reached 1.81 to
        1.99 V against the substrate.

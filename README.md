@@ -41,11 +41,18 @@ monitor's flags), and VDD and VSS. The datasheet gives each port and those of `t
 Each row names its bench, the run that made it and whether its figure comes from the schematic or from the
 behavioural model fitted to the schematic blocks. The divider cml_div2 is the one drawn block, and every bench of
 `signoff/txpll.toml` simulates its extracted layout (capacitance only) beside the schematics of the other blocks, so
-"schematic" below means the schematic with the extracted divider. The pump, spe, model, noise and loop figures come
-from `signoff sim signoff/txpll.toml BENCH --corner tt,slow,fast` (with `--samples 30` for spe) at commit ce50350,
-whose cells and model are those of the final design; the vco figures from the clean-clone `.ci/run` of commit be05890, whose
-oscillator cells are unchanged since. The clean-clone `.ci/run` of commit b1204b0 (Run times) ran every bench
-again on the final design and printed the same figures. The transistor loop runs at 234.375 MHz. Jitter and spur are estimates. The datasheet, section Results, gives every row
+"schematic" below means the schematic with the extracted divider. The pump, spe, model, noise, loop and pump_start figures
+come from the clean-clone `.ci/run` of commit 3e43ea2 (Run times), whose cells and model are those of the present
+design; the vco figures from the clean-clone `.ci/run` of commit be05890, whose oscillator cells are unchanged since,
+and the run of 3e43ea2 printed the same vco figures. The pump's start-up diode of commit a071525 moved no figure of
+the pump, model and noise benches against `signoff sim signoff/txpll.toml BENCH --corner tt,slow,fast` at commit
+ce50350 but the reference spur at slow and 234.375 MHz (-67.93 against -67.92 dBc). In the loop bench the lock
+error at fast moved from 8.190 to 8.102 ps and the model's step overshoot from 16.4 to 16.5% at tt and from 18.9 to
+18.5% at slow. The new device takes mismatch draws of its own, which changes the draws of the devices after it,
+so the 30 samples of each corner are a new set. With the same device left unconnected on the cells of commit
+479ce92, the 30 samples at tt read the same 2.88 to 10.35 ps as the present design (`signoff sim signoff/txpll.toml
+spe --corner tt --samples 30`, schematic). The transistor loop runs at 234.375 MHz. Jitter and spur are estimates.
+The datasheet, section Results, gives every row
 with its limit and run in one table. Rows not met stand in `signoff/pending`: device_soa and supply_pushing (the
 vco bench does not measure them yet).
 
@@ -64,12 +71,12 @@ vco bench does not measure them yet).
 | Oscillator core and buffer power (mW) | | 6.38, 5.59 | 5.09, 4.05 | 7.39, 7.19 | vco |
 | detector_gain, gain_ratio at 0.3 V, VMID and VDD - 0.3 V | 0.8 to 1.25 | 1.148 to 1.166 | 1.115 to 1.129 | 1.214 to 1.225 | pump |
 | static_phase_error_corners, spe_ps (ps) | at most 25 | 4.11 | 7.42 | 6.94 | pump |
-| static_phase_error, worst of 30 mismatch samples at tt (ps) | at most 25 | 14.59 (sample 21; next 11.27) | | | spe |
-| static_phase_error_slow, worst of 30 mismatch samples at slow (ps) | at most 25 | | 15.75 (sample 21; next 12.89) | | spe |
-| Worst of 30 mismatch samples at fast, outside CI (ps) | | | | 15.01 (sample 10022; next 14.74) | spe, `make spe-samples CORNER=fast` |
+| static_phase_error, worst of 30 mismatch samples at tt (ps) | at most 25 | 10.35 (sample 26; next 10.07) | | | spe |
+| static_phase_error_slow, worst of 30 mismatch samples at slow (ps) | at most 25 | | 16.59 (sample 26; next 14.32) | | spe |
+| Worst of 30 mismatch samples at fast, outside CI (ps) | | | | 16.93 (sample 10015; next 11.86) | spe, `make spe-samples CORNER=fast` at commit 3e43ea2 |
 | PFD overlap pulse (ps) | plan: at most 250 at slow | 165 | 230 | 121 | pump |
 | Up and down current mismatch on the flat tops of 1.2 ns pulses, worst of 0.3 V, VMID and VDD - 0.3 V (%) | plan: 4 | 2.34 | 3.70 | 2.20 | pump |
-| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 4.973 | 8.246 | 8.190 | loop, settling run |
+| lock_typical and lock_corners, lock_error_ps (ps) | at most 25 | 4.973 | 8.246 | 8.102 | loop, settling run |
 | model_agreement, phase-step response (% of the step) | at most 20 | 6.7 | 8.0 | 3.9 | loop, model against both runs |
 | power, supply power over the ten cycles (mW) | at most 36 at tt | 16.38 | 12.75 | 20.62 | loop, transistor run |
 | FB periods of exactly 32 oscillator cycles | bench: every one | 10 of 10 | 10 of 10 | 10 of 10 | loop, transistor run |
@@ -77,7 +84,7 @@ vco bench does not measure them yet).
 | Settling run against the transistor run, ten cycles (% of the step) | bench: at most 20 | 5.4 | 4.8 | 3.8 | loop, both runs |
 | Slope at the lock point over the long-pulse current | | 1.202 | 1.181 | 1.284 | loop |
 | Switch-node share a join (fF), the dummy node's natural frequency (MHz) and damping, at the lock point | | 107.9, 57.5, 0.91 | 103.5, 40.2, 1.02 | 109.4, 76.8, 0.71 | loop |
-| Model overshoot after a 10 ps step, and its own sampled loop's (%) | | 16.4, 15.6 | 18.9, 15.4 | 17.9, 17.9 | loop, model step and equations |
+| Model overshoot after a 10 ps step, and its own sampled loop's (%) | | 16.5, 15.6 | 18.5, 15.4 | 17.9, 17.9 | loop, model step and equations |
 | Bandwidth and margin of the transistors' sampled loop, with the divider's and pump's delay and the switch-node sharing (MHz, deg) | | 3.35, 60.8 | 3.41, 58.7 | 3.23, 60.7 | loop |
 | The same without sampling, delay or sharing, the continuous loop (MHz, deg) | | 3.62, 63.4 | 3.72, 62.3 | 3.46, 62.5 | loop |
 
@@ -86,7 +93,7 @@ all at tt. Each cycle the pump's switches join its current sources' drains, whic
 switches are off, to VCTRL; the loop bench measures that capacitance and the dummy node's step response with VCTRL
 held, and both enter the model's pump and the sampled loop gain. The model's overshoot is taken from its 10 ps step
 run less the same run without the step, both from the model's own lock, so that what the model still settles is
-left out; it reads 0.0 to 3.5 points above its own sampled loop gain with the model's charge delay, the most at
+left out; it reads 0.0 to 3.1 points above its own sampled loop gain with the model's charge delay, the most at
 slow.
 
 The tuning curves at tt and the loop bench's step at tt, from `python3 model/plots.py --reuse` on the loop bench's
@@ -134,7 +141,7 @@ the switch-node sharing with the dummy node's response measured at the lock poin
 | Loop delay, divider and pump (ps) | | 824 | 822 | 1,075 | 1,072 | 651 | 647 |
 | Switch-node share a join (fF), the dummy node's natural frequency (MHz) and damping | | 110, 58, 0.90 | 107, 57, 0.91 | 104, 40, 1.02 | 104, 40, 1.02 | 119, 77, 0.72 | 122, 76, 0.73 |
 | lock_time, reset to lock (us) | at most 20 | 14.10 | 13.26 | 15.24 | 12.99 | 13.82 | 12.99 |
-| reference_spur, estimate (dBc) | at most -40 (stretch -45) | -76.06 | -72.88 | -68.79 | -67.92 | -82.66 | -78.58 |
+| reference_spur, estimate (dBc) | at most -40 (stretch -45) | -76.06 | -72.88 | -68.79 | -67.93 | -82.66 | -78.58 |
 | jitter, 10 kHz to 100 MHz, estimate (ps rms) | at most 1.5 at tt (stretch 1.2) | 0.533 | 0.812 | | | | |
 | temperature_tracking, signed margin (mV) | at least 0 | 247.9 | 208.4 | 210.8 | 220.4 | 253.5 | 184.8 |
 | Slope at the lock point over the long-pulse current | | 1.198 | 1.202 | 1.181 | 1.182 | 1.285 | 1.280 |
@@ -187,23 +194,24 @@ gives each bench's and fault's runs and CPU s: the model, noise and loop benches
 bench's CPU of its child processes, and for the decks and the flow the wall time of each run folder, which at one
 run a core is close to its CPU time.
 
-| Check | Bench or fault | af26058: runs, CPU s | a7a291e: runs, CPU s | b1204b0: runs, CPU s |
-|---|---|---|---|---|
-| unit tests | pytest (439, 492 and 517 tests, wall) | 143 | 92 | 120 |
-| cmldiv spec | div | 3, 374 | 3, 257 | 3, 275 |
-| cmldiv faults | supply-reference fault, div | 3, 597 | 3, 413 | 3, 271 |
-| txpll spec | vco | 3, 1,164 | 3, 857 | 3, 847 |
-| | pump | 33, 1,457 (30 mismatch samples at tt and the corners) | 3, 88 | 3, 99 |
-| | spe | none | 60, 826 (30 samples at tt and 30 at slow) | 60, 813 |
-| | model | 6, 1,992 (noise budget included) | 6, 1,371 | 6, 1,607 |
-| | noise | none | 2, 488 | 2, 513 |
-| | loop | 3, 1,284 (wall) | 3, 1,292 | 3, 1,416 |
-| | logic | 1, 774 | 1, 908 | 1, 1,070 |
-| | flow (wall) | 1, 468 | 1, 487 | 1, 420 |
-| txpll faults | pump-mirror fault, model (loop_bandwidth) | 6, 1,815 | 6, 1,451 | 6, 1,652 |
-| | phase-window fault | logic bench, 772 | `make logic-phase`, Icarus, seconds | the same |
-| | divider-tap fault, loop at tt | 1, 730 (wall) | 1, 498 | 1, 534 |
-| total | `/usr/bin/time` of the whole run | 11,151 | 8,856 | 9,702 |
+| Check | Bench or fault | af26058: runs, CPU s | a7a291e: runs, CPU s | b1204b0: runs, CPU s | 3e43ea2, another machine: runs, CPU s |
+|---|---|---|---|---|---|
+| unit tests | pytest (439, 492 and 517 tests, wall) | 143 | 92 | 120 | 229 (526 tests) |
+| cmldiv spec | div | 3, 374 | 3, 257 | 3, 275 | 3, 456 |
+| cmldiv faults | supply-reference fault, div | 3, 597 | 3, 413 | 3, 271 | 3, 477 |
+| txpll spec | vco | 3, 1,164 | 3, 857 | 3, 847 | 3, 2,332 |
+| | pump | 33, 1,457 (30 mismatch samples at tt and the corners) | 3, 88 | 3, 99 | 3, 260 |
+| | spe | none | 60, 826 (30 samples at tt and 30 at slow) | 60, 813 | 60, 2,014 |
+| | model | 6, 1,992 (noise budget included) | 6, 1,371 | 6, 1,607 | 6, 4,117 |
+| | noise | none | 2, 488 | 2, 513 | 2, 1,381 |
+| | loop | 3, 1,284 (wall) | 3, 1,292 | 3, 1,416 | 3, 3,530 |
+| | logic | 1, 774 | 1, 908 | 1, 1,070 | 1, 2,551 |
+| | flow (wall) | 1, 468 | 1, 487 | 1, 420 | 1, 820 |
+| | pump_start (wall) | none | none | none | 4, 73 |
+| txpll faults | pump-mirror fault, model (loop_bandwidth) | 6, 1,815 | 6, 1,451 | 6, 1,652 | 6, 3,371 |
+| | phase-window fault | logic bench, 772 | `make logic-phase`, Icarus, seconds | the same | the same |
+| | divider-tap fault, loop at tt | 1, 730 (wall) | 1, 498 | 1, 534 | 1, 1,093 |
+| total | `/usr/bin/time` of the whole run | 11,151 | 8,856 | 9,702 | 23,136 (the shell's `time`) |
 
 The cuts came from the pump bench's zero-charge search by secant steps (33 runs of about 44 s to 3 runs of about
 29 s and 60 spe runs of about 14 s), the phase-window fault caught by the Icarus test of the phase condition
@@ -217,6 +225,17 @@ Attempts on open items document, section CI time. Every run stays within its tim
 slower: 80 minutes for a vco run (about 5 minutes here), 100 for a model run (about 5), 60 for a noise run (about
 5), 90 for a loop run (about 9), 60 for the logic bench (about 7 of wall time) and 90 for the flow (about 8); the
 pump and spe decks take under a minute.
+
+The clean-clone `.ci/run` of commit 3e43ea2, with the pump's start-up diode and the pump_start bench, ran on all
+eight cores of another machine of the same kind with an empty HOME. It took 23,136 s of CPU time and 1 h 19 min 28 s
+of wall time and ended green (exit 0): SIGNOFF PASS for cmldiv, and SIGNOFF OPEN for txpll, with 27 of 29 spec items
+passed, the two that failed (device_soa and supply_pushing) in `signoff/pending`, and the faults check catching all
+three of its faults. The same decks took 1.7 to 2.8 times the CPU of the run of b1204b0 there (the vco bench 2,332
+against 847 s on the same cells), so the machines differ and its total is not compared with the others. The
+pump_start bench adds four runs and 73 s, 0.3% of that run. On that machine the longest single runs took, in wall
+time, 21.6 minutes (a loop run), 13.7 (the flow), 13.3 (a noise run), 13.2 (a vco run), 12.8 (a model run) and 12.5
+(the logic bench), so on a machine five times slower than that one the loop, noise and logic runs would reach their
+time-outs of 90, 60 and 60 minutes. This stands in `signoff/pending` under ci_time.
 
 ## The loop bench
 
@@ -298,7 +317,7 @@ a clamp from its curve there, less the nearer window edge. A drift run that drop
 window gives a failing value instead.
 
 `make` runs the model from reset at typical from the committed `model/typical.inc`, which `make model-include`
-regenerates from a model bench at tt (last at commit 8cc778e, from the model bench at tt of commit ce50350). The
+regenerates from a model bench at tt (last at commit a071525, from the model bench at tt on its cells). The
 pictures below come from `make plots` on the model, noise and loop runs at tt of commit ce50350 (`python3
 model/model_plots.py --reuse` and `python3 model/plots.py --reuse` on those run folders): band 10, lock in
 13.26 us, 3.511 MHz and 60.54 deg at 234.375 MHz. The phase noise is an estimate by source, 0.812 ps of jitter in
@@ -389,8 +408,8 @@ in the model):
 | 234.375 MHz, reference stopped after lock | locked at 13.266 us, CTRL_CLK stop reported at 14.913 us | 5 |
 
 These runs use the committed `model/typical.inc`, made by `make model-include` from the model bench at tt on the
-current design (commit 8cc778e, from the model bench of commit ce50350), and were run again with it by `make
-bringup-runs` at commit 8cc778e with the same figures as on the earlier pump amplifier and filter. References from about 220 to 244 MHz lock at every corner by the vco bench's band
+current design (commit a071525), and were run again with it by `make bringup-runs` at commit 3e43ea2 with the same
+figures as at commit 8cc778e. References from about 220 to 244 MHz lock at every corner by the vco bench's band
 tables. The 234.375, 225 and 190 MHz cases also run in `make test` (`tests/test_bringup.py`), which checks the exit
 status, the band, the count, the lock time against 20 us and that LOCK holds to the end of the run.
 
@@ -443,15 +462,17 @@ corner).
 and cold, fast and hot at low supply, and slow devices with bcs passives and fast devices with wcs passives. Every
 row that these benches print is met at every crossing corner except detector_gain at fast and hot, 1.279 against
 1.25, where its up and down currents also differ by 5.35% against the plan's 4%, and at fast devices with wcs
-passives, 1.255 (`make crossings BENCHES=pump` at commit ce50350; the vco, div and vctrl_mon runs are older, on the
-same cells; Crossing corners document, section Results). The pump before commit 805b4f5 read at most 1.216 and 4.39%
+passives, 1.255 (`make crossings BENCHES=pump` at commit ce50350, and at commit 3e43ea2 with the pump's start-up
+diode, which printed the same figures; the vco, div and vctrl_mon runs are older, on the same cells; Crossing
+corners document, section Results). The pump before commit 805b4f5 read at most 1.216 and 4.39%
 there. The thinnest other margin is the divider's lower edge at fast and hot with the bench's 0.6 V drive.
 
 `make reference-sweep` runs the model over 16 references from 225 to 234.375 MHz at every corner. All 48 lock with
 VCTRL inside the window, from 0.494 to 0.697 V, and keep a positive temperature-tracking margin, the least
 +171.9 mV at fast and 227.5 MHz in band 3 (model, schematic blocks, extracted divider, `make reference-sweep` at
-commit ce50350 on the present pump, pump amplifier and filter, 7,899 CPU s; Reference sweep document, section
-Results).
+commit ce50350 on the present pump amplifier and filter, 7,899 CPU s; Reference sweep document, section Results).
+The sweep has not been run since the pump's start-up diode (commit a071525), which moved no model bench figure at
+the six points of the sign-off but one spur by 0.01 dB.
 
 ## The drawn divider
 
