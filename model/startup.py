@@ -79,6 +79,10 @@ REFERENCE = "@n.xpump.xbias.xpass.nsg13_lv_pmos[ids]"
 # bandwidth follows Icp, and at 90% it stays inside 2.5 to 5 MHz at every corner.
 RUNNING_SHARE = 0.9
 
+# The pump reference reads 21 to 30 uA at the corners.  Under 1 uA the bias itself has not
+# started, and leakage currents would give a share of any size, so such a point never counts.
+REFERENCE_FLOOR = 1e-6
+
 # VCTRL error allowed at the end of the wait, 5 mV.  At the largest oscillator gain of
 # the vco bench (523 MHz/V, slow) that is 2.6 MHz, a tenth of one count of a search
 # window (0.39% of 7.35 GHz) and 3% of a band step.
@@ -88,9 +92,9 @@ VCTRL_BOUND = 5e-3
 VARACTOR_SIDE = 17.1e-6
 
 
-def enable_step(setup):
-    """EN low through the operating point, then high through 1 kohm."""
-    low, high = EN_TIME - EN_EDGE / 2, EN_TIME + EN_EDGE / 2
+def enable_step(setup, at=EN_TIME):
+    """EN low through the operating point, then high through 1 kohm at time at."""
+    low, high = at - EN_EDGE / 2, at + EN_EDGE / 2
     return [f"VEN en_s 0 pwl(0 0 {low:.6g} 0 {high:.6g} {setup.vdd:g})",
             "REN en_s en 1k"]
 
@@ -148,18 +152,15 @@ def bias_deck(setup, name, enable_at, stop):
     """txpll_pump from no operating point, the supply and the logic levels up in SUPPLY_EDGE, EN at enable_at."""
     vdd = setup.vdd
     bits = blocks.icp_bits(BIAS_CODE)
-    if enable_at > 0:
-        low, high = enable_at - EN_EDGE / 2, enable_at + EN_EDGE / 2
-        enable = f"pwl(0 0 {low:.6g} 0 {high:.6g} {vdd:g})"
-    else:
-        enable = f"pwl(0 0 {SUPPLY_EDGE:.6g} {vdd:g})"
     lines = [f"* txpll pump bias start-up, EN at {enable_at * 1e6:g} us",
              f".include {setup.header}",
              f".include {setup.netlist}",
              f".include {blocks.TOP}",
-             f"VDD vdd 0 pwl(0 0 {SUPPLY_EDGE:.6g} {vdd:g})",
-             f"VEN en_s 0 {enable}",
-             "REN en_s en 1k"]
+             f"VDD vdd 0 pwl(0 0 {SUPPLY_EDGE:.6g} {vdd:g})"]
+    if enable_at > 0:
+        lines += enable_step(setup, enable_at)
+    else:
+        lines += [f"VEN en_s 0 pwl(0 0 {SUPPLY_EDGE:.6g} {vdd:g})", "REN en_s en 1k"]
     for net, level in {"force": 0, **bits}.items():
         lines += [f"V{net} {net}_s 0 pwl(0 0 {SUPPLY_EDGE:.6g} {level * vdd:g})",
                   f"R{net} {net}_s {net} 1k"]
@@ -190,15 +191,17 @@ def pump_share(time, up, down, reference, units, at):
     """The smaller of the up and down currents at time at, as a share of units times the reference."""
     if not time[0] <= at <= time[-1]:
         raise measure.MeasureError(f"read-out at {at * 1e9:.1f} ns outside the run")
-    expected = units * float(np.interp(at, time, reference))
-    if expected <= 0:
-        raise measure.MeasureError("no reference current at the read-out")
+    current = float(np.interp(at, time, reference))
+    if current < REFERENCE_FLOOR:
+        raise measure.MeasureError(f"bias reference {current * 1e6:.3g} uA at the read-out, not running")
+    expected = units * current
     return min(float(np.interp(at, time, up)), float(np.interp(at, time, down))) / expected
 
 
 def running_time(time, up, down, reference, units, start):
     """Time after start from which both currents hold RUNNING_SHARE of units times the reference."""
-    short = np.nonzero(np.minimum(up, down) < RUNNING_SHARE * units * reference)[0]
+    short = np.nonzero((np.minimum(up, down) < RUNNING_SHARE * units * reference)
+                       | (reference < REFERENCE_FLOOR))[0]
     if len(short) == 0:
         return 0.0
     if short[-1] == len(time) - 1:

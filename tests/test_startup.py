@@ -203,6 +203,10 @@ def test_pump_share_fails_without_a_reference_or_outside_the_run():
     current = np.full_like(time, 100e-6)
     with pytest.raises(MeasureError):
         startup.pump_share(time, current, current, np.zeros_like(time), 4, 0.5e-6)
+    print("a bias that never started: 10 pA of pump leakage against 1 pA of reference")
+    with pytest.raises(MeasureError):
+        startup.pump_share(time, np.full_like(time, 10e-12), np.full_like(time, 10e-12),
+                           np.full_like(time, 1e-12), 4, 0.5e-6)
     with pytest.raises(MeasureError):
         startup.pump_share(time, current, current, np.full_like(time, 25e-6), 4, 1.5e-6)
 
@@ -228,6 +232,13 @@ def test_running_time_fails_for_a_pump_that_stays_off():
         startup.running_time(time, off, reference * 4, reference, 4, 1e-6)
     with pytest.raises(MeasureError):
         startup.running_time(time, reference * 4, 0.85 * reference * 4, reference, 4, 1e-6)
+    print("leakage currents on a bias that never started never count as running")
+    leak = np.full_like(time, 1e-12)
+    with pytest.raises(MeasureError):
+        startup.running_time(time, 10 * leak, 10 * leak, leak, 4, 1e-6)
+    print("a reference that starts late counts from its start")
+    late = np.where(time >= 1.2e-6, 25e-6, 1e-12)
+    assert startup.running_time(time, 4 * late, 4 * late, late, 4, 1e-6) == pytest.approx(0.2e-6, abs=2e-9)
 
 
 def test_code_units():
